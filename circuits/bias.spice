@@ -1,0 +1,157 @@
+.subckt bias en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd vss
+
+* ENABLE LOGIC
+xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum size
+xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static logic
+xvco_n1 vco_off en vco_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ nand stack, twice the inverter width
+xvco_n2 vco_mid vco_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ nand stack
+xvco_p1 vco_off en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static logic
+xvco_p2 vco_off vco_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static logic
+cw_en_n en_n vss 2f  $ wire estimate
+cw_vco_off vco_off vss 2f  $ wire estimate
+
+* REFERENCE VOLTAGE
+* vref is half of vdd, so the reference current is vdd/2 over the poly resistor
+xrref_top vdd vref vss sky130_fd_pr__res_high_po_0p35 l=60  $ about 60 kOhm, 15 uA
+xrref_bot vref vref_off vss sky130_fd_pr__res_high_po_0p35 l=60  $ equal to the top half
+xrref_sw vref_off en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.2 % of the lower half
+cw_vref vref vss 3f  $ wire estimate
+
+* AMPLIFIER TAIL
+* the tail runs from its own resistor, so the loop has no zero-current state
+xntail_sw rtail_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 mV drop at 20 uA
+xrtail rtail_top ntail_ref vss sky130_fd_pr__res_high_po_0p35 l=52  $ about 20 uA at 1.8 V
+xntail_d ntail_ref ntail_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail reference diode
+xntail_off ntail_ref en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the tail off when disabled
+xntail ntail ntail_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA tail
+cw_rtail_top rtail_top vss 1f  $ wire estimate
+cw_ntail_ref ntail_ref vss 3f  $ wire estimate
+cw_ntail ntail vss 2f  $ wire estimate
+
+* REFERENCE AMPLIFIER
+* x sits on the diode side, so a low x pulls pgate down and the loop starts by itself
+xamp_inx amp_d x ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair, 10 uA each
+xamp_inr pgate vref ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair
+xamp_ld amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+xamp_lo pgate amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+xpgate_off pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the sources off when disabled
+xcpgate vdd pgate sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.3 pF, dominant pole and supply-referenced gate
+cw_amp_d amp_d vss 2f  $ wire estimate
+cw_pgate pgate vss 20f  $ wire estimate, the gate line runs to every output
+
+* REFERENCE LEG
+* every PMOS unit is a switch, a 10 uA mirror device and a cascode, all w 4
+xref_sw ref_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ switch, 5 units
+xref_m ref_m pgate ref_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ 50 uA, Vov about 0.2 V
+xref_c x pcas ref_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ cascode
+xrref x vss vss sky130_fd_pr__res_high_po_0p35 l=17.15  $ 18 kOhm, 50 uA at vdd/2
+cw_x x vss 3f  $ wire estimate
+cw_ref_s ref_s vss 1f  $ wire estimate
+cw_ref_m ref_m vss 1f  $ wire estimate
+
+* NMOS BIAS LINE
+* no cascode here, so this leg conducts as soon as pgate falls and pulls pcas down
+xng_sw ng_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch, 1 unit
+xng_m ngate pgate ng_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
+xng_d ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA diode, long for matching
+xngate_off ngate en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the sinks off when disabled
+cw_ngate ngate vss 10f  $ wire estimate
+cw_ng_s ng_s vss 1f  $ wire estimate
+
+* CASCODE BIAS
+* 10 uA in 35 kOhm keeps every mirror device at 0.35 V of drain-source voltage
+xrcas vdd pcas_top vss sky130_fd_pr__res_high_po_0p35 l=33.5  $ 35 kOhm
+xpcas_d pcas pcas pcas_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of one cascode
+xpcas_n pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA sink
+cw_pcas pcas vss 10f  $ wire estimate
+cw_pcas_top pcas_top vss 1f  $ wire estimate
+
+* OUTPUT CURRENTS
+xvco_sw vco_s vco_off vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ switch, 10 units
+xvco_m vco_m pgate vco_s vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ 100 uA
+xvco_c ib_vco pcas vco_m vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ cascode
+xdiv_sw div_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ switch, 10 units
+xdiv_m div_m pgate div_s vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ 100 uA
+xdiv_c ib_div pcas div_m vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ cascode
+xbufi_sw bufi_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ switch, 5 units
+xbufi_m bufi_m pgate bufi_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ 50 uA
+xbufi_c ib_bufi pcas bufi_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ cascode
+xbufq_sw bufq_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ switch, 5 units
+xbufq_m bufq_m pgate bufq_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ 50 uA
+xbufq_c ib_bufq pcas bufq_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ cascode
+xcpp_sw cpp_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=12.8 as=12.8 pd=94.4 ps=94.4  $ switch, 20 units
+xcpp_m cpp_m pgate cpp_s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=12.8 as=12.8 pd=94.4 ps=94.4  $ 200 uA
+xcpp_c ib_cpp pcas cpp_m vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=20 ad=12.8 as=12.8 pd=94.4 ps=94.4  $ cascode
+xcpi_sw cpi_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ switch, 2 units
+xcpi_m cpi_m pgate cpi_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ 20 uA
+xcpi_c ib_cpi pcas cpi_m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ cascode
+cw_ib_vco ib_vco vss 10f  $ wire estimate, long route
+cw_ib_div ib_div vss 10f  $ wire estimate, long route
+cw_ib_bufi ib_bufi vss 10f  $ wire estimate, long route
+cw_ib_bufq ib_bufq vss 10f  $ wire estimate, long route
+cw_ib_cpp ib_cpp vss 10f  $ wire estimate, long route
+cw_ib_cpi ib_cpi vss 10f  $ wire estimate, long route
+
+* TANK REPLICA
+* core over 66 at half the reference current, whose pairs act as diodes at DC, on a copy of the tail mirror
+xrep_sw rep_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ switch, 5 units
+xrep_m rep_m pgate rep_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ 50 uA, half of ib_vco
+xrep_c rep_ib pcas rep_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ cascode
+xrep_ib rep_ib rep_ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of the core's reference diode, same density
+xrep_tail rep_tail rep_ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 3.3 mA core tail over 66, 50 uA
+xrep_n tank tank rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=1.94 l=0.15 ad=0.56 as=0.56 pd=4.46 ps=4.46  $ both NMOS of the pair over 66
+xrep_p tank tank vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.84 as=0.84 pd=6.38 ps=6.38  $ both PMOS over 66, plus a fifth for the 10 uA of the taps
+cw_tank tank vss 3f  $ wire estimate
+cw_rep_tail rep_tail vss 2f  $ wire estimate
+cw_rep_ib rep_ib vss 3f  $ wire estimate
+
+* TAPS
+* 10 uA down two 14 kOhm poly resistors puts vmid 0.15 V and vcm 0.30 V under the tank common mode
+xrtap1 tank tap_mid vss sky130_fd_pr__res_high_po_0p35 l=13  $ 14 kOhm, 0.15 V at 10 uA
+xrtap2 tap_mid tap_cm vss sky130_fd_pr__res_high_po_0p35 l=13  $ 14 kOhm, 0.15 V at 10 uA
+xtap_sink tap_cm ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA, one unit of ngate
+xctap_cm tap_cm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters the tap
+xctap_mid tap_mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters the tap
+cw_tap_cm tap_cm vss 2f  $ wire estimate
+cw_tap_mid tap_mid vss 2f  $ wire estimate
+
+* VCM BUFFER
+* two-stage amplifier in unity gain, Miller compensated, the second stage sinks freely and sources 100 uA
+xcm_tsw cm_ts en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ switch, 2 units
+xcm_tail cm_tail pgate cm_ts vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ 20 uA tail
+xcm_inp cm_o tap_cm cm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ input pair, 10 uA each, wide to keep the tail node low
+xcm_inn cm_d vcm cm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ input pair, feedback on the diode side
+xcm_ld cm_d cm_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+xcm_lo cm_o cm_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+xcm_out vcm cm_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ ten loads at the same density, no systematic offset
+xcm_src_sw cm_ss en_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ switch, 10 units
+xcm_src_m cm_sm pgate cm_ss vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ 100 uA
+xcm_src_c vcm pcas cm_sm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ cascode
+xcm_off cm_o en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output stage off when disabled
+xccm_comp vcm cm_o sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF Miller, 15 MHz unity gain
+xccm_dec1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF decoupling
+xccm_dec2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF decoupling
+cw_cm_tail cm_tail vss 2f  $ wire estimate
+cw_cm_d cm_d vss 2f  $ wire estimate
+cw_cm_o cm_o vss 2f  $ wire estimate
+cw_cm_sm cm_sm vss 2f  $ wire estimate
+cw_vcm vcm vss 10f  $ wire estimate
+
+* VMID BUFFER
+* two-stage amplifier in unity gain, the second stage sources freely and sinks 100 uA
+xmid_tail mid_tail ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA tail
+xmid_inp mid_o tap_mid mid_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair, 10 uA each
+xmid_inn mid_d vmid mid_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair, feedback on the diode side
+xmid_ld mid_d mid_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+xmid_lo mid_o mid_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+xmid_out vmid mid_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ ten loads at the same density, no systematic offset
+xmid_sink vmid ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ 100 uA
+xmid_off mid_o en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output stage off when disabled
+xcmid_comp vmid mid_o sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF Miller
+xcmid_dec vmid vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.3 pF decoupling
+cw_mid_tail mid_tail vss 2f  $ wire estimate
+cw_mid_d mid_d vss 2f  $ wire estimate
+cw_mid_o mid_o vss 2f  $ wire estimate
+cw_vmid vmid vss 5f  $ wire estimate
+
+.ends bias

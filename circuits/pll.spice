@@ -1,0 +1,53 @@
+* amrpll analog top level
+* Included by the decks and never listed as a cell, so the blocks below keep their own views.
+
+.subckt pll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 bias_en vco_en cp_en vi_hold vdd vss
+
+* REFERENCE INPUT
+xrefbuf ref_clk vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_2
+
+* PHASE DETECTOR AND PUMPS
+* cp_en holds the PFD in reset, so the pumps idle with both switches on their dummy branch. The pumps
+* stay biased with the bias block, because the integral pump's PMOS gate takes some 200 ns to settle
+* at 20 uA.
+xpfd ref fb up upb dn dnb cp_en vdd vss pfd
+xcpp up upb dn dnb vp bias_en ib_cpp vdd vss cp
+xcpi up upb dn dnb vi bias_en ib_cpi vdd vss cp
+xfilter vp vi vcm vmid vi_hold vdd vss loop_filter
+
+* BIAS
+xbias bias_en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd vss bias
+
+* OSCILLATOR AND TANK
+xvco tank_p tank_n vp vi ib_vco vdd vss vco
+xbank tank_p tank_n band0 band1 band2 band3 vdd vss capbank
+xcoil tank_p tank_n vss coil
+
+* FIRST DIVIDER AND BUFFERS
+xdiv tank_p tank_n i_p i_n q_p q_n ib_div vdd vss cml_div2
+xbufi i_p i_n out_i_p out_i_n ib_bufi vdd vss cml2cmos
+xbufq q_p q_n out_q_p out_q_n ib_bufq vdd vss cml2cmos
+
+* FEEDBACK DIVIDER
+* The second chain only loads out_q_p as the first loads out_i_p, so I and Q see equal loads.
+xfbdiv out_i_p fb vdd vss tspc_div16
+xfbdummy out_q_p fb_dummy vdd vss tspc_div16
+xfbbuf fb vss vss vdd vdd fb_clk sky130_fd_sc_hd__clkbuf_2
+
+* WIRE ESTIMATES
+cw_tank_p tank_p vss 12f
+cw_tank_n tank_n vss 12f
+cw_vp vp vss 4f
+cw_vi vi vss 4f
+cw_up up vss 6f
+cw_upb upb vss 6f
+cw_dn dn vss 6f
+cw_dnb dnb vss 6f
+cw_i_p i_p vss 5f
+cw_i_n i_n vss 5f
+cw_q_p q_p vss 5f
+cw_q_n q_n vss 5f
+cw_fb fb vss 8f
+cw_ref ref vss 5f
+cw_vcm vcm vss 6f
+.ends pll
