@@ -19,14 +19,16 @@ F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
 STEP = 1.1e-9            # reference edge ahead of the feedback edge it is paired with
 MAX_STEP = 12.5e-12      # the same for the curves and the loop, so their trapezoidal error cancels
-CURVE_TIME = 10e-9
-CURVE_RISES = (12, 30)   # tank cycles between which a curve point's frequency is taken
+CURVE_TIME = 17e-9
+CURVE_RISES = (24, 44)   # tank cycles between which a curve point's frequency is taken, after start-up
 CURVE_SPREAD = 0.15      # vi on either side of vmid for the lock band's curve
 FIRST_EDGE_WINDOW = 40e-9
 DELAY_PROBE = 30e-9      # reference edge of the pre-run that gives the input buffer's delay
 ENABLE_LEAD = 1e-9       # pumps and PFD released this long before the first reference edge
-LOOP_TIME = 1.0e-6
+LOOP_TIME = 0.8e-6
 BANDS = 16
+BAND_SET = 200e-12       # band bits rise after the operating point, which is found at band 0
+TANK_ABOVE_VMID = 0.15
 
 # Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
 CLKBUF_16_A = "7.4f"
@@ -53,7 +55,8 @@ def ngspice(folder, name, body):
     deck.write_text(f"* amrpll loop_tran {name}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or (found := ERROR_LINE.search(done.stdout + done.stderr)):
+    found = ERROR_LINE.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
         raise SimulationFailed(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}), see {log}")
     return done.stdout
 
@@ -72,7 +75,7 @@ def top(corner, band, ref_source, cp_en, extra):
     power bench loads them with the cells themselves.
     """
     vdd = corner["vdd"]
-    bits = [vdd if band >> bit & 1 else 0 for bit in range(4)]
+    bits = [f"pwl(0 0 {BAND_SET} 0 {BAND_SET + 50e-12} {vdd})" if band >> bit & 1 else "0" for bit in range(4)]
     return f"""{includes(corner)}
 .include "{ROOT}/circuits/pll.spice"
 
@@ -102,11 +105,19 @@ cw_fb_clk fb_clk 0 {{10f+{DFRTP_1_CLK}}}
 {extra}"""
 
 
-def start(corner, vi):
-    """Tank kick and filter preset. Holding vp and vi through the operating point also keeps the
-    varactor model's cosh from overflowing while ngspice steps gmin."""
-    return (f".ic v(xpll.tank_p)={{vdd/2+0.05}} v(xpll.tank_n)={{vdd/2-0.05}} "
-            f"v(xpll.vp)={corner['vcm']} v(xpll.vi)={vi}")
+def start(corner, vi, band):
+    """Tank kick, filter preset and the band's switch nodes, held through the operating point.
+
+    The bank pulls an open switch's drain and source to vdd through 37 kOhm, and they take tens of ns
+    to fall once the bit is set, so the switches of the band's bits start at 0 V.
+    The tank is held 50 mV either side of its own common mode, which the bias replica puts 0.15 V above
+    vmid. Holding it at mid-supply instead made the operating point fail at the fast corner. Holding vp
+    and vi keeps the varactor model's cosh from overflowing while ngspice steps gmin.
+    """
+    common = corner["vmid"] + TANK_ABOVE_VMID
+    switched = "".join(f" v(xpll.xbank.a{bit})=0 v(xpll.xbank.c{bit})=0" for bit in range(4) if band >> bit & 1)
+    return (f".ic v(xpll.tank_p)={common + 0.05:.4f} v(xpll.tank_n)={common - 0.05:.4f} "
+            f"v(xpll.vp)={corner['vcm']} v(xpll.vi)={vi}{switched}")
 
 
 def bias_levels(folder, corner):
@@ -133,25 +144,28 @@ print v(vcm) v(vmid)
 
 
 def curve_points(folder, corner, name, points):
-    """Tank frequency at each (band, vi) with the pumps off and vi forced, at the loop's time step."""
-    lines = []
-    for index, (band, vi) in enumerate(points):
-        bits = [corner["vdd"] if band >> bit & 1 else 0 for bit in range(4)]
-        lines += [*(f"alter vb{bit} dc = {bits[bit]}" for bit in range(4)), f"alter vforce dc = {vi}",
-                  f"tran {MAX_STEP} {CURVE_TIME} 0 {MAX_STEP}", "let tfirst = -1", "let tlast = -1",
-                  "let tank = v(xpll.tank_p) - v(xpll.tank_n)",
-                  f"meas tran tfirst when tank=0 rise={CURVE_RISES[0]}", f"meas tran tlast when tank=0 rise={CURVE_RISES[1]}",
-                  f"echo point {index} $&tfirst $&tlast"]
-    extra = f"""vforce xpll.vi 0 {points[0][1]}
-{start(corner, points[0][1])}
-.control
-{chr(10).join(lines)}
-.endc"""
-    log = ngspice(folder, name, top(corner, points[0][0], "0", 0, extra))
-    found = {int(index): (float(first), float(last)) for index, first, last in re.findall(r"(?m)^point (\d+) (\S+) (\S+)$", log)}
+    """Tank frequency at each (band, vi) with the pumps off and vi forced, at the loop's time step.
+
+    Each point is a run of its own, because an operating point that starts from the end of the last
+    point's transient failed to converge at the fast corner.
+    """
     frequencies = []
     for index, (band, vi) in enumerate(points):
-        first, last = found.get(index, (-1, -1))
+        extra = f"""vforce xpll.vi 0 {vi}
+{start(corner, vi, band)}
+.tran {MAX_STEP} {CURVE_TIME} 0 {MAX_STEP}
+.control
+run
+let tfirst = -1
+let tlast = -1
+let tank = v(xpll.tank_p) - v(xpll.tank_n)
+meas tran tfirst when tank=0 rise={CURVE_RISES[0]}
+meas tran tlast when tank=0 rise={CURVE_RISES[1]}
+echo point $&tfirst $&tlast
+.endc"""
+        log = ngspice(folder, f"{name}_{index}", top(corner, band, "0", 0, extra))
+        found = re.search(r"(?m)^point (\S+) (\S+)$", log)
+        first, last = (float(found[1]), float(found[2])) if found else (-1, -1)
         if first <= 0 or last <= first:
             raise SimulationFailed(f"{name}: the tank did not oscillate at band {band}, vi {vi:.3f} V")
         frequencies.append((CURVE_RISES[1] - CURVE_RISES[0]) / (last - first))
@@ -189,7 +203,7 @@ def first_feedback_edge(folder, corner, preset):
     can be given a reference edge at a chosen distance ahead of it.
     """
     vdd = corner["vdd"]
-    extra = f"""{start(corner, preset['vi0'])}
+    extra = f"""{start(corner, preset['vi0'], preset['band'])}
 .save v(xpll.fb) v(xpll.ref)
 .tran {MAX_STEP} {FIRST_EDGE_WINDOW} 0 {MAX_STEP}
 .control
@@ -215,7 +229,7 @@ def closed_loop(folder, corner, preset, edge, delay):
     first_reference = edge - STEP
     reference = f"pulse(0 {vdd} {first_reference - delay} 50p 50p {REF_PERIOD / 2 - 50e-12} {REF_PERIOD})"
     enable = f"pwl(0 0 {first_reference - ENABLE_LEAD} 0 {first_reference - ENABLE_LEAD + 100e-12} {vdd})"
-    extra = f"""{start(corner, preset['vi0'])}
+    extra = f"""{start(corner, preset['vi0'], preset['band'])}
 .save v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi)
 .tran {MAX_STEP} {LOOP_TIME} 0 {MAX_STEP}
 .control

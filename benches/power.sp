@@ -32,7 +32,7 @@ xrefbuf ref_clk 0 0 vdd_ref vdd_ref ref sky130_fd_sc_hd__clkbuf_2
 * LOOP
 xpfd ref fb up upb dn dnb en vdd_pump 0 pfd
 xcpp up upb dn dnb vp en ib_cpp vdd_pump 0 cp
-xcpi up upb dn dnb vi en ib_cpi vdd_pump 0 cp
+xcpi up upb dn dnb vi en ib_cpi vdd_pump 0 cp ratio=0.1
 xfilter vp vi vcm vmid hold vdd_pump 0 loop_filter
 xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd_bias 0 bias
 

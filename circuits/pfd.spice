@@ -10,7 +10,7 @@ cw_dn_q dn_q vss 3f  $ wire estimate
 * RESET PATH
 xboth up_q dn_q vss vss vdd vdd both_n sky130_fd_sc_hd__nand2_1
 * en low holds both flops in reset, so the pumps start from a clean state
-* the and gate holds the reset pulse near 0.55 ns at tt and below 0.8 ns at slow
+* the and gate holds the reset pulse near 0.58 ns at tt (pump_match)
 xdelay both_n en vss vss vdd vdd reset_n sky130_fd_sc_hd__and2_1
 cw_both_n both_n vss 2f  $ wire estimate
 cw_reset_n reset_n vss 4f  $ wire estimate

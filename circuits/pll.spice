@@ -8,11 +8,10 @@ xrefbuf ref_clk vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 
 * PHASE DETECTOR AND PUMPS
 * cp_en holds the PFD in reset, so the pumps idle with both switches on their dummy branch. The pumps
-* stay biased with the bias block, because the integral pump's PMOS gate takes some 200 ns to settle
-* at 20 uA.
+* stay biased with the bias block, so their gate lines have settled when cp_en is released.
 xpfd ref fb up upb dn dnb cp_en vdd vss pfd
 xcpp up upb dn dnb vp bias_en ib_cpp vdd vss cp
-xcpi up upb dn dnb vi bias_en ib_cpi vdd vss cp
+xcpi up upb dn dnb vi bias_en ib_cpi vdd vss cp ratio=0.1
 xfilter vp vi vcm vmid vi_hold vdd vss loop_filter
 
 * BIAS

@@ -27,12 +27,28 @@ pumps and an oscillator phase integrator with the plan's gains). From a 1.25 ns 
   steps took vp and vi hundreds of volts away, and the kit varactor's ``log(cosh())`` overflowed. Fix:
   the decks hold the tank, vp and vi through the operating point with ``.ic``. vp is held at vcm and vi
   at its preset, both taken from the bias block's own operating point in ``loop_tran``.
+- **Operating point at the fast corner.** With the tank held at mid-supply, every band but band 0 failed
+  to converge at the fast corner (gmin and source stepping failed, with a singular varactor node), and a
+  control loop that started each band's operating point from the last transient failed as well. Fix:
+  the tank is held 50 mV either side of its own common mode (vmid plus 0.15 V), each curve point is a
+  run of its own, and every run finds its operating point at band 0 and raises the band bits 200 ps
+  later, as the band search would switch them.
+- **Static phase offset still moving at the end of the run.** With the integral pump a copy of the
+  200 uA pump at a tenth of the current, its sources' drain capacitance and its switches gave -2.4 fC a
+  cycle at zero phase error. The loop then built up a 150 ps static offset with the integral path's
+  slow time constant, and the last 20 cycles of a 0.8 us run spanned 38 ps of it. Fix: the pump cell has
+  a ratio parameter that scales every width (and the degeneration inversely), and the integral pump is
+  the same cell at ratio 0.1, at the same current density and node voltages. Its charge is now +0.1 to
+  +0.2 fC a cycle, and the proportional pump's -0.5 to +0.7 fC (``pump_match`` at tt, slow and fast).
 - **Run time of the closed loop.** One time point of the whole transistor deck costs about 15 ms
   (3.6 Newton iterations of 569 devices), so 1.5 us at 6.25 ps would take about an hour a corner. We
   load the outputs with their 100 fF of wire and the Liberty input capacitance of the kit cells that
   follow them (188 devices fewer), take 12.5 ps as the largest step for the lock band's curves and for
-  the loop alike, so the trapezoidal pull of the tank frequency is the same in both, and run 1.0 us from
-  a 1.1 ns step. The power bench still loads the outputs with the cells themselves.
+  the loop alike, so the trapezoidal pull of the tank frequency is the same in both, and run 0.8 us
+  from a 1.1 ns step. ngspice's device bypass was 19% faster but is not used: at the slow corner it let
+  true gmin stepping report a false operating point (the pumps' enable inverter at 0.77 V with its input
+  at vdd, and vcm at 0.94 V), and the proportional pump delivered no current. The power
+  bench still loads the outputs with the cells themselves.
 
 Blocks
 ------
@@ -74,12 +90,11 @@ Blocks
 Open problems
 -------------
 
-- **Integral pump switching charge.** The integral pump takes -1.3 to -3.4 fC a cycle at zero phase
-  error (``benches/pump_match.sp``), about ten times the plan's 0.2 fC. Both pumps use one cell with
-  switches sized for 200 uA, so the charge does not scale with the current. It shows as static phase
-  offset and as charge that the proportional pump must return each cycle, which is a reference spur
-  risk. The pump bench that judges the spur is not built yet.
-- **Pump mismatch.** Up and down differ by up to 6.4% at 0.3 V and 1.4 V, against the plan's 1%.
+- **Pump mismatch.** Up and down differ by up to 2.5% from 0.4 to 1.3 V and 4.0% at 1.4 V at slow,
+  against the plan's 1%. The drain of the PMOS reference's NMOS copy sits at 0.55 V against 0.77 V on the
+  input diode. At 0.9 V the proportional pump's up current is 1.5% below its down current, which over
+  the reset pulse offsets about 2 fC of its switching charge, so its small net charge is two errors
+  cancelling. The pump bench that judges the spur is not built yet.
 - **Oscillator swing over corners.** At the lock band the swing is -18% at slow and +12% at fast against
   typical (``vco_range``), outside the ±15% that the design review asks for (R7), and the least swing at
   slow is 0.78 V. The tail follows the same VDD over poly reference as the pumps. A reference that raises
