@@ -44,7 +44,7 @@ pumps and an oscillator phase integrator with the plan's gains). From a 1.25 ns 
   (3.6 Newton iterations of 569 devices), so 1.5 us at 6.25 ps would take about an hour a corner. We
   load the outputs with their 100 fF of wire and the Liberty input capacitance of the kit cells that
   follow them (188 devices fewer), take 12.5 ps as the largest step for the lock band's curves and for
-  the loop alike, so the trapezoidal pull of the tank frequency is the same in both, and run 0.8 us
+  the loop alike, so the trapezoidal pull of the tank frequency is the same in both, and run 1.0 us
   from a 1.1 ns step. ngspice's device bypass was 19% faster but is not used: at the slow corner it let
   true gmin stepping report a false operating point (the pumps' enable inverter at 0.77 V with its input
   at vdd, and vcm at 0.94 V), and the proportional pump delivered no current. The power

@@ -34,8 +34,9 @@ Where the part that carries the test is not built yet, the table says so, and th
      - A 3 us closed loop at 6.25 ps with the band sweep and the ISF kicks in the same bench overruns the
        30 minutes that sign-off allows a run.
      - high
-     - The closed loop runs 1.5 us. ``loop_tran`` measures only the lock band and the preset it needs,
-       at the loop's own time step, and sets ``minutes``.
+     - The closed loop runs 1.0 us from a 1.1 ns step, at a 12.5 ps largest step. ``loop_tran``
+       measures only the lock band and the preset it needs, at the loop's own time step, and sets
+       ``minutes``. The design notes give the reasons for the shorter run and the longer step.
      - ``loop_tran`` prints ``cpu_seconds`` at every corner. The CI time is in the design notes.
    * - R4
      - One count of a 256-cycle band measurement is 0.39%, so a good code can raise ``cal_fail``.
