@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: lock band, preset, phase step and settling."""
-
 import os
 import re
 import resource

@@ -1,4 +1,3 @@
-* amrpll analog top level
 * Included by the decks and never listed as a cell, so the blocks below keep their own views.
 
 .subckt pll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 bias_en vco_en cp_en vi_hold vdd vss

@@ -100,4 +100,91 @@ Blocks
 Results
 -------
 
-RESULTS_TABLE
+All figures are from the schematic, from the ``signoff run signoff/amrpll.toml`` that ``make ci`` ran
+on a clean clone on 2026-12-21, except where a line names another bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Run
+   * - Band union, lowest to highest (GHz)
+     - 2.872 to 3.596
+     - 2.837 to 3.553
+     - 2.898 to 3.600
+     - ``vco_range``
+   * - Least band overlap (MHz)
+     - 130.6
+     - 79.7
+     - 166.0
+     - ``vco_range``
+   * - Kvp at vcm, Kvi at vmid, lock band (MHz/V)
+     - 96.9, 197.8
+     - 85.3, 148.1
+     - 108.7, 228.9
+     - ``vco_range``
+   * - vp and vi port capacitance (fF)
+     - 378, 713
+     - 299, 534
+     - 451, 865
+     - ``vco_range``
+   * - Tank common mode (V)
+     - 0.989
+     - 0.901
+     - 1.100
+     - ``vco_range``
+   * - Least peak differential swing, any band (V)
+     - 1.08
+     - 0.78
+     - 1.27
+     - ``vco_range``
+   * - vcm and vmid (V)
+     - 0.687, 0.838
+     - 0.672, 0.816
+     - 0.740, 0.900
+     - ``loop_tran``
+   * - Settled phase error, closed loop (ps)
+     - 11.2
+     - 11.4
+     - 8.9
+     - ``loop_tran``
+   * - Static offset at the end of the run (ps)
+     - -54
+     - -87
+     - -41
+     - ``loop_tran``
+   * - Initial phase step (ps)
+     - 1099.7
+     - 1099.6
+     - 1099.2
+     - ``loop_tran``
+
+Power at tt from the ``power`` bench, with the outputs loaded by the kit cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - mW
+   * - Oscillator and bank
+     - 5.78
+   * - CML divider
+     - 2.82
+   * - Output buffers, with their loads
+     - 4.96
+   * - Feedback dividers (TSPC and its dummy)
+     - 0.17
+   * - PFD, pumps, filter and reference buffer
+     - 0.96
+   * - Bias, with the currents it delivers
+     - 1.81
+   * - Total
+     - 16.5
+
+The pumps, from ``pump_match`` at tt, run outside CI from a copy of the deck with the kit's corner
+loaded by hand: integral pump +0.19 fC and proportional pump
++0.68 fC a cycle at zero phase error, a 559 ps PFD reset pulse, and up and down currents within 2.1%
+from 0.4 to 1.3 V.

@@ -87,6 +87,32 @@ Blocks
 - **Bias disable.** With en low the reference amplifier's tail diode floated to vdd and drew 175 uA. The
   switch moved to the top of the tail resistor, with a pull-down.
 
+Run time
+--------
+
+The whole of ``.ci/run`` on a clean clone with an empty HOME took 13 min 18 s of wall time on 8 cores
+on 2026-12-21, with the three ``loop_tran`` corners running in parallel. ``loop_tran`` took 768, 729 and
+782 CPU seconds at tt, slow and fast, within the plan's 20 minutes a corner, and its ``minutes`` is set
+to 25. The first run of the same tree with a 0.8 us loop met the lock rows with 36 ps (tt) and 44 ps
+(fast) of settled error, because the phase error was still returning along the loop zero's slow tail,
+so the loop now runs 1.0 us.
+
+Crossing runs
+-------------
+
+Two blocks' benches were run once, outside CI, at crossings of the specification's ranges, from scratch
+copies of the decks with the kit's corner loaded by hand (not through sign-off):
+
+- ``bias_check`` at ss, 1.71 V, -40 °C with high passives, and at ff, 1.71 V, 125 °C with low passives.
+  Every output stays on its VDD over poly value, start-up works, and vcm and vmid are 0.574 and 0.713 V
+  at the cold slow crossing, where the tank common mode itself drops.
+- ``vco_range`` at ss, -40 °C, and at ff, 125 °C, 1.71 V. The band limits and overlap hold at both
+  (2.867 to 3.589 GHz with 63.6 MHz of overlap, and 2.890 to 3.617 GHz with 187.6 MHz), but Kvp reaches
+  139 MHz/V at the hot fast crossing, as listed below.
+
+The other blocks' benches and the passives-against-transistors crossings have not been run, and stand
+in ``signoff/pending``.
+
 Open problems
 -------------
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Lock transient plot from one corner's loop_tran run folder."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Phase error of the loop from the clock waveforms at the PFD's flip-flop clock pins."""
-
 import math
 import sys
 
