@@ -109,8 +109,8 @@ def start(corner, vi, band):
     The bank pulls an open switch's drain and source to vdd through 37 kOhm, and they take tens of ns
     to fall once the bit is set, so the switches of the band's bits start at 0 V.
     The tank is held 50 mV either side of its own common mode, which the bias replica puts 0.15 V above
-    vmid. Holding it at mid-supply instead made the operating point fail at the fast corner. Holding vp
-    and vi keeps the varactor model's cosh from overflowing while ngspice steps gmin.
+    vmid. Holding it at mid-supply failed at the fast corner, in runs that also had device bypass on.
+    Holding vp and vi keeps the varactor model's cosh from overflowing while ngspice steps gmin.
     """
     common = corner["vmid"] + TANK_ABOVE_VMID
     switched = "".join(f" v(xpll.xbank.a{bit})=0 v(xpll.xbank.c{bit})=0" for bit in range(4) if band >> bit & 1)
@@ -144,8 +144,8 @@ print v(vcm) v(vmid)
 def curve_points(folder, corner, name, points):
     """Tank frequency at each (band, vi) with the pumps off and vi forced, at the loop's time step.
 
-    Each point is a run of its own, because an operating point that starts from the end of the last
-    point's transient failed to converge at the fast corner.
+    Each point is a run of its own. A control loop that started each point's operating point from the
+    end of the last transient failed at the fast corner, in runs that also had device bypass on.
     """
     frequencies = []
     for index, (band, vi) in enumerate(points):

@@ -29,10 +29,12 @@ pumps and an oscillator phase integrator with the plan's gains). From a 1.25 ns 
   at its preset, both taken from the bias block's own operating point in ``loop_tran``.
 - **Operating point at the fast corner.** With the tank held at mid-supply, every band but band 0 failed
   to converge at the fast corner (gmin and source stepping failed, with a singular varactor node), and a
-  control loop that started each band's operating point from the last transient failed as well. Fix:
-  the tank is held 50 mV either side of its own common mode (vmid plus 0.15 V), each curve point is a
-  run of its own, and every run finds its operating point at band 0 and raises the band bits 200 ps
-  later, as the band search would switch them.
+  control loop that started each band's operating point from the last transient failed as well. Every
+  one of those runs had ngspice's device bypass on, which was later found to give a false operating
+  point at the slow corner (below), so the two causes were not separated. Fix: the tank is held 50 mV
+  either side of its own common mode (vmid plus 0.15 V), each curve point is a run of its own, every
+  run finds its operating point at band 0 and raises the band bits 200 ps later, as the band search
+  would switch them, and bypass is off.
 - **Static phase offset still moving at the end of the run.** With the integral pump a copy of the
   200 uA pump at a tenth of the current, its sources' drain capacitance and its switches gave -2.4 fC a
   cycle at zero phase error. The loop then built up a 150 ps static offset with the integral path's
