@@ -1,0 +1,104 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "benches" / "logic"), str(ROOT / "model")]
+
+import logic  # noqa: E402
+from loop_cases import Sample, falls, rises  # noqa: E402
+
+
+
+def cases(**overrides):
+    base = {name: {"passed": True, "detail": ""} for name in logic.CASE_NAMES}
+    for corner, cycles in (("tt", 768), ("slow", 768), ("fast", 768)):
+        base[f"normal_start_{corner}"]["lock_cycles"] = cycles
+    base["monitor_onsets"]["monitor_flag_cycles"] = 560
+    base["cal_impossible"]["cal_fail_detected"] = 1
+    for name, values in overrides.items():
+        base[name].update(values)
+    return base
+
+
+def trace(values):
+    return [Sample(locked=v, cal_done=0, cal_fail=0, freq_alarm=0, band=0, vco_en=1, vi_hold=0, cp_en=1)
+            for v in values]
+
+
+# FIGURES
+
+def test_figures_of_a_clean_run():
+    figures = logic.figures(cases(), 0)
+    assert figures == {"failures": 0, "reset_unknown_outputs": 0, "monitor_flag_cycles": 560,
+                       "cal_fail_detected": 1, "lock_detect_cycles": 768}
+
+
+def test_failures_count_every_failed_case():
+    figures = logic.figures(cases(vi_at_rail={"passed": False}, cycle_slip={"passed": False}), 0)
+    assert figures["failures"] == 2
+
+
+@pytest.mark.parametrize("first, last", [(900, 768), (768, 900)])
+def test_lock_cycles_take_the_slowest_corner(first, last):
+    figures = logic.figures(cases(normal_start_tt={"lock_cycles": first},
+                                  normal_start_fast={"lock_cycles": last}), 0)
+    assert figures["lock_detect_cycles"] == 900
+
+
+def test_a_lock_or_alarm_that_never_came_is_large():
+    figures = logic.figures(cases(normal_start_slow={"lock_cycles": math.inf},
+                                  monitor_onsets={"monitor_flag_cycles": math.inf}), 0)
+    assert figures["lock_detect_cycles"] == logic.NEVER
+    assert figures["monitor_flag_cycles"] == logic.NEVER
+
+
+def test_a_missing_case_fails():
+    partial = cases()
+    del partial["reference_pause"]
+    with pytest.raises(logic.BenchFailed):
+        logic.figures(partial, 0)
+
+
+# TRACE EVENTS
+
+def test_rises_and_falls_find_each_edge():
+    samples = trace([0, 1, 1, 0, 0, 1, 0])
+    assert rises(samples, "locked") == [1, 5]
+    assert falls(samples, "locked") == [3, 6]
+
+
+# RESET TEST
+
+def test_unknown_outputs_reads_one_line():
+    assert logic.unknown_outputs("reset_unknown_bits = 0001\nreset_unknown_outputs = 3\n") == 3
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = x\n",
+                                  "reset_unknown_outputs = 1\nreset_unknown_outputs = 0\n"])
+def test_unknown_outputs_refuses_garbled_text(text):
+    with pytest.raises(logic.BenchFailed):
+        logic.unknown_outputs(text)
+
+
+def test_reset_test_passes_the_logic(tmp_path):
+    assert logic.reset_test(tmp_path) == 0
+
+
+def test_reset_test_counts_an_output_left_unreset(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    sequencer = rtl / "amrpll_sequencer.sv"
+    text = sequencer.read_text()
+    reset_line = "            cp_en        <= 1'b0;\n        end else begin"
+    assert reset_line in text
+    sequencer.write_text(text.replace(reset_line, "        end else begin"))
+    assert logic.reset_test(tmp_path, rtl) == 1
+
+
+def test_reset_test_without_rtl_fails(tmp_path):
+    with pytest.raises(logic.BenchFailed):
+        logic.reset_test(tmp_path, tmp_path / "nothing")

@@ -1,0 +1,97 @@
+# amrpll logic
+
+The logic runs on `ref_clk` (100 MHz) with the top module `amrpll_logic`. Only a 12-bit Gray counter (`amrpll_gray_counter`) runs on `fb_clk`. The reference domain samples it through two flops and turns the difference between successive samples into the number of feedback edges in each reference cycle. The sequencer, band search, lock detector, frequency monitor and registers all work on that number.
+
+The first synchroniser flop is clocked on the falling edge of `ref_clk`. A locked loop puts the feedback edge on the rising edge, so sampling half a period away keeps the count steady while locked. The path from that flop to the second one has half a period for timing.
+
+`rst_n` is asserted asynchronously and released on the second edge of each clock. The feedback domain stays in reset until `fb_clk` runs, which loses the first two feedback edges of a start. The band search waits 16 cycles before every count, so this does not matter.
+
+## Ports
+
+| Port | Dir | Width | Description |
+|---|---|---|---|
+| `ref_clk` | in | 1 | 100 MHz reference |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `fb_clk` | in | 1 | divided oscillator, 100 MHz at lock |
+| `reg_addr` | in | 4 | register address |
+| `reg_wdata` | in | 8 | write data |
+| `reg_we` | in | 1 | write strobe, sampled on the rising edge of `ref_clk` |
+| `reg_rdata` | out | 8 | read data, one cycle after the address |
+| `locked` | out | 1 | lock qualified |
+| `cal_done` | out | 1 | band search finished |
+| `cal_fail` | out | 1 | kept band further off than the fail limit |
+| `freq_alarm` | out | 1 | frequency monitor alarm |
+| `band` | out | 4 | band code to the MIM bank, a higher code is a lower frequency |
+| `bias_en` | out | 1 | bias enable |
+| `vco_en` | out | 1 | oscillator enable |
+| `vi_hold` | out | 1 | holds vi at vmid through the filter's hold gate |
+| `cp_en` | out | 1 | enables the PFD and both pumps |
+
+## Sequence
+
+After reset the sequencer enables the bias, waits 64 cycles, enables the oscillator and waits 64 more. It then holds vi (`vi_hold` high, `cp_en` low) and runs the band search. At the end it releases `vi_hold`, and one cycle later raises `cp_en`, so that the PFD starts from reset with vi already free. The sequencer then tracks the loop.
+
+With re-search enabled, a fall of `locked` or a `freq_alarm` in tracking starts a new search. A restart written to the control register reruns the search at any time after the oscillator is on. With manual band enabled, the search is skipped and the manual band is applied at the release. Changing the manual band takes effect at the next restart. A search that ends with `cal_fail` leaves vi held and the pumps off until a restart.
+
+| State code | State |
+|---|---|
+| 0 | off, right after reset |
+| 1 | bias starting |
+| 2 | oscillator starting |
+| 3 | band search, vi held |
+| 4 | vi released, pumps still off |
+| 5 | tracking |
+| 6 | calibration failed, vi held |
+
+## Band search
+
+The search is binary over the 4-bit code, from the most significant bit. Each step waits 16 cycles, then counts feedback edges over 256 reference cycles (one count is 0.39%). A count above 256 keeps the trial bit. The final code and the next higher code (14 and 15 when the final code is 15) are then each counted over 1,024 cycles (0.098% a count), and the one nearer 1,024 is kept. The lower code wins a tie. `cal_fail` is raised when the kept error exceeds the fail limit.
+
+The default fail limit is 20 counts (2%). The main varactor reaches about 3% either side of vmid, and 1% is kept for drift. A band step of at most 1.5% leaves the best band within 0.75% plus one count, well under the limit. A search takes 4 × 272 + 2 × 1,040 cycles, about 32 us.
+
+## Lock detector
+
+The detector keeps a running count of feedback edges less reference edges. The count is held at zero while vi is held, so it starts from zero at the release.
+
+- Lock is declared after 768 cycles (12 bins of 64) with the count within ±1. `locked` then rises 768 cycles (7.7 us) after the release of a clean start.
+- A count of ±2 drops `locked`, clears the count and restarts the qualification at once, whether or not a search follows.
+- When lock is declared the count is cleared. In lock, a count that stays off zero for 64 cycles drops `locked` the same way.
+
+We added the last rule because the ±2 rule alone cannot see one slip. With the falling-edge sample the count sits at zero in lock, and one missing or extra feedback edge moves it to ±1 for good. Any open loop with a residual error also drops within 64 cycles of its first count of drift.
+
+## Frequency monitor
+
+The monitor sums feedback edges over a sliding window of 1,024 reference cycles held as 16 bins of 64. The window is updated at the end of each bin.
+
+- `freq_alarm` is set when the sum differs from 1,024 by at least the threshold (default 3), and cleared when it is two counts below the threshold. A threshold below 2 never clears.
+- While vi is held, every bin holds 64 and `freq_alarm` is low. Counting starts at the release, so counts from the band search never reach the window.
+- A 0.5% error reaches 3 counts within about 600 cycles. The bin update adds at most 64 cycles.
+
+A bin saturates at 255, which a long pause of the reference can reach.
+
+## Registers
+
+Unlisted addresses read as zero. Control bits are cleared by reset.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0x0 | CONTROL | read/write | 0: re-search enable (0 after reset), 1: manual band enable, 2: restart (write 1, reads 0) |
+| 0x1 | MANUAL_BAND | read/write | 3:0 band used when manual band is enabled |
+| 0x2 | STATUS | read, bit 4 write 1 to clear | 0: `locked`, 1: `cal_done`, 2: `cal_fail`, 3: `freq_alarm`, 4: alarm sticky, 7:5: state code |
+| 0x3 | THRESHOLD | read/write | monitor threshold in counts of 1,024, default 3 |
+| 0x4 | MONITOR | read | last window sum less 1,024, signed, saturated at -128 and 127 |
+| 0x5 | FAIL_LIMIT | read/write | largest kept error in counts of 1,024, default 20 |
+| 0x6 | KEPT_BAND | read | 3:0 band kept by the last search, 7: kept band runs fast |
+| 0x7 | CAL_ERROR | read | error of the kept band in counts of 1,024, saturated at 255 |
+
+The alarm sticky bit is set while `freq_alarm` is high and holds until a write of 1 to STATUS bit 4 clears it. A clear written while the alarm is still high has no effect.
+
+## Checks
+
+Icarus 13 (`iverilog -g2012`) and Yosys with its built-in `read_slang` both read the sources:
+
+```
+yosys -p "read_slang rtl/*.sv --top amrpll_logic; synth -top amrpll_logic"
+```
+
+The `logic` bench (`benches/logic.py`) runs the reset test and the cocotb cases around the loop model.
