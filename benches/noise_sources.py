@@ -1,0 +1,517 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import blocks  # noqa: E402
+import noise  # noqa: E402
+
+# ISF TRANSIENT
+STEPS_PER_CYCLE = 200
+NOMINAL_STEP = 1 / (3.2e9 * STEPS_PER_CYCLE)
+KICKS = 32
+KICK_SPACING = 8           # tank cycles from one kick to the next
+KICK_CHARGE = 5e-15        # C, halving it moved no ISF sample by more than 2% of the peak
+KICK_WIDTH = 8e-12         # base of the triangular current pulse
+FIRST_KICK = 6e-9          # the swing has settled by 3 ns from the held start
+SETTLE_CYCLES = 8          # after the last kick
+
+# BIAS-POINT NOISE
+NOISE_PHASES = 16
+FLICKER_FREQUENCIES = (1e5, 1e6)
+PN_OFFSET = 1e6
+
+# PUMP NOISE
+PUMP_FREQUENCIES = (1e3, 1e8, 10)    # start, stop, points a decade
+
+# Flicker of every device on the tail's path (the bias cell, the reference diode and the tail
+# itself) reaches the tank through the tail current, whose sign flips each half cycle. A .noise
+# magnitude loses that sign, and mean(h sqrt(S)) would cancel between the half cycles, so these
+# groups are up-converted with the signed transfer of an AC probe. The other devices are bounded
+# with mean(|h| sqrt(S)).
+TAIL_GROUPS = {
+    "reference": ("m.xbias.", "m.xvco.xdiode."),
+    "tail": ("m.xvco.xtail.",),
+}
+PROBES = {"reference": "iprobe_reference ib_vco 0 dc 0 ac 0",
+          "tail": "iprobe_tail xvco.tail 0 dc 0 ac 0"}
+
+
+class NoiseDataError(ValueError):
+    pass
+
+
+# RAW FILES
+
+def read_raw(path):
+    """The plots of an ngspice ASCII raw file, each a dict of name to real array."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NoiseDataError(f"{path}: {error}") from None
+    plots, index = [], 0
+    while index < len(lines):
+        if not lines[index].startswith("No. Variables:"):
+            index += 1
+            continue
+        try:
+            count = int(lines[index].split(":")[1])
+            points = int(lines[index + 1].split(":")[1])
+            if not lines[index + 2].startswith("Variables:"):
+                raise ValueError("no variable list")
+            names = [lines[index + 3 + k].split()[1] for k in range(count)]
+            index += 3 + count
+            if not lines[index].startswith("Values:"):
+                raise ValueError("no values")
+            index += 1
+            tokens = []
+            while len(tokens) < points * (count + 1) and index < len(lines):
+                tokens += lines[index].split()
+                index += 1
+            if len(tokens) != points * (count + 1):
+                raise ValueError(f"{len(tokens)} values for {points} points of {count} variables")
+            table = np.array([float(token) for position, token in enumerate(tokens) if position % (count + 1)],
+                             dtype=float).reshape(points, count)
+        except (ValueError, IndexError) as error:
+            raise NoiseDataError(f"{path}: garbled raw file ({error})") from None
+        if not np.all(np.isfinite(table)):
+            raise NoiseDataError(f"{path}: a value is not a finite number (a negative noise density shows as NaN)")
+        plots.append(dict(zip(names, table.T)))
+    if not plots:
+        raise NoiseDataError(f"{path}: no plot found")
+    return plots
+
+
+def noise_parts(plot):
+    """Total and flicker output noise density of one .noise plot, V^2/Hz."""
+    if "onoise_spectrum" not in plot or "frequency" not in plot:
+        raise NoiseDataError("the noise plot has no onoise_spectrum; was it written with pts_per_summary?")
+    flicker_names = [name for name in plot if name.endswith(".1overf")]
+    if not flicker_names:
+        raise NoiseDataError("the noise plot has no device contributions")
+    total = plot["onoise_spectrum"] ** 2
+    flicker = sum(plot[name] ** 2 for name in flicker_names)
+    return plot["frequency"], total, flicker
+
+
+def group_flicker(plot, prefixes):
+    """Flicker output density of the devices whose instance names start with one of the prefixes."""
+    total = np.zeros(len(plot["frequency"]))
+    for name in plot:
+        if name.endswith(".1overf") and name[len("onoise."):].startswith(prefixes):
+            total += plot[name] ** 2
+    return total
+
+
+# WAVEFORMS
+
+def crossings(time, signal, rising=True):
+    """Times at which signal crosses zero in one direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) * (1 if rising else -1)
+    if time.shape != signal.shape or time.ndim != 1 or time.size < 2:
+        raise NoiseDataError("crossings: time and signal must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(signal)) or np.any(np.diff(time) <= 0):
+        raise NoiseDataError("crossings: a value is not finite or time does not increase")
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    return time[index] - signal[index] * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
+def kick_times(period, kicks=KICKS, spacing=KICK_SPACING, first=FIRST_KICK):
+    """Kicks `spacing` cycles apart plus 1/kicks of a cycle, so they walk once through the cycle."""
+    return first + np.arange(kicks) * (spacing + 1 / kicks) * period
+
+
+def isf_from_runs(time, quiet, kicked, kicks, charge, kicked_time=None):
+    """ISF h(x) in rad/C at the phase of each kick, from a run with kicks and an equal run without.
+
+    Phase 0 is a rising zero crossing of the quiet run's differential voltage. The phase shift of a
+    kick is the settled shift of the crossings just before the next kick (or the end) less the
+    settled shift just before it, taken on rising and falling crossings, positive when the kicked
+    run is ahead.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size < 4 or np.any(np.diff(kicks) <= 0):
+        raise NoiseDataError("isf: need at least four kicks in time order")
+    if not math.isfinite(charge) or charge == 0:
+        raise NoiseDataError("isf: the kick charge must be a non-zero number")
+    kicked_time = time if kicked_time is None else kicked_time
+
+    shifts, references = [], None
+    for rising in (True, False):
+        quiet_edges = crossings(time, quiet, rising)
+        kicked_edges = crossings(kicked_time, kicked, rising)
+        if quiet_edges.size != kicked_edges.size or quiet_edges.size < 3:
+            raise NoiseDataError("isf: the two runs have different crossing counts, so the kicks are too large")
+        shifts.append((quiet_edges, quiet_edges - kicked_edges))
+        if rising:
+            references = quiet_edges
+
+    def settled(before):
+        values = []
+        for edges, shift in shifts:
+            index = np.searchsorted(edges, before - KICK_WIDTH) - 1
+            if index < 0:
+                raise NoiseDataError("isf: a kick comes before the first crossing")
+            values.append(shift[index])
+        return float(np.mean(values))
+
+    period = float(np.median(np.diff(references)))
+    ends = list(kicks[1:]) + [references[-1] + period]
+    if ends[-1] - kicks[-1] < 3 * period:
+        raise NoiseDataError("isf: the run ends too soon after the last kick")
+    phases, values = [], []
+    for kick, end in zip(kicks, ends):
+        index = np.searchsorted(references, kick) - 1
+        if index < 0 or index + 1 >= references.size:
+            raise NoiseDataError("isf: a kick lies outside the crossings of the quiet run")
+        start, stop = references[index], references[index + 1]
+        phases.append(2 * np.pi * (kick - start) / (stop - start))
+        values.append(2 * np.pi * (settled(end) - settled(kick)) / period / charge)
+    order = np.argsort(phases)
+    return np.asarray(phases)[order], np.asarray(values)[order], period
+
+
+def periodic(phases, values, grid):
+    """Linear interpolation of samples over one cycle, wrapping at 2 pi."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values)
+    extended = np.concatenate([phases[-1:] - 2 * np.pi, phases, phases[:1] + 2 * np.pi])
+    around = np.concatenate([values[-1:], values, values[:1]])
+    if np.iscomplexobj(around):
+        return np.interp(grid, extended, around.real) + 1j * np.interp(grid, extended, around.imag)
+    return np.interp(grid, extended, around)
+
+
+def up_conversion(isf_phases, isf, noise_phases, white, groups, rest, points=512):
+    """Phase-rate densities (rad^2/s^2/Hz) of the white and flicker noise of the cycle.
+
+    white: S_i at each noise phase, A^2/Hz. groups: (transfer at each noise phase, source density)
+    for each signed flicker group. rest: unsigned flicker density at each noise phase, bounded by
+    the mean of |h| sqrt(S).
+    """
+    grid = 2 * np.pi * np.arange(points) / points
+    h = periodic(isf_phases, isf, grid)
+    white_rate = float(np.mean(h ** 2 * periodic(noise_phases, white, grid)))
+    flicker_rate = float(np.mean(np.abs(h) * np.sqrt(periodic(noise_phases, rest, grid)))) ** 2
+    for transfer, density in groups:
+        flicker_rate += abs(np.mean(h * periodic(noise_phases, transfer, grid))) ** 2 * density
+    return white_rate, flicker_rate
+
+
+# OSCILLATOR
+
+def _isf_runs(corner, band, vp, vi, period, charge, name):
+    times = kick_times(period)
+    stop = times[-1] + SETTLE_CYCLES * period
+    half = KICK_WIDTH / 2
+    waves = {}
+    for label, scale in (("quiet", 0.0), ("kicked", 1.0)):
+        # The quiet run carries the same pulse source at zero height, so both runs share their breakpoints
+        peak = scale * charge / half
+        points = " ".join(f"{t - half:.6e} 0 {t:.6e} {peak:.6e} {t + half:.6e} 0" for t in times)
+        extra = f"""ikick tank_n tank_p pwl(0 0 {points})
+.tran {NOMINAL_STEP:.6e} {stop:.6e} 0 {NOMINAL_STEP:.6e}
+.control
+set num_threads=1
+save tank_p tank_n
+run
+wrdata {name}_{label}.txt v(tank_p) v(tank_n)
+.endc"""
+        blocks.ngspice(corner, f"{name}_{label}", blocks.tank(corner, band, vp, vi, extra))
+        waves[label] = read_wrdata(corner.folder / f"{name}_{label}.txt")
+    return times, waves
+
+
+def read_wrdata(path):
+    """Time, tank_p and tank_n from an ngspice wrdata file of two vectors."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise NoiseDataError(f"{path}: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 100:
+        raise NoiseDataError(f"{path}: expected four columns of a transient, got {data.shape}")
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    return data[keep, 0], data[keep, 1], data[keep, 3]
+
+
+def _bias_point_noise(corner, band, vp, vi, levels, f0, name):
+    """S_i of the differential current into the held tank at each phase, and the signed tail transfers."""
+    f_low, f_high = FLICKER_FREQUENCIES
+    # Each noise run leaves its integrated plot current, and the spectra are the plot before it
+    script = ["set num_threads=1", "set filetype=ascii"]
+    for index, (tank_p, tank_n) in enumerate(levels):
+        script += [f"alter vhold_p dc = {tank_p:.5f}", f"alter vhold_n dc = {tank_n:.5f}",
+                   f"noise v(sense) vnoise_in dec 1 {f_low:g} {f_high:g} 1",
+                   "setplot previous", f"write {name}_flicker_{index}.raw",
+                   f"noise v(sense) vnoise_in lin 2 {f0:.6e} {2 * f0:.6e} 1",
+                   "setplot previous", f"write {name}_white_{index}.raw"]
+        for group in TAIL_GROUPS:
+            probe = PROBES[group].split()[0]
+            script += [f"alter @{probe}[acmag] = 1", f"ac lin 1 {f_high:g} {f_high:g}",
+                       "let part_re = real(v(sense))", "let part_im = imag(v(sense))",
+                       f"echo transfer {group} {index} $&part_re $&part_im", f"alter @{probe}[acmag] = 0"]
+    probes = "\n".join(PROBES.values())
+    # Sparse, because KLU breaks .noise
+    extra = f""".option sparse
+vhold_p tank_p 0 {levels[0][0]:.5f}
+vhold_n tank_n 0 {levels[0][1]:.5f}
+hsense_p sense_p 0 vhold_p 0.5
+hsense sense sense_p vhold_n -0.5
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1k
+{probes}
+.control
+""" + "\n".join(script) + "\n.endc"
+    log = blocks.ngspice(corner, name, blocks.tank(corner, band, vp, vi, extra, tank_ic=False))
+
+    transfers = {group: np.full(len(levels), np.nan, dtype=complex) for group in TAIL_GROUPS}
+    for group, index, real, imaginary in re.findall(r"(?m)^transfer (\w+) (\d+) (\S+) (\S+)$", log):
+        transfers[group][int(index)] = float(real) + 1j * float(imaginary)
+    if any(np.any(np.isnan(values)) for values in transfers.values()):
+        raise blocks.SimulationFailed(f"{name}: a probe transfer is missing from the log")
+
+    white = np.zeros(len(levels))
+    flicker = {group: np.zeros((len(levels), 2)) for group in list(TAIL_GROUPS) + ["rest"]}
+    for index in range(len(levels)):
+        plot = read_raw(corner.folder / f"{name}_flicker_{index}.raw")[0]
+        frequency, _, total_flicker = noise_parts(plot)
+        if not np.allclose(frequency, FLICKER_FREQUENCIES, rtol=1e-6):
+            raise blocks.SimulationFailed(f"{name}: flicker run at {frequency} Hz")
+        grouped = np.zeros(2)
+        for group, prefixes in TAIL_GROUPS.items():
+            flicker[group][index] = group_flicker(plot, prefixes)
+            grouped += flicker[group][index]
+        flicker["rest"][index] = np.maximum(total_flicker - grouped, 0)
+        _, total, _ = noise_parts(read_raw(corner.folder / f"{name}_white_{index}.raw")[0])
+        white[index] = total[0]
+    return white, flicker, transfers
+
+
+def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf"):
+    """Free-running phase noise of the oscillator on its band, an estimate from the simulated ISF and
+    the device noise at the cycle's bias points.
+
+    The white part is mean(h^2 S_i) / (2 (2 pi f)^2), with S_i taken at the carrier, where the coil's
+    series resistance shows its parallel equivalent. The flicker part is up-converted through the
+    ISF's mean with each tail group's signed transfer, plus a bound for every other device.
+    Only the differential part of each current is counted. At tt the ISF predicts 1.4 to 1.7 times
+    the shift that a DC current drawn from ib_vco gives (see pushing), so the tail-path flicker is
+    likely overstated by 3 to 5 dB.
+    """
+    f0 = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=NOMINAL_STEP)[0]
+    period = 1 / f0
+    kicks, waves = _isf_runs(corner, band, vp, vi, period, charge, name)
+    time, quiet_p, quiet_n = waves["quiet"]
+    kicked_time, kicked_p, kicked_n = waves["kicked"]
+    isf_phases, isf, measured_period = isf_from_runs(time, quiet_p - quiet_n, kicked_p - kicked_n, kicks, charge,
+                                                    kicked_time)
+    gaps = np.diff(np.concatenate([isf_phases, isf_phases[:1] + 2 * np.pi]))
+    if np.max(gaps) > 4 * 2 * np.pi / KICKS:
+        raise blocks.SimulationFailed(f"{name}: the kicks left a gap of {np.max(gaps) / (2 * np.pi):.2f} cycle")
+
+    # Tank voltages over the last quiet cycle
+    rises = crossings(time, quiet_p - quiet_n)
+    start, stop = rises[-2], rises[-1]
+    noise_phases = 2 * np.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
+    at = start + (stop - start) * noise_phases / (2 * np.pi)
+    levels = list(zip(np.interp(at, time, quiet_p), np.interp(at, time, quiet_n)))
+    white, flicker, transfers = _bias_point_noise(corner, band, vp, vi, levels, f0, f"{name}_noise")
+
+    rates = []
+    for column in range(2):
+        groups = []
+        for group in TAIL_GROUPS:
+            weight = np.abs(transfers[group]) ** 2
+            density = float(np.sum(flicker[group][:, column]) / np.sum(weight))
+            groups.append((transfers[group], density))
+        rates.append(up_conversion(isf_phases, isf, noise_phases, white, groups, flicker["rest"][:, column]))
+    white_rate = rates[1][0]
+    low, high = rates[0][1], rates[1][1]
+    if not (low > 0 and high > 0):
+        raise blocks.SimulationFailed(f"{name}: no flicker found in the oscillator's devices")
+    exponent = math.log(low / high) / math.log(FLICKER_FREQUENCIES[1] / FLICKER_FREQUENCIES[0])
+    if not 0.3 < exponent < 2.5:
+        raise blocks.SimulationFailed(f"{name}: the flicker falls as f^-{exponent:.2f}, outside any device model")
+    grid = 2 * np.pi * np.arange(512) / 512
+    result = {
+        "f0": f0, "period": measured_period, "kick_charge": charge, "kick_times": kicks,
+        "isf_phase": isf_phases, "isf": isf,
+        "isf_rms": float(np.sqrt(np.mean(periodic(isf_phases, isf, grid) ** 2))),
+        "isf_mean": float(np.mean(periodic(isf_phases, isf, grid))),
+        "noise_phase": noise_phases, "tank_levels": levels, "s_white": white,
+        "s_flicker": {group: values[:, 1] for group, values in flicker.items()}, "transfers": transfers,
+        "white": white_rate, "flicker": high, "flicker_frequency": FLICKER_FREQUENCIES[1],
+        "flicker_exponent": exponent,
+    }
+    result["phase_noise"] = lambda frequency: noise.free_running(result, frequency)
+    return result
+
+
+def pushing(corner, band, vp, vi, drawn=2e-6, name="pushing"):
+    """Tank frequency shift (Hz) for a DC current drawn from ib_vco, and the ISF's prediction of it.
+
+    A cross-check of the flicker up-conversion: the same tail-path transfer at DC, measured directly.
+    """
+    rises = (60, 110)
+    script = ["set num_threads=1"]
+    for index, current in enumerate((0.0, drawn)):
+        script += [f"alter idrawn dc = {current}", f"tran {NOMINAL_STEP:.6e} 40e-9 0 {NOMINAL_STEP:.6e}",
+                   "let tank = v(tank_p) - v(tank_n)", "let first = -1", "let last = -1",
+                   f"meas tran first when tank=0 rise={rises[0]}", f"meas tran last when tank=0 rise={rises[1]}",
+                   f"echo point {index} $&first $&last", "destroy all"]
+    extra = "idrawn ib_vco 0 dc 0\n.control\nsave tank_p tank_n\n" + "\n".join(script) + "\n.endc"
+    log = blocks.ngspice(corner, name, blocks.tank(corner, band, vp, vi, extra))
+    found = {int(index): (float(first), float(last))
+             for index, first, last in re.findall(r"(?m)^point (\d) (\S+) (\S+)$", log)}
+    if set(found) != {0, 1} or any(first <= 0 or last <= first for first, last in found.values()):
+        raise blocks.SimulationFailed(f"{name}: the tank did not oscillate through the run")
+    frequency = [(rises[1] - rises[0]) / (last - first) for first, last in (found[0], found[1])]
+    return frequency[1] - frequency[0]
+
+
+# PUMPS
+
+def pump_noise(corner, vcm, vmid, name="pump_noise"):
+    """Output noise current density of both pumps, A^2/Hz, with the output held at its lock level.
+
+    Each pump runs from the bias cell, the proportional one at ratio 1 held at vcm and the integral one
+    at ratio 0.1 held at vmid. "white" and "flicker" are for UP and DN both steered to the output, as
+    during the reset pulse, and "up_white" and "up_flicker" for UP alone.
+    """
+    start, stop, points = PUMP_FREQUENCIES
+    vdd = corner.vdd
+    states = {"both": (0, vdd), "up": (vdd, 0)}     # dnb, dn
+    script = ["set num_threads=1", "set filetype=ascii"]
+    for state, (dnb, dn) in states.items():
+        script += [f"alter vdnb dc = {dnb}", f"alter vdn dc = {dn}"]
+        for pump in ("proportional", "integral"):
+            script += [f"noise v(sense_{pump}) vnoise_in dec {points} {start:g} {stop:g} 1",
+                       "setplot previous", f"write {name}_{pump}_{state}.raw"]
+    body = f"""{blocks.includes(corner)}
+.option sparse
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+vload_vco ib_vco 0 0.8
+vload_div ib_div 0 0.8
+vload_bufi ib_bufi 0 0.8
+vload_bufq ib_bufq 0 0.8
+
+* STEERING
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 {vdd}
+vdnb dnb 0 0
+
+* PUMPS WITH HELD OUTPUTS
+xcpp up upb dn dnb out_proportional en ib_cpp vdd 0 cp
+xcpi up upb dn dnb out_integral en ib_cpi vdd 0 cp ratio=0.1
+vhold_proportional out_proportional 0 {vcm:.5f}
+vhold_integral out_integral 0 {vmid:.5f}
+hsense_proportional sense_proportional 0 vhold_proportional 1
+hsense_integral sense_integral 0 vhold_integral 1
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1k
+
+.control
+""" + "\n".join(script) + "\n.endc"
+    blocks.ngspice(corner, name, body)
+
+    result = {}
+    for pump in ("proportional", "integral"):
+        entry = {}
+        for state in states:
+            frequency, total, flicker = noise_parts(read_raw(corner.folder / f"{name}_{pump}_{state}.raw")[0])
+            prefix = "" if state == "both" else "up_"
+            entry[f"{prefix}white"] = np.maximum(total - flicker, 0)
+            entry[f"{prefix}flicker"] = flicker
+            entry["frequency"] = frequency
+        result[pump] = entry
+    return result
+
+
+def flicker_corner(frequency, white, flicker):
+    """Lowest frequency at which flicker falls to the white density, Hz (NaN if it never does)."""
+    below = np.nonzero(flicker <= white)[0]
+    if below.size == 0:
+        return math.nan
+    index = below[0]
+    if index == 0:
+        return float(frequency[0])
+    ratio = np.log(flicker / np.maximum(white, 1e-300))
+    share = ratio[index - 1] / (ratio[index - 1] - ratio[index])
+    return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+
+
+# BENCH
+
+def main():
+    """Print the oscillator and pump noise figures of the corner. The ISF is in rad/pC."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--linearity", action="store_true", help="repeat the ISF at half the kick charge")
+    parser.add_argument("--pushing", action="store_true", help="check the tail-path up-conversion against a DC shift")
+    options = parser.parse_args()
+    started = sum(os.times()[:4])
+    corner = blocks.Corner.from_environment()
+    vcm, vmid = blocks.bias_levels(corner)
+    band = blocks.lock_band(corner, vcm, vmid)["band"]
+
+    oscillator = oscillator_noise(corner, band, vcm, vmid)
+    pumps = pump_noise(corner, vcm, vmid)
+
+    print("noise_sources: every figure is an estimate from the simulated ISF and .noise of the schematic, "
+          "never the jitter of a transient", file=sys.stderr)
+    print(f"band = {band}")
+    print(f"f0_isf_ghz = {oscillator['f0'] / 1e9:.5f}")
+    print(f"kick_charge_fc = {oscillator['kick_charge'] * 1e15:.3f}")
+    print(f"isf_rms = {oscillator['isf_rms'] * 1e-12:.4f}")
+    print(f"isf_mean = {oscillator['isf_mean'] * 1e-12:.5f}")
+    pn = float(oscillator["phase_noise"](np.array([PN_OFFSET]))[0])
+    print(f"pn_1mhz_dbc_hz = {10 * math.log10(pn):.2f}")
+    white_only = oscillator["white"] / (2 * (2 * np.pi * PN_OFFSET) ** 2)
+    print(f"pn_1mhz_white_dbc_hz = {10 * math.log10(white_only):.2f}")
+    print(f"oscillator_flicker_exponent = {oscillator['flicker_exponent']:.3f}")
+    for pump, entry in pumps.items():
+        frequency = entry["frequency"]
+        at = np.argmin(np.abs(np.log(frequency / PN_OFFSET)))
+        density = entry["white"][at] + entry["flicker"][at]
+        print(f"{pump}_pump_noise_1mhz_pa_rthz = {math.sqrt(density) * 1e12:.3f}")
+        white = float(np.interp(np.log(1e7), np.log(frequency), entry["white"]))
+        print(f"{pump}_pump_white_10mhz_pa_rthz = {math.sqrt(white) * 1e12:.3f}")
+        print(f"{pump}_pump_flicker_corner_mhz = {flicker_corner(frequency, entry['white'], entry['flicker']) / 1e6:.3f}")
+
+    if options.pushing:
+        grid = 2 * np.pi * np.arange(512) / 512
+        h = periodic(oscillator["isf_phase"], oscillator["isf"], grid)
+        transfer = periodic(oscillator["noise_phase"], oscillator["transfers"]["reference"], grid)
+        predicted = abs(np.mean(h * transfer)) * np.sign(np.mean(h * transfer).real) * 2e-6 / (2 * np.pi)
+        print(f"pushing_2ua_khz = {pushing(corner, band, vcm, vmid) / 1e3:.1f}")
+        print(f"pushing_2ua_isf_khz = {predicted / 1e3:.1f}")
+
+    if options.linearity:
+        half = oscillator_noise(corner, band, vcm, vmid, charge=KICK_CHARGE / 2, name="isf_half")
+        grid = 2 * np.pi * np.arange(64) / 64
+        full = periodic(oscillator["isf_phase"], oscillator["isf"], grid)
+        other = periodic(half["isf_phase"], half["isf"], grid)
+        print(f"isf_half_charge_change_pct = {100 * np.max(np.abs(other - full)) / np.max(np.abs(full)):.2f}")
+    print(f"cpu_seconds = {sum(os.times()[:4]) - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.SimulationFailed, NoiseDataError, noise.NoiseError) as error:
+        print(f"noise_sources: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,189 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_model  # noqa: E402
+import noise  # noqa: E402
+
+CARRIER = 3.2e9
+GRID = np.logspace(3, np.log10(5e7), 60)
+
+
+def sigma(integral):
+    return math.sqrt(2 * integral) / (2 * math.pi * CARRIER)
+
+
+# LOOP FOR THE TRANSFERS
+def flat_pump(current):
+    return loop_model.Pump(voltage=[0.0, 1.8], up=[current] * 2, down=[current] * 2, switching_charge=0.0, leakage=0.0)
+
+
+def parameters():
+    vcm, vmid = 0.67, 0.83
+    oscillator = loop_model.MeasuredOscillator(
+        vp=[0.0, 1.8], f_vp=[3.2e9 - 100e6 * vcm, 3.2e9 + 100e6 * (1.8 - vcm)],
+        vi=[0.0, 1.8], f_vi=[3.2e9 - 200e6 * vmid, 3.2e9 + 200e6 * (1.8 - vmid)], vcm=vcm, vi_preset=vmid)
+    return loop_model.Parameters(flat_pump(200e-6), flat_pump(20e-6), oscillator, 20e3, 0.9e-12, 4e-12,
+                                 vcm, vmid, 0.3e-9)
+
+
+def oscillator(white=1e-4 * (2 * math.pi * 1e6) ** 2 * 2 * 1e-11, flicker=0.0):
+    return {"white": white, "flicker": flicker, "flicker_frequency": 1e6, "flicker_exponent": 1.0}
+
+
+def pumps(white=1e-23, flicker=0.0, frequency=(1e3, 1e8)):
+    table = {"frequency": np.array(frequency), "white": np.full(len(frequency), white),
+             "flicker": np.full(len(frequency), flicker)}
+    return {"proportional": dict(table), "integral": dict(table)}
+
+
+# JITTER INTEGRAL, KNOWN SPECTRA
+def test_flat_spectrum_gives_its_width():
+    table = {"frequency": GRID, "flat": np.full(GRID.size, 1e-12)}
+    result = noise.jitter(table)
+    assert result["flat"] == pytest.approx(sigma(1e-12 * (50e6 - 10e3)), rel=1e-9)
+
+
+def test_inverse_square_spectrum_is_set_by_the_low_edge():
+    # L(1 MHz) = -140 dBc/Hz falling at 20 dB a decade
+    table = {"frequency": GRID, "slope": 1e-2 / GRID ** 2}
+    result = noise.jitter(table)
+    assert result["slope"] == pytest.approx(sigma(1e-2 * (1 / 10e3 - 1 / 50e6)), rel=1e-6)
+    assert noise.jitter(table, f_low=20e3)["slope"] == pytest.approx(sigma(1e-2 * (1 / 20e3 - 1 / 50e6)), rel=1e-6)
+
+
+def test_each_source_and_the_total_are_returned():
+    table = {"frequency": GRID, "a": np.full(GRID.size, 1e-12), "b": np.full(GRID.size, 3e-12)}
+    table["total"] = table["a"] + table["b"]
+    result = noise.jitter(table)
+    assert result["total"] == pytest.approx(math.hypot(result["a"], result["b"]), rel=1e-9)
+    assert result["b"] == pytest.approx(math.sqrt(3) * result["a"], rel=1e-9)
+
+
+def test_band_outside_the_table_fails():
+    table = {"frequency": np.logspace(4.5, 8, 20), "flat": np.full(20, 1e-12)}
+    with pytest.raises(noise.NoiseError):
+        noise.jitter(table)
+
+
+@pytest.mark.parametrize("case", ["missing", "negative", "nan", "short", "unsorted", "empty"])
+def test_garbled_table_fails(case):
+    density = np.full(GRID.size, 1e-12)
+    table = {"frequency": GRID, "flat": density}
+    if case == "missing":
+        del table["frequency"]
+    elif case == "negative":
+        table["flat"] = -density
+    elif case == "nan":
+        table["flat"] = np.where(GRID > 1e6, np.nan, density)
+    elif case == "short":
+        table["flat"] = density[:-1]
+    elif case == "unsorted":
+        table["frequency"] = GRID[::-1]
+    elif case == "empty":
+        del table["flat"]
+    with pytest.raises(noise.NoiseError):
+        noise.jitter(table)
+
+
+# TRANSFER LIMITS
+def test_paths_add_up_to_the_open_loop():
+    p = parameters()
+    frequency = np.logspace(3, 7.6, 30)
+    paths = noise.transfers(p, frequency)
+    assert np.allclose(paths["proportional"] + paths["integral"], loop_model.open_loop(p, frequency))
+
+
+def test_oscillator_passes_above_the_bandwidth_and_is_suppressed_below():
+    p = parameters()
+    frequency = np.array([1e4, 1e5, 4e7])
+    table = noise.phase_noise(p, oscillator(), pumps(), 0.05, frequency)
+    ratio = table["oscillator"] / noise.free_running(oscillator(), frequency)
+    assert ratio[0] < 1e-3
+    assert ratio[1] < ratio[-1]
+    assert 0.8 < ratio[-1] < 1.25
+
+
+def test_reference_is_multiplied_by_n_squared_in_band():
+    p = parameters()
+    frequency = np.array([1e4, 4e7])
+    table = noise.phase_noise(p, oscillator(), pumps(), 0.05, frequency)
+    in_band = table["reference"][0] / noise.reference_profile(1e4)
+    assert in_band == pytest.approx(32 ** 2, rel=0.01)
+    assert table["reference"][1] < 0.2 * 32 ** 2 * noise.reference_profile(4e7)
+    assert table["divider_pfd"][0] == pytest.approx(32 ** 2 * 10 ** (noise.DIVIDER_PFD_FLOOR_DBC / 10), rel=0.01)
+
+
+def test_integral_pump_reaches_the_output_with_gain_n_over_ii_in_band():
+    p = parameters()
+    on_time, white = 0.05, 1e-23
+    table = noise.phase_noise(p, oscillator(), pumps(white=white), on_time, np.array([1e4, 1e5]))
+    expected = 0.5 * (2 * math.pi * 32 / 20e-6) ** 2 * on_time * white
+    assert table["integral_pump"][0] == pytest.approx(expected, rel=0.02)
+    assert table["proportional_pump"][0] < 0.01 * table["integral_pump"][0]
+
+
+def test_pump_flicker_is_weighted_by_the_square_of_the_on_time():
+    p = parameters()
+    frequency = np.array([1e4, 1e5])
+    white = noise.phase_noise(p, oscillator(), pumps(white=1e-23), 0.1, frequency)["integral_pump"]
+    flicker = noise.phase_noise(p, oscillator(), pumps(white=0.0, flicker=1e-23), 0.1, frequency)["integral_pump"]
+    assert flicker == pytest.approx(0.1 * white, rel=1e-9)
+
+
+def test_total_is_the_sum_of_the_sources():
+    table = noise.phase_noise(parameters(), oscillator(), pumps(), 0.05, np.logspace(4, 7, 10))
+    assert np.allclose(table["total"], sum(table[name] for name in noise.SOURCES))
+
+
+# MISSING OR GARBLED INPUT
+@pytest.mark.parametrize("case", ["no_integral", "short_table", "uncovered", "on_time", "nyquist", "oscillator"])
+def test_garbled_phase_noise_input_fails(case):
+    p = parameters()
+    frequency = np.logspace(4, 7, 10)
+    arguments = {"oscillator": oscillator(), "pumps": pumps(), "on_time": 0.05}
+    if case == "no_integral":
+        del arguments["pumps"]["integral"]
+    elif case == "short_table":
+        arguments["pumps"]["integral"]["white"] = np.array([1e-23])
+    elif case == "uncovered":
+        arguments["pumps"] = pumps(frequency=(1e5, 1e8))
+    elif case == "on_time":
+        arguments["on_time"] = 1.5
+    elif case == "nyquist":
+        frequency = np.logspace(4, 7.9, 10)
+    elif case == "oscillator":
+        del arguments["oscillator"]["white"]
+    with pytest.raises(noise.NoiseError):
+        noise.phase_noise(p, arguments["oscillator"], arguments["pumps"], arguments["on_time"], frequency)
+
+
+def test_table_is_written_in_dbc(tmp_path):
+    table = {"frequency": np.array([1e4, 1e5]), "total": np.array([1e-10, 1e-12])}
+    noise.write_table(table, tmp_path / "phase_noise.csv")
+    lines = (tmp_path / "phase_noise.csv").read_text().splitlines()
+    assert lines[0] == "frequency_hz,total_dbc_hz"
+    assert lines[2] == "100000,-120.000"
+
+
+def test_the_noisier_steering_state_is_taken():
+    p = parameters()
+    frequency = np.array([1e4, 1e5])
+    both = pumps(white=1e-23)
+    with_up = pumps(white=1e-23)
+    for entry in with_up.values():
+        entry["up_white"] = 4 * entry["white"]
+        entry["up_flicker"] = entry["flicker"]
+    base = noise.phase_noise(p, oscillator(), both, 0.05, frequency)["integral_pump"]
+    larger = noise.phase_noise(p, oscillator(), with_up, 0.05, frequency)["integral_pump"]
+    assert larger == pytest.approx(4 * base, rel=1e-9)
+
+
+def test_on_time_of_matched_pumps_is_the_reset_pulse():
+    assert noise.pump_on_time(parameters()) == pytest.approx(0.3e-9 / 10e-9, rel=1e-9)

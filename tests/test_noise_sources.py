@@ -1,0 +1,134 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import noise_sources  # noqa: E402
+
+FREQUENCY = 3.2e9
+PERIOD = 1 / FREQUENCY
+STEP = PERIOD / 200
+CHARGE = 5e-15
+
+
+def known_isf(phase):
+    """rad/C, with a mean so that a lost offset shows."""
+    return 1.2e12 * np.cos(phase) + 0.3e12 * np.sin(2 * phase) + 0.1e12
+
+
+def synthetic_runs(settling=1.5 * PERIOD, sign=1):
+    """A quiet sine and the same sine shifted by h(x) q after each kick, with a decaying AM-PM tail."""
+    kicks = noise_sources.kick_times(PERIOD)
+    time = np.arange(0, kicks[-1] + noise_sources.SETTLE_CYCLES * PERIOD, STEP)
+    phase_at_kick = np.mod(2 * np.pi * FREQUENCY * kicks, 2 * np.pi)
+    shifts = sign * known_isf(phase_at_kick) * CHARGE
+    extra = np.zeros_like(time)
+    for kick, shift in zip(kicks, shifts):
+        after = time > kick
+        extra[after] += shift * (1 - 0.5 * np.exp(-(time[after] - kick) / settling))
+    quiet = np.sin(2 * np.pi * FREQUENCY * time)
+    kicked = np.sin(2 * np.pi * FREQUENCY * time + extra)
+    return time, quiet, kicked, kicks, phase_at_kick
+
+
+# ISF FROM A KNOWN PHASE SHIFT
+def test_isf_matches_the_known_shift_at_each_phase():
+    time, quiet, kicked, kicks, phase_at_kick = synthetic_runs()
+    phases, isf, period = noise_sources.isf_from_runs(time, quiet, kicked, kicks, CHARGE)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert np.allclose(phases, np.sort(phase_at_kick), atol=2e-3)
+    assert np.allclose(isf, known_isf(phases), rtol=0, atol=0.01 * 1.2e12)
+
+
+def test_a_lagging_kick_gives_a_negative_isf():
+    time, quiet, kicked, kicks, _ = synthetic_runs(sign=-1)
+    phases, isf, _ = noise_sources.isf_from_runs(time, quiet, kicked, kicks, CHARGE)
+    assert np.allclose(isf, -known_isf(phases), rtol=0, atol=0.01 * 1.2e12)
+
+
+def test_isf_fails_when_the_kicks_slip_a_cycle():
+    time, quiet, kicked, kicks, _ = synthetic_runs()
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.isf_from_runs(time, quiet, kicked[: time.size // 2], kicks, CHARGE, time[: time.size // 2])
+
+
+def test_isf_fails_without_a_charge():
+    time, quiet, kicked, kicks, _ = synthetic_runs()
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.isf_from_runs(time, quiet, kicked, kicks, 0.0)
+
+
+def test_crossings_of_a_sine():
+    time = np.arange(0, 20 * PERIOD, STEP)
+    rising = noise_sources.crossings(time, np.sin(2 * np.pi * FREQUENCY * time + 0.3))
+    falling = noise_sources.crossings(time, np.sin(2 * np.pi * FREQUENCY * time + 0.3), rising=False)
+    expected = (np.arange(1, 21) - 0.3 / (2 * np.pi)) * PERIOD
+    assert np.allclose(rising, expected[: rising.size], atol=1e-15)
+    assert np.allclose(rising - falling[: rising.size], PERIOD / 2, atol=1e-15)
+
+
+# UP-CONVERSION, KNOWN MEANS
+def test_white_rate_is_the_mean_of_h_squared_s():
+    phases = 2 * np.pi * np.arange(32) / 32
+    noise_phases = 2 * np.pi * np.arange(16) / 16
+    white = 1e-22 * (1 + np.cos(noise_phases) ** 2)
+    rate, flicker = noise_sources.up_conversion(phases, 1e12 * np.cos(phases), noise_phases, white, [],
+                                                np.zeros(16))
+    # mean of cos^2 (1 + cos^2) is 1/2 + 3/8
+    assert rate == pytest.approx(1e24 * 1e-22 * 0.875, rel=0.02)
+    assert flicker == 0
+
+
+def test_signed_flicker_keeps_the_sign_of_its_transfer():
+    phases = 2 * np.pi * (np.arange(64) + 0.5) / 64
+    noise_phases = 2 * np.pi * (np.arange(64) + 0.5) / 64
+    isf = 1e12 * np.cos(phases)
+    transfer = np.sign(np.cos(noise_phases))
+    _, signed = noise_sources.up_conversion(phases, isf, noise_phases, np.zeros(64), [(transfer, 1e-20)], np.zeros(64))
+    assert signed == pytest.approx((1e12 * 2 / np.pi) ** 2 * 1e-20, rel=0.01)
+    # the same transfer with one half reversed cancels
+    _, cancelled = noise_sources.up_conversion(phases, isf, noise_phases, np.zeros(64),
+                                               [(np.abs(transfer), 1e-20)], np.zeros(64))
+    assert cancelled < 1e-3 * signed
+
+
+def test_unsigned_rest_is_bounded_with_the_magnitude_of_h():
+    phases = 2 * np.pi * (np.arange(64) + 0.5) / 64
+    _, bound = noise_sources.up_conversion(phases, 1e12 * np.cos(phases), phases, np.zeros(64), [], np.full(64, 1e-20))
+    assert bound == pytest.approx((1e12 * 2 / np.pi) ** 2 * 1e-20, rel=0.01)
+
+
+def test_flicker_corner_of_a_one_over_f_table():
+    frequency = np.logspace(3, 8, 51)
+    corner = noise_sources.flicker_corner(frequency, np.full(51, 1e-24), 1e-24 * 2.5e5 / frequency)
+    assert corner == pytest.approx(2.5e5, rel=1e-6)
+
+
+# RAW FILES
+def test_raw_file_is_read():
+    plot = noise_sources.read_raw(ROOT / "tests" / "cases" / "noise_raw_small.raw")[0]
+    frequency, total, flicker = noise_sources.noise_parts(plot)
+    assert np.allclose(frequency, [1e3, 1e4])
+    assert total[1] == pytest.approx(3.7e-11 ** 2)
+    assert flicker[0] == pytest.approx(1.17e-10 ** 2)
+
+
+@pytest.mark.parametrize("name", ["noise_raw_truncated.raw", "noise_raw_nan.raw", "absent.raw"])
+def test_garbled_raw_file_fails(name):
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.read_raw(ROOT / "tests" / "cases" / name)
+
+
+def test_plot_without_device_contributions_fails():
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.noise_parts({"frequency": np.array([1e3]), "onoise_spectrum": np.array([1e-10])})
+
+
+def test_wrdata_with_wrong_columns_fails():
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.read_wrdata(ROOT / "tests" / "cases" / "wrdata_three_columns.txt")
