@@ -9,8 +9,8 @@
 .param l_deg={4.2836/ratio-1.2836}
 .param w_swp={24*ratio} nf_swp={max(1,floor(4*ratio+0.5))}
 .param w_swn={8*ratio} nf_swn={max(1,floor(2*ratio+0.5))}
-.param w_cp={14*ratio} nf_cp={max(1,floor(2*ratio+0.5))}
-.param w_cn={4.2*ratio} nf_cn=1
+.param w_cp={28*ratio} nf_cp={max(1,floor(2*ratio+0.5))}
+.param w_cn={max(0.42,2.1*ratio)} nf_cn=1
 .param w_nt={16*ratio} nf_nt={max(1,floor(2*ratio+0.5))}
 .param w_ni={16*ratio} nf_ni={max(1,floor(2*ratio+0.5))}
 .param w_nl={16*ratio} nf_nl={max(1,floor(2*ratio+0.5))}
@@ -18,6 +18,9 @@
 .param w_pi={32*ratio} nf_pi={max(1,floor(4*ratio+0.5))}
 .param w_pl={8*ratio} nf_pl={max(1,floor(2*ratio+0.5))}
 .param w_hold={16*sqrt(ratio)}
+.param w_nref={0.875*w_n}
+.param w_trim={max(0.42,4*ratio)}
+.param w_ctrl={22.21*sqrt(ratio)}
 
 * ENABLE
 xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum size
@@ -35,7 +38,8 @@ cw_nbias nbias vss 5f  $ wire estimate
 cw_ib_s ib_s vss 2f  $ wire estimate
 
 * PMOS REFERENCE
-xnref pbias nbias nref_s vss sky130_fd_pr__nfet_01v8 w={w_n} l=2 nf={nf_n} ad={0.29*w_n} as={0.29*w_n} pd={2*(w_n/nf_n+0.29)*ceil(nf_n/2)} ps={2*(w_n/nf_n+0.29)*ceil(nf_n/2)}  $ copy of the sink
+xnref pbias nbias nref_s vss sky130_fd_pr__nfet_01v8 w={w_nref} l=2 nf={nf_n} ad={0.29*w_nref} as={0.29*w_nref} pd={2*(w_nref/nf_n+0.29)*ceil(nf_n/2)} ps={2*(w_nref/nf_n+0.29)*ceil(nf_n/2)}  $ 7/8 of the sink, the trim device adds the rest
+xtrim pbias ctrl vss vss sky130_fd_pr__nfet_01v8 w={w_trim} l=2 ad={0.29*w_trim} as={0.29*w_trim} pd={2*(w_trim+0.29)} ps={2*(w_trim+0.29)}  $ about 25 uA times ratio, set by the matching loop
 xrdeg_nref nref_s vss vss sky130_fd_pr__res_high_po_5p73 l={l_deg}  $ same degeneration as the sink
 xpdiode pbias pbias pref_s vdd sky130_fd_pr__pfet_01v8 w={w_p} l=2 nf={nf_p} ad={0.29*w_p} as={0.29*w_p} pd={2*(w_p/nf_p+0.29)*ceil(nf_p/2)} ps={2*(w_p/nf_p+0.29)*ceil(nf_p/2)}  $ Vov about 0.15 V
 xrdeg_pref vdd pref_s vss sky130_fd_pr__res_high_po_5p73 l={l_deg}  $ same degeneration as the source
@@ -60,9 +64,10 @@ xup_out out upb source vdd sky130_fd_pr__pfet_01v8 w={w_swp} l=0.15 nf={nf_swp} 
 xup_dummy dummy up source vdd sky130_fd_pr__pfet_01v8 w={w_swp} l=0.15 nf={nf_swp} ad={0.29*w_swp} as={0.29*w_swp} pd={2*(w_swp/nf_swp+0.29)*ceil(nf_swp/2)} ps={2*(w_swp/nf_swp+0.29)*ceil(nf_swp/2)}  $ matches xup_out
 xdn_out out dn sink vss sky130_fd_pr__nfet_01v8 w={w_swn} l=0.15 nf={nf_swn} ad={0.29*w_swn} as={0.29*w_swn} pd={2*(w_swn/nf_swn+0.29)*ceil(nf_swn/2)} ps={2*(w_swn/nf_swn+0.29)*ceil(nf_swn/2)}  $ about 50 mV drop
 xdn_dummy dummy dnb sink vss sky130_fd_pr__nfet_01v8 w={w_swn} l=0.15 nf={nf_swn} ad={0.29*w_swn} as={0.29*w_swn} pd={2*(w_swn/nf_swn+0.29)*ceil(nf_swn/2)} ps={2*(w_swn/nf_swn+0.29)*ceil(nf_swn/2)}  $ matches xdn_out
-* half-size shorted switches on out, gated by the complements, take back the channel charge of the output switches
-xcancel_up out up out vdd sky130_fd_pr__pfet_01v8 w={w_cp} l=0.15 nf={nf_cp} ad={0.29*w_cp} as={0.29*w_cp} pd={2*(w_cp/nf_cp+0.29)*ceil(nf_cp/2)} ps={2*(w_cp/nf_cp+0.29)*ceil(nf_cp/2)}  $ a little over half of xup_out, to balance the slow and typical corners
-xcancel_dn out dnb out vss sky130_fd_pr__nfet_01v8 w={w_cn} l=0.15 nf={nf_cn} ad={0.29*w_cn} as={0.29*w_cn} pd={2*(w_cn/nf_cn+0.29)*ceil(nf_cn/2)} ps={2*(w_cn/nf_cn+0.29)*ceil(nf_cn/2)}  $ about half of xdn_out, 0.42 um at ratio 0.1
+* shorted switches on out, gated by the complements, take back the channel charge of the output switches.
+* The UP drivers cross low and the DN drivers high, so the two sides need unequal cancel devices.
+xcancel_up out up out vdd sky130_fd_pr__pfet_01v8 w={w_cp} l=0.15 nf={nf_cp} ad={0.29*w_cp} as={0.29*w_cp} pd={2*(w_cp/nf_cp+0.29)*ceil(nf_cp/2)} ps={2*(w_cp/nf_cp+0.29)*ceil(nf_cp/2)}  $ set by simulation with the currents matched, net switching charge near zero at slow
+xcancel_dn out dnb out vss sky130_fd_pr__nfet_01v8 w={w_cn} l=0.15 nf={nf_cn} ad={0.29*w_cn} as={0.29*w_cn} pd={2*(w_cn/nf_cn+0.29)*ceil(nf_cn/2)} ps={2*(w_cn/nf_cn+0.29)*ceil(nf_cn/2)}  $ a quarter of xdn_out, held at 0.42 um at ratio 0.1
 cw_out out vss 5f  $ wire estimate
 cw_dummy dummy vss {1f+4f*ratio}  $ wire estimate
 
@@ -83,5 +88,61 @@ cw_ntail ntail vss 2f  $ wire estimate
 cw_ptail ptail vss 2f  $ wire estimate
 cw_nload nload vss 2f  $ wire estimate
 cw_pload pload vss 2f  $ wire estimate
+
+* MATCHING REPLICA
+* The source, both switches on and the sink in series. The amplifier below moves the PMOS reference
+* current until rep_mid sits at out, so up equals down at the output voltage, even where the sink or the
+* source leaves saturation near 0.3 or 1.4 V.
+xrep_source rep_p pbias rep_source_s vdd sky130_fd_pr__pfet_01v8 w={w_p} l=2 nf={nf_p} ad={0.29*w_p} as={0.29*w_p} pd={2*(w_p/nf_p+0.29)*ceil(nf_p/2)} ps={2*(w_p/nf_p+0.29)*ceil(nf_p/2)}  $ copy of xsource
+xrdeg_rep_source vdd rep_source_s vss sky130_fd_pr__res_high_po_5p73 l={l_deg}  $ same degeneration
+xrep_up rep_mid vss rep_p vdd sky130_fd_pr__pfet_01v8 w={w_swp} l=0.15 nf={nf_swp} ad={0.29*w_swp} as={0.29*w_swp} pd={2*(w_swp/nf_swp+0.29)*ceil(nf_swp/2)} ps={2*(w_swp/nf_swp+0.29)*ceil(nf_swp/2)}  $ copy of xup_out, on
+xrep_dn rep_mid vdd rep_n vss sky130_fd_pr__nfet_01v8 w={w_swn} l=0.15 nf={nf_swn} ad={0.29*w_swn} as={0.29*w_swn} pd={2*(w_swn/nf_swn+0.29)*ceil(nf_swn/2)} ps={2*(w_swn/nf_swn+0.29)*ceil(nf_swn/2)}  $ copy of xdn_out, on
+xrep_sink rep_n nbias rep_sink_s vss sky130_fd_pr__nfet_01v8 w={w_n} l=2 nf={nf_n} ad={0.29*w_n} as={0.29*w_n} pd={2*(w_n/nf_n+0.29)*ceil(nf_n/2)} ps={2*(w_n/nf_n+0.29)*ceil(nf_n/2)}  $ copy of xsink
+xrdeg_rep_sink rep_sink_s vss vss sky130_fd_pr__res_high_po_5p73 l={l_deg}  $ same degeneration
+xrz rep_mid rep_z vss sky130_fd_pr__res_high_po_0p35 l=191  $ 200 kOhm, zero of the matching loop
+xcz1 rep_z vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF, zero near 0.4 MHz with xrz
+xcz2 rep_z vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF
+cw_rep_mid rep_mid vss 3f  $ wire estimate
+cw_rep_p rep_p vss 2f  $ wire estimate
+cw_rep_n rep_n vss 2f  $ wire estimate
+
+* MATCHING AMPLIFIER
+* Symmetrical OTA with both input pairs, so it works from 0.3 to 1.4 V. ctrl rises when rep_mid sits
+* below out. Each of ota_pa and ota_pb carries one current of each pair, so both devices of a pair see
+* the same drain and the offset stays near 3 mV. The amplifier and xrz, xcz are the same in both pumps
+* while the trim device and xcctrl follow ratio, so the loop crosses over near 1 to 3 MHz in both.
+xota_ntail ota_ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.3 uA
+xota_ptail ota_ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.3 uA, sets the loop gain with xcctrl
+xna_out ota_pa out ota_ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input pair
+xna_rep ota_pb rep_mid ota_ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input pair
+xpa_out ota_nc out ota_ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair
+xpa_rep ota_nd rep_mid ota_ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair
+xnc_d ota_nc ota_nc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold keeps xpa_out saturated at 0.3 V
+xnd_d ota_nd ota_nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches xnc_d
+xturn_c ota_pb ota_nc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ xpa_out current into ota_pb
+xturn_d ota_pa ota_nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ xpa_rep current into ota_pa
+xpa_d ota_pa ota_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low threshold keeps xna_out saturated at 1.4 V
+xpb_d ota_pb ota_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches xpa_d
+xfold ota_ng ota_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of xpb_d
+xng_d ota_ng ota_ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ folds the ota_pb current down
+xctrl_p ctrl ota_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output, copy of xpa_d
+xctrl_n ctrl ota_ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output, copy of xng_d
+xctrl_off ctrl en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ trim off when disabled
+xcctrl1 ctrl vss sky130_fd_pr__cap_mim_m3_1 w={w_ctrl} l={w_ctrl}  $ 1 pF times ratio, dominant pole of the matching loop
+xcctrl2 ctrl vss sky130_fd_pr__cap_mim_m3_1 w={w_ctrl} l={w_ctrl}  $ 1 pF times ratio
+xcctrl3 ctrl vss sky130_fd_pr__cap_mim_m3_1 w={w_ctrl} l={w_ctrl}  $ 1 pF times ratio
+xcctrl4 ctrl vss sky130_fd_pr__cap_mim_m3_1 w={w_ctrl} l={w_ctrl}  $ 1 pF times ratio
+xcctrl5 ctrl vss sky130_fd_pr__cap_mim_m3_1 w={w_ctrl} l={w_ctrl}  $ 1 pF times ratio
+xcctrl6 ctrl vss sky130_fd_pr__cap_mim_m3_1 w={w_ctrl} l={w_ctrl}  $ 1 pF times ratio
+xcctrl7 ctrl vss sky130_fd_pr__cap_mim_m3_1 w={w_ctrl} l={w_ctrl}  $ 1 pF times ratio
+xcctrl8 ctrl vss sky130_fd_pr__cap_mim_m3_1 w={w_ctrl} l={w_ctrl}  $ 1 pF times ratio
+cw_ctrl ctrl vss 2f  $ wire estimate
+cw_ota_ntail ota_ntail vss 1f  $ wire estimate
+cw_ota_ptail ota_ptail vss 1f  $ wire estimate
+cw_ota_pa ota_pa vss 1f  $ wire estimate
+cw_ota_pb ota_pb vss 1f  $ wire estimate
+cw_ota_nc ota_nc vss 1f  $ wire estimate
+cw_ota_nd ota_nd vss 1f  $ wire estimate
+cw_ota_ng ota_ng vss 1f  $ wire estimate
 
 .ends cp

@@ -1,0 +1,584 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+
+REF_PERIOD = 10e-9
+EDGE = 40e-12            # source rise and fall
+SOURCE_OHMS = 50
+FIRST_EDGE = 3e-9        # first reference edge at the source
+COMPLIANCE = (0.3, 1.4)
+REPORTED = (0.3, 0.9, 1.4)
+TABLE_POINTS = 30
+MATCH_STEP = 0.05
+
+# PFD CHARGE RUNS
+CHARGE_CYCLES = 5        # the last full cycle is integrated
+CHARGE_STEP = 10e-12
+QUIET_LEAD = 3e-9        # a cycle's window opens this long before its reference edge
+E0_PROBE = 30e-12        # second phase offset of the e0 search
+E0_TOLERANCE = 0.01e-15  # integral pump's net charge a cycle left at e0
+
+# RIPPLE RUNS
+RIPPLE_STEP = 12.5e-12   # the largest step of the tank curves, so Kv and the ripple see the same tank
+SETTLE_CYCLES = 4
+RIPPLE_CYCLES = 10
+HARMONICS = 8
+KV_DELTA = 0.05          # vp and vi either side of the lock point for Kvp and Kvi
+VI_SPREAD = 0.1          # vi either side of vmid for the lock vi
+TANK_PERIOD = 1 / 3.2e9  # boxcar that takes the tank's own harmonics off vp and vi
+WELL_FREQUENCY = 6.4e9   # the tank's common mode on the varactor wells
+BARE_WELL_RIPPLE = (35e-3, 12e-3)  # on vp and vi in the tt run with the wells straight on the filter
+
+# Top-level wire estimates (circuits/pll.spice)
+TOP_WIRES = """cw_vp vp 0 4f
+cw_vi vi 0 4f
+cw_up up 0 6f
+cw_upb upb 0 6f
+cw_dn dn 0 6f
+cw_dnb dnb 0 6f
+cw_ref ref 0 5f
+cw_fb fb 0 8f
+cw_vcm vcm 0 6f"""
+
+
+class OutputError(blocks.SimulationFailed):
+    """An ngspice run left output that cannot be read."""
+
+
+# READING NGSPICE OUTPUT
+
+def read_points(log, tag, count, fields):
+    """Rows `tag index value...` from a log, indexed 0 to count - 1, each with `fields` finite numbers."""
+    rows = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != tag:
+            continue
+        if len(parts) != fields + 2 or not parts[1].isdigit():
+            raise OutputError(f"{tag}: cannot read the line '{line.strip()}'")
+        try:
+            values = [float(part) for part in parts[2:]]
+        except ValueError:
+            raise OutputError(f"{tag}: cannot read the line '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise OutputError(f"{tag}: a value is not a number in '{line.strip()}'")
+        rows[int(parts[1])] = values
+    missing = [index for index in range(count) if index not in rows]
+    if missing:
+        raise OutputError(f"{tag}: no result for points {missing}")
+    return [rows[index] for index in range(count)]
+
+
+def read_table(path, columns):
+    """Scale and `columns` vectors of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise OutputError(f"{path}: {error}") from None
+    if len(lines) < 3:
+        raise OutputError(f"{path}: fewer than two rows")
+    try:
+        table = np.array([[float(part) for part in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise OutputError(f"{path}: a row cannot be read") from None
+    if table.ndim != 2 or table.shape[1] != columns + 1:
+        raise OutputError(f"{path}: expected {columns + 1} columns of scale and values")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise OutputError(f"{path}: a value is not a number or time does not increase")
+    return table[:, 0], [table[:, index + 1] for index in range(columns)]
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in the given direction, linearly interpolated."""
+    value = np.asarray(value, float)
+    if rising:
+        index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        index = np.nonzero((value[:-1] > level) & (value[1:] <= level))[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_after(edges, start, name):
+    later = edges[edges >= start]
+    if later.size == 0:
+        raise OutputError(f"no {name} edge after {start * 1e9:.2f} ns")
+    return float(later[0])
+
+
+def integral(time, value, start, stop):
+    """Trapezoidal integral of value from start to stop, with both ends interpolated."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise OutputError(f"the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+# SPUR ARITHMETIC
+
+def harmonics(time, value, start, period, cycles, count):
+    """Complex peak amplitude of value at n / period for n = 1 to count, over whole periods from start.
+
+    A straight line is fitted with the harmonics, so a slow drift of the node does not show as ripple.
+    """
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1]:
+        raise OutputError(f"the ripple window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the run")
+    grid = start + (np.arange(cycles * 400) + 0.5) * period / 400
+    sampled = np.interp(grid, time, value)
+    phase = 2 * np.pi * np.outer((grid - start) / period, np.arange(1, count + 1))
+    basis = np.hstack([np.ones((grid.size, 1)), ((grid - start) / period)[:, None], np.cos(phase), np.sin(phase)])
+    fit = np.linalg.lstsq(basis, sampled, rcond=None)[0]
+    return fit[2:2 + count] - 1j * fit[2 + count:]
+
+
+def sidebands_dbc(kvp, kvi, ripple_vp, ripple_vi, f_ref):
+    """Sideband level of each harmonic, dBc, from the phasors of vp and vi (V peak) and the gains (Hz/V).
+
+    A frequency ripple of peak F at n * f_ref gives sidebands of F / (2 n f_ref) each.
+    """
+    ripple_vp, ripple_vi = np.asarray(ripple_vp, complex), np.asarray(ripple_vi, complex)
+    if ripple_vp.shape != ripple_vi.shape or ripple_vp.size == 0:
+        raise ValueError("vp and vi need the same, non-zero number of harmonics")
+    order = np.arange(1, ripple_vp.size + 1)
+    deviation = np.abs(kvp * ripple_vp + kvi * ripple_vi)
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(deviation / (2 * order * f_ref))
+
+
+def at_outputs(level):
+    """Sideband level at the 1.6 GHz outputs, where the divide by 2 halves the deviation."""
+    return level - 20 * math.log10(2)
+
+
+def worst(levels):
+    """Highest level and its harmonic number (1 for the first)."""
+    levels = np.asarray(levels, float)
+    if levels.size == 0 or np.any(np.isnan(levels)):
+        raise ValueError("no sideband levels to pick from")
+    index = int(np.argmax(levels))
+    return float(levels[index]), index + 1
+
+
+def mismatch_pct(up, down):
+    """Largest |up - down| as a share of their mean, percent."""
+    up, down = np.asarray(up, float), np.asarray(down, float)
+    if up.shape != down.shape or up.size == 0 or np.any(up + down <= 0):
+        raise ValueError("up and down need the same, non-zero number of positive currents")
+    return float(np.max(200 * np.abs(up - down) / (up + down)))
+
+
+def switching_charge(net, offset, reset, up, down, leakage, period=REF_PERIOD):
+    """What a cycle's net charge (C) holds beyond the pump currents over their on-times and the leakage.
+
+    With the feedback late (offset > 0) UP is on for reset + offset and DN for reset, and the other way
+    round with it early. The leakage flows for the rest of the period.
+    """
+    pumped = up * (reset + max(offset, 0)) - down * (reset + max(-offset, 0))
+    return net - pumped - leakage * (period - reset - abs(offset))
+
+
+def locked_offset(at_zero, up, down):
+    """Phase offset e0 (s) at which a pump whose net charge a cycle is at_zero (C) at e = 0 nets nothing.
+
+    With the feedback late (e > 0) the up current runs e longer, and with it early the down current does.
+    """
+    slope = up if at_zero < 0 else down
+    if slope <= 0:
+        raise ValueError("the pump has no current to cancel its offset charge")
+    return -at_zero / slope
+
+
+# DECK PIECES
+
+def bias_with_loads(corner):
+    """The bias cell with the outputs that feed no pump held at their loads' levels."""
+    vdd = corner.vdd
+    return f"""* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+vload_vco ib_vco 0 0.8
+vload_div ib_div 0 0.8
+vload_bufi ib_bufi 0 0.8
+vload_bufq ib_bufq 0 0.8"""
+
+
+def clocks(corner, offset):
+    """Reference and feedback from pulse sources through 50 ohm into kit buffers, fb late by offset."""
+    vdd, high = corner.vdd, REF_PERIOD / 2 - EDGE
+    return f"""* REFERENCE AND FEEDBACK
+vref_source ref_source 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {EDGE} {EDGE} {high:.6e} {REF_PERIOD})
+rref_source ref_source ref_in {SOURCE_OHMS}
+xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
+vfb_source fb_source 0 pulse(0 {vdd} {FIRST_EDGE + offset:.6e} {EDGE} {EDGE} {high:.6e} {REF_PERIOD})
+rfb_source fb_source fb_in {SOURCE_OHMS}
+xfb_buffer fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2"""
+
+
+def pumps(corner, out_p, out_i):
+    vdd = corner.vdd
+    return f"""* PFD AND PUMPS
+vcp_en cp_en_source 0 {vdd}
+xcp_en_driver cp_en_source 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
+xpfd ref fb up upb dn dnb cp_en vdd 0 pfd
+xcpp up upb dn dnb {out_p} bias_en ib_cpp vdd 0 cp
+xcpi up upb dn dnb {out_i} bias_en ib_cpi vdd 0 cp ratio=0.1"""
+
+
+def check_offset(offset):
+    if not -REF_PERIOD / 4 < offset < REF_PERIOD / 4:
+        raise ValueError(f"phase offset {offset * 1e12:.0f} ps is outside a quarter of the reference period")
+
+
+# STATIC CURRENTS
+
+def pump_tables(corner, vcm, vmid, voltages=None, name="pump_tables"):
+    """Up and down currents of both pumps against their output voltage, the output forced by a source.
+
+    up and down are steered by static levels through kit buffers, and the pumps run from the bias cell.
+    """
+    vdd = corner.vdd
+    if voltages is None:
+        voltages = np.linspace(0.1, vdd - 0.1, TABLE_POINTS)
+    voltages = np.asarray(sorted(set(float(v) for v in voltages)))
+    if voltages.size == 0 or voltages[0] < 0 or voltages[-1] > vdd:
+        raise ValueError("the table voltages must lie within the supply")
+
+    states = {"up": (vdd, 0, 0, vdd), "down": (0, vdd, vdd, 0)}
+    lines = []
+    for state, levels in states.items():
+        for name, level in zip(("up", "upb", "dn", "dnb"), levels):
+            lines.append(f"alter vs_{name} dc = {level}")
+        for index, voltage in enumerate(voltages):
+            lines.append(f"""alter vforce_p dc = {voltage:.6f}
+alter vforce_i dc = {voltage:.6f}
+op
+let current_p = i(vforce_p)
+let current_i = i(vforce_i)
+echo {state} {index} $&current_p $&current_i
+destroy all""")
+    steering = "\n".join(f"vs_{name} s_{name} 0 0\nxs_{name} s_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
+                         for name in ("up", "upb", "dn", "dnb"))
+    log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
+{bias_with_loads(corner)}
+.nodeset v(vcm)={vcm} v(vmid)={vmid}
+
+* STEERING
+{steering}
+
+* PUMPS WITH THEIR OUTPUTS FORCED
+xcpp up upb dn dnb out_p bias_en ib_cpp vdd 0 cp
+xcpi up upb dn dnb out_i bias_en ib_cpi vdd 0 cp ratio=0.1
+vforce_p out_p 0 0.9
+vforce_i out_i 0 0.9
+
+.control
+{chr(10).join(lines)}
+.endc""")
+
+    # i(vforce) is the current the pump pushes into the forced node
+    up = np.array(read_points(log, "up", voltages.size, 2))
+    down = -np.array(read_points(log, "down", voltages.size, 2))
+    return {"voltage": voltages,
+            "proportional": {"up": up[:, 0], "down": down[:, 0]},
+            "integral": {"up": up[:, 1], "down": down[:, 1]}}
+
+
+# PFD CHARGES
+
+def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0)):
+    """One transient a phase offset with vp and vi forced, then the idle currents with the PFD in reset.
+
+    vp is forced at vcm and the filter's resistor has both ends on it, so it carries nothing, while vi keeps
+    the hold gate to vmid that it has in the IP. ripple (V peak on vp and vi) adds the tank's common mode
+    at twice the oscillation frequency to the forced levels.
+    """
+    stop = FIRST_EDGE + CHARGE_CYCLES * REF_PERIOD
+    runs = []
+    for index, offset in enumerate(offsets):
+        check_offset(offset)
+        high = REF_PERIOD / 2 - EDGE
+        runs.append(f"""alter @vfb_source[pulse] = [ 0 {corner.vdd} {FIRST_EDGE + offset:.6e} {EDGE} {EDGE} {high:.6e} {REF_PERIOD} ]
+tran {CHARGE_STEP} {stop:.6e} 0 {CHARGE_STEP}
+wrdata {name}_{index}.txt v(ref) v(fb) v(dn) i(vforce_vp) i(vforce_vi)
+destroy all""")
+    log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
+{bias_with_loads(corner)}
+.nodeset v(vcm)={vcm} v(vmid)={vmid}
+
+{clocks(corner, offsets[0])}
+
+{pumps(corner, "vp", "vi")}
+{TOP_WIRES}
+
+* FILTER AND FORCED OUTPUTS
+xfilter vp vi vp vmid hold vdd 0 loop_filter
+vhold hold 0 0
+vforce_vp vp 0 dc {vcm:.6f} sin({vcm:.6f} {ripple[0]:.6e} {WELL_FREQUENCY:.6e})
+vforce_vi vi 0 dc {vi:.6f} sin({vi:.6f} {ripple[1]:.6e} {WELL_FREQUENCY:.6e})
+
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+alter vcp_en dc = 0
+op
+let idle_p = i(vforce_vp)
+let idle_i = i(vforce_vi)
+echo idle 0 $&idle_p $&idle_i
+.endc""")
+    idle = read_points(log, "idle", 1, 2)[0]
+    return [read_run(corner.folder / f"{name}_{index}.txt", corner.vdd) for index in range(len(offsets))], idle
+
+
+def read_run(path, vdd):
+    """Phase offset at the PFD pins, reset pulse and net charge of both pumps over the last full cycle.
+
+    The reset pulse is taken from the DN pulse alone, less the phase offset when the feedback leads, so it
+    does not jump where e0 changes sign. The UP drivers cross low and the DN drivers high, so their pulse
+    widths at half supply differ by about 0.2 ns while the pumps' charges match.
+    """
+    time, (ref, fb, dn, current_p, current_i) = read_table(path, 5)
+    level = vdd / 2
+    start = FIRST_EDGE + (CHARGE_CYCLES - 1) * REF_PERIOD - QUIET_LEAD
+    t_ref = first_after(crossings(time, ref, level), start, "reference")
+    t_fb = first_after(crossings(time, fb, level), start, "feedback")
+    dn_rise = first_after(crossings(time, dn, level), start, "DN rising")
+    dn_fall = first_after(crossings(time, dn, level, rising=False), dn_rise, "DN falling")
+    offset = t_fb - t_ref
+    return {"offset": offset, "reset_pulse": dn_fall - dn_rise - max(-offset, 0),
+            "proportional": integral(time, current_p, start, start + REF_PERIOD),
+            "integral": integral(time, current_i, start, start + REF_PERIOD)}
+
+
+def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=0.0, ripple=(0.0, 0.0)):
+    """Reset pulse, switching charge and idle leakage of both pumps, vp at vcm and vi at vi.
+
+    phase_offsets are t(fb) - t(ref) at the PFD's clock pins. The buffers skew the sources by about 10 ps
+    (skew, pins less sources, when known), so a run that misses an offset by more than 1 ps is repeated
+    with the sources moved by the skew it showed.
+    switching_charge is what a cycle nets beyond up x (reset + e) - down x reset (e > 0, feedback late)
+    or up x reset - down x (reset - e) (e < 0), and beyond the leakage over the idle rest of the period,
+    with the currents of the static tables at the node's voltage. It is the mean over the phase offsets.
+    """
+    offsets = [float(offset) for offset in phase_offsets]
+    if not offsets:
+        raise ValueError("no phase offsets")
+    runs, idle = charge_run(corner, name, vcm, vmid, vi, [offset - skew for offset in offsets], ripple)
+    if max(abs(run["offset"] - offset) for run, offset in zip(runs, offsets)) > 1e-12:
+        skew += float(np.mean([run["offset"] - offset for run, offset in zip(runs, offsets)]))
+        runs, idle = charge_run(corner, f"{name}_aligned", vcm, vmid, vi, [offset - skew for offset in offsets],
+                                ripple)
+    tables = pump_tables(corner, vcm, vmid, voltages=[vcm, vi], name=f"{name}_tables")
+    reset = min(runs, key=lambda run: abs(run["offset"]))["reset_pulse"]
+    result = {"reset_pulse": reset, "phase_offsets": [run["offset"] for run in runs], "skew": skew}
+    for pump_name, voltage, leakage in (("proportional", vcm, idle[0]), ("integral", vi, idle[1])):
+        up = float(np.interp(voltage, tables["voltage"], tables[pump_name]["up"]))
+        down = float(np.interp(voltage, tables["voltage"], tables[pump_name]["down"]))
+        charges = [switching_charge(run[pump_name], run["offset"], reset, up, down, leakage) for run in runs]
+        result[pump_name] = {"switching_charge": float(np.mean(charges)), "leakage": leakage, "up": up,
+                             "down": down, "net_charge": [run[pump_name] for run in runs],
+                             "switching_charges": charges}
+    return result
+
+
+# LOCK POINT AND OSCILLATOR GAIN
+
+def lock_point(corner, vcm, vmid):
+    """Lock band, the vi that gives the target there with vp at vcm, and Kvp and Kvi at that point."""
+    lock = blocks.lock_band(corner, vcm, vmid, RIPPLE_STEP)
+    band = lock["band"]
+    around = blocks.tank_frequency(corner, "lock_vi", [(band, vcm, vmid - VI_SPREAD), (band, vcm, vmid + VI_SPREAD)],
+                                   RIPPLE_STEP)
+    levels = [vmid - VI_SPREAD, vmid, vmid + VI_SPREAD]
+    frequencies = [around[0], lock["f_vmid"], around[1]]
+    fit = np.polyfit(levels, frequencies, 2)
+    roots = [root.real for root in np.roots(fit - [0, 0, blocks.F_TARGET])
+             if abs(root.imag) < 1e-9 and levels[0] - 0.3 <= root.real <= levels[-1] + 0.3]
+    if not roots:
+        raise blocks.SimulationFailed(f"band {band} does not reach the target near vmid: "
+                                      f"{[round(f / 1e9, 4) for f in frequencies]} GHz")
+    vi = min(roots, key=lambda root: abs(root - vmid))
+    gains = blocks.tank_frequency(corner, "gains", [(band, vcm, vi - KV_DELTA), (band, vcm, vi + KV_DELTA),
+                                                    (band, vcm - KV_DELTA, vi), (band, vcm + KV_DELTA, vi)],
+                                  RIPPLE_STEP)
+    return {"band": band, "vi": vi, "f_vmid": lock["f_vmid"],
+            "kvi": (gains[1] - gains[0]) / (2 * KV_DELTA), "kvp": (gains[3] - gains[2]) / (2 * KV_DELTA)}
+
+
+# RIPPLE WITH THE TANK
+
+def tank_deck(corner, band, vcm, vmid, vi, offset):
+    """PFD, pumps and filter at the lock point, the varactor ports loaded by the running oscillator."""
+    vdd = corner.vdd
+    bits = [vdd if bit else 0 for bit in blocks.band_bits(band)]
+    common = vmid + blocks.TANK_ABOVE_VMID
+    return f"""{blocks.includes(corner)}
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+
+{clocks(corner, offset)}
+
+{pumps(corner, "pump_p", "pump_i")}
+vprobe_p pump_p vp 0
+vprobe_i pump_i vi 0
+xfilter vp vi vcm vmid hold vdd 0 loop_filter
+vhold hold 0 0
+{TOP_WIRES}
+
+* TANK
+vb0 b0 0 {bits[0]}
+vb1 b1 0 {bits[1]}
+vb2 b2 0 {bits[2]}
+vb3 b3 0 {bits[3]}
+xvco tank_p tank_n vp vi ib_vco vdd 0 vco
+xbank tank_p tank_n b0 b1 b2 b3 vdd 0 capbank
+xcoil tank_p tank_n 0 coil
+cw_tank_p tank_p 0 12f
+cw_tank_n tank_n 0 12f
+
+* DIVIDER AND BUFFERS
+xdiv tank_p tank_n i_p i_n q_p q_n ib_div vdd 0 cml_div2
+xbufi i_p i_n out_i_p out_i_n ib_bufi vdd 0 cml2cmos
+xbufq q_p q_n out_q_p out_q_n ib_bufq vdd 0 cml2cmos
+cw_i_p i_p 0 5f
+cw_i_n i_n 0 5f
+cw_q_p q_p 0 5f
+cw_q_n q_n 0 5f
+cw_out_i_p out_i_p 0 {{100f+{blocks.CLKBUF_16_A}+{blocks.TSPC_INPUT}}}
+cw_out_i_n out_i_n 0 {{100f+{blocks.CLKBUF_16_A}}}
+cw_out_q_p out_q_p 0 {{100f+{blocks.CLKBUF_16_A}+{blocks.TSPC_INPUT}}}
+cw_out_q_n out_q_n 0 {{100f+{blocks.CLKBUF_16_A}}}
+
+* START
+* the kit varactor's log(cosh()) overflows while ngspice steps gmin, so the tank and the control nodes
+* are held through the operating point, and the divider starts unbalanced
+.ic v(tank_p)={common + 0.05:.4f} v(tank_n)={common - 0.05:.4f} v(vp)={vcm:.4f} v(vi)={vi:.4f} v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}"""
+
+
+def ripple_run(corner, name, band, vcm, vmid, vi, offset):
+    """vp and vi phasors, net charge a cycle of each pump, and the tank's ripple left on vp and vi."""
+    check_offset(offset)
+    stop = FIRST_EDGE + (SETTLE_CYCLES + RIPPLE_CYCLES) * REF_PERIOD
+    blocks.ngspice(corner, name, f"""{tank_deck(corner, band, vcm, vmid, vi, offset)}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {RIPPLE_STEP} {stop:.6e} 0 {RIPPLE_STEP}
+wrdata {name}.txt v(ref) v(vp) v(vi) i(vprobe_p) i(vprobe_i)
+.endc""")
+    time, (ref, vp, vi_wave, current_p, current_i) = read_table(corner.folder / f"{name}.txt", 5)
+    edges = crossings(time, ref, corner.vdd / 2)
+    start = first_after(edges, FIRST_EDGE + SETTLE_CYCLES * REF_PERIOD - REF_PERIOD / 2, "reference") - QUIET_LEAD
+    windows = [start + cycle * REF_PERIOD for cycle in range(RIPPLE_CYCLES)]
+    return {"vp": harmonics(time, vp, start, REF_PERIOD, RIPPLE_CYCLES, HARMONICS),
+            "vi": harmonics(time, vi_wave, start, REF_PERIOD, RIPPLE_CYCLES, HARMONICS),
+            "charge_p": float(np.mean([integral(time, current_p, w, w + REF_PERIOD) for w in windows])),
+            "charge_i": float(np.mean([integral(time, current_i, w, w + REF_PERIOD) for w in windows])),
+            "fast_vp": fast_ripple(time, vp, windows), "fast_vi": fast_ripple(time, vi_wave, windows)}
+
+
+def fast_ripple(time, value, windows):
+    """Peak of what a one-tank-period average takes off, between the pump pulses of each cycle."""
+    peaks = []
+    for start in windows:
+        grid = np.arange(start + QUIET_LEAD + 2e-9, start + REF_PERIOD - 1e-9, 2.5e-12)
+        sampled = np.interp(grid, time, value)
+        width = int(round(TANK_PERIOD / 2.5e-12))
+        smooth = np.convolve(sampled, np.ones(width) / width, mode="valid")
+        rest = sampled[width // 2: width // 2 + smooth.size] - smooth
+        peaks.append((rest.max() - rest.min()) / 2)
+    return float(np.max(peaks))
+
+
+# BENCH
+
+def main():
+    corner = blocks.Corner.from_environment()
+    figures = {}
+    vcm, vmid = blocks.bias_levels(corner)
+    figures.update(vcm_v=vcm, vmid_v=vmid)
+
+    # static currents
+    grid = np.round(np.arange(COMPLIANCE[0], COMPLIANCE[1] + MATCH_STEP / 2, MATCH_STEP), 4)
+    tables = pump_tables(corner, vcm, vmid, voltages=np.union1d(grid, REPORTED))
+    inside = (tables["voltage"] >= COMPLIANCE[0] - 1e-9) & (tables["voltage"] <= COMPLIANCE[1] + 1e-9)
+    for short, name in (("cpp", "proportional"), ("cpi", "integral")):
+        for voltage in REPORTED:
+            index = int(np.argmin(np.abs(tables["voltage"] - voltage)))
+            tag = f"v{int(round(voltage * 10)):02d}"
+            figures[f"{short}_up_ua_{tag}"] = tables[name]["up"][index] * 1e6
+            figures[f"{short}_dn_ua_{tag}"] = tables[name]["down"][index] * 1e6
+    figures["mismatch_pct"] = max(mismatch_pct(tables[name]["up"][inside], tables[name]["down"][inside])
+                                  for name in ("proportional", "integral"))
+
+    # lock point and oscillator gains
+    lock = lock_point(corner, vcm, vmid)
+    vi = lock["vi"]
+    figures.update(band_code=lock["band"], vi_lock_v=vi, kvp_mhz_per_v=lock["kvp"] / 1e6,
+                   kvi_mhz_per_v=lock["kvi"] / 1e6)
+
+    # e0 from the integral pump's net charge at zero offset, then the charges at e0
+    probe = pfd_charges(corner, vcm, vmid, vi, [0.0, E0_PROBE])
+    skew = probe["skew"]
+    integral_pump = probe["integral"]
+    at_zero = np.interp(0.0, probe["phase_offsets"], integral_pump["net_charge"])
+    e0 = locked_offset(at_zero, integral_pump["up"], integral_pump["down"])
+    at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0", skew=skew)
+
+    # one secant step, because the slope through e = 0 changes from the down to the up current
+    reached, left = at_e0["phase_offsets"][0], at_e0["integral"]["net_charge"][0]
+    if abs(left) > E0_TOLERANCE and abs(reached) > 1e-12:
+        e0 = reached - left * reached / (left - at_zero)
+        at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0_secant", skew=skew)
+    e0 = at_e0["phase_offsets"][0]
+    figures.update(e0_ps=e0 * 1e12, reset_pulse_ps=at_e0["reset_pulse"] * 1e12,
+                   charge_p_fc=at_e0["proportional"]["switching_charge"] * 1e15,
+                   charge_i_fc=at_e0["integral"]["switching_charge"] * 1e15,
+                   cycle_charge_p_fc=at_e0["proportional"]["net_charge"][0] * 1e15,
+                   cycle_charge_i_fc=at_e0["integral"]["net_charge"][0] * 1e15,
+                   leakage_vi_na=at_e0["integral"]["leakage"] * 1e9,
+                   leakage_vp_na=at_e0["proportional"]["leakage"] * 1e9)
+
+    # reference spur from the ripple on the real filter with the tank running
+    running = ripple_run(corner, "ripple_tank", lock["band"], vcm, vmid, vi, e0 - skew)
+    levels = sidebands_dbc(lock["kvp"], lock["kvi"], running["vp"], running["vi"], 1 / REF_PERIOD)
+    spur, order = worst(levels)
+    figures.update(spur_dbc=spur, spur_output_dbc=at_outputs(spur), spur_harmonic=order)
+    for n in range(1, 4):
+        figures[f"ripple_vp_uv_h{n}"] = abs(running["vp"][n - 1]) * 1e6
+        figures[f"ripple_vi_uv_h{n}"] = abs(running["vi"][n - 1]) * 1e6
+
+    # C5: the charge a cycle at e0 with the tank's common mode of this run, and of wells without their
+    # series poly, on the forced pump outputs, against the same without it
+    figures.update(well_ripple_vp_mv=running["fast_vp"] * 1e3, well_ripple_vi_mv=running["fast_vi"] * 1e3)
+    for label, ripple in (("tank", (running["fast_vp"], running["fast_vi"])), ("bare", BARE_WELL_RIPPLE)):
+        shaken = pfd_charges(corner, vcm, vmid, vi, [e0], name=f"pfd_charges_{label}_ripple", skew=skew,
+                             ripple=ripple)
+        figures[f"cycle_charge_p_{label}_fc"] = shaken["proportional"]["net_charge"][0] * 1e15
+        figures[f"cycle_charge_i_{label}_fc"] = shaken["integral"]["net_charge"][0] * 1e15
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.SimulationFailed, ValueError) as error:
+        print(f"pump: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,178 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import pump  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F_REF = 100e6
+PERIOD = 1 / F_REF
+
+
+def waveform(components, drift=0.0, tank=0.0, cycles=14, step=12.5e-12):
+    """A node voltage with ripple at reference harmonics {n: (peak, phase)}, a slow drift (V/s)
+    and a 6.4 GHz tone like the tank's common mode."""
+    time = np.arange(0, cycles * PERIOD, step)
+    value = 0.7 + drift * time + tank * np.cos(2 * np.pi * 6.4e9 * time + 0.3)
+    for order, (peak, phase) in components.items():
+        value += peak * np.cos(2 * np.pi * order * F_REF * time + phase)
+    return time, value
+
+
+def spur_of(kvp, vp_components, kvi=0.0, vi_components=None, **options):
+    time, vp = waveform(vp_components, **options)
+    _, vi = waveform(vi_components or {}, **options)
+    ripple_vp = pump.harmonics(time, vp, 3 * PERIOD, PERIOD, 10, 8)
+    ripple_vi = pump.harmonics(time, vi, 3 * PERIOD, PERIOD, 10, 8)
+    return pump.worst(pump.sidebands_dbc(kvp, kvi, ripple_vp, ripple_vi, F_REF))
+
+
+# KNOWN ANSWERS
+def test_harmonic_phasor_of_a_known_ripple():
+    time, value = waveform({1: (2e-3, 0.4), 3: (0.5e-3, -1.0)}, drift=2e4, tank=35e-3)
+    found = pump.harmonics(time, value, 3 * PERIOD, PERIOD, 10, 5)
+    assert abs(found[0]) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(found[0]) == pytest.approx(0.4, abs=2e-3)
+    assert abs(found[2]) == pytest.approx(0.5e-3, rel=1e-3)
+    assert abs(found[1]) < 1e-6 and abs(found[3]) < 1e-6
+
+
+def test_spur_of_one_millivolt_at_the_reference():
+    # 100 MHz/V times 1 mV is 100 kHz of deviation, so each sideband is 1e5 / 2e8
+    level, order = spur_of(100e6, {1: (1e-3, 0.0)}, drift=5e4, tank=35e-3)
+    assert order == 1
+    assert level == pytest.approx(20 * math.log10(1e5 / 2e8), abs=0.02)
+
+
+def test_twice_the_gain_is_six_decibels_more():
+    single, _ = spur_of(100e6, {1: (1e-3, 0.0)})
+    double, _ = spur_of(200e6, {1: (1e-3, 0.0)})
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_the_same_ripple_at_the_second_harmonic_is_six_decibels_less():
+    first, order_first = spur_of(100e6, {1: (1e-3, 0.0)})
+    second, order_second = spur_of(100e6, {2: (1e-3, 0.0)})
+    assert (order_first, order_second) == (1, 2)
+    assert first - second == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_vp_and_vi_add_as_phasors():
+    added, _ = spur_of(100e6, {1: (1e-3, 0.0)}, kvi=200e6, vi_components={1: (0.5e-3, 0.0)})
+    cancelled, _ = spur_of(100e6, {1: (1e-3, 0.0)}, kvi=-200e6, vi_components={1: (0.5e-3, 0.0)})
+    assert added == pytest.approx(20 * math.log10(2e5 / 2e8), abs=0.02)
+    assert cancelled < added - 40
+
+
+def test_output_spur_is_six_decibels_below_the_tank():
+    assert pump.at_outputs(-50.0) == pytest.approx(-56.02, abs=0.01)
+
+
+# WORST PICKS
+def test_worst_harmonic_in_both_orders():
+    assert pump.worst([-70.0, -52.0, -65.0]) == (-52.0, 2)
+    assert pump.worst([-65.0, -52.0, -70.0]) == (-52.0, 2)
+    assert pump.worst([-52.0, -70.0]) == (-52.0, 1)
+    assert pump.worst([-70.0, -52.0]) == (-52.0, 2)
+
+
+def test_larger_ripple_at_a_higher_harmonic_wins():
+    level, order = spur_of(100e6, {1: (1e-3, 0.0), 4: (8e-3, 1.0)})
+    assert order == 4
+    assert level == pytest.approx(20 * math.log10(100e6 * 8e-3 / (2 * 4 * F_REF)), abs=0.02)
+
+
+def test_mismatch_takes_the_worst_point_in_both_orders():
+    up = [200e-6, 200e-6, 190e-6]
+    down = [200e-6, 202e-6, 200e-6]
+    expected = 200 * 10 / 390
+    assert pump.mismatch_pct(up, down) == pytest.approx(expected)
+    assert pump.mismatch_pct(up[::-1], down[::-1]) == pytest.approx(expected)
+    assert pump.mismatch_pct(down, up) == pytest.approx(expected)
+
+
+# LOCKED OFFSET
+def test_a_pump_that_loses_charge_locks_with_the_feedback_late():
+    assert pump.locked_offset(-0.4e-15, 20e-6, 19e-6) == pytest.approx(20e-12)
+    assert pump.locked_offset(+0.4e-15, 20e-6, 16e-6) == pytest.approx(-25e-12)
+
+
+def test_integral_of_a_known_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time > 2e-9) & (time < 2.5e-9), 200e-6, 0.0)
+    assert pump.integral(time, current, 1e-9, 9e-9) == pytest.approx(100e-15, rel=1e-3)
+    with pytest.raises(pump.OutputError):
+        pump.integral(time, current, 5e-9, 11e-9)
+
+
+# BROKEN OUTPUT
+def test_missing_point_in_a_log_fails():
+    with pytest.raises(pump.OutputError, match="no result for points \\[2\\]"):
+        pump.read_points((CASES / "pump_log_missing_point.txt").read_text(), "up", 4, 2)
+
+
+def test_not_a_number_in_a_log_fails():
+    with pytest.raises(pump.OutputError, match="not a number"):
+        pump.read_points((CASES / "pump_log_garbled.txt").read_text(), "up", 3, 2)
+
+
+def test_short_line_in_a_log_fails():
+    with pytest.raises(pump.OutputError, match="cannot read"):
+        pump.read_points("up 0 1e-4\n", "up", 1, 2)
+
+
+def test_empty_log_fails():
+    with pytest.raises(pump.OutputError):
+        pump.read_points("", "idle", 1, 2)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(pump.OutputError, match="cannot be read"):
+        pump.read_table(CASES / "pump_wrdata_garbled.txt", 5)
+
+
+def test_table_with_too_few_columns_fails():
+    with pytest.raises(pump.OutputError, match="expected 6 columns"):
+        pump.read_table(CASES / "pump_wrdata_four_columns.txt", 5)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(pump.OutputError):
+        pump.read_table(tmp_path / "absent.txt", 5)
+
+
+def test_ripple_window_outside_the_run_fails():
+    time, value = waveform({1: (1e-3, 0.0)}, cycles=5)
+    with pytest.raises(pump.OutputError):
+        pump.harmonics(time, value, 3 * PERIOD, PERIOD, 10, 5)
+
+
+def test_edge_missing_from_a_run_fails():
+    with pytest.raises(pump.OutputError, match="no reference edge"):
+        pump.first_after(np.array([1e-9, 2e-9]), 5e-9, "reference")
+
+
+# SWITCHING CHARGE AND WELL RIPPLE
+def test_switching_charge_with_the_feedback_late_and_early():
+    # UP on for 0.6 ns + e, DN for 0.6 ns, 1 nA of leakage for the rest of 10 ns, 0.3 fC left over
+    late = 20e-6 * 0.62e-9 - 19e-6 * 0.6e-9 + 1e-9 * (10e-9 - 0.62e-9) + 0.3e-15
+    assert pump.switching_charge(late, 20e-12, 0.6e-9, 20e-6, 19e-6, 1e-9) == pytest.approx(0.3e-15, abs=1e-20)
+    early = 20e-6 * 0.6e-9 - 19e-6 * 0.62e-9 + 1e-9 * (10e-9 - 0.62e-9) + 0.3e-15
+    assert pump.switching_charge(early, -20e-12, 0.6e-9, 20e-6, 19e-6, 1e-9) == pytest.approx(0.3e-15, abs=1e-20)
+    # the same net charge read with the wrong sign of e is off by both currents times 20 ps
+    wrong = pump.switching_charge(late, -20e-12, 0.6e-9, 20e-6, 19e-6, 1e-9)
+    assert wrong - 0.3e-15 == pytest.approx(39e-6 * 20e-12, rel=1e-6)
+
+
+def test_well_ripple_of_a_known_tone():
+    time, value = waveform({1: (2e-3, 0.0)}, tank=3e-3, step=2.5e-12)
+    windows = [3 * PERIOD + cycle * PERIOD for cycle in range(5)]
+    assert pump.fast_ripple(time, value, windows) == pytest.approx(3e-3, rel=0.05)
+    quiet = pump.fast_ripple(*waveform({1: (2e-3, 0.0)}, step=2.5e-12), windows)
+    assert quiet < 0.05e-3
