@@ -55,6 +55,7 @@ let p_bias_mw = v(vdd)*(-i(vsup)-i_out)*1e3
 let i90 = 0.9*i(vs_cpp)
 set i90 = "$&i90"
 set vcm_dc = "$&vcm_v"
+set ivco_dc = "$&i_vco_ua"
 echo "i_vco_ua = $&i_vco_ua"
 echo "i_div_ua = $&i_div_ua"
 echo "i_bufi_ua = $&i_bufi_ua"
@@ -80,7 +81,16 @@ let dev_lo = 1e3*($vcm_dc - vcm_lo)
 if dev_lo > vcm_dev_mv
   let vcm_dev_mv = dev_lo
 end
+* the oscillator reference starts by its own injector, so its current after the ramp is checked too
+meas tran i_vco_end find i(vs_vco) at=2.9u
+let i_vco_tran_ua = i_vco_end*1e6
+let vco_start_ok = 0
+if abs(i_vco_tran_ua/$ivco_dc - 1) < 0.02
+  let vco_start_ok = 1
+end
 echo "startup_ok = $&startup_ok"
+echo "i_vco_tran_ua = $&i_vco_tran_ua"
+echo "vco_start_ok = $&vco_start_ok"
 echo "t_start_us = $&t_start_us"
 echo "vcm_dev_mv = $&vcm_dev_mv"
 .endc

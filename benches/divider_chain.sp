@@ -35,6 +35,9 @@ xbufq q_p q_n out_q_p out_q_n ib_bufq vdd_bufq 0 cml2cmos
 xfbdiv out_i_p fb vdd_tspc 0 tspc_div16
 xfbdummy out_q_p fb_dummy vdd_load 0 tspc_div16
 
+* The divider is symmetric and would stay balanced, so its master outputs start apart.
+.ic v(i_p)=1.7 v(i_n)=1.2
+
 * OUTPUT LOADS
 cw_out_i_p out_i_p 0 100f
 xload_out_i_p out_i_p 0 0 vdd_load vdd_load load_out_i_p sky130_fd_sc_hd__clkbuf_16

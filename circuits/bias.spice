@@ -66,9 +66,36 @@ xpcas_n pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 cw_pcas pcas vss 10f  $ wire estimate
 cw_pcas_top pcas_top vss 1f  $ wire estimate
 
+* OSCILLATOR REFERENCE
+* The tank loses about 16% of its swing at slow for the same tail current (hot switches, coil Q 10),
+* and a current of vdd over poly falls 18% there. The oscillator therefore takes 165 uA from a
+* self-biased loop, set by the gate-source difference of a 1:8 pair across poly, less 60 uA of
+* the vdd-over-poly current. The difference rises about 16% at slow and falls about 9% at fast.
+* A current subtracted this way carries the noise of both, which the tail's 10 MHz filter takes.
+xosc_n1 osc_n1 osc_n1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ 10 uA, moderate inversion
+xosc_n2 osc_pg osc_n1 osc_s vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169 ps=180  $ eight times osc_n1
+xrosc osc_s vss vss sky130_fd_pr__res_high_po_0p35 l=6.6  $ about 7.5 kOhm, 80 mV at 10 uA
+xosc_p1 osc_n1 osc_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8  $ one unit of xvco_m, 10 uA
+xosc_p2 osc_pg osc_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8  $ one unit, long so that vdd moves the loop little
+xcosc_pg vdd osc_pg sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ about 0.5 pF, supply-referenced gate
+xosc_pg_off osc_pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the loop off when disabled
+xosc_n1_off osc_n1 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the loop off when disabled
+cw_osc_n1 osc_n1 vss 3f  $ wire estimate
+cw_osc_pg osc_pg vss 10f  $ wire estimate, runs to the oscillator and replica outputs
+cw_osc_s osc_s vss 2f  $ wire estimate
+
+* OSCILLATOR REFERENCE START-UP
+* osc_start stays high until osc_n1 carries current, and injects into osc_n1 from the gate line meanwhile
+xrosc_start rtail_top osc_start vss sky130_fd_pr__res_high_po_0p35 l=200  $ about 190 kOhm, 9 uA, off with the amplifier tail
+xosc_start_n osc_start osc_n1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ copy of osc_n1, sinks 10 uA once running
+xosc_start osc_pg osc_start osc_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ injector, off once osc_start falls
+xosc_start_off osc_start en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ no injection when disabled
+cw_osc_start osc_start vss 2f  $ wire estimate
+
 * OUTPUT CURRENTS
 xvco_sw vco_s vco_off vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ switch, 10 units
-xvco_m vco_m pgate vco_s vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ 100 uA
+xvco_m vco_m osc_pg vco_s vdd sky130_fd_pr__pfet_01v8_lvt w=272 l=2 nf=68 ad=39.44 as=40.6 pd=330 ps=340  $ 165 uA, 17 units, Vov 0.2 V under the 0.35 V cascode drop
+xvco_sub vco_m ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5  $ takes 60 uA, 5 units of ngate at 1.4 V of drain
 xvco_c ib_vco pcas vco_m vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ cascode
 xdiv_sw div_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ switch, 10 units
 xdiv_m div_m pgate div_s vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ 100 uA
@@ -95,7 +122,8 @@ cw_ib_cpi ib_cpi vss 10f  $ wire estimate, long route
 * TANK REPLICA
 * core over 66 at half the reference current, whose pairs act as diodes at DC, on a copy of the tail mirror
 xrep_sw rep_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ switch, 5 units
-xrep_m rep_m pgate rep_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ 50 uA, half of ib_vco
+xrep_m rep_m osc_pg rep_s vdd sky130_fd_pr__pfet_01v8_lvt w=136 l=2 nf=34 ad=19.72 as=20.3 pd=165 ps=170  $ 8.5 units, half of the oscillator's
+xrep_sub rep_m ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.5 units, so the replica runs at half of ib_vco
 xrep_c rep_ib pcas rep_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ cascode
 xrep_ib rep_ib rep_ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of the core's reference diode, same density
 xrep_tail rep_tail rep_ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 3.3 mA core tail over 66, 50 uA

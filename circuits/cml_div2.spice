@@ -20,8 +20,8 @@ cwgn gn vss 3f  $ wire estimate
 
 * MASTER LATCH
 xrlmp vdd ip vss sky130_fd_pr__res_high_po_2p85 l=7  $ about 940 ohm, 0.66 V swing at the data tail
-* The n load is 0.02 um longer, about 1 mV of offset, so that the simulator leaves the balanced state
-xrlmn vdd in vss sky130_fd_pr__res_high_po_2p85 l=7.02  $ matched but for the offset
+* The divider is exactly symmetric, so a bench must break its balance (an initial condition on ip and in)
+xrlmn vdd in vss sky130_fd_pr__res_high_po_2p85 l=7  $ equal load
 xdmp in qn sdm vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=7.74 ps=10.3  $ data pair, full switching at the 0.66 V swing
 xdmn ip qp sdm vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=7.74 ps=10.3  $ data pair
 xlmp in ip slm vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=3 ad=1.45 as=1.45 pd=6.16 ps=6.16  $ latch pair at 5/8 of the data pair

@@ -21,10 +21,21 @@ cw_ib ib vss 3f   $ wire estimate
 * lowers the capacitance and raises the frequency. Short, narrow units keep the
 * well resistance of the kit model low enough for Q and for convergence at a
 * 6.25 ps step.
-xvarmp p vi vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=64   $ main, Kvi 200 MHz/V at vmid, five band steps over 0.3 to 1.4 V
-xvarmn n vi vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=64   $ main
-xvarpp p vp vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=31   $ proportional, Kvp 100 MHz/V at vcm
-xvarpn n vp vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=31   $ proportional
+xvarmp p vi_well vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=64   $ main, Kvi 200 MHz/V at vmid, five band steps over 0.3 to 1.4 V
+xvarmn n vi_well vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=64   $ main
+xvarpp p vp_well vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=31   $ proportional, Kvp 100 MHz/V at vcm
+xvarpn n vp_well vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=31   $ proportional
+
+* WELL FEEDS
+* The wells carry the tank's common mode at twice the oscillation frequency, so each group
+* is fed through poly to keep that ripple off the pump outputs. The differential current
+* closes between the two halves of a group and does not flow in these resistors. With about
+* 0.7 pF on the main wells and 0.4 pF on the proportional ones, 2 kOhm puts the poles near
+* 110 MHz and 200 MHz, which cost the loop about 1.6 degrees of phase at its 2 MHz bandwidth.
+xrvi vi vi_well vss sky130_fd_pr__res_high_po_0p69 l=3.2   $ about 2.0 kohm at tt
+xrvp vp vp_well vss sky130_fd_pr__res_high_po_0p69 l=3.2   $ about 2.0 kohm at tt
+cw_vi_well vi_well vss 3f   $ wire estimate
+cw_vp_well vp_well vss 3f   $ wire estimate
 cw_p p vss 15f   $ wire estimate
 cw_n n vss 15f   $ wire estimate
 cw_vi vi vss 5f   $ wire estimate
