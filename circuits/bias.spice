@@ -107,10 +107,10 @@ xbufq_sw bufq_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as
 xbufq_m bufq_m pgate bufq_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ 50 uA
 xbufq_c ib_bufq pcas bufq_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ cascode
 xcpp_sw cpp_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=12.8 as=12.8 pd=94.4 ps=94.4  $ switch, 20 units
-xcpp_m cpp_m pgate cpp_s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=12.8 as=12.8 pd=94.4 ps=94.4  $ 200 uA
+xcpp_m cpp_m osc_pg cpp_s vdd sky130_fd_pr__pfet_01v8_lvt w=328 l=2 nf=82 ad=47.56 as=48.7 pd=398 ps=410  $ 200 uA, 20.6 units of the oscillator reference
 xcpp_c ib_cpp pcas cpp_m vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=20 ad=12.8 as=12.8 pd=94.4 ps=94.4  $ cascode
 xcpi_sw cpi_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ switch, 2 units
-xcpi_m cpi_m pgate cpi_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ 20 uA
+xcpi_m cpi_m osc_pg cpi_s vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=2 nf=8 ad=4.79 as=5.39 pd=40.2 ps=48.5  $ 20 uA, a tenth of the proportional pump
 xcpi_c ib_cpi pcas cpi_m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ cascode
 cw_ib_vco ib_vco vss 10f  $ wire estimate, long route
 cw_ib_div ib_div vss 10f  $ wire estimate, long route
