@@ -1,36 +1,37 @@
 * Included by the decks and never listed as a cell, so the blocks below keep their own views.
 
-.subckt pll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 bias_en vco_en cp_en vi_hold vdd vss
+.subckt pll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 bias_en vco_en cp_en vi_hold
++ vdd_osc vdd_div vdd_fb vdd_cp vdd_bias vss
 
 * REFERENCE INPUT
-xrefbuf ref_clk vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_2
+xrefbuf ref_clk vss vss vdd_fb vdd_fb ref sky130_fd_sc_hd__clkbuf_2
 
 * PHASE DETECTOR AND PUMPS
 * cp_en holds the PFD in reset, so the pumps idle with both switches on their dummy branch. The pumps
 * stay biased with the bias block, so their gate lines have settled when cp_en is released.
-xpfd ref fb up upb dn dnb cp_en vdd vss pfd
-xcpp up upb dn dnb vp bias_en ib_cpp vdd vss cp
-xcpi up upb dn dnb vi bias_en ib_cpi vdd vss cp ratio=0.1
-xfilter vp vi vcm vmid vi_hold vdd vss loop_filter
+xpfd ref fb up upb dn dnb cp_en vdd_cp vss pfd
+xcpp up upb dn dnb vp bias_en ib_cpp vdd_cp vss cp
+xcpi up upb dn dnb vi bias_en ib_cpi vdd_cp vss cp ratio=0.1
+xfilter vp vi vcm vmid vi_hold vdd_cp vss loop_filter
 
 * BIAS
-xbias bias_en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd vss bias
+xbias bias_en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd_bias vss bias
 
 * OSCILLATOR AND TANK
-xvco tank_p tank_n vp vi ib_vco vdd vss vco
-xbank tank_p tank_n band0 band1 band2 band3 vdd vss capbank
+xvco tank_p tank_n vp vi ib_vco vdd_osc vss vco
+xbank tank_p tank_n band0 band1 band2 band3 vdd_osc vss capbank
 xcoil tank_p tank_n vss coil
 
 * FIRST DIVIDER AND BUFFERS
-xdiv tank_p tank_n i_p i_n q_p q_n ib_div vdd vss cml_div2
-xbufi i_p i_n out_i_p out_i_n ib_bufi vdd vss cml2cmos
-xbufq q_p q_n out_q_p out_q_n ib_bufq vdd vss cml2cmos
+xdiv tank_p tank_n i_p i_n q_p q_n ib_div vdd_div vss cml_div2
+xbufi i_p i_n out_i_p out_i_n ib_bufi vdd_div vss cml2cmos
+xbufq q_p q_n out_q_p out_q_n ib_bufq vdd_div vss cml2cmos
 
 * FEEDBACK DIVIDER
 * The second chain only loads out_q_p as the first loads out_i_p, so I and Q see equal loads.
-xfbdiv out_i_p fb vdd vss tspc_div16
-xfbdummy out_q_p fb_dummy vdd vss tspc_div16
-xfbbuf fb vss vss vdd vdd fb_clk sky130_fd_sc_hd__clkbuf_2
+xfbdiv out_i_p fb vdd_fb vss tspc_div16
+xfbdummy out_q_p fb_dummy vdd_fb vss tspc_div16
+xfbbuf fb vss vss vdd_fb vdd_fb fb_clk sky130_fd_sc_hd__clkbuf_2
 
 * WIRE ESTIMATES
 cw_tank_p tank_p vss 12f

@@ -129,26 +129,40 @@ def pump_on_time(parameters, vi=None):
     return (parameters.reset_pulse + abs(offset)) / parameters.period
 
 
-def _pump_density(pump, name, frequency, on_time):
+def pump_single_on_time(parameters, vi=None):
+    """Share of a reference period that one pump direction is on alone at lock, |e0| / T."""
+    return abs(loop_model.locked_offset(parameters, vi)) / parameters.period
+
+
+def _pump_density(pump, name, frequency, on_time, single_on_time=None):
     """Output noise current of a pump as the loop sees it, A^2/Hz.
 
     The pump reaches the filter only while it is on, so its white noise is weighted by the on-time
     fraction and its flicker, which is slow against the reference period, by the square of it.
-    Where the table also holds UP alone ("up_white", "up_flicker"), the larger of the two states is
-    taken, because the on-time mixes both directions on with one.
+    Where the table also holds UP alone ("up_white", "up_flicker") and `single_on_time` (|e0| / T) is
+    given, the reset pulse is weighted with both directions on and |e0| with one alone. Noise shared by
+    UP and DN, such as the reference's, cancels while both conduct. Without `single_on_time` the larger
+    of the two states is taken over the whole on-time, which is pessimistic.
     """
     grid = _frequencies(f"{name} frequency", _field(pump, "frequency", name))
-    white = _density(f"{name} white", _field(pump, "white", name), grid.size)
-    flicker = _density(f"{name} flicker", _field(pump, "flicker", name), grid.size)
+    white = _log_interpolate(grid, _density(f"{name} white", _field(pump, "white", name), grid.size), frequency)
+    flicker = _log_interpolate(grid, _density(f"{name} flicker", _field(pump, "flicker", name), grid.size), frequency)
     if "up_white" in pump or "up_flicker" in pump:
-        white = np.maximum(white, _density(f"{name} up_white", _field(pump, "up_white", name), grid.size))
-        flicker = np.maximum(flicker, _density(f"{name} up_flicker", _field(pump, "up_flicker", name), grid.size))
-    return (on_time * _log_interpolate(grid, white, frequency)
-            + on_time ** 2 * _log_interpolate(grid, flicker, frequency))
+        up_white = _log_interpolate(grid, _density(f"{name} up_white", _field(pump, "up_white", name), grid.size),
+                                    frequency)
+        up_flicker = _log_interpolate(grid, _density(f"{name} up_flicker", _field(pump, "up_flicker", name),
+                                                     grid.size), frequency)
+        if single_on_time is None:
+            return on_time * np.maximum(white, up_white) + on_time ** 2 * np.maximum(flicker, up_flicker)
+        single = _number("single_on_time", single_on_time, low=0, high=on_time)
+        both = on_time - single
+        return (both * white + single * up_white
+                + (both * np.sqrt(flicker) + single * np.sqrt(up_flicker)) ** 2)
+    return on_time * white + on_time ** 2 * flicker
 
 
 def phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature=27.0, vi=None,
-                divider_pfd_floor_dbc=DIVIDER_PFD_FLOOR_DBC):
+                divider_pfd_floor_dbc=DIVIDER_PFD_FLOOR_DBC, single_on_time=None):
     """L(f) at the 3.2 GHz tank for each source and in total, an estimate from simulated sensitivities
     and device noise.
 
@@ -156,6 +170,7 @@ def phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature
     pumps: noise_sources.pump_noise, with "proportional" and "integral" tables of white and flicker
     output noise current, A^2/Hz.
     on_time: (reset pulse + |e0|) / T, the share of a reference period that the pumps are on.
+    single_on_time: |e0| / T, the share with one direction on alone (see _pump_density).
     temperature: of the filter resistor, degrees C.
     Returns a table of ratios per Hz keyed by "frequency", each name of SOURCES and "total".
     """
@@ -181,8 +196,10 @@ def phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature
     through_proportional = (scale / gains["Ip"]) ** 2 * np.abs(loop["proportional"] / closed) ** 2
     through_integral = (scale / gains["Ii"]) ** 2 * np.abs(loop["integral"] / closed) ** 2
 
-    proportional = _pump_density(_field(pumps, "proportional", "pumps"), "proportional pump", frequency, on_time)
-    integral = _pump_density(_field(pumps, "integral", "pumps"), "integral pump", frequency, on_time)
+    proportional = _pump_density(_field(pumps, "proportional", "pumps"), "proportional pump", frequency, on_time,
+                                 single_on_time)
+    integral = _pump_density(_field(pumps, "integral", "pumps"), "integral pump", frequency, on_time,
+                             single_on_time)
     resistor = 4 * BOLTZMANN * kelvin / p.resistance
 
     # One-sided S_phi is twice L, so each current density is halved

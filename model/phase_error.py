@@ -77,6 +77,42 @@ def figures(time, reference, feedback, vdd, period, count=20):
             "cycles": len(errors)}, errors
 
 
+
+def read_sequences(path):
+    """Transistor and model e(k) from a two-column phase_error.txt."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"{path}: {error}") from None
+    if table.shape[0] < 1 or table.shape[1] != 2:
+        raise WaveformError(f"{path}: expected two columns of e(k), found {table.shape[1]} in {table.shape[0]} rows")
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: a value is not a number")
+    return table[:, 0], table[:, 1]
+
+
+def largest_gap(transistors, model, step):
+    """Largest cycle-by-cycle gap between two e(k) sequences, in percent of the step."""
+    transistors, model = np.asarray(transistors, float), np.asarray(model, float)
+    if transistors.ndim != 1 or transistors.shape != model.shape or len(transistors) == 0:
+        raise WaveformError(f"the sequences differ in length ({transistors.shape} and {model.shape}) or are empty")
+    if not (np.all(np.isfinite(transistors)) and np.all(np.isfinite(model))):
+        raise WaveformError("a phase error of the comparison is not a number")
+    if not math.isfinite(step) or step == 0:
+        raise WaveformError(f"the step {step} cannot scale the gap")
+    return float(np.max(np.abs(transistors - model)) / abs(step) * 100)
+
+
+def drift(errors, count=20):
+    """Slope of a straight line fitted to the last `count` errors, per reference cycle."""
+    errors = np.asarray(errors, float)
+    if len(errors) < count or count < 2:
+        raise WaveformError(f"{len(errors)} reference cycles, fewer than the {count} that the drift needs")
+    tail = errors[-count:]
+    if not np.all(np.isfinite(tail)):
+        raise WaveformError("a phase error of the drift is not a number")
+    return float(np.polyfit(np.arange(count), tail, 1)[0])
+
 def main(arguments):
     if len(arguments) != 4:
         print("usage: phase_error.py WRDATA_FILE VDD PERIOD_S", file=sys.stderr)

@@ -187,3 +187,31 @@ def test_the_noisier_steering_state_is_taken():
 
 def test_on_time_of_matched_pumps_is_the_reset_pulse():
     assert noise.pump_on_time(parameters()) == pytest.approx(0.3e-9 / 10e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("up_factor", [4.0, 0.25])
+def test_reset_pulse_and_offset_are_weighted_by_their_own_states(up_factor):
+    p = parameters()
+    frequency = np.array([1e4, 1e5])
+    white = 1e-23
+    with_up = pumps(white=white)
+    for entry in with_up.values():
+        entry["flicker"] = np.zeros_like(entry["white"])
+        entry["up_white"] = up_factor * entry["white"]
+        entry["up_flicker"] = np.zeros_like(entry["white"])
+    only_both = pumps(white=white)
+    for entry in only_both.values():
+        entry["flicker"] = np.zeros_like(entry["white"])
+    weighted = noise.phase_noise(p, oscillator(), with_up, 0.05, frequency, single_on_time=0.01)["integral_pump"]
+    base = noise.phase_noise(p, oscillator(), only_both, 0.05, frequency)["integral_pump"]
+    # 0.04 of the period with both on, 0.01 with UP alone
+    assert weighted == pytest.approx(base * (0.04 + 0.01 * up_factor) / 0.05, rel=1e-9)
+
+
+def test_single_on_time_longer_than_the_on_time_fails():
+    with_up = pumps()
+    for entry in with_up.values():
+        entry["up_white"] = entry["white"]
+        entry["up_flicker"] = entry["flicker"]
+    with pytest.raises(ValueError):
+        noise.phase_noise(parameters(), oscillator(), with_up, 0.05, np.array([1e4, 1e5]), single_on_time=0.06)

@@ -1,0 +1,445 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+import loop_model  # noqa: E402
+import noise  # noqa: E402
+import noise_sources  # noqa: E402
+import phase_error  # noqa: E402
+import pump  # noqa: E402
+
+F_TARGET = 3.2e9
+REF_PERIOD = 10e-9
+DIVIDE = 32
+MAX_STEP = 12.5e-12      # largest time step of the curves and of the closed loop alike
+RESIDUAL = 0.009         # band search residual for the lock-time run
+NOISE_BAND = (10e3, 50e6)
+CHARGE_OFFSETS = (-50e-12, 50e-12)   # phase offsets of the charge runs, either side of lock
+
+# CURVE POINTS
+# vcm and vmid are grid points with close neighbours, so the model's slope at lock is local. The
+# lock-time run starts at every phase of the reference period and drives vp into both rails, so the
+# vp curve and the pump tables reach them too.
+VP_OFFSETS = (-0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.5)
+VP_RAIL_MARGIN = 0.05
+VI_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.45)
+VI_LOWEST = 0.1
+VI_HEADROOM = 0.35       # top of the vi curve below vdd
+PUMP_POINTS = 37
+
+# PORT CAPACITANCE
+PORT_DELTA = 0.05
+PORT_TIME = 12.5e-9
+PORT_SETTLE = 6e-9
+PORT_CYCLES = 16
+
+# CLOSED LOOP
+STEP = 1.1e-9            # reference edge ahead of the feedback edge it is paired with
+ENABLE_LEAD = 1e-9       # vi_hold and cp_en released this long before the first reference edge
+EARLIEST_RELEASE = 15e-9
+FIRST_EDGE_WINDOW = 40e-9
+DELAY_PROBE = 30e-9      # reference edge of the pre-run that gives the input buffer's delay
+LOOP_TIME = 1.5e-6
+BAND_SET = 200e-12       # band bits rise after the operating point, which is found at band 0
+THIN_STEP = 50e-12       # sample spacing of the loop.txt kept for the plots
+
+# Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
+CLKBUF_16_A = "7.4f"
+DFRTP_1_CLK = "1.8f"
+
+
+def top_wire(node):
+    """Wire estimate of a node in the top level, F."""
+    found = re.search(rf"(?m)^cw_{node} {node} vss (\S+)f\b", (ROOT / "circuits" / "pll.spice").read_text())
+    if not found:
+        raise blocks.SimulationFailed(f"no wire estimate for {node} in the top level")
+    return float(found[1]) * 1e-15
+
+
+# BLOCK MEASUREMENTS
+
+def curves(corner, vcm, vmid, band, step):
+    """f(vp) at vi = vmid and f(vi) at vp = vcm on the lock band."""
+    ends = (VP_RAIL_MARGIN, corner.vdd - VP_RAIL_MARGIN)
+    vp = sorted({round(min(max(vcm + offset, ends[0]), ends[1]), 4) for offset in VP_OFFSETS} | set(ends))
+    vi = sorted({round(min(max(vmid + offset, VI_LOWEST), corner.vdd - VI_HEADROOM), 4) for offset in VI_OFFSETS})
+    points = [(band, level, vmid) for level in vp] + [(band, vcm, level) for level in vi]
+    frequencies = blocks.tank_frequency(corner, "curves", points, step)
+    return {"vp": np.array(vp), "f_vp": np.array(frequencies[:len(vp)]),
+            "vi": np.array(vi), "f_vi": np.array(frequencies[len(vp):])}
+
+
+def port_capacitance(corner, vcm, vmid, band, step):
+    """Large-signal capacitance of vp and vi with the tank running.
+
+    Each control steps by +/- PORT_DELTA after the operating point, and the charge its source delivers,
+    averaged over whole tank cycles, gives the port's capacitance over the swing.
+    """
+    runs = []
+    for index, (port, sign) in enumerate([("vp", 1), ("vp", -1), ("vi", 1), ("vi", -1)]):
+        levels = {"vp": (vcm, vcm), "vi": (vmid, vmid)}
+        base = levels[port][0]
+        levels[port] = (base, base + sign * PORT_DELTA)
+        pulses = "\n".join(f"alter @vforce_{name}[pulse] = [ {low} {high} 0.2n 20p 20p 100n 200n ]"
+                           for name, (low, high) in levels.items())
+        runs.append(f"""{pulses}
+tran {step} {PORT_TIME} 0 {step}
+let tank = v(tank_p) - v(tank_n)
+let charge = -integ(vforce_{port}#branch)
+let tfirst = -1
+let tlast = -1
+let qmean = 0
+meas tran tfirst when tank=0 rise=1 td={PORT_SETTLE}
+meas tran tlast when tank=0 rise={PORT_CYCLES + 1} td={PORT_SETTLE}
+meas tran qmean avg charge from=$&tfirst to=$&tlast
+echo port {index} $&tfirst $&tlast $&qmean
+destroy all""")
+    extra = ".control\nsave tank_p tank_n vforce_vp#branch vforce_vi#branch\n" + "\n".join(runs) + "\n.endc"
+    body = blocks.tank(corner, band, f"pulse({vcm} {vcm} 0.2n 20p 20p 100n 200n)",
+                       f"pulse({vmid} {vmid} 0.2n 20p 20p 100n 200n)", extra, tank_cm=vmid + blocks.TANK_ABOVE_VMID)
+    log = blocks.ngspice(corner, "ports", body)
+    found = {int(index): (float(first), float(last), float(charge))
+             for index, first, last, charge in re.findall(r"(?m)^port (\d) (\S+) (\S+) (\S+)$", log)}
+    charges = []
+    for index in range(4):
+        first, last, charge = found.get(index, (-1, -1, 0))
+        if first <= 0 or last <= first:
+            raise blocks.SimulationFailed(f"ports: the tank did not oscillate in run {index}")
+        charges.append(charge)
+    return {"vp": (charges[0] - charges[1]) / (2 * PORT_DELTA), "vi": (charges[2] - charges[3]) / (2 * PORT_DELTA)}
+
+
+def filter_and_pumps(corner, vcm, vmid):
+    """R, Cr and Ci of the filter, and the output capacitance of the idle pumps.
+
+    The filter is driven at vp and vi with vcm and vmid forced and the hold gate off. The pumps sit
+    on their own nodes behind a PFD held in reset, fed by the bias cell, so they idle as in the loop.
+    """
+    vdd = corner.vdd
+    frequency = 1e6
+    log = blocks.ngspice(corner, "filter", f"""{blocks.includes(corner)}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* FILTER
+vforce_vcm vcm 0 {vcm}
+vforce_vmid vmid 0 {vmid}
+vhold hold 0 0
+vforce_vp vp 0 dc {vcm} ac 1
+vforce_vi vi 0 dc {vmid} ac 1
+xfilter vp vi vcm vmid hold vdd 0 loop_filter
+
+* IDLE PUMPS
+xbias en en bias_vcm bias_vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+vload_vco ib_vco 0 0.8
+vload_div ib_div 0 0.8
+vload_bufi ib_bufi 0 0.8
+vload_bufq ib_bufq 0 0.8
+xpfd 0 0 up upb dn dnb 0 vdd 0 pfd
+xcpp up upb dn dnb pump_p en ib_cpp vdd 0 cp
+xcpi up upb dn dnb pump_i en ib_cpi vdd 0 cp ratio=0.1
+vforce_pump_p pump_p 0 dc {vcm} ac 1
+vforce_pump_i pump_i 0 dc {vmid} ac 1
+
+.control
+dc vforce_vp {vcm - 0.2} {vcm + 0.2} 0.4
+let resistance = 0.4 / (i(vforce_vp)[0] - i(vforce_vp)[1])
+echo resistance $&resistance
+ac lin 1 {frequency} {frequency}
+let omega = {2 * math.pi * frequency}
+let c_vp = imag(i(vforce_vp)) / omega
+let c_vi = imag(i(vforce_vi)) / omega
+let c_pump_p = imag(i(vforce_pump_p)) / omega
+let c_pump_i = imag(i(vforce_pump_i)) / omega
+echo capacitance $&c_vp $&c_vi $&c_pump_p $&c_pump_i
+.endc""")
+    resistance = re.search(r"(?m)^resistance (\S+)$", log)
+    capacitance = re.search(r"(?m)^capacitance (\S+) (\S+) (\S+) (\S+)$", log)
+    if not resistance or not capacitance:
+        raise blocks.SimulationFailed("filter: no resistance or capacitance in the log")
+    values = {"resistance": float(resistance[1])}
+    values.update(zip(("c_r", "c_i", "c_pump_p", "c_pump_i"), (-float(value) for value in capacitance.groups())))
+    if not 5e3 < values["resistance"] < 1e5 or min(values.values()) <= 0:
+        raise blocks.SimulationFailed(f"filter: values out of any plausible range: {values}")
+    return values
+
+
+def measure(corner, step, band=None):
+    """Every block measurement the model needs at this corner, and the model's parameters.
+
+    The band is the one the search would keep unless `band` is given.
+    """
+    vcm, vmid = blocks.bias_levels(corner)
+    if band is None:
+        lock = blocks.lock_band(corner, vcm, vmid, step)
+        band, f_vmid = lock["band"], lock["f_vmid"]
+    else:
+        f_vmid = blocks.tank_frequency(corner, "band", [(band, vcm, vmid)], step)[0]
+    tuning = curves(corner, vcm, vmid, band, step)
+    ports = port_capacitance(corner, vcm, vmid, band, step)
+    passive = filter_and_pumps(corner, vcm, vmid)
+
+    oscillator = loop_model.MeasuredOscillator(tuning["vp"], tuning["f_vp"], tuning["vi"], tuning["f_vi"], vcm, vmid)
+    c_proportional = passive["c_r"] + ports["vp"] + passive["c_pump_p"] + top_wire("vp")
+    c_integral = passive["c_i"] + ports["vi"] + passive["c_pump_i"] + top_wire("vi")
+
+    tables = pump.pump_tables(corner, vcm, vmid, np.linspace(0, corner.vdd, PUMP_POINTS))
+    draft = loop_model.Parameters(
+        loop_model.Pump(tables["voltage"], tables["proportional"]["up"], tables["proportional"]["down"], 0.0, 0.0),
+        loop_model.Pump(tables["voltage"], tables["integral"]["up"], tables["integral"]["down"], 0.0, 0.0),
+        oscillator, passive["resistance"], c_proportional, c_integral, vcm, vmid, 0.5e-9)
+    vi_lock = loop_model.solve_vi(draft, F_TARGET)
+    charges = pump.pfd_charges(corner, vcm, vmid, vi_lock, CHARGE_OFFSETS)
+
+    def fitted(name):
+        return loop_model.Pump(tables["voltage"], tables[name]["up"], tables[name]["down"],
+                               charges[name]["switching_charge"], charges[name]["leakage"])
+
+    parameters = loop_model.Parameters(fitted("proportional"), fitted("integral"), oscillator, passive["resistance"],
+                                       c_proportional, c_integral, vcm, vmid, charges["reset_pulse"],
+                                       REF_PERIOD, DIVIDE, F_TARGET)
+    figures = {"band_code": band, "vcm_v": vcm, "vmid_v": vmid, "f_vmid_ghz": f_vmid / 1e9,
+               "vi_lock_v": vi_lock, "resistance_kohm": passive["resistance"] / 1e3,
+               "c_r_ff": passive["c_r"] * 1e15, "c_i_pf": passive["c_i"] * 1e12,
+               "c_vp_port_ff": ports["vp"] * 1e15, "c_vi_port_ff": ports["vi"] * 1e15,
+               "c_pump_p_ff": passive["c_pump_p"] * 1e15, "c_pump_i_ff": passive["c_pump_i"] * 1e15,
+               "c_proportional_ff": c_proportional * 1e15, "c_integral_ff": c_integral * 1e15,
+               "reset_pulse_ps": charges["reset_pulse"] * 1e12,
+               "switching_charge_p_fc": charges["proportional"]["switching_charge"] * 1e15,
+               "switching_charge_i_fc": charges["integral"]["switching_charge"] * 1e15,
+               "leakage_i_na": charges["integral"]["leakage"] * 1e9}
+    return parameters, figures
+
+
+# MODEL FIGURES
+
+def model_figures(parameters):
+    gains = loop_model.gains(parameters)
+    response = loop_model.loop_figures(parameters)
+    lock = loop_model.lock_time(parameters, residual=RESIDUAL)
+    proportional = parameters.proportional
+    figures = {"bandwidth_mhz": response["bandwidth_hz"] / 1e6, "phase_margin_deg": response["phase_margin_deg"],
+               "closed_loop_3db_mhz": response["closed_loop_3db_hz"] / 1e6,
+               "lock_time_us": lock["lock_time_s"] * 1e6,
+               "kvp_mhz_per_v": gains["kvp"] / 1e6, "kvi_mhz_per_v": gains["kvi"] / 1e6,
+               "ip_ua": gains["Ip"] * 1e6, "ii_ua": gains["Ii"] * 1e6,
+               "e0_ps": loop_model.locked_offset(parameters) * 1e12,
+               "lock_vp_min_v": lock["vp_min"], "lock_vp_max_v": lock["vp_max"]}
+    for name, level in (("vp_min", lock["vp_min"]), ("vp_max", lock["vp_max"])):
+        figures[f"ip_up_at_{name}_ua"] = float(proportional.up_current(level)) * 1e6
+        figures[f"ip_down_at_{name}_ua"] = float(proportional.down_current(level)) * 1e6
+    return figures
+
+
+def jitter_figures(corner, parameters, band, vi_lock):
+    """Integrated jitter of every source, an estimate from the simulated ISF and device noise."""
+    oscillator = noise_sources.oscillator_noise(corner, band, parameters.vcm, vi_lock)
+    pumps = noise_sources.pump_noise(corner, parameters.vcm, parameters.vmid)
+    on_time = noise.pump_on_time(parameters, vi_lock)
+    single_on_time = noise.pump_single_on_time(parameters, vi_lock)
+    frequencies = np.logspace(3, math.log10(0.5 / parameters.period), 301)
+    table = noise.phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature=corner.temp,
+                              single_on_time=single_on_time)
+    noise.write_table(table, corner.folder / "phase_noise.csv")
+    jitter = noise.jitter(table, *NOISE_BAND, parameters.f_target)
+    figures = {"jitter_ps": jitter["total"] * 1e12}
+    figures.update({f"jitter_{name}_ps": jitter[name] * 1e12 for name in noise.SOURCES})
+    return figures
+
+
+# CLOSED LOOP ON TRANSISTORS
+
+def top(corner, band, reference, cp_en, vi_hold, extra):
+    """The IP with its output loads, its controls through kit buffers.
+
+    The outputs carry their 100 fF of wire and the Liberty input capacitance of the kit cells that load
+    them, in place of the cells, to keep the run time within its budget. The power bench loads them with
+    the cells themselves.
+    """
+    vdd = corner.vdd
+    bits, drivers = [], []
+    for bit, level in enumerate(blocks.band_bits(band)):
+        if level:
+            drivers.append(f"vband{bit} band{bit}_source 0 pwl(0 0 {BAND_SET} 0 {BAND_SET + 50e-12} {vdd})\n"
+                           f"xband{bit}_driver band{bit}_source 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
+            bits.append(f"band{bit}")
+        else:
+            bits.append("0")
+    drivers = "\n".join(drivers)
+    return f"""{blocks.includes(corner)}
+.include "{ROOT}/circuits/pll.spice"
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* CONTROLS
+vcp_en cp_en_source 0 {cp_en}
+xcp_en_driver cp_en_source 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
+vvi_hold vi_hold_source 0 {vi_hold}
+xvi_hold_driver vi_hold_source 0 0 vdd vdd vi_hold sky130_fd_sc_hd__buf_2
+{drivers}
+
+* REFERENCE THROUGH 50 OHM
+vref ref_source 0 {reference}
+rref ref_source ref_clk 50
+
+xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk {' '.join(bits)} vdd vdd cp_en vi_hold
++ vdd vdd vdd vdd vdd 0 pll
+
+* OUTPUT LOADS
+cw_out_i_p out_i_p 0 {{100f+{CLKBUF_16_A}}}
+cw_out_i_n out_i_n 0 {{100f+{CLKBUF_16_A}}}
+cw_out_q_p out_q_p 0 {{100f+{CLKBUF_16_A}}}
+cw_out_q_n out_q_n 0 {{100f+{CLKBUF_16_A}}}
+cw_fb_clk fb_clk 0 {{10f+{DFRTP_1_CLK}}}
+
+{start(corner, band)}
+{extra}"""
+
+
+def start(corner, band):
+    """Tank, controls, divider and the band's switch nodes, held through the operating point.
+
+    The bank pulls an open switch's drain and source up through 37 kOhm, and they take tens of ns to fall
+    once the bit is set, so the switches of the band's bits start at 0 V. The divider is exactly
+    symmetric, so its master starts unbalanced.
+    """
+    common = corner.vmid + blocks.TANK_ABOVE_VMID
+    switched = "".join(f" v(xpll.xbank.a{bit})=0 v(xpll.xbank.c{bit})=0"
+                       for bit, level in enumerate(blocks.band_bits(band)) if level)
+    return (f".ic v(xpll.tank_p)={common + 0.05:.4f} v(xpll.tank_n)={common - 0.05:.4f} "
+            f"v(xpll.vp)={corner.vcm:.4f} v(xpll.vi)={corner.vmid:.4f}\n"
+            f"+ v(xpll.i_p)={corner.vdd - 0.05:.3f} v(xpll.i_n)={corner.vdd - 0.6:.3f}{switched}")
+
+
+def first_feedback_edge(corner, band, step):
+    """Feedback edge to release on, the reference buffer's delay and the open-loop frequency.
+
+    The pre-run holds vi at vmid and the PFD in reset for its whole length. The closed loop repeats it
+    exactly until the release, so a feedback edge found here can be given a reference edge at a chosen
+    distance ahead of it.
+    """
+    vdd = corner.vdd
+    extra = f""".save v(xpll.fb) v(xpll.ref)
+.tran {step} {FIRST_EDGE_WINDOW} 0 {step}
+.control
+run
+wrdata first_edge.txt v(xpll.fb) v(xpll.ref)
+.endc"""
+    probe = f"pulse(0 {vdd} {DELAY_PROBE} 50p 50p {REF_PERIOD / 2 - 50e-12} {REF_PERIOD})"
+    blocks.ngspice(corner, "first_edge", top(corner, band, probe, 0, vdd, extra))
+    time, (feedback, reference) = phase_error.read_wrdata(corner.folder / "first_edge.txt")
+    edges = phase_error.rising_edges(time, feedback, vdd / 2)
+    probes = phase_error.rising_edges(time, reference, vdd / 2)
+    if len(probes) != 1:
+        raise blocks.SimulationFailed(f"the pre-run saw {len(probes)} reference edges at the PFD, not one")
+    delay = probes[0] - DELAY_PROBE
+    steady = edges[edges >= EARLIEST_RELEASE - REF_PERIOD]
+    if len(steady) < 2:
+        raise blocks.SimulationFailed(f"the pre-run has too few feedback edges to give a frequency: {edges}")
+    frequency = DIVIDE * (len(steady) - 1) / (steady[-1] - steady[0])
+    for edge in edges:
+        if edge - STEP - ENABLE_LEAD >= EARLIEST_RELEASE and edge < DELAY_PROBE:
+            return edge, delay, frequency
+    raise blocks.SimulationFailed(f"no feedback edge between {EARLIEST_RELEASE * 1e9:.0f} and "
+                                  f"{DELAY_PROBE * 1e9:.0f} ns leaves room for the step: {edges}")
+
+
+def closed_loop(corner, band, edge, delay, step, run_time):
+    vdd = corner.vdd
+    first_reference = edge - STEP
+    release = first_reference - ENABLE_LEAD
+    reference = f"pulse(0 {vdd} {first_reference - delay} 50p 50p {REF_PERIOD / 2 - 50e-12} {REF_PERIOD})"
+    cp_en = f"pwl(0 0 {release} 0 {release + 100e-12} {vdd})"
+    vi_hold = f"pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)"
+    extra = f""".save v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi)
+.tran {step} {run_time} 0 {step}
+.control
+run
+wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi)
+.endc"""
+    blocks.ngspice(corner, "loop", top(corner, band, reference, cp_en, vi_hold, extra))
+    time, (reference_clock, feedback, vp, vi) = phase_error.read_wrdata(corner.folder / "loop.txt", 4)
+    result, errors = phase_error.figures(time, reference_clock, feedback, vdd, REF_PERIOD)
+
+    # vp and vi at release, averaged over the tank ripple before the first reference edge
+    window = (time >= first_reference - 0.5e-9) & (time <= first_reference)
+    state = {"vp": float(np.mean(vp[window])), "vi": float(np.mean(vi[window]))}
+
+    thin = np.arange(time[0], time[-1], THIN_STEP)
+    columns = [np.interp(thin, time, values) for values in (reference_clock, feedback, vp, vi)]
+    np.savetxt(corner.folder / "loop.txt", np.column_stack([part for values in columns for part in (thin, values)]),
+               fmt="%.6e")
+    return result, errors, state
+
+
+def compare(parameters, errors, state, folder):
+    model = loop_model.simulate(parameters, state["vp"], state["vi"], errors[0], len(errors))
+    np.savetxt(folder / "phase_error.txt", np.column_stack([errors, model]),
+               header="e(k) = t(fb) - t(ref) in s, one line a reference cycle: transistors, model")
+    transistors, model = phase_error.read_sequences(folder / "phase_error.txt")
+    _, model_offset = phase_error.settled(model)
+    return {"model_error_pct": phase_error.largest_gap(transistors, model, transistors[0]),
+            "model_static_offset_ps": model_offset * 1e12}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--transistors", action="store_true", help="go on to the closed loop on transistors")
+    parser.add_argument("--step", type=float, default=MAX_STEP, help="largest time step of curves and loop, s")
+    parser.add_argument("--band", type=int, choices=range(blocks.BANDS), help="this band, not the search's")
+    options = parser.parse_args(arguments)
+    if not 1e-12 <= options.step <= 25e-12:
+        parser.error("--step must lie between 1 and 25 ps")
+
+    try:
+        corner = blocks.Corner.from_environment()
+        parameters, figures = measure(corner, options.step, options.band)
+        corner.vcm, corner.vmid = parameters.vcm, parameters.vmid
+        if options.transistors:
+            gains = loop_model.gains(parameters)
+            figures.update({"kvp_mhz_per_v": gains["kvp"] / 1e6, "kvi_mhz_per_v": gains["kvi"] / 1e6})
+            edge, delay, frequency = first_feedback_edge(corner, figures["band_code"], options.step)
+            result, errors, state = closed_loop(corner, figures["band_code"], edge, delay, options.step, LOOP_TIME)
+            deviation = parameters.oscillator.frequency(np.array([state["vp"]]), state["vi"])[0] / F_TARGET - 1
+            figures.update({
+                "step_ps": result["step_ps"], "settled_error_ps": result["settled_error_ps"],
+                "static_offset_ps": result["static_offset_ps"],
+                **compare(parameters, errors, state, corner.folder),
+                "vp_release_v": state["vp"], "vi_release_v": state["vi"],
+                "f_error_release_pct": (frequency / F_TARGET - 1) * 100,
+                "model_f_error_release_pct": deviation * 100,
+                "run_us": len(errors) * REF_PERIOD * 1e6, "cycles": len(errors),
+                "error_sum_ns": float(np.sum(errors)) * 1e9,
+                "drift_ps_per_cycle": phase_error.drift(errors) * 1e12,
+                "time_step_ps": options.step * 1e12})
+        else:
+            figures.update(model_figures(parameters))
+            figures.update(jitter_figures(corner, parameters, figures["band_code"], figures["vi_lock_v"]))
+    except (blocks.SimulationFailed, phase_error.WaveformError, ValueError) as error:
+        print(f"loop failed: {error}", file=sys.stderr)
+        return 1
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    figures["cpu_seconds"] = sum(part.ru_utime + part.ru_stime for part in usage)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"loop failed: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

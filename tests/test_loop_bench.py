@@ -1,0 +1,108 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import phase_error  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def response(cycles=150, step=1.1e-9):
+    k = np.arange(cycles)
+    return step * np.exp(-k / 12.0) * np.cos(k / 9.0)
+
+
+# LARGEST GAP, KNOWN ANSWER
+def test_gap_is_the_largest_difference_as_a_share_of_the_step():
+    transistors = response()
+    model = transistors.copy()
+    model[40] += 55e-12
+    assert phase_error.largest_gap(transistors, model, 1.1e-9) == pytest.approx(5.0)
+
+
+def test_gap_scales_with_the_step_and_the_difference():
+    transistors = response()
+    model = transistors + 22e-12
+    assert phase_error.largest_gap(transistors, model, 1.1e-9) == pytest.approx(2.0)
+    assert phase_error.largest_gap(transistors, model, 2.2e-9) == pytest.approx(1.0)
+    assert phase_error.largest_gap(transistors, transistors + 44e-12, 1.1e-9) == pytest.approx(4.0)
+
+
+def test_gap_uses_the_size_of_a_negative_step():
+    transistors = -response()
+    assert phase_error.largest_gap(transistors, transistors - 11e-12, transistors[0]) == pytest.approx(1.0)
+
+
+# UNEQUAL VALUES IN BOTH ORDERS
+@pytest.mark.parametrize("order", [1, -1])
+def test_gap_takes_the_larger_side_in_both_orders(order):
+    transistors = response()
+    model = transistors.copy()
+    model[10] += 30e-12 * order
+    model[90] -= 80e-12 * order
+    assert phase_error.largest_gap(transistors, model, 1e-9) == pytest.approx(8.0)
+    assert phase_error.largest_gap(model, transistors, 1e-9) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("cut", [(slice(None, -1), slice(None)), (slice(None), slice(None, -1))])
+def test_sequences_of_unequal_length_fail(cut):
+    transistors = response()
+    with pytest.raises(phase_error.WaveformError):
+        phase_error.largest_gap(transistors[cut[0]], transistors[cut[1]], 1e-9)
+
+
+def test_a_lost_model_edge_fails():
+    transistors = response()
+    model = transistors.copy()
+    model[-1] = np.nan
+    with pytest.raises(phase_error.WaveformError):
+        phase_error.largest_gap(transistors, model, 1e-9)
+
+
+def test_a_zero_step_fails():
+    with pytest.raises(phase_error.WaveformError):
+        phase_error.largest_gap(response(), response(), 0.0)
+
+
+# SEQUENCE FILE
+def test_sequences_come_back_from_their_file(tmp_path):
+    transistors, model = response(), response() * 0.9
+    path = tmp_path / "phase_error.txt"
+    np.savetxt(path, np.column_stack([transistors, model]), header="transistors, model")
+    read_transistors, read_model = phase_error.read_sequences(path)
+    assert np.allclose(read_transistors, transistors, rtol=1e-12, atol=0)
+    assert np.allclose(read_model, model, rtol=1e-12, atol=0)
+
+
+def test_missing_sequence_file_fails(tmp_path):
+    with pytest.raises(phase_error.WaveformError):
+        phase_error.read_sequences(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("name", ["loop_bench_garbled.txt", "loop_bench_three_columns.txt", "wrdata_garbled.txt"])
+def test_garbled_sequence_file_fails(name):
+    with pytest.raises(phase_error.WaveformError):
+        phase_error.read_sequences(CASES / name)
+
+
+# DRIFT OF THE LAST CYCLES
+@pytest.mark.parametrize("slope", [0.5e-12, -0.8e-12])
+def test_drift_gives_slope_and_sign_of_the_last_cycles(slope):
+    errors = response(cycles=100)
+    errors[-20:] = -40e-12 + slope * np.arange(20)
+    assert phase_error.drift(errors) == pytest.approx(slope, rel=1e-9)
+
+
+def test_drift_ignores_cycles_before_the_last_twenty():
+    errors = np.concatenate([np.linspace(1e-9, 0, 50), np.full(20, 12e-12)])
+    assert phase_error.drift(errors) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_drift_of_too_short_a_run_fails():
+    with pytest.raises(phase_error.WaveformError):
+        phase_error.drift(response(cycles=19))
