@@ -3,7 +3,7 @@ CONFIG := signoff/amrpll.toml
 BENCH ?= loop_tran
 CORNER ?= tt
 
-.PHONY: ci test signoff pending sim behavioural plots
+.PHONY: ci test signoff pending sim behavioural plots loop-fine
 
 ci: test signoff pending
 
@@ -26,5 +26,14 @@ behavioural:
 	cd build/behavioural && ngspice -b ../../benches/behavioural_loop.sp > behavioural_loop.log
 	python3 model/phase_error.py build/behavioural/behavioural_loop.txt 1.0 10e-9
 
+RUN := build/signoff/amrpll/spec
+
 plots:
-	python3 doc/plots.py build/signoff/amrpll/spec/loop_tran/tt doc/lock_transient_tt.png
+	python3 doc/plots.py lock $(RUN)/loop_tran/tt tt doc/lock_transient_tt.png
+	python3 doc/plots.py noise $(RUN)/loop/tt/phase_noise.csv tt doc/phase_noise_tt.png
+	python3 doc/plots.py tuning doc/tuning_curves.png tt=$(RUN)/vco_range/tt/run.log \
+		slow=$(RUN)/vco_range/slow/run.log fast=$(RUN)/vco_range/fast/run.log
+
+# The closed loop at half the CI time step, outside CI (about 17 CPU minutes)
+loop-fine:
+	signoff sim $(CONFIG) loop_tran --corner tt -D loop_step=6.25e-12 --out build/signoff/loop_tran_fine

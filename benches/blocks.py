@@ -94,35 +94,14 @@ print v(vcm) v(vmid)
     return float(found["vcm"]), float(found["vmid"])
 
 
-def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None):
-    """The oscillator in its IP surroundings, with vp and vi driven by sources.
+def oscillator(corner, band):
+    """Band bits, the oscillator with its bank and coil, and the divider with both buffers and the IP's loads.
 
-    The bias cell feeds the tail and the divider, and the divider carries both output buffers with the
-    IP's loads, so the tank sees the same load as in the top level. The tank, vp and vi are held through
-    the operating point, because the kit varactor's log(cosh()) overflows while ngspice steps gmin, and
-    the divider's master starts unbalanced, because an exactly symmetric latch stays balanced in ngspice.
-    The tank is held 50 mV either side of its own common mode, vmid plus 0.15 V unless `tank_cm` is given.
+    The caller supplies vdd, the bias cell's ib_vco, ib_div, ib_bufi and ib_bufq, and the control nodes
+    vp and vi.
     """
-    vdd = corner.vdd
-    bits = [vdd if bit else 0 for bit in band_bits(band)]
-    held = ""
-    if tank_ic:
-        if tank_cm is None:
-            tank_cm = bias_levels(corner)[1] + TANK_ABOVE_VMID
-        held = (f".ic v(tank_p)={tank_cm + 0.05:.4f} v(tank_n)={tank_cm - 0.05:.4f} "
-                f"v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}")
-    return f"""{includes(corner)}
-
-* SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-vbias_en bias_en 0 {vdd}
-xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
-vload_cpp ib_cpp 0 0.75
-vload_cpi ib_cpi 0 0.6
-
-* CONTROLS
-vforce_vp vp 0 {vp}
-vforce_vi vi 0 {vi}
+    bits = [corner.vdd if bit else 0 for bit in band_bits(band)]
+    return f"""* BAND
 vb0 b0 0 {bits[0]}
 vb1 b1 0 {bits[1]}
 vb2 b2 0 {bits[2]}
@@ -148,7 +127,39 @@ cw_q_n q_n 0 5f
 cw_out_i_p out_i_p 0 {{100f+{CLKBUF_16_A}+{TSPC_INPUT}}}
 cw_out_i_n out_i_n 0 {{100f+{CLKBUF_16_A}}}
 cw_out_q_p out_q_p 0 {{100f+{CLKBUF_16_A}+{TSPC_INPUT}}}
-cw_out_q_n out_q_n 0 {{100f+{CLKBUF_16_A}}}
+cw_out_q_n out_q_n 0 {{100f+{CLKBUF_16_A}}}"""
+
+
+def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None):
+    """The oscillator in its IP surroundings, with vp and vi driven by sources.
+
+    The bias cell feeds the tail and the divider, and the divider carries both output buffers with the
+    IP's loads, so the tank sees the same load as in the top level. The tank, vp and vi are held through
+    the operating point, because the kit varactor's log(cosh()) overflows while ngspice steps gmin, and
+    the divider's master starts unbalanced, because an exactly symmetric latch stays balanced in ngspice.
+    The tank is held 50 mV either side of its own common mode, vmid plus 0.15 V unless `tank_cm` is given.
+    """
+    vdd = corner.vdd
+    held = ""
+    if tank_ic:
+        if tank_cm is None:
+            tank_cm = bias_levels(corner)[1] + TANK_ABOVE_VMID
+        held = (f".ic v(tank_p)={tank_cm + 0.05:.4f} v(tank_n)={tank_cm - 0.05:.4f} "
+                f"v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}")
+    return f"""{includes(corner)}
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+vload_cpp ib_cpp 0 0.75
+vload_cpi ib_cpi 0 0.6
+
+* CONTROLS
+vforce_vp vp 0 {vp}
+vforce_vi vi 0 {vi}
+
+{oscillator(corner, band)}
 
 {held}
 {extra}"""

@@ -422,7 +422,6 @@ def lock_point(corner, vcm, vmid):
 def tank_deck(corner, band, vcm, vmid, vi, offset):
     """PFD, pumps and filter at the lock point, the varactor ports loaded by the running oscillator."""
     vdd = corner.vdd
-    bits = [vdd if bit else 0 for bit in blocks.band_bits(band)]
     common = vmid + blocks.TANK_ABOVE_VMID
     return f"""{blocks.includes(corner)}
 
@@ -440,29 +439,7 @@ xfilter vp vi vcm vmid hold vdd 0 loop_filter
 vhold hold 0 0
 {TOP_WIRES}
 
-* TANK
-vb0 b0 0 {bits[0]}
-vb1 b1 0 {bits[1]}
-vb2 b2 0 {bits[2]}
-vb3 b3 0 {bits[3]}
-xvco tank_p tank_n vp vi ib_vco vdd 0 vco
-xbank tank_p tank_n b0 b1 b2 b3 vdd 0 capbank
-xcoil tank_p tank_n 0 coil
-cw_tank_p tank_p 0 12f
-cw_tank_n tank_n 0 12f
-
-* DIVIDER AND BUFFERS
-xdiv tank_p tank_n i_p i_n q_p q_n ib_div vdd 0 cml_div2
-xbufi i_p i_n out_i_p out_i_n ib_bufi vdd 0 cml2cmos
-xbufq q_p q_n out_q_p out_q_n ib_bufq vdd 0 cml2cmos
-cw_i_p i_p 0 5f
-cw_i_n i_n 0 5f
-cw_q_p q_p 0 5f
-cw_q_n q_n 0 5f
-cw_out_i_p out_i_p 0 {{100f+{blocks.CLKBUF_16_A}+{blocks.TSPC_INPUT}}}
-cw_out_i_n out_i_n 0 {{100f+{blocks.CLKBUF_16_A}}}
-cw_out_q_p out_q_p 0 {{100f+{blocks.CLKBUF_16_A}+{blocks.TSPC_INPUT}}}
-cw_out_q_n out_q_n 0 {{100f+{blocks.CLKBUF_16_A}}}
+{blocks.oscillator(corner, band)}
 
 * START
 * the kit varactor's log(cosh()) overflows while ngspice steps gmin, so the tank and the control nodes

@@ -89,6 +89,197 @@ Blocks
 - **Bias disable.** With en low the reference amplifier's tail diode floated to vdd and drew 175 uA. The
   switch moved to the top of the tail resistor, with a pull-down.
 
+Oscillator, bank and bias repairs
+---------------------------------
+
+Figures in this section are from ``vco_range`` on the schematic at tt, slow and fast, which now biases the
+tank and the divider from the ``bias`` cell as the top level does (review C1).
+
+- **Bank oxide (review C8).** An off switch had its gate at 0 V while its drain and source rested at vdd
+  and followed the tank through the MIM, so the oxide saw 2.48, 2.43 and 2.50 V (the new bench on the old
+  bank). The bit inverters now run from an internal rail at 0.55 vdd (two poly resistors and 0.2 pF), so
+  an off switch rests near the tank common mode while an on switch keeps its full gate drive.
+  ``oxide_max_v`` is 1.876, 1.847 and 1.941 V, set by the on switches, and the lowest drain or source
+  of a switch is -0.075, -0.135 and -0.051 V, so no junction forward-biases.
+- **Swing over corners (review C4).** With the tail from vdd over poly, the lock band's swing was 1.285,
+  0.938 and 1.455 V (-27% at slow). The oscillator and its replica now take 165 uA from a self-biased
+  reference (the gate-source difference of a 1:8 pair across poly) less 60 uA of the vdd-over-poly
+  current, which gives 101, 117 and 92 uA of reference. The swing is 1.298, 1.154 and 1.367 V (-11.1%
+  and +5.3%). A reference alone reached only +3 to +10% at slow, and bank switches 1.5 times wider gave
+  only 2.5% more swing. The first reference with l=1 PMOS moved only 3%, and a weak start-up pull-down
+  left the injector on. The earlier note of -18% was taken from the ideal-source bench.
+- **Varactor-well ripple (review C5).** Each well group is fed through 2.03 kOhm of poly, which puts poles
+  near 116 MHz (main) and 206 MHz (proportional) and costs about 1.6° at 2 MHz. The tank's 6.4 GHz common
+  mode on vp falls from 45, 46 and 35 mV to 5.7, 3.8 and 6.6 mV, and on vi from 11.7, 7.8 and 10.7 mV to
+  0.34, 0.20 and 0.37 mV (ripple measured with a stand-in R and C for the filter).
+- **Varactor overflow with the well resistors.** Once vp and vi sat behind the bias outputs and the
+  well resistors, gmin stepping printed ``out of range for cosh`` again. Each run now holds the tank, the
+  wells and vi at its own level, and vcm and vmid are read at the start of a short transient.
+- **Symmetric divider (review C2).** The master's 0.02 um offset is gone, and every deck that holds the
+  divider starts it unbalanced with ``.ic`` on the master outputs (1.7 and 1.2 V). ``divider_miscounts`` is 0
+  at every corner, and the I/Q skew of ``divider_chain`` is 0.0025, -0.0007 and 0.0003°.
+- **Kvi search.** A plain secant stalled on the flat end of band 8 at slow, so ``vi_lock_v`` is found by a
+  bracketed secant.
+
+Pumps
+-----
+
+The pump cell now holds its up and down currents together with a matching loop. A replica branch (a copy
+of the source, both switches held on, and a copy of the sink) is driven by a small transconductance
+amplifier with both input pairs, which trims the PMOS reference current until the replica's middle node
+sits at the pump output. Up and down match within 0.19%, 0.35% and 0.13% over 0.3 to 1.4 V at tt, slow
+and fast (``pump`` bench, schematic).
+
+- **Matching loop oscillated.** The first loop crossed over at 10 to 45 MHz with no phase margin, because
+  its gain was about 1000 times the hand estimate. Smaller amplifier tails (0.3 uA), a smaller trim
+  device, 8 pF times ratio on the control node and a 200 kOhm and 2 pF lead network on the replica node
+  give at least 47° at every corner and at 0.3, 0.9 and 1.4 V (AC runs of the cell at both ratios).
+- **Amplifier offset.** One PMOS diode carried both input pairs' currents, so the pairs' drains differed
+  and the offset was 7 to 16 mV, which left 0.7 to 0.8% of mismatch at slow and 0.3 V. Each diode now
+  takes one current from each pair (0.2%).
+- **Trim out of range.** With the reference copy at 15/16 of the sink, the trim ran out at slow and 0.3 V
+  on the integral pump. The copy is now 7/8 of the sink.
+- **Switching charge uncovered.** Matched currents exposed about 1.1 fC of switching charge on the
+  proportional pump, which the old mismatch had cancelled (two errors). The cancel devices were resized
+  (PMOS twice, NMOS half). The integral pump's charge is 0.19, 0.08 and 0.40 fC a cycle at tt, slow and
+  fast against the plan's 0.2 fC, still over at fast after three tries (the PMOS cancel device ±20%
+  moved it 0.02 fC, a wider NMOS cancel device made it worse, and the landed pair meets it at tt and
+  slow only). The trend over corners comes from the PFD drivers, which one device size cannot follow,
+  and the NMOS cancel device of the integral pump is already at its 0.42 um minimum. At 20 uA the
+  0.40 fC shifts the static phase offset by about 20 ps, which the lock rows do not see (review R5).
+- **Slow matching loop under large swings.** The trim's control node moves about 40 mV/us, so during
+  acquisition, when vp swings by tenths of a volt, the replica trails the output and the pumps mismatch
+  by 2 to 4% for a few hundred ns (fast corner, closed loop on transistors). The model uses the static
+  tables throughout.
+- **Varactor-well ripple (review C5).** With a few kOhm of poly in series with each varactor well group,
+  the tank's 6.4 GHz ripple falls to 3.6 mV on vp and 0.38 mV on vi at tt. Injected on the held pump
+  outputs, that ripple moves the integral pump's charge a cycle by 0.02 fC, against 0.21 fC for the
+  ripple without the poly (``pump`` bench, tt and slow).
+- **A comparison spoiled by its own reference run.** Running the ripple check with the tank held off
+  (``vco_en`` low) moved vi by 110 mV through the varactors. The check now holds the pump outputs and
+  injects the measured ripple instead.
+- **Reset pulse.** UP and DN widths at half supply differ by about 0.2 ns, because the drivers cross low
+  and high respectively, so the reset pulse is taken from DN. It is 575, 795 and 436 ps at tt, slow and
+  fast.
+
+Loop model
+----------
+
+- **Integration step near the rails.** With 0.25 ns sub-steps while a pump is on, a 3 ns step that drives
+  vp into the rail landed 1.3 ps away from a fine-step reference, because the pump current changes fast
+  where it collapses. The model now takes 0.1 ns sub-steps while a pump is on (0.37 ps from the
+  reference), and a test guards it (``tests/test_loop_model.py``).
+- **No half-period sampling delay.** The pump charge reaches Cr as a short pulse, so the tank phase starts
+  to move at once, and the exact z-domain form lags the continuous-time loop by only about 0.5° at
+  2 MHz. The plan's rule of a half-period delay gives 68.4° for the typical first-cut numbers, and the
+  sampled form 71.6° (model, typical numbers typed into the test).
+- **A margin that hides an unstable loop.** With the integral pump's sign swapped, the unity-gain
+  crossing still shows a 91° margin while the loop diverges. ``loop_figures`` therefore also checks the
+  closed loop's poles, and the ``loop`` bench fails a loop that is not stable.
+
+Noise
+-----
+
+The noise figures are estimates from simulated sensitivities and device noise (``benches/noise_sources.py``
+and ``model/noise.py``), never the jitter of a transient.
+
+- **Flicker up-conversion cancelled to zero.** The cycle average of h(x) times the noise magnitude came out
+  exactly zero for the symmetric core, because the tail current's contribution flips sign each half cycle
+  and ``.noise`` gives magnitudes only. The tail path (the bias cell, the tail's reference diode and the
+  tail device) is now up-converted with the signed transfer of an AC probe on ``ib_vco`` and on the tail
+  node, and every other device is bounded with the average of |h(x)| times its noise.
+- **Tail flicker sets the close-in noise.** The free-running oscillator is at -103.4 dBc/Hz at 1 MHz at tt
+  (``noise`` bench), of which the white part alone is -120.5 dBc/Hz. The ISF peaks about 26° from the zero
+  crossing, and the RC on the tail gate (a pole near 10 MHz) does not filter the reference's flicker. A
+  pushing check (2 uA drawn from ``ib_vco``) moved the tank by 499 kHz where the ISF predicts 849 kHz, so
+  this term is probably 3 to 5 dB pessimistic.
+- **Held coil at low offsets.** With the tank held by sources, ``.noise`` at 1 MHz sees the coil's series
+  resistance, so the white part is read near the carrier frequency.
+- **Pump on-state.** A pump with UP alone is noisier than with UP and DN both on (19.4 against 11.3 pA/√Hz
+  white for the proportional pump), because the noise of the shared bias cancels when both conduct. The
+  sum takes the larger of the two.
+- **ngspice traps.** ``setplot noiseN`` numbers are unpredictable once ``.ac`` runs are mixed in, so the
+  bench uses ``setplot previous``. A current probe on ``xvco.ib`` created a new floating node and read zero,
+  so the probe sits on ``ib_vco``.
+- **Divider and PFD floor.** The divider and PFD are not simulated for noise. We assume -153 dBc/Hz referred
+  to the 100 MHz input, the floor that spends the plan's 0.1 ps. The reference follows the stated crystal
+  profile, falling as 1/f from -140 dBc/Hz at 10 kHz to a -155 dBc/Hz floor.
+
+Logic
+-----
+
+- **One slip never reached ±2.** A single removed or added feedback edge leaves the running count one off
+  for good, so the ±2 rule alone kept ``locked`` high after a slip. In lock the detector now clears its
+  count and drops ``locked`` when the count stays off zero for 64 cycles, then qualifies again. The first
+  synchroniser flop samples the Gray count on the falling edge of ``ref_clk``, half a period away from the
+  locked feedback edge, so the count holds still in lock. That flop's path to the second flop has half a
+  period for timing.
+- **Testbench faults.** The first cocotb cases read outputs before reset had taken effect (X), waited for a
+  zero-length time when a feedback edge fell on the period's end, and wrote the control register while the
+  reset synchroniser still held the registers in reset, so re-search was never enabled. Each was fixed in
+  the bench.
+- **Cases against altered copies.** Single-change copies of the RTL, run once outside CI, each failed their
+  case: the monitor left running during the search (S1) searched four more times, a count not cleared at
+  ±2 (S2) never relocked in 5,000 cycles, an alarm without hysteresis (R9) set 28 times, and one output
+  left out of reset counted 1 in the reset test.
+
+Loop bandwidth over corners
+---------------------------
+
+- **Bandwidth outside its window at slow and fast.** With both pump currents at vdd over poly, Ip·R
+  followed vdd alone, and the proportional varactor's gain set the spread: Kvp was 101, 77 and 128 MHz/V
+  at tt, slow and fast (``loop``), which put the bandwidth at 2.06, 1.497 and 2.73 MHz against 1.5 to
+  2.5 MHz. Kvp spans 1.66 to 1 between slow and fast, and the window 1.67 to 1, so no single gain fits.
+- **vcm placement alone is not enough.** A sweep of vcm at the lock band (the shared tank deck of
+  ``benches/blocks.py``, run outside CI) gave Kvp peaks near 128 MHz/V at fast (at the present vcm),
+  about 107 at tt and still rising past 89 at slow 0.2 V below the present vcm. Even at the peaks the
+  spread is 1.42 to 1, which with vdd leaves almost no margin. Further points: Kvp is 113 and 94 MHz/V
+  at tt at -40 and 125 °C, 93 at ss and -40 °C, and 122 at ff, 125 °C and 1.71 V, so process sets most
+  of the spread and temperature the rest.
+- **Fix.** Both pumps now take their current from the oscillator's self-biased reference (199, 209 and
+  202 uA at tt, slow and fast, ``bias_check``), so Ip·R follows the filter's poly, 20.0, 23.3 and
+  17.1 kOhm, which is high at slow and low at fast and offsets the varactor there. The bandwidth is 2.05,
+  1.89 and 2.28 MHz (``loop``, model). The review of this change (P1 in the review table) shows that
+  the offset holds at the three corners only because they pair high resistance with ss and low with ff.
+  At the crossing of ff with high resistance the bandwidth would reach 2.7 to 3.0 MHz. A loop-gain
+  calibration after the band search is the fix and is listed as a part not built.
+- **Pump noise from the new reference.** The pump terms of the jitter rose (0.45 to 0.72 ps proportional
+  and 0.39 to 0.56 ps integral at tt, with the larger steering state taken over the whole on-time),
+  because the self-biased reference is noisier than vdd over poly. A filtered gate line for the pumps'
+  mirrors was drafted and dropped before simulation, because a 310 kOhm filter resistor alone puts
+  72 nV/√Hz on a 2 mS gate below its pole, ten times the pump's own noise. Weighting the reset pulse
+  with both directions on, where the shared reference noise cancels, and only |e0| with one direction
+  alone (review P3) is the estimate used now.
+
+Closed loop on transistors and the model
+----------------------------------------
+
+- **The proportional pump delivers less charge while vp moves.** In the first comparisons the
+  transistors undershot deeper than the model (-458 against -366 ps at tt, -620 against -467 ps at slow).
+  The oscillator was not the cause: ±5 uA injected into vp in the open loop gave 102.4 MHz/V against
+  101.8 from the curves. At the undershoot the cycle-average vp sits 0.143 V below rest where the static
+  currents predict 0.182 V, so long DN pulses deliver about 79% of the static current while vp moves,
+  and the pump's trim loop trails the output by up to 0.2 V during acquisition (the pump notes above).
+  ``pfd_charges`` forces vp and cannot see this. The gap stays within the 20% of ``model_agreement``.
+- **Rectified ripple.** At rest the cycle-average vp sits 7 mV above vcm and vi 12 mV above vmid, so the
+  model starts from the measured averages at release, not from vcm and vmid.
+- **The idle pumps load vp.** The pumps' output capacitance (about 100 fF on vp and 19 fF on vi) was
+  counted nowhere. ``loop`` now measures it and adds it to ``c_proportional`` and ``c_integral``.
+- **Pump tables to the rails.** With tables from 0.3 to 1.4 V the model's lock-time run drove vp to
+  -0.51 and 2.31 V on extrapolated currents. The tables now run from 0 V to vdd, where the currents
+  collapse as the transistors' do, and the run stays between 0.02 and 1.77 V.
+- **Half the time step (review C6).** One ``loop_tran`` run at tt at 6.25 ps against 12.5 ps, on band 7
+  for both and on the netlist before the pumps' reference change: the settled error was 5.03 against
+  4.15 ps and the static offset -20.3 against -21.6 ps, but the tank on the same band ran 0.40% faster
+  (release error +0.87% against +0.47%), so the two e(k) sequences differ by up to 311 ps (28% of the
+  step) at cycle 21 and by 2.1 ps over the last 20 cycles. The trapezoidal rule pulls the tank about
+  0.5% low at 12.5 ps, not 0.13%, and at 6.25 ps the search would keep band 8. The curves and the loop
+  share their step, so the comparison is unaffected, and CI stays at 12.5 ps because the 6.25 ps run
+  took 1022 CPU seconds (``make loop-fine`` repeats it).
+- **Scratch runs need the sign-off settings.** Outside ``signoff``, without its ``.spiceinit``
+  (``ngbehavior=hsa``), vcm came out 13 mV low. A scratch run sets ``SPICE_USERINIT_DIR`` to a folder
+  with that file.
+
 Run time
 --------
 

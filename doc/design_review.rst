@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan. Each
 finding below was worked by hand on a concrete case, and the plan was changed for it. A second reading of
 the plan gave the cases S1 to S3, which were taken into the design with the closed loop on transistors.
-Where the part that carries the test is not built yet, the table says so, and the case stands in
-``signoff/pending`` with the rule that the part must follow.
+The first transistor cut was then reviewed by reading its netlists and waveforms (C1 to C12), and the
+change that feeds the pumps from the oscillator's self-biased reference was reviewed by a reviewer who had
+only the specification, the plan and the change, by hand calculation (P1 to P6). Where the part that
+carries the test is not built yet, the table says so, and the case stands in ``signoff/pending`` with the
+rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +32,8 @@ Where the part that carries the test is not built yet, the table says so, and th
      - high
      - Running count of feedback minus reference edges, lock after 1,024 cycles within ±1, loss at ±2,
        cleared when vi is released. ``freq_alarm`` may also start a new search.
-     - Not built yet (logic bench cases with the pumps off, vi at a rail and an injected slip).
+     - Logic bench cases ``pumps_disabled``, ``vi_at_rail`` and ``cycle_slip``. A single slip never reaches
+       ±2, so in lock the detector also drops ``locked`` when its count stays off zero for 64 cycles.
    * - R3
      - A 3 us closed loop at 6.25 ps with the band sweep and the ISF kicks in the same bench overruns the
        30 minutes that sign-off allows a run.
@@ -37,43 +41,48 @@ Where the part that carries the test is not built yet, the table says so, and th
      - The closed loop runs 1.0 us from a 1.1 ns step, at a 12.5 ps largest step. ``loop_tran``
        measures only the lock band and the preset it needs, at the loop's own time step, and sets
        ``minutes``. The design notes give the reasons for the shorter run and the longer step.
-     - ``loop_tran`` prints ``cpu_seconds`` at every corner. The CI time is in the design notes.
+     - ``loop_tran`` prints ``cpu_seconds`` at every corner, within ``minutes`` (the run lasts 1.48 us at
+       12.5 ps). The CI time is in the design notes.
    * - R4
      - One count of a 256-cycle band measurement is 0.39%, so a good code can raise ``cal_fail``.
      - medium
      - The two final candidates are measured over 1,024 cycles, and ``cal_fail`` compares with the
        varactor's reach less the drift allowance.
-     - Not built yet (logic bench cases between two bands, and one where calibration cannot succeed).
+     - Logic bench cases ``target_between_bands`` (24 seeds, no false ``cal_fail``) and ``cal_impossible``
+       (``cal_fail_detected``).
    * - R5
      - With Ii of 20 uA, 1 fC of switching charge or 100 nA of leakage gives 50 ps of static offset, so
        an absolute phase limit fails a locked loop.
      - medium
      - ``settled_error_ps`` is the largest deviation from the mean over the last 20 reference cycles,
        and the mean is printed as ``static_offset_ps``.
-     - ``loop_tran`` prints both at every corner. The pump bench with mismatch and leakage is not built
-       yet.
+     - ``loop_tran`` prints both at every corner, and ``pump`` prints the mismatch, the switching charge
+       and the leakage on vi at every corner.
    * - R6
      - The proportional varactor adds 0.22 to 0.34 pF on vp, which lowers the ripple pole and the phase
        margin.
      - medium
      - ``vco_range`` measures the vp and vi capacitance, and Cr is sized with that load included.
-     - ``vco_range`` prints ``cvp_ff`` and ``cvi_ff``. The loop model that uses them is not built yet.
+     - ``loop`` measures the vp port and the idle pumps' output capacitance and prints
+       ``c_proportional_ff`` and the phase margin at every corner.
    * - R7
      - Kvp follows the oscillator swing, so the bandwidth can leave its window at the slow corner.
      - medium
      - The swing is held within ±15% of typical by the tail's reference, and Kvp is taken at each
        corner's swing.
-     - ``vco_range`` prints the swing and Kvp at every corner. The bandwidth row waits for the model.
+     - ``vco_range`` prints ``swing_lock_v`` and ``loop`` prints ``kvp_mhz_per_v`` and ``bandwidth_mhz`` at
+       every corner.
    * - R8
      - The jitter budget left out the integral pump, its largest in-band term.
      - medium
      - The budget has a line for each pump, and the integral pump's sources are degenerated.
-     - Not built yet (``loop`` prints the jitter of each source).
+     - ``loop`` prints the jitter of each source (``jitter_oscillator_ps``, ``jitter_proportional_pump_ps``,
+       ``jitter_integral_pump_ps``, ``jitter_resistor_ps``, ``jitter_reference_ps``, ``jitter_divider_pfd_ps``).
    * - R9
      - ``freq_alarm`` chatters for errors near the threshold.
      - low
      - The alarm sets at the threshold and clears two counts below it, with a sticky status bit.
-     - Not built yet (logic bench case at 0.25% error).
+     - Logic bench case ``alarm_no_chatter`` (0.25% held for 12,000 cycles, one set and no clear).
    * - S1
      - The frequency monitor's window still holds band-search counts when vi is released, so a search
        that keeps a code 0.6% off raises ``freq_alarm`` at once, and with automatic re-search on the
@@ -81,14 +90,14 @@ Where the part that carries the test is not built yet, the table says so, and th
      - high
      - While vi is held, ``freq_alarm`` stays low and the monitor's bins are preset to the nominal
        count. Monitoring starts when vi is released.
-     - Not built yet (logic bench case with the kept band 0.6% off and re-search on).
+     - Logic bench case ``band_off_research`` (kept band 0.63% off, re-search on).
    * - S2
      - After a slip of two or more cycles the running count stays away from zero, so ``locked`` never
        returns while re-search is off, even though the loop has relocked.
      - high
      - At ±2 the detector drops ``locked``, clears the running count and starts the 1,024-cycle
        qualification again, whether or not a search follows.
-     - Not built yet (logic bench case with the reference paused for 1 us and re-search off).
+     - Logic bench case ``reference_pause`` (reference paused for 1 us, re-search off).
    * - S3
      - Quadrature judged on the schematic cannot see unequal wiring on the master and slave outputs
        (20 fF more on Q gives 3.2°), and a divider layout with DRC or LVS errors would pass.
@@ -97,3 +106,114 @@ Where the part that carries the test is not built yet, the table says so, and th
        ``loop_tran`` simulate its extracted netlist.
      - Not built yet (the divider's layout, its analog configuration and the extracted quadrature
        bench).
+   * - C1
+     - ``vco_range`` fed the tank and the divider from ideal sources and set vcm and vmid from its own core,
+       40 mV low at slow and 62 mV high at fast against the bias cell.
+     - medium
+     - The bias cell feeds the tank and the divider in every bench, and vcm and vmid come from it. Kvi is
+       taken at the lock vi.
+     - ``vco_range`` prints ``vcm_v``, ``vmid_v``, ``vi_lock_v`` and ``kvi_mhz_per_v``, and ``loop`` the Kvp it
+       uses, at every corner.
+   * - C2
+     - The divider carried a 0.02 um load offset so that ngspice would leave the balanced state.
+     - medium
+     - The divider is symmetric, and every deck that holds it starts the master unbalanced with ``.ic``.
+     - ``vco_range`` prints ``divider_miscounts`` (0 at every corner). ``quadrature`` waits for the drawn
+       divider.
+   * - C3
+     - Up and down currents differed by 2.5 to 4%, and the proportional pump's small net charge was two
+       errors cancelling.
+     - medium
+     - A replica branch and a trim loop hold the reference current until the replica sits at the output.
+     - ``pump`` prints ``mismatch_pct`` over 0.3 to 1.4 V, the reset pulse and each pump's switching charge
+       at every corner.
+   * - C4
+     - The lock band's swing fell 27% at slow against typical.
+     - medium
+     - The oscillator takes its tail from a self-biased reference less a vdd-over-poly current.
+     - ``vco_range`` prints ``swing_lock_v`` (-11% at slow, +5% at fast) and ``loop`` the bandwidth at every
+       corner.
+   * - C5
+     - The tank's 6.4 GHz common mode reached vp and vi through the varactor wells (35 and 12 mV).
+     - low
+     - About 2 kOhm of poly in series with each well group.
+     - ``pump`` prints each pump's charge a cycle with and without the measured ripple.
+   * - C6
+     - The closed loop runs at 25 points a tank cycle, and nothing showed that its phase error is unmoved.
+     - low
+     - None in CI, for run time.
+     - ``make loop-fine`` runs ``loop_tran`` at 6.25 ps at tt. One run on band 7 found the tank 0.4% faster
+       than at 12.5 ps, with the settled error and the offset within 1.3 ps of the 12.5 ps run (design
+       notes).
+   * - C7
+     - ``power.sp`` rewired every block by hand, so a change to the top level was not seen.
+     - low
+     - The top level has one supply pin for each domain, and ``power.sp`` instantiates it.
+     - ``power`` on the top level, with each domain's power printed.
+   * - C8
+     - The bank's off switches saw up to 2.6 V across their gate oxide.
+     - high
+     - Off switches rest at an internal rail of 0.55 vdd, near the tank common mode.
+     - ``vco_range`` prints ``oxide_max_v``, held by the row ``oxide_stress`` at every corner.
+   * - C9
+     - vi floated while the tank started, so each closed-loop run hid a frequency step.
+     - medium
+     - The run starts as the sequencer does, with vi held at vmid through the hold gate and released with
+       ``cp_en`` and the phase step. The model starts from the same state.
+     - ``loop_tran`` prints vi and the frequency error at release and the sum of e(k), and
+       ``model_agreement`` compares the two runs.
+   * - C10
+     - A 1.0 us run has no margin once the band's residual at vmid is seen.
+     - medium
+     - The run lasts 1.48 us.
+     - ``loop_tran`` prints the residual at release, ``run_us`` and ``cpu_seconds`` at every corner.
+   * - C11
+     - ``locked`` could not rise within 10 us of the band search with a 1,024-cycle qualification.
+     - medium
+     - Lock is qualified over 768 cycles.
+     - The logic bench prints ``lock_detect_cycles`` (768 in the normal start at every corner's band table),
+       and the R2 cases still fail to qualify.
+   * - C12
+     - A phase step with the feedback early would take vp below the pump's floor, where the model ran on
+       currents never measured.
+     - low
+     - The closed loop steps with the feedback late, and the pump tables run from 0 V to vdd.
+     - ``loop`` prints the lowest and highest vp of its lock-time run and the pump currents there.
+   * - P1
+     - With Ip flat, Ip·R follows the filter resistor's process corner, which is unrelated to the
+       varactor's. At ff, 125 °C and 1.71 V with high R the bandwidth reaches about 2.96 MHz, and at ff,
+       -40 °C and 1.89 V with high R 2.72 MHz (the latter fails under the earlier law too).
+     - high
+     - Not fixed. The three sign-off corners pass with the change (where the earlier law failed slow and
+       fast), and the robust fix is a loop-gain calibration after the band search (Kvp measured by a
+       known vcm step and a count, and a trim of Ip). It is listed in ``signoff/pending``.
+     - The crossing runs, with ``loop`` at those crossings kept as rows.
+   * - P2
+     - Three corners that move R and temperature together cannot show that the reference is independent
+       of R.
+     - medium
+     - Not fixed here.
+     - ``bias_check`` at typical with high and low R, and at -40 and 125 °C with typical R (crossing runs).
+   * - P3
+     - Reference noise common to UP and DN was counted as if the two were independent, which overstated
+       the pump terms.
+     - low
+     - The jitter sum weights the reset pulse with both directions on and |e0| with one alone.
+     - ``tests/test_noise_model.py`` checks the weighting, and ``loop`` prints each pump's jitter.
+   * - P4
+     - With the crossover at 2.8 MHz at the crossing of P1, the phase margin falls to 56 to 59°.
+     - low
+     - ``loop`` prints the total vp capacitance that the model uses. Fixing P1 restores the margin.
+     - ``loop`` at that crossing.
+   * - P5
+     - Ip·R rises 28% at slow, so a 1.1 ns late step lifts vp by 0.56 to 0.59 V against 0.66 V of room.
+     - low
+     - The bench step stays at 1.1 ns.
+     - ``loop_tran`` prints ``step_ps`` and its vp waveform at every corner.
+   * - P6
+     - A gate voltage referenced to one supply domain and used in another turns 1 mV between the domains
+       into 1% of pump mismatch.
+     - low
+     - In the IP the bias cell and the pumps' mirrors share ``vdd_bias``, and the current reaches the pumps
+       as a drain current into their own diodes on ``vdd_cp``.
+     - ``pump`` with the two supplies offset by 10 mV (not run yet).
