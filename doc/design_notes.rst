@@ -1,9 +1,11 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the first transistor cut of the loop, with its
-cause and fix, and the problems that are still open. Figures are from the schematic unless a note says
-otherwise, and each names the bench that gave it.
+These notes keep each design failure met while building the loop, its model and its logic, with its cause
+and fix, and the problems that are still open. Figures are from the schematic unless a note says
+otherwise (model, logic bench), and each names the bench that gave it. Figures in the sections on the
+repairs were taken while the blocks were being changed, so a few differ from the datasheet's, which are
+from the last clean-clone run.
 
 Closing the loop
 ----------------
@@ -127,8 +129,8 @@ Pumps
 The pump cell now holds its up and down currents together with a matching loop. A replica branch (a copy
 of the source, both switches held on, and a copy of the sink) is driven by a small transconductance
 amplifier with both input pairs, which trims the PMOS reference current until the replica's middle node
-sits at the pump output. Up and down match within 0.19%, 0.35% and 0.13% over 0.3 to 1.4 V at tt, slow
-and fast (``pump`` bench, schematic).
+sits at the pump output. Up and down match within 0.19%, 0.58% and 0.11% over 0.3 to 1.4 V at tt, slow
+and fast (``pump`` bench, schematic, with the pumps' reference of the section on the loop bandwidth).
 
 - **Matching loop oscillated.** The first loop crossed over at 10 to 45 MHz with no phase margin, because
   its gain was about 1000 times the hand estimate. Smaller amplifier tails (0.3 uA), a smaller trim
@@ -141,8 +143,8 @@ and fast (``pump`` bench, schematic).
   on the integral pump. The copy is now 7/8 of the sink.
 - **Switching charge uncovered.** Matched currents exposed about 1.1 fC of switching charge on the
   proportional pump, which the old mismatch had cancelled (two errors). The cancel devices were resized
-  (PMOS twice, NMOS half). The integral pump's charge is 0.19, 0.08 and 0.40 fC a cycle at tt, slow and
-  fast against the plan's 0.2 fC, still over at fast after three tries (the PMOS cancel device ±20%
+  (PMOS twice, NMOS half). The integral pump's charge was 0.19, 0.08 and 0.40 fC a cycle at tt, slow and
+  fast against the plan's 0.2 fC (0.19, 0.10 and 0.31 fC with the pumps' present reference), still over at fast after three tries (the PMOS cancel device ±20%
   moved it 0.02 fC, a wider NMOS cancel device made it worse, and the landed pair meets it at tt and
   slow only). The trend over corners comes from the PFD drivers, which one device size cannot follow,
   and the NMOS cancel device of the integral pump is already at its 0.42 um minimum. At 20 uA the
@@ -188,11 +190,11 @@ and ``model/noise.py``), never the jitter of a transient.
   and ``.noise`` gives magnitudes only. The tail path (the bias cell, the tail's reference diode and the
   tail device) is now up-converted with the signed transfer of an AC probe on ``ib_vco`` and on the tail
   node, and every other device is bounded with the average of |h(x)| times its noise.
-- **Tail flicker sets the close-in noise.** The free-running oscillator is at -103.4 dBc/Hz at 1 MHz at tt
-  (``noise`` bench), of which the white part alone is -120.5 dBc/Hz. The ISF peaks about 26° from the zero
-  crossing, and the RC on the tail gate (a pole near 10 MHz) does not filter the reference's flicker. A
-  pushing check (2 uA drawn from ``ib_vco``) moved the tank by 499 kHz where the ISF predicts 849 kHz, so
-  this term is probably 3 to 5 dB pessimistic.
+- **Tail flicker sets the close-in noise.** The free-running oscillator is at -101.5 dBc/Hz at 1 MHz at tt
+  (``noise`` bench on the present circuits), of which the white part alone is -120.5 dBc/Hz. The ISF peaks
+  about 26° from the zero crossing, and the RC on the tail gate (a pole near 10 MHz) does not filter the
+  reference's flicker. A pushing check (2 uA drawn from ``ib_vco``, run during the repairs) moved the
+  tank by 499 kHz where the ISF predicts 849 kHz, so this term is probably 3 to 5 dB pessimistic.
 - **Held coil at low offsets.** With the tank held by sources, ``.noise`` at 1 MHz sees the coil's series
   resistance, so the white part is read near the carrier frequency.
 - **Pump on-state.** A pump with UP alone is noisier than with UP and DN both on (19.4 against 11.3 pA/√Hz
@@ -283,42 +285,50 @@ Closed loop on transistors and the model
 Run time
 --------
 
-The whole of ``.ci/run`` on a clean clone with an empty HOME took 13 min 18 s of wall time on 8 cores
-on 2026-12-21, with the three ``loop_tran`` corners running in parallel. ``loop_tran`` took 768, 729 and
-782 CPU seconds at tt, slow and fast, within the plan's 20 minutes a corner, and its ``minutes`` is set
-to 25. The first run of the same tree with a 0.8 us loop met the lock rows with 36 ps (tt) and 44 ps
-(fast) of settled error, because the phase error was still returning along the loop zero's slow tail,
-so the loop now runs 1.0 us.
+The whole of ``.ci/run`` on a clean clone with an empty HOME took 16 min 33 s of wall time on 8 cores on
+2026-12-22, with the benches of every corner running in parallel. ``loop_tran`` took 747, 735 and 811 CPU
+seconds at tt, slow and fast (1.48 us of closed loop at 12.5 ps, with the block measurements that the
+model needs), within the plan's 20 minutes a corner, and its ``minutes`` is 25. ``loop`` took 297, 288 and
+390 CPU seconds, within its 15 minutes, of which the noise measurements take about 160 s. The logic bench
+takes about 1 minute. The first cut's loop ran 1.0 us from a preset vi, and the first run of it with a
+0.8 us loop met the lock rows with 36 ps (tt) and 44 ps (fast) of settled error, because the phase error
+was still returning along the loop zero's slow tail.
 
 Crossing runs
 -------------
 
-Two blocks' benches were run once, outside CI, at crossings of the specification's ranges, from scratch
-copies of the decks with the kit's corner loaded by hand (not through sign-off):
+Two blocks' benches were run once on the first cut, outside CI, at crossings of the specification's
+ranges, from scratch copies of the decks with the kit's corner loaded by hand (not through sign-off):
 
 - ``bias_check`` at ss, 1.71 V, -40 °C with high passives, and at ff, 1.71 V, 125 °C with low passives.
-  Every output stays on its VDD over poly value, start-up works, and vcm and vmid are 0.574 and 0.713 V
-  at the cold slow crossing, where the tank common mode itself drops.
-- ``vco_range`` at ss, -40 °C, and at ff, 125 °C, 1.71 V. The band limits and overlap hold at both
-  (2.867 to 3.589 GHz with 63.6 MHz of overlap, and 2.890 to 3.617 GHz with 187.6 MHz), but Kvp reaches
-  139 MHz/V at the hot fast crossing, as listed below.
+  Every output stayed on its VDD over poly value, start-up worked, and vcm and vmid were 0.574 and
+  0.713 V at the cold slow crossing, where the tank common mode itself drops.
+- ``vco_range`` at ss, -40 °C, and at ff, 125 °C, 1.71 V. The band limits and overlap held at both
+  (2.867 to 3.589 GHz with 63.6 MHz of overlap, and 2.890 to 3.617 GHz with 187.6 MHz), and Kvp reached
+  139 MHz/V at the hot fast crossing.
 
-The other blocks' benches and the passives-against-transistors crossings have not been run, and stand
-in ``signoff/pending``.
+With the present circuits, Kvp was measured at the lock band at four crossings through the shared tank
+deck (outside CI): 113 and 94 MHz/V at tt at -40 and 125 °C, 93 at ss and -40 °C, and 122 at ff, 125 °C
+and 1.71 V. The blocks' benches have not been rerun at the crossings on the present circuits, and the
+crossing runs stand in ``signoff/pending``.
 
 Open problems
 -------------
 
-- **Pump mismatch.** Up and down differ by up to 2.5% from 0.4 to 1.3 V and 4.0% at 1.4 V at slow,
-  against the plan's 1%. The drain of the PMOS reference's NMOS copy sits at 0.55 V against 0.77 V on the
-  input diode. At 0.9 V the proportional pump's up current is 1.5% below its down current, which over
-  the reset pulse offsets about 2 fC of its switching charge, so its small net charge is two errors
-  cancelling. The pump bench that judges the spur is not built yet.
-- **Oscillator swing over corners.** At the lock band the swing is -18% at slow and +12% at fast against
-  typical (``vco_range``), outside the ±15% that the design review asks for (R7), and the least swing at
-  slow is 0.78 V. The tail follows the same VDD over poly reference as the pumps. A reference that raises
-  the tail when hot is the fix.
-- **Kvp at fast and hot with a low supply.** Kvp reaches 139 MHz/V at the ff, 125 °C, 1.71 V crossing,
-  because there the DC tank common mode that the replica copies sits 63 mV above the oscillating one.
-- **Divider power.** The divider draws 1.6 mA, not the 3 mA of the budget, because each tail is
+- **Bandwidth at the crossings.** The three sign-off corners hold 1.89 to 2.28 MHz, but with high
+  resistance at ff the bandwidth would reach 2.7 to 3.0 MHz by hand (review P1). A loop-gain
+  calibration after the band search is the fix.
+- **Integral pump switching charge at fast.** It is 0.31 to 0.40 fC a cycle against the plan's 0.2 fC
+  after three attempts (pump notes above). It shifts the static offset by up to 20 ps, which the lock
+  rows do not see.
+- **Oscillator swing at slow.** The lock band's swing is 11% under typical at slow, 4% inside the ±15%
+  of review R7.
+- **Kvp at slow.** The replica in the bias cell misses the tank's common-mode drop under oscillation at
+  slow (about 50 mV), so vcm sits away from the proportional varactor's steepest point there, and Kvp
+  is 77 MHz/V.
+- **Close-in oscillator noise.** Flicker from the tail's reference sets the free-running noise at
+  1 MHz, and the estimate is probably 3 to 5 dB pessimistic (noise notes above).
+- **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
+  swings during acquisition.
+- **Divider power.** The divider draws about 1.6 mA, not the 3 mA of the budget, because each tail is
   switched by its own clock transistor.
