@@ -111,14 +111,14 @@ def test_flicker_corner_of_a_one_over_f_table():
 
 # RAW FILES
 def test_raw_file_is_read():
-    plot = noise_sources.read_raw(ROOT / "tests" / "cases" / "noise_raw_small.raw")[0]
+    plot = noise_sources.read_raw(ROOT / "tests" / "cases" / "noise_raw_small.txt")[0]
     frequency, total, flicker = noise_sources.noise_parts(plot)
     assert np.allclose(frequency, [1e3, 1e4])
     assert total[1] == pytest.approx(3.7e-11 ** 2)
     assert flicker[0] == pytest.approx(1.17e-10 ** 2)
 
 
-@pytest.mark.parametrize("name", ["noise_raw_truncated.raw", "noise_raw_nan.raw", "absent.raw"])
+@pytest.mark.parametrize("name", ["noise_raw_truncated.txt", "noise_raw_nan.txt", "absent.raw"])
 def test_garbled_raw_file_fails(name):
     with pytest.raises(noise_sources.NoiseDataError):
         noise_sources.read_raw(ROOT / "tests" / "cases" / name)
