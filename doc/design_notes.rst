@@ -245,6 +245,11 @@ Loop bandwidth over corners
   the offset holds at the three corners only because they pair high resistance with ss and low with ff.
   At the crossing of ff with high resistance the bandwidth would reach 2.7 to 3.0 MHz. A loop-gain
   calibration after the band search is the fix and is listed as a part not built.
+- **How the pumps' reference follows R and temperature (review P2).** ``bias_check`` at tt with high and
+  low resistance gives 175 and 234 uA on the proportional pump's line, and at -40 and 125 °C with typical
+  resistance 171 and 239 uA (scratch configuration with those corners, outside CI). The reference goes
+  roughly as absolute temperature over R, so Ip·R follows temperature, which offsets the 17% fall of Kvp
+  from -40 to 125 °C at tt, and the process spread of Kvp is left.
 - **Pump noise from the new reference.** The pump terms of the jitter rose (0.45 to 0.72 ps proportional
   and 0.39 to 0.56 ps integral at tt, with the larger steering state taken over the whole on-time),
   because the self-biased reference is noisier than vdd over poly. A filtered gate line for the pumps'
@@ -309,15 +314,44 @@ ranges, from scratch copies of the decks with the kit's corner loaded by hand (n
 
 With the present circuits, Kvp was measured at the lock band at four crossings through the shared tank
 deck (outside CI): 113 and 94 MHz/V at tt at -40 and 125 °C, 93 at ss and -40 °C, and 122 at ff, 125 °C
-and 1.71 V. The blocks' benches have not been rerun at the crossings on the present circuits, and the
-crossing runs stand in ``signoff/pending``.
+and 1.71 V. The ``loop`` bench was run at three crossings of the resistor corner against the transistor
+corner, from a scratch configuration with those corners (outside CI, model fitted on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bandwidth (MHz)
+     - Phase margin (deg)
+     - Kvp (MHz/V)
+     - Lock (us)
+   * - ff, 125 °C, 1.71 V, high R and C
+     - 3.03
+     - 63.9
+     - 125.8
+     - 2.68
+   * - ff, -40 °C, 1.89 V, high R and C
+     - 2.61
+     - 65.9
+     - 153.4
+     - 1.92
+   * - ss, 125 °C, 1.71 V, low R and C
+     - 1.98
+     - 70.4
+     - 80.5
+     - 1.72
+
+Both ff crossings with high resistance miss the 2.5 MHz bandwidth limit, as review P1 predicted by hand.
+They stay listed (loop-gain calibration) until a calibration of the loop gain is built. The other
+blocks' benches have not been rerun at the crossings on the present circuits, and the crossing runs
+stand in ``signoff/pending``.
 
 Open problems
 -------------
 
 - **Bandwidth at the crossings.** The three sign-off corners hold 1.89 to 2.28 MHz, but with high
-  resistance at ff the bandwidth would reach 2.7 to 3.0 MHz by hand (review P1). A loop-gain
-  calibration after the band search is the fix.
+  resistance at ff the bandwidth reaches 3.03 MHz (125 °C, 1.71 V) and 2.61 MHz (-40 °C, 1.89 V) in the
+  crossing runs above (review P1). A loop-gain calibration after the band search is the fix.
 - **Integral pump switching charge at fast.** It is 0.31 to 0.40 fC a cycle against the plan's 0.2 fC
   after three attempts (pump notes above). It shifts the static offset by up to 20 ps, which the lock
   rows do not see.

@@ -187,13 +187,16 @@ rule that the part must follow.
      - Not fixed. The three sign-off corners pass with the change (where the earlier law failed slow and
        fast), and the robust fix is a loop-gain calibration after the band search (Kvp measured by a
        known vcm step and a count, and a trim of Ip). It is listed in ``signoff/pending``.
-     - The crossing runs, with ``loop`` at those crossings kept as rows.
+     - ``loop`` at ff with high R, run outside CI: 3.03 MHz at 125 °C and 1.71 V, 2.61 MHz at -40 °C and
+       1.89 V (design notes, crossing runs).
    * - P2
      - Three corners that move R and temperature together cannot show that the reference is independent
        of R.
      - medium
-     - Not fixed here.
-     - ``bias_check`` at typical with high and low R, and at -40 and 125 °C with typical R (crossing runs).
+     - None needed. The reference goes roughly as absolute temperature over R, so Ip·R follows
+       temperature, which offsets the fall of Kvp with temperature.
+     - ``bias_check`` at typical with high and low R (175 and 234 uA) and at -40 and 125 °C with typical
+       R (171 and 239 uA), run outside CI (design notes).
    * - P3
      - Reference noise common to UP and DN was counted as if the two were independent, which overstated
        the pump terms.
@@ -203,8 +206,9 @@ rule that the part must follow.
    * - P4
      - With the crossover at 2.8 MHz at the crossing of P1, the phase margin falls to 56 to 59°.
      - low
-     - ``loop`` prints the total vp capacitance that the model uses. Fixing P1 restores the margin.
-     - ``loop`` at that crossing.
+     - ``loop`` prints the total vp capacitance that the model uses (``c_proportional_ff``). Fixing P1
+       restores the margin.
+     - ``loop`` at ff, 125 °C, 1.71 V with high R gives 63.9° at 3.03 MHz, run outside CI (design notes).
    * - P5
      - Ip·R rises 28% at slow, so a 1.1 ns late step lifts vp by 0.56 to 0.59 V against 0.66 V of room.
      - low
