@@ -282,7 +282,10 @@ Closed loop on transistors and the model
   step) at cycle 21 and by 2.1 ps over the last 20 cycles. The trapezoidal rule pulls the tank about
   0.5% low at 12.5 ps, not 0.13%, and at 6.25 ps the search would keep band 8. The curves and the loop
   share their step, so the comparison is unaffected, and CI stays at 12.5 ps because the 6.25 ps run
-  took 1022 CPU seconds (``make loop-fine`` repeats it).
+  took 1022 CPU seconds. ``make loop-fine`` repeats it. On the present circuits it kept band 8 with a
+  -0.10% residual at release, settled to 0.94 ps with a static offset of -21.7 ps (against 4.50 ps and
+  -21.4 ps on band 7 at 12.5 ps in CI), met the model within 6.3% of the step, and took 1443 CPU
+  seconds, past the 20 minutes a corner that CI allows ``loop_tran``.
 - **Scratch runs need the sign-off settings.** Outside ``signoff``, without its ``.spiceinit``
   (``ngbehavior=hsa``), vcm came out 13 mV low. A scratch run sets ``SPICE_USERINIT_DIR`` to a folder
   with that file.

@@ -142,8 +142,8 @@ rule that the part must follow.
      - The closed loop runs at 25 points a tank cycle, and nothing showed that its phase error is unmoved.
      - low
      - None in CI, for run time.
-     - ``make loop-fine`` runs ``loop_tran`` at 6.25 ps at tt. One run on band 7 found the tank 0.4% faster
-       than at 12.5 ps, with the settled error and the offset within 1.3 ps of the 12.5 ps run (design
+     - ``make loop-fine`` runs ``loop_tran`` at 6.25 ps at tt. The tank runs about 0.4% faster than at
+       12.5 ps, and on the present circuits the static offset is -21.7 ps against -21.4 ps in CI (design
        notes).
    * - C7
      - ``power.sp`` rewired every block by hand, so a change to the top level was not seen.
