@@ -165,12 +165,14 @@ vforce_vi vi 0 {vi}
 {extra}"""
 
 
-def tank_frequency(corner, name, points, step=12.5e-12):
-    """Tank frequency at each (band, vp, vi), from one short transient each, all in one ngspice run."""
+def tank_frequency(corner, name, points, step=12.5e-12, tank_cm=None):
+    """Tank frequency at each (band, vp, vi), from one short transient each, all in one ngspice run.
+
+    `tank_cm` is the level the tank is held at through the operating point, as in `tank`.
+    """
     if not points:
         raise ValueError("no points to measure")
     vdd = corner.vdd
-    vcm, vmid = bias_levels(corner)
     lines = []
     for index, (band, vp, vi) in enumerate(points):
         levels = [vdd if bit else 0 for bit in band_bits(band)]
@@ -189,7 +191,7 @@ meas tran tlast when tank=0 rise={CURVE_RISES[1]}
 echo point {index} $&tfirst $&tlast
 destroy all""")
     extra = ".control\nsave tank_p tank_n\n" + "\n".join(lines) + "\n.endc"
-    log = ngspice(corner, name, tank(corner, *points[0], extra, tank_cm=vmid + TANK_ABOVE_VMID))
+    log = ngspice(corner, name, tank(corner, *points[0], extra, tank_cm=tank_cm))
     found = {int(index): (float(first), float(last))
              for index, first, last in re.findall(r"(?m)^point (\d+) (\S+) (\S+)$", log)}
     frequencies = []
@@ -207,11 +209,12 @@ def lock_band(corner, vcm, vmid, step=12.5e-12):
     1/f^2 is close to linear in the bank code, so the ends of the bank predict the band, and the
     predicted band and its neighbours are measured.
     """
-    ends = tank_frequency(corner, "bank_ends", [(0, vcm, vmid), (BANDS - 1, vcm, vmid)], step)
+    held = vmid + TANK_ABOVE_VMID
+    ends = tank_frequency(corner, "bank_ends", [(0, vcm, vmid), (BANDS - 1, vcm, vmid)], step, held)
     slope = (ends[1] ** -2 - ends[0] ** -2) / (BANDS - 1)
     guess = int(round((F_TARGET ** -2 - ends[0] ** -2) / slope))
     codes = sorted({min(max(code, 0), BANDS - 1) for code in (guess - 1, guess, guess + 1)})
-    measured = dict(zip(codes, tank_frequency(corner, "bands", [(code, vcm, vmid) for code in codes], step)))
+    measured = dict(zip(codes, tank_frequency(corner, "bands", [(code, vcm, vmid) for code in codes], step, held)))
     measured.update({0: ends[0], BANDS - 1: ends[1]})
     band = min(codes, key=lambda code: abs(measured[code] - F_TARGET))
     return {"band": band, "f_vmid": measured[band], "f_bands": measured}

@@ -75,7 +75,7 @@ def curves(corner, vcm, vmid, band, step):
     vp = sorted({round(min(max(vcm + offset, ends[0]), ends[1]), 4) for offset in VP_OFFSETS} | set(ends))
     vi = sorted({round(min(max(vmid + offset, VI_LOWEST), corner.vdd - VI_HEADROOM), 4) for offset in VI_OFFSETS})
     points = [(band, level, vmid) for level in vp] + [(band, vcm, level) for level in vi]
-    frequencies = blocks.tank_frequency(corner, "curves", points, step)
+    frequencies = blocks.tank_frequency(corner, "curves", points, step, vmid + blocks.TANK_ABOVE_VMID)
     return {"vp": np.array(vp), "f_vp": np.array(frequencies[:len(vp)]),
             "vi": np.array(vi), "f_vi": np.array(frequencies[len(vp):])}
 
@@ -185,7 +185,7 @@ def measure(corner, step, band=None):
         lock = blocks.lock_band(corner, vcm, vmid, step)
         band, f_vmid = lock["band"], lock["f_vmid"]
     else:
-        f_vmid = blocks.tank_frequency(corner, "band", [(band, vcm, vmid)], step)[0]
+        f_vmid = blocks.tank_frequency(corner, "band", [(band, vcm, vmid)], step, vmid + blocks.TANK_ABOVE_VMID)[0]
     tuning = curves(corner, vcm, vmid, band, step)
     ports = port_capacitance(corner, vcm, vmid, band, step)
     passive = filter_and_pumps(corner, vcm, vmid)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import blocks  # noqa: E402
 import noise  # noqa: E402
+import phase_error  # noqa: E402
 
 # ISF TRANSIENT
 STEPS_PER_CYCLE = 200
@@ -122,8 +123,7 @@ def crossings(time, signal, rising=True):
         raise NoiseDataError("crossings: time and signal must be equal one-dimensional arrays")
     if not np.all(np.isfinite(signal)) or np.any(np.diff(time) <= 0):
         raise NoiseDataError("crossings: a value is not finite or time does not increase")
-    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    return time[index] - signal[index] * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+    return phase_error.rising_edges(time, signal, 0.0)
 
 
 def kick_times(period, kicks=KICKS, spacing=KICK_SPACING, first=FIRST_KICK):

@@ -7,8 +7,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import blocks  # noqa: E402
+import phase_error  # noqa: E402
 
 REF_PERIOD = 10e-9
 EDGE = 40e-12            # source rise and fall
@@ -98,13 +100,8 @@ def read_table(path, columns):
 
 def crossings(time, value, level, rising=True):
     """Times at which value crosses level in the given direction, linearly interpolated."""
-    value = np.asarray(value, float)
-    if rising:
-        index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
-    else:
-        index = np.nonzero((value[:-1] > level) & (value[1:] <= level))[0]
-    share = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    sign = 1 if rising else -1
+    return phase_error.rising_edges(time, sign * np.asarray(value, float), sign * level)
 
 
 def first_after(edges, start, name):

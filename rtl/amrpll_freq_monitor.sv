@@ -1,4 +1,4 @@
-// Frequency monitor over a sliding window of 1,024 reference cycles in 16 bin_counts.
+// Frequency monitor over a sliding window of 1,024 reference cycles in 16 bins.
 module amrpll_freq_monitor (
     input  logic        clk,
     input  logic        rst_n,
