@@ -3,15 +3,22 @@ CONFIG := signoff/amrpll.toml
 BENCH ?= loop_tran
 CORNER ?= tt
 
-.PHONY: ci test signoff pending sim behavioural plots loop-fine
+.PHONY: ci test layout signoff pending sim behavioural plots loop-fine
 
-ci: test signoff pending
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/cml_div2.gds
+
+ci: test layout signoff pending
 
 test:
 	python3 -m pytest -q tests
 
-signoff:
+layout:
+	$(PYTHON_EXE) layout/cml_div2.py $(LAYOUT)
+
+signoff: layout
 	mkdir -p build
+	set -o pipefail; signoff run signoff/cml_div2.toml | tee build/signoff_cml_div2.log
 	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
 
 pending:
@@ -33,6 +40,7 @@ plots:
 	python3 doc/plots.py noise $(RUN)/loop/tt/phase_noise.csv tt doc/phase_noise_tt.png
 	python3 doc/plots.py tuning doc/tuning_curves.png tt=$(RUN)/vco_range/tt/run.log \
 		slow=$(RUN)/vco_range/slow/run.log fast=$(RUN)/vco_range/fast/run.log
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/cml_div2_layout.png
 
 # The closed loop at half the CI time step, outside CI (about 17 CPU minutes)
 loop-fine:

@@ -290,6 +290,89 @@ Closed loop on transistors and the model
   (``ngbehavior=hsa``), vcm came out 13 mV low. A scratch run sets ``SPICE_USERINIT_DIR`` to a folder
   with that file.
 
+Divider layout
+--------------
+
+The divider is drawn by ``layout/cml_div2.py`` (klayout.db only), 33.2 by 56.4 um. The master is on the
+left and the slave on the right, mirrored about the cell's centre line. Each pair's fingers run A B B A A B
+with one dummy finger at each end (every terminal of a dummy on vss, so LVS drops them and the schematic
+leaves them out). The clock lines gp and gn are fed exactly at the midpoint between the two latches'
+switches, the outputs leave on four straight met3 wires of one length at the bottom edge, and a vss line
+runs between the I and Q wires in the output channel. The coupling MIMs, the bias resistors and the
+common-mode divider sit on the clock side at the top. The 0p35 bias resistors are drawn as two series
+segments each, with the schematic's total lengths.
+
+The extraction (``signoff run signoff/cml_div2.toml --only drc,lvs,pex``, capacitance only) gives
+``cml_div2.wiring_fF`` = 201.9 fF over the whole cell. Each output carries 7.8 to 8.5 fF to ground and
+1.0 to 1.1 fF to each output of the other latch.
+
+DRC and LVS failures met while drawing it, each fixed before the first clean run:
+
+- **Ideal capacitors (LVS).** The schematic still held its wire estimates. They were removed, because the
+  extraction gives them now.
+- **nsdm.1.** The 0.27 um diffusion gaps next to the dummies left slivers of nsdm under 0.38 um. One nsdm
+  box now covers each half of a pair row.
+- **psdm.1.** The resistor block's psdm was 0.30 um from the tap ring's. The ring's top edge moved up.
+- **licon.2 at the ring corners.** The side and end cut arrays overlapped. The side arrays stop short of
+  the corners.
+- **MIM spacing.** KLayout's capm.2b and capm.2b_a need 1.2 um between bottom plates and to other met3,
+  and Magic's capm.11 needs 1.34 um from capm to unrelated met3. The MIMs are 1.2 um apart, the clock
+  jogs are lower, and the common-mode tap and the vdd riser run on met4.
+- **li.5, m1.5 and li.6.** li1 and met1 ended less than 0.08 and 0.06 um past the gate bars' end
+  contacts, and the reference device's single-finger li1 bar was under the minimum area. The bars were
+  extended.
+- **mcon.2.** mcon was placed on the licon pitch (0.17 um spacing against 0.19). It has its own 0.36 um
+  pitch.
+- **Via1 enclosure.** The vss strap stopped short of the ring's via1. It reaches the ring's outer edge.
+- **m3.6.** The met3 pads in the met2-to-met4 stacks were under the minimum area. They are 0.5 um squares.
+- **I to Q coupling.** With the output channel ordered ip, in, qp, qn, the first extraction coupled in to
+  qp by 3.35 fF against 1.5 fF for ip to qn. The vss shields between the pairs brought every I to Q
+  coupling to about 1 fF.
+
+The planted layout fault (``tests/faults/layout_tail_contact.patch``) leaves out the via2 between the
+slave latch tail's drain bus and its riser to the clock switch. LVS reports 21 nets against 20 and fails.
+
+The quadrature deck of ``signoff/cml_div2.toml`` (``benches/quadrature_div.sp``: the divider alone, 400 ohm a
+side from a 3.2 GHz source with 0.875 V differential peak at the pins, the two ``cml2cmos`` inputs and their
+loads) gives, with ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Schematic, no wire loads
+     - Extracted layout
+   * - error_deg without mismatch, tt / slow / fast
+     - -0.034 / -0.059 / -0.013
+     - -0.264 / -0.269 / -0.239
+   * - Mean and sigma over 20 samples at tt (deg)
+     - 0.023, 0.500
+     - -0.136, 0.476
+   * - Mean and sigma over 20 samples at slow and fast (deg)
+     -
+     - -0.157, 0.441 and -0.094, 0.742
+   * - Highest input frequency that divides by 2 at slow (GHz)
+     - 12.0 (fails at 12.5)
+     - 8.25 (fails at 8.5)
+
+The extraction shifts the quadrature error by about -0.23° and lowers the highest toggle frequency at slow
+by a third, which still leaves more than twice the 3.6 GHz of the highest band. The worst judged value of
+the ``quadrature`` row is -2.32° (mean less three sigma at fast). Without mismatch the error left in the
+schematic (under 0.07°) is the bench's start-up residue, since the schematic is exactly symmetric. The
+clock gates leave the operating point with a differential offset that decays in about 3.3 ns and skews I
+and Q by up to 1° at first, so both quadrature decks wait 8 ns before the 16 measured cycles. Forcing the
+clock pins to their steady state with ``.ic`` and a matching source phase did not remove it. Moving the
+source's common mode from 0.985 V to 0.88 or 1.11 V changed error_deg by less than 1e-6°, because the clock
+is AC-coupled inside the divider, so one common mode serves every corner. Halving the time step moved it by
+under 0.001°.
+
+The divider's open items from the first cut are settled as follows. It stays exactly symmetric in the
+schematic and mirrored in the layout, and every deck still starts it with ``.ic`` on the master outputs.
+Its mean current of about 1.6 mA (``power``) is half the 3 mA of the plan's budget because each tail
+conducts only while its own clock switch is on. That is enough: the extracted outputs swing 0.62, 0.62
+and 0.59 V peak differential at tt, slow and fast (the quadrature deck without mismatch) and the divider
+toggles to 8.25 GHz at slow, so the tails were left as they are.
+
 Run time
 --------
 
@@ -367,5 +450,3 @@ Open problems
   1 MHz, and the estimate is probably 3 to 5 dB pessimistic (noise notes above).
 - **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
   swings during acquisition.
-- **Divider power.** The divider draws about 1.6 mA, not the 3 mA of the budget, because each tail is
-  switched by its own clock transistor.

@@ -104,8 +104,11 @@ rule that the part must follow.
      - high
      - The divider gets a configuration of kind analog that gates DRC and LVS, and ``quadrature`` and
        ``loop_tran`` simulate its extracted netlist.
-     - Not built yet (the divider's layout, its analog configuration and the extracted quadrature
-       bench).
+     - ``signoff/cml_div2.toml``: DRC (the kit's KLayout deck and Magic's full rules), LVS and the
+       capacitance-only extraction of ``layout/cml_div2.py``, its ``quadrature`` row on the extracted
+       divider under mismatch, and the planted layout fault (a missing via2 on a latch tail), which LVS
+       catches. In ``signoff/amrpll.toml`` the ``quadrature`` and ``quadrature_corners`` rows and
+       ``vco_range``, ``power``, ``loop`` and ``loop_tran`` simulate the extracted divider.
    * - C1
      - ``vco_range`` fed the tank and the divider from ideal sources and set vcm and vmid from its own core,
        40 mV low at slow and 62 mV high at fast against the bias cell.

@@ -1,0 +1,79 @@
+amrpll quadrature of the 1.6 GHz outputs, divider and buffers on the IP's bias from a 3.2 GHz tank
+
+.param fin=3.2e9
+.param amp=0.458 vcm_tank=0.985
+.param steps=200
+.param tsettle=8n
+.param tstop={tsettle + 36/fin}
+
+* SUPPLY DOMAINS
+vdd_div vdd_div 0 {vdd}
+vdd_fb vdd_fb 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+vdd_load vdd_load 0 {vdd}
+
+* TANK
+* 400 ohm a side stands for the tank's source impedance. amp puts 0.875 V differential peak on the
+* pins at tt, the least swing that the oscillator gives at its slow corner.
+vtank_p tank_src_p 0 sin({vcm_tank} {amp} {fin})
+vtank_n tank_src_n 0 sin({vcm_tank} {-amp} {fin})
+rtank_p tank_src_p tank_p 400
+rtank_n tank_src_n tank_n 400
+cw_tank_p tank_p 0 12f
+cw_tank_n tank_n 0 12f
+
+* BIAS
+ren vdd_bias en 1k
+rvco_en vdd_bias vco_en 1k
+xbias en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd_bias 0 bias
+vs_div ib_div ib_div_in 0
+
+* OTHER BIAS OUTPUTS INTO THEIR CONSUMERS' DIODES
+xd_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
+xd_cpp ib_cpp ib_cpp s_cpp 0 sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=37.1 as=37.1 pd=137 ps=137
+xr_cpp s_cpp 0 0 sky130_fd_pr__res_high_po_5p73 l=3
+xd_cpi ib_cpi ib_cpi s_cpi 0 sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=37.1 as=37.1 pd=137 ps=137
+xr_cpi s_cpi 0 0 sky130_fd_pr__res_high_po_5p73 l=3
+
+* DIVIDER AND BUFFERS
+xdiv tank_p tank_n i_p i_n q_p q_n ib_div_in vdd_div 0 cml_div2
+xbufi i_p i_n out_i_p out_i_n ib_bufi vdd_div 0 cml2cmos
+xbufq q_p q_n out_q_p out_q_n ib_bufq vdd_div 0 cml2cmos
+cw_i_p i_p 0 5f
+cw_i_n i_n 0 5f
+cw_q_p q_p 0 5f
+cw_q_n q_n 0 5f
+
+* FEEDBACK DIVIDER AND ITS DUMMY
+xfbdiv out_i_p fb vdd_fb 0 tspc_div16
+xfbdummy out_q_p fb_dummy vdd_fb 0 tspc_div16
+xfbbuf fb 0 0 vdd_fb vdd_fb fb_clk sky130_fd_sc_hd__clkbuf_2
+cw_fb fb 0 8f
+cw_fb_clk fb_clk 0 10f
+
+* OUTPUT LOADS
+cw_out_i_p out_i_p 0 100f
+cw_out_i_n out_i_n 0 100f
+cw_out_q_p out_q_p 0 100f
+cw_out_q_n out_q_n 0 100f
+xload_i_p out_i_p 0 0 vdd_load vdd_load load_i_p sky130_fd_sc_hd__clkbuf_16
+xload_i_n out_i_n 0 0 vdd_load vdd_load load_i_n sky130_fd_sc_hd__clkbuf_16
+xload_q_p out_q_p 0 0 vdd_load vdd_load load_q_p sky130_fd_sc_hd__clkbuf_16
+xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
+
+* The divider is exactly symmetric and would stay balanced, so its master outputs start apart.
+* The clock gates leave the operating point with a small differential offset that decays in about
+* 3.3 ns and skews I and Q by up to 1 degree, so 8 ns pass before the 16 measured cycles.
+.ic v(i_p)={vdd} v(i_n)={vdd-0.66}
+
+.option method=trap
+.tran {1/fin/steps} {tstop} 0 {1/fin/steps}
+
+.meas tran ib_div_a avg i(vs_div) from={tsettle} to={tstop}
+
+.control
+run
+wrdata quadrature.txt v(out_i_p)-v(out_i_n) v(out_q_p)-v(out_q_n) v(tank_p)-v(tank_n)
+.endc
+
+.end
