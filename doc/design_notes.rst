@@ -373,6 +373,69 @@ conducts only while its own clock switch is on. That is enough: the extracted ou
 and 0.59 V peak differential at tt, slow and fast (the quadrature deck without mismatch) and the divider
 toggles to 8.25 GHz at slow, so the tails were left as they are.
 
+Output buffers and quadrature
+-----------------------------
+
+The ``quadrature`` rows of ``signoff/amrpll.toml`` are judged at the IP's CMOS outputs, after the
+``cml2cmos`` buffers (``benches/quadrature.sp``: the extracted divider, both buffers and their loads, and the
+``bias`` cell). ``quadrature_corners`` is met with -0.32, -0.35 and -0.27° at tt, slow and fast (run
+``b_d9_corners``). The mismatch row is not met. Its three attempts, each with 20 samples at tt from
+``signoff sim`` with the seeds that CI uses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Mean, sigma (deg)
+     - Mean less and plus 3 sigma (deg)
+   * - 1 (first cut, schematic divider)
+     - amplifier with 400 uA and 1.2 kOhm loads, 0.5 V linear swing; first inverter 1/2
+     - 1.03, 5.52
+     - -15.5, +17.6
+   * - 2 (present buffers)
+     - l=1 mirror, 800 uA tail, 1.8 kOhm loads, so the pair clips near 1.2 V; first inverter 6/12 with
+       242 fF coupling and 4.9 kOhm feedback; second and output inverters 6/12 and 12/24
+     - -0.67, 0.96
+     - -3.54, +2.20
+   * - 3
+     - input pair 12/0.3 (four times the gate area), seeds 1 to 10 only; first inverter 12/24 with 450 fF
+       (two seeds)
+     - -0.78, 0.96 (10 samples)
+     - -3.66, +2.10
+   * - reference, attempt 2 on seeds 1 to 10
+     -
+     - -0.79, 1.05
+     - -3.95, +2.37
+
+- **Amplitude to delay.** The first buffer's amplifier gave a 0.5 V linear swing that followed the
+  divider's own edge (5.7 V/ns at the first inverter's input, 84 ps through it), so every error in the
+  tail current or the loads changed the amplitude and with it the delay. The bias mirror (3/0.25 against
+  the tail) was the largest term, and the first inverter's offsets the second. A stage-by-stage probe
+  had blamed the second inverter, which is only where the skew shows. Removing one group's mismatch at a
+  time (``mult=100`` on its devices, which in the kit scales only the mismatch term) found the sources.
+  The clipped amplifier makes the edge at the first inverter 12 V/ns, and a 2% tail change moves the
+  delay 0.3 ps instead of 1.5 ps. In a buffer-only scratch bench the buffers' own sigma fell from 6.5° to
+  0.34° (10 samples).
+- **Start-up drift.** With the first redesign's 31 kOhm feedback and 242 fF the self-bias settled in
+  7.5 ns, so the outputs were still drifting at 8 ns and one sample divided by 1.997. The feedback is
+  4.9 kOhm.
+- **Longer first inverter.** l=0.25 in the first inverter raised the buffers' sigma from 0.34° to 0.46°,
+  because its input edge is slow. It stays at the minimum length.
+- **Where the rest comes from.** With the buffers' mismatch removed, two of the worst samples still move
+  the outputs by 1.0 and 1.4°, against 0.35 to 0.57° from the buffers. The divider's own mismatch, as the
+  buffers pass it on, is now the largest term, and a larger buffer pair only trades its offset against
+  the divider's output slope (attempt 3 cut the slope at the crossing from 9.8 to 7.8 V/ns). The divider
+  alone meets its own row (sigma 0.48° at tt), so the next step is larger data and clock devices in the
+  drawn divider, with the toggle margin that the extraction left (8.25 GHz at slow).
+- **Scratch runs need the sign-off settings.** A scratch rerun of one sample gave +1.16° against the
+  sign-off's -2.34° until the folder held sign-off's ``.spiceinit``. With it, four seeds reproduced
+  exactly.
+
+The present buffers raise the IP's power from 17.31 to 20.68 mW at tt (``power``, run ``b_d9_power``).
+``divider_chain`` still divides to 100 MHz at tt, slow and fast, and ``loop_tran`` at slow with them
+settled to 9.43 ps with 11.1% model error in 975 CPU seconds (``signoff sim``, outside CI).
+
 Run time
 --------
 
