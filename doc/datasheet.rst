@@ -12,8 +12,10 @@ is described in ``rtl/README.md``.
 
 Every figure below names the run that made it and says where it comes from: the schematic (transistors
 with junction areas and estimated wire loads), the loop model (fitted at each corner to block
-measurements on the schematic), or the logic bench (RTL in Icarus around the model). Nothing is drawn
-yet, so no figure comes from an extracted layout.
+measurements on the schematic), or the logic bench (RTL in Icarus around the model). The CML divider is
+the one drawn block. Every bench that holds it (``vco_range``, ``power``, ``loop``, ``loop_tran``,
+``pump``, ``noise`` and ``quadrature``) simulates its extracted netlist (capacitance only) with the other
+blocks as schematics, and the tables say "schematic, extracted divider" for those figures.
 
 Operating conditions
 --------------------
@@ -114,17 +116,48 @@ Blocks
    * - ``coil``
      - 2 nH pi model, Q from the corner parameter ``coil_q``
    * - ``cml_div2``
-     - master-slave CML latches with resistive loads, AC-coupled clock, exactly symmetric
+     - master-slave CML latches with resistive loads, AC-coupled clock, exactly symmetric; drawn by
+       ``layout/cml_div2.py``
    * - ``cml2cmos``
-     - differential amplifier, self-biased inverters, cross-coupled aligning inverters
+     - differential amplifier that clips, a self-biased first inverter, two inverters, cross-coupled
+       aligning inverters
    * - ``tspc_div16``
      - four TSPC divide-by-2 stages
+
+Divider layout
+--------------
+
+The divider is drawn by a klayout.db script, 33.2 by 56.4 um (1880.9 um²), with the master and slave
+latches mirrored about the centre line, each pair's fingers interleaved with dummies at the ends, the clock
+fed at the midpoint between the latches, and the four outputs leaving on met3 wires of one length with vss
+between I and Q. The ``signoff run signoff/cml_div2.toml`` of the clean-clone CI run passed DRC (the kit's
+KLayout deck and Magic's full rules), LVS, the extraction and the planted layout fault, and ended in
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Extracted wiring capacitance (fF)
+     - 201.9
+     - ``cml_div2.wiring_fF``, extracted layout
+   * - Quadrature error at the divider's outputs, mean less and plus 3 sigma, 20 samples at tt (deg)
+     - -1.57, +1.32
+     - ``quadrature`` of ``signoff/cml_div2.toml``, extracted layout
+   * - Highest input frequency divided by 2 at slow (GHz)
+     - 8.25 (12.0 on the schematic without wire loads)
+     - ``signoff sim`` of the same deck with ``--at fin``, extracted layout
+
+.. image:: cml_div2_layout.png
 
 Results
 -------
 
 All figures are from the ``signoff run signoff/amrpll.toml`` that ``make ci`` ran on a clean clone on
-2026-12-22. Corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and
+2026-12-22 at the commit that drew the divider and changed the output buffers, unless a row says
+otherwise. "Schematic" there means the schematic blocks with the extracted divider. Corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and
 fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 .. list-table::
@@ -136,14 +169,14 @@ fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
      - fast
      - Run
    * - Band union, lowest to highest (GHz)
-     - 2.879 to 3.603
-     - 2.845 to 3.549
-     - 2.903 to 3.619
+     - 2.876 to 3.597
+     - 2.842 to 3.543
+     - 2.901 to 3.614
      - ``vco_range``, schematic
    * - Least band overlap (MHz)
-     - 130.3
-     - 71.0
-     - 176.3
+     - 129.9
+     - 70.7
+     - 175.8
      - ``vco_range``, schematic
    * - Largest gate-oxide voltage, bank and core (V)
      - 1.876
@@ -152,7 +185,7 @@ fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
      - ``vco_range``, schematic
    * - Swing at the lock band, least of any band (V peak differential)
      - 1.298, 1.087
-     - 1.154, 0.875
+     - 1.154, 0.876
      - 1.367, 1.221
      - ``vco_range``, schematic
    * - Tank common mode (V)
@@ -166,54 +199,54 @@ fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
      - 0.803, 0.963
      - ``loop``, schematic
    * - Lock band and its frequency at vmid (GHz)
-     - 7, 3.2125
-     - 6, 3.2139
-     - 8, 3.2022
+     - 7, 3.2098
+     - 6, 3.2096
+     - 8, 3.2005
      - ``loop``, schematic
    * - Kvp at vcm, Kvi at the lock vi (MHz/V)
-     - 101.0, 208.4
-     - 76.8, 153.2
-     - 127.8, 260.5
+     - 101.8, 201.4
+     - 75.9, 152.3
+     - 130.6, 259.3
      - ``loop``, schematic
    * - Filter R (kOhm), vp node C, vi node C (fF)
-     - 19.97, 752, 4756
+     - 19.97, 752, 4757
      - 23.29, 715, 5065
-     - 17.14, 788, 4441
+     - 17.14, 787, 4441
      - ``loop``, schematic
    * - Open-loop bandwidth (MHz)
-     - 2.050
-     - 1.886
-     - 2.282
+     - 2.060
+     - 1.865
+     - 2.326
      - ``loop``, model
    * - Phase margin (deg)
-     - 69.4
+     - 69.7
      - 70.6
-     - 68.3
+     - 68.5
      - ``loop``, model
    * - Closed-loop -3 dB (MHz)
-     - 2.91
-     - 2.65
-     - 3.28
+     - 2.92
+     - 2.61
+     - 3.34
      - ``loop``, model
    * - Lock after band search (us)
-     - 1.72
-     - 2.39
+     - 1.75
+     - 2.67
      - 1.28
      - ``loop``, model
    * - Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate)
-     - 0.651
-     - 0.606
-     - 0.571
+     - 0.653
+     - 0.610
+     - 0.572
      - ``loop``, model
    * - of it oscillator, proportional pump, integral pump (ps)
-     - 0.428, 0.300, 0.353
-     - 0.308, 0.328, 0.376
-     - 0.343, 0.275, 0.324
+     - 0.434, 0.303, 0.346
+     - 0.314, 0.328, 0.378
+     - 0.344, 0.279, 0.320
      - ``loop``, model
    * - of it resistor, reference, divider and PFD (ps)
      - 0.082, 0.097, 0.100
-     - 0.080, 0.093, 0.095
-     - 0.081, 0.102, 0.107
+     - 0.080, 0.093, 0.094
+     - 0.082, 0.102, 0.107
      - ``loop``, model
    * - Reference spur at 3.2 GHz and at 1.6 GHz (dBc)
      - -60.5, -66.5
@@ -240,44 +273,57 @@ fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
      - 0.053
      - 0.000
      - ``pump``, schematic
+   * - Quadrature error without mismatch at the CMOS outputs (deg)
+     - -0.32
+     - -0.35
+     - -0.27
+     - ``quadrature``, schematic
+   * - Quadrature error at the CMOS outputs, 20 samples at tt: mean, sigma, mean less and plus 3 sigma (deg)
+     - -0.67, 0.96, -3.54, +2.20
+     -
+     -
+     - ``quadrature``, schematic; misses the ±3° row
    * - Initial phase step (ps)
-     - 1099.8
-     - 1099.4
+     - 1099.6
      - 1099.7
+     - 1100.1
      - ``loop_tran``, schematic
    * - Settled phase error, closed loop (ps)
-     - 4.50
-     - 9.91
-     - 1.33
+     - 4.21
+     - 9.43
+     - 0.68
      - ``loop_tran``, schematic
    * - Static offset at the end, transistors and model (ps)
-     - -21.4, -42.6
-     - -41.0, -72.5
-     - -19.6, -26.9
+     - -23.8, -41.8
+     - -41.8, -66.5
+     - -19.0, -27.0
      - ``loop_tran``
    * - Frequency error at release, transistors (%)
-     - 0.523
-     - 0.430
-     - 0.337
+     - 0.442
+     - 0.327
+     - 0.307
      - ``loop_tran``, schematic
    * - Largest gap between model and transistors (% of the step)
-     - 11.5
-     - 14.7
+     - 9.7
+     - 11.1
      - 7.6
      - ``loop_tran``
    * - CPU seconds of ``loop`` and ``loop_tran``
-     - 297, 747
-     - 288, 735
-     - 390, 811
+     - 567, 1355
+     - 415, 1038
+     - 442, 1217
      - one thread each
 
-The pump bench judges the spur at the slow corner alone, so its tt and fast figures come from
-``signoff sim signoff/amrpll.toml pump --corner tt,fast`` on the same circuits. The lock band of
+The pump bench judges the spur at the slow corner alone, so its figures at tt and fast, and the pump's
+mismatch, reset pulse, switching charge and leakage at all three corners, come from
+``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn
+(the CI run gives the same -59.5 dBc, 0.58% and 795 ps at slow). The CPU seconds are those of the CI run,
+with every core busy. The lock band of
 ``vco_range`` (8, 7 and 9) differs from that of ``loop`` because ``vco_range`` runs at 6.25 ps and the loop
 benches at 12.5 ps, where the trapezoidal rule pulls the tank about 0.5% low. Each bench measures its
 curves at its own step, so the loop and its model agree.
 
-Power at tt from the ``power`` bench (schematic), the top level with its outputs loaded by the kit cells:
+Power at tt from the ``power`` bench (schematic with the extracted divider), the top level with its outputs loaded by the kit cells:
 
 .. list-table::
    :header-rows: 1
@@ -285,20 +331,20 @@ Power at tt from the ``power`` bench (schematic), the top level with its outputs
    * - Domain
      - mW
    * - Oscillator and bank (``vdd_osc``)
-     - 5.79
+     - 5.82
    * - CML divider and output buffers with their loads (``vdd_div``)
-     - 7.84
+     - 11.22
    * - Feedback divider, reference and feedback buffers (``vdd_fb``)
      - 0.18
    * - PFD, pumps and filter (``vdd_cp``)
-     - 1.49
+     - 1.46
    * - Bias, with the currents it delivers (``vdd_bias``)
      - 2.00
    * - Total
-     - 17.29
+     - 20.68
 
 Loop settling and lock detection are two different figures. The loop settles to within 50 ps of its
-locked offset in 1.72, 2.39 and 1.28 us at tt, slow and fast after vi is released (``loop``, model, worst of either residual sign and 16
+locked offset in 1.75, 2.67 and 1.28 us at tt, slow and fast after vi is released (``loop``, model, worst of either residual sign and 16
 starting phases). ``locked`` rises 768 reference cycles (7.7 us) after the release in the normal
 start at each corner's band table (``logic`` bench), because lock is qualified over 768 cycles.
 
@@ -308,9 +354,9 @@ pumps' ``.noise`` weighted by their on-time at lock, the filter resistor, an ass
 of -153 dBc/Hz at the input, and a crystal reference profile (-140 dBc/Hz at 10 kHz, -155 dBc/Hz floor).
 ngspice runs are noiseless in transient, so no transient's jitter is reported as random jitter.
 
-The static phase offset that the model puts at the end of the closed-loop run is -42.6, -72.5 and -26.9 ps at
-tt, slow and fast, against -21.4, -41.0 and -19.6 ps on transistors (``loop_tran``). The model's locked offset
-e0, where the integral pump's net charge a cycle is zero, is -11.3, -5.3 and -19.0 ps (``loop``).
+The static phase offset that the model puts at the end of the closed-loop run is -41.8, -66.5 and -27.0 ps at
+tt, slow and fast, against -23.8, -41.8 and -19.0 ps on transistors (``loop_tran``). The model's locked offset
+e0, where the integral pump's net charge a cycle is zero, is -12.3, -6.8 and -19.5 ps (``loop``).
 
 .. image:: lock_transient_tt.png
 

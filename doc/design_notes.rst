@@ -439,14 +439,19 @@ settled to 9.43 ps with 11.1% model error in 975 CPU seconds (``signoff sim``, o
 Run time
 --------
 
-The whole of ``.ci/run`` on a clean clone with an empty HOME took 16 min 33 s of wall time on 8 cores on
-2026-12-22, with the benches of every corner running in parallel. ``loop_tran`` took 747, 735 and 811 CPU
-seconds at tt, slow and fast (1.48 us of closed loop at 12.5 ps, with the block measurements that the
-model needs), within the plan's 20 minutes a corner, and its ``minutes`` is 25. ``loop`` took 297, 288 and
-390 CPU seconds, within its 15 minutes, of which the noise measurements take about 160 s. The logic bench
-takes about 1 minute. The first cut's loop ran 1.0 us from a preset vi, and the first run of it with a
-0.8 us loop met the lock rows with 36 ps (tt) and 44 ps (fast) of settled error, because the phase error
-was still returning along the loop zero's slow tail.
+The whole of ``.ci/run`` on a clean clone with an empty HOME took 34 min 36 s of wall time on 8 cores on
+2026-12-22, past the plan's 30 minutes. ``signoff/cml_div2.toml`` takes about 2.5 minutes, most of it the 20
+mismatch samples of its quadrature deck. In ``signoff/amrpll.toml`` the extracted divider (about 100 devices
+for the schematic's 13, and 127 wiring capacitors) raised ``loop_tran`` from 747, 735 and 811 CPU seconds to
+1079, 1019 and 1036 at tt, slow and fast with a few other runs beside it, and to 1355, 1038 and 1217 in CI
+with every core busy. ``loop`` took 567, 415 and 442 CPU seconds in CI, within its 15 minutes. The
+sign-off command starts the benches in the order of the rows, so the 23 runs of ``quadrature`` start before
+``loop_tran``, which began 9 minutes into the run and ended 20 minutes later. ``loop_tran``'s ``minutes``
+is now 30, the specification's bound for one closed-loop corner, because its tt corner came within 5
+minutes of the former 25 in CI. The plan's 20 minutes a corner is no longer met with every core busy. The
+first cut's loop ran 1.0 us from a preset vi, and the first run of it with a 0.8 us loop met the lock rows
+with 36 ps (tt) and 44 ps (fast) of settled error, because the phase error was still returning along the
+loop zero's slow tail.
 
 Crossing runs
 -------------
@@ -513,3 +518,9 @@ Open problems
   1 MHz, and the estimate is probably 3 to 5 dB pessimistic (noise notes above).
 - **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
   swings during acquisition.
+- **Quadrature under mismatch.** Mean less 3 sigma is -3.54° at the CMOS outputs (20 samples at tt, CI
+  run) against the ±3° row, after three attempts on the buffers (output buffer notes above). The
+  divider's own mismatch, as the buffers pass it on, is the largest term, so the next attempt is larger
+  data and clock devices in the drawn divider.
+- **CI time.** The extracted divider makes ``loop_tran`` the longest run by far (up to 1355 CPU seconds),
+  and a whole CI run took 34.6 minutes against the plan's 30 (run time notes above).
