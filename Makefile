@@ -40,7 +40,7 @@ plots:
 	python3 doc/plots.py noise $(RUN)/loop/tt/phase_noise.csv tt doc/phase_noise_tt.png
 	python3 doc/plots.py tuning doc/tuning_curves.png tt=$(RUN)/vco_range/tt/run.log \
 		slow=$(RUN)/vco_range/slow/run.log fast=$(RUN)/vco_range/fast/run.log
-	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/cml_div2_layout.png
+	python3 layout/plot_layout.py $(LAYOUT) doc/cml_div2_layout.png
 
 # The closed loop at half the CI time step, outside CI (about 17 CPU minutes)
 loop-fine:
