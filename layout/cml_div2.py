@@ -143,9 +143,7 @@ class Mos:
             self.box("m1", low, middle - 0.12, high, middle + 0.12)
 
         # source and drain strips
-        count = int((self.top - self.bottom - 0.29) / 0.34 + 1e-6) + 1
-        span = (count - 1) * 0.34 + 0.17
-        first = bottom + (self.top - self.bottom - span) / 2
+        count, span, first = self.contact_rows()
         mcons = int((span - 0.17) / 0.36 + 1e-6) + 1
         mcon_first = first + (span - (mcons - 1) * 0.36 - 0.17) / 2
         for u in self.strip_u:
@@ -155,6 +153,12 @@ class Mos:
                 square("mcon", self.x(u), mcon_first + 0.085 + i * 0.36, 0.17)
             self.box("li", u - 0.085, first - 0.08, u + 0.085, first + span + 0.08)
             self.box("m1", u - 0.13, first - 0.06, u + 0.13, first + span + 0.06)
+
+    def contact_rows(self):
+        """Licon rows on a strip: their count, the span they cover and the first row's bottom."""
+        count = int((self.top - self.bottom - 0.29) / 0.34 + 1e-6) + 1
+        span = (count - 1) * 0.34 + 0.17
+        return count, span, self.bottom + (self.top - self.bottom - span) / 2
 
     def gate_y(self, side):
         return self.top + 0.505 if side == "A" else self.bottom - 0.505
@@ -184,9 +188,7 @@ class Mos:
         self.box("poly", u - 0.165, top + 0.34, u + 0.165, top + 0.67)
         self.box("npc", u - 0.185, top + 0.32, u + 0.185, top + 0.69)
         square("licon", self.x(u), top + 0.505, 0.17)
-        count = int((top - bottom - 0.29) / 0.34 + 1e-6) + 1
-        span = (count - 1) * 0.34 + 0.17
-        first = bottom + (top - bottom - span) / 2
+        count, span, first = self.contact_rows()
         for s in self.strip_u:
             for i in range(count):
                 square("licon", self.x(s), first + 0.085 + i * 0.34, 0.17)
