@@ -356,8 +356,10 @@ loads) gives, with ``signoff sim``:
      - 8.25 (fails at 8.5)
 
 The extraction shifts the quadrature error by about -0.23° and lowers the highest toggle frequency at slow
-by a third, which still leaves more than twice the 3.6 GHz of the highest band. The worst judged value of
-the ``quadrature`` row is -2.32° (mean less three sigma at fast). Without mismatch the error left in the
+by a third, which still leaves more than twice the 3.6 GHz of the highest band. ``signoff sim`` drew the
+20 samples at every corner, where the worst is -2.32° (mean less three sigma at fast), while ``signoff run``
+judges the row at tt. The table's runs had the first buffers as the divider's load. With the present
+buffers the CI run gives -1.57 and +1.32° at tt (mean less and plus three sigma). Without mismatch the error left in the
 schematic (under 0.07°) is the bench's start-up residue, since the schematic is exactly symmetric. The
 clock gates leave the operating point with a differential offset that decays in about 3.3 ns and skews I
 and Q by up to 1° at first, so both quadrature decks wait 8 ns before the 16 measured cycles. Forcing the
