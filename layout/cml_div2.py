@@ -397,10 +397,7 @@ def resistor(x1, y1, width, body, vertical):
             offset = (k - (mcon_rows - 1) / 2) * 0.36
             for j in range(6):
                 along = head + 0.175 + j * 0.36
-                if vertical:
-                    square("mcon", x1 + offset, y1 + along, 0.17)
-                else:
-                    square("mcon", x1 + along, y1 + offset, 0.17)
+                box("mcon", along - 0.085, offset - 0.085, along + 0.085, offset + 0.085)
     if vertical:
         return (x1, y1 + 1.08), (x1, y1 + length - 1.08)
     return (x1 + 1.08, y1), (x1 + length - 1.08, y1)
