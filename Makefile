@@ -16,6 +16,11 @@ test:
 layout:
 	$(PYTHON_EXE) layout/cml_div2.py $(LAYOUT)
 
+# The logic through the stock OpenROAD flow, outside CI (signoff runs it as the flow bench)
+.PHONY: flow
+flow:
+	python3 flow/run.py --out build/flow
+
 signoff: layout
 	mkdir -p build
 	set -o pipefail; signoff run signoff/cml_div2.toml | tee build/signoff_cml_div2.log
@@ -45,3 +50,12 @@ plots:
 # The closed loop at half the CI time step, outside CI (about 17 CPU minutes)
 loop-fine:
 	signoff sim $(CONFIG) loop_tran --corner tt -D loop_step=6.25e-12 --out build/signoff/loop_tran_fine
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI (about 2.5 hours on 2 cores)
+crossings: layout
+	python3 benches/crossings.py -j 2
+
+# The pump bench with vdd_cp 10 mV under vdd_bias, beside the same bench on one supply, outside CI
+pump-supply-offset: layout
+	signoff sim $(CONFIG) pump --corner tt,slow -j 2 --out build/pump_supply_offset/one_supply
+	VDD_CP_OFFSET_MV=-10 signoff sim $(CONFIG) pump --corner tt,slow -j 2 --out build/pump_supply_offset/vdd_cp_minus_10mv

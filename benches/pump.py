@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -38,6 +39,7 @@ VI_SPREAD = 0.1          # vi either side of vmid for the lock vi
 TANK_PERIOD = 1 / 3.2e9  # boxcar that takes the tank's own harmonics off vp and vi
 WELL_FREQUENCY = 6.4e9   # the tank's common mode on the varactor wells
 BARE_WELL_RIPPLE = (35e-3, 12e-3)  # on vp and vi in the tt run with the wells straight on the filter
+SUPPLY_OFFSET = "VDD_CP_OFFSET_MV"  # vdd_cp less vdd_bias, mV, for the split-supply case; unset in CI
 
 # Top-level wire estimates (circuits/pll.spice)
 TOP_WIRES = """cw_vp vp 0 4f
@@ -198,6 +200,23 @@ def locked_offset(at_zero, up, down):
 
 # DECK PIECES
 
+def pump_supply(corner):
+    """Node of the PFD, pumps and filter, and its own source when SUPPLY_OFFSET moves it off vdd.
+
+    With the offset unset or zero every deck is the one the sign-off runs use.
+    """
+    text = os.environ.get(SUPPLY_OFFSET, "0")
+    try:
+        offset = float(text) * 1e-3
+    except ValueError:
+        raise ValueError(f"{SUPPLY_OFFSET} = '{text}' is not a number of millivolts") from None
+    if not abs(offset) <= 0.1:
+        raise ValueError(f"{SUPPLY_OFFSET} = '{text}' lies outside 100 mV")
+    if offset == 0:
+        return "vdd", ""
+    return "vdd_cp", f"vdd_cp vdd_cp 0 {corner.vdd + offset:.6f}\n"
+
+
 def bias_with_loads(corner):
     """The bias cell with the outputs that feed no pump held at their loads' levels."""
     vdd = corner.vdd
@@ -225,12 +244,13 @@ xfb_buffer fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2"""
 
 def pumps(corner, out_p, out_i):
     vdd = corner.vdd
+    supply, source = pump_supply(corner)
     return f"""* PFD AND PUMPS
-vcp_en cp_en_source 0 {vdd}
+{source}vcp_en cp_en_source 0 {vdd}
 xcp_en_driver cp_en_source 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
-xpfd ref fb up upb dn dnb cp_en vdd 0 pfd
-xcpp up upb dn dnb {out_p} bias_en ib_cpp vdd 0 cp
-xcpi up upb dn dnb {out_i} bias_en ib_cpi vdd 0 cp ratio=0.1"""
+xpfd ref fb up upb dn dnb cp_en {supply} 0 pfd
+xcpp up upb dn dnb {out_p} bias_en ib_cpp {supply} 0 cp
+xcpi up upb dn dnb {out_i} bias_en ib_cpi {supply} 0 cp ratio=0.1"""
 
 
 def check_offset(offset):
@@ -246,6 +266,7 @@ def pump_tables(corner, vcm, vmid, voltages=None, name="pump_tables"):
     up and down are steered by static levels through kit buffers, and the pumps run from the bias cell.
     """
     vdd = corner.vdd
+    supply, source = pump_supply(corner)
     if voltages is None:
         voltages = np.linspace(0.1, vdd - 0.1, TABLE_POINTS)
     voltages = np.asarray(sorted(set(float(v) for v in voltages)))
@@ -265,7 +286,7 @@ let current_p = i(vforce_p)
 let current_i = i(vforce_i)
 echo {state} {index} $&current_p $&current_i
 destroy all""")
-    steering = "\n".join(f"vs_{name} s_{name} 0 0\nxs_{name} s_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
+    steering = "\n".join(f"vs_{name} s_{name} 0 0\nxs_{name} s_{name} 0 0 {supply} {supply} {name} sky130_fd_sc_hd__buf_2"
                          for name in ("up", "upb", "dn", "dnb"))
     log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
 {bias_with_loads(corner)}
@@ -275,8 +296,8 @@ destroy all""")
 {steering}
 
 * PUMPS WITH THEIR OUTPUTS FORCED
-xcpp up upb dn dnb out_p bias_en ib_cpp vdd 0 cp
-xcpi up upb dn dnb out_i bias_en ib_cpi vdd 0 cp ratio=0.1
+{source}xcpp up upb dn dnb out_p bias_en ib_cpp {supply} 0 cp
+xcpi up upb dn dnb out_i bias_en ib_cpi {supply} 0 cp ratio=0.1
 vforce_p out_p 0 0.9
 vforce_i out_i 0 0.9
 
@@ -320,7 +341,7 @@ destroy all""")
 {TOP_WIRES}
 
 * FILTER AND FORCED OUTPUTS
-xfilter vp vi vp vmid hold vdd 0 loop_filter
+xfilter vp vi vp vmid hold {pump_supply(corner)[0]} 0 loop_filter
 vhold hold 0 0
 vforce_vp vp 0 dc {vcm:.6f} sin({vcm:.6f} {ripple[0]:.6e} {WELL_FREQUENCY:.6e})
 vforce_vi vi 0 dc {vi:.6f} sin({vi:.6f} {ripple[1]:.6e} {WELL_FREQUENCY:.6e})
@@ -432,7 +453,7 @@ xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0
 {pumps(corner, "pump_p", "pump_i")}
 vprobe_p pump_p vp 0
 vprobe_i pump_i vi 0
-xfilter vp vi vcm vmid hold vdd 0 loop_filter
+xfilter vp vi vcm vmid hold {pump_supply(corner)[0]} 0 loop_filter
 vhold hold 0 0
 {TOP_WIRES}
 

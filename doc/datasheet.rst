@@ -3,19 +3,31 @@ amrpll datasheet
 
 amrpll multiplies a 100 MHz reference by 32 in an integer-N charge-pump loop and delivers 1.6 GHz I and Q
 clocks. The oscillator is a complementary LC core at 3.2 GHz with a 4-bit switched MIM bank. The loop
-filter has two paths: a 200 uA proportional pump drives a 20 kOhm poly resistor to vcm, shunted by a
-ripple capacitor, and tunes a small varactor, while a 20 uA integral pump charges 4 pF that tunes the
-main varactor. A CML master-slave divider gives I from its master and Q from its slave, CML-to-CMOS
-buffers drive the outputs, and a TSPC divide-by-16 closes the loop at the PFD. The logic in ``rtl/``
-(sequencer, band search, lock detector, frequency monitor and registers) runs on the reference clock and
-is described in ``rtl/README.md``.
+filter has two paths. A 200 uA proportional pump drives a 20 kOhm poly resistor to vcm, shunted by a
+ripple capacitor, and tunes a small varactor. A 20 uA integral pump charges 4 pF that tunes the main
+varactor. A CML master-slave divider gives I from its master and Q from its slave, CML-to-CMOS buffers
+drive the outputs, and a TSPC divide-by-16 closes the loop at the PFD. The logic in ``rtl/`` (sequencer,
+band search, lock detector, frequency monitor and registers) runs on the reference clock.
 
-Every figure below names the run that made it and says where it comes from: the schematic (transistors
-with junction areas and estimated wire loads), the loop model (fitted at each corner to block
-measurements on the schematic), or the logic bench (RTL in Icarus around the model). The CML divider is
-the one drawn block. Every bench that holds it (``vco_range``, ``power``, ``loop``, ``loop_tran``,
-``pump``, ``noise`` and ``quadrature``) simulates its extracted netlist (capacitance only) with the other
-blocks as schematics, and the tables say "schematic, extracted divider" for those figures.
+Every figure below names its bench and its run, and says which netlist it comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Netlist
+   * - model
+     - the sampled loop model, fitted at each corner to block measurements on the schematic
+   * - schematic with extracted divider
+     - transistors with junction areas and estimated wire loads, with the CML divider's extracted netlist
+       (capacitance only) in every bench that holds it (``vco_range``, ``power``, ``loop``,
+       ``loop_tran``, ``pump``, ``noise`` and ``quadrature``)
+   * - schematic
+     - the same before the divider was drawn
+   * - extracted layout
+     - the drawn divider alone
+   * - logic bench
+     - the RTL in Icarus around the model
 
 Operating conditions
 --------------------
@@ -34,13 +46,46 @@ Operating conditions
    * - Output load
      - 100 fF of wire and one ``sky130_fd_sc_hd__clkbuf_16`` on each output
 
-Ports
------
+Every analog figure is given at three corners. The coil's Q is a corner parameter because the coil is a
+pi model outside the IP.
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - R and C
+     - Coil Q
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+     - 11
+   * - slow
+     - ss
+     - 1.71
+     - 125
+     - high
+     - 10
+   * - fast
+     - ff
+     - 1.89
+     - -40
+     - low
+     - 12
+
+Ports
+-----
+
+The analog top level (subcircuit ``pll``) has these pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
      - Direction
      - Description
    * - ``vdd_osc``
@@ -89,6 +134,149 @@ Ports
 The supply domains are joined at the chip level. They are separate in the IP so that each domain's
 current can be measured and the tank and pumps can have their own clean supply.
 
+The logic (module ``amrpll_logic``) drives the control pins of ``pll`` and takes its ``fb_clk``. Its
+``band`` output goes to ``band0`` to ``band3``. Its sequence, band search, lock detector and frequency
+monitor are described in ``rtl/README.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - ``ref_clk``
+     - in
+     - 1
+     - 100 MHz reference
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``fb_clk``
+     - in
+     - 1
+     - divided oscillator, 100 MHz at lock
+   * - ``reg_addr``
+     - in
+     - 4
+     - register address
+   * - ``reg_wdata``
+     - in
+     - 8
+     - write data
+   * - ``reg_we``
+     - in
+     - 1
+     - write strobe, sampled on the rising edge of ``ref_clk``
+   * - ``reg_rdata``
+     - out
+     - 8
+     - read data, one cycle after the address
+   * - ``locked``
+     - out
+     - 1
+     - lock qualified
+   * - ``cal_done``
+     - out
+     - 1
+     - band search finished
+   * - ``cal_fail``
+     - out
+     - 1
+     - kept band further off than the fail limit
+   * - ``freq_alarm``
+     - out
+     - 1
+     - frequency monitor alarm
+   * - ``band``
+     - out
+     - 4
+     - band code to the MIM bank, a higher code is a lower frequency
+   * - ``bias_en``
+     - out
+     - 1
+     - bias enable
+   * - ``vco_en``
+     - out
+     - 1
+     - oscillator enable
+   * - ``vi_hold``
+     - out
+     - 1
+     - holds vi at vmid through the filter's hold gate
+   * - ``cp_en``
+     - out
+     - 1
+     - enables the PFD and both pumps
+
+Registers
+---------
+
+Unlisted addresses read as zero. Control bits are cleared by reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x0
+     - CONTROL
+     - read/write
+     - 0: re-search enable (0 after reset), 1: manual band enable, 2: restart (write 1, reads 0)
+   * - 0x1
+     - MANUAL_BAND
+     - read/write
+     - 3:0 band used when manual band is enabled
+   * - 0x2
+     - STATUS
+     - read, bit 4 write 1 to clear
+     - 0: ``locked``, 1: ``cal_done``, 2: ``cal_fail``, 3: ``freq_alarm``, 4: alarm sticky, 7:5: state code
+   * - 0x3
+     - THRESHOLD
+     - read/write
+     - monitor threshold in counts of 1,024, default 3
+   * - 0x4
+     - MONITOR
+     - read
+     - last window sum less 1,024, signed, saturated at -128 and 127
+   * - 0x5
+     - FAIL_LIMIT
+     - read/write
+     - largest kept error in counts of 1,024, default 20
+   * - 0x6
+     - KEPT_BAND
+     - read
+     - 3:0 band kept by the last search, 7: kept band runs fast
+   * - 0x7
+     - CAL_ERROR
+     - read
+     - error of the kept band in counts of 1,024, saturated at 255
+
+The state code in STATUS follows the start-up sequence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State code
+     - State
+   * - 0
+     - off, right after reset
+   * - 1
+     - bias starting
+   * - 2
+     - oscillator starting
+   * - 3
+     - band search, vi held
+   * - 4
+     - vi released, pumps still off
+   * - 5
+     - tracking
+   * - 6
+     - calibration failed, vi held
+
 Blocks
 ------
 
@@ -101,7 +289,7 @@ Blocks
      - two ``dfrtp_1`` flip-flops, NAND and AND reset path gated by ``en``, skewed switch drivers
    * - ``cp``
      - current-steering pump with a replica amplifier holding the dummy branch, and a replica branch
-       with a trim loop that matches up and down currents; sized by ``ratio`` (1 for the proportional
+       with a trim loop that matches up and down currents, sized by ``ratio`` (1 for the proportional
        pump, 0.1 for the integral pump)
    * - ``loop_filter``
      - 20 kOhm poly resistor, 0.25 pF ripple capacitor, 4 pF integral capacitor, hold gate
@@ -116,7 +304,7 @@ Blocks
    * - ``coil``
      - 2 nH pi model, Q from the corner parameter ``coil_q``
    * - ``cml_div2``
-     - master-slave CML latches with resistive loads, AC-coupled clock, exactly symmetric; drawn by
+     - master-slave CML latches with resistive loads, AC-coupled clock, exactly symmetric, drawn by
        ``layout/cml_div2.py``
    * - ``cml2cmos``
      - differential amplifier that clips, a self-biased first inverter, two inverters, cross-coupled
@@ -124,206 +312,572 @@ Blocks
    * - ``tspc_div16``
      - four TSPC divide-by-2 stages
 
-Divider layout
---------------
+Runs
+----
 
-The divider is drawn by a klayout.db script, 33.2 by 56.4 um (1880.9 um²), with the master and slave
-latches mirrored about the centre line, each pair's fingers interleaved with dummies at the ends, the clock
-fed at the midpoint between the latches, and the four outputs leaving on met3 wires of one length with vss
-between I and Q. The ``signoff run signoff/cml_div2.toml`` of the clean-clone CI run passed DRC (the kit's
-KLayout deck and Magic's full rules), LVS, the extraction and the planted layout fault, and ended in
-SIGNOFF PASS.
+Most figures come from the CI run. The others come from single-bench runs, as the tables say.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
+   * - Run
+     - What was run
+   * - CI
+     - ``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone on 2026-12-22, at the commit
+       that drew the divider and changed the output buffers, which ended in SIGNOFF OPEN with 19 of its
+       23 rows met
+   * - CI divider
+     - ``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS
+   * - pump sweep
+     - ``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider
+       was drawn
+   * - toggle sweep
+     - ``signoff sim`` of the quadrature deck of ``signoff/cml_div2.toml`` with ``--at fin`` at slow
+
+In the tables below Typ is the tt figure, and Min and Max are the extremes over tt, slow and fast with
+the corner that gave each. Where tt is itself an extreme, the figure of the third corner is given below
+the table. A row judged at one corner gives that corner's figure alone. Limits are the specification's.
+
+Oscillator and tuning
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
      - Run
-   * - Extracted wiring capacitance (fF)
-     - 201.9
-     - ``cml_div2.wiring_fF``, extracted layout
-   * - Quadrature error at the divider's outputs, mean less and plus 3 sigma, 20 samples at tt (deg)
-     - -1.57, +1.32
-     - ``quadrature`` of ``signoff/cml_div2.toml``, extracted layout
-   * - Highest input frequency divided by 2 at slow (GHz)
-     - 8.25 (12.0 on the schematic without wire loads)
-     - ``signoff sim`` of the same deck with ``--at fin``, extracted layout
+   * - Lowest frequency of the lowest band (GHz)
+     - 2.842 (slow)
+     - 2.876
+     - 2.901 (fast)
+     - at most 3.12
+     - schematic with extracted divider
+     - ``vco_range``
+     - CI
+   * - Highest frequency of the highest band (GHz)
+     - 3.543 (slow)
+     - 3.597
+     - 3.614 (fast)
+     - at least 3.28
+     - schematic with extracted divider
+     - ``vco_range``
+     - CI
+   * - Least overlap of adjacent bands (MHz)
+     - 70.7 (slow)
+     - 129.9
+     - 175.8 (fast)
+     - at least 0
+     - schematic with extracted divider
+     - ``vco_range``
+     - CI
+   * - Largest gate-oxide voltage, bank and core (V)
+     - 1.847 (slow)
+     - 1.876
+     - 1.941 (fast)
+     - at most 2.07
+     - schematic with extracted divider
+     - ``vco_range``
+     - CI
+   * - Swing at the lock band (V peak differential)
+     - 1.154 (slow)
+     - 1.298
+     - 1.367 (fast)
+     -
+     - schematic with extracted divider
+     - ``vco_range``
+     - CI
+   * - Least swing of any band (V peak differential)
+     - 0.876 (slow)
+     - 1.087
+     - 1.221 (fast)
+     -
+     - schematic with extracted divider
+     - ``vco_range``
+     - CI
+   * - Tank common mode (V)
+     - 0.877 (slow)
+     - 0.985
+     - 1.113 (fast)
+     -
+     - schematic with extracted divider
+     - ``vco_range``
+     - CI
 
-.. image:: cml_div2_layout.png
+.. figure:: tuning_curves.png
 
-Results
--------
+   Tuning curves of the 16 bands at tt, slow and fast (``vco_range``, schematic with extracted divider,
+   CI run), drawn by ``doc/plots.py`` through ``make plots``.
 
-All figures are from the ``signoff run signoff/amrpll.toml`` that ``make ci`` ran on a clean clone on
-2026-12-22 at the commit that drew the divider and changed the output buffers, unless a row says
-otherwise. "Schematic" there means the schematic blocks with the extracted divider. Corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and
-fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+Loop
+----
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - vcm from the bias cell (V)
+     - 0.641 (slow)
+     - 0.695
+     - 0.803 (fast)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - vmid from the bias cell (V)
+     - 0.784 (slow)
+     - 0.846
+     - 0.963 (fast)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Lock band
+     - 6 (slow)
+     - 7
+     - 8 (fast)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Frequency of the lock band at vmid (GHz)
+     - 3.2005 (fast)
+     - 3.2098
+     - 3.2098 (tt)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Kvp at vcm (MHz/V)
+     - 75.9 (slow)
+     - 101.8
+     - 130.6 (fast)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Kvi at the lock vi (MHz/V)
+     - 152.3 (slow)
+     - 201.4
+     - 259.3 (fast)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Filter resistor (kOhm)
+     - 17.14 (fast)
+     - 19.97
+     - 23.29 (slow)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Capacitance at vp (fF)
+     - 715 (slow)
+     - 752
+     - 787 (fast)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Capacitance at vi (fF)
+     - 4441 (fast)
+     - 4757
+     - 5065 (slow)
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Open-loop bandwidth (MHz)
+     - 1.865 (slow)
+     - 2.060
+     - 2.326 (fast)
+     - 1.5 to 2.5
+     - model
+     - ``loop``
+     - CI
+   * - Phase margin (deg)
+     - 68.5 (fast)
+     - 69.7
+     - 70.6 (slow)
+     - at least 55
+     - model
+     - ``loop``
+     - CI
+   * - Closed-loop -3 dB frequency (MHz)
+     - 2.61 (slow)
+     - 2.92
+     - 3.34 (fast)
+     -
+     - model
+     - ``loop``
+     - CI
+   * - Lock after band search (us)
+     - 1.28 (fast)
+     - 1.75
+     - 2.67 (slow)
+     - at most 10
+     - model
+     - ``loop``
+     - CI
+   * - Locked phase offset e0 (ps)
+     - -19.5 (fast)
+     - -12.3
+     - -6.8 (slow)
+     -
+     - model
+     - ``loop``
+     - CI
+
+At slow the lock band runs at 3.2096 GHz at vmid.
+
+The lock time is the time for the loop to settle within 50 ps of its locked offset after vi is released,
+the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral
+pump's net charge a cycle is zero.
+
+The lock band of ``vco_range`` (8, 7 and 9 at tt, slow and fast) differs from that of ``loop`` because
+``vco_range`` runs at 6.25 ps and the loop benches at 12.5 ps, where the trapezoidal rule pulls the tank
+about 0.5% low. Each bench measures its curves at its own step, so the loop and its model agree.
+
+Noise and spurs
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)
+     - 0.572 (fast)
+     - 0.653
+     - 0.653 (tt)
+     - at most 1.5 at tt (stretch 1.2)
+     - model
+     - ``loop``
+     - CI
+   * - of it oscillator (ps)
+     - 0.314 (slow)
+     - 0.434
+     - 0.434 (tt)
+     -
+     - model
+     - ``loop``
+     - CI
+   * - of it proportional pump (ps)
+     - 0.279 (fast)
+     - 0.303
+     - 0.328 (slow)
+     -
+     - model
+     - ``loop``
+     - CI
+   * - of it integral pump (ps)
+     - 0.320 (fast)
+     - 0.346
+     - 0.378 (slow)
+     -
+     - model
+     - ``loop``
+     - CI
+   * - of it filter resistor (ps)
+     - 0.080 (slow)
+     - 0.082
+     - 0.082 (tt, fast)
+     -
+     - model
+     - ``loop``
+     - CI
+   * - of it reference (ps)
+     - 0.093 (slow)
+     - 0.097
+     - 0.102 (fast)
+     -
+     - model
+     - ``loop``
+     - CI
+   * - of it divider and PFD (ps)
+     - 0.094 (slow)
+     - 0.100
+     - 0.107 (fast)
+     -
+     - model
+     - ``loop``
+     - CI
+   * - Reference spur at 3.2 GHz (dBc)
+     - -60.5 (tt)
+     - -60.5
+     - -58.8 (fast)
+     - at most -40 at slow
+     - schematic
+     - ``pump``
+     - pump sweep
+   * - Reference spur at 1.6 GHz (dBc)
+     - -66.5 (tt)
+     - -66.5
+     - -64.8 (fast)
+     -
+     - schematic
+     - ``pump``
+     - pump sweep
+
+The jitter is an estimate from simulated sensitivities and device noise. The oscillator's impulse
+sensitivity function comes from 32 charge kicks in one transient and its sources from ``.noise`` at 16
+bias points of its cycle. The pumps' ``.noise`` is weighted by their on-time at lock. The divider and PFD
+floor is an assumed -153 dBc/Hz at the input, and the reference is a crystal profile (-140 dBc/Hz at
+10 kHz, -155 dBc/Hz floor). ngspice runs are noiseless in transient, so no transient's jitter is reported
+as random jitter.
+
+At slow the jitter is 0.610 ps rms and the spur at 1.6 GHz is -65.5 dBc. At fast the oscillator
+contributes 0.344 ps.
+
+The pump bench judges the spur at slow alone. The CI run gives the same -59.5 dBc at slow as the pump
+sweep.
+
+.. figure:: phase_noise_tt.png
+
+   Phase noise by source at tt, an estimate (``loop``, model, CI run). Its total integrates to
+   0.653 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
+   ``make plots``.
+
+Charge pumps
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Up/down mismatch, 0.3 to 1.4 V (%)
+     - 0.11 (fast)
+     - 0.19
+     - 0.58 (slow)
+     -
+     - schematic
+     - ``pump``
+     - pump sweep
+   * - PFD reset pulse (ps)
+     - 436 (fast)
+     - 575
+     - 795 (slow)
+     -
+     - schematic
+     - ``pump``
+     - pump sweep
+   * - Switching charge a cycle, proportional pump (fC)
+     - -0.19 (slow)
+     - 0.39
+     - 0.39 (tt)
+     -
+     - schematic
+     - ``pump``
+     - pump sweep
+   * - Switching charge a cycle, integral pump (fC)
+     - 0.10 (slow)
+     - 0.19
+     - 0.31 (fast)
+     -
+     - schematic
+     - ``pump``
+     - pump sweep
+   * - Leakage into vi, pumps idle (nA)
+     - 0.000 (fast)
+     - 0.001
+     - 0.053 (slow)
+     -
+     - schematic
+     - ``pump``
+     - pump sweep
+
+The proportional pump's switching charge at fast is 0.38 fC. The CI run gives the same 0.58% mismatch
+and 795 ps reset pulse at slow.
+
+Quadrature
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Error without mismatch at the CMOS outputs (deg)
+     - -0.35 (slow)
+     - -0.32
+     - -0.27 (fast)
+     - within ±3
+     - schematic with extracted divider
+     - ``quadrature``
+     - CI
+   * - Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)
+     -
+     - -0.67, 0.96
+     -
+     -
+     - schematic with extracted divider
+     - ``quadrature``
+     - CI
+   * - Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)
+     -
+     - -3.54, +2.20
+     -
+     - within ±3 at tt, not met
+     - schematic with extracted divider
+     - ``quadrature``
+     - CI
+
+The quadrature row under mismatch misses because the output buffers pass on the divider's own mismatch.
+
+Closed loop on transistors
+--------------------------
+
+The closed loop runs with every analog block as transistors and the divider extracted. It starts as the
+sequencer starts it. The band that the search would keep is set, vi is held at vmid while the tank
+starts, and ``vi_hold`` and ``cp_en`` are released together with the reference edge 1.1 ns ahead of the
+feedback edge. The run lasts 1.48 us. The model is started from the same state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Initial phase step (ps)
+     - 1099.6 (tt)
+     - 1099.6
+     - 1100.1 (fast)
+     - at least 1000
+     - schematic with extracted divider
+     - ``loop_tran``
+     - CI
+   * - Settled phase error (ps)
+     - 0.68 (fast)
+     - 4.21
+     - 9.43 (slow)
+     - at most 50
+     - schematic with extracted divider
+     - ``loop_tran``
+     - CI
+   * - Static offset at the end (ps)
+     - -41.8 (slow)
+     - -23.8
+     - -19.0 (fast)
+     -
+     - schematic with extracted divider
+     - ``loop_tran``
+     - CI
+   * - Static offset at the end (ps)
+     - -66.5 (slow)
+     - -41.8
+     - -27.0 (fast)
+     -
+     - model
+     - ``loop_tran``
+     - CI
+   * - Frequency error at release (%)
+     - 0.307 (fast)
+     - 0.442
+     - 0.442 (tt)
+     -
+     - schematic with extracted divider
+     - ``loop_tran``
+     - CI
+   * - Largest gap between model and transistors (% of the step)
+     - 7.6 (fast)
+     - 9.7
+     - 11.1 (slow)
+     - at most 20
+     - model and schematic with extracted divider
+     - ``loop_tran``
+     - CI
+
+At slow the initial step is 1099.7 ps and the frequency error at release is 0.327%.
+
+The settled error is the largest deviation of t(fb) - t(ref) from its mean over the last 20 reference
+cycles, and that mean is the static offset.
+
+.. figure:: lock_transient_tt.png
+
+   Closed loop at tt on transistors with the extracted divider against the model (``loop_tran``, CI run),
+   phase error by reference cycle and the two control voltages, drawn by ``doc/plots.py`` through
+   ``make plots``.
+
+The CI run took these CPU seconds for one corner, one thread each, with every core of the machine busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
      - tt
      - slow
      - fast
+   * - ``loop``
+     - 567
+     - 415
+     - 442
+   * - ``loop_tran``
+     - 1355
+     - 1038
+     - 1217
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
      - Run
-   * - Band union, lowest to highest (GHz)
-     - 2.876 to 3.597
-     - 2.842 to 3.543
-     - 2.901 to 3.614
-     - ``vco_range``, schematic
-   * - Least band overlap (MHz)
-     - 129.9
-     - 70.7
-     - 175.8
-     - ``vco_range``, schematic
-   * - Largest gate-oxide voltage, bank and core (V)
-     - 1.876
-     - 1.847
-     - 1.941
-     - ``vco_range``, schematic
-   * - Swing at the lock band, least of any band (V peak differential)
-     - 1.298, 1.087
-     - 1.154, 0.876
-     - 1.367, 1.221
-     - ``vco_range``, schematic
-   * - Tank common mode (V)
-     - 0.985
-     - 0.877
-     - 1.113
-     - ``vco_range``, schematic
-   * - vcm and vmid from the bias cell (V)
-     - 0.695, 0.846
-     - 0.641, 0.784
-     - 0.803, 0.963
-     - ``loop``, schematic
-   * - Lock band and its frequency at vmid (GHz)
-     - 7, 3.2098
-     - 6, 3.2096
-     - 8, 3.2005
-     - ``loop``, schematic
-   * - Kvp at vcm, Kvi at the lock vi (MHz/V)
-     - 101.8, 201.4
-     - 75.9, 152.3
-     - 130.6, 259.3
-     - ``loop``, schematic
-   * - Filter R (kOhm), vp node C, vi node C (fF)
-     - 19.97, 752, 4757
-     - 23.29, 715, 5065
-     - 17.14, 787, 4441
-     - ``loop``, schematic
-   * - Open-loop bandwidth (MHz)
-     - 2.060
-     - 1.865
-     - 2.326
-     - ``loop``, model
-   * - Phase margin (deg)
-     - 69.7
-     - 70.6
-     - 68.5
-     - ``loop``, model
-   * - Closed-loop -3 dB (MHz)
-     - 2.92
-     - 2.61
-     - 3.34
-     - ``loop``, model
-   * - Lock after band search (us)
-     - 1.75
-     - 2.67
-     - 1.28
-     - ``loop``, model
-   * - Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate)
-     - 0.653
-     - 0.610
-     - 0.572
-     - ``loop``, model
-   * - of it oscillator, proportional pump, integral pump (ps)
-     - 0.434, 0.303, 0.346
-     - 0.314, 0.328, 0.378
-     - 0.344, 0.279, 0.320
-     - ``loop``, model
-   * - of it resistor, reference, divider and PFD (ps)
-     - 0.082, 0.097, 0.100
-     - 0.080, 0.093, 0.094
-     - 0.082, 0.102, 0.107
-     - ``loop``, model
-   * - Reference spur at 3.2 GHz and at 1.6 GHz (dBc)
-     - -60.5, -66.5
-     - -59.5, -65.5
-     - -58.8, -64.8
-     - ``pump``, schematic
-   * - Pump up/down mismatch, 0.3 to 1.4 V (%)
-     - 0.19
-     - 0.58
-     - 0.11
-     - ``pump``, schematic
-   * - PFD reset pulse (ps)
-     - 575
-     - 795
-     - 436
-     - ``pump``, schematic
-   * - Switching charge a cycle, proportional and integral pump (fC)
-     - 0.39, 0.19
-     - -0.19, 0.10
-     - 0.38, 0.31
-     - ``pump``, schematic
-   * - Leakage into vi, pumps idle (nA)
-     - 0.001
-     - 0.053
-     - 0.000
-     - ``pump``, schematic
-   * - Quadrature error without mismatch at the CMOS outputs (deg)
-     - -0.32
-     - -0.35
-     - -0.27
-     - ``quadrature``, schematic
-   * - Quadrature error at the CMOS outputs, 20 samples at tt: mean, sigma, mean less and plus 3 sigma (deg)
-     - -0.67, 0.96, -3.54, +2.20
+   * - Power of the analog blocks (mW)
      -
+     - 20.68
      -
-     - ``quadrature``, schematic; misses the ±3° row
-   * - Initial phase step (ps)
-     - 1099.6
-     - 1099.7
-     - 1100.1
-     - ``loop_tran``, schematic
-   * - Settled phase error, closed loop (ps)
-     - 4.21
-     - 9.43
-     - 0.68
-     - ``loop_tran``, schematic
-   * - Static offset at the end, transistors and model (ps)
-     - -23.8, -41.8
-     - -41.8, -66.5
-     - -19.0, -27.0
-     - ``loop_tran``
-   * - Frequency error at release, transistors (%)
-     - 0.442
-     - 0.327
-     - 0.307
-     - ``loop_tran``, schematic
-   * - Largest gap between model and transistors (% of the step)
-     - 9.7
-     - 11.1
-     - 7.6
-     - ``loop_tran``
-   * - CPU seconds of ``loop`` and ``loop_tran``
-     - 567, 1355
-     - 415, 1038
-     - 442, 1217
-     - one thread each
+     - at most 36 at tt
+     - schematic with extracted divider
+     - ``power``
+     - CI
 
-The pump bench judges the spur at the slow corner alone, so its figures at tt and fast, and the pump's
-mismatch, reset pulse, switching charge and leakage at all three corners, come from
-``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn
-(the CI run gives the same -59.5 dBc, 0.58% and 795 ps at slow). The CPU seconds are those of the CI run,
-with every core busy. The lock band of
-``vco_range`` (8, 7 and 9) differs from that of ``loop`` because ``vco_range`` runs at 6.25 ps and the loop
-benches at 12.5 ps, where the trapezoidal rule pulls the tank about 0.5% low. Each bench measures its
-curves at its own step, so the loop and its model agree.
-
-Power at tt from the ``power`` bench (schematic with the extracted divider), the top level with its outputs loaded by the kit cells:
+The ``power`` bench runs the top level with its outputs loaded by the kit cells. The domains take this
+share at tt.
 
 .. list-table::
    :header-rows: 1
@@ -343,23 +897,115 @@ Power at tt from the ``power`` bench (schematic with the extracted divider), the
    * - Total
      - 20.68
 
-Loop settling and lock detection are two different figures. The loop settles to within 50 ps of its
-locked offset in 1.75, 2.67 and 1.28 us at tt, slow and fast after vi is released (``loop``, model, worst of either residual sign and 16
-starting phases). ``locked`` rises 768 reference cycles (7.7 us) after the release in the normal
-start at each corner's band table (``logic`` bench), because lock is qualified over 768 cycles.
+Logic
+-----
 
-The jitter is an estimate from simulated sensitivities and device noise: the oscillator's impulse
-sensitivity function from 32 charge kicks in one transient, ``.noise`` at 16 bias points of its cycle, the
-pumps' ``.noise`` weighted by their on-time at lock, the filter resistor, an assumed divider and PFD floor
-of -153 dBc/Hz at the input, and a crystal reference profile (-140 dBc/Hz at 10 kHz, -155 dBc/Hz floor).
-ngspice runs are noiseless in transient, so no transient's jitter is reported as random jitter.
+The logic bench has no analog corner, so its figures stand in the Typ column.
 
-The static phase offset that the model puts at the end of the closed-loop run is -41.8, -66.5 and -27.0 ps at
-tt, slow and fast, against -23.8, -41.8 and -19.0 ps on transistors (``loop_tran``). The model's locked offset
-e0, where the integral pump's net charge a cycle is zero, is -12.3, -6.8 and -19.5 ps (``loop``).
+.. list-table::
+   :header-rows: 1
 
-.. image:: lock_transient_tt.png
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Failed bench cases
+     -
+     - 0
+     -
+     - 0
+     - logic bench
+     - ``logic``
+     - CI
+   * - Outputs unknown after reset
+     -
+     - 0
+     -
+     - 0
+     - logic bench
+     - ``logic``
+     - CI
+   * - Cycles from a 0.5% frequency error to the alarm
+     -
+     - 560
+     -
+     - at most 1024
+     - logic bench
+     - ``logic``
+     - CI
+   * - Calibration failure reported
+     -
+     - 1
+     -
+     - at least 1
+     - logic bench
+     - ``logic``
+     - CI
+   * - Cycles from the release to ``locked`` in a normal start
+     -
+     - 768
+     -
+     -
+     - logic bench
+     - ``logic``
+     - CI
 
-.. image:: phase_noise_tt.png
+Loop settling and lock detection are two different figures. The loop settles in 1.28 to 2.67 us (model),
+and ``locked`` rises 768 reference cycles (7.7 us) after the release at each corner's band table because
+lock is qualified over 768 cycles.
 
-.. image:: tuning_curves.png
+Divider layout
+--------------
+
+The divider is drawn by a klayout.db script, 33.2 by 56.4 um (1880.9 um²), with the master and slave
+latches mirrored about the centre line, each pair's fingers interleaved with dummies at the ends, the clock
+fed at the midpoint between the latches, and the four outputs leaving on met3 wires of one length with vss
+between I and Q. In the CI divider run it passed DRC (the kit's KLayout deck and Magic's full rules), LVS,
+the extraction and the planted layout fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Extracted wiring capacitance (fF)
+     -
+     - 201.9
+     -
+     -
+     - extracted layout
+     - ``cml_div2.wiring_fF``
+     - CI divider
+   * - Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)
+     -
+     - -1.57, +1.32
+     -
+     - within ±3 at tt
+     - extracted layout
+     - ``quadrature``
+     - CI divider
+   * - Highest input frequency divided by 2 (GHz)
+     - 8.25 (slow)
+     -
+     -
+     -
+     - extracted layout
+     - ``quadrature``
+     - toggle sweep
+
+On the schematic without wire loads the divider toggles to 12.0 GHz at slow.
+
+.. figure:: cml_div2_layout.png
+
+   Layout of ``cml_div2`` from ``build/layout/cml_div2.gds``, drawn by ``layout/plot_layout.py`` through
+   ``make plots``.

@@ -32,10 +32,13 @@ module amrpll_edge_sampler #(
     end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) binary_last <= '0;
-        else        binary_last <= binary;
+        if (!rst_n) begin
+            binary_last <= '0;
+            fb_edges    <= '0;
+        end else begin
+            binary_last <= binary;
+            fb_edges    <= binary - binary_last;
+        end
     end
-
-    assign fb_edges = binary - binary_last;
 
 endmodule

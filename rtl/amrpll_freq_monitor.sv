@@ -19,8 +19,12 @@ module amrpll_freq_monitor (
     logic [7:0]  accumulator;
     logic [12:0] sum_in;
     logic [7:0]  bin_value;
+    logic [11:0] window_base;       // window less its oldest bin, a cycle late
     logic [11:0] window_next;
-    logic [11:0] deviation;
+    logic [12:0] set_high;
+    logic [12:0] set_low;
+    logic [12:0] clear_high;
+    logic [12:0] clear_low;
     logic        set_alarm;
     logic        clear_alarm;
 
@@ -29,11 +33,17 @@ module amrpll_freq_monitor (
     assign bin_value = (sum_in > 13'd255) ? 8'd255 : sum_in[7:0];
 
     // WINDOW AND THRESHOLDS
-    assign window_next = window - {4'b0, bin_counts[oldest]} + {4'b0, bin_value};
-    assign deviation   = (window_next > 12'(NOMINAL)) ? window_next - 12'(NOMINAL)
-                                                       : 12'(NOMINAL) - window_next;
-    assign set_alarm   = deviation >= {4'b0, threshold};
-    assign clear_alarm = ({4'b0, threshold} >= 12'd2) && (deviation <= {4'b0, threshold} - 12'd2);
+    assign window_next = window_base + {4'b0, bin_value};
+
+    // The sum is compared with limits taken from the threshold alone, so that no
+    // subtraction follows the sum on the path from fb_edges
+    assign set_high    = 13'(NOMINAL) + {5'b0, threshold};
+    assign set_low     = 13'(NOMINAL) - {5'b0, threshold};
+    assign clear_high  = set_high - 13'd2;
+    assign clear_low   = set_low + 13'd2;
+    assign set_alarm   = {1'b0, window_next} >= set_high || {1'b0, window_next} <= set_low;
+    assign clear_alarm = threshold >= 8'd2 && {1'b0, window_next} <= clear_high
+                                           && {1'b0, window_next} >= clear_low;
 
     // Held at the nominal count while vi is held, so that search counts never reach the window
     always_ff @(posedge clk or negedge rst_n) begin
@@ -43,6 +53,7 @@ module amrpll_freq_monitor (
             cycle       <= '0;
             accumulator <= '0;
             window      <= 12'(NOMINAL);
+            window_base <= 12'(NOMINAL - BIN_SIZE);
             alarm       <= 1'b0;
         end else if (!active) begin
             for (int i = 0; i < BINS; i++) bin_counts[i] <= 8'(BIN_SIZE);
@@ -50,9 +61,13 @@ module amrpll_freq_monitor (
             cycle       <= '0;
             accumulator <= '0;
             window      <= 12'(NOMINAL);
+            window_base <= 12'(NOMINAL - BIN_SIZE);
             alarm       <= 1'b0;
         end else begin
-            cycle <= cycle + 1'b1;
+            // The window and bins change only at the end of a bin, so window_base is
+            // right again long before the next end, where alone window_next is used
+            window_base <= window - {4'b0, bin_counts[oldest]};
+            cycle       <= cycle + 1'b1;
             if (cycle == 6'(BIN_SIZE - 1)) begin
                 bin_counts[oldest] <= bin_value;
                 oldest       <= oldest + 1'b1;

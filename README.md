@@ -17,55 +17,51 @@ Both pumps take their current from the oscillator's self-biased reference, so Ip
 
 ## Results
 
-The figures below are from the `signoff run` of both configurations that `make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-22 (34 min 36 s of wall time on 8 cores). `signoff/cml_div2.toml`, the drawn divider, ended in SIGNOFF PASS: DRC, LVS, the extraction (201.9 fF of wiring), the planted layout fault and its quadrature row (mean less and plus 3 sigma of -1.57 and +1.32° over 20 samples at tt, extracted layout) all passed. `signoff/amrpll.toml` ended in SIGNOFF OPEN, with 19 of the 23 rows met. The quadrature row under mismatch misses, and the three rows of the logic's flow are not built yet; all four are on the pending list. The third column of the table says where each figure comes from: the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted layout in every bench that holds it, the loop model fitted at each corner to block measurements on those netlists, or the logic bench (RTL in Icarus around the model). Corners: tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10), fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-22 and took 34 min 36 s of wall time on 8 cores for both configurations. The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 19 of the 23 rows met. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, or the logic bench (RTL in Icarus around the model). The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic, extracted divider | 2.876 | 2.842 | 2.901 | `vco_range` | met |
-| Highest frequency of the highest band (GHz) | at least 3.28 | schematic, extracted divider | 3.597 | 3.543 | 3.614 | `vco_range` | met |
-| Least overlap of adjacent bands (MHz) | at least 0 | schematic, extracted divider | 129.9 | 70.7 | 175.8 | `vco_range` | met |
-| Largest gate-oxide voltage (V) | at most 2.07 | schematic, extracted divider | 1.876 | 1.846 | 1.941 | `vco_range` | met |
+| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.876 | 2.842 | 2.901 | `vco_range` | met |
+| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.597 | 3.543 | 3.614 | `vco_range` | met |
+| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 129.9 | 70.7 | 175.8 | `vco_range` | met |
+| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.876 | 1.846 | 1.941 | `vco_range` | met |
 | Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.060 | 1.865 | 2.326 | `loop` | met |
 | Phase margin (deg) | at least 55 | model | 69.7 | 70.6 | 68.5 | `loop` | met |
 | Lock after band search (us) | at most 10 | model | 1.75 | 2.67 | 1.28 | `loop` | met |
 | Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.653 | 0.610 | 0.572 | `loop` | met, stretch met |
-| Reference spur at the tank (dBc) | at most -40, slow | schematic, extracted divider | | -59.5 | | `pump` | met |
-| Quadrature error under mismatch, mean less and plus 3 sigma of 20 samples (deg) | within ±3, tt | schematic, extracted divider | -3.54, +2.20 | | | `quadrature` | not met |
-| Quadrature error without mismatch (deg) | within ±3 | schematic, extracted divider | -0.32 | -0.35 | -0.27 | `quadrature` | met |
-| Power of the analog blocks (mW) | at most 36, tt | schematic, extracted divider | 20.68 | | | `power` | met |
-| Settled phase error, closed loop (ps) | at most 50 | schematic, extracted divider | 4.21 | 9.43 | 0.68 | `loop_tran` | met |
-| Initial phase step (ps) | at least 1000 | schematic, extracted divider | 1099.6 | 1099.7 | 1100.1 | `loop_tran` | met |
-| Model against transistors (% of the step) | at most 20 | model and schematic, extracted divider | 9.7 | 11.1 | 7.6 | `loop_tran` | met |
+| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider | | -59.5 | | `pump` | met |
+| Quadrature error under mismatch, mean less and plus 3 sigma of 20 samples (deg) | within ±3, tt | schematic with extracted divider | -3.54, +2.20 | | | `quadrature` | not met |
+| Quadrature error without mismatch (deg) | within ±3 | schematic with extracted divider | -0.32 | -0.35 | -0.27 | `quadrature` | met |
+| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 20.68 | | | `power` | met |
+| Settled phase error, closed loop (ps) | at most 50 | schematic with extracted divider | 4.21 | 9.43 | 0.68 | `loop_tran` | met |
+| Initial phase step (ps) | at least 1000 | schematic with extracted divider | 1099.6 | 1099.7 | 1100.1 | `loop_tran` | met |
+| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 9.7 | 11.1 | 7.6 | `loop_tran` | met |
 | Failed logic bench cases | 0 | logic bench | 0 | | | `logic` | met |
 | Outputs unknown after reset | 0 | logic bench | 0 | | | `logic` | met |
 | Cycles from a 0.5% error to the alarm | at most 1024 | logic bench | 560 | | | `logic` | met |
 | Calibration failure reported | at least 1 | logic bench | 1 | | | `logic` | met |
 | Setup and hold slack, routing violations | | flow | | | | `flow` | not built |
 
-The closed loop on transistors starts as the sequencer starts it: the band that the search would keep is set, vi is held at vmid through the filter's hold gate while the tank starts, and `vi_hold` and `cp_en` are released together with the reference edge 1.1 ns ahead of the feedback edge. The run lasts 1.48 us on every analog block as transistors, with the divider extracted. The settled error is the largest deviation of t(fb) - t(ref) from its mean over the last 20 reference cycles, and that mean (the static offset) is -23.8, -41.8 and -19.0 ps at tt, slow and fast, where the model started from the same state ends at -41.8, -66.5 and -27.0 ps. One `loop_tran` corner took 1355, 1038 and 1217 CPU seconds with every core busy, and one `loop` corner 567, 415 and 442. The loop settles in 1.75 us (model), and the logic raises `locked` 768 reference cycles (7.7 us) after the release (logic bench), because lock is qualified over 768 cycles.
+The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (201.9 fF of wiring), the planted layout fault and its quadrature row (mean less and plus 3 sigma of -1.57 and +1.32° over 20 samples at tt, extracted layout) all passed.
 
-![Lock transient at tt](doc/lock_transient_tt.png)
+The quadrature row under mismatch misses because the output buffers pass on the divider's own mismatch. Three attempts on the buffers brought mean less 3 sigma from -15.5 to -3.54° (design notes), and the next step is larger devices in the drawn divider. The three rows of the logic's flow are not built yet. These rows and the parts of the specification still to come are listed with their reasons in `signoff/pending`, which CI prints.
 
-![Phase noise by source at tt](doc/phase_noise_tt.png)
-
-![Tuning curves](doc/tuning_curves.png)
-
-![Layout of the CML divider](doc/cml_div2_layout.png)
-
-The quadrature row under mismatch misses because the output buffers pass on the divider's own mismatch. Three attempts on the buffers brought mean less 3 sigma from -15.5 to -3.54° (`doc/design_notes.rst`), and the next step is larger devices in the drawn divider.
-
-Rows that are not met or not built yet, and parts of the specification still to come, are listed with their reasons in `signoff/pending`, which CI prints.
+The datasheet in `doc/` gives every figure as min, typ and max over the corners, with the ports, the registers, the tuning curves, the lock transient, the phase noise by source and the divider's layout.
 
 ## Running it
 
-The project needs `ngspice` (45), Magic and Netgen (which `signoff` runs for DRC, LVS and the extraction), Python 3 with the `klayout` module for the divider's layout script, Icarus Verilog (`iverilog` and `vvp`, 13 here; `.ci/run` installs Debian's when none is present), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, pytest, cocotb 2.1 for the logic bench, matplotlib for the plots), and the sign-off command `signoff`, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means the IP is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+On a fresh machine with the tools below, these two commands install the Python packages and then run the unit tests and the sign-off:
 
 ```
 python3 -m pip install -r requirements.txt
 make ci
 ```
 
-`make ci` runs the unit tests, draws the divider (`make layout`, which writes `build/layout/cml_div2.gds`), then `signoff run` whole on `signoff/cml_div2.toml` and on `signoff/amrpll.toml` at the typical, slow and fast corners, and prints `signoff/pending`. `.ci/run` installs the packages and calls it. While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the four figures above from the last `make ci` and the layout, and `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), outside CI.
+`make ci` runs the unit tests, draws the divider (`make layout`, which writes `build/layout/cml_div2.gds`), then `signoff run` whole on `signoff/cml_div2.toml` and on `signoff/amrpll.toml` at the typical, slow and fast corners, and prints `signoff/pending`. `.ci/run` does the same in CI after installing `make`, and Debian's `iverilog` where none is present.
+
+The project needs `ngspice` (45), Magic and Netgen (which `signoff` runs for DRC, LVS and the extraction), Icarus Verilog (`iverilog` and `vvp`, 13 here), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, pytest, cocotb 2.1 for the logic bench, matplotlib for the plots, klayout for the divider's layout script), and the sign-off command `signoff`, which judges every figure against the specification. `PYTHON_EXE` names the Python that has the `klayout` module when `python3` does not. Only a last line of `SIGNOFF PASS` from `signoff run` means the IP is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout, and `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), outside CI.
 
 ## Layout of the tree
 
