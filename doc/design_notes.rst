@@ -526,3 +526,17 @@ Open problems
   data and clock devices in the drawn divider.
 - **CI time.** The extracted divider makes ``loop_tran`` the longest run by far (up to 1355 CPU seconds),
   and a whole CI run took 34.6 minutes against the plan's 30 (run time notes above).
+
+Logic flow
+----------
+
+``flow/run.py`` runs the stock OpenROAD flow on ``rtl/`` for sky130hd, with Yosys reading the sources
+through ``read_slang``, at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty (the nearest views to
+the slow and fast corners) and a 5% derate on both. The first routed run of the earlier RTL missed setup
+by -5.29 ns at slow, because one reference cycle held the Gray decode, the edge count, the window update,
+an absolute value and the compare (hold +0.115 ns, no route violation, 2,729 cells, 28 minutes). The fix
+registers ``fb_edges`` in the edge sampler (one cycle of latency, the logic bench's 13 cases unchanged) and
+compares the window with limits taken from the threshold, against a window base registered a cycle early.
+On that RTL the flow gave +0.385 ns of setup slack (slow), +0.108 ns of hold (fast), no route violation,
+2,223 cells and 22,741 um² in 21 minutes, outside sign-off. Its power figure uses OpenSTA's default
+activity and is not yet a datasheet figure.
