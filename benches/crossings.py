@@ -87,10 +87,15 @@ def toml_table(header, table):
     return [header] + [f"{key} = {toml_value(value)}" for key, value in table.items()] + [""]
 
 
+def configuration(source):
+    """A configuration and the locked limits that it includes."""
+    project = tomllib.loads((ROOT / source).read_text())
+    return project, tomllib.loads((ROOT / project["include"]).read_text())
+
+
 def scratch_config(source, crossings):
     """The project's configuration with the crossings added to its corners, and no rows."""
-    project = tomllib.loads((ROOT / source).read_text())
-    limits = tomllib.loads((ROOT / project["include"]).read_text())
+    project, limits = configuration(source)
     unknown = (set(project) - {"include", "vars", "library", "cell", "bench", "fault"}) | \
               (set(limits) - {"kind", "kit", "models", "corner", "spec"})
     if unknown:
@@ -123,8 +128,7 @@ def scratch_config(source, crossings):
 
 def rows_of(source, bench):
     """The locked rows that a no-mismatch run of bench at any corner would be judged by."""
-    project = tomllib.loads((ROOT / source).read_text())
-    limits = tomllib.loads((ROOT / project["include"]).read_text())
+    _, limits = configuration(source)
     return [row for row in limits.get("spec", [])
             if row["figure"].split(".")[0] == bench and "corners" not in row and not row.get("stretch")]
 
