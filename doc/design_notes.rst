@@ -540,3 +540,19 @@ compares the window with limits taken from the threshold, against a window base 
 On that RTL the flow gave +0.385 ns of setup slack (slow), +0.108 ns of hold (fast), no route violation,
 2,223 cells and 22,741 um² in 21 minutes, outside sign-off. Its power figure uses OpenSTA's default
 activity and is not yet a datasheet figure.
+
+Open failures of the last session
+---------------------------------
+
+- The RTL in the closed loop through d_cosim (not committed) locked at tt, slow and fast when run
+  directly, but ``signoff sim ... loop_tran --corner tt`` ran past its 30 minutes on an idle machine, with
+  the ngspice run using about 9 CPU minutes of the 30. The cost of the hand-off between ngspice and Icarus
+  is the likely cause and has not been measured. A second finding of that work: with a periodic reference
+  the PFD leaves reset a few hundred ps after the edge that raises ``cp_en``, so it counts the next
+  feedback edge first and sees an 8.9 ns early step. The uncommitted bench shortens the first reference
+  cycle to avoid it.
+- ``make crossings``: ``vco_range`` at ss with low passives was voided by the varactor's cosh overflow at
+  the operating point of a vi-lock step on band 14, and ``loop`` timed out at its 15 minutes at all five
+  crossings on a loaded machine. Neither has a fix yet.
+- The planted filter fault (resistor at half length) gave 1.217 MHz of bandwidth at tt, but its ``loop``
+  rerun took 23.8 minutes on a loaded machine, so it is not a ``[[fault]]`` entry yet.
