@@ -17,7 +17,8 @@ CLKBUF_16_A = "7.4f"
 TSPC_INPUT = "3f"
 
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                        r"Unable to open|Too (few|many) parameters|no such vector|could not find", re.M)
+                        r"Unable to open|Too (few|many) parameters|no such vector|could not find|"
+                        r"mismatched XSPICE|failed to load|Cannot open", re.M)
 
 
 class SimulationFailed(RuntimeError):

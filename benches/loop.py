@@ -3,6 +3,7 @@ import argparse
 import math
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -46,13 +47,27 @@ PORT_CYCLES = 16
 
 # CLOSED LOOP
 STEP = 1.1e-9            # reference edge ahead of the feedback edge it is paired with
-ENABLE_LEAD = 1e-9       # vi_hold and cp_en released this long before the first reference edge
-EARLIEST_RELEASE = 15e-9
-FIRST_EDGE_WINDOW = 40e-9
-DELAY_PROBE = 30e-9      # reference edge of the pre-run that gives the input buffer's delay
+EARLIEST_RELEASE = 10e-9
+FIRST_EDGE_WINDOW = 45e-9
+DELAY_PROBE = 42e-9      # reference edge of the pre-run that gives the input buffer's delay
 LOOP_TIME = 1.5e-6
 BAND_SET = 200e-12       # band bits rise after the operating point, which is found at band 0
 THIN_STEP = 50e-12       # sample spacing of the loop.txt kept for the plots
+
+# The logic raises cp_en on the reference edge after the one that releases vi, and the PFD then counts
+# whichever edge comes first. The feedback edge before the paired one lies about STEP after the previous
+# reference edge, so the edge that raises cp_en is placed this long after that feedback edge instead,
+# and the loop's first reference cycle is shorter than the others.
+ENABLE_CLEARANCE = 0.5e-9
+
+# LOGIC BRIDGES
+LOGIC_DELAY = 100e-12    # clock edge to logic output
+ADC_DELAY = 20e-12
+DAC_EDGE = 50e-12
+# With an XSPICE device in the deck ngspice lowers trtol to 1 for the whole circuit. The default is kept,
+# as in every other deck, because the largest time step already bounds the error.
+TRTOL = "set xtrtol=7"
+LOGIC_LINE = re.compile(r"^logic_cycle (\d+) (\d) ([01]) ([01]) (\d+) (-?\d+) ([01]) ([01])$")
 
 # Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
 CLKBUF_16_A = "7.4f"
@@ -260,41 +275,91 @@ def jitter_figures(corner, parameters, band, vi_lock):
 
 # CLOSED LOOP ON TRANSISTORS
 
-def top(corner, band, reference, cp_en, vi_hold, extra):
-    """The IP with its output loads, its controls through kit buffers.
+def compile_logic(corner, name, band, first_edge):
+    """The logic and its bench wrapper built by Icarus for one deck, in the corner's folder."""
+    target = corner.folder / f"{name}_logic.vvp"
+    target.unlink(missing_ok=True)
+    sources = [ROOT / "benches" / "loop_logic.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    parameters = {"BAND": band, "PRESET_PS": round((BAND_SET - LOGIC_DELAY) * 1e12),
+                  "FIRST_EDGE_PS": round(first_edge * 1e12), "PERIOD_PS": round(REF_PERIOD * 1e12)}
+    command = (["iverilog", "-g2012", "-o", target.name]
+               + [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
+               + [str(source) for source in sources])
+    try:
+        done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True)
+    except OSError as error:
+        raise blocks.SimulationFailed(f"{name}: iverilog did not start ({error})") from None
+    log = corner.folder / f"{name}_logic.log"
+    log.write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise blocks.SimulationFailed(f"{name}: the logic did not compile, see {log}")
+    return target.name
+
+
+def logic_report(log, run_time):
+    """What the logic did in the closed loop, from the lines its wrapper prints each reference cycle."""
+    cycles = []
+    for line in log.splitlines():
+        if "logic_cycle" not in line:
+            continue
+        found = LOGIC_LINE.match(line.strip())
+        if not found:
+            raise blocks.SimulationFailed(f"unreadable logic line: {line.strip()!r}")
+        cycles.append([int(value) for value in found.groups()])
+    if not cycles:
+        raise blocks.SimulationFailed("the log has no logic line")
+    times = [cycle[0] * 1e-12 for cycle in cycles]
+    if times[-1] < run_time - 1.5 * REF_PERIOD:
+        raise blocks.SimulationFailed(f"the logic's last line is at {times[-1] * 1e9:.1f} ns, "
+                                      f"short of the run's end at {run_time * 1e9:.1f} ns")
+    released = [time for time, cycle in zip(times, cycles) if cycle[2] == 0]
+    enabled = [time for time, cycle in zip(times, cycles) if cycle[3] == 1]
+    if not released or not enabled:
+        raise blocks.SimulationFailed("the logic never released vi_hold or never raised cp_en")
+    return {"lock_count": cycles[-1][5], "freq_alarm_high": max(cycle[6] for cycle in cycles),
+            "logic_band_code": cycles[-1][4], "logic_release_ns": released[0] * 1e9,
+            "logic_cp_en_ns": enabled[0] * 1e9}
+
+
+def top(corner, band, reference, logic, extra, early="0"):
+    """The IP with its output loads, its controls from the logic through kit buffers.
+
+    `early` is a source in series with the reference's own, for edges ahead of the steady clock.
 
     The outputs carry their 100 fF of wire and the Liberty input capacitance of the kit cells that load
     them, in place of the cells, to keep the run time within its budget. The power bench loads them with
     the cells themselves.
     """
     vdd = corner.vdd
-    bits, drivers = [], []
-    for bit, level in enumerate(blocks.band_bits(band)):
-        if level:
-            drivers.append(f"vband{bit} band{bit}_source 0 pwl(0 0 {BAND_SET} 0 {BAND_SET + 50e-12} {vdd})\n"
-                           f"xband{bit}_driver band{bit}_source 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
-            bits.append(f"band{bit}")
-        else:
-            bits.append("0")
-    drivers = "\n".join(drivers)
+    controls = ["vi_hold", "cp_en"] + [f"band{bit}" for bit in range(4)]
+    outputs = " ".join(f"{'~' if name == 'vi_hold' else ''}{name}_logic" for name in controls)
+    drivers = "\n".join(f"x{name}_driver {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in controls)
     return f"""{blocks.includes(corner)}
 .include "{ROOT}/circuits/pll.spice"
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
+* LOGIC
+* adc_bridge sees an edge at the first time point past its threshold, so the logic samples ref_clk and
+* fb_clk up to one time step late. That jitter moves the logic's outputs alone, never the loop's own edges.
+alogic_in [ref_clk fb_clk] [ref_logic fb_logic] logic_in
+.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={ADC_DELAY} fall_delay={ADC_DELAY}
+* vi_hold leaves the logic inverted and is inverted back here, so that it is high at the operating point
+alogic [ref_logic fb_logic] [{outputs}] logic_block
+.model logic_block d_cosim simulation="ivlng" sim_args=["{logic}"] delay={LOGIC_DELAY}
+alogic_out [{' '.join(f'{name}_logic' for name in controls)}] [{' '.join(f'{name}_source' for name in controls)}] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise={DAC_EDGE} t_fall={DAC_EDGE}
+
 * CONTROLS
-vcp_en cp_en_source 0 {cp_en}
-xcp_en_driver cp_en_source 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
-vvi_hold vi_hold_source 0 {vi_hold}
-xvi_hold_driver vi_hold_source 0 0 vdd vdd vi_hold sky130_fd_sc_hd__buf_2
 {drivers}
 
 * REFERENCE THROUGH 50 OHM
-vref ref_source 0 {reference}
+vref ref_steady 0 {reference}
+vref_early ref_source ref_steady {early}
 rref ref_source ref_clk 50
 
-xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk {' '.join(bits)} vdd vdd cp_en vi_hold
+xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 vdd vdd cp_en vi_hold
 + vdd vdd vdd vdd vdd 0 pll
 
 * OUTPUT LOADS
@@ -324,54 +389,90 @@ def start(corner, band):
 
 
 def first_feedback_edge(corner, band, step):
-    """Feedback edge to release on, the reference buffer's delay and the open-loop frequency.
+    """Feedback edge to step on and its forerunner, the reference buffer's delay and the open-loop frequency.
 
-    The pre-run holds vi at vmid and the PFD in reset for its whole length. The closed loop repeats it
-    exactly until the release, so a feedback edge found here can be given a reference edge at a chosen
+    The pre-run holds the logic with the closed loop's preset on a reference that has one edge, the
+    probe, so vi stays held and the PFD in reset up to it. The closed loop repeats the run exactly until
+    its own first reference edge, so a feedback edge found here can be given a reference edge at a chosen
     distance ahead of it.
     """
     vdd = corner.vdd
+    logic = compile_logic(corner, "first_edge", band, DELAY_PROBE)
     extra = f""".save v(xpll.fb) v(xpll.ref)
 .tran {step} {FIRST_EDGE_WINDOW} 0 {step}
 .control
+{TRTOL}
 run
 wrdata first_edge.txt v(xpll.fb) v(xpll.ref)
 .endc"""
     probe = f"pulse(0 {vdd} {DELAY_PROBE} 50p 50p {REF_PERIOD / 2 - 50e-12} {REF_PERIOD})"
-    blocks.ngspice(corner, "first_edge", top(corner, band, probe, 0, vdd, extra))
+    blocks.ngspice(corner, "first_edge", top(corner, band, probe, logic, extra))
     time, (feedback, reference) = phase_error.read_wrdata(corner.folder / "first_edge.txt")
     edges = phase_error.rising_edges(time, feedback, vdd / 2)
     probes = phase_error.rising_edges(time, reference, vdd / 2)
     if len(probes) != 1:
         raise blocks.SimulationFailed(f"the pre-run saw {len(probes)} reference edges at the PFD, not one")
     delay = probes[0] - DELAY_PROBE
-    steady = edges[edges >= EARLIEST_RELEASE - REF_PERIOD]
+    steady = edges[edges >= EARLIEST_RELEASE]
     if len(steady) < 2:
         raise blocks.SimulationFailed(f"the pre-run has too few feedback edges to give a frequency: {edges}")
     frequency = DIVIDE * (len(steady) - 1) / (steady[-1] - steady[0])
-    for edge in edges:
-        if edge - STEP - ENABLE_LEAD >= EARLIEST_RELEASE and edge < DELAY_PROBE:
-            return edge, delay, frequency
+    for previous, edge in zip(edges[:-1], edges[1:]):
+        if previous + ENABLE_CLEARANCE - REF_PERIOD >= EARLIEST_RELEASE and edge < DELAY_PROBE:
+            if edge - STEP - previous - ENABLE_CLEARANCE < REF_PERIOD / 2:
+                raise blocks.SimulationFailed(f"feedback edges at {previous:.4e} and {edge:.4e} s leave less than "
+                                              f"half a period for the loop's first reference cycle")
+            return previous, edge, delay, frequency
     raise blocks.SimulationFailed(f"no feedback edge between {EARLIEST_RELEASE * 1e9:.0f} and "
-                                  f"{DELAY_PROBE * 1e9:.0f} ns leaves room for the step: {edges}")
+                                  f"{DELAY_PROBE * 1e9:.0f} ns leaves room for the release: {edges}")
 
 
-def closed_loop(corner, band, edge, delay, step, run_time):
+def closed_loop(corner, band, previous, edge, delay, step, run_time):
     vdd = corner.vdd
     first_reference = edge - STEP
-    release = first_reference - ENABLE_LEAD
-    reference = f"pulse(0 {vdd} {first_reference - delay} 50p 50p {REF_PERIOD / 2 - 50e-12} {REF_PERIOD})"
-    cp_en = f"pwl(0 0 {release} 0 {release + 100e-12} {vdd})"
-    vi_hold = f"pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)"
-    extra = f""".save v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi)
+    enable = previous + ENABLE_CLEARANCE
+    release = enable - REF_PERIOD
+    high = REF_PERIOD / 2 - 50e-12
+
+    # The release and enable edges come from a second source in series, low once the steady clock starts
+    points = ["0 0"]
+    for moment in (release - delay, enable - delay):
+        points += [f"{moment} 0", f"{moment + 50e-12} {vdd}", f"{moment + 50e-12 + high} {vdd}",
+                   f"{moment + 100e-12 + high} 0"]
+    reference = f"pulse(0 {vdd} {first_reference - delay} 50p 50p {high} {REF_PERIOD})"
+    early = f"pwl({' '.join(points)})"
+    logic = compile_logic(corner, "loop", band, release - delay)
+    extra = f""".save v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n)
 .tran {step} {run_time} 0 {step}
 .control
+{TRTOL}
 run
-wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi)
+wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n)
 .endc"""
-    blocks.ngspice(corner, "loop", top(corner, band, reference, cp_en, vi_hold, extra))
-    time, (reference_clock, feedback, vp, vi) = phase_error.read_wrdata(corner.folder / "loop.txt", 4)
-    result, errors = phase_error.figures(time, reference_clock, feedback, vdd, REF_PERIOD)
+    log = blocks.ngspice(corner, "loop", top(corner, band, reference, logic, extra, early))
+    logic_figures = logic_report(log, run_time)
+    if logic_figures["logic_band_code"] != band:
+        raise blocks.SimulationFailed(f"the logic drove band {logic_figures['logic_band_code']}, not the preset {band}")
+    time, (reference_clock, feedback, vp, vi, reset) = phase_error.read_wrdata(corner.folder / "loop.txt", 5)
+
+    # PFD released between the enable edge and its forerunner feedback edge
+    references = phase_error.rising_edges(time, reference_clock, vdd / 2)
+    feedbacks = phase_error.rising_edges(time, feedback, vdd / 2)
+    if len(references) < 3 or np.sum(references < first_reference - REF_PERIOD / 4) != 2:
+        raise blocks.SimulationFailed("the loop's reference does not have exactly two edges before the first counted one")
+    releases = phase_error.rising_edges(time, reset, vdd / 2)
+    ahead = feedbacks[feedbacks < references[2]]
+    if len(releases) == 0 or len(ahead) == 0:
+        raise blocks.SimulationFailed("the PFD's reset was never released, or no feedback edge came before it")
+    margins = {"cp_en_margin_ps": (releases[0] - references[1]) * 1e12,
+               "cp_en_feedback_margin_ps": (releases[0] - ahead[-1]) * 1e12}
+    if min(margins.values()) <= 0 or releases[0] >= references[2]:
+        raise blocks.SimulationFailed(f"the PFD's reset is released at {releases[0]:.4e} s, outside the window "
+                                      f"that leaves the reference edge at {references[2]:.4e} s the first counted one")
+
+    errors = phase_error.phase_errors(references[2:], feedbacks, REF_PERIOD)
+    deviation, mean = phase_error.settled(errors)
+    result = {"step_ps": errors[0] * 1e12, "settled_error_ps": deviation * 1e12, "static_offset_ps": mean * 1e12}
 
     # vp and vi at release, averaged over the tank ripple before the first reference edge
     window = (time >= first_reference - 0.5e-9) & (time <= first_reference)
@@ -381,7 +482,7 @@ wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi)
     columns = [np.interp(thin, time, values) for values in (reference_clock, feedback, vp, vi)]
     np.savetxt(corner.folder / "loop.txt", np.column_stack([part for values in columns for part in (thin, values)]),
                fmt="%.6e")
-    return result, errors, state
+    return result, errors, state, {**logic_figures, **margins}
 
 
 def compare(parameters, errors, state, folder):
@@ -410,8 +511,9 @@ def main(arguments):
         if options.transistors:
             gains = loop_model.gains(parameters)
             figures.update({"kvp_mhz_per_v": gains["kvp"] / 1e6, "kvi_mhz_per_v": gains["kvi"] / 1e6})
-            edge, delay, frequency = first_feedback_edge(corner, figures["band_code"], options.step)
-            result, errors, state = closed_loop(corner, figures["band_code"], edge, delay, options.step, LOOP_TIME)
+            previous, edge, delay, frequency = first_feedback_edge(corner, figures["band_code"], options.step)
+            result, errors, state, logic = closed_loop(corner, figures["band_code"], previous, edge, delay,
+                                                       options.step, LOOP_TIME)
             deviation = parameters.oscillator.frequency(np.array([state["vp"]]), state["vi"])[0] / F_TARGET - 1
             figures.update({
                 "step_ps": result["step_ps"], "settled_error_ps": result["settled_error_ps"],
@@ -423,7 +525,8 @@ def main(arguments):
                 "run_us": len(errors) * REF_PERIOD * 1e6, "cycles": len(errors),
                 "error_sum_ns": float(np.sum(errors)) * 1e9,
                 "drift_ps_per_cycle": phase_error.drift(errors) * 1e12,
-                "time_step_ps": options.step * 1e12})
+                "time_step_ps": options.step * 1e12,
+                **logic})
         else:
             figures.update(model_figures(parameters))
             figures.update(jitter_figures(corner, parameters, figures["band_code"], figures["vi_lock_v"]))

@@ -6,7 +6,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import blocks  # noqa: E402
+import loop  # noqa: E402
 import phase_error  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -106,3 +109,45 @@ def test_drift_ignores_cycles_before_the_last_twenty():
 def test_drift_of_too_short_a_run_fails():
     with pytest.raises(phase_error.WaveformError):
         phase_error.drift(response(cycles=19))
+
+
+# LOGIC LINES OF THE CLOSED LOOP
+LOGIC_RUN = 150e-9
+
+
+def logic_log(name="loop_logic_log.txt"):
+    with open(CASES / name, newline="") as file:
+        return file.read()
+
+
+def test_logic_report_known_answer():
+    report = loop.logic_report(logic_log(), LOGIC_RUN)
+    assert report["lock_count"] == -1
+    assert report["freq_alarm_high"] == 1
+    assert report["logic_band_code"] == 7
+    assert report["logic_release_ns"] == pytest.approx(20.051, abs=1e-9)
+    assert report["logic_cp_en_ns"] == pytest.approx(30.051, abs=1e-9)
+
+
+@pytest.mark.parametrize("alarmed, expected", [((2,), 1), ((13,), 1), ((), 0)])
+def test_logic_alarm_is_any_cycle_wherever_it_falls(alarmed, expected):
+    lines = logic_log().splitlines()
+    cycles = [index for index, line in enumerate(lines) if "logic_cycle" in line]
+    for number, index in enumerate(cycles):
+        fields = lines[index].split(" ")
+        fields[-2] = "1" if number in alarmed else "0"
+        lines[index] = " ".join(fields)
+    assert loop.logic_report("\n".join(lines), LOGIC_RUN)["freq_alarm_high"] == expected
+
+
+@pytest.mark.parametrize("name", ["loop_logic_log_garbled.txt", "loop_logic_log_no_lines.txt",
+                                  "loop_logic_log_truncated.txt"])
+def test_bad_logic_log_fails(name):
+    with pytest.raises(blocks.SimulationFailed):
+        loop.logic_report(logic_log(name), LOGIC_RUN)
+
+
+def test_logic_that_never_releases_fails():
+    held = logic_log().replace(" 0 1 7 ", " 1 0 7 ").replace(" 4 0 0 7 ", " 4 1 0 7 ")
+    with pytest.raises(blocks.SimulationFailed):
+        loop.logic_report(held, LOGIC_RUN)
