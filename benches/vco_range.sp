@@ -76,10 +76,11 @@ cw_oqn oqn 0 20f
 
 * The kit varactor's log(cosh()) overflows while ngspice steps gmin, so the tank and the
 * varactor wells are held at their levels through the operating point, vi at the run's own value.
-.param vpset=0.69
-.nodeset v(p)=1.0 v(n)=1.0 v(vcm)=0.69 v(vmid)=0.84 v(vp)=0.69 v(xvco.vp_well)=0.69
+* The tank starts 0.15 V above vmid, near its own common mode at every corner, once vmid is known.
+.param vpset=0.69 tankset=1.0
+.nodeset v(p)={tankset} v(n)={tankset} v(vcm)=0.69 v(vmid)=0.84 v(vp)=0.69 v(xvco.vp_well)=0.69
 .nodeset v(vi)={viset} v(vi_a)={viset} v(vi_o)={viset} v(xvco.vi_well)={viset}
-.ic v(p)=1.0 v(n)=1.0 v(xvco.vp_well)={vpset} v(xvco.vi_well)={viset}
+.ic v(p)={tankset} v(n)={tankset} v(xvco.vp_well)={vpset} v(xvco.vi_well)={viset}
 
 * START-UP KICK
 ikick p n pulse(0 1m 0.1n 20p 20p 50p 1)
@@ -108,6 +109,8 @@ destroy $tp
 let vcmv = $r_vcm
 let vmidv = $r_vmid
 alterparam vpset = $&vcmv
+let tanklevel = vmidv + 0.15
+alterparam tankset = $&tanklevel
 let delta = 0.05
 let vset = vector(3)
 let vset[0] = 0.3
