@@ -333,6 +333,12 @@ Most figures come from the CI run. The others come from single-bench runs, as th
        was drawn
    * - toggle sweep
      - ``signoff sim`` of the quadrature deck of ``signoff/cml_div2.toml`` with ``--at fin`` at slow
+   * - logic loop
+     - ``signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22 with the logic
+       in the loop
+   * - flow
+     - ``signoff sim signoff/amrpll.toml flow`` on 2026-12-22 on the present RTL, 596 s of flow run time
+       (the ``flow`` bench's ``run_seconds``)
 
 In the tables below Typ is the tt figure, and Min and Max are the extremes over tt, slow and fast with
 the corner that gave each. Where tt is itself an extreme, the figure of the third corner is given below
@@ -759,10 +765,14 @@ The quadrature row under mismatch misses because the output buffers pass on the 
 Closed loop on transistors
 --------------------------
 
-The closed loop runs with every analog block as transistors and the divider extracted. It starts as the
-sequencer starts it. The band that the search would keep is set, vi is held at vmid while the tank
-starts, and ``vi_hold`` and ``cp_en`` are released together with the reference edge 1.1 ns ahead of the
-feedback edge. The run lasts 1.48 us. The model is started from the same state.
+The closed loop runs with every analog block as transistors and the divider extracted, and with the
+logic of ``rtl/`` acting on it: ngspice runs the RTL in Icarus through ``d_cosim``, ``ref_clk`` and
+``fb_clk`` reach it through bridges, and its ``vi_hold``, ``cp_en`` and band outputs drive the IP through
+kit buffers. The band search is skipped by a preset, the state after a restart with manual band and the
+band that the search would keep, so vi is held at vmid while the tank starts. The sequencer releases
+``vi_hold`` on one reference edge and raises ``cp_en`` on the next, and the first counted reference
+edge comes 1.1 ns ahead of its feedback edge. The run lasts 1.48 us. The model is started from the same
+state.
 
 .. list-table::
    :header-rows: 1
@@ -825,6 +835,51 @@ feedback edge. The run lasts 1.48 us. The model is started from the same state.
      - CI
 
 At slow the initial step is 1099.7 ps and the frequency error at release is 0.327%.
+
+The logic's own figures in the same runs (``loop_tran`` at tt, slow and fast, run logic loop). The
+specification sets no limit on them; on a locked loop the count stays within ±1, since ``locked``
+itself needs 768 cycles, and the bench fails unless the reset release comes after the enable edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Lock detector's running count at the end
+     - 0
+     - 0
+     - 0
+     -
+     - schematic with extracted divider and RTL
+     - ``loop_tran``
+     - logic loop
+   * - Reference cycles with ``freq_alarm`` high
+     - 0
+     - 0
+     - 0
+     -
+     - schematic with extracted divider and RTL
+     - ``loop_tran``
+     - logic loop
+   * - PFD reset release after the edge that raises ``cp_en`` (ps)
+     - 229 (fast)
+     - 252
+     - 297 (slow)
+     -
+     - schematic with extracted divider and RTL
+     - ``loop_tran``
+     - logic loop
+
+In those runs the band the logic drove was the preset one at each corner (7, 6 and 8), and the whole
+``loop_tran`` took 1302, 1132 and 1411 CPU seconds at tt, slow and fast with seven other runs beside it.
+On the first 300 ns of the tt loop deck the logic added no time points (28,024 with it, 28,026 with
+sources in its place) and no measurable CPU time (design notes).
 
 The settled error is the largest deviation of t(fb) - t(ref) from its mean over the last 20 reference
 cycles, and that mean is the static offset.
@@ -957,6 +1012,85 @@ The logic bench has no analog corner, so its figures stand in the Typ column.
 Loop settling and lock detection are two different figures. The loop settles in 1.28 to 2.67 us (model),
 and ``locked`` rises 768 reference cycles (7.7 us) after the release at each corner's band table because
 lock is qualified over 768 cycles.
+
+Logic flow
+----------
+
+``flow/run.py`` runs the stock OpenROAD flow on ``rtl/`` for sky130hd from a clean build folder, with
+Yosys reading the sources through ``read_slang``. ``ref_clk`` is timed at 100 MHz and ``fb_clk`` as a
+clock of its own, asynchronous to it, whose Gray count reaches the ``ref_clk`` domain only through the
+two-flop synchronisers. The flow repairs and times the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C
+Liberty, the nearest views to the slow and fast corners, with a 5% derate on both. The figures are read
+from the flow's own reports. The logic's power comes from the flow's final power report at each Liberty
+corner, with OpenSTA's default switching activity and not with the logic's own, so it is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Setup slack, worst of slow and fast, derated (ns)
+     - 0.385 (slow)
+     -
+     - 3.635 (fast)
+     - at least 0
+     - flow
+     - ``flow``
+     - flow
+   * - Hold slack, worst of slow and fast, derated (ns)
+     - 0.108 (fast)
+     -
+     - 0.287 (slow)
+     - at least 0
+     - flow
+     - ``flow``
+     - flow
+   * - Detailed routing violations
+     -
+     - 0
+     -
+     - 0
+     - flow
+     - ``flow``
+     - flow
+   * - Standard cells
+     -
+     - 2,223
+     -
+     -
+     - flow
+     - ``flow``
+     - flow
+   * - Cell area (um²)
+     -
+     - 22,740
+     -
+     -
+     - flow
+     - ``flow``
+     - flow
+   * - Die area (um²)
+     -
+     - 52,980
+     -
+     -
+     - flow
+     - ``flow``
+     - flow
+   * - Power, default activity (mW)
+     - 3.36 (slow)
+     -
+     - 4.90 (fast)
+     -
+     - flow
+     - ``flow``
+     - flow
 
 Divider layout
 --------------

@@ -455,6 +455,13 @@ first cut's loop ran 1.0 us from a preset vi, and the first run of it with a 0.8
 with 36 ps (tt) and 44 ps (fast) of settled error, because the phase error was still returning along the
 loop zero's slow tail.
 
+With the flow bench and two faults added, the whole ``.ci/run`` took 4,539 s and failed: ``loop`` at tt had
+not finished after its 15 minutes, so every row that it measures at tt went unmeasured. Nothing in the
+bench had changed. It took 8 min 8 s and 476 CPU seconds at tt through ``signoff sim`` with one other run
+beside it (run ``loop_tt_check``), about half of which are the two oscillator sensitivity transients, and
+in CI eight runs share the cores with the flow. Its ``minutes`` is now 25. The spec's 30 minutes is a
+bound on one closed-loop corner, which this bench is not; the model bench is kept well under it.
+
 Crossing runs
 -------------
 
@@ -538,21 +545,53 @@ an absolute value and the compare (hold +0.115 ns, no route violation, 2,729 cel
 registers ``fb_edges`` in the edge sampler (one cycle of latency, the logic bench's 13 cases unchanged) and
 compares the window with limits taken from the threshold, against a window base registered a cycle early.
 On that RTL the flow gave +0.385 ns of setup slack (slow), +0.108 ns of hold (fast), no route violation,
-2,223 cells and 22,741 um² in 21 minutes, outside sign-off. Its power figure uses OpenSTA's default
-activity and is not yet a datasheet figure.
+2,223 cells and 22,741 um² in 21 minutes, run by hand from a copy. Through ``signoff sim signoff/amrpll.toml
+flow`` (run ``flow``, a clean build folder, three ngspice runs beside it) it gave the same figures: setup
++0.3847 ns at slow and +3.635 ns at fast, hold +0.2869 ns at slow and +0.1078 ns at fast, no route
+violation, 2,223 cells, 22,740 um² of cells on a 52,980 um² die, in 596 s. The power in the flow's report
+is 3.36 mW at slow and 4.90 mW at fast with OpenSTA's default switching activity, which the datasheet
+gives as an estimate. The whole CI run of the last session, with this bench in it, took 4,539 s and
+failed because ``loop`` passed its 15 minutes at tt (run time notes).
 
-Open failures of the last session
----------------------------------
+Logic in the closed loop
+------------------------
 
-- The RTL in the closed loop through d_cosim (not committed) locked at tt, slow and fast when run
-  directly, but ``signoff sim ... loop_tran --corner tt`` ran past its 30 minutes on an idle machine, with
-  the ngspice run using about 9 CPU minutes of the 30. The cost of the hand-off between ngspice and Icarus
-  is the likely cause and has not been measured. A second finding of that work: with a periodic reference
-  the PFD leaves reset a few hundred ps after the edge that raises ``cp_en``, so it counts the next
-  feedback edge first and sees an 8.9 ns early step. The uncommitted bench shortens the first reference
-  cycle to avoid it.
-- ``make crossings``: ``vco_range`` at ss with low passives was voided by the varactor's cosh overflow at
-  the operating point of a vi-lock step on band 14, and ``loop`` timed out at its 15 minutes at all five
-  crossings on a loaded machine. Neither has a fix yet.
-- The planted filter fault (resistor at half length) gave 1.217 MHz of bandwidth at tt, but its ``loop``
-  rerun took 23.8 minutes on a loaded machine, so it is not a ``[[fault]]`` entry yet.
+``loop_tran`` runs the RTL of ``rtl/`` in ngspice through ``d_cosim`` (Icarus, ``simulation="ivlng"``),
+wrapped by ``benches/loop_logic.sv`` with one input vector and one output vector. ``ref_clk`` and
+``fb_clk`` reach it through an ``adc_bridge`` with its threshold at vdd/2 and 20 ps of delay, and its
+``vi_hold``, ``cp_en`` and four band bits leave 100 ps after the clock edge through a ``dac_bridge`` with
+50 ps edges into kit ``buf_2`` cells, which drive the IP. The ``adc_bridge`` sees an edge at the first
+time point past its threshold, so the logic samples up to one time step (12.5 ps) late; that moves the
+logic's outputs alone, never the loop's own edges. The start-up and the band search are skipped by a
+preset: a reset pulse, then the state after a restart with manual band deposited by force and release,
+with the band that the search would give, and the edge sampler's Gray samples, last count and edge count
+of a running loop. The wrapper prints a line each reference cycle, from which the bench prints
+``lock_count`` (the lock detector's running count at the end), ``freq_alarm_high``, the band the logic
+drove, the times of the release and of ``cp_en``, and how far the PFD's reset release lies from the
+enable edge and from the feedback edge before it.
+
+Failures met on the way, each with its fix:
+
+- **Hang.** ngspice hangs when an ``op`` precedes the ``tran`` in a deck with ``d_cosim``, so the
+  decks run the transient alone, as before, with ``.ic``.
+- **Time step.** With any XSPICE device in the deck ngspice lowers ``trtol`` to 1 for the whole circuit,
+  which raised the time points of a test circuit from 10,963 to 27,194. The decks set ``xtrtol=7``, the
+  default that every other deck uses, and the same test circuit then took 10,963 again.
+- **First counted edge.** The PFD leaves reset a few hundred ps after the edge that raises ``cp_en``,
+  and counts whichever edge comes next. With a periodic reference that was the feedback edge before the
+  paired one, an 8.9 ns early step. The loop's first reference cycle is now shortened so that the
+  enable edge falls 0.5 ns after that feedback edge, and the bench fails unless both margins are
+  positive.
+- **Lock count off by one.** Once ``fb_edges`` was registered for the flow's slow corner, the preset left
+  that register at its reset value, so the lock detector counted -1 in its first cycle and held -1 for
+  the whole run at tt (run ``lt_logic``), inside ±1 only by accident of the preset. The preset now sets
+  the sampler's last count and edge count as well; in Icarus alone, with a feedback edge every reference
+  cycle, the count then reads 0 at all 39 reference edges of a 400 ns run.
+- **Run time.** An earlier ``signoff sim ... loop_tran --corner tt`` ran past its 30 minutes, and the
+  hand-off between ngspice and Icarus was suspected. It is not the cost: ``d_cosim`` steps Icarus at each
+  accepted time point, which took about 25 us a time point on a test circuit, and the first 300 ns of the
+  tt loop deck gave 28,024 time points and 156 s of analysis with the logic against 28,026 and 162 s with
+  six PWL sources in its place (one run each, side by side, two threads each as ngspice chose outside
+  sign-off). The whole tt ``loop_tran`` with the logic took 20 min 48 s and 1,226 CPU seconds through
+  ``signoff sim`` with three other runs beside it (run ``lt_logic``).
+

@@ -121,8 +121,8 @@ rule that the part must follow.
      - The divider carried a 0.02 um load offset so that ngspice would leave the balanced state.
      - medium
      - The divider is symmetric, and every deck that holds it starts the master unbalanced with ``.ic``.
-     - ``vco_range`` prints ``divider_miscounts`` (0 at every corner). ``quadrature`` waits for the drawn
-       divider.
+     - ``vco_range`` prints ``divider_miscounts`` (0 at every corner), and ``quadrature`` simulates the
+       extracted divider, started the same way.
    * - C3
      - Up and down currents differed by 2.5 to 4%, and the proportional pump's small net charge was two
        errors cancelling.
@@ -163,8 +163,9 @@ rule that the part must follow.
      - medium
      - The run starts as the sequencer does, with vi held at vmid through the hold gate and released with
        ``cp_en`` and the phase step. The model starts from the same state.
-     - ``loop_tran`` prints vi and the frequency error at release and the sum of e(k), and
-       ``model_agreement`` compares the two runs.
+     - ``loop_tran`` runs the RTL through ``d_cosim``, so the sequencer itself releases ``vi_hold`` and
+       raises ``cp_en``. It prints vi and the frequency error at release, the sum of e(k) and the lock
+       detector's count at the end, and ``model_agreement`` compares the two runs.
    * - C10
      - A 1.0 us run has no margin once the band's residual at vmid is seen.
      - medium
@@ -223,4 +224,6 @@ rule that the part must follow.
      - low
      - In the IP the bias cell and the pumps' mirrors share ``vdd_bias``, and the current reaches the pumps
        as a drain current into their own diodes on ``vdd_cp``.
-     - ``pump`` with the two supplies offset by 10 mV (not run yet).
+     - ``make pump-supply-offset`` runs ``pump`` at tt and slow on one supply and with ``vdd_cp`` 10 mV
+       under ``vdd_bias``, outside CI: mismatch 0.190 and 0.581% on one supply against 0.192 and 0.747%
+       with the offset, and the spur -60.09 and -59.49 dBc against -60.04 and -59.48 dBc (design notes).
