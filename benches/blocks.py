@@ -166,10 +166,11 @@ vforce_vi vi 0 {vi}
 {extra}"""
 
 
-def tank_frequency(corner, name, points, step=12.5e-12, tank_cm=None):
+def tank_frequency(corner, name, points, step=12.5e-12, tank_cm=None, rises=CURVE_RISES, stop=CURVE_TIME):
     """Tank frequency at each (band, vp, vi), from one short transient each, all in one ngspice run.
 
-    `tank_cm` is the level the tank is held at through the operating point, as in `tank`.
+    `tank_cm` is the level the tank is held at through the operating point, as in `tank`. The frequency
+    is taken between the rising crossings `rises` of a run that lasts `stop`.
     """
     if not points:
         raise ValueError("no points to measure")
@@ -183,12 +184,12 @@ alter vb0 dc = {levels[0]}
 alter vb1 dc = {levels[1]}
 alter vb2 dc = {levels[2]}
 alter vb3 dc = {levels[3]}
-tran {step} {CURVE_TIME} 0 {step}
+tran {step} {stop} 0 {step}
 let tank = v(tank_p) - v(tank_n)
 let tfirst = -1
 let tlast = -1
-meas tran tfirst when tank=0 rise={CURVE_RISES[0]}
-meas tran tlast when tank=0 rise={CURVE_RISES[1]}
+meas tran tfirst when tank=0 rise={rises[0]}
+meas tran tlast when tank=0 rise={rises[1]}
 echo point {index} $&tfirst $&tlast
 destroy all""")
     extra = ".control\nsave tank_p tank_n\n" + "\n".join(lines) + "\n.endc"
@@ -200,7 +201,7 @@ destroy all""")
         first, last = found.get(index, (-1, -1))
         if first <= 0 or last <= first:
             raise SimulationFailed(f"{name}: the tank did not oscillate at band {band}, vp {vp:.3f} V, vi {vi:.3f} V")
-        frequencies.append((CURVE_RISES[1] - CURVE_RISES[0]) / (last - first))
+        frequencies.append((rises[1] - rises[0]) / (last - first))
     return frequencies
 
 

@@ -25,6 +25,8 @@ KICK_CHARGE = 5e-15        # C, halving it moved no ISF sample by more than 2% o
 KICK_WIDTH = 8e-12         # base of the triangular current pulse
 FIRST_KICK = 6e-9          # the swing has settled by 3 ns from the held start
 SETTLE_CYCLES = 8          # after the last kick
+F_NOMINAL = 3.2e9
+PERIOD_WINDOW = 16         # tank cycles over which the kicks' period is taken, centred on the kicks' span
 
 # BIAS-POINT NOISE
 NOISE_PHASES = 16
@@ -129,6 +131,19 @@ def crossings(time, signal, rising=True):
 def kick_times(period, kicks=KICKS, spacing=KICK_SPACING, first=FIRST_KICK):
     """Kicks `spacing` cycles apart plus 1/kicks of a cycle, so they walk once through the cycle."""
     return first + np.arange(kicks) * (spacing + 1 / kicks) * period
+
+
+def period_window(kicks=KICKS, spacing=KICK_SPACING, first=FIRST_KICK, cycles=PERIOD_WINDOW):
+    """Rising crossings to time the kicks' period between, and the run's length, at the kicks' mid-span.
+
+    The tank still drifts while its bias settles (0.09% over the kicks at ff, -40 C, 1.89 V with high
+    resistors), so a period taken just after start-up walks the later kicks off their phases and leaves
+    gaps in the ISF. On that crossing's quiet run, kicks placed from cycles 24 to 44 leave a largest gap
+    of 0.141 cycle, and from the middle of the span 0.038, against 1/32 for evenly spread kicks.
+    """
+    middle = round((first + (kicks - 1) / 2 * (spacing + 1 / kicks) / F_NOMINAL) * F_NOMINAL)
+    rises = (middle - cycles // 2, middle + cycles // 2)
+    return rises, (rises[1] + cycles // 2) / (0.95 * F_NOMINAL)
 
 
 def isf_from_runs(time, quiet, kicked, kicks, charge, kicked_time=None):
@@ -308,7 +323,9 @@ def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf"):
     the shift that a DC current drawn from ib_vco gives (see pushing), so the tail-path flicker is
     likely overstated by 3 to 5 dB.
     """
-    f0 = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=NOMINAL_STEP)[0]
+    rises, stop = period_window()
+    f0 = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=NOMINAL_STEP, rises=rises,
+                               stop=stop)[0]
     period = 1 / f0
     kicks, waves = _isf_runs(corner, band, vp, vi, period, charge, name)
     time, quiet_p, quiet_n = waves["quiet"]

@@ -333,6 +333,9 @@ Most figures come from the CI run. The others come from single-bench runs, as th
        was drawn
    * - toggle sweep
      - ``signoff sim`` of the quadrature deck of ``signoff/cml_div2.toml`` with ``--at fin`` at slow
+   * - crossings
+     - ``make crossings`` on 2026-12-22 (``benches/crossings.py``), each bench through ``signoff sim`` on a
+       scratch configuration with the crossings as corners
    * - logic loop
      - ``signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22 with the logic
        in the loop
@@ -1091,6 +1094,129 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - flow
      - ``flow``
      - flow
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once, outside CI, at five crossings of the
+specification's ranges: A ss, 1.71 V, -40 °C, high resistors and capacitors; B ff, 1.71 V, 125 °C, low
+ones; C ss, 1.71 V, 125 °C, low ones; D ff, 1.89 V, -40 °C, high ones; E ff, 1.71 V, 125 °C, high ones;
+with the coil's Q at 11, and 10 at E. Min and Max are over the crossings that gave a figure, with the
+crossing that gave each. The design notes give every crossing's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - Lowest frequency of the lowest band (GHz)
+     - 2.689 (E)
+     - 3.085 (C)
+     - at most 3.12
+     - schematic with extracted divider
+     - ``vco_range``
+     - crossings
+   * - Highest frequency of the highest band (GHz)
+     - 3.425 (E)
+     - 3.759 (C)
+     - at least 3.28
+     - schematic with extracted divider
+     - ``vco_range``
+     - crossings
+   * - Least overlap of adjacent bands (MHz)
+     - 74.8 (A)
+     - 171.9 (B)
+     - at least 0
+     - schematic with extracted divider
+     - ``vco_range``
+     - crossings
+   * - Largest gate-oxide voltage (V)
+     - 1.758 (A)
+     - 1.918 (D)
+     - at most 2.07
+     - schematic with extracted divider
+     - ``vco_range``
+     - crossings
+   * - Open-loop bandwidth (MHz)
+     - 1.439 (A, missed)
+     - 3.318 (E, missed)
+     - 1.5 to 2.5
+     - model
+     - ``loop``
+     - crossings
+   * - Phase margin (deg)
+     - 62.3 (E)
+     - 70.8 (C)
+     - at least 55
+     - model
+     - ``loop``
+     - crossings
+   * - Lock after band search (us)
+     - 1.43 (B)
+     - 2.64 (E)
+     - at most 10
+     - model
+     - ``loop``
+     - crossings
+   * - Integrated jitter, estimate (ps rms)
+     - 0.505 (B)
+     - 1.049 (A)
+     - at most 1.5 at tt
+     - model
+     - ``loop``
+     - crossings
+   * - Quadrature error without mismatch (deg)
+     - -0.289 (D)
+     - -0.228 (C)
+     - within ±3
+     - schematic with extracted divider
+     - ``quadrature``
+     - crossings
+   * - Pump mismatch (%)
+     - 0.099 (D)
+     - 0.519 (C)
+     -
+     - schematic
+     - ``pump_match``
+     - crossings
+
+The bandwidth misses at A, B, D and E, as review P1 foresaw, and a calibration of the loop gain after
+the band search is the fix, which stands in ``signoff/pending``.
+
+Planted faults
+--------------
+
+Each fault is a patch that sign-off applies to a copy of the project, and each must turn a passing item
+into a failing one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Item it must fail
+     - Figure on the patched copy
+   * - ``bank_bits_reversed.patch``
+     - the bank's bit ports declared MSB first
+     - ``band_overlap``
+     - -111.8, -214.3 and -15.4 MHz at tt, slow and fast (``signoff sim``)
+   * - ``monitor_no_hysteresis.patch``
+     - the frequency alarm cleared without hysteresis
+     - ``logic_bench``
+     - one failed case, ``alarm_no_chatter`` (``signoff sim``)
+   * - ``filter_resistor_half.patch``
+     - the filter resistor drawn at half its length
+     - ``bandwidth``
+     - 1.217 MHz at tt (``loop`` bench)
+   * - ``layout_tail_contact.patch`` (divider)
+     - a via2 left out on a latch tail
+     - LVS of ``signoff/cml_div2.toml``
+     - LVS mismatch
 
 Divider layout
 --------------

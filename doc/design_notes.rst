@@ -505,16 +505,141 @@ corner, from a scratch configuration with those corners (outside CI, model fitte
      - 1.72
 
 Both ff crossings with high resistance miss the 2.5 MHz bandwidth limit, as review P1 predicted by hand.
-They stay listed (loop-gain calibration) until a calibration of the loop gain is built. The other
-blocks' benches have not been rerun at the crossings on the present circuits, and the crossing runs
-stand in ``signoff/pending``.
+They stay listed (loop-gain calibration) until a calibration of the loop gain is built.
+
+``make crossings`` (``benches/crossings.py``) now runs each block's shortest bench through ``signoff sim``
+on a scratch configuration that adds the crossings as corners, and writes every figure to
+``build/crossings/crossings.csv`` with a summary beside it. The crossings are A: ss, 1.71 V, -40 °C with
+high resistors and capacitors; B: ff, 1.71 V, 125 °C with low ones; C: ss, 1.71 V, 125 °C with low ones;
+D: ff, 1.89 V, -40 °C with high ones; E: ff, 1.71 V, 125 °C with high ones. The coil's Q is 10 with high
+resistors above 27 °C, 12 with low resistors below it and 11 otherwise, so 11 at A to D and 10 at E. On
+the present circuits (runs of 2026-12-22, schematic with the extracted divider where the bench holds it,
+the loop figures from the model fitted there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - A
+     - B
+     - C
+     - D
+     - E
+   * - ``bias_check`` oscillator tail current (uA)
+     - 66.7
+     - 151.8
+     - 151.2
+     - 68.6
+     - 117.9
+   * - ``bias_check`` vcm and vmid (V)
+     - 0.590, 0.729
+     - 0.661, 0.807
+     - 0.612, 0.755
+     - 0.858, 1.019
+     - 0.724, 0.870
+   * - ``bias_check`` start-up (us)
+     - 1.87
+     - 1.37
+     - 1.43
+     - 1.57
+     - 1.47
+   * - ``pump_match`` mismatch (%)
+     - 0.149
+     - 0.242
+     - 0.519
+     - 0.099
+     - 0.291
+   * - ``divider_chain`` I/Q error (deg)
+     - -0.365
+     - -0.254
+     - -0.298
+     - -0.297
+     - -0.273
+   * - ``quadrature`` error without mismatch (deg)
+     - -0.272
+     - -0.233
+     - -0.228
+     - -0.289
+     - -0.277
+   * - ``vco_range`` lowest and highest band edge (GHz)
+     - 2.884, 3.612
+     - 2.893, 3.605
+     - 3.085, 3.759
+     - 2.707, 3.462
+     - 2.689, 3.425
+   * - ``vco_range`` least overlap (MHz)
+     - 74.8
+     - 171.9
+     - 82.5
+     - 152.2
+     - 148.8
+   * - ``vco_range`` largest gate-oxide voltage (V)
+     - 1.758
+     - 1.805
+     - 1.806
+     - 1.918
+     - 1.805
+   * - ``vco_range`` swing on the lock band (V)
+     - 1.145
+     - 1.308
+     - 1.295
+     - 0.977
+     - 1.042
+   * - ``loop`` bandwidth (MHz)
+     - 1.439 (missed)
+     - 3.082 (missed)
+     - 1.893
+     - 2.716 (missed)
+     - 3.318 (missed)
+   * - ``loop`` phase margin (deg)
+     - 70.3
+     - 67.3
+     - 70.8
+     - 65.4
+     - 62.3
+   * - ``loop`` lock time (us)
+     - 2.18
+     - 1.43
+     - 1.81
+     - 1.91
+     - 2.64
+   * - ``loop`` jitter estimate (ps)
+     - 1.049
+     - 0.505
+     - 0.528
+     - 0.561
+     - 0.596
+
+No row is missed at any crossing but the bandwidth at A, B, D and E, which the loop-gain calibration of
+review P1 would hold and which stands in ``signoff/pending``. Two benches failed on the way, and both
+are mended:
+
+- **vco_range at C.** The run was voided by ``out of range for cosh`` in the operating point of the first
+  vi-lock step on band 14. The deck held the tank at 1.0 V through every operating point, 0.15 V above
+  the tank's own common mode at C (0.848 V), and the operating point fell back to gmin stepping, in
+  which the main varactor's ``log(cosh())`` overflowed. Fix: once vmid is known, the tank is held at vmid plus 0.15 V, as ``loop_tran``
+  already does. C then ran whole (figures above), and at tt, slow and fast the band rows moved by at
+  most 3.1 MHz (overlap at slow 70.7 to 67.6 MHz; runs ``vco_tt_tankset`` and ``vco_sf_tankset``).
+  ``python3 benches/crossings.py --bench vco_range --crossing C`` reruns the case.
+- **loop at D.** The oscillator noise estimate failed: its kicks were placed from the frequency of a
+  short run, taken between the 24th and 44th cycles, and at D the tank's frequency drifts 0.09% over the
+  80 ns of the kicked run (3.2153 to 3.2125 GHz from 8 to 78 ns), so the kicks' phases bunched and left a
+  gap of 0.14 cycle against the bench's 0.125. Fix: the period is now taken over 16 cycles in the middle
+  of the kicks' span, from a run long enough to reach it. On D's quiet run that placement leaves a largest
+  gap of 0.038 cycle (1/32 for evenly spread kicks), and at tt it moved the jitter estimate from 0.6526 to
+  0.6527 ps (run ``loop_isf`` at tt, slow and fast: 0.6527, 0.6103 and 0.5723 ps). The loop figures
+  above are from the run after the fix.
+
+The swing on the lock band is 25% under typical at D and 20% under at E (1.300 V at tt, run
+``vco_tt_tankset``), past the ±15% that review R7 aimed at, with high resistors, whose reference current
+feeds a smaller tail. No specification row bounds the swing, and the jitter estimate at E is 0.596 ps.
 
 Open problems
 -------------
 
-- **Bandwidth at the crossings.** The three sign-off corners hold 1.89 to 2.28 MHz, but with high
-  resistance at ff the bandwidth reaches 3.03 MHz (125 °C, 1.71 V) and 2.61 MHz (-40 °C, 1.89 V) in the
-  crossing runs above (review P1). A loop-gain calibration after the band search is the fix.
+- **Bandwidth at the crossings.** The three sign-off corners hold 1.87 to 2.33 MHz, but the crossing
+  runs above give 1.439 MHz at A and 3.082, 2.716 and 3.318 MHz at B, D and E (review P1). A loop-gain
+  calibration after the band search is the fix, and it is not built.
 - **Integral pump switching charge at fast.** It is 0.31 to 0.40 fC a cycle against the plan's 0.2 fC
   after three attempts (pump notes above). It shifts the static offset by up to 20 ps, which the lock
   rows do not see.
@@ -552,6 +677,31 @@ violation, 2,223 cells, 22,740 um² of cells on a 52,980 um² die, in 596 s. The
 is 3.36 mW at slow and 4.90 mW at fast with OpenSTA's default switching activity, which the datasheet
 gives as an estimate. The whole CI run of the last session, with this bench in it, took 4,539 s and
 failed because ``loop`` passed its 15 minutes at tt (run time notes).
+
+Planted faults
+--------------
+
+Each ``[[fault]]`` is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, a slip a
+designer could make, aimed at a short bench because a fault reruns its row at every corner. None of them
+is a switch in the product.
+
+- ``bank_bits_reversed.patch`` declares the bank's bit ports MSB first while every instance lists them
+  LSB first. It must fail ``band_overlap``: ``signoff sim`` on a patched copy gave -111.8, -214.3 and
+  -15.4 MHz of least overlap at tt, slow and fast, against at least 0.
+- ``monitor_no_hysteresis.patch`` clears the frequency alarm as soon as the window falls under the
+  threshold. It must fail ``logic_bench``: on a patched copy the bench gave one failure,
+  ``alarm_no_chatter``.
+- ``filter_resistor_half.patch`` draws the filter resistor at half its length (about 10.5 kOhm). It must
+  fail ``bandwidth``: the ``loop`` bench on a patched copy gave 1.217 MHz at tt against 1.5 to 2.5 (slow
+  and fast were not run by hand; sign-off runs all three). The tenth of its length that a designer might
+  also draw is refused by the bench's own check on the resistance, which stops the run rather than
+  failing a row, so it is not the planted case.
+- The divider's layout fault of ``signoff/cml_div2.toml`` leaves out a via2 on a latch tail, which LVS
+  catches (divider layout notes).
+
+``signoff run ... --only faults`` cannot check them alone here: it first runs a clean copy of every row,
+which did not finish within the 60 minutes that sign-off gives it with other runs beside it. The whole
+CI run checks them against its own clean run.
 
 Logic in the closed loop
 ------------------------

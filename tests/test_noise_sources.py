@@ -132,3 +132,20 @@ def test_plot_without_device_contributions_fails():
 def test_wrdata_with_wrong_columns_fails():
     with pytest.raises(noise_sources.NoiseDataError):
         noise_sources.read_wrdata(ROOT / "tests" / "cases" / "wrdata_three_columns.txt")
+
+
+# PERIOD WINDOW OF THE KICKS
+def test_period_window_is_centred_on_the_kicks_span():
+    rises, stop = noise_sources.period_window()
+    kicks = noise_sources.kick_times(PERIOD)
+    middle = (kicks[0] + kicks[-1]) / 2 * FREQUENCY
+    assert rises == (136, 152)
+    assert abs((rises[0] + rises[1]) / 2 - middle) < 1
+    assert rises[1] / FREQUENCY < stop < 1.2 * (rises[1] + 8) / FREQUENCY
+
+
+def test_period_window_follows_the_first_kick():
+    early, _ = noise_sources.period_window(first=6e-9)
+    late, _ = noise_sources.period_window(first=16e-9)
+    assert late[0] - early[0] == 32
+    assert late[1] - late[0] == noise_sources.PERIOD_WINDOW
