@@ -51,9 +51,19 @@ plots:
 loop-fine:
 	signoff sim $(CONFIG) loop_tran --corner tt -D loop_step=6.25e-12 --out build/signoff/loop_tran_fine
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI (about 2.5 hours on 2 cores)
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI (about an hour on 2 cores,
+# estimated from its parts' runs on 2 to 5 cores)
 crossings: layout
 	python3 benches/crossings.py -j 2
+
+# The two crossing cases that failed and were mended: vco_range at C (varactor overflow in an operating
+# point) and loop at D (the oscillator noise kicks' gap), each about 10 minutes on one core
+.PHONY: crossing-vco-range-c crossing-loop-d
+crossing-vco-range-c: layout
+	python3 benches/crossings.py --bench vco_range --crossing C -j 1
+
+crossing-loop-d: layout
+	python3 benches/crossings.py --bench loop --crossing D -j 1
 
 # The pump bench with vdd_cp 10 mV under vdd_bias, beside the same bench on one supply, outside CI
 pump-supply-offset: layout

@@ -617,10 +617,10 @@ are mended:
 - **vco_range at C.** The run was voided by ``out of range for cosh`` in the operating point of the first
   vi-lock step on band 14. The deck held the tank at 1.0 V through every operating point, 0.15 V above
   the tank's own common mode at C (0.848 V), and the operating point fell back to gmin stepping, in
-  which the main varactor's ``log(cosh())`` overflowed. Fix: once vmid is known, the tank is held at vmid plus 0.15 V, as ``loop_tran``
-  already does. C then ran whole (figures above), and at tt, slow and fast the band rows moved by at
+  which the main varactor's ``log(cosh())`` overflowed. Fix: once vmid is known, the tank is held at
+  vmid plus 0.15 V, as ``loop_tran`` already does. C then ran whole (figures above), and at tt, slow and fast the band rows moved by at
   most 3.1 MHz (overlap at slow 70.7 to 67.6 MHz; runs ``vco_tt_tankset`` and ``vco_sf_tankset``).
-  ``python3 benches/crossings.py --bench vco_range --crossing C`` reruns the case.
+  ``make crossing-vco-range-c`` reruns the case.
 - **loop at D.** The oscillator noise estimate failed: its kicks were placed from the frequency of a
   short run, taken between the 24th and 44th cycles, and at D the tank's frequency drifts 0.09% over the
   80 ns of the kicked run (3.2153 to 3.2125 GHz from 8 to 78 ns), so the kicks' phases bunched and left a
@@ -628,7 +628,7 @@ are mended:
   of the kicks' span, from a run long enough to reach it. On D's quiet run that placement leaves a largest
   gap of 0.038 cycle (1/32 for evenly spread kicks), and at tt it moved the jitter estimate from 0.6526 to
   0.6527 ps (run ``loop_isf`` at tt, slow and fast: 0.6527, 0.6103 and 0.5723 ps). The loop figures
-  above are from the run after the fix.
+  above are from the run after the fix. ``make crossing-loop-d`` reruns the case.
 
 The swing on the lock band is 25% under typical at D and 20% under at E (1.300 V at tt, run
 ``vco_tt_tankset``), past the ±15% that review R7 aimed at, with high resistors, whose reference current
