@@ -28,6 +28,11 @@ Every figure below names its bench and its run, and says which netlist it comes 
      - the drawn divider alone
    * - logic bench
      - the RTL in Icarus around the model
+   * - schematic with extracted divider and RTL
+     - the closed loop on transistors with the RTL of ``rtl/`` acting on it through ``d_cosim``
+   * - flow
+     - the RTL synthesised, placed and routed by the stock OpenROAD flow for sky130hd, timed at the kit's
+       slow and fast Liberty
 
 Operating conditions
 --------------------
@@ -323,9 +328,10 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    * - Run
      - What was run
    * - CI
-     - ``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone on 2026-12-22, at the commit
-       that drew the divider and changed the output buffers, which ended in SIGNOFF OPEN with 19 of its
-       23 rows met
+     - ``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone on 2026-12-22, with the logic
+       in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 22 of
+       its 23 rows met (the flow's run took 557 s). Its power, quadrature, reference spur and jitter
+       figures are the same to the digits shown as in the CI run before it, on the same circuits
    * - CI divider
      - ``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS
    * - pump sweep
@@ -339,9 +345,6 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    * - logic loop
      - ``signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22 with the logic
        in the loop
-   * - flow
-     - ``signoff sim signoff/amrpll.toml flow`` on 2026-12-22 on the present RTL, 596 s of flow run time
-       (the ``flow`` bench's ``run_seconds``)
 
 In the tables below Typ is the tt figure, and Min and Max are the extremes over tt, slow and fast with
 the corner that gave each. Where tt is itself an extreme, the figure of the third corner is given below
@@ -362,57 +365,57 @@ Oscillator and tuning
      - Bench
      - Run
    * - Lowest frequency of the lowest band (GHz)
-     - 2.842 (slow)
-     - 2.876
+     - 2.845 (slow)
+     - 2.877
      - 2.901 (fast)
      - at most 3.12
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Highest frequency of the highest band (GHz)
-     - 3.543 (slow)
+     - 3.544 (slow)
      - 3.597
-     - 3.614 (fast)
+     - 3.617 (fast)
      - at least 3.28
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Least overlap of adjacent bands (MHz)
-     - 70.7 (slow)
-     - 129.9
-     - 175.8 (fast)
+     - 67.6 (slow)
+     - 129.7
+     - 177.6 (fast)
      - at least 0
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Largest gate-oxide voltage, bank and core (V)
-     - 1.847 (slow)
-     - 1.876
-     - 1.941 (fast)
+     - 1.813 (slow)
+     - 1.875
+     - 1.948 (fast)
      - at most 2.07
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Swing at the lock band (V peak differential)
-     - 1.154 (slow)
-     - 1.298
-     - 1.367 (fast)
+     - 1.165 (slow)
+     - 1.300
+     - 1.332 (fast)
      -
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Least swing of any band (V peak differential)
-     - 0.876 (slow)
-     - 1.087
-     - 1.221 (fast)
+     - 0.892 (slow)
+     - 1.088
+     - 1.191 (fast)
      -
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Tank common mode (V)
-     - 0.877 (slow)
-     - 0.985
-     - 1.113 (fast)
+     - 0.873 (slow)
+     - 0.984
+     - 1.124 (fast)
      -
      - schematic with extracted divider
      - ``vco_range``
@@ -789,57 +792,57 @@ state.
      - Bench
      - Run
    * - Initial phase step (ps)
-     - 1099.6 (tt)
-     - 1099.6
-     - 1100.1 (fast)
+     - 1095.5 (fast)
+     - 1097.7
+     - 1098.8 (slow)
      - at least 1000
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Settled phase error (ps)
-     - 0.68 (fast)
-     - 4.21
-     - 9.43 (slow)
+     - 0.72 (fast)
+     - 4.39
+     - 9.68 (slow)
      - at most 50
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Static offset at the end (ps)
-     - -41.8 (slow)
-     - -23.8
-     - -19.0 (fast)
+     - -42.7 (slow)
+     - -24.3
+     - -19.1 (fast)
      -
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Static offset at the end (ps)
-     - -66.5 (slow)
-     - -41.8
-     - -27.0 (fast)
+     - -67.7 (slow)
+     - -43.1
+     - -27.5 (fast)
      -
      - model
      - ``loop_tran``
      - CI
    * - Frequency error at release (%)
-     - 0.307 (fast)
-     - 0.442
-     - 0.442 (tt)
+     - 0.269 (fast)
+     - 0.421
+     - 0.421 (tt)
      -
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Largest gap between model and transistors (% of the step)
-     - 7.6 (fast)
+     - 7.9 (fast)
      - 9.7
-     - 11.1 (slow)
+     - 11.0 (slow)
      - at most 20
      - model and schematic with extracted divider
      - ``loop_tran``
      - CI
 
-At slow the initial step is 1099.7 ps and the frequency error at release is 0.327%.
+At slow the frequency error at release is 0.321%.
 
-The logic's own figures in the same runs (``loop_tran`` at tt, slow and fast, run logic loop). The
+The logic's own figures in the same runs (``loop_tran`` at tt, slow and fast, CI run). The
 specification sets no limit on them; on a locked loop the count stays within ±1, since ``locked``
 itself needs 768 cycles, and the bench fails unless the reset release comes after the enable edge.
 
@@ -861,7 +864,7 @@ itself needs 768 cycles, and the bench fails unless the reset release comes afte
      -
      - schematic with extracted divider and RTL
      - ``loop_tran``
-     - logic loop
+     - CI
    * - Reference cycles with ``freq_alarm`` high
      - 0
      - 0
@@ -869,7 +872,7 @@ itself needs 768 cycles, and the bench fails unless the reset release comes afte
      -
      - schematic with extracted divider and RTL
      - ``loop_tran``
-     - logic loop
+     - CI
    * - PFD reset release after the edge that raises ``cp_en`` (ps)
      - 229 (fast)
      - 252
@@ -877,10 +880,10 @@ itself needs 768 cycles, and the bench fails unless the reset release comes afte
      -
      - schematic with extracted divider and RTL
      - ``loop_tran``
-     - logic loop
+     - CI
 
-In those runs the band the logic drove was the preset one at each corner (7, 6 and 8), and the whole
-``loop_tran`` took 1302, 1132 and 1411 CPU seconds at tt, slow and fast with seven other runs beside it.
+In those runs the band the logic drove was the preset one at each corner (7, 6 and 8). The same figures
+came from a separate run of ``loop_tran`` at the three corners (run logic loop).
 On the first 300 ns of the tt loop deck the logic added no time points (28,024 with it, 28,026 with
 sources in its place) and no measurable CPU time (design notes).
 
@@ -893,7 +896,9 @@ cycles, and that mean is the static offset.
    phase error by reference cycle and the two control voltages, drawn by ``doc/plots.py`` through
    ``make plots``.
 
-The CI run took these CPU seconds for one corner, one thread each, with every core of the machine busy.
+The CI run took these CPU seconds for one corner, one thread each, with other runs beside them. Each
+run's wall time was close to its CPU time, so ``loop_tran`` at fast (27.7 minutes) came within 2.3
+minutes of its 30.
 
 .. list-table::
    :header-rows: 1
@@ -903,13 +908,13 @@ The CI run took these CPU seconds for one corner, one thread each, with every co
      - slow
      - fast
    * - ``loop``
-     - 567
-     - 415
-     - 442
+     - 595
+     - 562
+     - 736
    * - ``loop_tran``
-     - 1355
-     - 1038
-     - 1217
+     - 1442
+     - 1330
+     - 1659
 
 Power
 -----
@@ -1045,7 +1050,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - at least 0
      - flow
      - ``flow``
-     - flow
+     - CI
    * - Hold slack, worst of slow and fast, derated (ns)
      - 0.108 (fast)
      -
@@ -1053,7 +1058,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - at least 0
      - flow
      - ``flow``
-     - flow
+     - CI
    * - Detailed routing violations
      -
      - 0
@@ -1061,7 +1066,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - 0
      - flow
      - ``flow``
-     - flow
+     - CI
    * - Standard cells
      -
      - 2,223
@@ -1069,7 +1074,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      -
      - flow
      - ``flow``
-     - flow
+     - CI
    * - Cell area (um²)
      -
      - 22,740
@@ -1077,7 +1082,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      -
      - flow
      - ``flow``
-     - flow
+     - CI
    * - Die area (um²)
      -
      - 52,980
@@ -1085,7 +1090,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      -
      - flow
      - ``flow``
-     - flow
+     - CI
    * - Power, default activity (mW)
      - 3.36 (slow)
      -
@@ -1093,7 +1098,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      -
      - flow
      - ``flow``
-     - flow
+     - CI
 
 Crossings
 ---------
@@ -1192,7 +1197,7 @@ Planted faults
 --------------
 
 Each fault is a patch that sign-off applies to a copy of the project, and each must turn a passing item
-into a failing one.
+into a failing one. In the CI run all three of ``signoff/amrpll.toml`` did, in 1201 s.
 
 .. list-table::
    :header-rows: 1
@@ -1200,23 +1205,23 @@ into a failing one.
    * - Patch
      - Slip
      - Item it must fail
-     - Figure on the patched copy
+     - Figure on the patched copy (CI run)
    * - ``bank_bits_reversed.patch``
      - the bank's bit ports declared MSB first
      - ``band_overlap``
-     - -111.8, -214.3 and -15.4 MHz at tt, slow and fast (``signoff sim``)
+     - -112.1, -217.8 and -11.6 MHz at tt, slow and fast
    * - ``monitor_no_hysteresis.patch``
      - the frequency alarm cleared without hysteresis
      - ``logic_bench``
-     - one failed case, ``alarm_no_chatter`` (``signoff sim``)
+     - one failed case, ``alarm_no_chatter``
    * - ``filter_resistor_half.patch``
      - the filter resistor drawn at half its length
      - ``bandwidth``
-     - 1.217 MHz at tt (``loop`` bench)
+     - 1.217, 1.084 and 1.398 MHz at tt, slow and fast
    * - ``layout_tail_contact.patch`` (divider)
      - a via2 left out on a latch tail
      - LVS of ``signoff/cml_div2.toml``
-     - LVS mismatch
+     - LVS mismatch (CI divider run)
 
 Divider layout
 --------------

@@ -189,7 +189,7 @@ and ``model/noise.py``), never the jitter of a transient.
   exactly zero for the symmetric core, because the tail current's contribution flips sign each half cycle
   and ``.noise`` gives magnitudes only. The tail path (the bias cell, the tail's reference diode and the
   tail device) is now up-converted with the signed transfer of an AC probe on ``ib_vco`` and on the tail
-  node, and every other device is bounded with the average of |h(x)| times its noise.
+  node, and every other device is bounded with the average of ``|h(x)|`` times its noise.
 - **Tail flicker sets the close-in noise.** The free-running oscillator is at -101.5 dBc/Hz at 1 MHz at tt
   (``noise`` bench on the present circuits), of which the white part alone is -120.5 dBc/Hz. The ISF peaks
   about 26° from the zero crossing, and the RC on the tail gate (a pole near 10 MHz) does not filter the
@@ -255,7 +255,7 @@ Loop bandwidth over corners
   because the self-biased reference is noisier than vdd over poly. A filtered gate line for the pumps'
   mirrors was drafted and dropped before simulation, because a 310 kOhm filter resistor alone puts
   72 nV/√Hz on a 2 mS gate below its pole, ten times the pump's own noise. Weighting the reset pulse
-  with both directions on, where the shared reference noise cancels, and only |e0| with one direction
+  with both directions on, where the shared reference noise cancels, and only ``|e0|`` with one direction
   alone (review P3) is the estimate used now.
 
 Closed loop on transistors and the model
@@ -462,6 +462,15 @@ beside it (run ``loop_tt_check``), about half of which are the two oscillator se
 in CI eight runs share the cores with the flow. Its ``minutes`` is now 25. The spec's 30 minutes is a
 bound on one closed-loop corner, which this bench is not; the model bench is kept well under it.
 
+The whole of ``.ci/run`` then ran on a clean clone with an empty HOME on 2026-12-22 in 62 min 24 s of wall
+time on 8 cores and passed: ``signoff/cml_div2.toml`` ended in SIGNOFF PASS and ``signoff/amrpll.toml`` in
+SIGNOFF OPEN with 22 of 23 rows met (``spec`` 2384 s, ``faults`` 1201 s). ``loop`` took 595, 562 and 736
+CPU seconds, and ``loop_tran``, now with the logic through ``d_cosim``, 1442, 1330 and 1659, each in about
+as many seconds of wall time. At fast it came within 2.3 minutes of its 30, where the CI run before the
+logic took 1217 CPU seconds there. On the first 300 ns of the tt loop deck the logic itself added no time
+(notes on the logic in the closed loop), so the spread is most likely the machine's load; the same
+comparison at fast was not made (outside sign-off the fast deck stopped on the kit's parameter check).
+
 Crossing runs
 -------------
 
@@ -656,8 +665,9 @@ Open problems
   run) against the ±3° row, after three attempts on the buffers (output buffer notes above). The
   divider's own mismatch, as the buffers pass it on, is the largest term, so the next attempt is larger
   data and clock devices in the drawn divider.
-- **CI time.** The extracted divider makes ``loop_tran`` the longest run by far (up to 1355 CPU seconds),
-  and a whole CI run took 34.6 minutes against the plan's 30 (run time notes above).
+- **CI time.** The extracted divider makes ``loop_tran`` the longest run by far (1442, 1330 and 1659 CPU
+  seconds at tt, slow and fast in the last CI run, the fast one 2.3 minutes inside its 30), and a whole
+  CI run now takes 62 minutes with the flow and three faults (run time notes above).
 
 Logic flow
 ----------
@@ -686,14 +696,14 @@ designer could make, aimed at a short bench because a fault reruns its row at ev
 is a switch in the product.
 
 - ``bank_bits_reversed.patch`` declares the bank's bit ports MSB first while every instance lists them
-  LSB first. It must fail ``band_overlap``: ``signoff sim`` on a patched copy gave -111.8, -214.3 and
-  -15.4 MHz of least overlap at tt, slow and fast, against at least 0.
+  LSB first. It must fail ``band_overlap``: in the CI run it gave -112.1, -217.8 and -11.6 MHz of least
+  overlap at tt, slow and fast, against at least 0.
 - ``monitor_no_hysteresis.patch`` clears the frequency alarm as soon as the window falls under the
-  threshold. It must fail ``logic_bench``: on a patched copy the bench gave one failure,
+  threshold. It must fail ``logic_bench``: in the CI run the bench gave one failure,
   ``alarm_no_chatter``.
 - ``filter_resistor_half.patch`` draws the filter resistor at half its length (about 10.5 kOhm). It must
-  fail ``bandwidth``: the ``loop`` bench on a patched copy gave 1.217 MHz at tt against 1.5 to 2.5 (slow
-  and fast were not run by hand; sign-off runs all three). The tenth of its length that a designer might
+  fail ``bandwidth``: in the CI run it gave 1.217, 1.084 and 1.398 MHz at tt, slow and fast against 1.5
+  to 2.5. The tenth of its length that a designer might
   also draw is refused by the bench's own check on the resistance, which stops the run rather than
   failing a row, so it is not the planted case.
 - The divider's layout fault of ``signoff/cml_div2.toml`` leaves out a via2 on a latch tail, which LVS
@@ -701,7 +711,8 @@ is a switch in the product.
 
 ``signoff run ... --only faults`` cannot check them alone here: it first runs a clean copy of every row,
 which did not finish within the 60 minutes that sign-off gives it with other runs beside it. The whole
-CI run checks them against its own clean run.
+CI run checks them against its own clean run; on 2026-12-22 all three failed their items as they must,
+in 1201 s.
 
 Logic in the closed loop
 ------------------------

@@ -205,7 +205,7 @@ rule that the part must follow.
      - Reference noise common to UP and DN was counted as if the two were independent, which overstated
        the pump terms.
      - low
-     - The jitter sum weights the reset pulse with both directions on and |e0| with one alone.
+     - The jitter sum weights the reset pulse with both directions on and ``|e0|`` with one alone.
      - ``tests/test_noise_model.py`` checks the weighting, and ``loop`` prints each pump's jitter.
    * - P4
      - With the crossover at 2.8 MHz at the crossing of P1, the phase margin falls to 56 to 59°.

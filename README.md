@@ -17,14 +17,14 @@ Both pumps take their current from the oscillator's self-biased reference, so Ip
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-22 and took 34 min 36 s of wall time on 8 cores for both configurations. The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 19 of the 23 rows met. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, or the logic bench (RTL in Icarus around the model). The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-22 and took 62 min 24 s of wall time on 8 cores for both configurations. The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 22 of the 23 rows met. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.876 | 2.842 | 2.901 | `vco_range` | met |
-| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.597 | 3.543 | 3.614 | `vco_range` | met |
-| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 129.9 | 70.7 | 175.8 | `vco_range` | met |
-| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.876 | 1.846 | 1.941 | `vco_range` | met |
+| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.877 | 2.845 | 2.901 | `vco_range` | met |
+| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.597 | 3.544 | 3.617 | `vco_range` | met |
+| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 129.7 | 67.6 | 177.6 | `vco_range` | met |
+| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.875 | 1.813 | 1.948 | `vco_range` | met |
 | Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.060 | 1.865 | 2.326 | `loop` | met |
 | Phase margin (deg) | at least 55 | model | 69.7 | 70.6 | 68.5 | `loop` | met |
 | Lock after band search (us) | at most 10 | model | 1.75 | 2.67 | 1.28 | `loop` | met |
@@ -33,20 +33,24 @@ Both pumps take their current from the oscillator's self-biased reference, so Ip
 | Quadrature error under mismatch, mean less and plus 3 sigma of 20 samples (deg) | within ±3, tt | schematic with extracted divider | -3.54, +2.20 | | | `quadrature` | not met |
 | Quadrature error without mismatch (deg) | within ±3 | schematic with extracted divider | -0.32 | -0.35 | -0.27 | `quadrature` | met |
 | Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 20.68 | | | `power` | met |
-| Settled phase error, closed loop (ps) | at most 50 | schematic with extracted divider | 4.21 | 9.43 | 0.68 | `loop_tran` | met |
-| Initial phase step (ps) | at least 1000 | schematic with extracted divider | 1099.6 | 1099.7 | 1100.1 | `loop_tran` | met |
-| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 9.7 | 11.1 | 7.6 | `loop_tran` | met |
+| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 4.39 | 9.68 | 0.72 | `loop_tran` | met |
+| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1097.7 | 1098.8 | 1095.5 | `loop_tran` | met |
+| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 9.7 | 11.0 | 7.9 | `loop_tran` | met |
 | Failed logic bench cases | 0 | logic bench | 0 | | | `logic` | met |
 | Outputs unknown after reset | 0 | logic bench | 0 | | | `logic` | met |
 | Cycles from a 0.5% error to the alarm | at most 1024 | logic bench | 560 | | | `logic` | met |
 | Calibration failure reported | at least 1 | logic bench | 1 | | | `logic` | met |
-| Setup and hold slack, routing violations | | flow | | | | `flow` | not built |
+| Setup slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.385 | | | `flow` | met |
+| Hold slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.108 | | | `flow` | met |
+| Violations after detailed routing | 0 | flow | 0 | | | `flow` | met |
+
+In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 2,223 cells in 22,740 um². The three planted faults (the bank's bits reversed, the monitor's hysteresis left out, the filter resistor at half length) each failed the row they aim at, in 1201 s.
 
 The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (201.9 fF of wiring), the planted layout fault and its quadrature row (mean less and plus 3 sigma of -1.57 and +1.32° over 20 samples at tt, extracted layout) all passed.
 
-The quadrature row under mismatch misses because the output buffers pass on the divider's own mismatch. Three attempts on the buffers brought mean less 3 sigma from -15.5 to -3.54° (design notes), and the next step is larger devices in the drawn divider. The three rows of the logic's flow are not built yet. These rows and the parts of the specification still to come are listed with their reasons in `signoff/pending`, which CI prints.
+The quadrature row under mismatch misses because the output buffers pass on the divider's own mismatch. Three attempts on the buffers brought mean less 3 sigma from -15.5 to -3.54° (design notes), and the next step is larger devices in the drawn divider. Run outside CI at five crossings of the specification's ranges (`make crossings`), every block's bench ran and every row held but the bandwidth, which leaves 1.5 to 2.5 MHz at four of them (1.44 to 3.32 MHz, model), as the design review foresaw; the loop-gain calibration that would hold it is not built. These and the duty-cycle monitor, which the specification places later, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The datasheet in `doc/` gives every figure as min, typ and max over the corners, with the ports, the registers, the tuning curves, the lock transient, the phase noise by source and the divider's layout.
+The datasheet in `doc/` gives every figure as min, typ and max over the corners and the crossings, with the ports, the registers, the tuning curves, the lock transient, the phase noise by source and the divider's layout.
 
 ## Running it
 
@@ -57,11 +61,11 @@ python3 -m pip install -r requirements.txt
 make ci
 ```
 
-`make ci` runs the unit tests, draws the divider (`make layout`, which writes `build/layout/cml_div2.gds`), then `signoff run` whole on `signoff/cml_div2.toml` and on `signoff/amrpll.toml` at the typical, slow and fast corners, and prints `signoff/pending`. `.ci/run` does the same in CI after installing `make`, and Debian's `iverilog` where none is present.
+`make ci` runs the unit tests, draws the divider (`make layout`, which writes `build/layout/cml_div2.gds`), then `signoff run` whole on `signoff/cml_div2.toml` and on `signoff/amrpll.toml` at the typical, slow and fast corners, with the logic's flow and the planted faults, and prints `signoff/pending`. `.ci/run` does the same in CI after installing `make`, and Debian's `iverilog` where none is present, and checks that every tool it needs is on the path.
 
-The project needs `ngspice` (45), Magic and Netgen (which `signoff` runs for DRC, LVS and the extraction), Icarus Verilog (`iverilog` and `vvp`, 13 here), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, pytest, cocotb 2.1 for the logic bench, matplotlib for the plots, klayout for the divider's layout script), and the sign-off command `signoff`, which judges every figure against the specification. `PYTHON_EXE` names the Python that has the `klayout` module when `python3` does not. Only a last line of `SIGNOFF PASS` from `signoff run` means the IP is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `ngspice` (45) with its `d_cosim` model and Icarus's `ivlng` library, Yosys with `read_slang` and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (for the logic's flow), Magic and Netgen (which `signoff` runs for DRC, LVS and the extraction), Icarus Verilog (`iverilog` and `vvp`, 13 here), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, pytest, cocotb 2.1 for the logic bench, matplotlib for the plots, klayout for the divider's layout script), and the sign-off command `signoff`, which judges every figure against the specification. `PYTHON_EXE` names the Python that has the `klayout` module when `python3` does not. Only a last line of `SIGNOFF PASS` from `signoff run` means the IP is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout, and `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), outside CI.
+While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout. Outside CI, `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs each block's shortest bench at the five crossings (`make crossing-vco-range-c` and `make crossing-loop-d` rerun the two cases that failed there and were mended), and `make pump-supply-offset` runs the pump bench with the two supplies 10 mV apart.
 
 ## Layout of the tree
 
@@ -69,7 +73,8 @@ While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corn
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top level `pll.spice` |
 | `rtl/` | the logic in SystemVerilog, with its own notes (`rtl/README.md`) |
-| `benches/` | sign-off decks and bench scripts (`loop.py` serves both `loop` and `loop_tran`), the shared block deck `blocks.py`, the logic bench, and the behavioural loop used as a development aid |
+| `flow/` | the script, settings, SDC and corner report that run the logic through the stock OpenROAD flow for sky130hd |
+| `benches/` | sign-off decks and bench scripts (`loop.py` serves both `loop` and `loop_tran`, whose logic wrapper is `loop_logic.sv`), the shared block deck `blocks.py`, the logic bench, the crossing runs, and the behavioural loop used as a development aid |
 | `model/` | the sampled loop model, the noise sum and the phase-error measurement |
 | `layout/` | the klayout.db script that draws the CML divider, and the generator of its PNG |
 | `signoff/` | the sign-off configurations (`amrpll.toml` for the IP, `cml_div2.toml` for the drawn divider), the locked limits and `pending` |
