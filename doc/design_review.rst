@@ -191,8 +191,9 @@ rule that the part must follow.
      - Not fixed. The three sign-off corners pass with the change (where the earlier law failed slow and
        fast), and the robust fix is a loop-gain calibration after the band search (Kvp measured by a
        known vcm step and a count, and a trim of Ip). It is listed in ``signoff/pending``.
-     - ``loop`` at ff with high R, run outside CI: 3.03 MHz at 125 °C and 1.71 V, 2.61 MHz at -40 °C and
-       1.89 V (design notes, crossing runs).
+     - ``make crossings`` runs ``loop`` at five crossings outside CI: 3.318 MHz at ff, 125 °C, 1.71 V and
+       2.716 MHz at ff, -40 °C, 1.89 V with high R, 3.082 MHz at ff, 125 °C, 1.71 V with low R, and 1.439
+       MHz at ss, -40 °C, 1.71 V with high R (design notes, crossing runs). Still open.
    * - P2
      - Three corners that move R and temperature together cannot show that the reference is independent
        of R.
@@ -212,7 +213,8 @@ rule that the part must follow.
      - low
      - ``loop`` prints the total vp capacitance that the model uses (``c_proportional_ff``). Fixing P1
        restores the margin.
-     - ``loop`` at ff, 125 °C, 1.71 V with high R gives 63.9° at 3.03 MHz, run outside CI (design notes).
+     - ``loop`` at ff, 125 °C, 1.71 V with high R gives 62.3° at 3.32 MHz in ``make crossings``, outside
+       CI (design notes).
    * - P5
      - Ip·R rises 28% at slow, so a 1.1 ns late step lifts vp by 0.56 to 0.59 V against 0.66 V of room.
      - low
