@@ -17,15 +17,15 @@ import noise  # noqa: E402
 import phase_error  # noqa: E402
 
 # ISF TRANSIENT
+F_NOMINAL = 3.2e9
 STEPS_PER_CYCLE = 200
-NOMINAL_STEP = 1 / (3.2e9 * STEPS_PER_CYCLE)
+NOMINAL_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
 KICKS = 32
 KICK_SPACING = 8           # tank cycles from one kick to the next
 KICK_CHARGE = 5e-15        # C, halving it moved no ISF sample by more than 2% of the peak
 KICK_WIDTH = 8e-12         # base of the triangular current pulse
 FIRST_KICK = 6e-9          # the swing has settled by 3 ns from the held start
 SETTLE_CYCLES = 8          # after the last kick
-F_NOMINAL = 3.2e9
 PERIOD_WINDOW = 16         # tank cycles over which the kicks' period is taken, centred on the kicks' span
 
 # BIAS-POINT NOISE
@@ -141,7 +141,8 @@ def period_window(kicks=KICKS, spacing=KICK_SPACING, first=FIRST_KICK, cycles=PE
     gaps in the ISF. On that crossing's quiet run, kicks placed from cycles 24 to 44 leave a largest gap
     of 0.141 cycle, and from the middle of the span 0.038, against 1/32 for evenly spread kicks.
     """
-    middle = round((first + (kicks - 1) / 2 * (spacing + 1 / kicks) / F_NOMINAL) * F_NOMINAL)
+    times = kick_times(1 / F_NOMINAL, kicks, spacing, first)
+    middle = round((times[0] + times[-1]) / 2 * F_NOMINAL)
     rises = (middle - cycles // 2, middle + cycles // 2)
     return rises, (rises[1] + cycles // 2) / (0.95 * F_NOMINAL)
 
