@@ -61,10 +61,16 @@ def ngspice(corner, name, body):
     return done.stdout
 
 
-def includes(corner):
+def includes(corner, solver="sparse"):
+    """Kit header, netlist and matrix solver.
+
+    KLU cuts a transient of the tank by about a quarter with the same figures, and serves the tank decks.
+    It stays out of the closed loop, where it diverged (a varactor's cosh overflow at 146 ns of the tt
+    loop deck), and out of .noise, which it breaks.
+    """
     return f""".include "{corner.header}"
 .include "{corner.netlist}"
-.option method=trap"""
+.option method=trap {solver}"""
 
 
 def band_bits(band):
@@ -147,7 +153,7 @@ def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None):
             tank_cm = bias_levels(corner)[1] + TANK_ABOVE_VMID
         held = (f".ic v(tank_p)={tank_cm + 0.05:.4f} v(tank_n)={tank_cm - 0.05:.4f} "
                 f"v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}")
-    return f"""{includes(corner)}
+    return f"""{includes(corner, "klu")}
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -57,6 +57,8 @@ CROSSINGS = [
 ]
 
 # Shortest first, so a broken block shows before the model bench has run.
+SPECIFICATION_CORNERS = ("tt", "slow", "fast")
+
 RUNS = [
     ("signoff/amrpll.toml", "bias_check", []),
     ("signoff/amrpll.toml", "pump_match", []),
@@ -127,10 +129,12 @@ def scratch_config(source, crossings):
 
 
 def rows_of(source, bench):
-    """The locked rows that a no-mismatch run of bench at any corner would be judged by."""
+    """The locked rows of bench that hold at every corner of the specification, by which a no-mismatch run
+    at a crossing is judged. Rows named at one corner alone, or at the loop-gain crossings alone, are not."""
     _, limits = configuration(source)
     return [row for row in limits.get("spec", [])
-            if row["figure"].split(".")[0] == bench and "corners" not in row and not row.get("stretch")]
+            if row["figure"].split(".")[0] == bench and not row.get("stretch")
+            and set(row.get("corners", SPECIFICATION_CORNERS)) >= set(SPECIFICATION_CORNERS)]
 
 
 # READING FIGURES

@@ -47,7 +47,7 @@ xload_fb fb_clk vdd_load vdd_load 0 0 vdd_load vdd_load load_fb sky130_fd_sc_hd_
 * symmetric.
 .ic v(xpll.tank_p)={vdd/2+0.05} v(xpll.tank_n)={vdd/2-0.05} v(xpll.vp)=0.69 v(xpll.vi)=0.84
 + v(xpll.i_p)={vdd} v(xpll.i_n)={vdd-0.66}
-.option method=trap
+.option method=trap klu
 .tran 6.25p {tstop} 0 6.25p
 
 * POWER OF EACH DOMAIN

@@ -567,6 +567,7 @@ def main():
         figures[f"cycle_charge_p_{label}_fc"] = shaken["proportional"]["net_charge"][0] * 1e15
         figures[f"cycle_charge_i_{label}_fc"] = shaken["integral"]["net_charge"][0] * 1e15
 
+    figures["cpu_seconds"] = sum(os.times()[:4])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

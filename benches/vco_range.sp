@@ -551,5 +551,8 @@ if $r_good
 else
   echo ripple run failed
 end
+
+* CPU TIME
+rusage time
 .endc
 .end

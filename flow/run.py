@@ -179,6 +179,7 @@ def main():
     seconds = run_flow(work)
     result = figures(work)
     result["run_seconds"] = round(seconds)
+    result["cpu_seconds"] = round(sum(os.times()[:4]))
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
