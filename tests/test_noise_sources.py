@@ -136,12 +136,17 @@ def test_wrdata_with_wrong_columns_fails():
 
 # PERIOD WINDOW OF THE KICKS
 def test_period_window_is_centred_on_the_kicks_span():
-    rises, stop = noise_sources.period_window()
-    kicks = noise_sources.kick_times(PERIOD)
+    rises, stop = noise_sources.period_window(kicks=32)
+    kicks = noise_sources.kick_times(PERIOD, kicks=32)
     middle = (kicks[0] + kicks[-1]) / 2 * FREQUENCY
     assert rises == (136, 152)
     assert abs((rises[0] + rises[1]) / 2 - middle) < 1
     assert rises[1] / FREQUENCY < stop < 1.2 * (rises[1] + 8) / FREQUENCY
+
+
+def test_period_window_follows_the_kick_count():
+    rises, _ = noise_sources.period_window(kicks=24)
+    assert rises == (104, 120)
 
 
 def test_period_window_follows_the_first_kick():
