@@ -20,7 +20,7 @@ from cocotb_tools.runner import get_runner  # noqa: E402
 TOP = "amrpll_logic"
 CASE_NAMES = [
     "normal_start_tt", "normal_start_slow", "normal_start_fast", "cal_impossible", "target_between_bands",
-    "pumps_disabled", "vi_at_rail", "cycle_slip", "alarm_no_chatter", "band_off_research",
+    "pumps_disabled", "vi_at_rail", "cycle_slip", "alarm_no_chatter", "alarm_two_counts", "band_off_research",
     "reference_pause", "monitor_onsets", "manual_band",
 ]
 NEVER = 99999

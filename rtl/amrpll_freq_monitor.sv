@@ -39,11 +39,14 @@ module amrpll_freq_monitor (
     // subtraction follows the sum on the path from fb_edges
     assign set_high    = 13'(NOMINAL) + {5'b0, threshold};
     assign set_low     = 13'(NOMINAL) - {5'b0, threshold};
-    assign clear_high  = set_high - 13'd2;
-    assign clear_low   = set_low + 13'd2;
     assign set_alarm   = {1'b0, window_next} >= set_high || {1'b0, window_next} <= set_low;
-    assign clear_alarm = threshold >= 8'd2 && {1'b0, window_next} <= clear_high
-                                           && {1'b0, window_next} >= clear_low;
+
+    // Clear three counts inside the threshold, because edge jitter spreads a steady window
+    // over two counts. Below a threshold of 3 clear_high lies under clear_low, so the alarm
+    // then holds without a guard of its own. No 8-bit threshold wraps these 13-bit limits.
+    assign clear_high  = set_high - 13'd3;
+    assign clear_low   = set_low + 13'd3;
+    assign clear_alarm = {1'b0, window_next} <= clear_high && {1'b0, window_next} >= clear_low;
 
     // Held at the nominal count while vi is held, so that search counts never reach the window
     always_ff @(posedge clk or negedge rst_n) begin

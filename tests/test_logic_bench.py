@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "benches" / "logic"), str(ROOT / "model")]
 
 import logic  # noqa: E402
-from loop_cases import Sample, falls, rises  # noqa: E402
+import plant  # noqa: E402
+from loop_cases import Bench, Sample, falls, rises, toggles_after_set  # noqa: E402
 
 
 
@@ -24,9 +25,10 @@ def cases(**overrides):
     return base
 
 
-def trace(values):
-    return [Sample(locked=v, cal_done=0, cal_fail=0, freq_alarm=0, band=0, vco_en=1, vi_hold=0, cp_en=1)
-            for v in values]
+def trace(values, field="locked"):
+    base = {"locked": 0, "cal_done": 0, "cal_fail": 0, "freq_alarm": 0, "band": 0, "vco_en": 1, "vi_hold": 0,
+            "cp_en": 1}
+    return [Sample(**{**base, field: v}) for v in values]
 
 
 # FIGURES
@@ -69,6 +71,59 @@ def test_rises_and_falls_find_each_edge():
     samples = trace([0, 1, 1, 0, 0, 1, 0])
     assert rises(samples, "locked") == [1, 5]
     assert falls(samples, "locked") == [3, 6]
+
+
+def test_toggles_count_every_change_after_the_first_set():
+    assert toggles_after_set(trace([0, 0, 1, 1, 0, 1, 1, 0], "freq_alarm"), "freq_alarm") == 3
+
+
+def test_an_alarm_that_sets_and_holds_has_no_toggle():
+    assert toggles_after_set(trace([0, 0, 0, 1, 1, 1], "freq_alarm"), "freq_alarm") == 0
+
+
+@pytest.mark.parametrize("values", [[], [0], [0, 0, 0]])
+def test_no_set_means_no_toggle(values):
+    assert toggles_after_set(trace(values, "freq_alarm"), "freq_alarm") == 0
+
+
+def test_an_alarm_high_from_the_start_counts_its_clear():
+    assert toggles_after_set(trace([1, 1, 0, 0], "freq_alarm"), "freq_alarm") == 1
+
+
+def test_toggles_read_only_their_own_field():
+    samples = trace([0, 1, 0, 1, 0], "locked")
+    assert toggles_after_set(samples, "freq_alarm") == 0
+    assert toggles_after_set(samples, "locked") == 3
+
+
+def test_toggles_of_an_unknown_field_fail():
+    with pytest.raises(AttributeError):
+        toggles_after_set(trace([0, 1]), "alarm")
+
+
+# EDGE PLACEMENT
+
+def two_count_loop():
+    bench = Bench(None)
+    bench.oscillator.forced = (1.0 + 2.0 / 1024) * plant.F_TARGET
+    bench.loop = plant.loop(bench.oscillator, 0.0)
+    bench.loop.cycle(pumps=False)
+    return bench
+
+
+@pytest.mark.parametrize("offset", [0.2e-9, 7.5e-9])
+def test_placed_edge_falls_where_asked_and_keeps_the_period(offset):
+    bench = two_count_loop()
+    start = bench.loop.time
+    bench.place_edge(start + offset)
+    edges = []
+    for _ in range(513):
+        edges += bench.loop.cycle(pumps=False)
+    assert edges[0] == pytest.approx(start + offset, abs=1e-15)
+    assert edges[1] - edges[0] == pytest.approx(plant.PERIOD / (1.0 + 2.0 / 1024), abs=1e-15)
+
+    # Two counts in 1,024 cycles bring the edge back to its phase every 512 cycles
+    assert edges[513] - edges[0] == pytest.approx(512 * plant.PERIOD, abs=1e-12)
 
 
 # RESET TEST

@@ -30,6 +30,10 @@ STICKY = 0x10
 SEQUENCE_LIMIT = 6000      # reset to the end of the band search, cycles
 LOCK_LIMIT = 1000          # 10 us from release
 
+# The window closes on the falling-edge sample of this step after the release, and every 64
+# steps after it. The sampler's three flops put the update itself three steps later.
+WINDOW_SAMPLE = 60
+
 
 @dataclass
 class Sample:
@@ -60,6 +64,13 @@ def falls(trace, field):
     return [i for i in range(1, len(values)) if values[i - 1] and not values[i]]
 
 
+def toggles_after_set(trace, field):
+    """Changes of field after it is first seen high."""
+    values = [getattr(sample, field) for sample in trace]
+    first = next((i for i, value in enumerate(values) if value), len(values))
+    return sum(values[i] != values[i - 1] for i in range(first + 1, len(values)))
+
+
 class Bench:
     """The logic closed around the loop model, one reference period a step."""
 
@@ -68,7 +79,8 @@ class Bench:
         self.oscillator = plant.BandOscillator(corner, scale)
         self.phase = phase
         self.random = random.Random(seed)
-        self.jitter = jitter
+        self.jitter = jitter            # rms, s
+        self.jitter_peak = 0.0          # uniform within +-jitter_peak instead, s
         self.now = None
         self.loop = None
         self.cycle = 0
@@ -124,7 +136,11 @@ class Bench:
         if reference:
             events += [(start, 1, "ref", 1), (start + HALF_PS, 1, "ref", 0)]
         for time, width in pulses:
-            rise = max(start, round(time * 1e12 + self.random.gauss(0.0, self.jitter * 1e12)))
+            if self.jitter_peak:
+                shift = self.random.uniform(-self.jitter_peak, self.jitter_peak) * 1e12
+            else:
+                shift = self.random.gauss(0.0, self.jitter * 1e12)
+            rise = max(start, round(time * 1e12 + shift))
             events += [(rise, 3, "fb", 1), (rise + round(width * 1e12), 0, "fb", 0)]
         self.pending = [event for event in events if event[0] >= stop]
         events = [event for event in events if event[0] < stop]
@@ -146,6 +162,11 @@ class Bench:
             await Timer(stop - self.now, unit="ps")
         self.now = stop
         self.cycle += 1
+
+    def place_edge(self, time):
+        """Restart the tank phase so that the next feedback edge falls at time, s."""
+        self.loop.phase = 0.0
+        self.loop.forced = time
 
     async def run(self, cycles, reference=True):
         for _ in range(cycles):
@@ -418,6 +439,43 @@ async def alarm_no_chatter(dut):
     passed = lock_cycles is not None and sets <= 1 and clears == 0 and excess in (2, 3)
     record("alarm_no_chatter", passed, f"0.25% held for 12000 cycles: alarm set {sets} times, cleared {clears} "
            f"times, last window {1024 + excess}")
+
+
+@cocotb.test()
+async def alarm_two_counts(dut):
+    bench = Bench(dut, "tt", seed=1)
+    lock_cycles = await bench.start_locked()
+    release = bench.release_cycle()
+    onset = bench.cycle
+    bench.pumps_broken = True
+    bench.oscillator.forced = (1.0 + 2.0 / 1024) * plant.F_TARGET
+    bench.jitter_peak = 20e-12
+
+    # An edge is placed on the sample that closes a window. At exactly two counts the edges come
+    # back to the same phase every 512 cycles, so every eighth update meets an edge that the
+    # jitter moves to either side of its sample, and the window reads 1025, 1026 or 1027.
+    closing = onset + (WINDOW_SAMPLE - (onset - release)) % 64
+    sample_time = bench.loop.time + (closing - onset + 0.5) * plant.PERIOD
+    feedback_period = plant.DIVIDE / bench.oscillator.forced
+    bench.place_edge(bench.loop.time + (sample_time - bench.loop.time) % feedback_period)
+
+    # MONITOR is read on every cycle once the window holds only the new frequency
+    bench.at_half = [(dut.reg_addr, MONITOR)]
+    excess = set()
+    for cycle in range(10000):
+        await bench.step()
+        if cycle >= 1024 + 64:
+            excess.add(dut.reg_rdata.value.to_signed())
+
+    after = bench.trace[onset:]
+    sets, clears = len(rises(after, "freq_alarm")), len(falls(after, "freq_alarm"))
+    toggles = toggles_after_set(after, "freq_alarm")
+    spread = {1, 3} <= excess
+    passed = lock_cycles is not None and spread and toggles == 0
+    windows = ", ".join(str(1024 + value) for value in sorted(excess))
+    record("alarm_two_counts", passed,
+           f"two counts (0.195%) held for 10000 cycles with +-20 ps of edge jitter: windows {windows}, alarm set "
+           f"{sets} times, cleared {clears} times, {toggles} toggles after the first set", toggles=toggles)
 
 
 @cocotb.test()

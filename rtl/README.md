@@ -63,7 +63,9 @@ We added the last rule because the ±2 rule alone cannot see one slip. With the 
 
 The monitor sums feedback edges over a sliding window of 1,024 reference cycles held as 16 bins of 64. The window is updated at the end of each bin.
 
-- `freq_alarm` is set when the sum differs from 1,024 by at least the threshold (default 3), and cleared when it is two counts below the threshold. A threshold below 2 never clears.
+- `freq_alarm` is set when the sum differs from 1,024 by at least the threshold (default 3). It is cleared when the difference falls to the threshold less 3 or below, which for the default means a sum of exactly 1,024.
+- The clear point sits three counts inside the threshold because edge jitter spreads the window of a steady frequency over two counts. With only two counts of hysteresis, an error of exactly two counts set and cleared the alarm again and again.
+- A threshold below 3 leaves no clear band. The alarm then stays high once set, until vi is held for a new search or the logic is reset. A threshold of 0 sets it at the first bin update after the release.
 - While vi is held, every bin holds 64 and `freq_alarm` is low. Counting starts at the release, so counts from the band search never reach the window.
 - A 0.5% error reaches 3 counts within about 600 cycles. The bin update adds at most 64 cycles.
 
