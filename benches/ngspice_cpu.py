@@ -1,52 +1,63 @@
 #!/usr/bin/env python3
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
-# ngspice adds up the CPU time of every analysis of the run in this line. A deck run from .control
-# must end with `rusage time` to print it; a batch deck prints it by itself. Parsing the kit is not in it.
-ANALYSIS_LINE = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)\s*$")
+# A deck calls this from its .control section (shell python3 $ROOT/benches/ngspice_cpu.py) after its
+# analyses. ngspice's own "Total analysis time" is wall-clock time here, so the CPU time is read from
+# the kernel's record of the ngspice process that started this one.
+PROGRAM = "ngspice"
+SEARCH_DEPTH = 4
 
 
-class LogError(ValueError):
+class StatError(ValueError):
     pass
 
 
-def analysis_seconds(text):
-    """CPU seconds of every analysis of one ngspice run, from the last total that its log prints."""
-    found = ANALYSIS_LINE.findall(text)
-    if not found:
-        raise LogError("the log has no 'Total analysis time' line")
+def parse_stat(text):
+    """Command name, parent id and user plus system clock ticks of one /proc/PID/stat line."""
+    head, separator, tail = text.rpartition(")")
+    if not separator or "(" not in head:
+        raise StatError(f"no command name in {text[:60]!r}")
+    name = head.split("(", 1)[1]
+    fields = tail.split()
     try:
-        seconds = float(found[-1])
-    except ValueError:
-        raise LogError(f"unreadable analysis time {found[-1]!r}") from None
-    if not math.isfinite(seconds) or seconds < 0:
-        raise LogError(f"analysis time {seconds} is not a time")
-    return seconds
+        parent, user, system = int(fields[1]), int(fields[11]), int(fields[12])
+    except (IndexError, ValueError):
+        raise StatError(f"unreadable fields after {name!r}") from None
+    if user < 0 or system < 0:
+        raise StatError(f"negative clock ticks for {name!r}")
+    return name, parent, user + system
 
 
-def main(arguments):
-    if len(arguments) > 2:
-        print("usage: ngspice_cpu.py [LOG]", file=sys.stderr)
-        return 2
-    if len(arguments) == 2:
-        path = Path(arguments[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("ngspice_cpu: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
+def simulator_seconds(read_stat, start, ticks_per_second):
+    """CPU seconds of the nearest ngspice among the ancestors of process `start`."""
+    process = start
+    for _ in range(SEARCH_DEPTH):
+        name, parent, ticks = parse_stat(read_stat(process))
+        if name == PROGRAM:
+            return ticks / ticks_per_second
+        if parent <= 1:
+            break
+        process = parent
+    raise StatError(f"no {PROGRAM} among the {SEARCH_DEPTH} nearest ancestors of process {start}")
+
+
+def main():
+    def read_stat(process):
+        try:
+            return Path(f"/proc/{process}/stat").read_text()
+        except OSError as error:
+            raise StatError(str(error)) from None
+
     try:
-        seconds = analysis_seconds(path.read_text(errors="replace"))
-    except (OSError, LogError) as error:
-        print(f"ngspice_cpu: {path}: {error}", file=sys.stderr)
+        seconds = simulator_seconds(read_stat, os.getppid(), os.sysconf("SC_CLK_TCK"))
+    except StatError as error:
+        print(f"ngspice_cpu: {error}", file=sys.stderr)
         return 1
     print(f"cpu_seconds = {seconds:.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

@@ -65,4 +65,13 @@ xload_fb fb_clk vdd_load vdd_load 0 0 vdd_load vdd_load load_fb sky130_fd_sc_hd_
 .meas tran p_cp_mw param='-vdd*i_cp*1e3'
 .meas tran p_bias_mw param='-vdd*i_bias*1e3'
 .meas tran power_mw param='p_osc_mw+p_div_mw+p_fb_mw+p_cp_mw+p_bias_mw'
+
+* CPU TIME
+* The deck quits after the shell command, because ngspice would otherwise evaluate every .meas a
+* second time at the end of the batch run, and the param lines fail there.
+.control
+run
+shell python3 $ROOT/benches/ngspice_cpu.py
+quit
+.endc
 .end

@@ -553,6 +553,6 @@ else
 end
 
 * CPU TIME
-rusage time
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end
