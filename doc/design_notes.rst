@@ -225,6 +225,41 @@ Logic
   ±2 (S2) never relocked in 5,000 cycles, an alarm without hysteresis (R9) set 28 times, and one output
   left out of reset counted 1 in the reset test.
 
+Frequency monitor hysteresis
+----------------------------
+
+The alarm sets at ``|window - 1024| >= threshold`` and now clears at ``|window - 1024| <= threshold - 3``,
+which for the default threshold of 3 is a window of exactly 1,024 (review D10). Figures are from the logic
+bench (RTL in Icarus around the loop model) or the stock OpenROAD flow, as each says.
+
+- **Chatter at exactly two counts.** A steady error of two counts (0.195%) puts the window at 1,026, and a
+  feedback edge that sits on the sampling edge at a bin boundary moves it to 1,025 or 1,027. With the
+  clear point two counts inside, 1,027 set the alarm and 1,025 cleared it. The new case
+  ``alarm_two_counts`` on the old RTL (run ``old_run``, a copy with the old monitor) gave one failure, the
+  alarm set twice and cleared once. Seeds 2 to 6 of the same case on the old RTL, run once through the
+  bench's case code outside sign-off, gave 6, 7, 7, 5 and 5 toggles. The new RTL gave one set and no
+  toggle after it on all six seeds.
+- **How the case is built.** After lock the pumps are broken and the oscillator is forced to exactly
+  1 + 2/1024 of 3.2 GHz, with uniform ±20 ps of edge jitter from seed 1, for 10,000 reference cycles. At
+  exactly two counts the edges return to the same phase every 512 cycles, so only one bin boundary in
+  eight can see an edge close enough for the jitter to matter. The case therefore places a feedback edge
+  on the falling-edge sample that closes a window, and fails unless the window reaches both 1,025 and
+  1,027, so a misplaced edge cannot pass. With the edge one step early or late the window stayed at 1,026.
+- **Small thresholds.** Below a threshold of 3 the clear limits cross, so the alarm holds once set until
+  vi is held for a search or the logic is reset. The former explicit guard on the threshold was dropped,
+  because the crossed limits give the same result (checked over every threshold and every window value).
+- **Timing.** The first cut kept a ``threshold >= 3`` guard and missed setup at slow by -0.059 ns in the
+  flow (hold +0.0896 ns, no route violation, 2,259 cells). Its worst path ran inside the band search, from
+  ``search.edges[0]`` to ``search.fail``, not through the monitor. Without the guard the flow gave
+  +0.5349 ns of setup at slow, +0.0825 ns of hold at fast, no route violation, 2,230 cells and 22,650 um²
+  (run ``flow`` of ``signoff sim``). The band search's setup margin at slow moves by about half a
+  nanosecond with small changes elsewhere in the logic.
+- **Logic bench.** On the final RTL (run ``logic``) all 14 cases passed, with 0 unknown outputs after
+  reset, 560 cycles from a 0.5% error to the alarm, ``cal_fail`` reported and ``locked`` 768 cycles after
+  release. The planted fault ``monitor_no_hysteresis.patch``, applied to a copy, gave two failures
+  (``alarm_no_chatter``, set 28 times and cleared 27, and ``alarm_two_counts``, 7 toggles after the first
+  set).
+
 Loop bandwidth over corners
 ---------------------------
 
