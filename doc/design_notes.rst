@@ -734,8 +734,9 @@ is a switch in the product.
   LSB first. It must fail ``band_overlap``: in the CI run it gave -112.1, -217.8 and -11.6 MHz of least
   overlap at tt, slow and fast, against at least 0.
 - ``monitor_no_hysteresis.patch`` clears the frequency alarm as soon as the window falls under the
-  threshold. It must fail ``logic_bench``: in the CI run the bench gave one failure,
-  ``alarm_no_chatter``.
+  threshold. It must fail ``logic_bench``. In the CI run before the three-count hysteresis it gave one
+  failure (``alarm_no_chatter``), and on the present RTL it gives two (``alarm_no_chatter`` and
+  ``alarm_two_counts``, frequency monitor notes above).
 - ``filter_resistor_half.patch`` draws the filter resistor at half its length (about 10.5 kOhm). It must
   fail ``bandwidth``: in the CI run it gave 1.217, 1.084 and 1.398 MHz at tt, slow and fast against 1.5
   to 2.5. The tenth of its length that a designer might
