@@ -2,9 +2,9 @@ amrpll quadrature of the 1.6 GHz outputs, divider and buffers on the IP's bias f
 
 .param fin=3.2e9
 .param amp=0.458 vcm_tank=0.985
-.param steps=200
-.param tsettle=8n
-.param tstop={tsettle + 36/fin}
+.param steps=80
+.param tsettle=7n
+.param tstop={tsettle + 16/fin}
 
 * SUPPLY DOMAINS
 vdd_div vdd_div 0 {vdd}
@@ -61,19 +61,27 @@ xload_i_n out_i_n 0 0 vdd_load vdd_load load_i_n sky130_fd_sc_hd__clkbuf_16
 xload_q_p out_q_p 0 0 vdd_load vdd_load load_q_p sky130_fd_sc_hd__clkbuf_16
 xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 
-* The divider is exactly symmetric and would stay balanced, so its master outputs start apart.
-* The clock gates leave the operating point with a small differential offset that decays in about
-* 3.3 ns and skews I and Q by up to 1 degree, so 8 ns pass before the 16 measured cycles.
-.ic v(i_p)={vdd} v(i_n)={vdd-0.66}
+* START-UP STATE
+* The divider is exactly symmetric and would stay balanced, so every output starts at its settled value
+* for the instant at which the tank crosses zero upwards, taken 15 ns into a run at tt and scaled with vdd.
+* The buffers' coupling capacitors start charged as well, because from the operating point they took
+* 6 ns to settle. The clock gates' common and differential modes (4 to 7 ns) are left to the operating
+* point, and so is the slow corner's own offset from the tt values, so the measured cycles start at 7 ns.
+.ic v(i_p)={0.9184*vdd} v(i_n)={0.6890*vdd} v(q_p)={0.9556*vdd} v(q_n)={0.6820*vdd}
+.ic v(xbufi.dn)={0.3585*vdd} v(xbufi.dp)={0.8886*vdd} v(xbufi.ap)={0.2526*vdd} v(xbufi.an)={0.7004*vdd}
+.ic v(xbufq.dn)={0.4049*vdd} v(xbufq.dp)={0.8075*vdd} v(xbufq.ap)={0.2655*vdd} v(xbufq.an)={0.6540*vdd}
 
 .option method=trap
 .tran {1/fin/steps} {tstop} 0 {1/fin/steps}
 
 .meas tran ib_div_a avg i(vs_div) from={tsettle} to={tstop}
 
+* RUN
+* ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
 .control
 run
-wrdata quadrature.txt v(out_i_p)-v(out_i_n) v(out_q_p)-v(out_q_n) v(tank_p)-v(tank_n)
+shell python3 $ROOT/benches/ngspice_cpu.py
+wrdata quadrature.txt v(out_i_p) v(out_q_p) v(i_p)-v(i_n) v(q_p)-v(q_n) v(tank_p)-v(tank_n) v(vdd_div)
 .endc
 
 .end

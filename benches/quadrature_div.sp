@@ -5,9 +5,9 @@ cml_div2 quadrature from a 3.2 GHz tank, with the IP's buffers and their loads
 
 .param fin=3.2e9
 .param amp=0.458 vcm_tank=0.985
-.param steps=200
-.param tsettle=8n
-.param tstop={tsettle + 36/fin}
+.param steps=80
+.param tsettle=7n
+.param tstop={tsettle + 16/fin}
 
 * SUPPLIES
 vdiv vdd_div 0 {vdd}
@@ -55,17 +55,24 @@ xload_q_p out_q_p 0 0 vdd_load vdd_load load_q_p sky130_fd_sc_hd__clkbuf_16
 xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 cw_fb_clk fb_clk 0 10f
 
-* The divider is exactly symmetric and would stay balanced, so its master outputs start apart.
-* The clock gates leave the operating point with a small differential offset that decays in about
-* 3.3 ns and skews I and Q by up to 1 degree, so 8 ns pass before the 16 measured cycles.
-.ic v(ip)={vdd} v(in)={vdd-0.66}
+* START-UP STATE
+* The divider is exactly symmetric and would stay balanced, so every output starts at its settled value
+* for the instant at which the tank crosses zero upwards, and the buffers' coupling capacitors start
+* charged. The values are those of the IP's quadrature bench at tt, scaled with vdd. The clock gates
+* settle in 4 to 7 ns, so the measured cycles start at 7 ns.
+.ic v(ip)={0.9184*vdd} v(in)={0.6890*vdd} v(qp)={0.9556*vdd} v(qn)={0.6820*vdd}
+.ic v(xbufi.dn)={0.3585*vdd} v(xbufi.dp)={0.8886*vdd} v(xbufi.ap)={0.2526*vdd} v(xbufi.an)={0.7004*vdd}
+.ic v(xbufq.dn)={0.4049*vdd} v(xbufq.dp)={0.8075*vdd} v(xbufq.ap)={0.2655*vdd} v(xbufq.an)={0.6540*vdd}
 
 .option method=trap
 .tran {1/fin/steps} {tstop} 0 {1/fin/steps}
 
+* RUN
+* ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
 .control
 run
-wrdata quadrature.txt v(ip)-v(in) v(qp)-v(qn) v(clkp)-v(clkn)
+shell python3 $ROOT/benches/ngspice_cpu.py
+wrdata quadrature.txt v(out_i_p) v(out_q_p) v(ip)-v(in) v(qp)-v(qn) v(clkp)-v(clkn) v(vdd_div)
 .endc
 
 .end

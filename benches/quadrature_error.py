@@ -12,48 +12,79 @@ sys.path.insert(0, str(ROOT / "model"))
 import phase_error  # noqa: E402
 from phase_error import WaveformError  # noqa: E402
 
-WAVEFORMS = "quadrature.txt"   # written by the deck: I, Q and the clock, each differential
-START_UP = 8e-9                # the clock gates' offset from the operating point has decayed
-CYCLES = 16
+WAVEFORMS = "quadrature.txt"
+# out_i_p and out_q_p single-ended, the divider's I and Q differential, the clock differential, the supply
+COLUMNS = 6
+START_UP = 7e-9                 # after the clock gates have settled, see the decks
+CYCLES = 6
 RATIO = 2
 RATIO_TOLERANCE = 1e-3
 
 
-def edges_after(time, value, start):
-    edges = phase_error.rising_edges(time, value, 0.0)
-    return edges[edges >= start]
+def falling_edges(time, value, level):
+    return phase_error.rising_edges(time, -np.asarray(value, float), -level)
 
 
-def quadrature(time, in_phase, quadrature_phase, clock, start=START_UP, cycles=CYCLES):
-    """error_deg, period_ps, divide_ratio and clock_swing_v over the first `cycles` output cycles after `start`."""
-    i_edges = edges_after(time, in_phase, start)
-    q_edges = edges_after(time, quadrature_phase, start)
-    if len(i_edges) < cycles + 1 or len(q_edges) < cycles:
-        raise WaveformError(f"{len(i_edges)} I and {len(q_edges)} Q rising edges after {start * 1e9:g} ns, "
-                            f"fewer than the {cycles + 1} and {cycles} that {cycles} output cycles need")
-    i_edges, q_edges = i_edges[:cycles + 1], q_edges[:cycles]
+def spacings(time, in_phase, quadrature_phase, level, start=START_UP, cycles=CYCLES):
+    """The four quarter-period spacings in degrees less 90, and the period, over `cycles` output cycles.
+
+    The spacings run from rising I to rising Q, to falling I, to falling Q and back to rising I.
+    """
+    i_rise = phase_error.rising_edges(time, in_phase, level)
+    i_rise = i_rise[i_rise >= start]
+    if len(i_rise) < cycles + 1:
+        raise WaveformError(f"{len(i_rise)} rising I edges after {start * 1e9:g} ns, "
+                            f"fewer than the {cycles + 1} that {cycles} output cycles need")
+    i_rise = i_rise[:cycles + 1]
 
     # The output period is measured, not taken from the nominal 1.6 GHz.
-    period = (i_edges[-1] - i_edges[0]) / cycles
+    period = (i_rise[-1] - i_rise[0]) / cycles
 
-    clock_edges = edges_after(time, clock, i_edges[0])
-    clock_edges = clock_edges[clock_edges <= i_edges[-1]]
+    # Each edge's mean delay from rising I, folded into one period, so that an edge lost at
+    # start-up cannot move it a cycle.
+    positions = [0.0]
+    for name, edges in (("rising Q", phase_error.rising_edges(time, quadrature_phase, level)),
+                        ("falling I", falling_edges(time, in_phase, level)),
+                        ("falling Q", falling_edges(time, quadrature_phase, level))):
+        edges = edges[edges >= i_rise[0]]
+        if len(edges) < cycles:
+            raise WaveformError(f"{len(edges)} {name} edges after {i_rise[0] * 1e9:g} ns, "
+                                f"fewer than the {cycles} that {cycles} output cycles need")
+        delay = np.mean(edges[:cycles]) - np.mean(i_rise[:cycles])
+        positions.append(delay - period * math.floor(delay / period))
+    positions.append(period)
+    errors = [(later - earlier) / period * 360 - 90 for earlier, later in zip(positions, positions[1:])]
+    return errors, period, (i_rise[0], i_rise[-1])
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    return max(errors, key=abs)
+
+
+def quadrature(time, out_i_p, out_q_p, divider_i, divider_q, clock, supply, start=START_UP, cycles=CYCLES):
+    """Figures of one run: the outputs' rails at half the supply, the divider's outputs at zero."""
+    level = float(np.mean(supply)) / 2
+    errors, period, (first, last) = spacings(time, out_i_p, out_q_p, level, start, cycles)
+    divider_errors, _, _ = spacings(time, divider_i, divider_q, 0.0, start, cycles)
+
+    window = (time >= first) & (time <= last)
+    clock_edges = phase_error.rising_edges(time[window], clock[window], 0.0)
     if len(clock_edges) < 2:
         raise WaveformError(f"{len(clock_edges)} clock rising edges within the {cycles} output cycles")
     input_period = (clock_edges[-1] - clock_edges[0]) / (len(clock_edges) - 1)
-
-    # Fold the mean delay into one period, so a Q edge miscounted at start-up cannot move it a cycle.
-    delay = np.mean(q_edges) - np.mean(i_edges[:cycles])
-    folded = delay - period * math.floor(delay / period)
-    window = (time >= i_edges[0]) & (time <= i_edges[-1])
     swing = (np.max(clock[window]) - np.min(clock[window])) / 2
-    return {"error_deg": folded / period * 360 - 90, "period_ps": period * 1e12,
-            "divide_ratio": period / input_period, "clock_swing_v": swing}
+    return {"error_deg": worst(errors), "spacings_deg": errors,
+            "divider_error_deg": worst(divider_errors), "divider_spacings_deg": divider_errors,
+            "period_ps": period * 1e12, "divide_ratio": period / input_period, "clock_swing_v": swing}
 
 
 def main(arguments):
+    # The divider's own configuration judges the divider at its own outputs, loaded by the buffers
+    at_divider = "--divider" in arguments[1:]
+    arguments = [arguments[0]] + [argument for argument in arguments[1:] if argument != "--divider"]
     if len(arguments) > 2:
-        print("usage: quadrature_error.py [WRDATA_FILE]", file=sys.stderr)
+        print("usage: quadrature_error.py [--divider] [WRDATA_FILE]", file=sys.stderr)
         return 2
     if len(arguments) == 2:
         path = Path(arguments[1])
@@ -64,8 +95,8 @@ def main(arguments):
         return 2
 
     try:
-        time, (in_phase, quadrature_phase, clock) = phase_error.read_wrdata(path, 3)
-        result = quadrature(time, in_phase, quadrature_phase, clock)
+        time, columns = phase_error.read_wrdata(path, COLUMNS)
+        result = quadrature(time, *columns)
     except WaveformError as error:
         print(f"quadrature_error: {error}", file=sys.stderr)
         return 1
@@ -77,8 +108,18 @@ def main(arguments):
         print(f"quadrature_error: the output period is {result['divide_ratio']:.5f} input periods, not {RATIO}",
               file=sys.stderr)
         return 1
-    print(f"error_deg = {result['error_deg']:.4f}")
-    return 0 if math.isfinite(result["error_deg"]) else 1
+    for number, value in enumerate(result["spacings_deg"], 1):
+        print(f"spacing_{number}_deg = {value:.4f}")
+    for number, value in enumerate(result["divider_spacings_deg"], 1):
+        print(f"divider_spacing_{number}_deg = {value:.4f}")
+    print(f"divider_error_deg = {result['divider_error_deg']:.4f}")
+    if at_divider:
+        print(f"outputs_error_deg = {result['error_deg']:.4f}")
+        print(f"error_deg = {result['divider_error_deg']:.4f}")
+    else:
+        print(f"error_deg = {result['error_deg']:.4f}")
+    figures = [result["error_deg"], result["divider_error_deg"], *result["spacings_deg"]]
+    return 0 if all(math.isfinite(value) for value in figures) else 1
 
 
 if __name__ == "__main__":

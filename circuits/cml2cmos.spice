@@ -14,11 +14,18 @@ cwtail tail vss 2f  $ wire estimate
 cwdp dp vss 4f  $ wire estimate
 cwdn dn vss 4f  $ wire estimate
 
+* TRIP-POINT REPLICA
+* ap and an are biased from a shorted copy of the first inverter, not from its own output. Fed back from
+* bp, the mean of ap followed the mean of bp, so the duty cycle settled where the trip point sat against
+* vdd/2 and both rails were high for 49% of the period at tt and fast. Biased at the trip point itself,
+* the edges at bp are half a period apart at every corner.
+xn1r vm vm vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ equal to xn1p, so its trip point matches
+xp1r vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ equal to xp1p
+cwvm vm vss 2f  $ wire estimate
+
 * TRUE PATH
-* The bias of ap moves from the trip point to the mean of bp once the edges run, so the feedback
-* resistor is kept short. With 31 kohm the outputs were still drifting 15 ps after 8 ns.
 xccp dn ap sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 242 fF, about eight times the inverter input
-xrfp ap bp vss sky130_fd_pr__res_high_po_0p35 l=4  $ 4.9 kohm, 1.2 ns with the coupling capacitor
+xrfp ap vm vss sky130_fd_pr__res_high_po_0p35 l=4  $ 4.9 kohm, 1.2 ns with the coupling capacitor
 xn1p bp ap vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ wide for a small trip-point spread at the slow edge
 xp1p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ wide, minimum length keeps ap fast
 xn2p cp bp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ fanout 2, and fanout 1 from the first inverter
@@ -32,7 +39,7 @@ cwoutp outp vss 3f  $ wire estimate inside the cell
 
 * COMPLEMENT PATH
 xccn dp an sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 242 fF, about eight times the inverter input
-xrfn an bn vss sky130_fd_pr__res_high_po_0p35 l=4  $ 4.9 kohm, 1.2 ns with the coupling capacitor
+xrfn an vm vss sky130_fd_pr__res_high_po_0p35 l=4  $ 4.9 kohm, 1.2 ns with the coupling capacitor
 xn1n bn an vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ wide for a small trip-point spread at the slow edge
 xp1n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ wide, minimum length keeps an fast
 xn2n cn bn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ fanout 2, and fanout 1 from the first inverter
