@@ -473,6 +473,103 @@ The present buffers raise the IP's power from 17.31 to 20.68 mW at tt (``power``
 ``divider_chain`` still divides to 100 MHz at tt, slow and fast, and ``loop_tran`` at slow with them
 settled to 9.43 ps with 11.1% model error in 975 CPU seconds (``signoff sim``, outside CI).
 
+Quadrature as four spacings
+---------------------------
+
+``error_deg`` is now the worst of the four quarter-period spacings of the outputs, with its sign: rising
+``out_i_p`` to rising ``out_q_p``, then to falling ``out_i_p``, to falling ``out_q_p`` and back to rising
+``out_i_p``, each the mean delay over the measured cycles times 360° over the measured period, less 90°
+(review D3). The rails are read single-ended at half the supply, so a duty-cycle error on one rail moves
+two spacings by equal and opposite amounts. The same run prints the divider's own error
+(``divider_error_deg``) from the zero crossings of its differential outputs, and every spacing of both.
+Every figure below is from ``signoff sim`` on the extracted divider with schematic buffers, unless a line
+says otherwise.
+
+- **Duty cycle of the buffers.** Read this way the design as it stood failed ``quadrature_corners``:
+  without mismatch the worst spacing was +4.14, +1.22 and +5.22° at tt, slow and fast (runs ``v0_ref``
+  and ``v0_corners``), because both rails were high for about 49% of the period, while the rising-edge
+  skew that the former figure judged was -0.3°. The first inverter's feedback resistor held the mean of
+  its input at the mean of its output, so the duty settled where the trip point sat against vdd/2, and
+  the trip point moves with the corner. Six changes of the inverters' ratios (run ``b1_corners`` and the
+  scratch runs ``v1`` to ``c2``) moved the tt offset but left a spread of about 5° from slow to fast.
+  The fix biases both first inverters of a buffer from a shorted replica of themselves, so their input
+  sits at the trip point itself. Without mismatch the worst spacing is then +0.68, +0.84 and +1.17° at
+  tt, slow and fast (run ``b3_corners``), and the power of the analog blocks stays at 20.686 mW at tt
+  (run ``d0_power``).
+- **Start-up and run time.** One sample took 88.6 CPU seconds at tt (run ``base_nom``), 12,328 time
+  points of 8 ns of start-up and 36 output periods at 200 steps a clock cycle. From the operating point
+  the buffers' coupling capacitors held the divider's ``.ic`` imbalance for about 6 ns. The decks now
+  start every divider output and each buffer's coupling nodes at their settled values for the instant at
+  which the tank crosses zero upwards (taken from a 19 ns run at tt and scaled with vdd), leave the clock
+  gates to the operating point, and measure 6 output cycles from 7 ns at 80 steps a clock cycle. At tt
+  with mismatch seed 2, 100 and 50 steps a cycle moved the figure by +0.009 and +0.052°, and 8 cycles
+  against 16 by 0.035°. Against a start at 12 ns the residue is +0.09, +0.31 and +0.07° at tt, slow and
+  fast. The former 8 ns bench was not settled either (it moved another 0.04 to 0.06° by 12 ns). A sample
+  now takes 12 to 29 CPU seconds, 16.3 at tt without mismatch (run ``d0_nom_final``).
+- **CPU time of a deck.** ngspice's "Total analysis time" and "Total elapsed time" are both wall-clock
+  time here: a run that shared its core printed 222.7 s for both against 120 s of user and system time.
+  The decks therefore call ``benches/ngspice_cpu.py`` after the run, which prints ``cpu_seconds`` from
+  the kernel's record of the ngspice process.
+- **Where the mismatch comes from.** Masking (``mult=100`` on every kit device outside one group, seeds 1
+  to 4 at tt) gave largest spacing changes of 0.44 to 1.64° from the divider, 0.34 to 0.44° from the
+  buffers' amplifiers, 0.32 to 1.28° from the buffers' inverters and 0.10 to 0.27° from the bias cell,
+  against 0.99 to 2.77° with every group. Inside the divider the clock switches and the tails move its
+  spacings most (up to 1.2 and 0.6°, a skew of Q against I), the load resistors up to 0.5° (a duty
+  error) and the pairs up to 0.3°.
+
+The mismatch rows are not met. Attempts 1 to 3 are those of the output buffer notes above, on the
+former rising-edge figure. Attempts 4 to 6 are judged on the four spacings, with 20 samples and the
+sign-off seeds unless stated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt, run
+     - Change
+     - Corner
+     - error_deg: mean, sigma, less and plus 3 sigma
+     - divider_error_deg: mean, sigma, less and plus 3 sigma
+   * - 4, ``d0_tt20`` (kept)
+     - first inverters biased from a shorted replica, divider as drawn
+     - tt
+     - +0.26, 2.29, -6.60, +7.12
+     - -0.04, 1.21, -3.67, +3.59
+   * - 4, ``d0_sf20``
+     - as above
+     - slow
+     - +0.70, 2.78, -7.64, +9.04
+     - -0.33, 1.15, -3.78, +3.12
+   * - 4, ``d0_sf20``
+     - as above
+     - fast
+     - +0.76, 2.00, -5.25, +6.77
+     - +0.07, 1.44, -4.24, +4.39
+   * - 5, ``d1_tt20`` (dropped)
+     - as 4, first inverters and replica twice as wide, 480 fF coupling, 2.5 kOhm bias resistors
+     - tt
+     - +2.19, 2.25, -4.57, +8.95
+     - -0.06, 1.21, -3.68, +3.56
+   * - 6, ``ds0`` and ``ds1`` (schematic divider, seeds 1 to 8, not drawn)
+     - as 4, divider pairs and switches twice as wide, tails 84/0.5 and 96/0.5, loads twice as wide
+     - tt
+     - +0.32, 1.99, -5.66, +6.29 (present sizes +0.41, 1.76)
+     - -0.03, 0.44, -1.34, +1.27 (present sizes -0.27, 0.61)
+
+Attempt 6 lowered the divider's own sigma by about 1/√3, as the gate areas predict, but the outputs'
+sigma hardly moved, because the buffers' first inverters pass on about as much as the divider. The worst
+of four spacings with its sign flips between samples, so its sigma is about twice that of one spacing
+(2.29 against 1.0 to 1.4° at tt). Mean less and plus 3 sigma within ±3° needs each spacing's sigma near
+0.45°. Both the divider and the buffers' first inverters must then shrink by about three in sigma, about
+ten times the gate area with the tails, loads and coupling capacitors to match, or each output needs a
+duty-cycle correction, which removes the inverters' offsets but not the skew. Neither fits the drawn cell
+and the buffers as they are, and the rows stay open with attempt 4's figures.
+
+The drawn divider's own configuration judges the divider at its own outputs, loaded by the buffers, with
+the same four spacings (``quadrature_error.py --divider``). On the present cell it gives -2.42 and +2.24°
+(mean less and plus 3 sigma, 20 samples at tt, extracted layout, run ``divq_tt20``), with the outputs'
+figure printed beside it as ``outputs_error_deg``. ``divider_chain`` still divides to 100 MHz and
+``vco_range`` is unchanged at tt, because the divider itself was not changed.
+
 Run time
 --------
 
