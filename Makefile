@@ -69,3 +69,19 @@ crossing-loop-d: layout
 pump-supply-offset: layout
 	signoff sim $(CONFIG) pump --corner tt,slow -j 2 --out build/pump_supply_offset/one_supply
 	VDD_CP_OFFSET_MV=-10 signoff sim $(CONFIG) pump --corner tt,slow -j 2 --out build/pump_supply_offset/vdd_cp_minus_10mv
+
+# The integral pump cut from vi on a patched copy of the tree, outside CI (loop_tran at three corners,
+# about 30 minutes on 3 cores)
+FAULT_TREE := build/fault_integral_path/tree
+FAULT_RUN := build/signoff/fault_integral_path
+
+.PHONY: fault-integral-path
+fault-integral-path:
+	rm -rf $(FAULT_TREE)
+	mkdir -p $(FAULT_TREE)
+	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- --ignore-missing-args ./ $(FAULT_TREE)/
+	cd $(FAULT_TREE) && patch -p1 < tests/faults/integral_path_cut.patch
+	cd $(FAULT_TREE) && $(PYTHON_EXE) layout/cml_div2.py build/layout/cml_div2.gds
+	-cd $(FAULT_TREE) && signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3 --out $(FAULT_RUN)
+	cat $(FAULT_TREE)/$(FAULT_RUN)/spec/table.md
+	grep -E "^(row|lock_offset)," $(FAULT_TREE)/$(FAULT_RUN)/spec/values.csv

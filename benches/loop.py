@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import math
 import re
 import resource
@@ -59,6 +60,15 @@ THIN_STEP = 50e-12       # sample spacing of the loop.txt kept for the plots
 # reference edge, so the edge that raises cp_en is placed this long after that feedback edge instead,
 # and the loop's first reference cycle is shorter than the others.
 ENABLE_CLEARANCE = 0.5e-9
+
+# RELEASE RESIDUAL
+# A dead integral path holds 700 to 900 ps of static offset for each 1% of residual at release (model).
+# The run never releases with less than LEAST_RESIDUAL, and a band whose own residual at vmid is under
+# MOVED_RESIDUAL is run on a reference moved off 100 MHz until the residual reaches MOVED_RESIDUAL.
+LEAST_RESIDUAL = 0.002
+MOVED_RESIDUAL = 0.0025
+REFERENCE_STEP = 1e3
+FARTHEST_RESIDUAL = 0.05  # no band the search keeps lies this far off
 
 # LOGIC BRIDGES
 LOGIC_DELAY = 100e-12    # clock edge to logic output
@@ -275,13 +285,13 @@ def jitter_figures(corner, parameters, band, vi_lock):
 
 # CLOSED LOOP ON TRANSISTORS
 
-def compile_logic(corner, name, band, first_edge):
+def compile_logic(corner, name, band, first_edge, period=REF_PERIOD):
     """The logic and its bench wrapper built by Icarus for one deck, in the corner's folder."""
     target = corner.folder / f"{name}_logic.vvp"
     target.unlink(missing_ok=True)
     sources = [ROOT / "benches" / "loop_logic.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
     parameters = {"BAND": band, "PRESET_PS": round((BAND_SET - LOGIC_DELAY) * 1e12),
-                  "FIRST_EDGE_PS": round(first_edge * 1e12), "PERIOD_PS": round(REF_PERIOD * 1e12)}
+                  "FIRST_EDGE_PS": round(first_edge * 1e12), "PERIOD_PS": round(period * 1e12)}
     command = (["iverilog", "-g2012", "-o", target.name]
                + [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
                + [str(source) for source in sources])
@@ -296,7 +306,7 @@ def compile_logic(corner, name, band, first_edge):
     return target.name
 
 
-def logic_report(log, run_time):
+def logic_report(log, run_time, period=REF_PERIOD):
     """What the logic did in the closed loop, from the lines its wrapper prints each reference cycle."""
     cycles = []
     for line in log.splitlines():
@@ -309,7 +319,7 @@ def logic_report(log, run_time):
     if not cycles:
         raise blocks.SimulationFailed("the log has no logic line")
     times = [cycle[0] * 1e-12 for cycle in cycles]
-    if times[-1] < run_time - 1.5 * REF_PERIOD:
+    if times[-1] < run_time - 1.5 * period:
         raise blocks.SimulationFailed(f"the logic's last line is at {times[-1] * 1e9:.1f} ns, "
                                       f"short of the run's end at {run_time * 1e9:.1f} ns")
     released = [time for time, cycle in zip(times, cycles) if cycle[2] == 0]
@@ -427,21 +437,21 @@ wrdata first_edge.txt v(xpll.fb) v(xpll.ref)
                                   f"{DELAY_PROBE * 1e9:.0f} ns leaves room for the release: {edges}")
 
 
-def closed_loop(corner, band, previous, edge, delay, step, run_time):
+def closed_loop(corner, band, previous, edge, delay, step, run_time, period=REF_PERIOD):
     vdd = corner.vdd
     first_reference = edge - STEP
     enable = previous + ENABLE_CLEARANCE
-    release = enable - REF_PERIOD
-    high = REF_PERIOD / 2 - 50e-12
+    release = enable - period
+    high = period / 2 - 50e-12
 
     # The release and enable edges come from a second source in series, low once the steady clock starts
     points = ["0 0"]
     for moment in (release - delay, enable - delay):
         points += [f"{moment} 0", f"{moment + 50e-12} {vdd}", f"{moment + 50e-12 + high} {vdd}",
                    f"{moment + 100e-12 + high} 0"]
-    reference = f"pulse(0 {vdd} {first_reference - delay} 50p 50p {high} {REF_PERIOD})"
+    reference = f"pulse(0 {vdd} {first_reference - delay} 50p 50p {high} {period})"
     early = f"pwl({' '.join(points)})"
-    logic = compile_logic(corner, "loop", band, release - delay)
+    logic = compile_logic(corner, "loop", band, release - delay, period)
     extra = f""".save v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n)
 .tran {step} {run_time} 0 {step}
 .control
@@ -450,7 +460,7 @@ run
 wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n)
 .endc"""
     log = blocks.ngspice(corner, "loop", top(corner, band, reference, logic, extra, early))
-    logic_figures = logic_report(log, run_time)
+    logic_figures = logic_report(log, run_time, period)
     if logic_figures["logic_band_code"] != band:
         raise blocks.SimulationFailed(f"the logic drove band {logic_figures['logic_band_code']}, not the preset {band}")
     time, (reference_clock, feedback, vp, vi, reset) = phase_error.read_wrdata(corner.folder / "loop.txt", 5)
@@ -458,7 +468,7 @@ wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n
     # PFD released between the enable edge and its forerunner feedback edge
     references = phase_error.rising_edges(time, reference_clock, vdd / 2)
     feedbacks = phase_error.rising_edges(time, feedback, vdd / 2)
-    if len(references) < 3 or np.sum(references < first_reference - REF_PERIOD / 4) != 2:
+    if len(references) < 3 or np.sum(references < first_reference - period / 4) != 2:
         raise blocks.SimulationFailed("the loop's reference does not have exactly two edges before the first counted one")
     releases = phase_error.rising_edges(time, reset, vdd / 2)
     ahead = feedbacks[feedbacks < references[2]]
@@ -470,7 +480,7 @@ wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n
         raise blocks.SimulationFailed(f"the PFD's reset is released at {releases[0]:.4e} s, outside the window "
                                       f"that leaves the reference edge at {references[2]:.4e} s the first counted one")
 
-    errors = phase_error.phase_errors(references[2:], feedbacks, REF_PERIOD)
+    errors = phase_error.phase_errors(references[2:], feedbacks, period)
     deviation, mean = phase_error.settled(errors)
     result = {"step_ps": errors[0] * 1e12, "settled_error_ps": deviation * 1e12, "static_offset_ps": mean * 1e12}
 
@@ -483,6 +493,42 @@ wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n
     np.savetxt(corner.folder / "loop.txt", np.column_stack([part for values in columns for part in (thin, values)]),
                fmt="%.6e")
     return result, errors, state, {**logic_figures, **margins}
+
+
+def reference_period(frequency):
+    """Reference period of the closed loop for an open-loop frequency of `frequency` at release, s.
+
+    10 ns while the band's own residual is at least MOVED_RESIDUAL. Otherwise the reference moves in
+    REFERENCE_STEP steps, rounded away from 100 MHz, until the residual is at least MOVED_RESIDUAL with
+    the band's own sign (positive for an exact hit).
+    """
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise blocks.SimulationFailed(f"the open-loop frequency at release is {frequency!r}")
+    natural = frequency / F_TARGET - 1
+    if abs(natural) > FARTHEST_RESIDUAL:
+        raise blocks.SimulationFailed(f"the open-loop frequency at release is {natural * 100:+.2f}% off "
+                                      f"{F_TARGET / 1e9:g} GHz, further than any band the search keeps")
+    if abs(natural) >= MOVED_RESIDUAL:
+        return REF_PERIOD
+    sign = 1 if natural >= 0 else -1
+    exact = frequency / (DIVIDE * (1 + sign * MOVED_RESIDUAL)) / REFERENCE_STEP
+    steps = math.floor(exact) if sign > 0 else math.ceil(exact)
+    return 1 / (steps * REFERENCE_STEP)
+
+
+def release_residual(frequency, period):
+    """Relative error of the open-loop frequency at release against DIVIDE / period.
+
+    The run fails here if it is smaller than LEAST_RESIDUAL, since a dead integral path could then
+    pass the static offset's row.
+    """
+    if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(period) and period > 0):
+        raise blocks.SimulationFailed(f"no release residual from {frequency!r} Hz and a period of {period!r} s")
+    residual = frequency * period / DIVIDE - 1
+    if abs(residual) < LEAST_RESIDUAL:
+        raise blocks.SimulationFailed(f"the run would release vi with a residual of {residual * 100:+.3f}%, "
+                                      f"under the {LEAST_RESIDUAL * 100:g}% that exposes a dead integral path")
+    return residual
 
 
 def compare(parameters, errors, state, folder):
@@ -512,17 +558,26 @@ def main(arguments):
             gains = loop_model.gains(parameters)
             figures.update({"kvp_mhz_per_v": gains["kvp"] / 1e6, "kvi_mhz_per_v": gains["kvi"] / 1e6})
             previous, edge, delay, frequency = first_feedback_edge(corner, figures["band_code"], options.step)
+
+            # reference of the run, and the model on the same period and target
+            period = reference_period(frequency)
+            residual = release_residual(frequency, period)
+            run_parameters = dataclasses.replace(parameters, period=period, f_target=DIVIDE / period)
+
             result, errors, state, logic = closed_loop(corner, figures["band_code"], previous, edge, delay,
-                                                       options.step, LOOP_TIME)
-            deviation = parameters.oscillator.frequency(np.array([state["vp"]]), state["vi"])[0] / F_TARGET - 1
+                                                       options.step, LOOP_TIME, period)
+            deviation = (parameters.oscillator.frequency(np.array([state["vp"]]), state["vi"])[0]
+                         / run_parameters.f_target - 1)
             figures.update({
                 "step_ps": result["step_ps"], "settled_error_ps": result["settled_error_ps"],
                 "static_offset_ps": result["static_offset_ps"],
-                **compare(parameters, errors, state, corner.folder),
+                **compare(run_parameters, errors, state, corner.folder),
                 "vp_release_v": state["vp"], "vi_release_v": state["vi"],
-                "f_error_release_pct": (frequency / F_TARGET - 1) * 100,
+                "reference_mhz": 1e-6 / period, "reference_offset_khz": (1 / period - 1 / REF_PERIOD) / 1e3,
+                "f_error_natural_pct": (frequency / F_TARGET - 1) * 100,
+                "f_error_release_pct": residual * 100,
                 "model_f_error_release_pct": deviation * 100,
-                "run_us": len(errors) * REF_PERIOD * 1e6, "cycles": len(errors),
+                "run_us": len(errors) * period * 1e6, "cycles": len(errors),
                 "error_sum_ns": float(np.sum(errors)) * 1e9,
                 "drift_ps_per_cycle": phase_error.drift(errors) * 1e12,
                 "time_step_ps": options.step * 1e12,

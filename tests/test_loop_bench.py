@@ -151,3 +151,55 @@ def test_logic_that_never_releases_fails():
     held = logic_log().replace(" 0 1 7 ", " 1 0 7 ").replace(" 4 0 0 7 ", " 4 1 0 7 ")
     with pytest.raises(blocks.SimulationFailed):
         loop.logic_report(held, LOGIC_RUN)
+
+
+# REFERENCE AND RELEASE RESIDUAL
+def test_small_fast_residual_moves_the_reference_down():
+    period = loop.reference_period(3.2032e9)
+    assert 1 / period == pytest.approx(99.850e6, abs=1e-3)
+    assert loop.release_residual(3.2032e9, period) == pytest.approx(0.0025038, abs=1e-7)
+
+
+def test_small_slow_residual_moves_the_reference_up():
+    period = loop.reference_period(3.1968e9)
+    assert 1 / period == pytest.approx(100.151e6, abs=1e-3)
+    assert loop.release_residual(3.1968e9, period) == pytest.approx(-0.0025062, abs=1e-7)
+
+
+def test_exact_hit_takes_the_fast_sign():
+    period = loop.reference_period(3.2e9)
+    assert 1 / period == pytest.approx(99.750e6, abs=1e-3)
+    assert loop.release_residual(3.2e9, period) > 0
+
+
+@pytest.mark.parametrize("natural", [0.0042, -0.0042, 0.0025, -0.0025, 0.009, -0.009])
+def test_large_residual_keeps_100_mhz(natural):
+    frequency = 3.2e9 * (1 + natural)
+    assert loop.reference_period(frequency) == loop.REF_PERIOD
+    assert loop.release_residual(frequency, loop.REF_PERIOD) == pytest.approx(natural, rel=1e-9)
+
+
+@pytest.mark.parametrize("natural", [0.0024, 0.0019, 0.0011, 1e-6, -1e-6, -0.0009, -0.0019, -0.0024])
+def test_moved_residual_keeps_its_sign_and_reaches_a_quarter_percent(natural):
+    frequency = 3.2e9 * (1 + natural)
+    residual = loop.release_residual(frequency, loop.reference_period(frequency))
+    assert np.sign(residual) == np.sign(natural)
+    assert 0.0025 <= abs(residual) < 0.00251
+
+
+@pytest.mark.parametrize("natural", [0.0019, -0.0019, 0.0, 0.0005, -0.0005])
+def test_release_under_a_fifth_of_a_percent_fails(natural):
+    with pytest.raises(blocks.SimulationFailed):
+        loop.release_residual(3.2e9 * (1 + natural), loop.REF_PERIOD)
+
+
+@pytest.mark.parametrize("frequency", [float("nan"), float("inf"), 0.0, -3.2e9, 3.2e6, 3.2e12, 3.4e9, 3.0e9])
+def test_garbled_open_loop_frequency_fails(frequency):
+    with pytest.raises(blocks.SimulationFailed):
+        loop.reference_period(frequency)
+
+
+@pytest.mark.parametrize("period", [float("nan"), 0.0, -10e-9, float("inf")])
+def test_garbled_period_fails(period):
+    with pytest.raises(blocks.SimulationFailed):
+        loop.release_residual(3.2134e9, period)
