@@ -473,6 +473,119 @@ The present buffers raise the IP's power from 17.31 to 20.68 mW at tt (``power``
 ``divider_chain`` still divides to 100 MHz at tt, slow and fast, and ``loop_tran`` at slow with them
 settled to 9.43 ps with 11.1% model error in 975 CPU seconds (``signoff sim``, outside CI).
 
+Integral path and release residual
+----------------------------------
+
+``loop_tran`` releases vi from vmid on the band that the search keeps, so the oscillator starts off its
+target by that band's own residual at vmid. A loop whose integral pump delivers nothing can hold that
+residual only with a static phase offset, about 700 to 900 ps for each 1% in the model (review D1). The
+row ``lock_offset`` holds ``static_offset_ps`` within ±100 ps, so it sees a dead integral path only if
+the run releases with at least 0.2%.
+
+The bench takes the open-loop frequency from its pre-run (vi held at vmid, the PFD in reset, feedback
+edges from 10 to 42 ns) and picks the reference of the closed loop from it. With a residual of at least
+0.25% against 3.2 GHz the reference stays at 100 MHz. Otherwise it moves in 1 kHz steps, rounded away
+from 100 MHz, until the residual against 32 times the reference is 0.25% with the band's own sign. That
+is under half a band step, so the band never changes. The logic, the pairing of edges and the model all
+run on the same period and target, and the step stays feedback-late (review C12). The run stops before the
+closed loop if the residual would be under 0.2%, or if the frequency lies more than 5% off 3.2 GHz. The
+0.05% between the two limits covers the oscillator's drift over the pre-run: at tt the feedback period
+still grows from 9.954 to 9.961 ns between 12 and 42 ns, so the last period's residual is 0.39% against
+the 0.42% that the bench averages. ``loop_tran`` prints ``reference_mhz``, ``f_error_natural_pct``
+(against 3.2 GHz) and ``f_error_release_pct`` (against 32 times the reference).
+
+Runs through ``signoff sim``, schematic with the extracted divider and the RTL in the loop, one core a
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reference (MHz)
+     - Residual (%)
+     - static_offset_ps
+     - settled_error_ps
+     - model_error_pct
+     - CPU s
+   * - ``clean_tt``
+     - 100
+     - 0.421
+     - -24.27
+     - 4.39
+     - 9.74
+     - 1211
+   * - ``clean_slow_fast``, slow
+     - 100
+     - 0.323
+     - -42.80
+     - 9.81
+     - 10.92
+     - 927
+   * - ``clean_slow_fast``, fast
+     - 100
+     - 0.256
+     - -19.68
+     - 0.98
+     - 7.87
+     - 1255
+   * - ``moved_tt`` (a copy whose bench always moves the reference)
+     - 100.170
+     - 0.250
+     - -25.18
+     - 3.71
+     - 7.30
+     - 1295
+
+The moved run's static offset lies within 1 ps of the run at 0.42%, as a live integral path must give,
+and the logic's lock count stayed at 0 with no frequency alarm. At fast the band's own residual (0.256%)
+is close to the point where the reference moves, so a change to the tank's load can put that corner on
+a moved reference.
+
+- **KLU in the closed loop.** The first ``clean_tt`` and ``moved_tt`` runs stopped in the closed loop with
+  ``out of range for cosh`` in the proportional varactor and ``Timestep too small`` at node ``band0``,
+  at 646 and 56 ns, while the shared block deck put KLU on every deck. The closed loop stays on Sparse
+  (run time notes below), and both runs were repeated.
+
+**Planted fault.** ``tests/faults/integral_path_cut.patch`` wires the integral pump's output pin in the
+top level to a net that nothing else connects, in place of vi. Once the hold gate opens, vi floats on the
+filter capacitor and only the proportional path pulls the oscillator onto the reference. It reruns
+``loop_tran`` at three corners, so it is a make target outside CI (``make fault-integral-path``), which
+copies the tree, applies the patch, draws the divider, runs ``signoff sim`` at tt, slow and fast and
+prints sign-off's table. Its run (28 minutes on 3 cores) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residual (%)
+     - static_offset_ps
+     - settled_error_ps
+     - model_error_pct
+     - ``lock_offset``
+   * - tt
+     - 0.418
+     - -418.47
+     - 0.12
+     - 34.70
+     - missed
+   * - slow
+     - 0.323
+     - -373.42
+     - 0.15
+     - 28.76
+     - missed
+   * - fast
+     - 0.257
+     - -187.64
+     - 0.16
+     - 16.19
+     - missed
+
+The transistors hold 1000, 1160 and 730 ps of offset for each 1% of residual. ``lock_typical``,
+``lock_corners`` and ``lock_step`` are met with the fault, because a loop without integral action settles
+quickly and still, and ``model_agreement`` is missed at tt and slow but met at fast, as review D1 found
+with the model. At fast ``lock_offset`` alone catches the fault.
+
 Quadrature as four spacings
 ---------------------------
 
