@@ -242,7 +242,9 @@ Unlisted addresses read as zero. Control bits are cleared by reset.
    * - 0x3
      - THRESHOLD
      - read/write
-     - monitor threshold in counts of 1,024, default 3
+     - monitor threshold in counts of 1,024, default 3. ``freq_alarm`` sets when the window differs from
+       1,024 by at least the threshold and clears when it differs by at most the threshold less 3, so a
+       threshold under 3 holds the alarm until the next search or reset
    * - 0x4
      - MONITOR
      - read

@@ -6,9 +6,12 @@ finding below was worked by hand on a concrete case, and the plan was changed fo
 the plan gave the cases S1 to S3, which were taken into the design with the closed loop on transistors.
 The first transistor cut was then reviewed by reading its netlists and waveforms (C1 to C12), and the
 change that feeds the pumps from the oscillator's self-biased reference was reviewed by a reviewer who had
-only the specification, the plan and the change, by hand calculation (P1 to P6). Where the part that
-carries the test is not built yet, the table says so, and the case stands in ``signoff/pending`` with the
-rule that the part must follow.
+only the specification, the plan and the change, by hand calculation (P1 to P6). The second landing
+was reviewed by reading its netlists, model and CI results, with a clean-clone CI run, a logic testbench
+kept apart from the project and three schematic mismatch samples of the divider (D1 to D5), and the plan's
+changes for the loop-gain calibration and the duty-cycle monitor were reviewed before design work (D6 to
+D10). Where the part that carries the test is not built yet, the table says so, and the case stands in
+``signoff/pending`` with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +232,82 @@ rule that the part must follow.
      - ``make pump-supply-offset`` runs ``pump`` at tt and slow on one supply and with ``vdd_cp`` 10 mV
        under ``vdd_bias``, outside CI: mismatch 0.190 and 0.581% on one supply against 0.192 and 0.747%
        with the offset, and the spur -60.09 and -59.49 dBc against -60.04 and -59.48 dBc (design notes).
+   * - D1
+     - A loop whose integral path is dead passed every closed-loop row at fast, because nothing bounded
+       the static offset and the release residual (0.27% there) was small.
+     - high
+     - The row ``lock_offset`` holds ``static_offset_ps`` within ±100 ps at tt, slow and fast. The run
+       releases vi with a residual of at least 0.2%, and where the band's own residual at vmid is smaller
+       the reference moves off 100 MHz until it is 0.25%, with the model on the same reference.
+     - ``loop_tran`` prints ``f_error_release_pct`` and ``static_offset_ps`` at every corner. The planted
+       fault ``tests/faults/integral_path_cut.patch`` cuts the integral pump from vi, and ``make
+       fault-integral-path`` runs ``loop_tran`` on it at the three corners outside CI: -418.5, -373.4 and
+       -187.6 ps at tt, slow and fast, so ``lock_offset`` is missed at every corner (design notes).
+   * - D2
+     - The jitter sum had no term for the noise of vcm, and its divider and PFD term was an assumed floor.
+     - medium
+     - Not fixed yet. The filtered vcm, its ``.noise`` term and the divider chain's and PFD's jitter from
+       ``.noise`` at their switching edges come with the loop-gain calibration.
+     - Open, listed as ``jitter-sources`` in ``signoff/pending``.
+   * - D3
+     - ``error_deg`` judged the rising edges of I and Q alone, so a duty-cycle error was never seen, and
+       mismatch was drawn at tt alone.
+     - medium
+     - ``error_deg`` is the worst of the four quarter-period spacings of ``out_i_p`` and ``out_q_p``, taken
+       single-ended at half the supply, with its sign. The row ``quadrature_mismatch_corners`` draws 20
+       samples at slow and at fast. The output buffers' first inverters are biased from a replica of their
+       trip point, which removed a duty-cycle error of up to 5° that the new figure exposed. The mismatch
+       rows are still missed (attempts 4 to 6 in the design notes), so they stand in ``signoff/pending``.
+     - ``tests/test_quadrature_error.py`` (a known duty-cycle error on one rail, the worst spacing in both
+       orders), and the rows ``quadrature``, ``quadrature_corners`` and ``quadrature_mismatch_corners``:
+       QUADRATURE_FIGURES.
+   * - D4
+     - Uncalibrated, the bandwidth leaves 1.5 to 2.5 MHz at two crossings of the specification's ranges,
+       and a trim found at one temperature would not hold at the other.
+     - high
+     - Not fixed yet. The crossings ``ss_cold`` and ``ff_hot`` are corners of the limits file, and the
+       loop-gain calibration with the pump reference's temperature slope is the fix.
+     - The rows ``bandwidth_crossings``, ``phase_margin_crossings``, ``lock_time_crossings`` and
+       ``bandwidth_drift`` run in CI at both crossings. CROSSING_FIGURES
+   * - D5
+     - The oscillator holds 1.95 V across thin oxide at fast, continuously, against the kit's 2.071 V for
+       100 ns.
+     - low
+     - None required by the rows. The bank's off-state level or the swing at fast is lowered when either
+       is changed for another reason.
+     - ``vco_range`` prints ``oxide_max_v`` at every corner, held by ``oxide_stress``: OXIDE_FIGURES.
+   * - D6
+     - A trim floor of 0.6 times the nominal current leaves ff_hot 0.5% of margin, so one count of error
+       sets ``cal_fail`` on a good part.
+     - high
+     - Not fixed yet. The trim comes with the loop-gain calibration, spanning 0.45 to 1.6 times nominal,
+       saturating at its end codes and setting ``cal_fail`` only 20% past them.
+     - Open, listed as ``loop-gain-calibration`` in ``signoff/pending``.
+   * - D7
+     - 12-bit counters saturate on 4,096-cycle windows, and a step from VDD over poly moves with the
+       supply, so one count would be 5% of the gain.
+     - medium
+     - Not fixed yet. 16,384-cycle windows with 15-bit counters, and a step made from the pump's own
+       current into R, come with the loop-gain calibration.
+     - Open, listed as ``loop-gain-calibration`` in ``signoff/pending``.
+   * - D8
+     - A duty-cycle monitor that compares the two rails of a pair cannot see an error common to both.
+     - high
+     - Not fixed yet. Each output is low-passed and compared alone with VDD·(0.5 ± 0.02), with the
+       comparator's inputs swapped on alternate slots. It comes with the duty-cycle monitor.
+     - Open, listed as ``duty_monitor`` and the four duty rows in ``signoff/pending``.
+   * - D9
+     - The CI run exceeded its CPU budget before the new rows, and ``loop_tran`` started last.
+     - medium
+     - The locked file lists the closed-loop rows first and the configuration's benches follow the rows,
+       so ``loop_tran`` starts at once. Every bench prints ``cpu_seconds``. CPU_FIX
+     - The CI log and the table of CPU seconds in the design notes: CPU_FIGURES.
+   * - D10
+     - ``freq_alarm`` toggled 3 to 6 times in 10,000 cycles at exactly two counts of error with ±20 ps of
+       edge jitter, because it cleared two counts below its set point.
+     - medium
+     - The alarm clears three counts inside the threshold. A threshold under 3 leaves no clear band, so
+       the alarm then holds until the next search or reset.
+     - Logic bench case ``alarm_two_counts`` (10,000 cycles at exactly two counts, ±20 ps of jitter from a
+       fixed seed, fails on any toggle after the first set). The planted fault
+       ``monitor_no_hysteresis.patch`` fails it and ``alarm_no_chatter``.
