@@ -121,6 +121,7 @@ def main():
         print(f"{'PASS' if case['passed'] else 'FAIL'} {name}: {case['detail']}")
     for name, value in figures(cases, unknown).items():
         print(f"{name} = {value:g}")
+    print(f"cpu_seconds = {sum(os.times()[:4]):.1f}")
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ make ci
 
 The project needs `ngspice` (45) with its `d_cosim` model and Icarus's `ivlng` library, Yosys with `read_slang` and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (for the logic's flow), Magic and Netgen (which `signoff` runs for DRC, LVS and the extraction), Icarus Verilog (`iverilog` and `vvp`, 13 here), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, pytest, cocotb 2.1 for the logic bench, matplotlib for the plots, klayout for the divider's layout script), and the sign-off command `signoff`, which judges every figure against the specification. `PYTHON_EXE` names the Python that has the `klayout` module when `python3` does not. Only a last line of `SIGNOFF PASS` from `signoff run` means the IP is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout. Outside CI, `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs each block's shortest bench at the five crossings (`make crossing-vco-range-c` and `make crossing-loop-d` rerun the two cases that failed there and were mended), and `make pump-supply-offset` runs the pump bench with the two supplies 10 mV apart.
+While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout. Outside CI, `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs each block's shortest bench at the five crossings (`make crossing-vco-range-c` and `make crossing-loop-d` rerun the two cases that failed there and were mended), `make pump-supply-offset` runs the pump bench with the two supplies 10 mV apart, and `make fault-integral-path` runs `loop_tran` at tt, slow and fast on a copy of the tree whose integral pump is cut from vi (about 28 minutes on 3 cores), which must miss the static offset's row at every corner.
 
 ## Layout of the tree
 
