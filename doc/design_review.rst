@@ -259,8 +259,9 @@ D10). Where the part that carries the test is not built yet, the table says so, 
        trip point, which removed a duty-cycle error of up to 5° that the new figure exposed. The mismatch
        rows are still missed (attempts 4 to 6 in the design notes), so they stand in ``signoff/pending``.
      - ``tests/test_quadrature_error.py`` (a known duty-cycle error on one rail, the worst spacing in both
-       orders), and the rows ``quadrature``, ``quadrature_corners`` and ``quadrature_mismatch_corners``:
-       QUADRATURE_FIGURES.
+       orders), and the rows ``quadrature``, ``quadrature_corners`` and ``quadrature_mismatch_corners``.
+       In the CI run of 2026-12-23 the mismatch rows gave -6.60/+7.12° at tt, -7.64/+9.04° at slow and
+       -5.25/+6.77° at fast (missed), and the row without mismatch +0.68, +0.84 and +1.17° (met).
    * - D4
      - Uncalibrated, the bandwidth leaves 1.5 to 2.5 MHz at two crossings of the specification's ranges,
        and a trim found at one temperature would not hold at the other.
@@ -268,14 +269,17 @@ D10). Where the part that carries the test is not built yet, the table says so, 
      - Not fixed yet. The crossings ``ss_cold`` and ``ff_hot`` are corners of the limits file, and the
        loop-gain calibration with the pump reference's temperature slope is the fix.
      - The rows ``bandwidth_crossings``, ``phase_margin_crossings``, ``lock_time_crossings`` and
-       ``bandwidth_drift`` run in CI at both crossings. CROSSING_FIGURES
+       ``bandwidth_drift`` run in CI at both crossings. In the CI run of 2026-12-23 the uncalibrated
+       bandwidth was 1.440 MHz at ss_cold and 3.308 MHz at ff_hot (missed), the phase margin 70.4 and
+       62.4° and the lock time 2.15 and 2.64 us (met), and ``bandwidth_drift_mhz`` is not printed yet.
    * - D5
      - The oscillator holds 1.95 V across thin oxide at fast, continuously, against the kit's 2.071 V for
        100 ns.
      - low
      - None required by the rows. The bank's off-state level or the swing at fast is lowered when either
        is changed for another reason.
-     - ``vco_range`` prints ``oxide_max_v`` at every corner, held by ``oxide_stress``: OXIDE_FIGURES.
+     - ``vco_range`` prints ``oxide_max_v`` at every corner, held by ``oxide_stress``: 1.875, 1.813 and 1.948 V at tt,
+       slow and fast in the CI run of 2026-12-23.
    * - D6
      - A trim floor of 0.6 times the nominal current leaves ff_hot 0.5% of margin, so one count of error
        sets ``cal_fail`` on a good part.
