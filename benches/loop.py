@@ -546,6 +546,8 @@ def main(arguments):
     parser.add_argument("--transistors", action="store_true", help="go on to the closed loop on transistors")
     parser.add_argument("--step", type=float, default=MAX_STEP, help="largest time step of curves and loop, s")
     parser.add_argument("--band", type=int, choices=range(blocks.BANDS), help="this band, not the search's")
+    parser.add_argument("--no-jitter-at", default="", metavar="CORNERS",
+                        help="comma-separated corners whose rows need no jitter estimate, skipped there")
     options = parser.parse_args(arguments)
     if not 1e-12 <= options.step <= 25e-12:
         parser.error("--step must lie between 1 and 25 ps")
@@ -584,7 +586,8 @@ def main(arguments):
                 **logic})
         else:
             figures.update(model_figures(parameters))
-            figures.update(jitter_figures(corner, parameters, figures["band_code"], figures["vi_lock_v"]))
+            if corner.name not in options.no_jitter_at.split(","):
+                figures.update(jitter_figures(corner, parameters, figures["band_code"], figures["vi_lock_v"]))
     except (blocks.SimulationFailed, phase_error.WaveformError, ValueError) as error:
         print(f"loop failed: {error}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ import phase_error  # noqa: E402
 F_NOMINAL = 3.2e9
 STEPS_PER_CYCLE = 200
 NOMINAL_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
-KICKS = 24                 # 32 gave an ISF rms 0.4% and the phase noise at 1 MHz 0.08 dB apart, at tt
+KICKS = 20                 # 32, 24 and 20 kicks gave 0.653, 0.648 and 0.646 ps of jitter at tt
 KICK_SPACING = 8           # tank cycles from one kick to the next
 KICK_CHARGE = 5e-15        # C, halving it moved no ISF sample by more than 2% of the peak
 KICK_WIDTH = 8e-12         # base of the triangular current pulse

@@ -91,7 +91,9 @@ save p n ip in vp vi vcm vmid vdd b0 b1 b2 b3 vvpstep#branch vvistep#branch vsup
 save xbank.a0 xbank.c0 xbank.a1 xbank.c1 xbank.a2 xbank.c2 xbank.a3 xbank.c3
 save xvco.tail xvco.vi_well xvco.vp_well
 
-* Each run starts up in the first 6 ns (6.25 ps steps) and is then measured over 16 cycles.
+* Each run starts up in the first 6 ns (6.25 ps steps) and is then measured over 8 cycles. Against 16
+* cycles at tt that moved the band edges and the least overlap by at most 0.4 MHz, and the printed Kvi
+* and vi port capacitance by 3.5%.
 * A run whose crossings are not found counts as a failure and its figures are left unprinted.
 let vddv = @vsup[dc]
 
@@ -148,22 +150,22 @@ while code < 16
     alterparam viset = $&vnow
     alterparam vioff = $&voff
     reset
-    tran 6.25p 12.5n 0 6.25p
+    tran 6.25p 10n 0 6.25p
     let vd = v(p) - v(n)
     let vc = (v(p) + v(n))/2
     let ta = 0
     let tb = 0
     meas tran ta when vd=0 rise=1 td=6n
-    meas tran tb when vd=0 rise=17 td=6n
+    meas tran tb when vd=0 rise=9 td=6n
     let vdiv = v(ip) - v(in)
     let da = 0
     let db = 0
     meas tran da when vdiv=0 rise=1 td=6n
-    meas tran db when vdiv=0 rise=8 td=6n
+    meas tran db when vdiv=0 rise=4 td=6n
     let good = (ta gt 0) & (tb gt ta)
     let dgood = 0
     if (da gt 0) & (db gt da)
-      let dgood = abs(7*(tb - ta)/(16*(db - da)) - 0.5) lt 0.01
+      let dgood = abs(3*(tb - ta)/(8*(db - da)) - 0.5) lt 0.01
     end
 
     * gate to drain and gate to source of every bank switch, core device and varactor
@@ -218,7 +220,7 @@ while code < 16
     let oxmax = 0
     let jnmin = 0
     if good
-      let fr = 16/(tb - ta)
+      let fr = 8/(tb - ta)
       meas tran vmax max vd from=$&ta to=$&tb
       meas tran vmin min vd from=$&ta to=$&tb
       meas tran vcavg avg vc from=$&ta to=$&tb
@@ -384,16 +386,16 @@ while (s < 4) & (lockfail eq 0)
   alterparam viset = $&vnew
   alterparam vioff = $&voff
   reset
-  tran 6.25p 12.5n 0 6.25p
+  tran 6.25p 10n 0 6.25p
   let vd = v(p) - v(n)
   let ta = 0
   let tb = 0
   meas tran ta when vd=0 rise=1 td=6n
-  meas tran tb when vd=0 rise=17 td=6n
+  meas tran tb when vd=0 rise=9 td=6n
   let good = (ta gt 0) & (tb gt ta)
   let fr = 0
   if good
-    let fr = 16/(tb - ta)
+    let fr = 8/(tb - ta)
   end
   set tp = $curplot
   set r_good = $&good
@@ -450,7 +452,7 @@ while m < 4
     alterparam vistep = $&step
   end
   reset
-  tran 6.25p 12.5n 0 6.25p
+  tran 6.25p 10n 0 6.25p
   let vd = v(p) - v(n)
   if m lt 2
     let qport = -integ(vvpstep#branch)
@@ -460,12 +462,12 @@ while m < 4
   let ta = 0
   let tb = 0
   meas tran ta when vd=0 rise=1 td=6n
-  meas tran tb when vd=0 rise=17 td=6n
+  meas tran tb when vd=0 rise=9 td=6n
   let good = (ta gt 0) & (tb gt ta)
   let fr = 0
   let qavg = 0
   if good
-    let fr = 16/(tb - ta)
+    let fr = 8/(tb - ta)
     meas tran qavg avg qport from=$&ta to=$&tb
   end
   set tp = $curplot

@@ -41,7 +41,10 @@ def test_isf_matches_the_known_shift_at_each_phase():
     time, quiet, kicked, kicks, phase_at_kick = synthetic_runs()
     phases, isf, period = noise_sources.isf_from_runs(time, quiet, kicked, kicks, CHARGE)
     assert period == pytest.approx(PERIOD, rel=1e-6)
-    assert np.allclose(phases, np.sort(phase_at_kick), atol=2e-3)
+    # circular distance, because a kick that lands on the cycle's start can read as 0 or 2 pi
+    distance = np.abs(np.angle(np.exp(1j * (phases[:, None] - phase_at_kick[None, :]))))
+    assert len(phases) == len(phase_at_kick)
+    assert np.all(distance.min(axis=1) < 2e-3) and np.all(distance.min(axis=0) < 2e-3)
     assert np.allclose(isf, known_isf(phases), rtol=0, atol=0.01 * 1.2e12)
 
 
