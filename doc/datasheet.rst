@@ -467,25 +467,25 @@ Loop
      - ``loop``
      - CI
    * - Frequency of the lock band at vmid (GHz)
-     - 3.2005 (fast)
-     - 3.2098
-     - 3.2098 (tt)
+     - 3.2003 (fast)
+     - 3.2095
+     - 3.2096 (slow)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Kvp at vcm (MHz/V)
      - 75.9 (slow)
-     - 101.8
-     - 130.6 (fast)
+     - 102.5
+     - 128.0 (fast)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Kvi at the lock vi (MHz/V)
      - 152.3 (slow)
-     - 201.4
-     - 259.3 (fast)
+     - 199.4
+     - 258.9 (fast)
      -
      - schematic with extracted divider
      - ``loop``
@@ -500,15 +500,15 @@ Loop
      - CI
    * - Capacitance at vp (fF)
      - 715 (slow)
-     - 752
-     - 787 (fast)
+     - 751
+     - 788 (fast)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Capacitance at vi (fF)
      - 4441 (fast)
-     - 4757
+     - 4755
      - 5065 (slow)
      -
      - schematic with extracted divider
@@ -516,15 +516,15 @@ Loop
      - CI
    * - Open-loop bandwidth (MHz)
      - 1.865 (slow)
-     - 2.060
-     - 2.326 (fast)
+     - 2.072
+     - 2.285 (fast)
      - 1.5 to 2.5
      - model
      - ``loop``
      - CI
    * - Phase margin (deg)
-     - 68.5 (fast)
-     - 69.7
+     - 68.4 (fast)
+     - 69.9
      - 70.6 (slow)
      - at least 55
      - model
@@ -532,14 +532,14 @@ Loop
      - CI
    * - Closed-loop -3 dB frequency (MHz)
      - 2.61 (slow)
-     - 2.92
-     - 3.34 (fast)
+     - 2.93
+     - 3.28 (fast)
      -
      - model
      - ``loop``
      - CI
    * - Lock after band search (us)
-     - 1.28 (fast)
+     - 1.27 (fast)
      - 1.75
      - 2.67 (slow)
      - at most 10
@@ -554,8 +554,6 @@ Loop
      - model
      - ``loop``
      - CI
-
-At slow the lock band runs at 3.2096 GHz at vmid.
 
 The lock time is the time for the loop to settle within 50 ps of its locked offset after vi is released,
 the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral
@@ -580,32 +578,32 @@ Noise and spurs
      - Bench
      - Run
    * - Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)
-     - 0.572 (fast)
-     - 0.653
-     - 0.653 (tt)
+     - 0.573 (fast)
+     - 0.648
+     - 0.648 (tt)
      - at most 1.5 at tt (stretch 1.2)
      - model
      - ``loop``
      - CI
    * - of it oscillator (ps)
-     - 0.314 (slow)
-     - 0.434
-     - 0.434 (tt)
+     - 0.309 (slow)
+     - 0.428
+     - 0.428 (tt)
      -
      - model
      - ``loop``
      - CI
    * - of it proportional pump (ps)
-     - 0.279 (fast)
-     - 0.303
+     - 0.276 (fast)
+     - 0.304
      - 0.328 (slow)
      -
      - model
      - ``loop``
      - CI
    * - of it integral pump (ps)
-     - 0.320 (fast)
-     - 0.346
+     - 0.323 (fast)
+     - 0.343
      - 0.378 (slow)
      -
      - model
@@ -613,8 +611,8 @@ Noise and spurs
      - CI
    * - of it filter resistor (ps)
      - 0.080 (slow)
-     - 0.082
-     - 0.082 (tt, fast)
+     - 0.083
+     - 0.083 (tt)
      -
      - model
      - ``loop``
@@ -653,22 +651,23 @@ Noise and spurs
      - pump sweep
 
 The jitter is an estimate from simulated sensitivities and device noise. The oscillator's impulse
-sensitivity function comes from 32 charge kicks in one transient and its sources from ``.noise`` at 16
+sensitivity function comes from 24 charge kicks in one transient and its sources from ``.noise`` at 16
 bias points of its cycle. The pumps' ``.noise`` is weighted by their on-time at lock. The divider and PFD
 floor is an assumed -153 dBc/Hz at the input, and the reference is a crystal profile (-140 dBc/Hz at
 10 kHz, -155 dBc/Hz floor). ngspice runs are noiseless in transient, so no transient's jitter is reported
 as random jitter.
 
-At slow the jitter is 0.610 ps rms and the spur at 1.6 GHz is -65.5 dBc. At fast the oscillator
-contributes 0.344 ps.
+At slow the jitter is 0.608 ps rms and the spur at 1.6 GHz is -65.5 dBc. At fast the oscillator
+contributes 0.346 ps. At the crossing corners the jitter is 1.036 ps at ss_cold (0.878 ps of it the
+oscillator) and 0.593 ps at ff_hot (CI run); no row judges it there.
 
-The pump bench judges the spur at slow alone. The CI run gives the same -59.5 dBc at slow as the pump
-sweep.
+The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slow, the pump sweep's
+-59.5 dBc.
 
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at tt, an estimate (``loop``, model, CI run). Its total integrates to
-   0.653 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
+   0.648 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
    ``make plots``.
 
 Charge pumps
@@ -732,6 +731,12 @@ and 795 ps reset pulse at slow.
 Quadrature
 ----------
 
+The quadrature error is the worst of the four quarter-period spacings of the outputs, with its sign:
+rising ``out_i_p`` to rising ``out_q_p``, then to falling ``out_i_p``, to falling ``out_q_p`` and back to
+rising ``out_i_p``, each as a delay times 360° over the output period, less 90°, averaged over 6 output
+cycles. The rails are read single-ended at half the supply, so a duty-cycle error counts. The divider's own
+error is the same figure at its differential outputs, from the same run.
+
 .. list-table::
    :header-rows: 1
 
@@ -744,31 +749,61 @@ Quadrature
      - Bench
      - Run
    * - Error without mismatch at the CMOS outputs (deg)
-     - -0.35 (slow)
-     - -0.32
-     - -0.27 (fast)
+     - +0.68 (tt)
+     - +0.68
+     - +1.17 (fast)
      - within ±3
      - schematic with extracted divider
      - ``quadrature``
      - CI
+   * - Divider's own error without mismatch (deg)
+     - -0.32 (tt)
+     - -0.32
+     - +0.38 (slow)
+     -
+     - schematic with extracted divider
+     - ``quadrature``
+     - CI
    * - Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)
-     -
-     - -0.67, 0.96
-     -
+     - +0.26, 2.29 (tt)
+     - +0.26, 2.29
+     - +0.70, 2.78 (slow)
      -
      - schematic with extracted divider
      - ``quadrature``
      - CI
    * - Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)
+     - -7.64, +9.04 (slow)
+     - -6.60, +7.12
+     - -5.25, +6.77 (fast)
+     - within ±3, not met
+     - schematic with extracted divider
+     - ``quadrature``
+     - CI
+   * - Divider's own error under mismatch, mean and sigma (deg)
+     - -0.33, 1.15 (slow)
+     - -0.04, 1.21
+     - +0.07, 1.44 (fast)
      -
-     - -3.54, +2.20
+     - schematic with extracted divider
+     - ``quadrature``
+     - CI
+   * - Divider's own error under mismatch, mean less and plus 3 sigma (deg)
+     - -3.78, +3.12 (slow)
+     - -3.67, +3.59
+     - -4.24, +4.39 (fast)
      -
-     - within ±3 at tt, not met
      - schematic with extracted divider
      - ``quadrature``
      - CI
 
-The quadrature row under mismatch misses because the output buffers pass on the divider's own mismatch.
+Without mismatch the error is +0.84° at slow and the divider's own -0.28° at fast. At fast the outputs'
+mean and sigma are +0.76 and 2.00°.
+
+The mismatch rows are not met. The spacings' sigma is 1.0 to 1.7° at the outputs, and the worst of the
+four, whose sign flips from sample to sample, has about twice that. The divider and the output buffers'
+first inverters contribute about equally (design notes). The drawn divider meets its own row at its own
+outputs, loaded by the buffers (-2.42 and +2.24°, extracted layout, CI divider run).
 
 Closed loop on transistors
 --------------------------
@@ -779,8 +814,11 @@ logic of ``rtl/`` acting on it: ngspice runs the RTL in Icarus through ``d_cosim
 kit buffers. The band search is skipped by a preset, the state after a restart with manual band and the
 band that the search would keep, so vi is held at vmid while the tank starts. The sequencer releases
 ``vi_hold`` on one reference edge and raises ``cp_en`` on the next, and the first counted reference
-edge comes 1.1 ns ahead of its feedback edge. The run lasts 1.48 us. The model is started from the same
-state.
+edge comes 1.1 ns ahead of its feedback edge. The run lasts 1.47 us. The model is started from the same
+state. The run releases vi with a frequency error of at least 0.2%, so that a dead integral path would
+hold a static offset well past ±100 ps. Where the band's own error at vmid is under 0.25% the reference
+moves off 100 MHz in 1 kHz steps until the error is 0.25%, and the model runs on the same reference. In
+the CI run every corner kept 100 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -794,55 +832,55 @@ state.
      - Bench
      - Run
    * - Initial phase step (ps)
-     - 1095.5 (fast)
-     - 1097.7
-     - 1098.8 (slow)
+     - 1095.4 (fast)
+     - 1097.1
+     - 1099.0 (slow)
      - at least 1000
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Settled phase error (ps)
-     - 0.72 (fast)
-     - 4.39
-     - 9.68 (slow)
+     - 0.98 (fast)
+     - 5.19
+     - 9.81 (slow)
      - at most 50
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Static offset at the end (ps)
-     - -42.7 (slow)
-     - -24.3
-     - -19.1 (fast)
-     -
+     - -42.8 (slow)
+     - -25.1
+     - -19.7 (fast)
+     - within ±100
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Static offset at the end (ps)
-     - -67.7 (slow)
-     - -43.1
-     - -27.5 (fast)
+     - -67.8 (slow)
+     - -44.1
+     - -27.7 (fast)
      -
      - model
      - ``loop_tran``
      - CI
    * - Frequency error at release (%)
-     - 0.269 (fast)
-     - 0.421
-     - 0.421 (tt)
+     - 0.256 (fast)
+     - 0.418
+     - 0.418 (tt)
      -
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Largest gap between model and transistors (% of the step)
      - 7.9 (fast)
-     - 9.7
-     - 11.0 (slow)
+     - 9.3
+     - 10.9 (slow)
      - at most 20
      - model and schematic with extracted divider
      - ``loop_tran``
      - CI
 
-At slow the frequency error at release is 0.321%.
+At slow the frequency error at release is 0.323%.
 
 The logic's own figures in the same runs (``loop_tran`` at tt, slow and fast, CI run). The
 specification sets no limit on them; on a locked loop the count stays within ±1, since ``locked``
@@ -876,8 +914,8 @@ itself needs 768 cycles, and the bench fails unless the reset release comes afte
      - ``loop_tran``
      - CI
    * - PFD reset release after the edge that raises ``cp_en`` (ps)
-     - 229 (fast)
-     - 252
+     - 238 (fast)
+     - 250
      - 297 (slow)
      -
      - schematic with extracted divider and RTL
@@ -898,25 +936,7 @@ cycles, and that mean is the static offset.
    phase error by reference cycle and the two control voltages, drawn by ``doc/plots.py`` through
    ``make plots``.
 
-The CI run took these CPU seconds for one corner, one thread each, with other runs beside them. Each
-run's wall time was close to its CPU time, so ``loop_tran`` at fast (27.7 minutes) came within 2.3
-minutes of its 30.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - tt
-     - slow
-     - fast
-   * - ``loop``
-     - 595
-     - 562
-     - 736
-   * - ``loop_tran``
-     - 1442
-     - 1330
-     - 1659
+The CPU seconds of every bench in the CI run are in the run time table under Runs.
 
 Power
 -----
@@ -934,7 +954,7 @@ Power
      - Run
    * - Power of the analog blocks (mW)
      -
-     - 20.68
+     - 20.69
      -
      - at most 36 at tt
      - schematic with extracted divider
@@ -952,15 +972,15 @@ share at tt.
    * - Oscillator and bank (``vdd_osc``)
      - 5.82
    * - CML divider and output buffers with their loads (``vdd_div``)
-     - 11.22
+     - 11.23
    * - Feedback divider, reference and feedback buffers (``vdd_fb``)
      - 0.18
    * - PFD, pumps and filter (``vdd_cp``)
-     - 1.46
+     - 1.45
    * - Bias, with the currents it delivers (``vdd_bias``)
      - 2.00
    * - Total
-     - 20.68
+     - 20.69
 
 Logic
 -----
@@ -1046,17 +1066,17 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - Bench
      - Run
    * - Setup slack, worst of slow and fast, derated (ns)
-     - 0.385 (slow)
+     - 0.535 (slow)
      -
-     - 3.635 (fast)
+     - 3.639 (fast)
      - at least 0
      - flow
      - ``flow``
      - CI
    * - Hold slack, worst of slow and fast, derated (ns)
-     - 0.108 (fast)
+     - 0.083 (fast)
      -
-     - 0.287 (slow)
+     - 0.253 (slow)
      - at least 0
      - flow
      - ``flow``
@@ -1071,7 +1091,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - CI
    * - Standard cells
      -
-     - 2,223
+     - 2,230
      -
      -
      - flow
@@ -1079,7 +1099,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - CI
    * - Cell area (um²)
      -
-     - 22,740
+     - 22,650
      -
      -
      - flow
@@ -1087,7 +1107,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - CI
    * - Die area (um²)
      -
-     - 52,980
+     - 52,820
      -
      -
      - flow
@@ -1193,7 +1213,52 @@ crossing that gave each. The design notes give every crossing's figure.
      - crossings
 
 The bandwidth misses at A, B, D and E, as review P1 foresaw, and a calibration of the loop gain after
-the band search is the fix, which stands in ``signoff/pending``.
+the band search is the fix, which stands in ``signoff/pending``. These crossing runs were made on the
+circuits and benches before the output buffers' replica bias, the four-spacing quadrature figure and the
+ISF of 24 kicks, and were not repeated.
+
+Two crossings are corners of sign-off for the loop-gain rows: ss_cold (ss, 1.71 V, -40 °C, high
+resistors and capacitors, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high ones, Q 10). The CI run gives, from
+the loop bench (model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Status
+   * - Open-loop bandwidth, uncalibrated (MHz)
+     - 1.440
+     - 3.308
+     - 1.5 to 2.5
+     - missed, pending the loop-gain calibration
+   * - Phase margin (deg)
+     - 70.4
+     - 62.4
+     - at least 55
+     - met
+   * - Lock after band search (us)
+     - 2.15
+     - 2.64
+     - at most 10
+     - met
+   * - Bandwidth at the other end of the temperature range (MHz)
+     -
+     -
+     - 1.5 to 2.5
+     - not printed yet, pending the loop-gain calibration
+   * - Kvp at vcm (MHz/V)
+     - 88.8
+     - 139.3
+     -
+     -
+   * - Proportional pump current (uA)
+     - 146.6
+     - 203.4
+     -
+     -
 
 Planted faults
 --------------
