@@ -330,12 +330,14 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    * - Run
      - What was run
    * - CI
-     - ``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone on 2026-12-22, with the logic
-       in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 22 of
-       its 23 rows met (the flow's run took 557 s). Its power, quadrature, reference spur and jitter
-       figures are the same to the digits shown as in the CI run before it, on the same circuits
+     - ``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on
+       2026-12-23, with the logic in the closed loop, the flow and the three planted faults, which ended in
+       SIGNOFF OPEN with 25 of its 33 items met and the other 8 on ``signoff/pending``
    * - CI divider
      - ``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS
+   * - integral fault
+     - ``make fault-integral-path`` on 2026-12-22, ``loop_tran`` at tt, slow and fast on a copy with the
+       integral pump cut from vi
    * - pump sweep
      - ``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider
        was drawn
@@ -347,6 +349,12 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    * - logic loop
      - ``signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22 with the logic
        in the loop
+
+The CI run took 37 min 40 s of wall time on 8 cores and 178.6 CPU minutes, summed over every run of both
+configurations, within the 200 that a 2-core machine can finish inside CI's 120 minutes. The aim of 30
+minutes of wall time is missed because one corner of the closed loop on transistors (``loop_tran``) takes
+15 to 21 minutes by itself, and the planted faults rerun their rows for another 14 minutes once the clean
+rows are judged. The design notes give every bench's CPU seconds.
 
 In the tables below Typ is the tt figure, and Min and Max are the extremes over tt, slow and fast with
 the corner that gave each. Where tt is itself an extreme, the figure of the third corner is given below
@@ -383,9 +391,9 @@ Oscillator and tuning
      - ``vco_range``
      - CI
    * - Least overlap of adjacent bands (MHz)
-     - 67.6 (slow)
-     - 129.7
-     - 177.6 (fast)
+     - 67.5 (slow)
+     - 129.3
+     - 177.7 (fast)
      - at least 0
      - schematic with extracted divider
      - ``vco_range``
@@ -417,7 +425,7 @@ Oscillator and tuning
    * - Tank common mode (V)
      - 0.873 (slow)
      - 0.984
-     - 1.124 (fast)
+     - 1.123 (fast)
      -
      - schematic with extracted divider
      - ``vco_range``
@@ -578,17 +586,17 @@ Noise and spurs
      - Bench
      - Run
    * - Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)
-     - 0.573 (fast)
-     - 0.648
-     - 0.648 (tt)
+     - 0.572 (fast)
+     - 0.646
+     - 0.646 (tt)
      - at most 1.5 at tt (stretch 1.2)
      - model
      - ``loop``
      - CI
    * - of it oscillator (ps)
-     - 0.309 (slow)
-     - 0.428
-     - 0.428 (tt)
+     - 0.305 (slow)
+     - 0.426
+     - 0.426 (tt)
      -
      - model
      - ``loop``
@@ -651,15 +659,15 @@ Noise and spurs
      - pump sweep
 
 The jitter is an estimate from simulated sensitivities and device noise. The oscillator's impulse
-sensitivity function comes from 24 charge kicks in one transient and its sources from ``.noise`` at 16
+sensitivity function comes from 20 charge kicks in one transient and its sources from ``.noise`` at 16
 bias points of its cycle. The pumps' ``.noise`` is weighted by their on-time at lock. The divider and PFD
 floor is an assumed -153 dBc/Hz at the input, and the reference is a crystal profile (-140 dBc/Hz at
 10 kHz, -155 dBc/Hz floor). ngspice runs are noiseless in transient, so no transient's jitter is reported
 as random jitter.
 
-At slow the jitter is 0.608 ps rms and the spur at 1.6 GHz is -65.5 dBc. At fast the oscillator
-contributes 0.346 ps. At the crossing corners the jitter is 1.036 ps at ss_cold (0.878 ps of it the
-oscillator) and 0.593 ps at ff_hot (CI run); no row judges it there.
+At slow the jitter is 0.606 ps rms and the spur at 1.6 GHz is -65.6 dBc. At fast the oscillator
+contributes 0.344 ps. The loop bench leaves the jitter estimate out at the two crossing corners
+(ss_cold and ff_hot), whose rows need none.
 
 The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slow, the pump sweep's
 -59.5 dBc.
@@ -667,7 +675,7 @@ The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slo
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at tt, an estimate (``loop``, model, CI run). Its total integrates to
-   0.648 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
+   0.646 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
    ``make plots``.
 
 Charge pumps
@@ -936,7 +944,8 @@ cycles, and that mean is the static offset.
    phase error by reference cycle and the two control voltages, drawn by ``doc/plots.py`` through
    ``make plots``.
 
-The CPU seconds of every bench in the CI run are in the run time table under Runs.
+``loop_tran`` took 1069, 916 and 1257 CPU seconds at tt, slow and fast in the CI run (design notes, run
+time).
 
 Power
 -----
@@ -1038,6 +1047,10 @@ The logic bench has no analog corner, so its figures stand in the Typ column.
      - logic bench
      - ``logic``
      - CI
+
+The bench has 14 cases. Among them, ``alarm_two_counts`` holds the frequency exactly two counts off
+(0.195%) with ±20 ps of edge jitter for 10,000 reference cycles and fails on any toggle of
+``freq_alarm`` after it first rises.
 
 Loop settling and lock detection are two different figures. The loop settles in 1.28 to 2.67 us (model),
 and ``locked`` rises 768 reference cycles (7.7 us) after the release at each corner's band table because
@@ -1214,8 +1227,8 @@ crossing that gave each. The design notes give every crossing's figure.
 
 The bandwidth misses at A, B, D and E, as review P1 foresaw, and a calibration of the loop gain after
 the band search is the fix, which stands in ``signoff/pending``. These crossing runs were made on the
-circuits and benches before the output buffers' replica bias, the four-spacing quadrature figure and the
-ISF of 24 kicks, and were not repeated.
+circuits and benches before the output buffers' replica bias, the four-spacing quadrature figure, the
+ISF of 20 kicks and the 8-cycle window of ``vco_range``, and were not repeated.
 
 Two crossings are corners of sign-off for the loop-gain rows: ss_cold (ss, 1.71 V, -40 °C, high
 resistors and capacitors, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high ones, Q 10). The CI run gives, from
@@ -1264,7 +1277,8 @@ Planted faults
 --------------
 
 Each fault is a patch that sign-off applies to a copy of the project, and each must turn a passing item
-into a failing one. In the CI run all three of ``signoff/amrpll.toml`` did, in 1201 s.
+into a failing one. In the CI run all three of ``signoff/amrpll.toml`` did, in 832 s. The fourth circuit
+fault reruns ``loop_tran`` at three corners, so it is a make target outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -1272,19 +1286,24 @@ into a failing one. In the CI run all three of ``signoff/amrpll.toml`` did, in 1
    * - Patch
      - Slip
      - Item it must fail
-     - Figure on the patched copy (CI run)
+     - Figure on the patched copy
    * - ``bank_bits_reversed.patch``
      - the bank's bit ports declared MSB first
      - ``band_overlap``
-     - -112.1, -217.8 and -11.6 MHz at tt, slow and fast
+     - -112.6, -218.1 and -11.5 MHz at tt, slow and fast (CI run)
    * - ``monitor_no_hysteresis.patch``
      - the frequency alarm cleared without hysteresis
      - ``logic_bench``
-     - one failed case, ``alarm_no_chatter``
+     - two failed cases, ``alarm_no_chatter`` and ``alarm_two_counts`` (CI run)
    * - ``filter_resistor_half.patch``
      - the filter resistor drawn at half its length
      - ``bandwidth``
-     - 1.217, 1.084 and 1.398 MHz at tt, slow and fast
+     - 1.220, 1.084 and 1.381 MHz at tt, slow and fast (CI run)
+   * - ``integral_path_cut.patch``
+     - the integral pump's output wired to an unconnected net in place of vi
+     - ``lock_offset``
+     - -418.5, -373.4 and -187.6 ps at tt, slow and fast (integral fault run, ``make
+       fault-integral-path``)
    * - ``layout_tail_contact.patch`` (divider)
      - a via2 left out on a latch tail
      - LVS of ``signoff/cml_div2.toml``

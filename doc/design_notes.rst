@@ -716,6 +716,144 @@ logic took 1217 CPU seconds there. On the first 300 ns of the tt loop deck the l
 (notes on the logic in the closed loop), so the spread is most likely the machine's load; the same
 comparison at fast was not made (outside sign-off the fast deck stopped on the kit's parameter check).
 
+CPU budget
+~~~~~~~~~~
+
+A later machine, and CI with it, may have 2 cores, and CI stops at 120 minutes, so the whole CI run must
+stay within 200 CPU minutes, summed over every run of both configurations, faults included. Every bench
+prints ``cpu_seconds``: the command benches from ``os.times`` or ``getrusage`` of themselves and their
+children, the decks from the kernel's record of their ngspice process (``benches/ngspice_cpu.py``,
+because ngspice's own "Total analysis time" is wall-clock time here). ``.ci/run`` ends with the shell's
+``times``, the user and system time of every process that the run waited for.
+
+The first clean-clone run of this landing (2026-12-23, empty HOME, 8 cores) passed in 2,634 s of wall
+time and took 209.5 user and 2.4 system CPU minutes, over the 200. Three cuts followed, each checked
+against that run at tt:
+
+- ``vco_range`` measures each point over 8 tank cycles in place of 16 and stops its transients at 10 ns.
+  The band edges and the least overlap moved by at most 0.4 MHz, and the printed Kvi and vi port
+  capacitance by 2 to 4%. It saved about 70 CPU seconds a run (292 to 221 s at tt).
+- The oscillator's ISF comes from 20 kicks in place of 32. The total jitter at tt moved from 0.653 ps
+  (32 kicks) to 0.648 (24) and 0.646 ps (20), and the loop bench fell from 433 to 379 CPU seconds at tt.
+- The loop bench leaves the jitter estimate out at ss_cold and ff_hot (``--no-jitter-at``), whose rows
+  need none. That run fell from 455 to 193 CPU seconds at ss_cold.
+
+KLU, which cuts a transient of the tank by about a quarter with the same figures, serves the tank decks
+of the loop benches and the power deck. It broke ``vco_range`` (its ``.ic`` and ``.nodeset`` name nodes
+that KLU cannot add to the matrix) and diverged in the closed loop (a varactor's cosh overflow and a time
+step too small at 146 ns of the tt deck), so those stay on Sparse, as does every ``.noise`` deck.
+
+The second clean-clone run (2026-12-23, empty HOME, 8 cores, the CI run of the datasheet) passed in
+2,260 s of wall time and took 176.6 user and 2.0 system CPU minutes. Its benches printed these CPU
+seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget a run
+     - tt
+     - slow
+     - fast
+     - ss_cold
+     - ff_hot
+     - Sum
+   * - ``loop_tran``
+     - 900
+     - 1069
+     - 916
+     - 1257
+     -
+     -
+     - 3242
+   * - ``loop``
+     - 300, 600 at the crossings
+     - 379
+     - 353
+     - 493
+     - 198
+     - 173
+     - 1596
+   * - ``quadrature``, 63 runs
+     - 30
+     - 14
+     - 14
+     - 17
+     -
+     -
+     - 1129
+   * - ``vco_range``
+     - 240
+     - 225
+     - 216
+     - 242
+     -
+     -
+     - 683
+   * - ``pump``
+     - 180
+     -
+     - 215
+     -
+     -
+     -
+     - 215
+   * - ``power``
+     - 180
+     - 54
+     -
+     -
+     -
+     -
+     - 54
+   * - ``logic``, no corner
+     - 180
+     - 57
+     -
+     -
+     -
+     -
+     - 57
+   * - ``flow``, no corner
+     - 180
+     - 428
+     -
+     -
+     -
+     -
+     - 428
+   * - ``cml_div2`` quadrature, 20 runs
+     - 30
+     - 247 in all
+     -
+     -
+     -
+     -
+     - 247
+   * - faults: ``vco_range``, ``loop``, ``logic``
+     -
+     - 217, 375, 54
+     - 210, 348
+     - 236, 482
+     -
+     -
+     - 1922
+
+The quadrature row gives the runs without mismatch. The 60 mismatch samples took 13.5 to 24.4 CPU seconds
+each. The benches printed 9,573 CPU seconds (160 minutes) in all. The other 19 minutes of the run are
+sign-off's own work (netlisting, DRC, LVS, extraction and the copies for the faults), the layout script,
+the package installation and the unit tests.
+
+Where a bench misses its share of the plan, it is said here with its measured time. ``loop_tran`` takes
+15 to 21 minutes a corner against 15: its closed loop (1.47 us of the whole IP on transistors at a
+12.5 ps step) is about 80% of it, and the run length and step are set by reviews C10 and R3. ``loop``
+takes 6 to 8 minutes at tt, slow and fast against 5, of which the ISF transients and the ``.noise``
+runs are about 200 seconds and the block measurements the rest. ``vco_range`` at fast (242 s), ``pump``
+(215 s) and the flow (428 s) are past their shares by a little. The whole run is within its 200 CPU
+minutes with 21 to spare. On 8 cores its wall time is set by ``loop_tran``, which starts at once because
+the closed-loop rows come first (the log shows it among the first eight runs), and by the faults, which
+start once the clean rows are judged, so the aim of 30 minutes of wall time is missed by about 8.
+
 Crossing runs
 -------------
 
@@ -891,8 +1029,9 @@ feeds a smaller tail. No specification row bounds the swing, and the jitter esti
 Open problems
 -------------
 
-- **Bandwidth at the crossings.** The three sign-off corners hold 1.87 to 2.33 MHz, but the crossing
-  runs above give 1.439 MHz at A and 3.082, 2.716 and 3.318 MHz at B, D and E (review P1). A loop-gain
+- **Bandwidth at the crossings.** The three sign-off corners hold 1.87 to 2.29 MHz, but the crossing
+  corners of sign-off give 1.440 MHz at ss_cold and 3.308 MHz at ff_hot (CI run), and the crossing runs
+  above 1.439 MHz at A and 3.082, 2.716 and 3.318 MHz at B, D and E (review P1 and D4). The loop-gain
   calibration after the band search is the fix, and it is not built.
 - **Integral pump switching charge at fast.** It is 0.31 to 0.40 fC a cycle against the plan's 0.2 fC
   after three attempts (pump notes above). It shifts the static offset by up to 20 ps, which the lock
@@ -906,13 +1045,14 @@ Open problems
   1 MHz, and the estimate is probably 3 to 5 dB pessimistic (noise notes above).
 - **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
   swings during acquisition.
-- **Quadrature under mismatch.** Mean less 3 sigma is -3.54° at the CMOS outputs (20 samples at tt, CI
-  run) against the ±3° row, after three attempts on the buffers (output buffer notes above). The
-  divider's own mismatch, as the buffers pass it on, is the largest term, so the next attempt is larger
-  data and clock devices in the drawn divider.
-- **CI time.** The extracted divider makes ``loop_tran`` the longest run by far (1442, 1330 and 1659 CPU
-  seconds at tt, slow and fast in the last CI run, the fast one 2.3 minutes inside its 30), and a whole
-  CI run now takes 62 minutes with the flow and three faults (run time notes above).
+- **Quadrature under mismatch.** Judged as the worst of the four spacings, mean less and plus 3 sigma is
+  -6.60/+7.12° at tt, -7.64/+9.04° at slow and -5.25/+6.77° at fast (CI run) against ±3°, after six
+  attempts (quadrature notes above). The divider and the buffers' first inverters contribute about
+  equally, and each must shrink by about three in sigma, or each output needs a duty-cycle correction.
+- **Jitter sources.** The jitter sum has no term for the noise of vcm, and its divider and PFD term is an
+  assumed floor (review D2). Both come with the loop-gain calibration.
+- **CI time.** ``loop_tran`` takes 17 to 23 CPU minutes a corner against the plan's 15, and the whole CI
+  run stays near its 200 CPU minutes (run time notes above).
 
 Logic flow
 ----------
@@ -941,24 +1081,27 @@ designer could make, aimed at a short bench because a fault reruns its row at ev
 is a switch in the product.
 
 - ``bank_bits_reversed.patch`` declares the bank's bit ports MSB first while every instance lists them
-  LSB first. It must fail ``band_overlap``: in the CI run it gave -112.1, -217.8 and -11.6 MHz of least
-  overlap at tt, slow and fast, against at least 0.
+  LSB first. It must fail ``band_overlap``: in the CI run of 2026-12-23 it gave -112.6, -218.1 and -11.5 MHz of
+  least overlap at tt, slow and fast, against at least 0.
 - ``monitor_no_hysteresis.patch`` clears the frequency alarm as soon as the window falls under the
   threshold. It must fail ``logic_bench``. In the CI run before the three-count hysteresis it gave one
   failure (``alarm_no_chatter``), and on the present RTL it gives two (``alarm_no_chatter`` and
   ``alarm_two_counts``, frequency monitor notes above).
 - ``filter_resistor_half.patch`` draws the filter resistor at half its length (about 10.5 kOhm). It must
-  fail ``bandwidth``: in the CI run it gave 1.217, 1.084 and 1.398 MHz at tt, slow and fast against 1.5
-  to 2.5. The tenth of its length that a designer might
+  fail ``bandwidth``: in the CI run of 2026-12-23 it gave 1.220, 1.084 and 1.381 MHz at tt, slow and
+  fast against 1.5 to 2.5. The tenth of its length that a designer might
   also draw is refused by the bench's own check on the resistance, which stops the run rather than
   failing a row, so it is not the planted case.
+- ``integral_path_cut.patch`` wires the integral pump's output to an unconnected net in place of vi. It
+  must fail ``lock_offset``, and because it reruns ``loop_tran`` at three corners it is the make target
+  ``make fault-integral-path`` outside CI (integral path notes above: -418.5, -373.4 and -187.6 ps).
 - The divider's layout fault of ``signoff/cml_div2.toml`` leaves out a via2 on a latch tail, which LVS
   catches (divider layout notes).
 
 ``signoff run ... --only faults`` cannot check them alone here: it first runs a clean copy of every row,
 which did not finish within the 60 minutes that sign-off gives it with other runs beside it. The whole
-CI run checks them against its own clean run; on 2026-12-22 all three failed their items as they must,
-in 1201 s.
+CI run checks them against its own clean run; on 2026-12-23 all three failed their items as they must,
+in 832 s.
 
 Logic in the closed loop
 ------------------------

@@ -304,8 +304,14 @@ D10). Where the part that carries the test is not built yet, the table says so, 
      - The CI run exceeded its CPU budget before the new rows, and ``loop_tran`` started last.
      - medium
      - The locked file lists the closed-loop rows first and the configuration's benches follow the rows,
-       so ``loop_tran`` starts at once. Every bench prints ``cpu_seconds``. CPU_FIX
-     - The CI log and the table of CPU seconds in the design notes: CPU_FIGURES.
+       so ``loop_tran`` starts at once. Every bench prints ``cpu_seconds``, and ``.ci/run`` prints the
+       whole run's CPU time. A quadrature sample starts settled and takes 14 to 24 CPU seconds (about 90
+       before), ``vco_range`` measures over 8 tank cycles, the ISF comes from 20 kicks, and the loop bench
+       leaves the jitter estimate out at the two crossing corners.
+     - The CI log and the table of CPU seconds in the design notes. The clean-clone CI run of 2026-12-23
+       took 178.6 CPU minutes and 2,260 s of wall time on 8 cores, with ``loop_tran`` among the first
+       runs. ``loop_tran`` (15 to 21 minutes a corner), ``loop`` at the sign-off corners, ``pump`` and the
+       flow stay past their shares of the plan, as the design notes say.
    * - D10
      - ``freq_alarm`` toggled 3 to 6 times in 10,000 cycles at exactly two counts of error with ±20 ps of
        edge jitter, because it cleared two counts below its set point.
