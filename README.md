@@ -47,7 +47,7 @@ Both pumps take their current from the oscillator's self-biased reference, so Ip
 
 Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). There the uncalibrated bandwidth is 1.440 and 3.308 MHz against 1.5 to 2.5 (not met), the phase margin 70.4 and 62.4° and the lock time 2.15 and 2.64 us (met), all from the model, and the bandwidth at the far end of the temperature range is not printed yet. These rows wait for the loop-gain calibration, and the four duty-cycle rows for the duty-cycle monitor, which the specification places later.
 
-The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Without mismatch it is within 1.2° at every corner, but under mismatch its spread is about three times too wide. The divider and the output buffers' first inverters contribute about equally, and six recorded attempts (design notes) have not closed the row. The drawn divider alone meets its own row at its own outputs.
+The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Without mismatch it is within 1.2° at every corner, but under mismatch its sigma (2.0 to 2.8°) is about two and a half times what the row allows. The divider and the output buffers' first inverters contribute about equally, and six recorded attempts (design notes) have not closed the row. The drawn divider alone meets its own row at its own outputs.
 
 In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.42, 0.32 and 0.26% here), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps, missing the row at every corner. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 2,230 cells in 22,650 um². The three planted faults of CI (the bank's bits reversed, the monitor's hysteresis left out, the filter resistor at half length) each failed the row they aim at.
 
