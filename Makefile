@@ -81,7 +81,7 @@ fault-integral-path:
 	mkdir -p $(FAULT_TREE)
 	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- --ignore-missing-args ./ $(FAULT_TREE)/
 	cd $(FAULT_TREE) && patch -p1 < tests/faults/integral_path_cut.patch
-	cd $(FAULT_TREE) && $(PYTHON_EXE) layout/cml_div2.py build/layout/cml_div2.gds
+	$(MAKE) -C $(FAULT_TREE) layout
 	-cd $(FAULT_TREE) && signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3 --out $(FAULT_RUN)
 	cat $(FAULT_TREE)/$(FAULT_RUN)/spec/table.md
 	grep -E "^(row|lock_offset)," $(FAULT_TREE)/$(FAULT_RUN)/spec/values.csv
