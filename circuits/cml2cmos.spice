@@ -18,7 +18,7 @@ cwdn dn vss 4f  $ wire estimate
 * ap and an are biased from a shorted copy of the first inverter, not from its own output. Fed back from
 * bp, the mean of ap followed the mean of bp, so the duty cycle settled where the trip point sat against
 * vdd/2 and both rails were high for 49% of the period at tt and fast. Biased at the trip point itself,
-* the edges at bp are half a period apart at every corner.
+* the worst output spacing without mismatch fell from 5.2 to 1.2 degrees over tt, slow and fast.
 xn1r vm vm vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ equal to xn1p, so its trip point matches
 xp1r vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ equal to xp1p
 cwvm vm vss 2f  $ wire estimate
