@@ -726,6 +726,11 @@ children, the decks from the kernel's record of their ngspice process (``benches
 because ngspice's own "Total analysis time" is wall-clock time here). ``.ci/run`` ends with the shell's
 ``times``, the user and system time of every process that the run waited for.
 
+- **Power deck and its CPU line.** The power deck had no ``.control`` section. With one added that runs
+  the analysis and then calls the CPU script, ngspice evaluated every ``.meas`` a second time at the end
+  of the batch run, the ``param`` lines failed there, and sign-off found no power figure (run
+  ``cpu_check``). The section now ends with ``quit``, and the deck printed 20.686 mW and its CPU seconds.
+
 The first clean-clone run of this landing (2026-12-23, empty HOME, 8 cores) passed in 2,634 s of wall
 time and took 209.5 user and 2.4 system CPU minutes, over the 200. Three cuts followed, each checked
 against that run at tt:
