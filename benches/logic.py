@@ -17,11 +17,12 @@ sys.dont_write_bytecode = True
 from cocotb_tools.check_results import get_results  # noqa: E402
 from cocotb_tools.runner import get_runner  # noqa: E402
 
-TOP = "amrpll_logic"
+TOP = "logic_top"
 CASE_NAMES = [
     "normal_start_tt", "normal_start_slow", "normal_start_fast", "cal_impossible", "target_between_bands",
     "pumps_disabled", "vi_at_rail", "cycle_slip", "alarm_no_chatter", "alarm_two_counts", "band_off_research",
-    "reference_pause", "monitor_onsets", "manual_band",
+    "reference_pause", "monitor_onsets", "manual_band", "trim_nominal", "trim_code_0", "trim_code_63",
+    "trim_beyond_0", "trim_beyond_63", "trim_manual", "trim_research",
 ]
 NEVER = 99999
 FIGURE = re.compile(r"^reset_unknown_outputs = (\d+)$", re.M)
@@ -60,7 +61,8 @@ def sources(rtl):
 def reset_test(folder, rtl=ROOT / "rtl"):
     image = folder / "reset_test.vvp"
     files = [str(CASES / "reset_test.sv")] + [str(path) for path in sources(rtl)]
-    run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test"] + files, folder, "reset_build.log")
+    run(["iverilog", "-g2012", "-I", str(rtl), "-o", str(image), "-s", "reset_test"] + files, folder,
+        "reset_build.log")
     output = run(["vvp", "-n", str(image)], folder, "reset_test.log")
     return unknown_outputs(output)
 
@@ -79,8 +81,8 @@ def loop_cases(folder, rtl=ROOT / "rtl", names=CASE_NAMES):
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     build = folder / "cocotb"
-    runner.build(sources=sources(rtl), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"), always=True,
-                 log_file=folder / "cocotb_build.log")
+    runner.build(sources=[CASES / "logic_top.sv", *sources(rtl)], includes=[rtl], hdl_toplevel=TOP,
+                 build_dir=build, timescale=("1ns", "1ps"), always=True, log_file=folder / "cocotb_build.log")
     xml = runner.test(test_module="loop_cases", hdl_toplevel=TOP, build_dir=build, test_dir=folder,
                       extra_env={"LOGIC_RESULTS": str(results), "PYTHONDONTWRITEBYTECODE": "1"}, timescale=("1ns", "1ps"),
                       testcase=list(names), log_file=folder / "cocotb.log")

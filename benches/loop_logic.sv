@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
-// amrpll_logic between the bridges of the closed-loop deck, started as right after a restart with manual band.
+// amrpll_logic between the bridges of the closed-loop deck, started as right after a restart with manual band and code.
 module loop_logic #(
     parameter int BAND          = 0,
+    parameter int TRIM          = 30,       // trim code of the deck's pumps
     parameter int PRESET_PS     = 100,      // reset pulse before it, preset at it
     parameter int FIRST_EDGE_PS = 30000,    // first rising edge of ref_clk
     parameter int PERIOD_PS     = 10000
@@ -18,6 +19,7 @@ module loop_logic #(
     logic [3:0]  band;
     logic        freq_alarm;
     logic        locked;
+    logic [5:0]  cp_trim;
     logic [11:0] count_before;
 
     assign ref_clk = digital_in[0];
@@ -27,7 +29,8 @@ module loop_logic #(
         .ref_clk(ref_clk), .rst_n(rst_n), .fb_clk(fb_clk),
         .reg_addr(4'h0), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(),
         .locked(locked), .cal_done(), .cal_fail(), .freq_alarm(freq_alarm),
-        .band(band), .bias_en(), .vco_en(), .vi_hold(vi_hold), .cp_en(cp_en)
+        .band(band), .bias_en(), .vco_en(), .vi_hold(vi_hold), .cp_en(cp_en),
+        .cp_trim(cp_trim), .kv_step()
     );
 
     // d_cosim starts every output at 0 through the operating point, where vi must be held. vi_hold
@@ -36,8 +39,8 @@ module loop_logic #(
 
     // PRESET
     // The 128 start-up cycles are skipped the way .ic skips the analog start. The reset pulse defines
-    // every flop, then the state after a restart with manual band enabled is deposited by force and
-    // release, each variable keeping its value until its flop is next clocked.
+    // every flop, then the state after a restart with manual band and the measurement skipped is
+    // deposited by force and release, each variable keeping its value until its flop is next clocked.
     initial begin
         rst_n = 1'b0;
         #(PRESET_PS / 2) rst_n = 1'b1;
@@ -49,6 +52,9 @@ module loop_logic #(
         force control.reset_fb.rst_n_sync  = 1'b1;
         force control.registers.manual_enable = 1'b1;
         force control.registers.manual_band   = 4'(BAND);
+        force control.registers.trim_skip     = 1'b1;
+        force control.registers.manual_code   = 6'(TRIM);
+        force control.gain.cp_trim            = 6'(TRIM);
         force control.sequencer.state     = control.sequencer.SEARCH;
         force control.sequencer.searching = 1'b0;
         force control.sequencer.band      = 4'(BAND);
@@ -63,6 +69,9 @@ module loop_logic #(
         release control.reset_fb.rst_n_sync;
         release control.registers.manual_enable;
         release control.registers.manual_band;
+        release control.registers.trim_skip;
+        release control.registers.manual_code;
+        release control.gain.cp_trim;
         release control.sequencer.state;
         release control.sequencer.searching;
         release control.sequencer.band;
@@ -92,7 +101,7 @@ module loop_logic #(
     // REPORT
     // One line a reference cycle, after the cycle's updates
     always @(posedge ref_clk)
-        $strobe("logic_cycle %0t %0d %b %b %0d %0d %b %b", $time, control.sequencer.state, vi_hold, cp_en, band,
-                control.lock_detect.count, freq_alarm, locked);
+        $strobe("logic_cycle %0t %0d %b %b %0d %0d %b %b %0d", $time, control.sequencer.state, vi_hold, cp_en, band,
+                control.lock_detect.count, freq_alarm, locked, cp_trim);
 
 endmodule

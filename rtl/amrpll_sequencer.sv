@@ -1,18 +1,23 @@
-// Start-up sequencer: bias, oscillator, band search, release and tracking.
+// Start-up sequencer: bias, oscillator, band search, gain measurement, release and tracking.
 module amrpll_sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       research_enable,
     input  logic       manual_enable,
     input  logic [3:0] manual_band,
+    input  logic       trim_skip,
     input  logic       restart,
     input  logic       search_busy,
     input  logic       search_done,
     input  logic       search_fail,
     input  logic [3:0] search_band,
+    input  logic       gain_done,
+    input  logic       gain_fail,
     input  logic       lock_lost,
     input  logic       freq_alarm,
     output logic       search_start,
+    output logic       gain_start,
+    output logic       trim_load,          // cp_trim takes the manual code
     output logic [3:0] band,
     output logic       bias_en,
     output logic       vco_en,
@@ -31,7 +36,8 @@ module amrpll_sequencer (
         SEARCH  = 3'd3,
         RELEASE = 3'd4,
         TRACK   = 3'd5,
-        FAIL    = 3'd6
+        FAIL    = 3'd6,
+        MEASURE = 3'd7
     } state_t;
 
     state_t     state;
@@ -48,6 +54,8 @@ module amrpll_sequencer (
             wait_cycles  <= '0;
             searching    <= 1'b0;
             search_start <= 1'b0;
+            gain_start   <= 1'b0;
+            trim_load    <= 1'b0;
             band         <= '0;
             bias_en      <= 1'b0;
             vco_en       <= 1'b0;
@@ -55,6 +63,8 @@ module amrpll_sequencer (
             cp_en        <= 1'b0;
         end else begin
             search_start <= 1'b0;
+            gain_start   <= 1'b0;
+            trim_load    <= 1'b0;
 
             // A restart reruns the search once the oscillator runs
             if (restart && state >= SEARCH) begin
@@ -91,9 +101,10 @@ module amrpll_sequencer (
                         vi_hold <= 1'b1;
                         cp_en   <= 1'b0;
                         if (manual_enable) begin
-                            band    <= manual_band;
-                            vi_hold <= 1'b0;
-                            state   <= RELEASE;
+                            band      <= manual_band;
+                            trim_load <= trim_skip;
+                            vi_hold   <= 1'b0;
+                            state     <= RELEASE;
                         end else if (!searching) begin
                             search_start <= 1'b1;
                             searching    <= 1'b1;
@@ -104,10 +115,26 @@ module amrpll_sequencer (
                                 searching <= 1'b0;
                                 if (search_fail) begin
                                     state <= FAIL;
+                                end else if (trim_skip) begin
+                                    trim_load <= 1'b1;
+                                    vi_hold   <= 1'b0;
+                                    state     <= RELEASE;
                                 end else begin
-                                    vi_hold <= 1'b0;
-                                    state   <= RELEASE;
+                                    gain_start <= 1'b1;
+                                    state      <= MEASURE;
                                 end
+                            end
+                        end
+                    end
+
+                    // vi stays held and the pumps off while the leg steps vp
+                    MEASURE: begin
+                        if (gain_done) begin
+                            if (gain_fail) begin
+                                state <= FAIL;
+                            end else begin
+                                vi_hold <= 1'b0;
+                                state   <= RELEASE;
                             end
                         end
                     end

@@ -10,7 +10,9 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "benches" / "logic"), str(ROOT
 
 import logic  # noqa: E402
 import plant  # noqa: E402
-from loop_cases import Bench, Sample, falls, rises, toggles_after_set  # noqa: E402
+import trim_table  # noqa: E402
+from loop_cases import (SETTLE, Bench, Sample, expected_difference, falls, leg_spans, measured_once,  # noqa: E402
+                        part_gain, rises, toggles_after_set, window_counts)
 
 
 
@@ -27,7 +29,7 @@ def cases(**overrides):
 
 def trace(values, field="locked"):
     base = {"locked": 0, "cal_done": 0, "cal_fail": 0, "freq_alarm": 0, "band": 0, "vco_en": 1, "vi_hold": 0,
-            "cp_en": 1}
+            "cp_en": 1, "cp_trim": 30, "kv_step": 0}
     return [Sample(**{**base, field: v}) for v in values]
 
 
@@ -124,6 +126,55 @@ def test_placed_edge_falls_where_asked_and_keeps_the_period(offset):
 
     # Two counts in 1,024 cycles bring the edge back to its phase every 512 cycles
     assert edges[513] - edges[0] == pytest.approx(512 * plant.PERIOD, abs=1e-12)
+
+
+# GAIN MEASUREMENT
+
+def tt_band_7(gain=1.0):
+    oscillator = plant.BandOscillator("tt")
+    oscillator.band = 7
+    oscillator.kvp *= gain
+    return oscillator
+
+
+def test_plant_difference_of_the_nominal_part():
+    # +-0.1037 V on vp at 96.9 MHz/V from 3.21506 GHz, over 16,384 cycles of 10 ns at divide by 32
+    (source, sink), _ = window_counts(tt_band_7())
+    assert source == pytest.approx(16512.558, abs=1e-3)
+    assert sink == pytest.approx(16409.657, abs=1e-3)
+    nearest, reach = expected_difference(tt_band_7())
+    assert nearest == 103
+    assert list(reach) == [102, 103, 104]
+
+
+def test_plant_difference_follows_the_gain():
+    assert expected_difference(tt_band_7(2.0))[0] == 206
+    assert expected_difference(tt_band_7(0.5)) == (52, range(50, 53))
+
+
+@pytest.mark.parametrize("difference", [59, 231, 300])
+def test_part_gain_gives_the_difference_asked_for(difference):
+    (source, sink), _ = window_counts(tt_band_7(part_gain(difference)))
+    assert source - sink == pytest.approx(difference, abs=1e-9)
+
+
+def leg_trace(levels):
+    return [sample for level, cycles in levels for sample in trace([level] * cycles, "kv_step")]
+
+
+def test_leg_spans_run_lengths():
+    assert leg_spans(leg_trace([(0, 3), (1, 2), (2, 4), (0, 1)])) == [(0, 3), (1, 2), (2, 4), (0, 1)]
+    assert leg_spans([]) == []
+
+
+def test_one_measurement_is_source_then_sink_for_a_wait_and_a_window_each():
+    window = SETTLE + trim_table.WINDOW
+    assert measured_once(leg_trace([(0, 5), (1, window), (2, window), (0, 5)]))
+    assert not measured_once(leg_trace([(0, 5), (2, window), (1, window), (0, 5)]))
+    assert not measured_once(leg_trace([(0, 5), (1, window - 1), (2, window), (0, 5)]))
+    assert not measured_once(leg_trace([(0, 5), (1, window), (3, 1), (2, window), (0, 5)]))
+    assert not measured_once(leg_trace([(0, 5), (1, window), (2, window), (0, 5), (1, window), (2, window)]))
+    assert not measured_once(leg_trace([(0, 5)]))
 
 
 # RESET TEST

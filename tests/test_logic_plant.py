@@ -60,3 +60,47 @@ def test_closed_loop_settles_on_the_reference():
     spacing = np.diff(edges[-20:])
     assert np.all(np.abs(spacing - plant.PERIOD) < 1e-12)
     assert abs(loop.vi - (oscillator.vmid - (3.21506e9 - plant.F_TARGET) / oscillator.kvi)) < 0.01
+
+
+# CALIBRATION LEG AND TRIM
+
+def test_leg_is_a_fortieth_of_the_proportional_pump_and_follows_the_trim():
+    assert plant.leg_current(0b01, 30) == pytest.approx(5e-6)
+    assert plant.leg_current(0b10, 30) == pytest.approx(-5e-6)
+    assert plant.leg_current(0b00, 30) == 0.0
+    assert plant.leg_current(0b01, 63) == pytest.approx(5e-6 * 87 / 54)
+    assert plant.leg_current(0b01, 0) == pytest.approx(5e-6 * 24 / 54)
+
+
+@pytest.mark.parametrize("kv_step, code", [(0b11, 30), (0b01, 64), (0b01, -1)])
+def test_leg_refuses_both_directions_and_codes_outside_the_trim(kv_step, code):
+    with pytest.raises(ValueError):
+        plant.leg_current(kv_step, code)
+
+
+def test_held_vp_sits_a_leg_current_times_r_from_vcm():
+    oscillator = plant.BandOscillator("tt")
+    assert plant.held_vp(oscillator, 30, 0b01) == pytest.approx(oscillator.vcm + 0.1001)
+    assert plant.held_vp(oscillator, 30, 0b10) == pytest.approx(oscillator.vcm - 0.0999)
+
+
+def test_set_pumps_scales_both_pumps_and_the_leg():
+    oscillator = plant.BandOscillator("tt")
+    loop = plant.loop(oscillator, 0.0, code=0)
+    assert loop.parameters.proportional.up_current(0.6) == pytest.approx(200e-6 * 24 / 54)
+    assert loop.parameters.integral.down_current(0.6) == pytest.approx(20e-6 * 24 / 54)
+    plant.set_pumps(loop.parameters, 63, 0b10)
+    assert loop.parameters.proportional.up_current(0.6) == pytest.approx(200e-6 * 87 / 54)
+    assert loop.parameters.integral.up_current(0.6) == pytest.approx(20e-6 * 87 / 54)
+    assert loop.parameters.proportional.current(0.6, False, False) == pytest.approx(5e-9 - 5e-6 * 87 / 54)
+
+
+def test_held_loop_with_the_leg_settles_vp_where_held_vp_says():
+    oscillator = plant.BandOscillator("tt")
+    oscillator.band = 7
+    loop = plant.loop(oscillator, 0.0)
+    plant.set_pumps(loop.parameters, 32, 0b01)
+    for _ in range(20):
+        loop.cycle(hold=True, pumps=False)
+    assert loop.vp == pytest.approx(plant.held_vp(oscillator, 32, 0b01), abs=1e-6)
+    assert loop.vi == oscillator.vmid

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Timer
+from cocotb.triggers import First, Timer
 
 import plant
+import trim_table
 
 PERIOD_PS = 10_000
 HALF_PS = 5_000
@@ -21,13 +22,25 @@ STATUS = 0x2
 MONITOR = 0x4
 KEPT_BAND = 0x6
 CAL_ERROR = 0x7
+GAIN_LOW = 0x8
+GAIN_HIGH = 0x9
+TRIM = 0xA
+TRIM_CONTROL = 0xB
 
 RESEARCH_ENABLE = 0x01
 MANUAL_ENABLE = 0x02
 RESTART = 0x04
 STICKY = 0x10
+SKIP = 0x40
+SATURATED_LOW = 0x40
+SATURATED_HIGH = 0x80
 
-SEQUENCE_LIMIT = 6000      # reset to the end of the band search, cycles
+# Bench cycle of the release when the measurement is skipped. The measurement adds a cycle to start,
+# two settling waits of 256 and two windows of 16,384, the table search (63) and two cycles to the
+# release.
+SKIPPED_RELEASE = 3313
+MEASURE_CYCLES = 33346
+SEQUENCE_LIMIT = 40000     # reset to the end of the measurement, cycles
 LOCK_LIMIT = 1000          # 10 us from release
 
 # The window closes on the falling-edge sample of this step after the release, and every 64
@@ -45,6 +58,12 @@ class Sample:
     vco_en: int
     vi_hold: int
     cp_en: int
+    cp_trim: int
+    kv_step: int
+
+
+WATCHED = ("locked", "cal_done", "cal_fail", "freq_alarm", "band", "vco_en", "vi_hold", "cp_en", "cp_trim",
+           "kv_step")
 
 
 def record(name, passed, detail, **figures):
@@ -72,7 +91,11 @@ def toggles_after_set(trace, field):
 
 
 class Bench:
-    """The logic closed around the loop model, one reference period a step."""
+    """The logic closed around the loop model, one reference period a step.
+
+    While vi is held and the pumps are off, the clocks of logic_top run instead, at the frequency that
+    the band and the calibration leg give, and Python wakes only when an output changes.
+    """
 
     def __init__(self, dut, corner="tt", scale=1.0, phase=3.3e-9, seed=1, jitter=0.0):
         self.dut = dut
@@ -90,6 +113,10 @@ class Bench:
         self.pumps_broken = False
         self.vi_pinned = None
         self.edit = None
+        self.free = True                # clocks of logic_top while vi is held
+        self.pumps = (trim_table.NOMINAL_CODE, 0b00)
+        self.leg_faults = 0             # cycles with kv_step 11
+        self.seed = seed
 
     # DUT PINS
 
@@ -98,7 +125,8 @@ class Bench:
         return Sample(
             locked=int(d.locked.value), cal_done=int(d.cal_done.value), cal_fail=int(d.cal_fail.value),
             freq_alarm=int(d.freq_alarm.value), band=d.band.value.to_unsigned(), vco_en=int(d.vco_en.value),
-            vi_hold=int(d.vi_hold.value), cp_en=int(d.cp_en.value),
+            vi_hold=int(d.vi_hold.value), cp_en=int(d.cp_en.value), cp_trim=d.cp_trim.value.to_unsigned(),
+            kv_step=d.kv_step.value.to_unsigned(),
         )
 
     def release_cycle(self):
@@ -114,6 +142,7 @@ class Bench:
         self.trace.append(state)
 
         self.oscillator.band = state.band
+        self.set_pumps(state)
         hold = bool(state.vi_hold)
         pumps = bool(state.cp_en) and not self.pumps_broken
         if self.vi_pinned is not None and not hold:
@@ -169,16 +198,101 @@ class Bench:
         self.loop.forced = time
 
     async def run(self, cycles, reference=True):
-        for _ in range(cycles):
-            await self.step(reference)
+        end = self.cycle + cycles
+        while self.cycle < end:
+            if reference and self.may_run_free(self.sample()):
+                await self.run_free(lambda s: False, end)
+            else:
+                await self.step(reference)
 
     async def run_until(self, condition, limit):
         """Step until condition(sample) holds at a cycle start; True when it did."""
-        for _ in range(limit):
-            if condition(self.sample()):
+        end = self.cycle + limit
+        while self.cycle < end:
+            sample = self.sample()
+            if condition(sample):
                 return True
-            await self.step()
+            if self.may_run_free(sample):
+                await self.run_free(condition, end)
+            else:
+                await self.step()
         return condition(self.sample())
+
+    # HELD SPANS ON THE TESTBENCH CLOCKS
+
+    def set_pumps(self, state):
+        """Pumps at the trim code and the calibration leg on vp, as the outputs set them."""
+        kv_step = state.kv_step
+        if kv_step == 0b11:
+            self.leg_faults += 1
+            kv_step = 0b00
+        if (state.cp_trim, kv_step) != self.pumps:
+            plant.set_pumps(self.loop.parameters, state.cp_trim, kv_step)
+            self.pumps = (state.cp_trim, kv_step)
+        return kv_step
+
+    def may_run_free(self, state):
+        return (self.free and self.edit is None and not self.at_half and bool(state.vco_en)
+                and bool(state.vi_hold) and not state.cp_en)
+
+    def held_frequency(self, state):
+        self.oscillator.band = state.band
+        kv_step = self.set_pumps(state)
+        vp = plant.held_vp(self.oscillator, state.cp_trim, kv_step)
+        return float(self.oscillator.frequency(vp, self.oscillator.vmid))
+
+    def next_edge(self, state):
+        """Time of the model's next feedback edge, s."""
+        if self.loop.forced is not None:
+            return self.loop.forced
+        return self.loop.time + (plant.DIVIDE - self.loop.phase) / self.held_frequency(state)
+
+    async def run_free(self, condition, end):
+        """Run the testbench clocks until condition holds at a cycle start, the hold ends or cycle end."""
+        d = self.dut
+        first_cycle, first = self.cycle, self.now
+        last = first + (end - first_cycle) * PERIOD_PS - HALF_PS
+        state = self.sample()
+
+        # A feedback rise carried over from the last step comes first. Its fall may come early,
+        # because the logic counts rising edges alone.
+        rises = [event[0] for event in self.pending if event[2] == "fb" and event[3] == 1]
+        self.pending = []
+        d.fb_clk.value = 0
+        d.fb_next_fs.value = rises[0] * 1000 if rises else round(self.next_edge(state) * 1e15)
+        d.fb_period_fs.value = round(plant.DIVIDE / self.held_frequency(state) * 1e15)
+        d.fb_stop_ps.value = 2 ** 64 - 1
+        d.jitter_ps.value = round(self.jitter * 1e12)
+        d.epoch.value = (d.epoch.value.to_unsigned() + 1) % 2 ** 32
+        d.free_run.value = 1
+
+        # Outputs change just after a rising edge and are read at the next falling edge
+        watched = [getattr(d, name) for name in WATCHED]
+        while True:
+            now = round(get_sim_time(unit="ps"))
+            if now < last:
+                await First(*(signal.value_change for signal in watched), Timer(last - now, unit="ps"))
+                now = round(get_sim_time(unit="ps"))
+            if now < last:
+                await Timer(HALF_PS, unit="ps")
+                now += HALF_PS
+            edge = (now - HALF_PS - first) // PERIOD_PS
+            self.trace.extend([state] * (first_cycle + edge + 1 - len(self.trace)))
+            state = self.sample()
+            if condition(state) or not self.may_run_free(state) or now >= last:
+                break
+            d.fb_period_fs.value = round(plant.DIVIDE / self.held_frequency(state) * 1e15)
+
+        # The reference ends its cycle and the model takes over at the next rising edge
+        d.free_run.value = 0
+        d.fb_stop_ps.value = now + HALF_PS
+        await Timer(HALF_PS, unit="ps")
+        self.now = now + HALF_PS
+        self.cycle = first_cycle + (self.now - first) // PERIOD_PS
+        edge = d.fb_next_fs.value.to_unsigned() * 1e-15
+        self.loop = plant.loop(self.oscillator, self.now * 1e-12, max(0.0, edge - self.now * 1e-12), state.cp_trim)
+        self.pumps = (state.cp_trim, 0b00)
+        self.set_pumps(state)
 
     # RESET AND REGISTERS
 
@@ -195,6 +309,8 @@ class Bench:
         await Timer(PERIOD_PS, unit="ps")
         self.now = round(get_sim_time(unit="ps"))
         self.loop = plant.loop(self.oscillator, self.now * 1e-12, self.phase)
+        self.pumps = (trim_table.NOMINAL_CODE, 0b00)
+        d.seed.value = self.seed
         await self.run(4)
         self.at_half = [(d.rst_n, 1)]
         await self.run(4)
@@ -211,6 +327,26 @@ class Bench:
         await self.step()
         await self.step()
         return self.dut.reg_rdata.value.to_unsigned()
+
+    async def read_difference(self):
+        """The measured count difference, low byte first as the registers require."""
+        low = await self.read(GAIN_LOW)
+        high = await self.read(GAIN_HIGH)
+        value = high << 8 | low
+        return value - 0x10000 if value & 0x8000 else value
+
+    async def read_trim(self):
+        """Trim code and status as code_for names them."""
+        trim = await self.read(TRIM)
+        if self.sample().cal_fail:
+            status = "fail"
+        elif trim & SATURATED_LOW:
+            status = "saturated_low"
+        elif trim & SATURATED_HIGH:
+            status = "saturated_high"
+        else:
+            status = "ok"
+        return trim & 0x3F, status
 
     # COMMON SEQUENCES
 
@@ -548,3 +684,190 @@ async def monitor_onsets(dut):
            "0.5% onsets at window cycle " + ", ".join(f"{b * 64 + p}: {d}" for (b, p), d in zip(onsets, delays))
            + f"; sticky bit held {int(bool(held))}, cleared by a write {int(cleared)}",
            monitor_flag_cycles=worst)
+
+
+
+# LOOP-GAIN CALIBRATION
+
+TABLE = trim_table.read()
+SETTLE = 256        # settling wait of the gain measurement at each level, cycles
+
+
+def window_counts(oscillator):
+    """Exact feedback edges in one window at the source and the sink level of the leg, on the present band."""
+    step = plant.leg_current(0b01, trim_table.MEASURE_CODE) * plant.RESISTANCE
+    frequencies = [float(oscillator.frequency(oscillator.vcm + level, oscillator.vmid)) for level in (step, -step)]
+    return [f / plant.DIVIDE * plant.PERIOD * trim_table.WINDOW for f in frequencies], frequencies
+
+
+def expected_difference(oscillator):
+    """The plant's count difference as code_for takes it, and every difference the windows' phase allows.
+
+    A window reads its exact count rounded down or up, depending on where the first feedback edge
+    falls, so each level may read one count off its nearest count.
+    """
+    (source, sink), (f_source, f_sink) = window_counts(oscillator)
+    nearest = trim_table.difference(f_source, f_sink, plant.PERIOD, plant.DIVIDE)
+    reach = range(math.floor(source) - math.ceil(sink), math.ceil(source) - math.floor(sink) + 1)
+    return nearest, reach
+
+
+def part_gain(difference, corner="tt"):
+    """Kvp scale that gives a part the exact count difference asked for on its nearest band."""
+    oscillator = plant.BandOscillator(corner)
+    oscillator.band = oscillator.nearest_band()
+    source, sink = window_counts(oscillator)[0]
+    return difference / (source - sink)
+
+
+def leg_spans(trace):
+    """(kv_step, cycles) for each run of equal kv_step in the trace."""
+    spans = []
+    for sample in trace:
+        if spans and spans[-1][0] == sample.kv_step:
+            spans[-1][1] += 1
+        else:
+            spans.append([sample.kv_step, 1])
+    return [tuple(span) for span in spans]
+
+
+def measured_once(trace):
+    """True when the leg sourced and then sank for one settling wait and one window each."""
+    window = SETTLE + trim_table.WINDOW
+    return [span for span in leg_spans(trace) if span[0] != 0b00] == [(0b01, window), (0b10, window)]
+
+
+async def check_measurement(bench, trace, intended=None):
+    """Read the difference and the trim, and judge them by the table for the plant's own difference.
+
+    With intended given, every difference that the phase allows must give that code and status.
+    """
+    nearest, reach = expected_difference(bench.oscillator)
+    difference = await bench.read_difference()
+    code, status = await bench.read_trim()
+    wanted = trim_table.code_for(nearest, TABLE)
+    allowed = {trim_table.code_for(value, TABLE) for value in reach}
+    agrees = (difference in reach and (code, status) == trim_table.code_for(difference, TABLE)
+              and (code, status) in allowed and bench.sample().cp_trim == code and measured_once(trace)
+              and bench.leg_faults == 0 and (intended is None or allowed == {intended}))
+    detail = (f"difference {difference} (plant {nearest}, phase allows {reach.start} to {reach.stop - 1}), "
+              f"code {code} {status} (table {wanted[0]} {wanted[1]})")
+    return agrees, detail, difference
+
+
+async def calibrated(dut, name, parts, release=True):
+    """Parts of the given Kvp scales on tt, measured and checked against the table, then locked or held.
+
+    Each part is (label, Kvp scale, intended code and status, or None for a code within one of nominal).
+    """
+    passed = True
+    details = []
+    for label, gain, intended in parts:
+        bench = Bench(dut, "tt")
+        bench.oscillator.kvp *= gain
+        searched, released = await bench.start()
+        agrees, detail, _ = await check_measurement(bench, bench.trace, intended)
+        if intended is None:
+            agrees &= abs(bench.sample().cp_trim - trim_table.NOMINAL_CODE) <= 1
+        release_cycle = bench.release_cycle()
+        passed &= searched and agrees
+        if release:
+            lock_cycles = None
+            if released and await bench.run_until(lambda s: s.locked, 4 * LOCK_LIMIT):
+                lock_cycles = bench.cycle - release_cycle
+                await bench.run(2000)
+            kept = lock_cycles is not None and all(s.locked for s in bench.trace[-2000:])
+            on_time = release_cycle == SKIPPED_RELEASE + MEASURE_CYCLES
+            passed &= released and on_time and kept and lock_cycles <= LOCK_LIMIT
+            details.append(f"{label}: {detail}, released at cycle {release_cycle}, locked {lock_cycles} cycles "
+                           f"later and held {int(kept)}")
+        else:
+            await bench.run(200)
+            held = all(s.vi_hold and not s.cp_en for s in bench.trace[-200:])
+            state = await bench.read(STATUS) >> 5
+            sample = bench.sample()
+            passed &= bool(not released and held and sample.cal_fail and sample.cal_done and state == 6)
+            details.append(f"{label}: {detail}, cal_fail {sample.cal_fail}, vi held {int(held)}, state {state}")
+    record(name, passed, "; ".join(details))
+
+
+# The table gives code 0 for differences of 229 to 233 and code 0 with its saturation bit up to 280, and
+# code 63 with its saturation bit from 54 to 64. The parts sit inside those spans or 20 counts past their
+# ends, so that the windows' phase cannot move them across a bound.
+
+@cocotb.test()
+async def trim_nominal(dut):
+    await calibrated(dut, "trim_nominal", [("nominal part", 1.0, None)])
+
+
+@cocotb.test()
+async def trim_code_0(dut):
+    await calibrated(dut, "trim_code_0", [("part for 231", part_gain(231), (0, "ok")),
+                                          ("part for 257", part_gain(257), (0, "saturated_low"))])
+
+
+@cocotb.test()
+async def trim_code_63(dut):
+    await calibrated(dut, "trim_code_63", [("part for 59", part_gain(59), (63, "saturated_high"))])
+
+
+@cocotb.test()
+async def trim_beyond_0(dut):
+    await calibrated(dut, "trim_beyond_0", [("part for 300", part_gain(300), (0, "fail"))], release=False)
+
+
+@cocotb.test()
+async def trim_beyond_63(dut):
+    await calibrated(dut, "trim_beyond_63", [("part for 45", part_gain(45), (63, "fail"))], release=False)
+
+
+@cocotb.test()
+async def trim_manual(dut):
+    bench = Bench(dut, "tt")
+    await bench.reset()
+    await bench.write(TRIM_CONTROL, SKIP | 45)
+    searched = await bench.run_until(lambda s: s.cal_done or s.cal_fail, SEQUENCE_LIMIT)
+    released = searched and await bench.run_until(lambda s: not s.vi_hold, 10)
+    locked = released and await bench.run_until(lambda s: s.locked, 4 * LOCK_LIMIT)
+    release = bench.release_cycle()
+    searched_code = bench.sample().cp_trim
+    trim = await bench.read(TRIM)
+    difference = await bench.read_difference()
+    stepped = any(s.kv_step for s in bench.trace)
+
+    # With manual band the code is taken at the release
+    await bench.write(TRIM_CONTROL, SKIP | 12)
+    await bench.write(MANUAL_BAND, 7)
+    await bench.write(CONTROL, MANUAL_ENABLE | RESTART)
+    held = await bench.run_until(lambda s: s.vi_hold, 10)
+    manual_release = held and await bench.run_until(lambda s: not s.vi_hold, 20)
+    await bench.run(2)
+    manual_code = bench.sample().cp_trim
+    passed = (released and release == SKIPPED_RELEASE and locked and searched_code == 45
+              and trim == 45 and difference == 0 and not stepped and manual_release and manual_code == 12)
+    record("trim_manual", passed,
+           f"skip with code 45: released at cycle {release}, locked {int(bool(locked))}, cp_trim {searched_code}, "
+           f"TRIM {trim:#04x}, difference {difference}, leg stepped {int(stepped)}; manual band with code 12: "
+           f"released {int(manual_release)}, cp_trim {manual_code}")
+
+
+@cocotb.test()
+async def trim_research(dut):
+    bench = Bench(dut, "tt")
+    lock_cycles = await bench.start_locked(research=True)
+    first_ok, first_detail, first = await check_measurement(bench, bench.trace)
+
+    # A slip drops lock and starts a search on a part whose Kvp has grown by 30%
+    bench.oscillator.kvp *= 1.3
+    await bench.run(200)
+    bench.edit = lambda pulses: pulses[1:]
+    slip = bench.cycle
+    held = await bench.run_until(lambda s: s.vi_hold, 300)
+    cleared = held and await bench.run_until(lambda s: not s.cal_done, 10)
+    searched = cleared and await bench.run_until(lambda s: s.cal_done or s.cal_fail, SEQUENCE_LIMIT)
+    released = searched and await bench.run_until(lambda s: not s.vi_hold, 10)
+    second_ok, second_detail, second = await check_measurement(bench, bench.trace[slip:])
+    relocked = released and await bench.run_until(lambda s: s.locked, 4 * LOCK_LIMIT)
+    passed = (lock_cycles is not None and first_ok and second_ok and released and relocked and second != first)
+    record("trim_research", passed, f"first search: {first_detail}; after the slip with Kvp 1.3 times: "
+           f"{second_detail}, locked again {int(bool(relocked))}")

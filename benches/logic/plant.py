@@ -1,5 +1,6 @@
 import numpy as np
 
+import trim_table
 from loop_model import Loop, Parameters, Pump
 
 F_TARGET = 3.2e9
@@ -38,6 +39,7 @@ RESISTANCE = 20e3
 C_PROPORTIONAL = 0.6e-12
 C_INTEGRAL = 4.7e-12
 RESET_PULSE = 0.58e-9
+LEG_SHARE = 40                  # the calibration leg copies Ip / 40
 
 # Flat from 0.3 to 1.4 V, falling to zero at either rail
 PUMP_VOLTAGE = [0.0, 0.1, 0.2, 0.3, 1.4, 1.5, 1.6, 1.7, VDD]
@@ -65,15 +67,37 @@ class BandOscillator:
         return int(np.argmin([abs(f - target) for f in self.bands]))
 
 
-def pump(current):
+def pump(current, idle=LEAKAGE):
     table = [current * shape for shape in PUMP_SHAPE]
-    return Pump(PUMP_VOLTAGE, table, table, SWITCHING_CHARGE, LEAKAGE)
+    return Pump(PUMP_VOLTAGE, table, table, SWITCHING_CHARGE, idle)
 
 
-def loop(oscillator, time, phase_error=0.0):
+def leg_current(kv_step, code):
+    """Current of the calibration leg into vp at a trim code, A."""
+    current = PROPORTIONAL_CURRENT * float(trim_table.ratio(code)) / LEG_SHARE
+    levels = {0b00: 0.0, 0b01: current, 0b10: -current}
+    if kv_step not in levels:
+        raise ValueError(f"kv_step {kv_step:02b} sources and sinks at once")
+    return levels[kv_step]
+
+
+def held_vp(oscillator, code, kv_step):
+    """vp where the leg and the proportional pump's leakage settle it with the PFD in reset, V."""
+    return oscillator.vcm + (LEAKAGE + leg_current(kv_step, code)) * RESISTANCE
+
+
+def set_pumps(parameters, code, kv_step=0b00):
+    """Both pumps at the current of a trim code, the leg entering as the proportional pump's idle current."""
+    ratio = float(trim_table.ratio(code))
+    parameters.proportional = pump(PROPORTIONAL_CURRENT * ratio, LEAKAGE + leg_current(kv_step, code))
+    parameters.integral = pump(INTEGRAL_CURRENT * ratio)
+
+
+def loop(oscillator, time, phase_error=0.0, code=trim_table.NOMINAL_CODE):
+    ratio = float(trim_table.ratio(code))
     parameters = Parameters(
-        proportional=pump(PROPORTIONAL_CURRENT),
-        integral=pump(INTEGRAL_CURRENT),
+        proportional=pump(PROPORTIONAL_CURRENT * ratio),
+        integral=pump(INTEGRAL_CURRENT * ratio),
         oscillator=oscillator,
         resistance=RESISTANCE,
         c_proportional=C_PROPORTIONAL,

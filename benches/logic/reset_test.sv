@@ -2,7 +2,7 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 20;
+    localparam int OUTPUT_BITS = 28;
 
     logic       ref_clk = 1'b0;
     logic       fb_clk  = 1'b0;
@@ -15,6 +15,8 @@ module reset_test;
     logic       locked, cal_done, cal_fail, freq_alarm;
     logic [3:0] band;
     logic       bias_en, vco_en, vi_hold, cp_en;
+    logic [5:0] cp_trim;
+    logic [1:0] kv_step;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -22,7 +24,7 @@ module reset_test;
     amrpll_logic dut (.*);
 
     assign outputs = {reg_rdata, locked, cal_done, cal_fail, freq_alarm, band,
-                      bias_en, vco_en, vi_hold, cp_en};
+                      bias_en, vco_en, vi_hold, cp_en, cp_trim, kv_step};
 
     // CLOCKS
     // The feedback clock is slightly slow and starts at an odd phase, so its edges

@@ -5,7 +5,7 @@ module loop_logic_preset_tb;
     logic       fb_clk  = 1'b0;
     logic [0:5] digital_out;
 
-    loop_logic #(.BAND(7), .PRESET_PS(100), .FIRST_EDGE_PS(12841), .PERIOD_PS(10000)) wrapper (
+    loop_logic #(.BAND(7), .TRIM(41), .PRESET_PS(100), .FIRST_EDGE_PS(12841), .PERIOD_PS(10000)) wrapper (
         .digital_in({ref_clk, fb_clk}), .digital_out(digital_out)
     );
 

@@ -1,6 +1,6 @@
 # amrpll logic
 
-The logic runs on `ref_clk` (100 MHz) with the top module `amrpll_logic`. Only a 12-bit Gray counter (`amrpll_gray_counter`) runs on `fb_clk`. The reference domain samples it through two flops and turns the difference between successive samples into the number of feedback edges in each reference cycle. The sequencer, band search, lock detector, frequency monitor and registers all work on that number.
+The logic runs on `ref_clk` (100 MHz) with the top module `amrpll_logic`. Only a 12-bit Gray counter (`amrpll_gray_counter`) runs on `fb_clk`. The reference domain samples it through two flops and turns the difference between successive samples into the number of feedback edges in each reference cycle. The sequencer, band search, gain measurement, lock detector, frequency monitor and registers all work on that number.
 
 The first synchroniser flop is clocked on the falling edge of `ref_clk`. A locked loop puts the feedback edge on the rising edge, so sampling half a period away keeps the count steady while locked. The path from that flop to the second one has half a period for timing.
 
@@ -18,20 +18,24 @@ The first synchroniser flop is clocked on the falling edge of `ref_clk`. A locke
 | `reg_we` | in | 1 | write strobe, sampled on the rising edge of `ref_clk` |
 | `reg_rdata` | out | 8 | read data, one cycle after the address |
 | `locked` | out | 1 | lock qualified |
-| `cal_done` | out | 1 | band search finished |
-| `cal_fail` | out | 1 | kept band further off than the fail limit |
+| `cal_done` | out | 1 | band search and gain measurement finished |
+| `cal_fail` | out | 1 | kept band further off than the fail limit, or loop gain out of the trim's reach |
 | `freq_alarm` | out | 1 | frequency monitor alarm |
 | `band` | out | 4 | band code to the MIM bank, a higher code is a lower frequency |
 | `bias_en` | out | 1 | bias enable |
 | `vco_en` | out | 1 | oscillator enable |
 | `vi_hold` | out | 1 | holds vi at vmid through the filter's hold gate |
 | `cp_en` | out | 1 | enables the PFD and both pumps |
+| `cp_trim` | out | 6 | current of both pumps and of the calibration leg, (24 + code)/54 of nominal, 30 is nominal |
+| `kv_step` | out | 2 | calibration leg on vp, 01 sources, 10 sinks, 00 off |
 
 ## Sequence
 
-After reset the sequencer enables the bias, waits 64 cycles, enables the oscillator and waits 64 more. It then holds vi (`vi_hold` high, `cp_en` low) and runs the band search. At the end it releases `vi_hold`, and one cycle later raises `cp_en`, so that the PFD starts from reset with vi already free. The sequencer then tracks the loop.
+After reset the sequencer enables the bias, waits 64 cycles, enables the oscillator and waits 64 more. It then holds vi (`vi_hold` high, `cp_en` low) and runs the band search, followed by the gain measurement on the kept band, which sets `cp_trim`. At the end it releases `vi_hold`, and one cycle later raises `cp_en`, so that the PFD starts from reset with vi already free. The sequencer then tracks the loop.
 
-With re-search enabled, a fall of `locked` or a `freq_alarm` in tracking starts a new search. A restart written to the control register reruns the search at any time after the oscillator is on. With manual band enabled, the search is skipped and the manual band is applied at the release. Changing the manual band takes effect at the next restart. A search that ends with `cal_fail` leaves vi held and the pumps off until a restart.
+With re-search enabled, a fall of `locked` or a `freq_alarm` in tracking starts a new search and measurement. A restart written to the control register reruns both at any time after the oscillator is on. With manual band enabled, the search and the measurement are skipped and the manual band is applied at the release. Changing the manual band takes effect at the next restart. A search or a measurement that ends with `cal_fail` leaves vi held and the pumps off until a restart.
+
+With the skip bit of TRIM_CONTROL set, the measurement is not run and `cp_trim` takes the manual code at the end of the search, or at the release with manual band. Without it, a manual band release keeps the code in use (30 after reset). `cal_done` rises at the end of the measurement, at the end of the search when it is skipped, and with `cal_fail` when the search fails.
 
 | State code | State |
 |---|---|
@@ -42,12 +46,26 @@ With re-search enabled, a fall of `locked` or a `freq_alarm` in tracking starts 
 | 4 | vi released, pumps still off |
 | 5 | tracking |
 | 6 | calibration failed, vi held |
+| 7 | gain measurement, vi held |
 
 ## Band search
 
 The search is binary over the 4-bit code, from the most significant bit. Each step waits 16 cycles, then counts feedback edges over 256 reference cycles (one count is 0.39%). A count above 256 keeps the trial bit. The final code and the next higher code (14 and 15 when the final code is 15) are then each counted over 1,024 cycles (0.098% a count), and the one nearer 1,024 is kept. The lower code wins a tie. `cal_fail` is raised when the kept error exceeds the fail limit.
 
 The default fail limit is 20 counts (2%). The main varactor reaches about 3% either side of vmid, and 1% is kept for drift. A band step of at most 1.5% leaves the best band within 0.75% plus one count, well under the limit. A search takes 4 × 272 + 2 × 1,040 cycles, about 32 us.
+
+## Gain measurement
+
+The measurement runs on the kept band with vi held at vmid and the PFD in reset. It sets `cp_trim` to `TRIM_MEASURE_CODE` (32) and turns on the calibration leg, a copy of the proportional pump current at 1/40, which puts vp at vcm + Ip·R/40 and then at vcm − Ip·R/40. At each level it waits 256 cycles and then counts feedback edges over `CAL_WINDOW` (16,384) cycles. One 15-bit counter counts up at the source level and down at the sink level, so it ends on the signed difference, which is exact modulo 2^15. The leg is then turned off.
+
+- The wait is much longer than vp needs (R·Cr is about 12 ns) and the three cycles of the edge sampler, because the step of `cp_trim` to the measuring code also moves the pump reference. It costs 1.4% of the measurement.
+- The code is the number of thresholds `trim_threshold(0)` to `trim_threshold(62)` that the difference does not exceed. One comparator checks a threshold a cycle, 63 cycles in all, and a negative difference is below every threshold.
+- A difference above `CAL_SATURATE_ABOVE` sets the saturated-low bit (code 0), and one below `CAL_SATURATE_BELOW` the saturated-high bit (code 63). Above `CAL_FAIL_ABOVE` or below `CAL_FAIL_BELOW`, which includes every negative difference, `cal_fail` is raised and vi stays held.
+- The thresholds and bounds come from `amrpll_trim_table.svh`, which `model/trim_table.py` writes, and `code_for` there gives the same code and status. The file must not be edited by hand.
+
+Each window reads its exact count rounded down or up, depending on the phase of the first feedback edge, so each level can read one count off.
+
+The measurement takes 1 + 2 × (256 + 16,384) + 63 + 2 = 33,346 cycles from the end of the search to the release. The band search with the measurement takes 36,520 cycles (365 us), and vi is released about 367 us after reset. A restart during the measurement turns the leg off and leaves `cp_trim` at the measuring code until the next measurement or skip.
 
 ## Lock detector
 
@@ -85,15 +103,21 @@ Unlisted addresses read as zero. Control bits are cleared by reset.
 | 0x5 | FAIL_LIMIT | read/write | largest kept error in counts of 1,024, default 20 |
 | 0x6 | KEPT_BAND | read | 3:0 band kept by the last search, 7: kept band runs fast |
 | 0x7 | CAL_ERROR | read | error of the kept band in counts of 1,024, saturated at 255 |
+| 0x8 | GAIN_LOW | read | 7:0 of the last measured count difference |
+| 0x9 | GAIN_HIGH | read | 14:8 of the difference as read with GAIN_LOW, bit 7 repeats the sign |
+| 0xA | TRIM | read | 5:0 `cp_trim` in use, 6: saturated low, 7: saturated high |
+| 0xB | TRIM_CONTROL | read/write | 5:0 manual code (30 after reset), 6: skip the measurement |
 
 The alarm sticky bit is set while `freq_alarm` is high and holds until a write of 1 to STATUS bit 4 clears it. A clear written while the alarm is still high has no effect.
 
+GAIN_LOW must be read first. The high byte is copied on every cycle that addresses GAIN_LOW, and GAIN_HIGH returns the copy, so the two reads form one signed 16-bit value even if a measurement ends between them. The difference is 0 until the first measurement, and a skipped measurement leaves it unchanged. A skip clears both saturation bits. Address 0xC is kept for the status of the duty-cycle monitor.
+
 ## Checks
 
-Icarus 13 (`iverilog -g2012`) and Yosys with its built-in `read_slang` both read the sources:
+Icarus 13 (`iverilog -g2012 -I rtl`) and Yosys with its built-in `read_slang` both read the sources. Icarus needs the include path for `amrpll_trim_table.svh` (or `-grelative-include`), while slang finds it beside the including file:
 
 ```
 yosys -p "read_slang rtl/*.sv --top amrpll_logic; synth -top amrpll_logic"
 ```
 
-The `logic` bench (`benches/logic.py`) runs the reset test and the cocotb cases around the loop model.
+The `logic` bench (`benches/logic.py`) runs the reset test and the cocotb cases around the loop model. While vi is held and the pumps are off, the testbench top `logic_top` generates both clocks itself at the frequency of the band and the leg, and the loop model takes over again at the release, which keeps the 33,000 cycles of each measurement out of Python.
