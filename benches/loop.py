@@ -20,6 +20,7 @@ import noise  # noqa: E402
 import noise_sources  # noqa: E402
 import phase_error  # noqa: E402
 import pump  # noqa: E402
+import trim_table  # noqa: E402
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
@@ -70,6 +71,11 @@ MOVED_RESIDUAL = 0.0025
 REFERENCE_STEP = 1e3
 FARTHEST_RESIDUAL = 0.05  # no band the search keeps lies this far off
 
+# CALIBRATION
+CAL_STATUS = {"ok": 0, "saturated_low": -1, "saturated_high": 1}   # printed as cal_saturated
+ROOM_TEMPERATURE = 27.0
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
 # LOGIC BRIDGES
 LOGIC_DELAY = 100e-12    # clock edge to logic output
 ADC_DELAY = 20e-12
@@ -77,7 +83,7 @@ DAC_EDGE = 50e-12
 # With an XSPICE device in the deck ngspice lowers trtol to 1 for the whole circuit. The default is kept,
 # as in every other deck, because the largest time step already bounds the error.
 TRTOL = "set xtrtol=7"
-LOGIC_LINE = re.compile(r"^logic_cycle (\d+) (\d) ([01]) ([01]) (\d+) (-?\d+) ([01]) ([01])$")
+LOGIC_LINE = re.compile(r"^logic_cycle (\d+) (\d) ([01]) ([01]) (\d+) (-?\d+) ([01]) ([01]) (\d+)$")
 
 # Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
 CLKBUF_16_A = "7.4f"
@@ -94,15 +100,78 @@ def top_wire(node):
 
 # BLOCK MEASUREMENTS
 
-def curves(corner, vcm, vmid, band, step):
-    """f(vp) at vi = vmid and f(vi) at vp = vcm on the lock band."""
+def curves(corner, vcm, vmid, band, step, vp_extra=()):
+    """f(vp) at vi = vmid and f(vi) at vp = vcm on the lock band, and f at each vp_extra level at vmid."""
     ends = (VP_RAIL_MARGIN, corner.vdd - VP_RAIL_MARGIN)
     vp = sorted({round(min(max(vcm + offset, ends[0]), ends[1]), 4) for offset in VP_OFFSETS} | set(ends))
     vi = sorted({round(min(max(vmid + offset, VI_LOWEST), corner.vdd - VI_HEADROOM), 4) for offset in VI_OFFSETS})
-    points = [(band, level, vmid) for level in vp] + [(band, vcm, level) for level in vi]
+    points = ([(band, level, vmid) for level in vp] + [(band, vcm, level) for level in vi]
+              + [(band, level, vmid) for level in vp_extra])
     frequencies = blocks.tank_frequency(corner, "curves", points, step, vmid + blocks.TANK_ABOVE_VMID)
+    extra = len(points) - len(vp_extra)
     return {"vp": np.array(vp), "f_vp": np.array(frequencies[:len(vp)]),
-            "vi": np.array(vi), "f_vi": np.array(frequencies[len(vp):])}
+            "vi": np.array(vi), "f_vi": np.array(frequencies[len(vp):extra]),
+            "f_extra": frequencies[extra:]}
+
+
+# LOOP-GAIN CALIBRATION
+
+def leg_levels(corner, vcm, vmid, code):
+    """vp with the calibration leg sourcing, then sinking, at trim `code`, as the logic measures it.
+
+    The bias cell, both pumps and the filter run as in the IP, with the PFD in reset and vi held at
+    vmid, so vp sits at vcm plus or minus the leg's current times R.
+    """
+    vdd = corner.vdd
+    log = blocks.ngspice(corner, "leg_levels", f"""{blocks.includes(corner)}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vhold hold 0 {vdd}
+vkv_src kv_src 0 {vdd}
+vkv_snk kv_snk 0 0
+{blocks.trim_nodes(code, vdd)}
+
+* BIAS, PUMPS AND FILTER
+xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5
++ vdd 0 bias
+vload_vco ib_vco 0 0.8
+vload_div ib_div 0 0.8
+vload_bufi ib_bufi 0 0.8
+vload_bufq ib_bufq 0 0.8
+xpfd 0 0 up upb dn dnb 0 vdd 0 pfd
+xcpp up upb dn dnb vp en ib_cpp kv_src kv_snk vdd 0 cp
+xcpi up upb dn dnb vi en ib_cpi 0 0 vdd 0 cp ratio=0.1
+xfilter vp vi vcm vmid hold vdd 0 loop_filter
+.nodeset v(vcm)={vcm} v(vmid)={vmid} v(vp)={vcm} v(vi)={vmid}
+
+.control
+op
+let lift = v(vp) - v(vcm)
+echo leg source $&v(vp) $&lift
+alter vkv_src dc = 0
+alter vkv_snk dc = {vdd}
+op
+let lift = v(vp) - v(vcm)
+echo leg sink $&v(vp) $&lift
+.endc""")
+    found = dict((side, (float(level), float(lift)))
+                 for side, level, lift in re.findall(r"(?m)^leg (source|sink) (\S+) (\S+)$", log))
+    if set(found) != {"source", "sink"}:
+        raise blocks.SimulationFailed("leg_levels: no operating point with the leg on either side")
+    if not found["source"][1] > 0 > found["sink"][1]:
+        raise blocks.SimulationFailed(f"leg_levels: the leg moves vp by {found['source'][1]:+.4f} V sourcing "
+                                      f"and {found['sink'][1]:+.4f} V sinking")
+    return {"source": found["source"][0], "sink": found["sink"][0],
+            "lift_source": found["source"][1], "lift_sink": found["sink"][1]}
+
+
+def trim_code(difference):
+    """Code and status of the shared table for a count difference; a difference past its reach fails."""
+    code, status = trim_table.code_for(difference, trim_table.read())
+    if status == "fail":
+        raise blocks.SimulationFailed(f"a count difference of {difference} is past the trim's reach, "
+                                      "so the logic raises cal_fail and never releases the loop")
+    return code, status
 
 
 def port_capacitance(corner, vcm, vmid, band, step):
@@ -200,10 +269,11 @@ echo capacitance $&c_vp $&c_vi $&c_pump_p $&c_pump_i
     return values
 
 
-def measure(corner, step, band=None):
+def measure(corner, step, band=None, code=None):
     """Every block measurement the model needs at this corner, and the model's parameters.
 
-    The band is the one the search would keep unless `band` is given.
+    The band is the one the search would keep unless `band` is given, and the trim code the one the
+    gain measurement gives on that band unless `code` is given.
     """
     vcm, vmid = blocks.bias_levels(corner)
     if band is None:
@@ -211,7 +281,17 @@ def measure(corner, step, band=None):
         band, f_vmid = lock["band"], lock["f_vmid"]
     else:
         f_vmid = blocks.tank_frequency(corner, "band", [(band, vcm, vmid)], step, vmid + blocks.TANK_ABOVE_VMID)[0]
-    tuning = curves(corner, vcm, vmid, band, step)
+
+    # the gain measurement at the middle code, then the pumps at the code it gives
+    leg = None
+    if code is None:
+        leg = leg_levels(corner, vcm, vmid, trim_table.MEASURE_CODE)
+        tuning = curves(corner, vcm, vmid, band, step, (leg["source"], leg["sink"]))
+        difference = trim_table.difference(*tuning["f_extra"], REF_PERIOD, DIVIDE)
+        code, status = trim_code(difference)
+    else:
+        tuning = curves(corner, vcm, vmid, band, step)
+    corner.trim = code
     ports = port_capacitance(corner, vcm, vmid, band, step)
     passive = filter_and_pumps(corner, vcm, vmid)
 
@@ -243,18 +323,49 @@ def measure(corner, step, band=None):
                "reset_pulse_ps": charges["reset_pulse"] * 1e12,
                "switching_charge_p_fc": charges["proportional"]["switching_charge"] * 1e15,
                "switching_charge_i_fc": charges["integral"]["switching_charge"] * 1e15,
-               "leakage_i_na": charges["integral"]["leakage"] * 1e9}
+               "leakage_i_na": charges["integral"]["leakage"] * 1e9,
+               "trim_code": code, "trim_ratio": float(trim_table.ratio(code)),
+               "pump_mismatch_pct": max(pump.mismatch_pct(*pump_currents(tables, name))
+                                        for name in ("proportional", "integral"))}
+    if leg is not None:
+        figures.update({"cal_difference": difference, "cal_saturated": CAL_STATUS[status],
+                        "cal_vp_source_v": leg["source"], "cal_vp_sink_v": leg["sink"],
+                        "cal_f_source_ghz": tuning["f_extra"][0] / 1e9, "cal_f_sink_ghz": tuning["f_extra"][1] / 1e9})
     return parameters, figures
+
+
+def pump_currents(tables, name):
+    """Up and down currents of one pump inside its compliance."""
+    voltage = tables["voltage"]
+    inside = (voltage >= pump.COMPLIANCE[0] - 1e-9) & (voltage <= pump.COMPLIANCE[1] + 1e-9)
+    return tables[name]["up"][inside], tables[name]["down"][inside]
 
 
 # MODEL FIGURES
 
-def model_figures(parameters):
+def at_trim(parameters, code, to_code):
+    """The loop with both pumps' currents scaled from trim `code` to `to_code` by the trim law."""
+    factor = float(trim_table.ratio(to_code) / trim_table.ratio(code))
+
+    def scaled(pump_tables):
+        return dataclasses.replace(pump_tables, up=pump_tables.up * factor, down=pump_tables.down * factor)
+
+    return dataclasses.replace(parameters, proportional=scaled(parameters.proportional),
+                               integral=scaled(parameters.integral))
+
+
+def uncalibrated_bandwidth(parameters, code):
+    """Bandwidth of the loop at the nominal code, scaled from the pumps measured at `code`, Hz."""
+    return loop_model.loop_figures(at_trim(parameters, code, trim_table.NOMINAL_CODE))["bandwidth_hz"]
+
+
+def model_figures(parameters, code):
     gains = loop_model.gains(parameters)
     response = loop_model.loop_figures(parameters)
     lock = loop_model.lock_time(parameters, residual=RESIDUAL)
     proportional = parameters.proportional
     figures = {"bandwidth_mhz": response["bandwidth_hz"] / 1e6, "phase_margin_deg": response["phase_margin_deg"],
+               "bandwidth_uncalibrated_mhz": uncalibrated_bandwidth(parameters, code) / 1e6,
                "closed_loop_3db_mhz": response["closed_loop_3db_hz"] / 1e6,
                "lock_time_us": lock["lock_time_s"] * 1e6,
                "kvp_mhz_per_v": gains["kvp"] / 1e6, "kvi_mhz_per_v": gains["kvi"] / 1e6,
@@ -283,6 +394,34 @@ def jitter_figures(corner, parameters, band, vi_lock):
     return figures
 
 
+def at_temperature(corner, temperature):
+    """The corner at another temperature, with its own header and folder."""
+    folder = corner.folder / f"temp_{temperature:g}"
+    folder.mkdir(exist_ok=True)
+    header, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temperature:g}", Path(corner.header).read_text())
+    if count != 1:
+        raise blocks.SimulationFailed(f"the corner's header has {count} .temp lines, not one")
+    (folder / "header.spice").write_text(header)
+    return dataclasses.replace(corner, name=f"{corner.name}_{temperature:g}C", header=str(folder / "header.spice"),
+                               temp=temperature, folder=folder)
+
+
+def drift_figures(corner, step, band, code):
+    """The loop at the other end of the temperature range, on the same band with the same trim code.
+
+    vi absorbs the oscillator's drift and nothing reruns the trim while the loop tracks, so the bandwidth
+    there is the one the part runs at.
+    """
+    far = TEMPERATURE_ENDS[1] if corner.temp <= ROOM_TEMPERATURE else TEMPERATURE_ENDS[0]
+    parameters, figures = measure(at_temperature(corner, far), step, band, code)
+    response = loop_model.loop_figures(parameters)
+    gains = loop_model.gains(parameters)
+    return {"drift_temperature_c": far, "bandwidth_drift_mhz": response["bandwidth_hz"] / 1e6,
+            "phase_margin_drift_deg": response["phase_margin_deg"], "kvp_drift_mhz_per_v": gains["kvp"] / 1e6,
+            "ip_drift_ua": gains["Ip"] * 1e6, "resistance_drift_kohm": figures["resistance_kohm"],
+            "vi_lock_drift_v": figures["vi_lock_v"]}
+
+
 # CLOSED LOOP ON TRANSISTORS
 
 def compile_logic(corner, name, band, first_edge, period=REF_PERIOD):
@@ -290,9 +429,9 @@ def compile_logic(corner, name, band, first_edge, period=REF_PERIOD):
     target = corner.folder / f"{name}_logic.vvp"
     target.unlink(missing_ok=True)
     sources = [ROOT / "benches" / "loop_logic.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    parameters = {"BAND": band, "PRESET_PS": round((BAND_SET - LOGIC_DELAY) * 1e12),
+    parameters = {"BAND": band, "TRIM": corner.trim, "PRESET_PS": round((BAND_SET - LOGIC_DELAY) * 1e12),
                   "FIRST_EDGE_PS": round(first_edge * 1e12), "PERIOD_PS": round(period * 1e12)}
-    command = (["iverilog", "-g2012", "-o", target.name]
+    command = (["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", target.name]
                + [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
                + [str(source) for source in sources])
     try:
@@ -327,7 +466,7 @@ def logic_report(log, run_time, period=REF_PERIOD):
     if not released or not enabled:
         raise blocks.SimulationFailed("the logic never released vi_hold or never raised cp_en")
     return {"lock_count": cycles[-1][5], "freq_alarm_high": max(cycle[6] for cycle in cycles),
-            "logic_band_code": cycles[-1][4], "logic_release_ns": released[0] * 1e9,
+            "logic_band_code": cycles[-1][4], "logic_trim_code": cycles[-1][8], "logic_release_ns": released[0] * 1e9,
             "logic_cp_en_ns": enabled[0] * 1e9}
 
 
@@ -463,6 +602,9 @@ wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n
     logic_figures = logic_report(log, run_time, period)
     if logic_figures["logic_band_code"] != band:
         raise blocks.SimulationFailed(f"the logic drove band {logic_figures['logic_band_code']}, not the preset {band}")
+    if logic_figures["logic_trim_code"] != corner.trim:
+        raise blocks.SimulationFailed(f"the logic holds trim code {logic_figures['logic_trim_code']}, "
+                                      f"not the deck's {corner.trim}")
     time, (reference_clock, feedback, vp, vi, reset) = phase_error.read_wrdata(corner.folder / "loop.txt", 5)
 
     # PFD released between the enable edge and its forerunner feedback edge
@@ -548,6 +690,9 @@ def main(arguments):
     parser.add_argument("--band", type=int, choices=range(blocks.BANDS), help="this band, not the search's")
     parser.add_argument("--no-jitter-at", default="", metavar="CORNERS",
                         help="comma-separated corners whose rows need no jitter estimate, skipped there")
+    parser.add_argument("--drift-at", default="", metavar="CORNERS",
+                        help="comma-separated corners that also run the loop at the other end of the temperature "
+                             "range with the code found at their own")
     options = parser.parse_args(arguments)
     if not 1e-12 <= options.step <= 25e-12:
         parser.error("--step must lie between 1 and 25 ps")
@@ -585,7 +730,9 @@ def main(arguments):
                 "time_step_ps": options.step * 1e12,
                 **logic})
         else:
-            figures.update(model_figures(parameters))
+            figures.update(model_figures(parameters, figures["trim_code"]))
+            if corner.name in options.drift_at.split(","):
+                figures.update(drift_figures(corner, options.step, figures["band_code"], figures["trim_code"]))
             if corner.name not in options.no_jitter_at.split(","):
                 figures.update(jitter_figures(corner, parameters, figures["band_code"], figures["vi_lock_v"]))
     except (blocks.SimulationFailed, phase_error.WaveformError, ValueError) as error:

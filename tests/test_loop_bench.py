@@ -125,6 +125,7 @@ def test_logic_report_known_answer():
     assert report["lock_count"] == -1
     assert report["freq_alarm_high"] == 1
     assert report["logic_band_code"] == 7
+    assert report["logic_trim_code"] == 31
     assert report["logic_release_ns"] == pytest.approx(20.051, abs=1e-9)
     assert report["logic_cp_en_ns"] == pytest.approx(30.051, abs=1e-9)
 
@@ -135,7 +136,7 @@ def test_logic_alarm_is_any_cycle_wherever_it_falls(alarmed, expected):
     cycles = [index for index, line in enumerate(lines) if "logic_cycle" in line]
     for number, index in enumerate(cycles):
         fields = lines[index].split(" ")
-        fields[-2] = "1" if number in alarmed else "0"
+        fields[-3] = "1" if number in alarmed else "0"
         lines[index] = " ".join(fields)
     assert loop.logic_report("\n".join(lines), LOGIC_RUN)["freq_alarm_high"] == expected
 
@@ -203,3 +204,67 @@ def test_garbled_open_loop_frequency_fails(frequency):
 def test_garbled_period_fails(period):
     with pytest.raises(blocks.SimulationFailed):
         loop.release_residual(3.2134e9, period)
+
+
+# CALIBRATION
+def calibrated_parameters(ip=200e-6, ii=20e-6, kvp=100e6):
+    voltage = np.linspace(0.0, 1.8, 37)
+
+    def flat(current):
+        return loop.loop_model.Pump(voltage, np.full_like(voltage, current), np.full_like(voltage, current), 0.0, 0.0)
+
+    oscillator = loop.loop_model.MeasuredOscillator(voltage, 3.2e9 + kvp * (voltage - 0.69), voltage,
+                                                    3.2e9 + 200e6 * (voltage - 0.84), 0.69, 0.84)
+    return loop.loop_model.Parameters(flat(ip), flat(ii), oscillator, 20e3, 0.6e-12, 4.7e-12, 0.69, 0.84, 0.58e-9)
+
+
+def test_at_trim_scales_both_pumps_by_the_law():
+    scaled = loop.at_trim(calibrated_parameters(), 30, 6)
+    assert scaled.proportional.up[5] == pytest.approx(200e-6 * 30 / 54)
+    assert scaled.integral.down[5] == pytest.approx(20e-6 * 30 / 54)
+    back = loop.at_trim(scaled, 6, 30)
+    assert back.proportional.down[9] == pytest.approx(200e-6)
+
+
+def test_uncalibrated_bandwidth_follows_the_pump_current():
+    # a part trimmed to code 6 (30/54 of nominal) runs at about 1.8 times the bandwidth at nominal
+    parameters = calibrated_parameters(ip=200e-6 * 30 / 54, ii=20e-6 * 30 / 54)
+    trimmed = loop.loop_model.loop_figures(parameters)["bandwidth_hz"]
+    assert loop.uncalibrated_bandwidth(parameters, 6) / trimmed == pytest.approx(54 / 30, rel=0.12)
+    assert loop.uncalibrated_bandwidth(parameters, 30) == pytest.approx(trimmed)
+
+
+def test_trim_code_fails_past_the_reach():
+    table = loop.trim_table.read()
+    assert loop.trim_code(table["target"]) == (loop.trim_table.MEASURE_CODE, "ok")
+    with pytest.raises(blocks.SimulationFailed):
+        loop.trim_code(table["fail_above"] + 1)
+    with pytest.raises(blocks.SimulationFailed):
+        loop.trim_code(table["fail_below"] - 1)
+
+
+def temperature_corner(tmp_path, header_text):
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    return blocks.Corner("ss_cold", str(header), str(tmp_path / "cells.spice"), 1.71, -40.0, 11.0, tmp_path)
+
+
+def test_at_temperature_rewrites_the_one_temp_line(tmp_path):
+    corner = temperature_corner(tmp_path, ".option seed=1\n.temp -40\n.param vdd=1.71\n")
+    far = loop.at_temperature(corner, 125.0)
+    assert far.temp == 125.0 and far.folder == tmp_path / "temp_125"
+    assert Path(far.header).read_text() == ".option seed=1\n.temp 125\n.param vdd=1.71\n"
+    assert Path(corner.header).read_text().count(".temp -40") == 1
+
+
+@pytest.mark.parametrize("text", [".option seed=1\n", ".temp 27\n.temp 125\n"])
+def test_at_temperature_needs_exactly_one_temp_line(tmp_path, text):
+    with pytest.raises(blocks.SimulationFailed):
+        loop.at_temperature(temperature_corner(tmp_path, text), 125.0)
+
+
+def test_pump_currents_inside_the_compliance():
+    voltage = np.array([0.1, 0.3, 0.8, 1.4, 1.7])
+    tables = {"voltage": voltage, "proportional": {"up": voltage * 10, "down": voltage * 20}}
+    up, down = loop.pump_currents(tables, "proportional")
+    assert list(up) == pytest.approx([3, 8, 14]) and list(down) == pytest.approx([6, 16, 28])
