@@ -267,19 +267,38 @@ def model_figures(parameters):
     return figures
 
 
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    return sum(part.ru_utime + part.ru_stime for part in usage)
+
+
 def jitter_figures(corner, parameters, band, vi_lock):
     """Integrated jitter of every source, an estimate from the simulated ISF and device noise."""
     oscillator = noise_sources.oscillator_noise(corner, band, parameters.vcm, vi_lock)
     pumps = noise_sources.pump_noise(corner, parameters.vcm, parameters.vmid)
+
+    started = cpu_seconds()
+    vcm = noise_sources.vcm_noise(corner, parameters.resistance, parameters.c_proportional)
+    vcm_cpu = cpu_seconds() - started
+    started = cpu_seconds()
+    edges = noise_sources.divider_noise(corner, parameters.vmid + blocks.TANK_ABOVE_VMID)
+    edges_cpu = cpu_seconds() - started
+
     on_time = noise.pump_on_time(parameters, vi_lock)
     single_on_time = noise.pump_single_on_time(parameters, vi_lock)
     frequencies = np.logspace(3, math.log10(0.5 / parameters.period), 301)
-    table = noise.phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature=corner.temp,
-                              single_on_time=single_on_time)
+    table = noise.phase_noise(parameters, oscillator, pumps, on_time, frequencies, vcm, edges["sigma_t"],
+                              temperature=corner.temp, single_on_time=single_on_time)
     noise.write_table(table, corner.folder / "phase_noise.csv")
     jitter = noise.jitter(table, *NOISE_BAND, parameters.f_target)
     figures = {"jitter_ps": jitter["total"] * 1e12}
     figures.update({f"jitter_{name}_ps": jitter[name] * 1e12 for name in noise.SOURCES})
+    figures.update({"vcm_noise_1mhz_nv_rthz": math.sqrt(float(noise.vcm_density(vcm, np.array([1e6]))[0])) * 1e9,
+                    "edge_noise_feedback_fs": edges["feedback"] * 1e15,
+                    "edge_noise_reference_fs": edges["reference"] * 1e15,
+                    "edge_noise_fs": edges["sigma_t"] * 1e15,
+                    "vcm_noise_cpu_seconds": vcm_cpu, "edge_noise_cpu_seconds": edges_cpu})
+    figures.update({f"edge_{stage['name']}_fs": stage["sigma_t"] * 1e15 for stage in edges["stages"]})
     return figures
 
 
@@ -592,8 +611,7 @@ def main(arguments):
         print(f"loop failed: {error}", file=sys.stderr)
         return 1
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
-    figures["cpu_seconds"] = sum(part.ru_utime + part.ru_stime for part in usage)
+    figures["cpu_seconds"] = cpu_seconds()
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"loop failed: {name} is not a number", file=sys.stderr)

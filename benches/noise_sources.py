@@ -5,6 +5,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -36,6 +37,25 @@ PN_OFFSET = 1e6
 # PUMP NOISE
 PUMP_FREQUENCIES = (1e3, 1e8, 10)    # start, stop, points a decade
 
+# VCM NOISE
+VCM_FREQUENCIES = (1e3, 1e8, 10)
+VCM_WIRE = 11e-15        # the top level's and the filter's wire estimates on vcm
+
+NOMINAL_RESISTANCE = 20e3   # the filter resistor and vp's capacitance, for this bench alone; the loop
+NOMINAL_C_VP = 0.7e-12      # bench uses the values it measures
+
+# EDGE NOISE OF THE DIVIDER CHAIN AND PFD
+EDGE_STEP = 5e-12        # about 60 steps a tank cycle, for the slopes alone
+EDGE_TIME = 15e-9        # holds a whole feedback cycle after the divider's start
+EDGE_SETTLED = 5e-9      # the last feedback edge must come after this
+EDGE_FREQUENCIES = (1e4, 1e12, 4)
+TANK_AMPLITUDE = 0.5     # V on each side, as the divider_chain bench drives the divider
+REFERENCE_DELAY = 3e-9   # first reference edge
+HOLD_ON = 1e-3           # ohm of a hold or servo branch that acts, and of one that is released
+HOLD_OFF = 1e12
+SERVO_GAIN = 10
+LEVEL_TOLERANCE = 0.02   # V off the crossing level that the held operating point may sit
+
 # Flicker of every device on the tail's path (the bias cell, the reference diode and the tail
 # itself) reaches the tank through the tail current, whose sign flips each half cycle. A .noise
 # magnitude loses that sign, and mean(h sqrt(S)) would cancel between the half cycles, so these
@@ -51,6 +71,55 @@ PROBES = {"reference": "iprobe_reference ib_vco 0 dc 0 ac 0",
 
 class NoiseDataError(ValueError):
     pass
+
+
+class Edge(NamedTuple):
+    """One switching node on the way to a PFD edge.
+
+    output: the node, or a (plus, minus) pair for a differential one. level: "half" for vdd/2, "zero"
+    for a differential crossing, or a node whose level the output crosses. servo: the input that is set
+    to the level putting the output at its crossing (every servo here drives an inverting stage).
+    held: inputs held at their levels at the crossing. pairs: differential inputs held at their mean.
+    """
+    name: str
+    output: object
+    rising: bool
+    level: str = "half"
+    servo: str = ""
+    held: tuple = ()
+    pairs: tuple = ()
+
+
+def _tspc(stage, clock):
+    return [Edge(f"tspc{stage}_b", f"xfbdiv.b{stage}", False, servo=clock, held=(f"xfbdiv.a{stage}",)),
+            Edge(f"tspc{stage}_q", f"xfbdiv.q{stage}", True, servo=f"xfbdiv.b{stage}", held=(clock,))]
+
+
+def _flop(name, clock):
+    flop = f"xpfd.xflop_{name}"
+    return [Edge(f"pfd_{name}_clock_n", f"{flop}.a_27_47#", False, servo=clock),
+            Edge(f"pfd_{name}_clock", f"{flop}.a_193_47#", True, servo=f"{flop}.a_27_47#")]
+
+
+# Signal order. The master's outputs swing as the data pair steers while the clock is at its level at the
+# crossing, with the data inputs held at their switching level, so the latch pair's regeneration is
+# biased as it is then and the master is never held at the metastable point of a balanced latch.
+FEEDBACK_EDGES = (
+    [Edge("divider", ("i_p", "i_n"), True, "zero", held=("xdiv.gp", "xdiv.gn"), pairs=(("q_p", "q_n"),)),
+     Edge("buffer_amplifier", ("xbufi.dn", "xbufi.dp"), False, "zero", pairs=(("i_p", "i_n"),)),
+     Edge("buffer_coupling", "xbufi.ap", False, "xbufi.vm", held=("xbufi.dn", "xbufi.dp")),
+     Edge("buffer_inverter1", "xbufi.bp", True, servo="xbufi.ap"),
+     Edge("buffer_inverter2", "xbufi.cp", False, servo="xbufi.bp", held=("xbufi.cn",)),
+     Edge("buffer_inverter3", "out_i_p", True, servo="xbufi.cp")]
+    + [edge for stage, clock in enumerate(("out_i_p", "xfbdiv.q1", "xfbdiv.q2", "xfbdiv.q3"), start=1)
+       for edge in _tspc(stage, clock)]
+    + [Edge("tspc_driver1", "xfbdiv.o1", False, servo="xfbdiv.q4"),
+       Edge("tspc_driver2", "fb", True, servo="xfbdiv.o1")]
+    + _flop("fb", "fb"))
+REFERENCE_EDGES = tuple(
+    [Edge("reference_buffer_n", "xrefbuf.a_27_47#", False, servo="ref_clk"),
+     Edge("reference_buffer", "ref", True, servo="xrefbuf.a_27_47#")]
+    + _flop("ref", "ref"))
 
 
 # RAW FILES
@@ -473,6 +542,313 @@ def flicker_corner(frequency, white, flicker):
     return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
 
 
+# VCM
+
+def vcm_noise(corner, resistance, c_vp, wire=VCM_WIRE, name="vcm_noise"):
+    """Noise voltage density of vcm (V^2/Hz) from .noise on the bias cell, loaded as in the IP.
+
+    vcm carries the filter resistor to vp with vp's capacitance, and its wire. The resistor is noiseless
+    here because its own noise is the model's resistor term.
+    """
+    start, stop, points = VCM_FREQUENCIES
+    vdd = corner.vdd
+    body = f"""{blocks.includes(corner)}
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+vload_vco ib_vco 0 0.8
+vload_div ib_div 0 0.8
+vload_bufi ib_bufi 0 0.8
+vload_bufq ib_bufq 0 0.8
+vload_cpp ib_cpp 0 0.75
+vload_cpi ib_cpi 0 0.6
+
+* FILTER RESISTOR TO VP
+rfilter vcm vp {resistance:.6g} noisy=0
+cvp vp 0 {c_vp:.6g}
+cw_vcm vcm 0 {wire:.6g}
+
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1k
+.control
+set num_threads=1
+set filetype=ascii
+noise v(vcm) vnoise_in dec {points} {start:g} {stop:g}
+setplot previous
+write {name}.raw
+.endc"""
+    blocks.ngspice(corner, name, body)
+    return vcm_table(read_raw(corner.folder / f"{name}.raw")[0])
+
+
+def vcm_table(plot):
+    """Frequency and V^2/Hz of vcm from its .noise plot."""
+    if "onoise_spectrum" not in plot or "frequency" not in plot:
+        raise NoiseDataError("the vcm noise plot has no onoise_spectrum")
+    frequency, density = np.asarray(plot["frequency"]), np.asarray(plot["onoise_spectrum"]) ** 2
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise NoiseDataError("the vcm noise plot has no increasing frequencies or a density that is not positive")
+    return {"frequency": frequency, "density": density}
+
+
+# DIVIDER CHAIN AND PFD
+
+def edge_crossing(time, signal, level, rising, before=math.inf):
+    """Time and slope (V/s) of the last crossing of level in one direction before `before`."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or time.size < 2:
+        raise NoiseDataError("edge: time and signal must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(signal)) or np.any(np.diff(time) <= 0):
+        raise NoiseDataError("edge: a value is not finite or time does not increase")
+    sign = 1 if rising else -1
+    below = sign * (signal[:-1] - level) < 0
+    above = sign * (signal[1:] - level) >= 0
+    index = np.nonzero(below & above)[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    moments = time[index] + share * (time[index + 1] - time[index])
+    keep = moments < before
+    if not np.any(keep):
+        raise NoiseDataError(f"edge: no {'rising' if rising else 'falling'} crossing of {level:.4g} before "
+                             f"{before:.4g} s")
+    last = index[keep][-1]
+    slope = (signal[last + 1] - signal[last]) / (time[last + 1] - time[last])
+    return float(moments[keep][-1]), float(slope)
+
+
+def edge_jitter(sigma_v, slope):
+    """rms timing noise of an edge, s, from the rms noise voltage at its crossing and its slope (V/s)."""
+    for label, value in (("sigma_v", sigma_v), ("slope", slope)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NoiseDataError(f"edge jitter: {label} is not a number ({value!r})")
+    if sigma_v <= 0 or slope == 0:
+        raise NoiseDataError(f"edge jitter: sigma_v {sigma_v} must be positive and the slope {slope} non-zero")
+    return sigma_v / abs(slope)
+
+
+def path_jitter(sigmas):
+    """Quadrature sum of the timing noise of the edges along one path, s."""
+    values = np.asarray(list(sigmas), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise NoiseDataError(f"path jitter: expected positive timing noise for every edge, got {values}")
+    return float(np.sqrt(np.sum(values ** 2)))
+
+
+def _level_value(edge, values, vdd):
+    if edge.level == "half":
+        return vdd / 2
+    if edge.level == "zero":
+        return 0.0
+    return float(np.median(values[edge.level]))
+
+
+def _signal(edge, values):
+    if isinstance(edge.output, tuple):
+        return values[edge.output[0]] - values[edge.output[1]]
+    return values[edge.output]
+
+
+def _vector(node):
+    return f"v({node[0]},{node[1]})" if isinstance(node, tuple) else f"v({node})"
+
+
+def _edge_nodes(edges):
+    nodes = []
+    for edge in edges:
+        parts = list(edge.output) if isinstance(edge.output, tuple) else [edge.output]
+        parts += list(edge.held) + [node for pair in edge.pairs for node in pair]
+        if edge.level not in ("half", "zero"):
+            parts.append(edge.level)
+        nodes += [node for node in parts if node not in nodes]
+    return nodes
+
+
+def bias_currents(corner, name="edge_bias"):
+    """DC currents of the bias cell into the divider and the buffers, A, at their loads' levels."""
+    outputs = ("div", "bufi", "bufq")
+    log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
+vdd vdd 0 {corner.vdd}
+ven en 0 {corner.vdd}
+xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+vload_vco ib_vco 0 0.8
+vload_div ib_div 0 0.8
+vload_bufi ib_bufi 0 0.8
+vload_bufq ib_bufq 0 0.8
+vload_cpp ib_cpp 0 0.75
+vload_cpi ib_cpi 0 0.6
+.control
+op
+""" + "\n".join(f"print i(vload_{output})" for output in outputs) + "\n.endc")
+    found = dict(re.findall(r"(?m)^i\(vload_(\w+)\) = (\S+)$", log))
+    if set(found) != set(outputs):
+        raise blocks.SimulationFailed(f"{name}: no operating point for the bias currents")
+    currents = {output: float(found[output]) for output in outputs}
+    if not all(10e-6 < value < 1e-3 for value in currents.values()):
+        raise blocks.SimulationFailed(f"{name}: bias currents out of any plausible range: {currents}")
+    return currents
+
+
+def _chain(corner, tank_cm, currents):
+    """The divider, both buffers, the feedback divider and the PFD with the IP's loads, fed by the bias
+    cell's currents and by a tank of the oscillator's swing through its source impedance, and the
+    reference through the kit buffer."""
+    vdd = corner.vdd
+    return f"""{blocks.includes(corner)}
+
+* SUPPLY AND BIAS CURRENTS
+* Ideal, so the bias cell's noise on the tails (common mode to each pair) is left out
+vdd vdd 0 {vdd}
+iib_div vdd ib_div {currents["div"]:.5e}
+iib_bufi vdd ib_bufi {currents["bufi"]:.5e}
+iib_bufq vdd ib_bufq {currents["bufq"]:.5e}
+
+* TANK
+* Each side of the tank is about 400 ohm at Q 10, so 400 ohm in series stands for its source impedance
+vtank_p tank_source_p 0 sin({tank_cm:.4f} {TANK_AMPLITUDE} {F_NOMINAL:g})
+vtank_n tank_source_n 0 sin({tank_cm:.4f} {-TANK_AMPLITUDE} {F_NOMINAL:g})
+rtank_p tank_source_p tank_p 400
+rtank_n tank_source_n tank_n 400
+
+* DIVIDER AND BUFFERS
+xdiv tank_p tank_n i_p i_n q_p q_n ib_div vdd 0 cml_div2
+xbufi i_p i_n out_i_p out_i_n ib_bufi vdd 0 cml2cmos
+xbufq q_p q_n out_q_p out_q_n ib_bufq vdd 0 cml2cmos
+cw_i_p i_p 0 5f
+cw_i_n i_n 0 5f
+cw_q_p q_p 0 5f
+cw_q_n q_n 0 5f
+cw_out_i_p out_i_p 0 {{100f+{blocks.CLKBUF_16_A}}}
+cw_out_i_n out_i_n 0 {{100f+{blocks.CLKBUF_16_A}}}
+cw_out_q_p out_q_p 0 {{100f+{blocks.CLKBUF_16_A}+{blocks.TSPC_INPUT}}}
+cw_out_q_n out_q_n 0 {{100f+{blocks.CLKBUF_16_A}}}
+
+* FEEDBACK DIVIDER AND PFD
+xfbdiv out_i_p fb vdd 0 tspc_div16
+xfbbuf fb 0 0 vdd vdd fb_clk sky130_fd_sc_hd__clkbuf_2
+cw_fb fb 0 8f
+xpfd ref fb up upb dn dnb vdd vdd 0 pfd
+
+* REFERENCE
+vref ref_source 0 pulse(0 {vdd} {REFERENCE_DELAY:g} 50p 50p 4.95n 10n)
+rref ref_source ref_clk 50
+xrefbuf ref_clk 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
+cw_ref ref 0 5f
+"""
+
+
+def trace_edges(time, values, edges, vdd, end=math.inf):
+    """Crossing time, slope and held levels of each edge, walking back from the path's last edge.
+
+    values: node name to waveform. Each edge is the last crossing in its direction before the crossing
+    of the edge that follows it.
+    """
+    found = []
+    before = end
+    for edge in reversed(edges):
+        moment, slope = edge_crossing(time, _signal(edge, values), _level_value(edge, values, vdd), edge.rising,
+                                      before)
+        at = {node: float(np.interp(moment, time, values[node])) for node in edge.held}
+        for plus, minus in edge.pairs:
+            middle = float(np.interp(moment, time, (values[plus] + values[minus]) / 2))
+            at[plus] = at[minus] = middle
+        found.append({"edge": edge, "time": moment, "slope": slope, "held": at})
+        before = moment
+    return found[::-1]
+
+
+def _noise_script(corner, tank_cm, currents, traced):
+    vdd = corner.vdd
+    start, stop, points = EDGE_FREQUENCIES
+    held = []
+    for item in traced:
+        held += [node for node in item["held"] if node not in held]
+    branches = ["* HOLDS AND SERVOS, RELEASED UNTIL AN EDGE USES THEM"]
+    for index, node in enumerate(held):
+        branches += [f"vhold{index} hold{index} 0 dc 0", f"rhold{index} hold{index} {node} {HOLD_OFF:g}"]
+    # A servo sets its input through an inductor that opens in .noise, where the capacitor grounds it
+    for index, item in enumerate(traced):
+        edge = item["edge"]
+        if edge.servo:
+            branches += [f"bservo{index} servo{index} 0 v = {vdd / 2:.4f} + {SERVO_GAIN}*({_vector(edge.output)} - "
+                         f"{_level_value(edge, {}, vdd):.4f})",
+                         f"lservo{index} servo{index} servo_ac{index} 1e6",
+                         f"cservo{index} servo_ac{index} 0 1",
+                         f"rservo{index} servo_ac{index} {edge.servo} {HOLD_OFF:g}"]
+    script = ["set num_threads=1"]
+    for index, item in enumerate(traced):
+        edge = item["edge"]
+        acting = [f"rhold{held.index(node)}" for node in item["held"]]
+        script += [f"alter vhold{held.index(node)} dc = {level:.5f}" for node, level in item["held"].items()]
+        script += [f"alter {resistor} = {HOLD_ON:g}" for resistor in acting]
+        if edge.servo:
+            acting.append(f"rservo{index}")
+            script.append(f"alter rservo{index} = {HOLD_ON:g}")
+        script += ["op", f"let level = {_vector(edge.output)}", f"echo edge_level {index} $&level",
+                   f"noise {_vector(edge.output)} vnoise_in dec {points} {start:g} {stop:g}",
+                   f"echo edge_noise {index} $&onoise_total", "destroy all"]
+        script += [f"alter {resistor} = {HOLD_OFF:g}" for resistor in acting]
+    return (_chain(corner, tank_cm, currents) + "\n".join(branches) + "\n\nvnoise_in noise_in 0 dc 0 ac 1\n"
+            "rnoise_in noise_in 0 1k\n.control\n" + "\n".join(script) + "\n.endc")
+
+
+def divider_noise(corner, tank_cm, name="edge_noise"):
+    """rms timing noise of the PFD's edges (s), of the feedback path and of the reference path, and of
+    each edge on them, an estimate from .noise at the bias points of the switching edges.
+
+    A transient of the chain gives each edge's slope and its inputs' levels at the crossing. An operating
+    point with those inputs held, and the switching input set where the output sits at its crossing level,
+    gives the output noise voltage integrated over the stage's own bandwidth, and sigma_t = sigma_v / slope.
+    Every edge's noise counts once a reference cycle.
+    """
+    vdd = corner.vdd
+    edges = list(FEEDBACK_EDGES) + list(REFERENCE_EDGES)
+    nodes = _edge_nodes(edges)
+    saved = " ".join(f"v({node})" for node in nodes)
+    currents = bias_currents(corner, f"{name}_bias")
+    transient = _chain(corner, tank_cm, currents) + f""".ic v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}
+.tran {EDGE_STEP:.6e} {EDGE_TIME:.6e} 0 {EDGE_STEP:.6e}
+.control
+set num_threads=1
+save {saved}
+run
+wrdata {name}_tran.txt {saved}
+.endc"""
+    blocks.ngspice(corner, f"{name}_tran", transient)
+    try:
+        time, columns = phase_error.read_wrdata(corner.folder / f"{name}_tran.txt", len(nodes))
+    except phase_error.WaveformError as error:
+        raise NoiseDataError(str(error)) from None
+    values = dict(zip(nodes, columns))
+
+    traced = trace_edges(time, values, FEEDBACK_EDGES, vdd)
+    if traced[-1]["time"] < EDGE_SETTLED:
+        raise NoiseDataError(f"{name}: the last feedback edge at {traced[-1]['time']:.3g} s comes before the chain "
+                             f"has settled")
+    traced += trace_edges(time, values, REFERENCE_EDGES, vdd)
+
+    log = blocks.ngspice(corner, f"{name}_op", _noise_script(corner, tank_cm, currents, traced))
+    levels = {int(index): float(value) for index, value in re.findall(r"(?m)^edge_level (\d+) (\S+)$", log)}
+    totals = {int(index): float(value) for index, value in re.findall(r"(?m)^edge_noise (\d+) (\S+)$", log)}
+    stages = []
+    for index, item in enumerate(traced):
+        edge = item["edge"]
+        if index not in levels or index not in totals:
+            raise NoiseDataError(f"{name}: no operating point or noise for {edge.name} in the log")
+        if edge.level in ("half", "zero"):
+            target = _level_value(edge, {}, vdd)
+            if abs(levels[index] - target) > LEVEL_TOLERANCE:
+                raise NoiseDataError(f"{name}: {edge.name} sits at {levels[index]:.4f} V, not at its crossing "
+                                     f"level {target:.4f} V")
+        sigma_t = edge_jitter(totals[index], item["slope"])
+        stages.append({"name": edge.name, "path": "feedback" if index < len(FEEDBACK_EDGES) else "reference",
+                       "sigma_v": totals[index], "slope": item["slope"], "sigma_t": sigma_t})
+    feedback = path_jitter(stage["sigma_t"] for stage in stages if stage["path"] == "feedback")
+    reference = path_jitter(stage["sigma_t"] for stage in stages if stage["path"] == "reference")
+    return {"stages": stages, "feedback": feedback, "reference": reference,
+            "sigma_t": math.hypot(feedback, reference)}
+
+
 # BENCH
 
 def main():
@@ -488,6 +864,8 @@ def main():
 
     oscillator = oscillator_noise(corner, band, vcm, vmid)
     pumps = pump_noise(corner, vcm, vmid)
+    vcm_density_table = vcm_noise(corner, NOMINAL_RESISTANCE, NOMINAL_C_VP)
+    edges = divider_noise(corner, vmid + blocks.TANK_ABOVE_VMID)
 
     print("noise_sources: every figure is an estimate from the simulated ISF and .noise of the schematic, "
           "never the jitter of a transient", file=sys.stderr)
@@ -509,6 +887,14 @@ def main():
         white = float(np.interp(np.log(1e7), np.log(frequency), entry["white"]))
         print(f"{pump}_pump_white_10mhz_pa_rthz = {math.sqrt(white) * 1e12:.3f}")
         print(f"{pump}_pump_flicker_corner_mhz = {flicker_corner(frequency, entry['white'], entry['flicker']) / 1e6:.3f}")
+
+    for frequency in (1e5, 1e6, 1e7):
+        density = float(noise.vcm_density(vcm_density_table, np.array([frequency]))[0])
+        print(f"vcm_noise_{frequency / 1e6:g}mhz_nv_rthz = {math.sqrt(density) * 1e9:.2f}")
+    for stage in edges["stages"]:
+        print(f"edge_{stage['name']}_fs = {stage['sigma_t'] * 1e15:.1f}")
+    print(f"edge_noise_feedback_fs = {edges['feedback'] * 1e15:.1f}")
+    print(f"edge_noise_reference_fs = {edges['reference'] * 1e15:.1f}")
 
     if options.pushing:
         grid = 2 * np.pi * np.arange(512) / 512

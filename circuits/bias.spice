@@ -142,27 +142,57 @@ xctap_cm tap_cm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters the tap
 xctap_mid tap_mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters the tap
 cw_tap_cm tap_cm vss 2f  $ wire estimate
 cw_tap_mid tap_mid vss 2f  $ wire estimate
+* vcm reaches the proportional varactor as a voltage in series with the 20 kOhm filter resistor, so the
+* tap's 150 nV/rtHz at 1 MHz (the sink, the replica and ngate) is filtered by a pole near 8 kHz. Its
+* 20 us time constant would outlast the band search, so the filter is bypassed for 1.7 to 3.5 us after
+* en rises, by when the tap has settled within a few mV, ahead of the band search's first count.
+xrcm_filter tap_cm cm_filter vss sky130_fd_pr__res_high_po_0p35 l=1850  $ 2 MOhm, carries no DC current
+xccm_filter cm_filter vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF, 20 us with the resistor
+xcm_bypass cm_filter cm_start tap_cm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 3 kOhm on, 0.1 mV of charge on 10 pF when it opens
+xcm_reset cm_filter en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the filter while disabled, so the tap charges it from below
+cw_cm_filter cm_filter vss 3f  $ wire estimate
+
+* start timer of the bypass
+xrcm_timer en cm_timer vss sky130_fd_pr__res_xhigh_po_0p35 l=1000  $ 7.4 MOhm, its noise never reaches vcm
+xccm_timer cm_timer vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.47 pF, 3.5 us, trips after about 2.4 us
+xcm_timer_reset cm_timer en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ restarts the timer when disabled
+xcm_start_n cm_start cm_timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum size
+xcm_start_p cm_start cm_timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static logic
+cw_cm_timer cm_timer vss 2f  $ wire estimate
+cw_cm_start cm_start vss 2f  $ wire estimate
 
 * VCM BUFFER
-* two-stage amplifier in unity gain, Miller compensated, the second stage sinks freely and sources 100 uA
-xcm_tsw cm_ts en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ switch, 2 units
-xcm_tail cm_tail pgate cm_ts vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ 20 uA tail
-xcm_inp cm_o tap_cm cm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ input pair, 10 uA each, wide to keep the tail node low
-xcm_inn cm_d vcm cm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ input pair, feedback on the diode side
-xcm_ld cm_d cm_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
-xcm_lo cm_o cm_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
-xcm_out vcm cm_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ ten loads at the same density, no systematic offset
+* two-stage amplifier in unity gain, Miller compensated, the second stage sinks freely and sources 100 uA.
+* Its own noise sets vcm once the tap is filtered, so the input pair runs at 80 uA a side in weak inversion
+* and the mirror loads are long, which gives about 8 nV/rtHz at 1 MHz against the filter resistor's 18.
+xcm_tsw cm_ts en_n vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=73.2 ps=82.4  $ switch, 16 units
+xcm_tail cm_tail pgate cm_ts vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=73.2 ps=82.4  $ 160 uA tail, 16 units
+xcm_inp cm_o cm_filter cm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=64 ad=37.1 as=38.3 pd=295 ps=304  $ input pair, 80 uA each, wide for gm and low flicker
+xcm_inn cm_d vcm cm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=64 ad=37.1 as=38.3 pd=295 ps=304  $ input pair, feedback on the diode side
+xcm_ld cm_d cm_d vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8  $ mirror load, long so its gm is a third of the pair's
+xcm_lo cm_o cm_d vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8  $ mirror load
+xcm_out vcm cm_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=2.9 as=3.48 pd=24 ps=28.8  $ 100 uA at the loads' density, no systematic offset
 xcm_src_sw cm_ss en_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ switch, 10 units
-xcm_src_m cm_sm pgate cm_ss vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ 100 uA
-xcm_src_c vcm pcas cm_sm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ cascode
+xcm_src_m cm_sm cm_pgate cm_ss vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ 100 uA
+xcm_src_c vcm cm_pcas cm_sm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ cascode
+* The source's gates are filtered apart from pgate and pcas, because above the buffer's bandwidth its
+* current noise lands on vcm's decoupling alone
+xrcm_pgate pgate cm_pgate vss sky130_fd_pr__res_high_po_0p35 l=340  $ 370 kOhm, 0.4 MHz with the capacitor, a kind whose noise .noise models
+xccm_pgate vdd cm_pgate sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, supply-referenced as pgate is
+xrcm_pcas pcas cm_pcas vss sky130_fd_pr__res_high_po_0p35 l=340  $ 370 kOhm
+xccm_pcas vdd cm_pcas sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, 0.5 MHz
 xcm_off cm_o en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output stage off when disabled
-xccm_comp vcm cm_o sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF Miller, 15 MHz unity gain
+xccm_comp vcm cm_z sky130_fd_pr__cap_mim_m3_1 w=60 l=60  $ 7.2 pF Miller for the wider pair, 15 to 77 MHz closed-loop bandwidth
+xrcm_z cm_z cm_o vss sky130_fd_pr__res_high_po_0p35 l=2.5  $ 3.3 kOhm nulling resistor, least peaking over tt, slow and fast
 xccm_dec1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF decoupling
 xccm_dec2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF decoupling
-cw_cm_tail cm_tail vss 2f  $ wire estimate
-cw_cm_d cm_d vss 2f  $ wire estimate
-cw_cm_o cm_o vss 2f  $ wire estimate
+cw_cm_tail cm_tail vss 4f  $ wire estimate, wide pair
+cw_cm_d cm_d vss 3f  $ wire estimate
+cw_cm_o cm_o vss 3f  $ wire estimate
+cw_cm_z cm_z vss 1f  $ wire estimate
 cw_cm_sm cm_sm vss 2f  $ wire estimate
+cw_cm_pgate cm_pgate vss 2f  $ wire estimate
+cw_cm_pcas cm_pcas vss 2f  $ wire estimate
 cw_vcm vcm vss 10f  $ wire estimate
 
 * VMID BUFFER

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import noise  # noqa: E402
 import phase_error  # noqa: E402
 
 BAND_LINE = re.compile(r"^band (\d+): (\S+) (\S+) (\S+) GHz at vi 0\.3 vmid 1\.4 V", re.M)
@@ -72,16 +73,20 @@ def phase_noise(table, corner, output):
     header, values = rows[0], np.array(rows[1:], dtype=float)
     if header[0] != "frequency_hz" or values.shape[1] != len(header):
         raise ValueError(f"{table}: not a phase-noise table")
+    missing = [name for name in noise.SOURCES + ("total",) if f"{name}_dbc_hz" not in header]
+    if missing:
+        raise ValueError(f"{table}: no column for {', '.join(missing)}")
     figure, axis = plt.subplots(figsize=(6, 4))
     for column, name in enumerate(header[1:], start=1):
         axis.semilogx(values[:, 0], values[:, column], linewidth=1.6 if name.startswith("total") else 0.9,
+                      color="black" if name.startswith("total") else None,
                       label=name.replace("_dbc_hz", "").replace("_", " "))
     axis.axvspan(10e3, 50e6, color="grey", alpha=0.08)
     axis.set_xlabel("offset from 3.2 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"Phase noise by source, an estimate from simulated ISF and device noise, loop at {corner}",
                    fontsize=8)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6, ncol=2)
     signature(figure, f"loop at {corner}")
     figure.tight_layout()
     figure.savefig(output, dpi=90)

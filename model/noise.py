@@ -19,13 +19,7 @@ REFERENCE_AT_10KHZ_DBC = -140.0
 REFERENCE_FLOOR_DBC = -155.0
 REFERENCE_SLOPE = 1.0
 
-# DIVIDER AND PFD
-# Assumed, not simulated: a white floor at the PFD input, referred to the 100 MHz reference. It is the
-# floor that spends the 0.1 ps of the jitter budget's divider and PFD line on the first-cut loop
-# (Ip 200 uA, Ii 20 uA, Kvp 100 MHz/V, Kvi 200 MHz/V, 2.06 MHz, 66 degrees).
-DIVIDER_PFD_FLOOR_DBC = -153.0
-
-SOURCES = ("oscillator", "proportional_pump", "integral_pump", "resistor", "reference", "divider_pfd")
+SOURCES = ("oscillator", "proportional_pump", "integral_pump", "resistor", "vcm", "reference", "divider")
 FREQUENCIES = np.logspace(4, math.log10(50e6), 121)
 
 
@@ -161,8 +155,25 @@ def _pump_density(pump, name, frequency, on_time, single_on_time=None):
     return on_time * white + on_time ** 2 * flicker
 
 
-def phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature=27.0, vi=None,
-                divider_pfd_floor_dbc=DIVIDER_PFD_FLOOR_DBC, single_on_time=None):
+def vcm_density(vcm, frequency):
+    """Noise voltage density of vcm, V^2/Hz, from the table of noise_sources.vcm_noise."""
+    grid = _frequencies("vcm frequency", _field(vcm, "frequency", "vcm"))
+    return _log_interpolate(grid, _density("vcm density", _field(vcm, "density", "vcm"), grid.size), frequency)
+
+
+def divider_profile(sigma_t, reference_period):
+    """L(f) at the PFD, referred to the reference, of an rms timing noise sigma_t on the PFD's edges.
+
+    The edges are sampled once a reference period, so their noise is white phase noise up to half the
+    reference frequency, with L = (2 pi f_ref sigma_t)^2 / f_ref.
+    """
+    sigma_t = _number("divider sigma_t", sigma_t, low=0, high=1e-9)
+    period = _number("reference period", reference_period, low=0)
+    return (2 * np.pi * sigma_t / period) ** 2 * period
+
+
+def phase_noise(parameters, oscillator, pumps, on_time, frequencies, vcm, divider, temperature=27.0, vi=None,
+                single_on_time=None):
     """L(f) at the 3.2 GHz tank for each source and in total, an estimate from simulated sensitivities
     and device noise.
 
@@ -170,6 +181,10 @@ def phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature
     pumps: noise_sources.pump_noise, with "proportional" and "integral" tables of white and flicker
     output noise current, A^2/Hz.
     on_time: (reset pulse + |e0|) / T, the share of a reference period that the pumps are on.
+    vcm: noise_sources.vcm_noise, the noise voltage density of vcm ("frequency", "density" in V^2/Hz). It
+    reaches vp as a voltage in series with the filter resistor, so it takes the resistor's transfer.
+    divider: rms timing noise of the PFD's edges, feedback and reference paths together, s
+    (noise_sources.divider_noise).
     single_on_time: |e0| / T, the share with one direction on alone (see _pump_density).
     temperature: of the filter resistor, degrees C.
     Returns a table of ratios per Hz keyed by "frequency", each name of SOURCES and "total".
@@ -180,7 +195,6 @@ def phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature
         raise NoiseError(f"frequencies: the sampled loop holds up to {0.5 / p.period:.3g} Hz")
     on_time = _number("on_time", on_time, low=0, high=1)
     kelvin = _number("temperature", temperature, low=-CELSIUS) + CELSIUS
-    floor = 10 ** (_number("divider_pfd_floor_dbc", divider_pfd_floor_dbc, low=-250, high=-50) / 10)
     if not isinstance(pumps, dict):
         raise NoiseError("pumps: expected a dict with 'proportional' and 'integral' tables")
 
@@ -201,6 +215,10 @@ def phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature
     integral = _pump_density(_field(pumps, "integral", "pumps"), "integral pump", frequency, on_time,
                              single_on_time)
     resistor = 4 * BOLTZMANN * kelvin / p.resistance
+    if not isinstance(vcm, dict):
+        raise NoiseError("vcm: expected a dict with 'frequency' and 'density'")
+    vcm_current = vcm_density(vcm, frequency) / p.resistance ** 2
+    edges = divider_profile(divider, p.period)
 
     # One-sided S_phi is twice L, so each current density is halved
     table = {
@@ -209,8 +227,9 @@ def phase_noise(parameters, oscillator, pumps, on_time, frequencies, temperature
         "proportional_pump": 0.5 * through_proportional * proportional,
         "integral_pump": 0.5 * through_integral * integral,
         "resistor": 0.5 * through_proportional * resistor,
+        "vcm": 0.5 * through_proportional * vcm_current,
         "reference": divide ** 2 * tracking * reference_profile(frequency),
-        "divider_pfd": divide ** 2 * tracking * floor,
+        "divider": divide ** 2 * tracking * edges,
     }
     table["total"] = sum(table[name] for name in SOURCES)
     return table

@@ -43,6 +43,19 @@ def pumps(white=1e-23, flicker=0.0, frequency=(1e3, 1e8)):
     return {"proportional": dict(table), "integral": dict(table)}
 
 
+def vcm(density=1e-17, frequency=(1e3, 1e8)):
+    return {"frequency": np.array(frequency), "density": np.full(len(frequency), density)}
+
+
+EDGES = 100e-15
+
+
+def phase_noise(p, oscillator_table, pump_table, on_time, frequency, **options):
+    options.setdefault("vcm", vcm())
+    options.setdefault("divider", EDGES)
+    return noise.phase_noise(p, oscillator_table, pump_table, on_time, frequency, **options)
+
+
 # JITTER INTEGRAL, KNOWN SPECTRA
 def test_flat_spectrum_gives_its_width():
     table = {"frequency": GRID, "flat": np.full(GRID.size, 1e-12)}
@@ -103,7 +116,7 @@ def test_paths_add_up_to_the_open_loop():
 def test_oscillator_passes_above_the_bandwidth_and_is_suppressed_below():
     p = parameters()
     frequency = np.array([1e4, 1e5, 4e7])
-    table = noise.phase_noise(p, oscillator(), pumps(), 0.05, frequency)
+    table = phase_noise(p, oscillator(), pumps(), 0.05, frequency)
     ratio = table["oscillator"] / noise.free_running(oscillator(), frequency)
     assert ratio[0] < 1e-3
     assert ratio[1] < ratio[-1]
@@ -113,17 +126,16 @@ def test_oscillator_passes_above_the_bandwidth_and_is_suppressed_below():
 def test_reference_is_multiplied_by_n_squared_in_band():
     p = parameters()
     frequency = np.array([1e4, 4e7])
-    table = noise.phase_noise(p, oscillator(), pumps(), 0.05, frequency)
+    table = phase_noise(p, oscillator(), pumps(), 0.05, frequency)
     in_band = table["reference"][0] / noise.reference_profile(1e4)
     assert in_band == pytest.approx(32 ** 2, rel=0.01)
     assert table["reference"][1] < 0.2 * 32 ** 2 * noise.reference_profile(4e7)
-    assert table["divider_pfd"][0] == pytest.approx(32 ** 2 * 10 ** (noise.DIVIDER_PFD_FLOOR_DBC / 10), rel=0.01)
 
 
 def test_integral_pump_reaches_the_output_with_gain_n_over_ii_in_band():
     p = parameters()
     on_time, white = 0.05, 1e-23
-    table = noise.phase_noise(p, oscillator(), pumps(white=white), on_time, np.array([1e4, 1e5]))
+    table = phase_noise(p, oscillator(), pumps(white=white), on_time, np.array([1e4, 1e5]))
     expected = 0.5 * (2 * math.pi * 32 / 20e-6) ** 2 * on_time * white
     assert table["integral_pump"][0] == pytest.approx(expected, rel=0.02)
     assert table["proportional_pump"][0] < 0.01 * table["integral_pump"][0]
@@ -132,13 +144,13 @@ def test_integral_pump_reaches_the_output_with_gain_n_over_ii_in_band():
 def test_pump_flicker_is_weighted_by_the_square_of_the_on_time():
     p = parameters()
     frequency = np.array([1e4, 1e5])
-    white = noise.phase_noise(p, oscillator(), pumps(white=1e-23), 0.1, frequency)["integral_pump"]
-    flicker = noise.phase_noise(p, oscillator(), pumps(white=0.0, flicker=1e-23), 0.1, frequency)["integral_pump"]
+    white = phase_noise(p, oscillator(), pumps(white=1e-23), 0.1, frequency)["integral_pump"]
+    flicker = phase_noise(p, oscillator(), pumps(white=0.0, flicker=1e-23), 0.1, frequency)["integral_pump"]
     assert flicker == pytest.approx(0.1 * white, rel=1e-9)
 
 
 def test_total_is_the_sum_of_the_sources():
-    table = noise.phase_noise(parameters(), oscillator(), pumps(), 0.05, np.logspace(4, 7, 10))
+    table = phase_noise(parameters(), oscillator(), pumps(), 0.05, np.logspace(4, 7, 10))
     assert np.allclose(table["total"], sum(table[name] for name in noise.SOURCES))
 
 
@@ -161,7 +173,7 @@ def test_garbled_phase_noise_input_fails(case):
     elif case == "oscillator":
         del arguments["oscillator"]["white"]
     with pytest.raises(noise.NoiseError):
-        noise.phase_noise(p, arguments["oscillator"], arguments["pumps"], arguments["on_time"], frequency)
+        phase_noise(p, arguments["oscillator"], arguments["pumps"], arguments["on_time"], frequency)
 
 
 def test_table_is_written_in_dbc(tmp_path):
@@ -180,8 +192,8 @@ def test_the_noisier_steering_state_is_taken():
     for entry in with_up.values():
         entry["up_white"] = 4 * entry["white"]
         entry["up_flicker"] = entry["flicker"]
-    base = noise.phase_noise(p, oscillator(), both, 0.05, frequency)["integral_pump"]
-    larger = noise.phase_noise(p, oscillator(), with_up, 0.05, frequency)["integral_pump"]
+    base = phase_noise(p, oscillator(), both, 0.05, frequency)["integral_pump"]
+    larger = phase_noise(p, oscillator(), with_up, 0.05, frequency)["integral_pump"]
     assert larger == pytest.approx(4 * base, rel=1e-9)
 
 
@@ -202,8 +214,8 @@ def test_reset_pulse_and_offset_are_weighted_by_their_own_states(up_factor):
     only_both = pumps(white=white)
     for entry in only_both.values():
         entry["flicker"] = np.zeros_like(entry["white"])
-    weighted = noise.phase_noise(p, oscillator(), with_up, 0.05, frequency, single_on_time=0.01)["integral_pump"]
-    base = noise.phase_noise(p, oscillator(), only_both, 0.05, frequency)["integral_pump"]
+    weighted = phase_noise(p, oscillator(), with_up, 0.05, frequency, single_on_time=0.01)["integral_pump"]
+    base = phase_noise(p, oscillator(), only_both, 0.05, frequency)["integral_pump"]
     # 0.04 of the period with both on, 0.01 with UP alone
     assert weighted == pytest.approx(base * (0.04 + 0.01 * up_factor) / 0.05, rel=1e-9)
 
@@ -214,4 +226,68 @@ def test_single_on_time_longer_than_the_on_time_fails():
         entry["up_white"] = entry["white"]
         entry["up_flicker"] = entry["flicker"]
     with pytest.raises(ValueError):
-        noise.phase_noise(parameters(), oscillator(), with_up, 0.05, np.array([1e4, 1e5]), single_on_time=0.06)
+        phase_noise(parameters(), oscillator(), with_up, 0.05, np.array([1e4, 1e5]), single_on_time=0.06)
+
+
+# VCM, THE RESISTOR'S TRANSFER
+def test_vcm_at_the_resistor_density_gives_the_resistor_jitter():
+    p = parameters()
+    frequency = np.logspace(4, np.log10(5e7), 40)
+    thermal = 4 * noise.BOLTZMANN * (27 + noise.CELSIUS) * p.resistance
+    table = phase_noise(p, oscillator(), pumps(), 0.05, frequency, vcm=vcm(thermal))
+    assert np.allclose(table["vcm"], table["resistor"], rtol=1e-9)
+    result = noise.jitter(table)
+    assert result["vcm"] == pytest.approx(result["resistor"], rel=1e-9)
+
+
+def test_vcm_jitter_follows_its_noise_voltage():
+    p = parameters()
+    frequency = np.logspace(4, np.log10(5e7), 40)
+    low = noise.jitter(phase_noise(p, oscillator(), pumps(), 0.05, frequency, vcm=vcm(1e-17)))["vcm"]
+    high = noise.jitter(phase_noise(p, oscillator(), pumps(), 0.05, frequency, vcm=vcm(4e-17)))["vcm"]
+    assert high == pytest.approx(2 * low, rel=1e-9)
+    assert low > 0
+
+
+# DIVIDER AND PFD EDGES
+def test_edge_noise_is_white_at_the_pfd_and_n_squared_in_band():
+    p = parameters()
+    table = phase_noise(p, oscillator(), pumps(), 0.05, np.array([1e4, 4e7]), divider=200e-15)
+    # 200 fs once a 10 ns period: (2 pi 100 MHz 200 fs)^2 / 100 MHz at the PFD, times 32^2 in band
+    expected = (2 * math.pi * 1e8 * 200e-15) ** 2 / 1e8
+    assert noise.divider_profile(200e-15, 10e-9) == pytest.approx(expected, rel=1e-12)
+    assert table["divider"][0] == pytest.approx(32 ** 2 * expected, rel=0.01)
+    assert table["divider"][1] < 0.2 * 32 ** 2 * expected
+
+
+def test_edge_noise_jitter_follows_sigma_t():
+    p = parameters()
+    frequency = np.logspace(4, np.log10(5e7), 40)
+    single = noise.jitter(phase_noise(p, oscillator(), pumps(), 0.05, frequency, divider=100e-15))["divider"]
+    double = noise.jitter(phase_noise(p, oscillator(), pumps(), 0.05, frequency, divider=200e-15))["divider"]
+    assert double == pytest.approx(2 * single, rel=1e-9)
+    # 100 fs a reference cycle is white up to 50 MHz, and the loop passes it up to about 2.5 MHz with
+    # some peaking, so about 0.29 of it reaches the output
+    assert 20e-15 < single < 40e-15
+
+
+@pytest.mark.parametrize("case", ["vcm_missing", "vcm_short", "vcm_negative", "vcm_uncovered", "divider_missing",
+                                  "divider_nan", "divider_zero"])
+def test_missing_or_garbled_vcm_or_divider_fails(case):
+    arguments = {"vcm": vcm(), "divider": EDGES}
+    if case == "vcm_missing":
+        arguments["vcm"] = None
+    elif case == "vcm_short":
+        arguments["vcm"]["density"] = np.array([1e-17])
+    elif case == "vcm_negative":
+        arguments["vcm"]["density"] = -arguments["vcm"]["density"]
+    elif case == "vcm_uncovered":
+        arguments["vcm"] = vcm(frequency=(1e5, 1e8))
+    elif case == "divider_missing":
+        arguments["divider"] = None
+    elif case == "divider_nan":
+        arguments["divider"] = math.nan
+    elif case == "divider_zero":
+        arguments["divider"] = 0.0
+    with pytest.raises(noise.NoiseError):
+        noise.phase_noise(parameters(), oscillator(), pumps(), 0.05, np.logspace(4, 7, 10), **arguments)

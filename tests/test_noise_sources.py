@@ -157,3 +157,105 @@ def test_period_window_follows_the_first_kick():
     late, _ = noise_sources.period_window(first=16e-9)
     assert late[0] - early[0] == 32
     assert late[1] - late[0] == noise_sources.PERIOD_WINDOW
+
+
+# EDGES OF THE DIVIDER CHAIN
+def ramp(start, slope, low=0.0, high=1.8, stop=2e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    return time, np.clip(low + slope * (time - start), min(low, high), max(low, high))
+
+
+def test_edge_crossing_gives_time_and_slope_of_a_ramp():
+    time, signal = ramp(0.5e-9, 20e9)
+    moment, slope = noise_sources.edge_crossing(time, signal, 0.9, rising=True)
+    assert moment == pytest.approx(0.5e-9 + 0.9 / 20e9, abs=1e-15)
+    assert slope == pytest.approx(20e9, rel=1e-9)
+
+
+def test_edge_crossing_takes_the_last_crossing_before_a_time_in_its_direction():
+    time = np.arange(0, 4e-9, 1e-12)
+    signal = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time)
+    falling, slope = noise_sources.edge_crossing(time, signal, 0.9, rising=False, before=2.9e-9)
+    assert falling == pytest.approx(2.5e-9, abs=1e-14)
+    assert slope == pytest.approx(-0.9 * 2 * np.pi * 1e9, rel=1e-3)
+    rising, _ = noise_sources.edge_crossing(time, signal, 0.9, rising=True, before=2.9e-9)
+    assert rising == pytest.approx(2e-9, abs=1e-14)
+
+
+@pytest.mark.parametrize("case", ["none_before", "wrong_direction", "nan", "unequal"])
+def test_edge_crossing_fails_without_a_clean_edge(case):
+    time, signal = ramp(0.5e-9, 20e9)
+    arguments = {"rising": True, "before": np.inf}
+    if case == "none_before":
+        arguments["before"] = 0.4e-9
+    elif case == "wrong_direction":
+        arguments["rising"] = False
+    elif case == "nan":
+        signal = np.where(time > 1e-9, np.nan, signal)
+    elif case == "unequal":
+        signal = signal[:-1]
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.edge_crossing(time, signal, 0.9, **arguments)
+
+
+def test_edge_jitter_is_the_noise_voltage_over_the_slope():
+    assert noise_sources.edge_jitter(1e-3, 10e9) == pytest.approx(100e-15, rel=1e-12)
+    assert noise_sources.edge_jitter(1e-3, -20e9) == pytest.approx(50e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("sigma_v, slope", [(0.0, 1e10), (-1e-3, 1e10), (1e-3, 0.0), (math.nan, 1e10), ("1e-3", 1e10)])
+def test_edge_jitter_of_garbled_input_fails(sigma_v, slope):
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.edge_jitter(sigma_v, slope)
+
+
+def test_path_jitter_adds_in_quadrature():
+    assert noise_sources.path_jitter([300e-15, 400e-15]) == pytest.approx(500e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [[], [100e-15, math.nan], [100e-15, 0.0]])
+def test_path_jitter_of_a_missing_edge_fails(values):
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.path_jitter(values)
+
+
+def test_edges_are_traced_back_from_the_last_one_with_their_held_levels():
+    # an inverter chain: a falls at 1.0 and 2.0 ns, b rises 50 ps after each, c falls 40 ps after b
+    time = np.arange(0, 2.5e-9, 1e-12)
+    a = np.full(time.size, 1.8)
+    for edge in (1.0e-9, 2.0e-9):
+        a = np.minimum(a, np.clip(1.8 - 18e9 * (time - edge), 0, 1.8))
+        a = np.where(time > edge + 0.5e-9, 1.8, a)
+    b = 1.8 - np.interp(time - 50e-12, time, a)
+    c = 1.8 - np.interp(time - 40e-12, time, b)
+    hold = 0.3 + 0.1 * time / 2.5e-9
+    edges = [noise_sources.Edge("first", "b", True, servo="a", held=("hold",)),
+             noise_sources.Edge("second", "c", False, servo="b")]
+    traced = noise_sources.trace_edges(time, {"a": a, "b": b, "c": c, "hold": hold}, edges, 1.8)
+    assert [item["edge"].name for item in traced] == ["first", "second"]
+    assert traced[0]["time"] == pytest.approx(2.0e-9 + 0.05e-9 + 0.05e-9, abs=2e-12)
+    assert traced[1]["time"] == pytest.approx(traced[0]["time"] + 40e-12, abs=2e-12)
+    assert traced[0]["slope"] == pytest.approx(18e9, rel=1e-6)
+    assert traced[1]["slope"] == pytest.approx(-18e9, rel=1e-6)
+    assert traced[0]["held"]["hold"] == pytest.approx(0.3 + 0.1 * traced[0]["time"] / 2.5e-9, abs=1e-6)
+
+
+# VCM NOISE TABLE
+def test_vcm_table_is_the_square_of_the_spectrum():
+    plot = noise_sources.read_raw(ROOT / "tests" / "cases" / "noise_raw_small.txt")[0]
+    table = noise_sources.vcm_table(plot)
+    assert np.allclose(table["frequency"], [1e3, 1e4])
+    assert table["density"][1] == pytest.approx(3.7e-11 ** 2)
+
+
+@pytest.mark.parametrize("case", ["no_spectrum", "zero", "unsorted"])
+def test_garbled_vcm_table_fails(case):
+    plot = {"frequency": np.array([1e3, 1e4]), "onoise_spectrum": np.array([2e-8, 1e-8])}
+    if case == "no_spectrum":
+        del plot["onoise_spectrum"]
+    elif case == "zero":
+        plot["onoise_spectrum"] = np.array([2e-8, 0.0])
+    elif case == "unsorted":
+        plot["frequency"] = plot["frequency"][::-1]
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.vcm_table(plot)
