@@ -7,7 +7,17 @@ vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ren vdd en 1k
 rvco_en vdd vco_en 1k
 
-xbias en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+* PUMP TRIM AT THE NOMINAL CODE
+.param trim_code=30
+vtrim0 cp_trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vtrim1 cp_trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 cp_trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim3 cp_trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vtrim4 cp_trim4 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
+vtrim5 cp_trim5 0 {vdd*floor(trim_code/32)}
+
+xbias en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi
++ cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5 vdd 0 bias
 
 * CONSUMER DIODES, EACH BEHIND A 0 V CURRENT PROBE
 vs_vco ib_vco d_vco 0

@@ -11,6 +11,10 @@ BANDS = 16
 CURVE_TIME = 17e-9
 CURVE_RISES = (24, 44)   # tank cycles between which a point's frequency is taken, after start-up
 TANK_ABOVE_VMID = 0.15   # the bias replica puts vmid this far under the tank common mode
+TRIM_BITS = 6
+TRIM_NOMINAL = 30        # code of the nominal pump current
+TRIM_MEASURE = 32        # code at which the loop-gain measurement runs
+TRIM_PORTS = " ".join(f"cp_trim{bit}" for bit in range(TRIM_BITS))
 
 # Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
 CLKBUF_16_A = "7.4f"
@@ -79,12 +83,32 @@ def band_bits(band):
     return [band >> bit & 1 for bit in range(4)]
 
 
+def trim_ratio(code):
+    """Pump current at a trim code as a share of the nominal current."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {code!r} is outside 0 to {(1 << TRIM_BITS) - 1}")
+    return (24 + code) / 54
+
+
+def trim_levels(code, vdd):
+    """Levels of cp_trim0 (LSB) to cp_trim5 for a code."""
+    trim_ratio(code)
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(TRIM_BITS)]
+
+
+def trim_nodes(code, vdd, prefix=""):
+    """Six DC sources that set the trim bits, on nodes named prefix + cp_trim0 to cp_trim5."""
+    return "\n".join(f"v{prefix}cp_trim{bit} {prefix}cp_trim{bit} 0 {level}"
+                     for bit, level in enumerate(trim_levels(code, vdd)))
+
+
 def bias_levels(corner):
     """vcm and vmid from the bias cell alone, with its current outputs held near their loads' levels."""
     log = ngspice(corner, "bias_levels", f"""{includes(corner)}
 vdd vdd 0 {corner.vdd}
 ven en 0 {corner.vdd}
-xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+{trim_nodes(TRIM_NOMINAL, corner.vdd)}
+xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
 vload_bufi ib_bufi 0 0.8
@@ -158,7 +182,8 @@ def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None):
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
-xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+{trim_nodes(TRIM_NOMINAL, vdd)}
+xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {TRIM_PORTS} vdd 0 bias
 vload_cpp ib_cpp 0 0.75
 vload_cpi ib_cpi 0 0.6
 

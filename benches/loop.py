@@ -166,14 +166,15 @@ vforce_vi vi 0 dc {vmid} ac 1
 xfilter vp vi vcm vmid hold vdd 0 loop_filter
 
 * IDLE PUMPS
-xbias en en bias_vcm bias_vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+{blocks.trim_nodes(blocks.TRIM_NOMINAL, vdd)}
+xbias en en bias_vcm bias_vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
 vload_bufi ib_bufi 0 0.8
 vload_bufq ib_bufq 0 0.8
 xpfd 0 0 up upb dn dnb 0 vdd 0 pfd
-xcpp up upb dn dnb pump_p en ib_cpp vdd 0 cp
-xcpi up upb dn dnb pump_i en ib_cpi vdd 0 cp ratio=0.1
+xcpp up upb dn dnb pump_p en ib_cpp 0 0 vdd 0 cp
+xcpi up upb dn dnb pump_i en ib_cpi 0 0 vdd 0 cp ratio=0.1
 vforce_pump_p pump_p 0 dc {vcm} ac 1
 vforce_pump_i pump_i 0 dc {vmid} ac 1
 
@@ -349,6 +350,7 @@ def top(corner, band, reference, logic, extra, early="0"):
 
 * SUPPLY
 vdd vdd 0 {vdd}
+{blocks.trim_nodes(blocks.TRIM_NOMINAL, vdd)}
 
 * LOGIC
 * adc_bridge sees an edge at the first time point past its threshold, so the logic samples ref_clk and
@@ -370,7 +372,7 @@ vref_early ref_source ref_steady {early}
 rref ref_source ref_clk 50
 
 xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 vdd vdd cp_en vi_hold
-+ vdd vdd vdd vdd vdd 0 pll
++ 0 0 {blocks.TRIM_PORTS} vdd vdd vdd vdd vdd 0 pll
 
 * OUTPUT LOADS
 cw_out_i_p out_i_p 0 {{100f+{CLKBUF_16_A}}}

@@ -421,7 +421,8 @@ def pump_noise(corner, vcm, vmid, name="pump_noise"):
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+{blocks.trim_nodes(blocks.TRIM_NOMINAL, vdd)}
+xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
 vload_bufi ib_bufi 0 0.8
@@ -434,8 +435,8 @@ vdn dn 0 {vdd}
 vdnb dnb 0 0
 
 * PUMPS WITH HELD OUTPUTS
-xcpp up upb dn dnb out_proportional en ib_cpp vdd 0 cp
-xcpi up upb dn dnb out_integral en ib_cpi vdd 0 cp ratio=0.1
+xcpp up upb dn dnb out_proportional en ib_cpp 0 0 vdd 0 cp
+xcpi up upb dn dnb out_integral en ib_cpi 0 0 vdd 0 cp ratio=0.1
 vhold_proportional out_proportional 0 {vcm:.5f}
 vhold_integral out_integral 0 {vmid:.5f}
 hsense_proportional sense_proportional 0 vhold_proportional 1

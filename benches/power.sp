@@ -22,12 +22,20 @@ vb0 b0 0 {vdd*(band-2*floor(band/2))}
 vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb3 b3 0 {vdd*floor(band/8)}
+.param trim_code=30
+vtrim0 cp_trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vtrim1 cp_trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 cp_trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim3 cp_trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vtrim4 cp_trim4 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
+vtrim5 cp_trim5 0 {vdd*floor(trim_code/32)}
 
 * REFERENCE THROUGH 50 OHM
 vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rref ref_source ref_clk 50
 
-xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk b0 b1 b2 b3 en en en hold
+xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk b0 b1 b2 b3 en en en hold 0 0
++ cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5
 + vdd_osc vdd_div vdd_fb vdd_cp vdd_bias 0 pll
 
 * OUTPUT LOADS

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import sys
@@ -21,6 +22,8 @@ COMPLIANCE = (0.3, 1.4)
 REPORTED = (0.3, 0.9, 1.4)
 TABLE_POINTS = 30
 MATCH_STEP = 0.05
+LEG_RATIO = 1 / 40       # calibration leg of the proportional pump
+LEG_SWING = 0.1          # vp either side of vcm during the gain measurement
 
 # PFD CHARGE RUNS
 CHARGE_CYCLES = 5        # the last full cycle is integrated
@@ -40,6 +43,7 @@ TANK_PERIOD = 1 / 3.2e9  # boxcar that takes the tank's own harmonics off vp and
 WELL_FREQUENCY = 6.4e9   # the tank's common mode on the varactor wells
 BARE_WELL_RIPPLE = (35e-3, 12e-3)  # on vp and vi in the tt run with the wells straight on the filter
 SUPPLY_OFFSET = "VDD_CP_OFFSET_MV"  # vdd_cp less vdd_bias, mV, for the split-supply case; unset in CI
+TRIM_CODE = "PUMP_TRIM_CODE"  # cp_trim code of both pumps, for runs away from the nominal code; unset in CI
 
 # Top-level wire estimates (circuits/pll.spice)
 TOP_WIRES = """cw_vp vp 0 4f
@@ -217,13 +221,27 @@ def pump_supply(corner):
     return "vdd_cp", f"vdd_cp vdd_cp 0 {corner.vdd + offset:.6f}\n"
 
 
-def bias_with_loads(corner):
-    """The bias cell with the outputs that feed no pump held at their loads' levels."""
+def trim_code_from_environment():
+    """The trim code that TRIM_CODE names, or the nominal code when it is unset."""
+    text = os.environ.get(TRIM_CODE, "").strip()
+    if not text:
+        return blocks.TRIM_NOMINAL
+    try:
+        code = int(text)
+    except ValueError:
+        raise ValueError(f"{TRIM_CODE} = '{text}' is not a whole number") from None
+    blocks.trim_ratio(code)
+    return code
+
+
+def bias_with_loads(corner, code=blocks.TRIM_NOMINAL):
+    """The bias cell at a trim code, with the outputs that feed no pump held at their loads' levels."""
     vdd = corner.vdd
     return f"""* SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
-xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+{blocks.trim_nodes(code, vdd)}
+xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
 vload_bufi ib_bufi 0 0.8
@@ -249,8 +267,10 @@ def pumps(corner, out_p, out_i):
 {source}vcp_en cp_en_source 0 {vdd}
 xcp_en_driver cp_en_source 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
 xpfd ref fb up upb dn dnb cp_en {supply} 0 pfd
-xcpp up upb dn dnb {out_p} bias_en ib_cpp {supply} 0 cp
-xcpi up upb dn dnb {out_i} bias_en ib_cpi {supply} 0 cp ratio=0.1"""
+vkv_src kv_src 0 0
+vkv_snk kv_snk 0 0
+xcpp up upb dn dnb {out_p} bias_en ib_cpp kv_src kv_snk {supply} 0 cp
+xcpi up upb dn dnb {out_i} bias_en ib_cpi 0 0 {supply} 0 cp ratio=0.1"""
 
 
 def check_offset(offset):
@@ -260,7 +280,7 @@ def check_offset(offset):
 
 # STATIC CURRENTS
 
-def pump_tables(corner, vcm, vmid, voltages=None, name="pump_tables"):
+def pump_tables(corner, vcm, vmid, voltages=None, name="pump_tables", code=blocks.TRIM_NOMINAL):
     """Up and down currents of both pumps against their output voltage, the output forced by a source.
 
     up and down are steered by static levels through kit buffers, and the pumps run from the bias cell.
@@ -276,8 +296,8 @@ def pump_tables(corner, vcm, vmid, voltages=None, name="pump_tables"):
     states = {"up": (vdd, 0, 0, vdd), "down": (0, vdd, vdd, 0)}
     lines = []
     for state, levels in states.items():
-        for name, level in zip(("up", "upb", "dn", "dnb"), levels):
-            lines.append(f"alter vs_{name} dc = {level}")
+        for pin, level in zip(("up", "upb", "dn", "dnb"), levels):
+            lines.append(f"alter vs_{pin} dc = {level}")
         for index, voltage in enumerate(voltages):
             lines.append(f"""alter vforce_p dc = {voltage:.6f}
 alter vforce_i dc = {voltage:.6f}
@@ -289,15 +309,15 @@ destroy all""")
     steering = "\n".join(f"vs_{name} s_{name} 0 0\nxs_{name} s_{name} 0 0 {supply} {supply} {name} sky130_fd_sc_hd__buf_2"
                          for name in ("up", "upb", "dn", "dnb"))
     log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
-{bias_with_loads(corner)}
+{bias_with_loads(corner, code)}
 .nodeset v(vcm)={vcm} v(vmid)={vmid}
 
 * STEERING
 {steering}
 
 * PUMPS WITH THEIR OUTPUTS FORCED
-{source}xcpp up upb dn dnb out_p bias_en ib_cpp {supply} 0 cp
-xcpi up upb dn dnb out_i bias_en ib_cpi {supply} 0 cp ratio=0.1
+{source}xcpp up upb dn dnb out_p bias_en ib_cpp 0 0 {supply} 0 cp
+xcpi up upb dn dnb out_i bias_en ib_cpi 0 0 {supply} 0 cp ratio=0.1
 vforce_p out_p 0 0.9
 vforce_i out_i 0 0.9
 
@@ -313,9 +333,65 @@ vforce_i out_i 0 0.9
             "integral": {"up": up[:, 1], "down": down[:, 1]}}
 
 
+# CALIBRATION LEG
+
+def leg_error_pct(leg, pump):
+    """Largest departure of leg / pump from LEG_RATIO, percent, with its sign."""
+    leg, pump = np.asarray(leg, float), np.asarray(pump, float)
+    if leg.shape != pump.shape or leg.size == 0 or np.any(pump <= 0) or not np.all(np.isfinite(leg)):
+        raise ValueError("leg and pump need the same, non-zero number of currents, the pump's positive")
+    errors = 100 * (leg / (pump * LEG_RATIO) - 1)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def leg_tables(corner, vcm, vmid, code=blocks.TRIM_NOMINAL, name="leg_tables"):
+    """Current of the proportional pump's calibration leg into out, forced at vcm - LEG_SWING and
+    vcm + LEG_SWING, with both pump switches on the dummy branch as in the gain measurement.
+
+    Each reading has the idle current at the same voltage (both kv pins low) taken off.
+    """
+    vdd = corner.vdd
+    supply, source = pump_supply(corner)
+    voltages = [vcm - LEG_SWING, vcm + LEG_SWING]
+    lines = []
+    for state, (source_level, sink_level) in (("idle", (0, 0)), ("source", (vdd, 0)), ("sink", (0, vdd))):
+        lines.append(f"alter vkv_src dc = {source_level}\nalter vkv_snk dc = {sink_level}")
+        for index, voltage in enumerate(voltages):
+            lines.append(f"""alter vforce_p dc = {voltage:.6f}
+op
+let current_p = i(vforce_p)
+echo {state} {index} $&current_p
+destroy all""")
+    levels = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd}
+    steering = "\n".join(f"vs_{pin} s_{pin} 0 {level}\nxs_{pin} s_{pin} 0 0 {supply} {supply} {pin} sky130_fd_sc_hd__buf_2"
+                         for pin, level in levels.items())
+    log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
+{bias_with_loads(corner, code)}
+.nodeset v(vcm)={vcm} v(vmid)={vmid}
+
+* STEERING, BOTH PUMP SWITCHES ON THE DUMMY BRANCH
+{steering}
+vkv_src kv_src 0 0
+vkv_snk kv_snk 0 0
+
+* PUMPS WITH THE PROPORTIONAL OUTPUT FORCED
+{source}xcpp up upb dn dnb out_p bias_en ib_cpp kv_src kv_snk {supply} 0 cp
+xcpi up upb dn dnb out_i bias_en ib_cpi 0 0 {supply} 0 cp ratio=0.1
+vforce_p out_p 0 {vcm:.6f}
+vforce_i out_i 0 {vmid:.6f}
+
+.control
+{chr(10).join(lines)}
+.endc""")
+    idle = np.array(read_points(log, "idle", 2, 1))[:, 0]
+    sourced = np.array(read_points(log, "source", 2, 1))[:, 0] - idle
+    sunk = idle - np.array(read_points(log, "sink", 2, 1))[:, 0]
+    return {"voltage": np.array(voltages), "source": sourced, "sink": sunk, "idle": idle}
+
+
 # PFD CHARGES
 
-def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0)):
+def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0), code=blocks.TRIM_NOMINAL):
     """One transient a phase offset with vp and vi forced, then the idle currents with the PFD in reset.
 
     vp is forced at vcm and the filter's resistor has both ends on it, so it carries nothing, while vi keeps
@@ -332,7 +408,7 @@ tran {CHARGE_STEP} {stop:.6e} 0 {CHARGE_STEP}
 wrdata {name}_{index}.txt v(ref) v(fb) v(dn) i(vforce_vp) i(vforce_vi)
 destroy all""")
     log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
-{bias_with_loads(corner)}
+{bias_with_loads(corner, code)}
 .nodeset v(vcm)={vcm} v(vmid)={vmid}
 
 {clocks(corner, offsets[0])}
@@ -380,7 +456,8 @@ def read_run(path, vdd):
             "integral": integral(time, current_i, start, start + REF_PERIOD)}
 
 
-def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=0.0, ripple=(0.0, 0.0)):
+def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=0.0, ripple=(0.0, 0.0),
+                code=blocks.TRIM_NOMINAL):
     """Reset pulse, switching charge and idle leakage of both pumps, vp at vcm and vi at vi.
 
     phase_offsets are t(fb) - t(ref) at the PFD's clock pins. The buffers skew the sources by about 10 ps
@@ -393,12 +470,12 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=0
     offsets = [float(offset) for offset in phase_offsets]
     if not offsets:
         raise ValueError("no phase offsets")
-    runs, idle = charge_run(corner, name, vcm, vmid, vi, [offset - skew for offset in offsets], ripple)
+    runs, idle = charge_run(corner, name, vcm, vmid, vi, [offset - skew for offset in offsets], ripple, code)
     if max(abs(run["offset"] - offset) for run, offset in zip(runs, offsets)) > 1e-12:
         skew += float(np.mean([run["offset"] - offset for run, offset in zip(runs, offsets)]))
         runs, idle = charge_run(corner, f"{name}_aligned", vcm, vmid, vi, [offset - skew for offset in offsets],
-                                ripple)
-    tables = pump_tables(corner, vcm, vmid, voltages=[vcm, vi], name=f"{name}_tables")
+                                ripple, code)
+    tables = pump_tables(corner, vcm, vmid, voltages=[vcm, vi], name=f"{name}_tables", code=code)
     reset = min(runs, key=lambda run: abs(run["offset"]))["reset_pulse"]
     result = {"reset_pulse": reset, "phase_offsets": [run["offset"] for run in runs], "skew": skew}
     for pump_name, voltage, leakage in (("proportional", vcm, idle[0]), ("integral", vi, idle[1])):
@@ -437,7 +514,7 @@ def lock_point(corner, vcm, vmid):
 
 # RIPPLE WITH THE TANK
 
-def tank_deck(corner, band, vcm, vmid, vi, offset):
+def tank_deck(corner, band, vcm, vmid, vi, offset, code=blocks.TRIM_NOMINAL):
     """PFD, pumps and filter at the lock point, the varactor ports loaded by the running oscillator."""
     vdd = corner.vdd
     common = vmid + blocks.TANK_ABOVE_VMID
@@ -446,7 +523,8 @@ def tank_deck(corner, band, vcm, vmid, vi, offset):
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
-xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+{blocks.trim_nodes(code, vdd)}
+xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 
 {clocks(corner, offset)}
 
@@ -465,11 +543,11 @@ vhold hold 0 0
 .ic v(tank_p)={common + 0.05:.4f} v(tank_n)={common - 0.05:.4f} v(vp)={vcm:.4f} v(vi)={vi:.4f} v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}"""
 
 
-def ripple_run(corner, name, band, vcm, vmid, vi, offset):
+def ripple_run(corner, name, band, vcm, vmid, vi, offset, code=blocks.TRIM_NOMINAL):
     """vp and vi phasors, net charge a cycle of each pump, and the tank's ripple left on vp and vi."""
     check_offset(offset)
     stop = FIRST_EDGE + (SETTLE_CYCLES + RIPPLE_CYCLES) * REF_PERIOD
-    blocks.ngspice(corner, name, f"""{tank_deck(corner, band, vcm, vmid, vi, offset)}
+    blocks.ngspice(corner, name, f"""{tank_deck(corner, band, vcm, vmid, vi, offset, code)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -502,15 +580,20 @@ def fast_ripple(time, value, windows):
 
 # BENCH
 
-def main():
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--trim", type=int, default=None, help=f"cp_trim code of both pumps (default {TRIM_CODE} "
+                        f"or {blocks.TRIM_NOMINAL})")
+    options = parser.parse_args(arguments)
+    code = options.trim if options.trim is not None else trim_code_from_environment()
     corner = blocks.Corner.from_environment()
-    figures = {}
+    figures = {"trim_code": code}
     vcm, vmid = blocks.bias_levels(corner)
     figures.update(vcm_v=vcm, vmid_v=vmid)
 
     # static currents
     grid = np.round(np.arange(COMPLIANCE[0], COMPLIANCE[1] + MATCH_STEP / 2, MATCH_STEP), 4)
-    tables = pump_tables(corner, vcm, vmid, voltages=np.union1d(grid, REPORTED))
+    tables = pump_tables(corner, vcm, vmid, voltages=np.union1d(grid, REPORTED), code=code)
     inside = (tables["voltage"] >= COMPLIANCE[0] - 1e-9) & (tables["voltage"] <= COMPLIANCE[1] + 1e-9)
     for short, name in (("cpp", "proportional"), ("cpi", "integral")):
         for voltage in REPORTED:
@@ -521,6 +604,16 @@ def main():
     figures["mismatch_pct"] = max(mismatch_pct(tables[name]["up"][inside], tables[name]["down"][inside])
                                   for name in ("proportional", "integral"))
 
+    # calibration leg against the pump's own current at vp = vcm -+ LEG_SWING
+    leg = leg_tables(corner, vcm, vmid, code)
+    pump_at_leg = pump_tables(corner, vcm, vmid, voltages=leg["voltage"], name="leg_pump_tables", code=code)
+    for index, tag in enumerate(("lo", "hi")):
+        figures[f"leg_src_ua_{tag}"] = leg["source"][index] * 1e6
+        figures[f"leg_snk_ua_{tag}"] = leg["sink"][index] * 1e6
+        figures[f"leg_idle_na_{tag}"] = leg["idle"][index] * 1e9
+    figures["leg_src_error_pct"] = leg_error_pct(leg["source"], pump_at_leg["proportional"]["up"])
+    figures["leg_snk_error_pct"] = leg_error_pct(leg["sink"], pump_at_leg["proportional"]["down"])
+
     # lock point and oscillator gains
     lock = lock_point(corner, vcm, vmid)
     vi = lock["vi"]
@@ -528,18 +621,18 @@ def main():
                    kvi_mhz_per_v=lock["kvi"] / 1e6)
 
     # e0 from the integral pump's net charge at zero offset, then the charges at e0
-    probe = pfd_charges(corner, vcm, vmid, vi, [0.0, E0_PROBE])
+    probe = pfd_charges(corner, vcm, vmid, vi, [0.0, E0_PROBE], code=code)
     skew = probe["skew"]
     integral_pump = probe["integral"]
     at_zero = np.interp(0.0, probe["phase_offsets"], integral_pump["net_charge"])
     e0 = locked_offset(at_zero, integral_pump["up"], integral_pump["down"])
-    at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0", skew=skew)
+    at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0", skew=skew, code=code)
 
     # one secant step, because the slope through e = 0 changes from the down to the up current
     reached, left = at_e0["phase_offsets"][0], at_e0["integral"]["net_charge"][0]
     if abs(left) > E0_TOLERANCE and abs(reached) > 1e-12:
         e0 = reached - left * reached / (left - at_zero)
-        at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0_secant", skew=skew)
+        at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0_secant", skew=skew, code=code)
     e0 = at_e0["phase_offsets"][0]
     figures.update(e0_ps=e0 * 1e12, reset_pulse_ps=at_e0["reset_pulse"] * 1e12,
                    charge_p_fc=at_e0["proportional"]["switching_charge"] * 1e15,
@@ -550,7 +643,7 @@ def main():
                    leakage_vp_na=at_e0["proportional"]["leakage"] * 1e9)
 
     # reference spur from the ripple on the real filter with the tank running
-    running = ripple_run(corner, "ripple_tank", lock["band"], vcm, vmid, vi, e0 - skew)
+    running = ripple_run(corner, "ripple_tank", lock["band"], vcm, vmid, vi, e0 - skew, code)
     levels = sidebands_dbc(lock["kvp"], lock["kvi"], running["vp"], running["vi"], 1 / REF_PERIOD)
     spur, order = worst(levels)
     figures.update(spur_dbc=spur, spur_output_dbc=at_outputs(spur), spur_harmonic=order)
@@ -563,7 +656,7 @@ def main():
     figures.update(well_ripple_vp_mv=running["fast_vp"] * 1e3, well_ripple_vi_mv=running["fast_vi"] * 1e3)
     for label, ripple in (("tank", (running["fast_vp"], running["fast_vi"])), ("bare", BARE_WELL_RIPPLE)):
         shaken = pfd_charges(corner, vcm, vmid, vi, [e0], name=f"pfd_charges_{label}_ripple", skew=skew,
-                             ripple=ripple)
+                             ripple=ripple, code=code)
         figures[f"cycle_charge_p_{label}_fc"] = shaken["proportional"]["net_charge"][0] * 1e15
         figures[f"cycle_charge_i_{label}_fc"] = shaken["integral"]["net_charge"][0] * 1e15
 
@@ -574,7 +667,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (blocks.SimulationFailed, ValueError) as error:
         print(f"pump: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,8 +17,8 @@ xfb_buf fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 xpfd ref fb up upb dn dnb vdd vdd 0 pfd
 ibias_p vdd ib_p 200u
 ibias_i vdd ib_i 20u
-xcp_p up upb dn dnb vp_pump vdd ib_p vdd 0 cp
-xcp_i up upb dn dnb vi_pump vdd ib_i vdd 0 cp ratio=0.1
+xcp_p up upb dn dnb vp_pump vdd ib_p 0 0 vdd 0 cp
+xcp_i up upb dn dnb vi_pump vdd ib_i 0 0 vdd 0 cp ratio=0.1
 vprobe_p vp_pump vp 0
 vprobe_i vi_pump vi 0
 xfilter vp vi vcm vmid 0 vdd 0 loop_filter
@@ -39,8 +39,8 @@ xdn_a state_dn 0 0 vdd vdd s_dnb sky130_fd_sc_hd__inv_2
 xdn_b s_dnb 0 0 vdd vdd s_dn sky130_fd_sc_hd__inv_2
 ibias_ps vdd ib_ps 200u
 ibias_is vdd ib_is 20u
-xcp_ps s_up s_upb s_dn s_dnb force_p vdd ib_ps vdd 0 cp
-xcp_is s_up s_upb s_dn s_dnb force_i vdd ib_is vdd 0 cp ratio=0.1
+xcp_ps s_up s_upb s_dn s_dnb force_p vdd ib_ps 0 0 vdd 0 cp
+xcp_is s_up s_upb s_dn s_dnb force_i vdd ib_is 0 0 vdd 0 cp ratio=0.1
 vforce force 0 0.9
 vprobe_ps force force_p 0
 vprobe_is force force_i 0

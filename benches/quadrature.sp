@@ -25,7 +25,16 @@ cw_tank_n tank_n 0 12f
 * BIAS
 ren vdd_bias en 1k
 rvco_en vdd_bias vco_en 1k
-xbias en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd_bias 0 bias
+* pump trim at the nominal code
+.param trim_code=30
+vtrim0 cp_trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vtrim1 cp_trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 cp_trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim3 cp_trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vtrim4 cp_trim4 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
+vtrim5 cp_trim5 0 {vdd*floor(trim_code/32)}
+xbias en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi
++ cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5 vdd_bias 0 bias
 vs_div ib_div ib_div_in 0
 
 * OTHER BIAS OUTPUTS INTO THEIR CONSUMERS' DIODES

@@ -1,4 +1,5 @@
-.subckt bias en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd vss
+.subckt bias en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi cp_trim0 cp_trim1 cp_trim2
++ cp_trim3 cp_trim4 cp_trim5 vdd vss
 
 * ENABLE LOGIC
 xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum size
@@ -92,6 +93,179 @@ xosc_start osc_pg osc_start osc_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29
 xosc_start_off osc_start en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ no injection when disabled
 cw_osc_start osc_start vss 2f  $ wire estimate
 
+* PUMP REFERENCE
+* A mix of the vdd-over-poly line and the oscillator reference. The first holds Ip*R flat over
+* temperature and the second rises about 38% from -40 to 125 C. With 35% of the mix from osc_pg at
+* -40 C, Ip*R rises about 20%, and Ip*R*Kvp at a fixed code moves by -1.2% at tt, -0.3% at ss_cold,
+* -0.5% at ff_hot and +7.7% at fast over the range.
+xmix_pg_sw mix_pg_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch, 1 unit
+xmix_pg_m mix_pg_m pgate mix_pg_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, one unit of the gate line
+xmix_pg_c mix pcas mix_pg_m vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode
+xmix_osc_sw mix_osc_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch
+xmix_osc_m mix_osc_m osc_pg mix_osc_s vdd sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 nf=5 ad=1.62 as=1.62 pd=13.1 ps=13.1  $ 6.4 uA, 0.58 of a unit of xvco_m; its width sets ib_cpp to 200 uA at tt
+xmix_osc_c mix pcas mix_osc_m vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode
+xmix_d1 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode of 36 units, 0.46 uA each, long for matching
+xmix_d2 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d3 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d4 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d5 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d6 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d7 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d8 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d9 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d10 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d11 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d12 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d13 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d14 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d15 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d16 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d17 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d18 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d19 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d20 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d21 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d22 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d23 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d24 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d25 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d26 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d27 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d28 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d29 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d30 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d31 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d32 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d33 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d34 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d35 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_d36 mix mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmix_off mix en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the trim units off when disabled
+cw_mix mix vss 5f  $ wire estimate, runs along the trim units
+cw_mix_pg_s mix_pg_s vss 1f  $ wire estimate
+cw_mix_pg_m mix_pg_m vss 1f  $ wire estimate
+cw_mix_osc_s mix_osc_s vss 1f  $ wire estimate
+cw_mix_osc_m mix_osc_m vss 1f  $ wire estimate
+
+* TRIM UNITS
+* (24 + code) units of the mix diode's 36, so the current is (24 + code)/54 of its value at code 30.
+* Every unit is its own single-finger device. The kit bins the model by the total width, and a unit
+* folded into nf fingers gave 28% and 69% less in the 4 and 8 unit groups (w 2 and 4 um in all).
+* Each group's switch has the units' own width density, so every unit sees the same drain.
+xtrim_base_1 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 24 units, always on
+xtrim_base_2 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_3 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_4 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_5 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_6 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_7 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_8 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_9 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_10 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_11 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_12 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_13 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_14 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_15 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_16 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_17 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_18 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_19 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_20 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_21 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_22 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_23 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_24 trim_base mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_base_sw trim_g en trim_base vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=2.03 as=2.03 pd=18.3 ps=18.3  $ switch, held on by en
+xtrim_b0_1 trim_b0 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1 unit
+xtrim_b0_sw trim_g cp_trim0 trim_b0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ switch
+xtrim_b1_1 trim_b1 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 units
+xtrim_b1_2 trim_b1 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b1_sw trim_g cp_trim1 trim_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
+xtrim_b2_1 trim_b2 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 4 units
+xtrim_b2_2 trim_b2 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b2_3 trim_b2 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b2_4 trim_b2 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b2_sw trim_g cp_trim2 trim_b2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
+xtrim_b3_1 trim_b3 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 8 units
+xtrim_b3_2 trim_b3 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b3_3 trim_b3 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b3_4 trim_b3 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b3_5 trim_b3 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b3_6 trim_b3 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b3_7 trim_b3 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b3_8 trim_b3 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b3_sw trim_g cp_trim3 trim_b3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=9.16 ps=9.16  $ switch
+xtrim_b4_1 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 16 units
+xtrim_b4_2 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_3 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_4 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_5 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_6 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_7 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_8 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_9 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_10 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_11 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_12 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_13 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_14 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_15 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_16 trim_b4 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b4_sw trim_g cp_trim4 trim_b4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.45 as=1.45 pd=13.7 ps=13.7  $ switch
+xtrim_b5_1 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 32 units
+xtrim_b5_2 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_3 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_4 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_5 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_6 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_7 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_8 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_9 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_10 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_11 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_12 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_13 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_14 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_15 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_16 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_17 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_18 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_19 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_20 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_21 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_22 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_23 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_24 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_25 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_26 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_27 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_28 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_29 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_30 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_31 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_32 trim_b5 mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim_b5_sw trim_g cp_trim5 trim_b5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.61 as=2.61 pd=22.9 ps=22.9  $ switch
+cw_trim_base trim_base vss 1f  $ wire estimate
+cw_trim_b0 trim_b0 vss 1f  $ wire estimate
+cw_trim_b1 trim_b1 vss 1f  $ wire estimate
+cw_trim_b2 trim_b2 vss 1f  $ wire estimate
+cw_trim_b3 trim_b3 vss 1f  $ wire estimate
+cw_trim_b4 trim_b4 vss 1f  $ wire estimate
+cw_trim_b5 trim_b5 vss 1f  $ wire estimate
+
+* TRIMMED MIRROR
+* 5 uA fingers at code 30, so ib_cpp takes 40 and ib_cpi 4 of the same finger and Ii/Ip is 1/10 at
+* every code. The diode's own cascode keeps its mirror device at the outputs' drain voltage.
+xtrim_d_sw trim_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ switch, 5 fingers
+xtrim_d_m trim_m trim_g trim_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ 25 uA at code 30, 11 to 40 uA over the codes
+xtrim_d_c trim_g pcas trim_m vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ cascode, its drain is the gate line
+xtrim_off trim_g en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the pump sources off when disabled
+xctrim_g vdd trim_g sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.3 pF, supply-referenced like xcpgate, so a supply step moves gate and source together
+cw_trim_g trim_g vss 10f  $ wire estimate, runs to both pump outputs
+cw_trim_s trim_s vss 1f  $ wire estimate
+cw_trim_m trim_m vss 1f  $ wire estimate
+
 * OUTPUT CURRENTS
 xvco_sw vco_s vco_off vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ switch, 10 units
 xvco_m vco_m osc_pg vco_s vdd sky130_fd_pr__pfet_01v8_lvt w=272 l=2 nf=68 ad=39.44 as=40.6 pd=330 ps=340  $ 165 uA, 17 units, Vov 0.2 V under the 0.35 V cascode drop
@@ -106,12 +280,12 @@ xbufi_c ib_bufi pcas bufi_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=3
 xbufq_sw bufq_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ switch, 5 units
 xbufq_m bufq_m pgate bufq_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ 50 uA
 xbufq_c ib_bufq pcas bufq_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7  $ cascode
-xcpp_sw cpp_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=12.8 as=12.8 pd=94.4 ps=94.4  $ switch, 20 units
-xcpp_m cpp_m osc_pg cpp_s vdd sky130_fd_pr__pfet_01v8_lvt w=328 l=2 nf=82 ad=47.56 as=48.7 pd=398 ps=410  $ 200 uA, 20.6 units of the oscillator reference
-xcpp_c ib_cpp pcas cpp_m vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=20 ad=12.8 as=12.8 pd=94.4 ps=94.4  $ cascode
-xcpi_sw cpi_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ switch, 2 units
-xcpi_m cpi_m osc_pg cpi_s vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=2 nf=8 ad=4.79 as=5.39 pd=40.2 ps=48.5  $ 20 uA, a tenth of the proportional pump
-xcpi_c ib_cpi pcas cpi_m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2  $ cascode
+xcpp_sw cpp_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=12.2 as=12.2 pd=94.4 ps=94.4  $ switch, 20 units
+xcpp_m cpp_m trim_g cpp_s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=40 ad=11.9 as=11.9 pd=96.2 ps=96.2  $ 200 uA at code 30, 40 fingers of the trimmed diode
+xcpp_c ib_cpp pcas cpp_m vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=20 ad=12.2 as=12.2 pd=94.4 ps=94.4  $ cascode
+xcpi_sw cpi_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=17.2 ps=17.2  $ switch, 2 units
+xcpi_m cpi_m trim_g cpi_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.45 as=1.45 pd=13.7 ps=13.7  $ 20 uA at code 30, 4 fingers
+xcpi_c ib_cpi pcas cpi_m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=17.2 ps=17.2  $ cascode
 cw_ib_vco ib_vco vss 10f  $ wire estimate, long route
 cw_ib_div ib_div vss 10f  $ wire estimate, long route
 cw_ib_bufi ib_bufi vss 10f  $ wire estimate, long route

@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb out en ib vdd vss params: ratio=1
+.subckt cp up upb dn dnb out en ib kv_src kv_snk vdd vss params: ratio=1
 
 * SCALING
 * ratio scales every width of the pump, and the degeneration inversely, so an instance at ratio 0.1
@@ -21,6 +21,11 @@
 .param w_nref={0.875*w_n}
 .param w_trim={max(0.42,4*ratio)}
 .param w_ctrl={22.21*sqrt(ratio)}
+.param w_leg_p={9.69*ratio}
+.param w_leg_m={max(0.42,16*ratio)} w_leg_sink={0.996*w_leg_m}
+.param l_leg_deg={4.2140/ratio-1.2050}
+.param w_leg_swp={max(0.42,0.6*ratio)}
+.param w_leg_swn=0.42
 
 * ENABLE
 xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum size
@@ -70,6 +75,53 @@ xcancel_up out up out vdd sky130_fd_pr__pfet_01v8 w={w_cp} l=0.15 nf={nf_cp} ad=
 xcancel_dn out dnb out vss sky130_fd_pr__nfet_01v8 w={w_cn} l=0.15 nf={nf_cn} ad={0.29*w_cn} as={0.29*w_cn} pd={2*(w_cn/nf_cn+0.29)*ceil(nf_cn/2)} ps={2*(w_cn/nf_cn+0.29)*ceil(nf_cn/2)}  $ a quarter of xdn_out, held at 0.42 um at ratio 0.1
 cw_out out vss 5f  $ wire estimate
 cw_dummy dummy vss {1f+4f*ratio}  $ wire estimate
+
+* CALIBRATION LEG
+* A 1/40 copy of the source, steered like the pump: into out while kv_src is high and into the dummy
+* branch otherwise, so the idle leg keeps its drain at the level of out and its off switch leaks
+* nothing into out. A second copy of the source feeds a 1:1 NMOS mirror for the sink half, steered
+* the same way by kv_snk. A direct 1/40 copy of the sink moved 2.6% over the corners, because 0.4 of
+* an 8 um finger cannot keep the finger's narrow-width and short-channel shifts.
+* Each degeneration is ten 1p41 sections of 972 ohm over ratio in series, so the head resistance keeps
+* nearly the share that it has in the 5p73 unit, and the leg tracks the pump over temperature.
+* The integral pump carries the leg as well, with kv_src and kv_snk tied low in the top level.
+xkv_src_inv_n kv_src_n kv_src vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum size
+xkv_src_inv_p kv_src_n kv_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static logic
+xkv_snk_inv_n kv_snk_n kv_snk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum size
+xkv_snk_inv_p kv_snk_n kv_snk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static logic
+xleg_source leg_p pbias leg_source_s vdd sky130_fd_pr__pfet_01v8 w={w_leg_p} l=2 ad={0.29*w_leg_p} as={0.29*w_leg_p} pd={2*(w_leg_p+0.29)} ps={2*(w_leg_p+0.29)}  $ 1/40 of xsource, widened 1% by simulation to center the ratio
+xrdeg_leg_source1 vdd leg_source1 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}  $ 40 times xrdeg_source in ten sections
+xrdeg_leg_source2 leg_source1 leg_source2 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_source3 leg_source2 leg_source3 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_source4 leg_source3 leg_source4 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_source5 leg_source4 leg_source5 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_source6 leg_source5 leg_source6 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_source7 leg_source6 leg_source7 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_source8 leg_source7 leg_source8 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_source9 leg_source8 leg_source9 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_source10 leg_source9 leg_source_s vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xleg_copy leg_mirror pbias leg_copy_s vdd sky130_fd_pr__pfet_01v8 w={w_leg_p} l=2 ad={0.29*w_leg_p} as={0.29*w_leg_p} pd={2*(w_leg_p+0.29)} ps={2*(w_leg_p+0.29)}  $ same as xleg_source
+xrdeg_leg_copy1 vdd leg_copy1 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}  $ same as the source leg's
+xrdeg_leg_copy2 leg_copy1 leg_copy2 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_copy3 leg_copy2 leg_copy3 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_copy4 leg_copy3 leg_copy4 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_copy5 leg_copy4 leg_copy5 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_copy6 leg_copy5 leg_copy6 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_copy7 leg_copy6 leg_copy7 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_copy8 leg_copy7 leg_copy8 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_copy9 leg_copy8 leg_copy9 vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xrdeg_leg_copy10 leg_copy9 leg_copy_s vss sky130_fd_pr__res_high_po_1p41 l={l_leg_deg}
+xleg_mirror_d leg_mirror leg_mirror vss vss sky130_fd_pr__nfet_01v8 w={w_leg_m} l=8 ad={0.29*w_leg_m} as={0.29*w_leg_m} pd={2*(w_leg_m+0.29)} ps={2*(w_leg_m+0.29)}  $ Vov about 0.14 V, long so that out moves it little
+xleg_sink leg_n leg_mirror vss vss sky130_fd_pr__nfet_01v8 w={w_leg_sink} l=8 ad={0.29*w_leg_sink} as={0.29*w_leg_sink} pd={2*(w_leg_sink+0.29)} ps={2*(w_leg_sink+0.29)}  $ 0.4% under xleg_mirror_d, which centres the sink error over vp = vcm -+ 0.1 V
+xleg_up_out out kv_src_n leg_p vdd sky130_fd_pr__pfet_01v8 w={w_leg_swp} l=0.15 ad={0.29*w_leg_swp} as={0.29*w_leg_swp} pd={2*(w_leg_swp+0.29)} ps={2*(w_leg_swp+0.29)}  $ 1/40 of xup_out, held at 0.42 um at ratio 0.1
+xleg_up_dummy dummy kv_src leg_p vdd sky130_fd_pr__pfet_01v8 w={w_leg_swp} l=0.15 ad={0.29*w_leg_swp} as={0.29*w_leg_swp} pd={2*(w_leg_swp+0.29)} ps={2*(w_leg_swp+0.29)}  $ matches xleg_up_out
+xleg_dn_out out kv_snk leg_n vss sky130_fd_pr__nfet_01v8 w={w_leg_swn} l=0.15 ad={0.29*w_leg_swn} as={0.29*w_leg_swn} pd={2*(w_leg_swn+0.29)} ps={2*(w_leg_swn+0.29)}  $ minimum width, 1/40 of xdn_out is below it
+xleg_dn_dummy dummy kv_snk_n leg_n vss sky130_fd_pr__nfet_01v8 w={w_leg_swn} l=0.15 ad={0.29*w_leg_swn} as={0.29*w_leg_swn} pd={2*(w_leg_swn+0.29)} ps={2*(w_leg_swn+0.29)}  $ matches xleg_dn_out
+cw_kv_src_n kv_src_n vss 1f  $ wire estimate
+cw_kv_snk_n kv_snk_n vss 1f  $ wire estimate
+cw_leg_p leg_p vss 2f  $ wire estimate
+cw_leg_n leg_n vss 2f  $ wire estimate
+cw_leg_mirror leg_mirror vss 2f  $ wire estimate
 
 * REPLICA AMPLIFIER
 * NMOS and PMOS input followers in parallel, so the dummy branch tracks out from 0.3 to 1.4 V

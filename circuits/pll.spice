@@ -1,6 +1,7 @@
 * Included by the decks and never listed as a cell, so the blocks below keep their own views.
 
 .subckt pll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 bias_en vco_en cp_en vi_hold
++ kv_src kv_snk cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5
 + vdd_osc vdd_div vdd_fb vdd_cp vdd_bias vss
 
 * REFERENCE INPUT
@@ -9,13 +10,15 @@ xrefbuf ref_clk vss vss vdd_fb vdd_fb ref sky130_fd_sc_hd__clkbuf_2
 * PHASE DETECTOR AND PUMPS
 * cp_en holds the PFD in reset, so the pumps idle with both switches on their dummy branch. The pumps
 * stay biased with the bias block, so their gate lines have settled when cp_en is released.
+* Only the proportional pump's calibration leg is used, so the integral pump's kv pins are tied low.
 xpfd ref fb up upb dn dnb cp_en vdd_cp vss pfd
-xcpp up upb dn dnb vp bias_en ib_cpp vdd_cp vss cp
-xcpi up upb dn dnb vi bias_en ib_cpi vdd_cp vss cp ratio=0.1
+xcpp up upb dn dnb vp bias_en ib_cpp kv_src kv_snk vdd_cp vss cp
+xcpi up upb dn dnb vi bias_en ib_cpi vss vss vdd_cp vss cp ratio=0.1
 xfilter vp vi vcm vmid vi_hold vdd_cp vss loop_filter
 
 * BIAS
-xbias bias_en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd_bias vss bias
+xbias bias_en vco_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi
++ cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5 vdd_bias vss bias
 
 * OSCILLATOR AND TANK
 xvco tank_p tank_n vp vi ib_vco vdd_osc vss vco

@@ -176,3 +176,29 @@ def test_well_ripple_of_a_known_tone():
     assert pump.fast_ripple(time, value, windows) == pytest.approx(3e-3, rel=0.05)
     quiet = pump.fast_ripple(*waveform({1: (2e-3, 0.0)}, step=2.5e-12), windows)
     assert quiet < 0.05e-3
+
+
+def test_leg_error_takes_the_larger_departure_with_its_sign():
+    pump_current = np.array([200e-6, 200e-6])
+    assert pump.leg_error_pct([5e-6, 5e-6], pump_current) == pytest.approx(0.0, abs=1e-9)
+    assert pump.leg_error_pct([4.95e-6, 5.02e-6], pump_current) == pytest.approx(-1.0)
+    assert pump.leg_error_pct([5.02e-6, 4.95e-6], pump_current) == pytest.approx(-1.0)
+    assert pump.leg_error_pct([10e-6, 10e-6], pump_current) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("leg, pump_current", [([], []), ([5e-6], [200e-6, 200e-6]), ([5e-6], [0.0]),
+                                               ([float("nan")], [200e-6])])
+def test_leg_error_refuses_bad_input(leg, pump_current):
+    with pytest.raises(ValueError):
+        pump.leg_error_pct(leg, pump_current)
+
+
+def test_trim_code_from_the_environment(monkeypatch):
+    monkeypatch.delenv(pump.TRIM_CODE, raising=False)
+    assert pump.trim_code_from_environment() == 30
+    monkeypatch.setenv(pump.TRIM_CODE, "63")
+    assert pump.trim_code_from_environment() == 63
+    for text in ("64", "-1", "3.5", "thirty"):
+        monkeypatch.setenv(pump.TRIM_CODE, text)
+        with pytest.raises(ValueError):
+            pump.trim_code_from_environment()
