@@ -1,10 +1,14 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import trim_table  # noqa: E402
 
 F_TARGET = 3.2e9
 BANDS = 16
@@ -12,8 +16,8 @@ CURVE_TIME = 17e-9
 CURVE_RISES = (24, 44)   # tank cycles between which a point's frequency is taken, after start-up
 TANK_ABOVE_VMID = 0.15   # the bias replica puts vmid this far under the tank common mode
 TRIM_BITS = 6
-TRIM_NOMINAL = 30        # code of the nominal pump current
-TRIM_MEASURE = 32        # code at which the loop-gain measurement runs
+TRIM_NOMINAL = trim_table.NOMINAL_CODE
+TRIM_MEASURE = trim_table.MEASURE_CODE
 TRIM_PORTS = " ".join(f"cp_trim{bit}" for bit in range(TRIM_BITS))
 
 # Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
@@ -38,6 +42,7 @@ class Corner:
     temp: float
     coil_q: float
     folder: Path
+    trim: int = TRIM_NOMINAL     # cp_trim code of the pumps in every deck that holds them
 
     @classmethod
     def from_environment(cls):
@@ -85,9 +90,9 @@ def band_bits(band):
 
 def trim_ratio(code):
     """Pump current at a trim code as a share of the nominal current."""
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << TRIM_BITS:
-        raise ValueError(f"trim code {code!r} is outside 0 to {(1 << TRIM_BITS) - 1}")
-    return (24 + code) / 54
+    if isinstance(code, bool):
+        raise ValueError(f"trim code {code!r} is not a number")
+    return float(trim_table.ratio(code))
 
 
 def trim_levels(code, vdd):

@@ -117,11 +117,18 @@ def scratch_config(source, crossings):
     with_q = any("coil_q" in corner.get("params", {}) for corner in locked)
     for corner in locked:
         lines += toml_table("[[corner]]", corner)
+    names = {corner["name"]: corner for corner in locked}
     for crossing in crossings:
         corner = {"name": crossing.name, "process": crossing.process, "vdd": crossing.vdd, "temp": crossing.temp,
                   "res": crossing.passives, "cap": crossing.passives}
         if with_q:
             corner["params"] = {"coil_q": crossing.coil_q}
+
+        # A crossing that the limits file already holds as a corner runs as that corner
+        if crossing.name in names:
+            if names[crossing.name] != corner:
+                raise CrossingError(f"crossing {crossing.letter} differs from the locked corner {crossing.name}")
+            continue
         lines += toml_table("[[corner]]", corner)
     for bench in project["bench"]:
         lines += toml_table("[[bench]]", bench)

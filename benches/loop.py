@@ -235,7 +235,7 @@ vforce_vi vi 0 dc {vmid} ac 1
 xfilter vp vi vcm vmid hold vdd 0 loop_filter
 
 * IDLE PUMPS
-{blocks.trim_nodes(blocks.TRIM_NOMINAL, vdd)}
+{blocks.trim_nodes(corner.trim, vdd)}
 xbias en en bias_vcm bias_vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
@@ -300,13 +300,13 @@ def measure(corner, step, band=None, code=None):
     c_proportional = passive["c_r"] + ports["vp"] + passive["c_pump_p"] + top_wire("vp")
     c_integral = passive["c_i"] + ports["vi"] + passive["c_pump_i"] + top_wire("vi")
 
-    tables = pump.pump_tables(corner, vcm, vmid, np.linspace(0, corner.vdd, PUMP_POINTS))
+    tables = pump.pump_tables(corner, vcm, vmid, np.linspace(0, corner.vdd, PUMP_POINTS), code=code)
     draft = loop_model.Parameters(
         loop_model.Pump(tables["voltage"], tables["proportional"]["up"], tables["proportional"]["down"], 0.0, 0.0),
         loop_model.Pump(tables["voltage"], tables["integral"]["up"], tables["integral"]["down"], 0.0, 0.0),
         oscillator, passive["resistance"], c_proportional, c_integral, vcm, vmid, 0.5e-9)
     vi_lock = loop_model.solve_vi(draft, F_TARGET)
-    charges = pump.pfd_charges(corner, vcm, vmid, vi_lock, CHARGE_OFFSETS)
+    charges = pump.pfd_charges(corner, vcm, vmid, vi_lock, CHARGE_OFFSETS, code=code)
 
     def fitted(name):
         return loop_model.Pump(tables["voltage"], tables[name]["up"], tables[name]["down"],
@@ -508,7 +508,7 @@ def top(corner, band, reference, logic, extra, early="0"):
 
 * SUPPLY
 vdd vdd 0 {vdd}
-{blocks.trim_nodes(blocks.TRIM_NOMINAL, vdd)}
+{blocks.trim_nodes(corner.trim, vdd)}
 
 * LOGIC
 * adc_bridge sees an edge at the first time point past its threshold, so the logic samples ref_clk and

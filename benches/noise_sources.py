@@ -490,7 +490,7 @@ def pump_noise(corner, vcm, vmid, name="pump_noise"):
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-{blocks.trim_nodes(blocks.TRIM_NOMINAL, vdd)}
+{blocks.trim_nodes(corner.trim, vdd)}
 xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
@@ -558,7 +558,8 @@ def vcm_noise(corner, resistance, c_vp, wire=VCM_WIRE, name="vcm_noise"):
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+{blocks.trim_nodes(corner.trim, vdd)}
+xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
 vload_bufi ib_bufi 0 0.8
@@ -671,7 +672,8 @@ def bias_currents(corner, name="edge_bias"):
     log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
 vdd vdd 0 {corner.vdd}
 ven en 0 {corner.vdd}
-xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi vdd 0 bias
+{blocks.trim_nodes(corner.trim, corner.vdd)}
+xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
 vload_bufi ib_bufi 0 0.8
@@ -789,8 +791,12 @@ def _noise_script(corner, tank_cm, currents, traced):
                    f"noise {_vector(edge.output)} vnoise_in dec {points} {start:g} {stop:g}",
                    f"echo edge_noise {index} $&onoise_total", "destroy all"]
         script += [f"alter {resistor} = {HOLD_OFF:g}" for resistor in acting]
-    return (_chain(corner, tank_cm, currents) + "\n".join(branches) + "\n\nvnoise_in noise_in 0 dc 0 ac 1\n"
-            "rnoise_in noise_in 0 1k\n.control\n" + "\n".join(script) + "\n.endc")
+    # Without a shunt on every node, the operating point of the first feedback stage failed at slow (gmin
+    # and source stepping both ran out). With 1 TOhm the buffer's second inverter (xbufi.bp) found another
+    # operating point at the same output level, with 2.29 mV of noise in place of 0.46 mV at slow; the
+    # shunt is kept, since the larger figure errs high. Every other edge moved by at most 0.2%.
+    return (_chain(corner, tank_cm, currents) + "\n".join(branches) + "\n\n.option rshunt=1e12\n"
+            "vnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k\n.control\n" + "\n".join(script) + "\n.endc")
 
 
 def divider_noise(corner, tank_cm, name="edge_noise"):

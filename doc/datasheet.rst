@@ -134,13 +134,20 @@ The analog top level (subcircuit ``pll``) has these pins.
      - releases the PFD, which is held in reset while it is low
    * - ``vi_hold``
      - in
-     - ties vi to vmid during the band search
+     - ties vi to vmid during the band search and the gain measurement
+   * - ``kv_src``, ``kv_snk``
+     - in
+     - turn on the proportional pump's calibration leg, sourcing into vp or sinking from it
+   * - ``cp_trim0`` to ``cp_trim5``
+     - in
+     - trim code of both pumps' current, (24 + code)/54 of nominal, ``cp_trim0`` the least significant
 
 The supply domains are joined at the chip level. They are separate in the IP so that each domain's
 current can be measured and the tank and pumps can have their own clean supply.
 
 The logic (module ``amrpll_logic``) drives the control pins of ``pll`` and takes its ``fb_clk``. Its
-``band`` output goes to ``band0`` to ``band3``. Its sequence, band search, lock detector and frequency
+``band`` output goes to ``band0`` to ``band3``, ``kv_step`` to ``kv_src`` and ``kv_snk``, and ``cp_trim`` to
+``cp_trim0`` to ``cp_trim5``. Its sequence, band search, gain measurement, lock detector and frequency
 monitor are described in ``rtl/README.md``.
 
 .. list-table::
@@ -185,11 +192,11 @@ monitor are described in ``rtl/README.md``.
    * - ``cal_done``
      - out
      - 1
-     - band search finished
+     - band search and gain measurement finished
    * - ``cal_fail``
      - out
      - 1
-     - kept band further off than the fail limit
+     - kept band further off than the fail limit, or a loop gain more than 20% past the trim's reach
    * - ``freq_alarm``
      - out
      - 1
@@ -214,6 +221,14 @@ monitor are described in ``rtl/README.md``.
      - out
      - 1
      - enables the PFD and both pumps
+   * - ``kv_step``
+     - out
+     - 2
+     - calibration leg, bit 0 sources into vp and bit 1 sinks from it
+   * - ``cp_trim``
+     - out
+     - 6
+     - trim code of both pumps
 
 Registers
 ---------
@@ -261,6 +276,22 @@ Unlisted addresses read as zero. Control bits are cleared by reset.
      - CAL_ERROR
      - read
      - error of the kept band in counts of 1,024, saturated at 255
+   * - 0x8
+     - GAIN_LOW
+     - read
+     - 7:0 of the last gain measurement's count difference (read it first)
+   * - 0x9
+     - GAIN_HIGH
+     - read
+     - 14:8 of the difference as read with GAIN_LOW, 7: sign
+   * - 0xA
+     - TRIM
+     - read
+     - 5:0 ``cp_trim`` in use, 6: saturated at code 0, 7: saturated at code 63
+   * - 0xB
+     - TRIM_CONTROL
+     - read/write
+     - 5:0 manual code (30 after reset), 6: skip the gain measurement and use the manual code
 
 The state code in STATUS follows the start-up sequence.
 
@@ -283,6 +314,8 @@ The state code in STATUS follows the start-up sequence.
      - tracking
    * - 6
      - calibration failed, vi held
+   * - 7
+     - gain measurement, vi held
 
 Blocks
 ------
@@ -297,12 +330,15 @@ Blocks
    * - ``cp``
      - current-steering pump with a replica amplifier holding the dummy branch, and a replica branch
        with a trim loop that matches up and down currents, sized by ``ratio`` (1 for the proportional
-       pump, 0.1 for the integral pump)
+       pump, 0.1 for the integral pump), and a calibration leg of 1/40 of the pump's current that
+       sources into or sinks from the output while ``kv_src`` or ``kv_snk`` is high
    * - ``loop_filter``
      - 20 kOhm poly resistor, 0.25 pF ripple capacitor, 4 pF integral capacitor, hold gate
    * - ``bias``
-     - vdd over poly reference with start-up, a self-biased reference for the oscillator and both pumps,
-       cascoded outputs, vcm and vmid from a replica of the tank common mode
+     - vdd over poly reference with start-up, a self-biased reference for the oscillator, a pump
+       reference that mixes the two for its temperature slope and is trimmed by ``cp_trim`` to
+       (24 + code)/54 of nominal, cascoded outputs, vcm and vmid from a replica of the tank common mode,
+       vcm filtered by 2 MOhm and 10 pF ahead of a low-noise buffer
    * - ``vco``
      - NMOS and PMOS LVT cross-coupled pairs, 3 mA tail, main and proportional varactors whose wells are
        fed through 2 kOhm of poly

@@ -203,9 +203,10 @@ and ``model/noise.py``), never the jitter of a transient.
 - **ngspice traps.** ``setplot noiseN`` numbers are unpredictable once ``.ac`` runs are mixed in, so the
   bench uses ``setplot previous``. A current probe on ``xvco.ib`` created a new floating node and read zero,
   so the probe sits on ``ib_vco``.
-- **Divider and PFD floor.** The divider and PFD are not simulated for noise. We assume -153 dBc/Hz referred
-  to the 100 MHz input, the floor that spends the plan's 0.1 ps. The reference follows the stated crystal
-  profile, falling as 1/f from -140 dBc/Hz at 10 kHz to a -155 dBc/Hz floor.
+- **Divider and PFD floor replaced.** The first sum assumed -153 dBc/Hz for the divider chain and PFD,
+  the floor that spends the plan's 0.1 ps. They are now simulated (section on the jitter's sources
+  below). The reference follows the stated crystal profile, falling as 1/f from -140 dBc/Hz at 10 kHz to
+  a -155 dBc/Hz floor.
 
 Logic
 -----
@@ -292,6 +293,212 @@ Loop bandwidth over corners
   72 nV/√Hz on a 2 mS gate below its pole, ten times the pump's own noise. Weighting the reset pulse
   with both directions on, where the shared reference noise cancels, and only ``|e0|`` with one direction
   alone (review P3) is the estimate used now.
+
+Loop-gain calibration
+---------------------
+
+After the band search the logic measures the loop's own gain on the kept band and trims both pumps, so
+the bandwidth holds at the crossings of the specification's ranges (review D4). With vi held at vmid and
+the PFD in reset, a 1/40 copy of the proportional pump's current sources into vp and then sinks from it
+(``kv_step``), so vp sits at vcm ± Ip·R/40, about ±0.1 V. Feedback edges are counted over 16,384
+reference cycles at each level in one 15-bit up-down counter, and the difference, which is proportional
+to Ip·R·Kvp, picks the code of ``cp_trim`` from one table (``rtl/amrpll_trim_table.svh``, written by
+``model/trim_table.py``, which the RTL includes and the loop bench reads). Both pumps and the leg run at
+(24 + code)/54 of nominal, 0.444 to 1.611 times, with steps of at most 4.2%. The measurement runs at
+code 32, and a difference of 100 counts there is the target. The code saturates at 0 and 63 with a status
+bit, and only a difference more than 20% past the trim's reach raises ``cal_fail`` (review D6).
+
+- **Circuits.** The leg is a copy of the pump's degenerated source at 1/40, steered between vp and the
+  dummy branch as the pump's own switches are, and a second copy feeds a 1:1 NMOS mirror for the sinking
+  half. The trimmed reference mixes one unit of the vdd-over-poly gate line with 0.58 of a unit of the
+  oscillator's self-biased reference into a diode of 36 units, and 24 fixed units plus binary groups of
+  1 to 32 units copy it. A cascoded PMOS mirror gives ``ib_cpp`` and ``ib_cpi`` at 10 to 1 from that one
+  current, so Ii/Ip stays 1/10 at every code (0.0992 to 0.1006 over the codes and corners, ``pump``).
+- **Temperature slope.** The vdd-over-poly part keeps Ip·R flat over temperature and the self-biased
+  part rises about 38% from -40 to 125 °C. With 35% of the mix from the latter at -40 °C, Ip·R rises
+  about 20%, against the 17 to 19% fall of Kvp. Ip·R·Kvp at code 30 then moves by -1.2% at tt, -0.3% at
+  ss with high passives, -0.5% at ff with 1.71 V and high passives, and +7.7% at ff with 1.89 V and low
+  passives, from -40 to 125 °C (operating points of the bias cell, the filter resistor alone, and Kvp as
+  the secant over vcm ± 0.1 V from the tank deck of ``benches/blocks.py``, each corner's header with its
+  ``.temp`` changed, run outside CI). The fast corner's Kvp falls 11% where the others fall 17 to 19%,
+  and moving the mix to centre it would move the other corners by as much the other way.
+- **Leg accuracy.** Against 1/40 of the pump's own output current at vp = vcm ± 0.1 V, the leg is within
+  -0.71% to +0.69% at codes 0, 32 and 63 at tt, slow and fast (the pump bench's leg tables, run outside CI).
+- **Pumps at other codes.** At the codes that the five corners use (10 to 46) the loop bench measures the
+  pumps at the code: mismatch 0.09 to 0.43%, leakage on vi at most 0.053 nA. The integral pump's
+  switching charge is 0.246 fC at tt and 0.333 fC at fast against the plan's 0.2 fC. Both were over it
+  before the calibration too (0.247 and 0.397 fC in the CI run of 2026-12-23), so that stays open as a
+  sizing aim, not a row. At code 63 the mismatch at slow reaches 2.0% at 1.4 V, where the source runs
+  out of headroom (1.4% at 1.45 times nominal), so the top codes leave the pump's compliance short of
+  1.4 V. No corner uses them.
+- **Logic.** ``amrpll_gain_measure`` owns ``cp_trim`` and ``kv_step``. It waits 256 cycles at each level
+  before counting, because the step of ``cp_trim`` to the measuring code moves the pump reference, which
+  settles more slowly than vp. The table search takes 63 cycles with one comparator. The sequencer's
+  state 7 holds vi during the measurement. From the end of the search to the release is 33,346 cycles,
+  and the search with the measurement takes 36,520 cycles (365 us). Registers 0x8 to 0xB hold the
+  difference, the code with its saturation bits, and a manual code with a skip bit. The flow closes with
+  3,034 cells, +0.326 ns of setup slack at slow and +0.107 ns of hold at fast (``flow``, run before CI).
+- **Logic bench.** Seven cases around the model: a nominal part, a part for code 0 and one saturating
+  there, one saturating at code 63, one past each end (``cal_fail``, vi held), a manual code with the
+  skip bit, and a re-search after loss of lock whose difference changes with the part's gain. A window
+  reads its count rounded up or down with the phase of its first edge, so each case accepts one count
+  either way in each window, and the RTL's code and status must be ``code_for`` of its own difference.
+  While vi is held the testbench top (``benches/logic/logic_top.sv``) makes both clocks itself, because
+  stepping the model through 33,000 held cycles cost about 11 CPU seconds a start against 1.6.
+
+The loop bench measures what the logic would see at its corner: vp with the leg sourcing and sinking
+(an operating point of the bias cell, both pumps and the filter), the tank at those two levels with vi at
+vmid on the kept band, the count difference with each window rounded to the nearest edge, and the code
+from the table. It then measures the pumps at that code and fits the model. The bandwidth at the nominal
+code is printed beside it, scaled from the pumps at the code by the trim law. At ``ss_cold`` and
+``ff_hot`` it measures the oscillator and the pumps again at the other end of the temperature range, on
+the same band with the same code (``bandwidth_drift_mhz``).
+
+.. list-table:: Calibration at each corner (``loop``, model on schematic blocks with the extracted
+   divider, ``signoff sim`` on 2026-12-23 with the grouped trim devices)
+   :header-rows: 1
+
+   * - Corner
+     - Difference
+     - Code
+     - Bandwidth at code 30 (MHz)
+     - Bandwidth (MHz)
+     - Phase margin (°)
+     - Lock (us)
+     - At the other temperature (MHz)
+   * - tt
+     - 105
+     - 29
+     - 2.090
+     - 2.054
+     - 69.9
+     - 1.75
+     -
+   * - slow
+     - 84
+     - 43
+     - 1.603
+     - 1.968
+     - 70.4
+     - 2.61
+     -
+   * - fast
+     - 133
+     - 18
+     - 2.609
+     - 2.067
+     - 68.4
+     - 1.27
+     -
+   * - ss_cold
+     - 80
+     - 46
+     - 1.561
+     - 1.997
+     - 70.4
+     - 2.00
+     - 1.897 at 125 °C
+   * - ff_hot
+     - 165
+     - 10
+     - 3.023
+     - 1.986
+     - 69.4
+     - 2.90
+     - 2.026 at -40 °C
+
+Failures met while building it:
+
+- **A direct 1/40 copy of the sink.** The first sinking leg copied the sink at 1/40 of its W/L. It gave
+  7.7% less than 1/40 of the pump's down current at tt, and resized it still moved from -1.2% at slow to
+  +1.4% at fast, because 0.4 of a finger cannot keep a finger's narrow-width and short-channel shifts.
+  The sinking half is now a 1:1 mirror of a second copy of the source leg (-0.3% to +0.3%), at l 8 um,
+  because at l 4 um its output left saturation at 0.49 V at ``ss_cold``.
+- **Trim groups and the simulator's time.** The first groups were folded devices that gave 28% and 69%
+  too little current in the 4- and 8-unit groups. They were then drawn as one single-finger device a
+  unit, 87 units and a 36-unit diode, which made every deck that holds the bias cell about 40% slower
+  (a two-point tank run took 12.1 against 8.1 CPU seconds), and ``loop_tran`` at tt no longer finished
+  within its 30 minutes (run ``build/run/lt1``). Each group is now one device of k fingers of 0.5 um
+  (w = 0.5·k, nf = k), which keeps the unit's model bin. In an operating point at tt every such group gave
+  exactly k units, and the trimmed outputs at codes 0, 30 and 63 match the unit-by-unit version within
+  0.5% at tt, slow and fast (own decks, outside CI). The tank run is back to 8.2 CPU seconds.
+- **Runs without the sign-off's settings.** The first temperature runs called ngspice outside a
+  sign-off folder, without its ``.spiceinit`` (``ngbehavior=hsa``, ``ng_nomodcheck``). The ff corner
+  stopped on the kit's parameter check, and Kvp at tt came out 14% high. Every figure above is from runs
+  with those settings.
+- **Pump table decks overwrote each other.** ``pump.pump_tables`` reused its ``name`` argument as the
+  loop variable of the steering pins, so every table deck was written as ``dnb.sp``. The loop variable is
+  now ``pin``.
+- **Icarus and the included table.** The closed-loop bench compiled the RTL without ``-I rtl``, so
+  Icarus did not find ``amrpll_trim_table.svh``. Every Icarus call now passes the include path.
+- **The crossing runs met their own corner.** ``make crossings`` wrote the crossing A as a corner named
+  ``ss_cold``, which the limits file now holds, and signoff refused the configuration. A crossing that the
+  limits file holds runs as that corner, after a check that the two are the same.
+
+Jitter's sources
+----------------
+
+The jitter sum holds the noise of vcm as a source of its own, and the divider chain and PFD from
+``.noise`` at the bias points of their switching edges (review D2). Every jitter figure is an estimate
+from simulated sensitivities and device noise.
+
+- **Filter on vcm.** The tap drives the vcm buffer through 2 MOhm of ``res_high_po`` and 10 pF, a pole
+  near 8 kHz. A start timer (7.4 MOhm into 0.47 pF from ``en``, then an inverter) bypasses the resistor
+  for about 2.4 us after ``en`` rises (1.7 to 3.5 us over the corners), and the capacitor is emptied while
+  the cell is disabled. vcm is within 8.5 mV of its level at 1.5 us and within 0.51 mV at 36 us at every
+  corner, well before the band search's first count (own decks, outside CI). In ``loop_tran``, which
+  starts from an operating point with ``en`` high, the timer is still running over the 1.5 us, so the
+  filter is bypassed there. The buffer's input pair runs at 80 uA a side with PMOS of 256/1 um, the mirror
+  loads are 16/4 um, and the Miller capacitor is 7.2 pF with a 3.3 kOhm nulling resistor. The bias cell
+  takes 0.26 mW more at tt.
+- **vcm noise.** ``.noise`` on the bias cell with vcm loaded by the filter resistor and vp's capacitance
+  gives 8.4, 11.3 and 7.0 nV/√Hz at 1 MHz at tt, slow and fast, against 148 before and against the
+  filter resistor's 18. At slow it reaches 16.4 nV/√Hz near 10 MHz, where the buffer's loop gain has run
+  out. It enters the model with the resistor's transfer, since vcm acts as a voltage in series with R.
+- **Divider chain and PFD.** One transient of the chain gives each edge's slope and its inputs' levels at
+  the crossing. Each of 22 edges then gets an operating point with its inputs held there (a servo holds
+  each CMOS stage's input where its output crosses, and the CML master is held with its clock at the
+  crossing and its data inputs at their switching level) and ``.noise`` on its output, and σt = σv /
+  slope. The edges add in quadrature along the feedback and reference paths, and the sum, sampled once a
+  reference cycle, is white phase noise passed by the loop's reference transfer. At tt the feedback path
+  gives 1,345 fs and the reference path 413 fs, against the 356 fs the old floor stood for, and the
+  minimum-size TSPC output stages dominate (554 to 663 fs each). Left out: the bias cell's noise on the
+  tails, the tank's amplitude noise, the flops' internal latches, reset path and output drivers, the
+  supply and any correlation between cycles. Holding a stage at its switching point likely overstates it a
+  little: a hand estimate for one TSPC edge gives about 220 fs against 360 to 660 simulated.
+- **An operating point that failed at slow.** The first feedback stage's operating point failed at slow
+  (gmin and source stepping ran out, run ``build/run/loop1``), and the bench stopped, as it must. A 1 TOhm
+  shunt on every node (``.option rshunt``) lets it converge. It also moved the buffer's second inverter to
+  another operating point at the same output level, with 2.29 mV of noise in place of 0.46 mV at slow.
+  The shunt is kept, since the larger figure errs high. Every other edge moved by at most 0.2%.
+- **Noise in ``res_xhigh_po``.** The kit's ``res_xhigh_po`` shows no noise in ngspice's ``.noise``,
+  because its body is an expression, so a design that used it for a noise-critical resistor would be
+  understated. Every resistor on the noise paths is ``res_high_po``.
+- **A buffer that rang.** The first low-noise buffer had a peaking of 11.7. The nulling resistor and the
+  larger Miller capacitor bring it to at most 1.05 (closed-loop response from a current into the
+  buffer's input, own decks).
+
+.. list-table:: Jitter at tt by source (``loop``, model, ``signoff sim`` on 2026-12-23)
+   :header-rows: 1
+
+   * - Source
+     - ps rms, 10 kHz to 50 MHz
+   * - oscillator
+     - 0.449
+   * - proportional pump
+     - 0.344
+   * - integral pump
+     - 0.346
+   * - filter resistor
+     - 0.083
+   * - vcm
+     - 0.040
+   * - reference
+     - 0.097
+   * - divider chain and PFD
+     - 0.394
+   * - total
+     - 0.782
 
 Closed loop on transistors and the model
 ----------------------------------------

@@ -246,9 +246,14 @@ D10). Where the part that carries the test is not built yet, the table says so, 
    * - D2
      - The jitter sum had no term for the noise of vcm, and its divider and PFD term was an assumed floor.
      - medium
-     - Not fixed yet. The filtered vcm, its ``.noise`` term and the divider chain's and PFD's jitter from
-       ``.noise`` at their switching edges come with the loop-gain calibration.
-     - Open, listed as ``jitter-sources`` in ``signoff/pending``.
+     - vcm is filtered by 2 MOhm and 10 pF ahead of a low-noise buffer (8.4 nV/√Hz at 1 MHz at tt, 148
+       before). Its ``.noise`` on the bias cell is a source of its own with the filter resistor's transfer.
+       The divider chain's and the PFD's jitter comes from ``.noise`` at the bias points of their 22
+       switching edges divided by each edge's slope, and the fixed floor is gone.
+     - The loop bench prints ``jitter_vcm_ps`` and ``jitter_divider_ps`` at tt, slow and fast.
+       ``tests/test_noise_model.py`` and ``tests/test_noise_sources.py`` give each conversion a known
+       density and a garbled input. At tt: vcm 0.040 ps, divider chain and PFD 0.394 ps, total 0.782 ps
+       (``signoff sim`` of 2026-12-23, model; the CI figures are in the datasheet).
    * - D3
      - ``error_deg`` judged the rising edges of I and Q alone, so a duty-cycle error was never seen, and
        mismatch was drawn at tt alone.
@@ -266,12 +271,16 @@ D10). Where the part that carries the test is not built yet, the table says so, 
      - Uncalibrated, the bandwidth leaves 1.5 to 2.5 MHz at two crossings of the specification's ranges,
        and a trim found at one temperature would not hold at the other.
      - high
-     - Not fixed yet. The crossings ``ss_cold`` and ``ff_hot`` are corners of the limits file, and the
-       loop-gain calibration with the pump reference's temperature slope is the fix.
+     - The loop-gain calibration measures Ip·R·Kvp after the band search with a 1/40 leg of the
+       proportional pump into vp and trims both pumps. The pump reference mixes the vdd-over-poly and
+       self-biased references, so the loop gain at a fixed code moves -1.2%, -0.3%, -0.5% and +7.7% from
+       -40 to 125 °C at tt, ss with high passives, ff at 1.71 V with high passives and ff at 1.89 V with low
+       passives.
      - The rows ``bandwidth_crossings``, ``phase_margin_crossings``, ``lock_time_crossings`` and
-       ``bandwidth_drift`` run in CI at both crossings. In the CI run of 2026-12-23 the uncalibrated
-       bandwidth was 1.440 MHz at ss_cold and 3.308 MHz at ff_hot (missed), the phase margin 70.4 and
-       62.4° and the lock time 2.15 and 2.64 us (met), and ``bandwidth_drift_mhz`` is not printed yet.
+       ``bandwidth_drift`` at ``ss_cold`` and ``ff_hot``, and ``bandwidth`` at tt, slow and fast. Single
+       runs of 2026-12-23 (model): 1.997 and 1.986 MHz at the crossings (1.561 and 3.023 uncalibrated),
+       1.897 and 2.026 MHz at the other temperature. ``make crossings`` for the loop bench records all
+       five crossings in the design notes.
    * - D5
      - The oscillator holds 1.95 V across thin oxide at fast, continuously, against the kit's 2.071 V for
        100 ns.
@@ -284,16 +293,21 @@ D10). Where the part that carries the test is not built yet, the table says so, 
      - A trim floor of 0.6 times the nominal current leaves ff_hot 0.5% of margin, so one count of error
        sets ``cal_fail`` on a good part.
      - high
-     - Not fixed yet. The trim comes with the loop-gain calibration, spanning 0.45 to 1.6 times nominal,
-       saturating at its end codes and setting ``cal_fail`` only 20% past them.
-     - Open, listed as ``loop-gain-calibration`` in ``signoff/pending``.
+     - ``cp_trim`` spans 0.444 to 1.611 times nominal in 64 codes, saturates at codes 0 and 63 with a
+       status bit each, and raises ``cal_fail`` only for a difference 20% past either end. ff_hot
+       calibrates to code 10 (0.63 of nominal), ten codes above the floor.
+     - Logic bench cases ``trim_code_0`` (a part at code 0 and one saturating there),
+       ``trim_code_63``, ``trim_beyond_0`` and ``trim_beyond_63`` (``cal_fail``, vi held), and
+       ``tests/test_trim_table.py`` (both ends, saturation and failure, a factor of two in gain).
    * - D7
      - 12-bit counters saturate on 4,096-cycle windows, and a step from VDD over poly moves with the
        supply, so one count would be 5% of the gain.
      - medium
-     - Not fixed yet. 16,384-cycle windows with 15-bit counters, and a step made from the pump's own
-       current into R, come with the loop-gain calibration.
-     - Open, listed as ``loop-gain-calibration`` in ``signoff/pending``.
+     - Windows of 16,384 cycles in one 15-bit up-down counter, and a step made of the pump's own current
+       (1/40) into the filter resistor, so the supply and resistor spreads cancel. The differences are
+       80 to 165 counts over the five corners.
+     - Logic bench cases ``trim_nominal``, ``trim_manual`` and ``trim_research``, and the loop bench
+       printing ``cal_difference`` and ``trim_code`` at every corner.
    * - D8
      - A duty-cycle monitor that compares the two rails of a pair cannot see an error common to both.
      - high

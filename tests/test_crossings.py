@@ -134,6 +134,13 @@ def test_scratch_configuration_holds_the_crossings_and_no_rows():
     assert (hot["process"], hot["vdd"], hot["temp"], hot["res"], hot["cap"]) == ("ff", 1.71, 125, "high", "high")
     assert hot["params"] == {"coil_q": 10}
     assert corners["ss_cold"]["temp"] == -40 and corners["ss_cold"]["res"] == "high"
+    assert [corner["name"] for corner in scratch["corner"]].count("ss_cold") == 1
+
+
+def test_a_crossing_unlike_the_locked_corner_of_its_name_fails():
+    warm = crossings.Crossing("A", "ss_cold", "ss", 1.71, 27, "high")
+    with pytest.raises(crossings.CrossingError):
+        crossings.scratch_config("signoff/amrpll.toml", [warm])
 
 
 def test_scratch_configuration_of_the_divider_has_no_coil():
