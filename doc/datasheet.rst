@@ -534,6 +534,38 @@ Loop
      - schematic with extracted divider
      - ``loop``
      - CI
+   * - Count difference of the gain measurement at code 32
+     - x
+     - x
+     - x
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - ``cp_trim`` code
+     - x
+     - x
+     - x
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Proportional pump current at the code (uA)
+     - x
+     - x
+     - x
+     -
+     - schematic with extracted divider
+     - ``loop``
+     - CI
+   * - Open-loop bandwidth at the nominal code (MHz)
+     - x
+     - x
+     - x
+     -
+     - model
+     - ``loop``
+     - CI
    * - Filter resistor (kOhm)
      - 17.14 (fast)
      - 19.97
@@ -622,58 +654,66 @@ Noise and spurs
      - Bench
      - Run
    * - Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)
-     - 0.572 (fast)
-     - 0.646
-     - 0.646 (tt)
+     -
+     - @TT_jitter_ps
+     -
      - at most 1.5 at tt (stretch 1.2)
      - model
      - ``loop``
      - CI
    * - of it oscillator (ps)
-     - 0.305 (slow)
-     - 0.426
-     - 0.426 (tt)
      -
+     - @TT_jitter_oscillator_ps
+     -
+     - 
      - model
      - ``loop``
      - CI
    * - of it proportional pump (ps)
-     - 0.276 (fast)
-     - 0.304
-     - 0.328 (slow)
      -
+     - @TT_jitter_proportional_pump_ps
+     -
+     - 
      - model
      - ``loop``
      - CI
    * - of it integral pump (ps)
-     - 0.323 (fast)
-     - 0.343
-     - 0.378 (slow)
      -
+     - @TT_jitter_integral_pump_ps
+     -
+     - 
      - model
      - ``loop``
      - CI
    * - of it filter resistor (ps)
-     - 0.080 (slow)
-     - 0.083
-     - 0.083 (tt)
      -
+     - @TT_jitter_resistor_ps
+     -
+     - 
+     - model
+     - ``loop``
+     - CI
+   * - of it vcm (ps)
+     -
+     - @TT_jitter_vcm_ps
+     -
+     - 
      - model
      - ``loop``
      - CI
    * - of it reference (ps)
-     - 0.093 (slow)
-     - 0.097
-     - 0.102 (fast)
      -
+     - @TT_jitter_reference_ps
+     -
+     - 
      - model
      - ``loop``
      - CI
-   * - of it divider and PFD (ps)
-     - 0.094 (slow)
-     - 0.100
-     - 0.107 (fast)
+   * - of it divider chain and PFD (ps)
      -
+     - @TT_jitter_divider_ps
+     -
+     - 
      - model
      - ``loop``
      - CI
@@ -696,14 +736,15 @@ Noise and spurs
 
 The jitter is an estimate from simulated sensitivities and device noise. The oscillator's impulse
 sensitivity function comes from 20 charge kicks in one transient and its sources from ``.noise`` at 16
-bias points of its cycle. The pumps' ``.noise`` is weighted by their on-time at lock. The divider and PFD
-floor is an assumed -153 dBc/Hz at the input, and the reference is a crystal profile (-140 dBc/Hz at
-10 kHz, -155 dBc/Hz floor). ngspice runs are noiseless in transient, so no transient's jitter is reported
-as random jitter.
+bias points of its cycle. The pumps' ``.noise`` is weighted by their on-time at lock. vcm's noise comes
+from ``.noise`` on the bias cell and enters as a voltage in series with the filter resistor. The divider
+chain's and the PFD's come from ``.noise`` at the bias points of their 22 switching edges, each divided by
+its edge's slope, and the reference is a crystal profile (-140 dBc/Hz at 10 kHz, -155 dBc/Hz floor).
+ngspice runs are noiseless in transient, so no transient's jitter is reported as random jitter.
 
-At slow the jitter is 0.606 ps rms and the spur at 1.6 GHz is -65.6 dBc. At fast the oscillator
-contributes 0.344 ps. The loop bench leaves the jitter estimate out at the two crossing corners
-(ss_cold and ff_hot), whose rows need none.
+The jitter row is judged at tt, and CI runs the estimate there alone, to keep within its CPU budget.
+Single runs on 2026-12-23 (``signoff sim``, model) gave 0.813 ps at slow and 0.693 ps at fast, with
+0.548 and 0.291 ps of it from the divider chain and PFD and 0.042 and 0.041 ps from vcm.
 
 The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slow, the pump sweep's
 -59.5 dBc.
@@ -711,7 +752,7 @@ The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slo
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at tt, an estimate (``loop``, model, CI run). Its total integrates to
-   0.646 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
+   @TT_jitter_ps ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
    ``make plots``.
 
 Charge pumps
@@ -1218,34 +1259,41 @@ crossing that gave each. The design notes give every crossing's figure.
      - schematic with extracted divider
      - ``vco_range``
      - crossings
-   * - Open-loop bandwidth (MHz)
-     - 1.439 (A, missed)
-     - 3.318 (E, missed)
+   * - Open-loop bandwidth, calibrated (MHz)
+     - 1.958 (C)
+     - 2.002 (D)
      - 1.5 to 2.5
      - model
      - ``loop``
-     - crossings
+     - crossings, calibrated
+   * - Open-loop bandwidth at the nominal code (MHz)
+     - 1.561 (A)
+     - 3.135 (D)
+     -
+     - model
+     - ``loop``
+     - crossings, calibrated
    * - Phase margin (deg)
-     - 62.3 (E)
-     - 70.8 (C)
+     - 68.2 (B, D)
+     - 71.0 (C)
      - at least 55
      - model
      - ``loop``
-     - crossings
+     - crossings, calibrated
    * - Lock after band search (us)
-     - 1.43 (B)
-     - 2.64 (E)
+     - 1.45 (B)
+     - 2.90 (E)
      - at most 10
      - model
      - ``loop``
-     - crossings
+     - crossings, calibrated
    * - Integrated jitter, estimate (ps rms)
-     - 0.505 (B)
-     - 1.049 (A)
+     - 0.724 (D)
+     - 0.862 (E)
      - at most 1.5 at tt
      - model
      - ``loop``
-     - crossings
+     - crossings, calibrated (B to E)
    * - Quadrature error without mismatch (deg)
      - -0.289 (D)
      - -0.228 (C)
@@ -1261,10 +1309,11 @@ crossing that gave each. The design notes give every crossing's figure.
      - ``pump_match``
      - crossings
 
-The bandwidth misses at A, B, D and E, as review P1 foresaw, and a calibration of the loop gain after
-the band search is the fix, which stands in ``signoff/pending``. These crossing runs were made on the
-circuits and benches before the output buffers' replica bias, the four-spacing quadrature figure, the
-ISF of 20 kicks and the 8-cycle window of ``vco_range``, and were not repeated.
+The loop rows come from ``python3 benches/crossings.py --bench loop -j 5`` on 2026-12-23 (run "crossings,
+calibrated"), with the loop-gain calibration in, and every crossing holds 1.5 to 2.5 MHz. The other rows
+were run on the circuits and benches before the output buffers' replica bias, the four-spacing quadrature
+figure, the ISF of 20 kicks, the 8-cycle window of ``vco_range`` and the trimmed pump reference, and were
+not repeated.
 
 Two crossings are corners of sign-off for the loop-gain rows: ss_cold (ss, 1.71 V, -40 °C, high
 resistors and capacitors, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high ones, Q 10). The CI run gives, from
@@ -1278,34 +1327,49 @@ the loop bench (model):
      - ff_hot
      - Limit
      - Status
-   * - Open-loop bandwidth, uncalibrated (MHz)
-     - 1.440
-     - 3.308
+   * - Count difference of the gain measurement at code 32
+     - @SC_cal_difference
+     - @FH_cal_difference
+     -
+     -
+   * - ``cp_trim`` code
+     - @SC_trim_code
+     - @FH_trim_code
+     -
+     -
+   * - Open-loop bandwidth at the nominal code (MHz)
+     - @SC_bandwidth_uncalibrated_mhz
+     - @FH_bandwidth_uncalibrated_mhz
+     -
+     -
+   * - Open-loop bandwidth, calibrated (MHz)
+     - @SC_bandwidth_mhz
+     - @FH_bandwidth_mhz
      - 1.5 to 2.5
-     - missed, pending the loop-gain calibration
+     - met
    * - Phase margin (deg)
-     - 70.4
-     - 62.4
+     - @SC_phase_margin_deg
+     - @FH_phase_margin_deg
      - at least 55
      - met
    * - Lock after band search (us)
-     - 2.15
-     - 2.64
+     - @SC_lock_time_us
+     - @FH_lock_time_us
      - at most 10
      - met
-   * - Bandwidth at the other end of the temperature range (MHz)
-     -
-     -
+   * - Bandwidth at the other end of the temperature range with the same code (MHz)
+     - @SC_bandwidth_drift_mhz at 125 °C
+     - @FH_bandwidth_drift_mhz at -40 °C
      - 1.5 to 2.5
-     - not printed yet, pending the loop-gain calibration
+     - met
    * - Kvp at vcm (MHz/V)
-     - 88.8
-     - 139.3
+     - @SC_kvp_mhz_per_v
+     - @FH_kvp_mhz_per_v
      -
      -
-   * - Proportional pump current (uA)
-     - 146.6
-     - 203.4
+   * - Proportional pump current at the code (uA)
+     - @SC_ip_ua
+     - @FH_ip_ua
      -
      -
 

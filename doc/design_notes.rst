@@ -446,9 +446,9 @@ from simulated sensitivities and device noise.
   near 8 kHz. A start timer (7.4 MOhm into 0.47 pF from ``en``, then an inverter) bypasses the resistor
   for about 2.4 us after ``en`` rises (1.7 to 3.5 us over the corners), and the capacitor is emptied while
   the cell is disabled. vcm is within 8.5 mV of its level at 1.5 us and within 0.51 mV at 36 us at every
-  corner, well before the band search's first count (own decks, outside CI). In ``loop_tran``, which
-  starts from an operating point with ``en`` high, the timer is still running over the 1.5 us, so the
-  filter is bypassed there. The buffer's input pair runs at 80 uA a side with PMOS of 256/1 um, the mirror
+  corner, well before the band search's first count (own decks, outside CI). ``loop_tran`` starts from
+  an operating point with ``en`` high, where the timer has already run out, so the filter is in and vcm
+  starts at its level. The buffer's input pair runs at 80 uA a side with PMOS of 256/1 um, the mirror
   loads are 16/4 um, and the Miller capacitor is 7.2 pF with a 3.3 kOhm nulling resistor. The bias cell
   takes 0.26 mW more at tt.
 - **vcm noise.** ``.noise`` on the bias cell with vcm loaded by the filter resistor and vp's capacitance
@@ -1237,6 +1237,71 @@ are mended:
 The swing on the lock band is 25% under typical at D and 20% under at E (1.300 V at tt, run
 ``vco_tt_tankset``), past the ±15% that review R7 aimed at, with high resistors, whose reference current
 feeds a smaller tail. No specification row bounds the swing, and the jitter estimate at E is 0.596 ps.
+
+With the loop-gain calibration in, ``python3 benches/crossings.py --bench loop -j 5`` (the loop bench
+alone, 2026-12-23, model fitted on the schematic with the extracted divider) reran all five crossings.
+A and E are the limits file's ``ss_cold`` and ``ff_hot``, and only those two run the far temperature.
+Every crossing now holds 1.5 to 2.5 MHz, and nothing failed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - A
+     - B
+     - C
+     - D
+     - E
+   * - count difference at code 32
+     - 80
+     - 155
+     - 86
+     - 168
+     - 165
+   * - ``cp_trim`` code
+     - 46
+     - 12
+     - 41
+     - 9
+     - 10
+   * - bandwidth at code 30 (MHz)
+     - 1.561
+     - 2.863
+     - 1.642
+     - 3.135
+     - 3.023
+   * - bandwidth (MHz)
+     - 1.997
+     - 1.959
+     - 1.958
+     - 2.002
+     - 1.986
+   * - phase margin (deg)
+     - 70.4
+     - 68.2
+     - 71.0
+     - 68.2
+     - 69.4
+   * - lock time (us)
+     - 2.00
+     - 1.45
+     - 1.80
+     - 1.98
+     - 2.90
+   * - bandwidth at the other temperature (MHz)
+     - 1.897 at 125 °C
+     - not run
+     - not run
+     - not run
+     - 2.026 at -40 °C
+   * - jitter estimate (ps)
+     - not run
+     - 0.762
+     - 0.761
+     - 0.724
+     - 0.862
+
+At C the pump mismatch at its code (41) is 0.955%, the largest of the five and just inside the plan's 1%.
 
 Open problems
 -------------

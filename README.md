@@ -1,6 +1,6 @@
 # amrpll
 
-amrpll is a 3.2 GHz LC clock synthesiser IP in SKY130 for a network-switch fabric chip. A 100 MHz reference is multiplied by 32 in an integer-N charge-pump loop whose filter has two paths: a proportional pump drives a 20 kOhm resistor to a common-mode bias (vcm), shunted by a ripple capacitor, and that node tunes a small varactor, while an integral pump charges a 4 pF capacitor that tunes the main varactor. The oscillator is an NMOS-PMOS cross-coupled LC core with a 4-bit switched MIM bank, and a CML master-slave divide-by-2 gives 1.6 GHz I and Q clocks. SystemVerilog logic on the reference clock starts the loop, searches the band, detects lock and monitors the frequency. It runs from 1.8 V ±5% over -40 to 125 °C.
+amrpll is a 3.2 GHz LC clock synthesiser IP in SKY130 for a network-switch fabric chip. A 100 MHz reference is multiplied by 32 in an integer-N charge-pump loop whose filter has two paths: a proportional pump drives a 20 kOhm resistor to a common-mode bias (vcm), shunted by a ripple capacitor, and that node tunes a small varactor, while an integral pump charges a 4 pF capacitor that tunes the main varactor. The oscillator is an NMOS-PMOS cross-coupled LC core with a 4-bit switched MIM bank, and a CML master-slave divide-by-2 gives 1.6 GHz I and Q clocks. SystemVerilog logic on the reference clock starts the loop, searches the band, measures the loop's gain and trims both pumps, detects lock and monitors the frequency. It runs from 1.8 V ±5% over -40 to 125 °C.
 
 ```
  ref_clk ─▶ PFD ─ up/dn ─┬─▶ CP_P ─▶ vp ─ R ─ vcm        ┌──── coil (pi model, Q 10-12) ───┐
@@ -10,10 +10,11 @@ amrpll is a 3.2 GHz LC clock synthesiser IP in SKY130 for a network-switch fabri
            │                                               ▼
          fb_clk ◀── TSPC ÷16 ◀── CML2CMOS(I) ◀── I ── CML ÷2 ── Q ──▶ CML2CMOS(Q) ──▶ out_q_p/n
          100 MHz                     └────────────────▶ out_i_p/n        1.6 GHz quadrature
- logic (ref_clk): sequencer, band search, lock detect, frequency monitor, registers
+ logic (ref_clk): sequencer, band search with gain measurement, lock detect, frequency monitor, registers
+ logic to pumps: cp_trim[5:0] sets both pumps' current, kv_step drives the calibration leg on CP_P
 ```
 
-Both pumps take their current from the oscillator's self-biased reference, so Ip·R follows the filter's poly resistor, which is high at the slow corner and low at the fast one and offsets the proportional varactor's gain there. The top level has one supply pin for each domain (`vdd_osc`, `vdd_div`, `vdd_fb`, `vdd_cp`, `vdd_bias`) and `vss`.
+After the band search the logic measures the loop's own gain on the kept band: a 1/40 copy of the proportional pump's current sources into vp and then sinks from it, with vi held and the PFD in reset, and the difference of two 16,384-cycle counts of feedback edges picks the code of `cp_trim` from one table that the RTL, the model and the loop bench share. Both pumps then run at (24 + code)/54 of their nominal current. Their reference mixes a vdd-over-poly current with the oscillator's self-biased one, so the loop gain at a fixed code holds within ±10% from -40 to 125 °C and the bandwidth holds after the part warms or cools. The top level has one supply pin for each domain (`vdd_osc`, `vdd_div`, `vdd_fb`, `vdd_cp`, `vdd_bias`) and `vss`.
 
 ## Results
 
