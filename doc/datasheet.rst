@@ -367,8 +367,9 @@ Most figures come from the CI run. The others come from single-bench runs, as th
      - What was run
    * - CI
      - ``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on
-       2026-12-23, with the logic in the closed loop, the flow and the three planted faults, which ended in
-       SIGNOFF OPEN with 25 of its 33 items met and the other 8 on ``signoff/pending``
+       2026-12-23 with the loop-gain calibration in, with the logic in the closed loop, the flow and the
+       three planted faults, which ended in SIGNOFF OPEN with 27 of its 33 items met, the other 6 and the
+       filter-resistor fault on ``signoff/pending``
    * - CI divider
      - ``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS
    * - integral fault
@@ -379,6 +380,9 @@ Most figures come from the CI run. The others come from single-bench runs, as th
        was drawn
    * - toggle sweep
      - ``signoff sim`` of the quadrature deck of ``signoff/cml_div2.toml`` with ``--at fin`` at slow
+   * - crossings, calibrated
+     - ``python3 benches/crossings.py --bench loop -j 5`` on 2026-12-23, the loop bench at the five
+       crossings with the calibration in
    * - crossings
      - ``make crossings`` on 2026-12-22 (``benches/crossings.py``), each bench through ``signoff sim`` on a
        scratch configuration with the crossings as corners
@@ -386,11 +390,12 @@ Most figures come from the CI run. The others come from single-bench runs, as th
      - ``signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22 with the logic
        in the loop
 
-The CI run took 37 min 40 s of wall time on 8 cores and 178.6 CPU minutes, summed over every run of both
-configurations, within the 200 that a 2-core machine can finish inside CI's 120 minutes. The aim of 30
-minutes of wall time is missed because one corner of the closed loop on transistors (``loop_tran``) takes
-15 to 21 minutes by itself, and the planted faults rerun their rows for another 14 minutes once the clean
-rows are judged. The design notes give every bench's CPU seconds.
+The CI run took 51 min 25 s of wall time on 8 cores and 269.1 CPU minutes (266.7 user, 2.4 system),
+summed over every run of both configurations. That is past the 200 that a 2-core machine can finish
+inside CI's 120 minutes: the calibration's circuits in the bias cell and the pumps made every deck that
+holds them slower, ``loop_tran`` most (1,634 to 2,154 CPU seconds a corner). The aim of 30 minutes of
+wall time is missed because one corner of the closed loop on transistors takes 27 to 40 minutes by
+itself. The design notes give every bench's CPU seconds.
 
 In the tables below Typ is the tt figure, and Min and Max are the extremes over tt, slow and fast with
 the corner that gave each. Where tt is itself an extreme, the figure of the third corner is given below
@@ -513,55 +518,55 @@ Loop
    * - Frequency of the lock band at vmid (GHz)
      - 3.2003 (fast)
      - 3.2095
-     - 3.2096 (slow)
+     - 3.2095 (slow)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Kvp at vcm (MHz/V)
      - 75.9 (slow)
-     - 102.5
-     - 128.0 (fast)
+     - 103.0
+     - 128.5 (fast)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Kvi at the lock vi (MHz/V)
      - 152.3 (slow)
-     - 199.4
-     - 258.9 (fast)
+     - 198.8
+     - 258.7 (fast)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Count difference of the gain measurement at code 32
-     - x
-     - x
-     - x
+     - 84 (slow)
+     - 105
+     - 133 (fast)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - ``cp_trim`` code
-     - x
-     - x
-     - x
+     - 18 (fast)
+     - 29
+     - 43 (slow)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Proportional pump current at the code (uA)
-     - x
-     - x
-     - x
+     - 180.9 (fast)
+     - 195.7
+     - 219.9 (slow)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Open-loop bandwidth at the nominal code (MHz)
-     - x
-     - x
-     - x
+     - 1.603 (slow)
+     - 2.090
+     - 2.617 (fast)
      -
      - model
      - ``loop``
@@ -575,7 +580,7 @@ Loop
      - ``loop``
      - CI
    * - Capacitance at vp (fF)
-     - 715 (slow)
+     - 716 (slow)
      - 751
      - 788 (fast)
      -
@@ -583,17 +588,17 @@ Loop
      - ``loop``
      - CI
    * - Capacitance at vi (fF)
-     - 4441 (fast)
-     - 4755
-     - 5065 (slow)
+     - 4442 (fast)
+     - 4756
+     - 5066 (slow)
      -
      - schematic with extracted divider
      - ``loop``
      - CI
    * - Open-loop bandwidth (MHz)
-     - 1.865 (slow)
-     - 2.072
-     - 2.285 (fast)
+     - 1.968 (slow)
+     - 2.054
+     - 2.067 (fast)
      - 1.5 to 2.5
      - model
      - ``loop``
@@ -601,15 +606,15 @@ Loop
    * - Phase margin (deg)
      - 68.4 (fast)
      - 69.9
-     - 70.6 (slow)
+     - 70.4 (slow)
      - at least 55
      - model
      - ``loop``
      - CI
    * - Closed-loop -3 dB frequency (MHz)
-     - 2.61 (slow)
-     - 2.93
-     - 3.28 (fast)
+     - 2.78 (slow)
+     - 2.90
+     - 2.94 (fast)
      -
      - model
      - ``loop``
@@ -617,14 +622,14 @@ Loop
    * - Lock after band search (us)
      - 1.27 (fast)
      - 1.75
-     - 2.67 (slow)
+     - 2.61 (slow)
      - at most 10
      - model
      - ``loop``
      - CI
    * - Locked phase offset e0 (ps)
-     - -19.5 (fast)
-     - -12.3
+     - -18.2 (fast)
+     - -12.4
      - -6.8 (slow)
      -
      - model
@@ -655,7 +660,7 @@ Noise and spurs
      - Run
    * - Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)
      -
-     - @TT_jitter_ps
+     - 0.782
      -
      - at most 1.5 at tt (stretch 1.2)
      - model
@@ -663,7 +668,7 @@ Noise and spurs
      - CI
    * - of it oscillator (ps)
      -
-     - @TT_jitter_oscillator_ps
+     - 0.449
      -
      - 
      - model
@@ -671,7 +676,7 @@ Noise and spurs
      - CI
    * - of it proportional pump (ps)
      -
-     - @TT_jitter_proportional_pump_ps
+     - 0.344
      -
      - 
      - model
@@ -679,7 +684,7 @@ Noise and spurs
      - CI
    * - of it integral pump (ps)
      -
-     - @TT_jitter_integral_pump_ps
+     - 0.346
      -
      - 
      - model
@@ -687,7 +692,7 @@ Noise and spurs
      - CI
    * - of it filter resistor (ps)
      -
-     - @TT_jitter_resistor_ps
+     - 0.083
      -
      - 
      - model
@@ -695,7 +700,7 @@ Noise and spurs
      - CI
    * - of it vcm (ps)
      -
-     - @TT_jitter_vcm_ps
+     - 0.040
      -
      - 
      - model
@@ -703,7 +708,7 @@ Noise and spurs
      - CI
    * - of it reference (ps)
      -
-     - @TT_jitter_reference_ps
+     - 0.097
      -
      - 
      - model
@@ -711,7 +716,7 @@ Noise and spurs
      - CI
    * - of it divider chain and PFD (ps)
      -
-     - @TT_jitter_divider_ps
+     - 0.394
      -
      - 
      - model
@@ -752,7 +757,7 @@ The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slo
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at tt, an estimate (``loop``, model, CI run). Its total integrates to
-   @TT_jitter_ps ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
+   0.782 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
    ``make plots``.
 
 Charge pumps
@@ -917,55 +922,56 @@ the CI run every corner kept 100 MHz.
      - Bench
      - Run
    * - Initial phase step (ps)
-     - 1095.4 (fast)
-     - 1097.1
+     - 1095.3 (fast)
+     - 1097.0
      - 1099.0 (slow)
      - at least 1000
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Settled phase error (ps)
-     - 0.98 (fast)
+     - 1.22 (fast)
      - 5.19
-     - 9.81 (slow)
+     - 8.88 (slow)
      - at most 50
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Static offset at the end (ps)
-     - -42.8 (slow)
-     - -25.1
-     - -19.7 (fast)
+     - -42.0 (slow)
+     - -25.2
+     - -17.4 (fast)
      - within ±100
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Static offset at the end (ps)
-     - -67.8 (slow)
-     - -44.1
-     - -27.7 (fast)
+     - -64.7 (slow)
+     - -44.2
+     - -26.7 (fast)
      -
      - model
      - ``loop_tran``
      - CI
    * - Frequency error at release (%)
-     - 0.256 (fast)
-     - 0.418
-     - 0.418 (tt)
+     - 0.255 (fast)
+     - 0.417
+     - 0.417 (tt)
      -
      - schematic with extracted divider
      - ``loop_tran``
      - CI
    * - Largest gap between model and transistors (% of the step)
-     - 7.9 (fast)
-     - 9.3
-     - 10.9 (slow)
+     - 7.6 (fast)
+     - 9.2
+     - 10.6 (slow)
      - at most 20
      - model and schematic with extracted divider
      - ``loop_tran``
      - CI
 
-At slow the frequency error at release is 0.323%.
+At slow the frequency error at release is 0.322%. Each corner runs at the trim code of its own gain
+measurement (29, 43 and 18 at tt, slow and fast).
 
 The logic's own figures in the same runs (``loop_tran`` at tt, slow and fast, CI run). The
 specification sets no limit on them; on a locked loop the count stays within ±1, since ``locked``
@@ -1021,8 +1027,8 @@ cycles, and that mean is the static offset.
    phase error by reference cycle and the two control voltages, drawn by ``doc/plots.py`` through
    ``make plots``.
 
-``loop_tran`` took 1069, 916 and 1257 CPU seconds at tt, slow and fast in the CI run (design notes, run
-time).
+``loop_tran`` took 1,893, 1,634 and 2,154 CPU seconds at tt, slow and fast in the CI run (design notes,
+run time).
 
 Power
 -----
@@ -1040,7 +1046,7 @@ Power
      - Run
    * - Power of the analog blocks (mW)
      -
-     - 20.69
+     - 21.05
      -
      - at most 36 at tt
      - schematic with extracted divider
@@ -1048,7 +1054,8 @@ Power
      - CI
 
 The ``power`` bench runs the top level with its outputs loaded by the kit cells. The domains take this
-share at tt.
+share at tt. The bias takes 0.34 mW more than before the calibration: 0.08 mW for the trimmed pump
+reference and 0.26 mW for the low-noise vcm buffer.
 
 .. list-table::
    :header-rows: 1
@@ -1062,11 +1069,11 @@ share at tt.
    * - Feedback divider, reference and feedback buffers (``vdd_fb``)
      - 0.18
    * - PFD, pumps and filter (``vdd_cp``)
-     - 1.45
+     - 1.48
    * - Bias, with the currents it delivers (``vdd_bias``)
-     - 2.00
+     - 2.34
    * - Total
-     - 20.69
+     - 21.05
 
 Logic
 -----
@@ -1125,9 +1132,13 @@ The logic bench has no analog corner, so its figures stand in the Typ column.
      - ``logic``
      - CI
 
-The bench has 14 cases. Among them, ``alarm_two_counts`` holds the frequency exactly two counts off
+The bench has 21 cases. Among them, ``alarm_two_counts`` holds the frequency exactly two counts off
 (0.195%) with ±20 ps of edge jitter for 10,000 reference cycles and fails on any toggle of
-``freq_alarm`` after it first rises.
+``freq_alarm`` after it first rises. Seven cases hold the gain measurement: a nominal part (code 30), a
+part for code 0 and one that saturates there, one that saturates at code 63, one past each end
+(``cal_fail`` with vi held), a manual code with the measurement skipped, and a re-search after loss of
+lock that measures again. The search with the gain measurement takes 36,520 reference cycles (365 us)
+from its start to the release.
 
 Loop settling and lock detection are two different figures. The loop settles in 1.28 to 2.67 us (model),
 and ``locked`` rises 768 reference cycles (7.7 us) after the release at each corner's band table because
@@ -1156,17 +1167,17 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - Bench
      - Run
    * - Setup slack, worst of slow and fast, derated (ns)
-     - 0.535 (slow)
+     - 0.326 (slow)
      -
-     - 3.639 (fast)
+     - 3.636 (fast)
      - at least 0
      - flow
      - ``flow``
      - CI
    * - Hold slack, worst of slow and fast, derated (ns)
-     - 0.083 (fast)
+     - 0.107 (fast)
      -
-     - 0.253 (slow)
+     - 0.295 (slow)
      - at least 0
      - flow
      - ``flow``
@@ -1181,7 +1192,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - CI
    * - Standard cells
      -
-     - 2,230
+     - 3,034
      -
      -
      - flow
@@ -1189,7 +1200,7 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - CI
    * - Cell area (um²)
      -
-     - 22,650
+     - 29,620
      -
      -
      - flow
@@ -1197,16 +1208,16 @@ corner, with OpenSTA's default switching activity and not with the logic's own, 
      - CI
    * - Die area (um²)
      -
-     - 52,820
+     - 68,410
      -
      -
      - flow
      - ``flow``
      - CI
    * - Power, default activity (mW)
-     - 3.36 (slow)
+     - 3.71 (slow)
      -
-     - 4.90 (fast)
+     - 5.43 (fast)
      -
      - flow
      - ``flow``
@@ -1328,48 +1339,48 @@ the loop bench (model):
      - Limit
      - Status
    * - Count difference of the gain measurement at code 32
-     - @SC_cal_difference
-     - @FH_cal_difference
+     - 80
+     - 165
      -
      -
    * - ``cp_trim`` code
-     - @SC_trim_code
-     - @FH_trim_code
+     - 46
+     - 10
      -
      -
    * - Open-loop bandwidth at the nominal code (MHz)
-     - @SC_bandwidth_uncalibrated_mhz
-     - @FH_bandwidth_uncalibrated_mhz
+     - 1.561
+     - 3.023
      -
      -
    * - Open-loop bandwidth, calibrated (MHz)
-     - @SC_bandwidth_mhz
-     - @FH_bandwidth_mhz
+     - 1.997
+     - 1.986
      - 1.5 to 2.5
      - met
    * - Phase margin (deg)
-     - @SC_phase_margin_deg
-     - @FH_phase_margin_deg
+     - 70.4
+     - 69.4
      - at least 55
      - met
    * - Lock after band search (us)
-     - @SC_lock_time_us
-     - @FH_lock_time_us
+     - 2.00
+     - 2.90
      - at most 10
      - met
    * - Bandwidth at the other end of the temperature range with the same code (MHz)
-     - @SC_bandwidth_drift_mhz at 125 °C
-     - @FH_bandwidth_drift_mhz at -40 °C
+     - 1.897 at 125 °C
+     - 2.026 at -40 °C
      - 1.5 to 2.5
      - met
    * - Kvp at vcm (MHz/V)
-     - @SC_kvp_mhz_per_v
-     - @FH_kvp_mhz_per_v
+     - 88.8
+     - 139.3
      -
      -
    * - Proportional pump current at the code (uA)
-     - @SC_ip_ua
-     - @FH_ip_ua
+     - 207.0
+     - 115.4
      -
      -
 

@@ -279,8 +279,8 @@ Loop bandwidth over corners
   17.1 kOhm, which is high at slow and low at fast and offsets the varactor there. The bandwidth is 2.05,
   1.89 and 2.28 MHz (``loop``, model). The review of this change (P1 in the review table) shows that
   the offset holds at the three corners only because they pair high resistance with ss and low with ff.
-  At the crossing of ff with high resistance the bandwidth would reach 2.7 to 3.0 MHz. A loop-gain
-  calibration after the band search is the fix and is listed as a part not built.
+  At the crossing of ff with high resistance the bandwidth would reach 2.7 to 3.0 MHz. The loop-gain
+  calibration of the next section is the fix.
 - **How the pumps' reference follows R and temperature (review P2).** ``bias_check`` at tt with high and
   low resistance gives 175 and 234 uA on the proportional pump's line, and at -40 and 125 °C with typical
   resistance 171 and 239 uA (scratch configuration with those corners, outside CI). The reference goes
@@ -1108,8 +1108,8 @@ corner, from a scratch configuration with those corners (outside CI, model fitte
      - 80.5
      - 1.72
 
-Both ff crossings with high resistance miss the 2.5 MHz bandwidth limit, as review P1 predicted by hand.
-They stay listed (loop-gain calibration) until a calibration of the loop gain is built.
+Both ff crossings with high resistance missed the 2.5 MHz bandwidth limit, as review P1 predicted by hand,
+until the loop-gain calibration was built (figures at the end of this section).
 
 ``make crossings`` (``benches/crossings.py``) now runs each block's shortest bench through ``signoff sim``
 on a scratch configuration that adds the crossings as corners, and writes every figure to
@@ -1214,9 +1214,8 @@ the loop figures from the model fitted there):
      - 0.561
      - 0.596
 
-No row is missed at any crossing but the bandwidth at A, B, D and E, which the loop-gain calibration of
-review P1 would hold and which stands in ``signoff/pending``. Two benches failed on the way, and both
-are mended:
+No row was missed at any crossing but the bandwidth at A, B, D and E, which the loop-gain calibration
+now holds (the table at the end of this section). Two benches failed on the way, and both are mended:
 
 - **vco_range at C.** The run was voided by ``out of range for cosh`` in the operating point of the first
   vi-lock step on band 14. The deck held the tank at 1.0 V through every operating point, 0.15 V above
@@ -1303,15 +1302,123 @@ Every crossing now holds 1.5 to 2.5 MHz, and nothing failed:
 
 At C the pump mismatch at its code (41) is 0.955%, the largest of the five and just inside the plan's 1%.
 
+The clean-clone run after the loop-gain calibration (2026-12-23, empty HOME, 8 cores, the CI run of the
+datasheet) passed with exit 0 in 3,085 s of wall time and took 266.7 user and 2.4 system CPU minutes,
+past the 200. The clean-clone run an hour before it, on the tree before ``loop_tran`` got 40 minutes and
+the filter-resistor fault was listed, failed: ``loop_tran`` at fast passed its 30 minutes (its closed
+loop alone takes about 26 of them) and that fault was no longer caught. Its figures were the same as the
+passing run's wherever both ran. The passing run's benches printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget a run
+     - tt
+     - slow
+     - fast
+     - ss_cold
+     - ff_hot
+     - Sum
+   * - ``loop_tran``
+     - 900
+     - 1893
+     - 1634
+     - 2154
+     -
+     -
+     - 5681
+   * - ``loop``
+     - 300, 600 at the crossings
+     - 568
+     - 256
+     - 350
+     - 496
+     - 523
+     - 2193
+   * - ``quadrature``, 63 runs
+     - 30
+     - 33.5
+     - 27.8
+     - 32.8
+     -
+     -
+     - 1852
+   * - ``vco_range``
+     - 240
+     - 319
+     - 319
+     - 338
+     -
+     -
+     - 976
+   * - ``pump``
+     - 180
+     -
+     - 328
+     -
+     -
+     -
+     - 328
+   * - ``power``
+     - 180
+     - 76
+     -
+     -
+     -
+     -
+     - 76
+   * - ``logic``, no corner
+     - 180
+     - 80
+     -
+     -
+     -
+     -
+     - 80
+   * - ``flow``, no corner
+     - 180
+     - 735
+     -
+     -
+     -
+     -
+     - 735
+   * - ``cml_div2`` quadrature, 20 runs
+     - 30
+     - 310 in all
+     -
+     -
+     -
+     -
+     - 310
+
+The quadrature row gives the runs without mismatch, and the 60 mismatch samples took 23.6 to 44.2 CPU
+seconds each (13.5 to 24.4 before). The faults took about 1,650 CPU seconds more (``vco_range`` and
+``loop`` reruns and the logic bench). Against the run before the calibration, ``loop_tran`` rose by
+about 2,400 CPU seconds, the quadrature samples by 720, the flow by 300 (3,034 cells), ``vco_range``
+by 290 and ``loop`` by 600 (the far temperature at the crossings and the gain measurement, less the
+jitter estimate at slow and fast, which CI now leaves out because the jitter row is judged at tt). A
+60 ns piece of the tt closed-loop deck took 71.8 CPU seconds with the present cells, 64.7 with the
+former pump (no calibration leg), 67.2 with the former bias cell and 56.2 with both (own runs, outside
+CI), so the two cells' new devices explain about a third of the closed loop's rise and the rest came
+from the load of the run. The loop bench at tt (568 s), ``loop_tran`` at every corner, ``vco_range``,
+``pump``, the flow and the quadrature samples are past their shares, and the whole run is 69 CPU minutes
+past its budget. Bringing it back needs the calibration leg and the trim reference drawn with fewer
+simulated elements (the leg's ten degeneration sections in each of the two pumps, for example) and a
+cheaper noise estimate, and it is left open.
+
 Open problems
 -------------
 
-- **Bandwidth at the crossings.** The three sign-off corners hold 1.87 to 2.29 MHz, but the crossing
-  corners of sign-off give 1.440 MHz at ss_cold and 3.308 MHz at ff_hot (CI run), and the crossing runs
-  above 1.439 MHz at A and 3.082, 2.716 and 3.318 MHz at B, D and E (review P1 and D4). The loop-gain
-  calibration after the band search is the fix, and it is not built.
-- **Integral pump switching charge at fast.** It is 0.31 to 0.40 fC a cycle against the plan's 0.2 fC
-  after three attempts (pump notes above). It shifts the static offset by up to 20 ps, which the lock
+- **Filter-resistor fault absorbed.** The calibration measures the loop gain through the filter
+  resistor, so a resistor at half length is trimmed back (planted faults below). A circuit fault that
+  moves a model row past the calibration, the leg at 1/20, is not built yet, because CI's CPU budget has
+  no room for the three loop-bench runs it costs.
+- **Pumps at the top trim codes.** At code 63 the pump mismatch at slow reaches 2.0% at 1.4 V. No corner
+  uses codes past 46.
+- **Integral pump switching charge.** It is 0.33 fC at fast and 0.25 fC at tt at their calibrated codes
+  against the plan's 0.2 fC, after three attempts (pump notes above). It shifts the static offset by up to 20 ps, which the lock
   rows do not see.
 - **Oscillator swing at slow.** The lock band's swing is 11% under typical at slow, 4% inside the ±15%
   of review R7.
@@ -1323,13 +1430,13 @@ Open problems
 - **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
   swings during acquisition.
 - **Quadrature under mismatch.** Judged as the worst of the four spacings, mean less and plus 3 sigma is
-  -6.60/+7.12° at tt, -7.64/+9.04° at slow and -5.25/+6.77° at fast (CI run) against ±3°, after six
-  attempts (quadrature notes above). The divider and the buffers' first inverters contribute about
-  equally, and each must shrink by about three in sigma, or each output needs a duty-cycle correction.
-- **Jitter sources.** The jitter sum has no term for the noise of vcm, and its divider and PFD term is an
-  assumed floor (review D2). Both come with the loop-gain calibration.
-- **CI time.** ``loop_tran`` takes 17 to 23 CPU minutes a corner against the plan's 15, and the whole CI
-  run stays near its 200 CPU minutes (run time notes above).
+  -4.11/+5.39° at tt, -5.36/+6.73° at slow and -5.75/+5.38° at fast (CI run after the calibration, whose
+  larger netlist draws other mismatch values from the same seeds) against ±3°, after six attempts
+  (quadrature notes above). The divider and the buffers' first inverters contribute about equally, and
+  each must shrink by about three in sigma, or each output needs a duty-cycle correction.
+- **CI time.** The calibration's circuits made every deck that holds the bias cell and the pumps slower,
+  and ``loop_tran`` now takes 21 to 25 CPU minutes a corner against the plan's 15. The whole CI run is
+  past its 200 CPU minutes (run time notes above).
 
 Logic flow
 ----------
@@ -1364,9 +1471,12 @@ is a switch in the product.
   threshold. It must fail ``logic_bench``. In the CI run before the three-count hysteresis it gave one
   failure (``alarm_no_chatter``), and on the present RTL it gives two (``alarm_no_chatter`` and
   ``alarm_two_counts``, frequency monitor notes above).
-- ``filter_resistor_half.patch`` draws the filter resistor at half its length (about 10.5 kOhm). It must
-  fail ``bandwidth``: in the CI run of 2026-12-23 it gave 1.220, 1.084 and 1.381 MHz at tt, slow and
-  fast against 1.5 to 2.5. The tenth of its length that a designer might
+- ``filter_resistor_half.patch`` draws the filter resistor at half its length (about 10.5 kOhm). It was
+  aimed at ``bandwidth``: before the calibration it gave 1.220, 1.084 and 1.381 MHz at tt, slow and
+  fast against 1.5 to 2.5. The calibration now measures the gain through that resistor and trims it
+  back: the bandwidth row holds at tt and fast, and at slow the count difference (45) is past the trim's
+  reach, so the bench stops on ``cal_fail`` and gives no value, which sign-off counts as an error, not as
+  a failed row. It stays in CI as a listed miss in ``signoff/pending``. The tenth of its length that a designer might
   also draw is refused by the bench's own check on the resistance, which stops the run rather than
   failing a row, so it is not the planted case.
 - ``integral_path_cut.patch`` wires the integral pump's output to an unconnected net in place of vi. It

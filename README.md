@@ -18,39 +18,46 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-23 and took 37 min 40 s of wall time on 8 cores and 178.6 CPU minutes for both configurations. The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 25 of its 33 items met and the other 8 on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-23 and took 51 min 25 s of wall time on 8 cores and 269.1 CPU minutes for both configurations, past the 200 that CI on 2 cores could finish in its 120 minutes (design notes, run time). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 27 of its 33 items met, the other 6 and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.877 | 2.845 | 2.901 | `vco_range` | met |
-| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.597 | 3.544 | 3.617 | `vco_range` | met |
-| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 129.3 | 67.5 | 177.7 | `vco_range` | met |
+| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.598 | 3.544 | 3.616 | `vco_range` | met |
+| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 129.3 | 67.6 | 177.6 | `vco_range` | met |
 | Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.875 | 1.813 | 1.948 | `vco_range` | met |
-| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.072 | 1.865 | 2.285 | `loop` | met |
-| Phase margin (deg) | at least 55 | model | 69.9 | 70.6 | 68.4 | `loop` | met |
-| Lock after band search (us) | at most 10 | model | 1.75 | 2.67 | 1.27 | `loop` | met |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.646 | 0.606 | 0.572 | `loop` | met, stretch met |
-| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -59.5 |  | `pump` | met |
-| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -6.60, +7.12 | -7.64, +9.04 | -5.25, +6.77 | `quadrature` | not met |
+| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.054 | 1.968 | 2.067 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 69.9 | 70.4 | 68.4 | `loop` | met |
+| Lock after band search (us) | at most 10 | model | 1.75 | 2.61 | 1.27 | `loop` | met |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.782 |  |  | `loop` | met, stretch met |
+| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -60.3 |  | `pump` | met |
+| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -4.11, +5.39 | -5.36, +6.73 | -5.75, +5.38 | `quadrature` | not met |
 | Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.68 | +0.84 | +1.17 | `quadrature` | met |
-| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 20.69 |  |  | `power` | met |
-| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 5.19 | 9.81 | 0.98 | `loop_tran` | met |
-| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1097.1 | 1099.0 | 1095.4 | `loop_tran` | met |
-| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -25.1 | -42.8 | -19.7 | `loop_tran` | met |
-| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 9.3 | 10.9 | 7.9 | `loop_tran` | met |
+| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 21.05 |  |  | `power` | met |
+| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 5.19 | 8.88 | 1.22 | `loop_tran` | met |
+| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1097.0 | 1099.0 | 1095.3 | `loop_tran` | met |
+| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -25.2 | -42.0 | -17.4 | `loop_tran` | met |
+| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 9.2 | 10.6 | 7.6 | `loop_tran` | met |
 | Failed logic bench cases | 0 | logic bench | 0 |  |  | `logic` | met |
 | Outputs unknown after reset | 0 | logic bench | 0 |  |  | `logic` | met |
 | Cycles from a 0.5% error to the alarm | at most 1024 | logic bench | 560 |  |  | `logic` | met |
 | Calibration failure reported | at least 1 | logic bench | 1 |  |  | `logic` | met |
-| Setup slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.535 |  |  | `flow` | met |
-| Hold slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.083 |  |  | `flow` | met |
+| Setup slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.326 |  |  | `flow` | met |
+| Hold slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.107 |  |  | `flow` | met |
 | Violations after detailed routing | 0 | flow | 0 |  |  | `flow` | met |
 
-Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). There the uncalibrated bandwidth is 1.440 and 3.308 MHz against 1.5 to 2.5 (not met), the phase margin 70.4 and 62.4° and the lock time 2.15 and 2.64 us (met), all from the model, and the bandwidth at the far end of the temperature range is not printed yet. These rows wait for the loop-gain calibration, and the four duty-cycle rows for the duty-cycle monitor, which the specification places later.
+| Row at the crossing corners | Limit | From | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | 1.997 | 1.986 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 70.4 | 69.4 | `loop` | met |
+| Lock after band search and calibration (us) | at most 10 | model | 2.00 | 2.90 | `loop` | met |
+| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | 1.897 | 2.026 | `loop` | met |
+
+Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). The gain measurement gives count differences of 80 and 165 and codes 46 and 10 there, which move the bandwidth from 1.561 and 3.023 MHz at the nominal code to 1.997 and 1.986 MHz. The phase margin is 70.4 and 69.4° and the lock time 2.00 and 2.90 us. With the same code at the other end of the temperature range the bandwidth is 1.897 MHz at 125 °C and 2.026 MHz at -40 °C. All four rows are met at both corners (model). `make crossings`, run for the loop bench at all five crossings, gave 1.958 to 2.002 MHz after calibration. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
 
 The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Without mismatch it is within 1.2° at every corner, but under mismatch its sigma (2.0 to 2.8°) is about two and a half times what the row allows. The divider and the output buffers' first inverters contribute about equally, and six recorded attempts (design notes) have not closed the row. The drawn divider alone meets its own row at its own outputs.
 
-In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.42, 0.32 and 0.26% here), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps, missing the row at every corner. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 2,230 cells in 22,650 um². The three planted faults of CI (the bank's bits reversed, the monitor's hysteresis left out, the filter resistor at half length) each failed the row they aim at.
+In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.42, 0.32 and 0.26% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps, missing the row at every corner. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,034 cells in 29,620 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length no longer fails the bandwidth row, because the calibration measures the gain through that resistor and trims it back (it raises `cal_fail` at slow), so it stands in `signoff/pending` as a listed miss.
 
 The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (201.9 fF of wiring), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -2.42 and +2.24° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
 
