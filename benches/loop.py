@@ -124,23 +124,15 @@ def leg_levels(corner, vcm, vmid, code):
     """
     vdd = corner.vdd
     log = blocks.ngspice(corner, "leg_levels", f"""{blocks.includes(corner)}
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
+{pump.bias_with_loads(corner, code)}
 vhold hold 0 {vdd}
 vkv_src kv_src 0 {vdd}
 vkv_snk kv_snk 0 0
-{blocks.trim_nodes(code, vdd)}
 
-* BIAS, PUMPS AND FILTER
-xbias en en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5
-+ vdd 0 bias
-vload_vco ib_vco 0 0.8
-vload_div ib_div 0 0.8
-vload_bufi ib_bufi 0 0.8
-vload_bufq ib_bufq 0 0.8
+* PUMPS AND FILTER
 xpfd 0 0 up upb dn dnb 0 vdd 0 pfd
-xcpp up upb dn dnb vp en ib_cpp kv_src kv_snk vdd 0 cp
-xcpi up upb dn dnb vi en ib_cpi 0 0 vdd 0 cp ratio=0.1
+xcpp up upb dn dnb vp bias_en ib_cpp kv_src kv_snk vdd 0 cp
+xcpi up upb dn dnb vi bias_en ib_cpi 0 0 vdd 0 cp ratio=0.1
 xfilter vp vi vcm vmid hold vdd 0 loop_filter
 .nodeset v(vcm)={vcm} v(vmid)={vmid} v(vp)={vcm} v(vi)={vmid}
 
@@ -300,13 +292,13 @@ def measure(corner, step, band=None, code=None):
     c_proportional = passive["c_r"] + ports["vp"] + passive["c_pump_p"] + top_wire("vp")
     c_integral = passive["c_i"] + ports["vi"] + passive["c_pump_i"] + top_wire("vi")
 
-    tables = pump.pump_tables(corner, vcm, vmid, np.linspace(0, corner.vdd, PUMP_POINTS), code=code)
+    tables = pump.pump_tables(corner, vcm, vmid, np.linspace(0, corner.vdd, PUMP_POINTS))
     draft = loop_model.Parameters(
         loop_model.Pump(tables["voltage"], tables["proportional"]["up"], tables["proportional"]["down"], 0.0, 0.0),
         loop_model.Pump(tables["voltage"], tables["integral"]["up"], tables["integral"]["down"], 0.0, 0.0),
         oscillator, passive["resistance"], c_proportional, c_integral, vcm, vmid, 0.5e-9)
     vi_lock = loop_model.solve_vi(draft, F_TARGET)
-    charges = pump.pfd_charges(corner, vcm, vmid, vi_lock, CHARGE_OFFSETS, code=code)
+    charges = pump.pfd_charges(corner, vcm, vmid, vi_lock, CHARGE_OFFSETS)
 
     def fitted(name):
         return loop_model.Pump(tables["voltage"], tables[name]["up"], tables[name]["down"],

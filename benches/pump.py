@@ -234,13 +234,14 @@ def trim_code_from_environment():
     return code
 
 
-def bias_with_loads(corner, code=blocks.TRIM_NOMINAL):
-    """The bias cell at a trim code, with the outputs that feed no pump held at their loads' levels."""
+def bias_with_loads(corner, code=None):
+    """The bias cell at a trim code (the corner's own unless given), with the outputs that feed no pump held
+    at their loads' levels."""
     vdd = corner.vdd
     return f"""* SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
-{blocks.trim_nodes(code, vdd)}
+{blocks.trim_nodes(corner.trim if code is None else code, vdd)}
 xbias bias_en bias_en vcm vmid ib_vco ib_div ib_bufi ib_bufq ib_cpp ib_cpi {blocks.TRIM_PORTS} vdd 0 bias
 vload_vco ib_vco 0 0.8
 vload_div ib_div 0 0.8
@@ -280,7 +281,7 @@ def check_offset(offset):
 
 # STATIC CURRENTS
 
-def pump_tables(corner, vcm, vmid, voltages=None, name="pump_tables", code=blocks.TRIM_NOMINAL):
+def pump_tables(corner, vcm, vmid, voltages=None, name="pump_tables", code=None):
     """Up and down currents of both pumps against their output voltage, the output forced by a source.
 
     up and down are steered by static levels through kit buffers, and the pumps run from the bias cell.
@@ -344,7 +345,7 @@ def leg_error_pct(leg, pump):
     return float(errors[np.argmax(np.abs(errors))])
 
 
-def leg_tables(corner, vcm, vmid, code=blocks.TRIM_NOMINAL, name="leg_tables"):
+def leg_tables(corner, vcm, vmid, code=None, name="leg_tables"):
     """Current of the proportional pump's calibration leg into out, forced at vcm - LEG_SWING and
     vcm + LEG_SWING, with both pump switches on the dummy branch as in the gain measurement.
 
@@ -391,7 +392,7 @@ vforce_i out_i 0 {vmid:.6f}
 
 # PFD CHARGES
 
-def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0), code=blocks.TRIM_NOMINAL):
+def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0), code=None):
     """One transient a phase offset with vp and vi forced, then the idle currents with the PFD in reset.
 
     vp is forced at vcm and the filter's resistor has both ends on it, so it carries nothing, while vi keeps
@@ -457,7 +458,7 @@ def read_run(path, vdd):
 
 
 def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=0.0, ripple=(0.0, 0.0),
-                code=blocks.TRIM_NOMINAL):
+                code=None):
     """Reset pulse, switching charge and idle leakage of both pumps, vp at vcm and vi at vi.
 
     phase_offsets are t(fb) - t(ref) at the PFD's clock pins. The buffers skew the sources by about 10 ps
@@ -514,9 +515,10 @@ def lock_point(corner, vcm, vmid):
 
 # RIPPLE WITH THE TANK
 
-def tank_deck(corner, band, vcm, vmid, vi, offset, code=blocks.TRIM_NOMINAL):
+def tank_deck(corner, band, vcm, vmid, vi, offset, code=None):
     """PFD, pumps and filter at the lock point, the varactor ports loaded by the running oscillator."""
     vdd = corner.vdd
+    code = corner.trim if code is None else code
     common = vmid + blocks.TANK_ABOVE_VMID
     return f"""{blocks.includes(corner)}
 
@@ -543,7 +545,7 @@ vhold hold 0 0
 .ic v(tank_p)={common + 0.05:.4f} v(tank_n)={common - 0.05:.4f} v(vp)={vcm:.4f} v(vi)={vi:.4f} v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}"""
 
 
-def ripple_run(corner, name, band, vcm, vmid, vi, offset, code=blocks.TRIM_NOMINAL):
+def ripple_run(corner, name, band, vcm, vmid, vi, offset, code=None):
     """vp and vi phasors, net charge a cycle of each pump, and the tank's ripple left on vp and vi."""
     check_offset(offset)
     stop = FIRST_EDGE + (SETTLE_CYCLES + RIPPLE_CYCLES) * REF_PERIOD
