@@ -19,7 +19,7 @@ import phase_error  # noqa: E402
 
 # ISF TRANSIENT
 F_NOMINAL = 3.2e9
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100       # against 200, isf_rms 0.4857 to 0.4854 and 1 MHz phase noise 0.03 dB at tt (noise bench)
 NOMINAL_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
 KICKS = 20                 # 32, 24 and 20 kicks gave 0.653, 0.648 and 0.646 ps of jitter at tt
 KICK_SPACING = 8           # tank cycles from one kick to the next

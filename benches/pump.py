@@ -27,6 +27,7 @@ LEG_SWING = 0.1          # vp either side of vcm during the gain measurement
 
 # PFD CHARGE RUNS
 CHARGE_CYCLES = 5        # the last full cycle is integrated
+SKEW_CYCLES = 1          # cycles of the short run that finds the buffers' skew before the charge runs
 CHARGE_STEP = 10e-12
 QUIET_LEAD = 3e-9        # a cycle's window opens this long before its reference edge
 E0_PROBE = 30e-12        # second phase offset of the e0 search
@@ -392,14 +393,16 @@ vforce_i out_i 0 {vmid:.6f}
 
 # PFD CHARGES
 
-def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0), code=None):
+def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0), code=None, cycles=CHARGE_CYCLES,
+               idle=True):
     """One transient a phase offset with vp and vi forced, then the idle currents with the PFD in reset.
 
     vp is forced at vcm and the filter's resistor has both ends on it, so it carries nothing, while vi keeps
     the hold gate to vmid that it has in the IP. ripple (V peak on vp and vi) adds the tank's common mode
-    at twice the oscillation frequency to the forced levels.
+    at twice the oscillation frequency to the forced levels. Each run lasts `cycles` reference cycles and
+    its last one is read. Without `idle` the idle currents are left out and returned as None.
     """
-    stop = FIRST_EDGE + CHARGE_CYCLES * REF_PERIOD
+    stop = FIRST_EDGE + cycles * REF_PERIOD
     runs = []
     for index, offset in enumerate(offsets):
         check_offset(offset)
@@ -427,17 +430,21 @@ vforce_vi vi 0 dc {vi:.6f} sin({vi:.6f} {ripple[1]:.6e} {WELL_FREQUENCY:.6e})
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(runs)}
-alter vcp_en dc = 0
+{IDLE_SCRIPT if idle else ""}
+.endc""")
+    currents = read_points(log, "idle", 1, 2)[0] if idle else None
+    paths = [corner.folder / f"{name}_{index}.txt" for index in range(len(offsets))]
+    return [read_run(path, corner.vdd, cycles) for path in paths], currents
+
+
+IDLE_SCRIPT = """alter vcp_en dc = 0
 op
 let idle_p = i(vforce_vp)
 let idle_i = i(vforce_vi)
-echo idle 0 $&idle_p $&idle_i
-.endc""")
-    idle = read_points(log, "idle", 1, 2)[0]
-    return [read_run(corner.folder / f"{name}_{index}.txt", corner.vdd) for index in range(len(offsets))], idle
+echo idle 0 $&idle_p $&idle_i"""
 
 
-def read_run(path, vdd):
+def read_run(path, vdd, cycles=CHARGE_CYCLES):
     """Phase offset at the PFD pins, reset pulse and net charge of both pumps over the last full cycle.
 
     The reset pulse is taken from the DN pulse alone, less the phase offset when the feedback leads, so it
@@ -446,7 +453,7 @@ def read_run(path, vdd):
     """
     time, (ref, fb, dn, current_p, current_i) = read_table(path, 5)
     level = vdd / 2
-    start = FIRST_EDGE + (CHARGE_CYCLES - 1) * REF_PERIOD - QUIET_LEAD
+    start = FIRST_EDGE + (cycles - 1) * REF_PERIOD - QUIET_LEAD
     t_ref = first_after(crossings(time, ref, level), start, "reference")
     t_fb = first_after(crossings(time, fb, level), start, "feedback")
     dn_rise = first_after(crossings(time, dn, level), start, "DN rising")
@@ -457,13 +464,14 @@ def read_run(path, vdd):
             "integral": integral(time, current_i, start, start + REF_PERIOD)}
 
 
-def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=0.0, ripple=(0.0, 0.0),
+def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=None, ripple=(0.0, 0.0),
                 code=None):
     """Reset pulse, switching charge and idle leakage of both pumps, vp at vcm and vi at vi.
 
     phase_offsets are t(fb) - t(ref) at the PFD's clock pins. The buffers skew the sources by about 10 ps
-    (skew, pins less sources, when known), so a run that misses an offset by more than 1 ps is repeated
-    with the sources moved by the skew it showed.
+    (skew, pins less sources). Where it is not given, a run of SKEW_CYCLES cycles finds it first, because
+    the buffers' delay is the same in the first cycle as in the last. A run that misses an offset by more
+    than 1 ps is repeated with the sources moved by the skew it showed.
     switching_charge is what a cycle nets beyond up x (reset + e) - down x reset (e > 0, feedback late)
     or up x reset - down x (reset - e) (e < 0), and beyond the leakage over the idle rest of the period,
     with the currents of the static tables at the node's voltage. It is the mean over the phase offsets.
@@ -471,6 +479,10 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=0
     offsets = [float(offset) for offset in phase_offsets]
     if not offsets:
         raise ValueError("no phase offsets")
+    if skew is None:
+        short, _ = charge_run(corner, f"{name}_skew", vcm, vmid, vi, offsets, ripple, code, SKEW_CYCLES,
+                              idle=False)
+        skew = float(np.mean([run["offset"] - offset for run, offset in zip(short, offsets)]))
     runs, idle = charge_run(corner, name, vcm, vmid, vi, [offset - skew for offset in offsets], ripple, code)
     if max(abs(run["offset"] - offset) for run, offset in zip(runs, offsets)) > 1e-12:
         skew += float(np.mean([run["offset"] - offset for run, offset in zip(runs, offsets)]))

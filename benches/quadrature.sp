@@ -2,7 +2,8 @@ amrpll quadrature of the 1.6 GHz outputs, divider and buffers on the IP's bias f
 
 .param fin=3.2e9
 .param amp=0.458 vcm_tank=0.985
-.param steps=80
+* time steps a 3.2 GHz cycle; against 80 the tt figure moved +0.03 deg and samples 1 to 4 by 0.02 deg at most
+.param steps=50
 .param tsettle=7n
 .param tstop={tsettle + 16/fin}
 
@@ -87,10 +88,12 @@ xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 
 * RUN
 * ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
+* Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
 run
-shell python3 $ROOT/benches/ngspice_cpu.py
 wrdata quadrature.txt v(out_i_p) v(out_q_p) v(i_p)-v(i_n) v(q_p)-v(q_n) v(tank_p)-v(tank_n) v(vdd_div)
+shell python3 $ROOT/benches/ngspice_cpu.py
+quit
 .endc
 
 .end

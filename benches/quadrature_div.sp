@@ -5,7 +5,8 @@ cml_div2 quadrature from a 3.2 GHz tank, with the IP's buffers and their loads
 
 .param fin=3.2e9
 .param amp=0.458 vcm_tank=0.985
-.param steps=80
+* time steps a 3.2 GHz cycle, as in the IP's quadrature deck
+.param steps=50
 .param tsettle=7n
 .param tstop={tsettle + 16/fin}
 
@@ -69,10 +70,12 @@ cw_fb_clk fb_clk 0 10f
 
 * RUN
 * ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
+* Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
 run
-shell python3 $ROOT/benches/ngspice_cpu.py
 wrdata quadrature.txt v(out_i_p) v(out_q_p) v(ip)-v(in) v(qp)-v(qn) v(clkp)-v(clkn) v(vdd_div)
+shell python3 $ROOT/benches/ngspice_cpu.py
+quit
 .endc
 
 .end

@@ -100,7 +100,7 @@ save p n ip in vp vi vcm vmid vdd b0 b1 b2 b3 vvpstep#branch vvistep#branch vsup
 save xbank.a0 xbank.c0 xbank.a1 xbank.c1 xbank.a2 xbank.c2 xbank.a3 xbank.c3
 save xvco.tail xvco.vi_well xvco.vp_well
 
-* Each run starts up in the first 6 ns (6.25 ps steps) and is then measured over 8 cycles. Against 16
+* Each run starts up in the first 6 ns and is then measured over 8 cycles. Against 16
 * cycles at tt that moved the band edges and the least overlap by at most 0.4 MHz, and the printed Kvi
 * and vi port capacitance by 3.5%.
 * A run whose crossings are not found counts as a failure and its figures are left unprinted.
@@ -109,7 +109,7 @@ let vddv = @vsup[dc]
 * OPERATING POINT
 * A bare op steps gmin through the varactor overflow, so the bias levels are read at the start
 * of a short transient, whose operating point holds the tank and the wells.
-tran 6.25p 12.5p 0 6.25p
+tran 12.5p 25p 0 12.5p
 let vcmop = v(vcm)[0]
 let vmidop = v(vmid)[0]
 set tp = $curplot
@@ -159,7 +159,7 @@ while code < 16
     alterparam viset = $&vnow
     alterparam vioff = $&voff
     reset
-    tran 6.25p 10n 0 6.25p
+    tran 12.5p 10n 0 12.5p
     let vd = v(p) - v(n)
     let vc = (v(p) + v(n))/2
     let ta = 0
@@ -395,7 +395,7 @@ while (s < 4) & (lockfail eq 0)
   alterparam viset = $&vnew
   alterparam vioff = $&voff
   reset
-  tran 6.25p 10n 0 6.25p
+  tran 12.5p 10n 0 12.5p
   let vd = v(p) - v(n)
   let ta = 0
   let tb = 0
@@ -461,7 +461,7 @@ while m < 4
     alterparam vistep = $&step
   end
   reset
-  tran 6.25p 10n 0 6.25p
+  tran 12.5p 10n 0 12.5p
   let vd = v(p) - v(n)
   if m lt 2
     let qport = -integ(vvpstep#branch)
@@ -518,7 +518,7 @@ alterparam rfpval = 20k
 alterparam rfival = 5k
 alterparam rcval = 1m
 reset
-tran 6.25p 12.5n 0 6.25p
+tran 12.5p 12.5n 0 12.5p
 let vd = v(p) - v(n)
 let tc = 0
 meas tran tc when vd=0 rise=1 td=11.5n

@@ -158,6 +158,48 @@ def test_edge_missing_from_a_run_fails():
         pump.first_after(np.array([1e-9, 2e-9]), 5e-9, "reference")
 
 
+# CHARGE RUNS
+def charge_table(path, offsets, cycles, vdd=1.8, step=5e-12):
+    """A charge run's wrdata table: reference and feedback edges `offsets[k]` apart in cycle k, a DN pulse
+    of 300 ps from the later edge, and constant pump currents."""
+    time = np.arange(0, pump.FIRST_EDGE + cycles * PERIOD, step)
+
+    def pulse(start, width, ramp=20e-12):
+        rise = np.clip((time - start) / ramp + 0.5, 0, 1)
+        fall = np.clip((time - start - width) / ramp + 0.5, 0, 1)
+        return vdd * (rise - fall)
+
+    ref, fb, dn = (np.zeros_like(time) for _ in range(3))
+    for cycle in range(cycles):
+        edge = pump.FIRST_EDGE + cycle * PERIOD
+        ref += pulse(edge, PERIOD / 2)
+        fb += pulse(edge + offsets[cycle], PERIOD / 2)
+        dn += pulse(edge + max(offsets[cycle], 0.0), 300e-12)
+    current_p, current_i = np.full_like(time, 2e-6), np.full_like(time, -1e-6)
+    lines = ["time v(ref) v(fb) v(dn) i(vforce_vp) i(vforce_vi)"]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, ref, fb, dn, current_p, current_i)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_charge_run_reads_its_last_cycle(tmp_path):
+    # a 12 ps offset in the first cycle and 40 ps in the last: the full run reads 40, the skew run 12
+    table = charge_table(tmp_path / "run.txt", [12e-12, 0, 0, 0, 40e-12], cycles=5)
+    full = pump.read_run(table, 1.8)
+    assert full["offset"] == pytest.approx(40e-12, abs=1e-13)
+    assert full["reset_pulse"] == pytest.approx(300e-12, abs=1e-12)
+    assert full["proportional"] == pytest.approx(2e-6 * PERIOD, rel=1e-3)
+    assert full["integral"] == pytest.approx(-1e-6 * PERIOD, rel=1e-3)
+    short = charge_table(tmp_path / "skew.txt", [12e-12], cycles=1)
+    assert pump.read_run(short, 1.8, cycles=pump.SKEW_CYCLES)["offset"] == pytest.approx(12e-12, abs=1e-13)
+
+
+def test_charge_run_shorter_than_its_cycles_fails(tmp_path):
+    table = charge_table(tmp_path / "run.txt", [12e-12], cycles=1)
+    with pytest.raises(pump.OutputError):
+        pump.read_run(table, 1.8, cycles=5)
+
+
 # SWITCHING CHARGE AND WELL RIPPLE
 def test_switching_charge_with_the_feedback_late_and_early():
     # UP on for 0.6 ns + e, DN for 0.6 ns, 1 nA of leakage for the rest of 10 ns, 0.3 fC left over
