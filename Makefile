@@ -75,13 +75,29 @@ pump-supply-offset: layout
 FAULT_TREE := build/fault_integral_path/tree
 FAULT_RUN := build/signoff/fault_integral_path
 
-.PHONY: fault-integral-path
+# A copy of the tree's files with the patch $(2) applied, in the folder $(1), and its divider drawn
+define patched_tree
+	rm -rf $(1)
+	mkdir -p $(1)
+	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- --ignore-missing-args ./ $(1)/
+	cd $(1) && patch -p1 < $(2)
+	$(MAKE) -C $(1) layout
+endef
+
+.PHONY: fault-integral-path fault-calibration-leg
 fault-integral-path:
-	rm -rf $(FAULT_TREE)
-	mkdir -p $(FAULT_TREE)
-	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- --ignore-missing-args ./ $(FAULT_TREE)/
-	cd $(FAULT_TREE) && patch -p1 < tests/faults/integral_path_cut.patch
-	$(MAKE) -C $(FAULT_TREE) layout
+	$(call patched_tree,$(FAULT_TREE),tests/faults/integral_path_cut.patch)
 	-cd $(FAULT_TREE) && signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3 --out $(FAULT_RUN)
 	cat $(FAULT_TREE)/$(FAULT_RUN)/spec/table.md
 	grep -E "^(row|lock_offset)," $(FAULT_TREE)/$(FAULT_RUN)/spec/values.csv
+
+# The calibration leg with its devices doubled on a patched copy of the tree, outside CI (the loop bench
+# at three corners, about 13 CPU minutes), which must miss the bandwidth row at every corner
+LEG_TREE := build/fault_calibration_leg/tree
+LEG_RUN := build/signoff/fault_calibration_leg
+
+fault-calibration-leg:
+	$(call patched_tree,$(LEG_TREE),tests/faults/calibration_leg_double.patch)
+	-cd $(LEG_TREE) && signoff sim signoff/amrpll.toml loop --corner tt,slow,fast -j 3 --out $(LEG_RUN)
+	cat $(LEG_TREE)/$(LEG_RUN)/spec/table.md
+	grep -E "^(row|bandwidth)," $(LEG_TREE)/$(LEG_RUN)/spec/values.csv

@@ -367,14 +367,17 @@ Most figures come from the CI run. The others come from single-bench runs, as th
      - What was run
    * - CI
      - ``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on
-       2026-12-23 with the loop-gain calibration in, with the logic in the closed loop, the flow and the
-       three planted faults, which ended in SIGNOFF OPEN with 27 of its 33 items met, the other 6 and the
-       filter-resistor fault on ``signoff/pending``
+       2026-12-23 with the loop-gain calibration in and the CPU cuts of the design notes, with the logic in
+       the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 27 of its
+       33 items met, the other 6 and the filter-resistor fault on ``signoff/pending``
    * - CI divider
      - ``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS
    * - integral fault
      - ``make fault-integral-path`` on 2026-12-22, ``loop_tran`` at tt, slow and fast on a copy with the
        integral pump cut from vi
+   * - leg fault
+     - ``make fault-calibration-leg`` on 2026-12-23, ``loop`` at tt, slow and fast on a copy with the
+       calibration leg's devices doubled
    * - pump sweep
      - ``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider
        was drawn
@@ -390,12 +393,11 @@ Most figures come from the CI run. The others come from single-bench runs, as th
      - ``signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22 with the logic
        in the loop
 
-The CI run took 51 min 25 s of wall time on 8 cores and 269.1 CPU minutes (266.7 user, 2.4 system),
-summed over every run of both configurations. That is past the 200 that a 2-core machine can finish
-inside CI's 120 minutes: the calibration's circuits in the bias cell and the pumps made every deck that
-holds them slower, ``loop_tran`` most (1,634 to 2,154 CPU seconds a corner). The aim of 30 minutes of
-wall time is missed because one corner of the closed loop on transistors takes 27 to 40 minutes by
-itself. The design notes give every bench's CPU seconds.
+The CI run took 30 min 23 s of wall time on 8 cores and 152.8 CPU minutes (151.0 user, 1.8 system),
+summed over every run of both configurations, inside the 200 that a 2-core machine can finish in CI's
+120 minutes. ``loop_tran`` takes 1,062 to 1,405 CPU seconds a corner, past the plan's 900, and at fast
+sets the wall time (about 23 minutes), so the aim of 30 minutes of wall time is met within half a
+minute. The design notes give every bench's CPU seconds, and how they rise with the machine's load.
 
 In the tables below Typ is the tt figure, and Min and Max are the extremes over tt, slow and fast with
 the corner that gave each. Where tt is itself an extreme, the figure of the third corner is given below
@@ -416,57 +418,57 @@ Oscillator and tuning
      - Bench
      - Run
    * - Lowest frequency of the lowest band (GHz)
-     - 2.845 (slow)
-     - 2.877
-     - 2.901 (fast)
+     - 2.837 (slow)
+     - 2.869
+     - 2.893 (fast)
      - at most 3.12
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Highest frequency of the highest band (GHz)
-     - 3.544 (slow)
-     - 3.597
-     - 3.617 (fast)
+     - 3.528 (slow)
+     - 3.583
+     - 3.604 (fast)
      - at least 3.28
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Least overlap of adjacent bands (MHz)
-     - 67.5 (slow)
-     - 129.3
-     - 177.7 (fast)
+     - 67.0 (slow)
+     - 128.1
+     - 176.4 (fast)
      - at least 0
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Largest gate-oxide voltage, bank and core (V)
-     - 1.813 (slow)
-     - 1.875
-     - 1.948 (fast)
+     - 1.812 (slow)
+     - 1.874
+     - 1.947 (fast)
      - at most 2.07
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Swing at the lock band (V peak differential)
-     - 1.165 (slow)
-     - 1.300
-     - 1.332 (fast)
+     - 1.187 (slow)
+     - 1.298
+     - 1.344 (fast)
      -
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Least swing of any band (V peak differential)
      - 0.892 (slow)
-     - 1.088
-     - 1.191 (fast)
+     - 1.089
+     - 1.192 (fast)
      -
      - schematic with extracted divider
      - ``vco_range``
      - CI
    * - Tank common mode (V)
-     - 0.873 (slow)
+     - 0.872 (slow)
      - 0.984
-     - 1.123 (fast)
+     - 1.121 (fast)
      -
      - schematic with extracted divider
      - ``vco_range``
@@ -640,9 +642,10 @@ The lock time is the time for the loop to settle within 50 ps of its locked offs
 the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral
 pump's net charge a cycle is zero.
 
-The lock band of ``vco_range`` (8, 7 and 9 at tt, slow and fast) differs from that of ``loop`` because
-``vco_range`` runs at 6.25 ps and the loop benches at 12.5 ps, where the trapezoidal rule pulls the tank
-about 0.5% low. Each bench measures its curves at its own step, so the loop and its model agree.
+The lock band of ``vco_range`` (8, 6 and 8 at tt, slow and fast) is that of ``loop`` at slow and fast and
+one band higher at tt, where the loop's band 7 sits 0.3% above 3.2 GHz at vmid. Both now run at 12.5 ps,
+but ``vco_range`` loads the buffers with 20 fF each and the loop benches with the IP's loads, and the loop
+bench measures its own curves, so the loop and its model agree.
 
 Noise and spurs
 ---------------
@@ -668,7 +671,7 @@ Noise and spurs
      - CI
    * - of it oscillator (ps)
      -
-     - 0.449
+     - 0.448
      -
      - 
      - model
@@ -839,61 +842,63 @@ error is the same figure at its differential outputs, from the same run.
      - Bench
      - Run
    * - Error without mismatch at the CMOS outputs (deg)
-     - +0.68 (tt)
-     - +0.68
-     - +1.17 (fast)
+     - +0.71 (tt)
+     - +0.71
+     - +1.20 (fast)
      - within ±3
      - schematic with extracted divider
      - ``quadrature``
      - CI
    * - Divider's own error without mismatch (deg)
-     - -0.32 (tt)
-     - -0.32
+     - -0.33 (tt)
+     - -0.33
      - +0.38 (slow)
      -
      - schematic with extracted divider
      - ``quadrature``
      - CI
    * - Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)
-     - +0.26, 2.29 (tt)
-     - +0.26, 2.29
-     - +0.70, 2.78 (slow)
+     - +0.64, 1.58 (tt)
+     - +0.64, 1.58
+     - +0.69, 2.01 (slow)
      -
      - schematic with extracted divider
      - ``quadrature``
      - CI
    * - Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)
-     - -7.64, +9.04 (slow)
-     - -6.60, +7.12
-     - -5.25, +6.77 (fast)
+     - -4.11, +5.39 (tt)
+     - -4.11, +5.39
+     - -5.34, +6.72 (slow)
      - within ±3, not met
      - schematic with extracted divider
      - ``quadrature``
      - CI
    * - Divider's own error under mismatch, mean and sigma (deg)
-     - -0.33, 1.15 (slow)
-     - -0.04, 1.21
-     - +0.07, 1.44 (fast)
+     - +0.31, 0.87 (tt)
+     - +0.31, 0.87
+     - +0.39, 1.10 (fast)
      -
      - schematic with extracted divider
      - ``quadrature``
      - CI
    * - Divider's own error under mismatch, mean less and plus 3 sigma (deg)
-     - -3.78, +3.12 (slow)
-     - -3.67, +3.59
-     - -4.24, +4.39 (fast)
+     - -2.31, +2.92 (tt)
+     - -2.31, +2.92
+     - -2.92, +3.70 (fast)
      -
      - schematic with extracted divider
      - ``quadrature``
      - CI
 
-Without mismatch the error is +0.84° at slow and the divider's own -0.28° at fast. At fast the outputs'
-mean and sigma are +0.76 and 2.00°.
+Min and Max of the mismatch rows are the corners of least and most sigma. Without mismatch the error is
++0.81° at slow and the divider's own -0.28° at fast. Under mismatch at fast the outputs give -0.18 and
+1.88° (mean, sigma), -5.82 and +5.46° (mean less and plus 3 sigma), and at slow the divider's own gives
++0.03 and 0.92°, -2.73 and +2.80°.
 
-The mismatch rows are not met. The spacings' sigma is 1.0 to 1.7° at the outputs, and the worst of the
-four, whose sign flips from sample to sample, has about twice that. The divider and the output buffers'
-first inverters contribute about equally (design notes). The drawn divider meets its own row at its own
-outputs, loaded by the buffers (-2.42 and +2.24°, extracted layout, CI divider run).
+The mismatch rows are not met. The spacings' sigma is 0.9 to 1.5° at the outputs, and the worst of the
+four, whose sign flips from sample to sample, has about one and a half times that. The divider and the
+output buffers' first inverters contribute about equally (design notes). The drawn divider meets its own
+row at its own outputs, loaded by the buffers (-2.45 and +2.26°, extracted layout, CI divider run).
 
 Closed loop on transistors
 --------------------------
@@ -1027,7 +1032,7 @@ cycles, and that mean is the static offset.
    phase error by reference cycle and the two control voltages, drawn by ``doc/plots.py`` through
    ``make plots``.
 
-``loop_tran`` took 1,893, 1,634 and 2,154 CPU seconds at tt, slow and fast in the CI run (design notes,
+``loop_tran`` took 1,202, 1,062 and 1,405 CPU seconds at tt, slow and fast in the CI run (design notes,
 run time).
 
 Power

@@ -825,7 +825,8 @@ says otherwise.
   with mismatch seed 2, 100 and 50 steps a cycle moved the figure by +0.009 and +0.052°, and 8 cycles
   against 16 by 0.035°. Against a start at 12 ns the residue is +0.09, +0.31 and +0.07° at tt, slow and
   fast. The former 8 ns bench was not settled either (it moved another 0.04 to 0.06° by 12 ns). A sample
-  now takes 12 to 29 CPU seconds, 16.3 at tt without mismatch (run ``d0_nom_final``).
+  now takes 12 to 29 CPU seconds, 16.3 at tt without mismatch (run ``d0_nom_final``). These figures count
+  only the first of two transients that each sample then ran (CPU budget notes below).
 - **CPU time of a deck.** ngspice's "Total analysis time" and "Total elapsed time" are both wall-clock
   time here: a run that shared its core printed 222.7 s for both against 120 s of user and system time.
   The decks therefore call ``benches/ngspice_cpu.py`` after the run, which prints ``cpu_seconds`` from
@@ -1404,17 +1405,168 @@ former pump (no calibration leg), 67.2 with the former bias cell and 56.2 with b
 CI), so the two cells' new devices explain about a third of the closed loop's rise and the rest came
 from the load of the run. The loop bench at tt (568 s), ``loop_tran`` at every corner, ``vco_range``,
 ``pump``, the flow and the quadrature samples are past their shares, and the whole run is 69 CPU minutes
-past its budget. Bringing it back needs the calibration leg and the trim reference drawn with fewer
-simulated elements (the leg's ten degeneration sections in each of the two pumps, for example) and a
-cheaper noise estimate, and it is left open.
+past its budget. The section below brings it back.
+
+Back within the budget
+~~~~~~~~~~~~~~~~~~~~~~
+
+- **Transients run twice.** The quadrature decks of both configurations hold a ``.meas`` line and a
+  control section that runs the analysis, without ``quit``. In batch mode ngspice then runs the deck's
+  ``.tran`` a second time after the control section (a five-line RC deck runs once without the ``.meas``
+  line and twice with it, the same fault as the power deck's above): each sample's log holds two "Initial
+  Transient Solution" blocks, and the printed ``cpu_seconds`` counted only the first. The figures came from the first run's
+  ``wrdata`` and were not changed by it, but every quadrature sample cost twice what the tables above
+  say: about 3,700 CPU seconds for the 63 runs of the last CI run rather than 1,852, which accounts for
+  the 33 minutes of that run that the benches' printed sum left unexplained. Both decks now write their
+  data, print their CPU seconds and ``quit``, and one transient runs (run ``qd2_tt``). No other deck that
+  CI runs has a ``.meas`` line: ``vco_range`` measures inside its control section, and the command benches'
+  decks (``loop``, ``loop_tran``, ``pump``) write no ``.meas``, and their logs hold one solution a
+  transient.
+- **Quadrature at 50 steps a cycle** in place of 80. The tt figure without mismatch moved from +0.679 to
+  +0.712°, samples 1 to 4 by 0.017° at most, and the 20 samples at tt gave -4.11/+5.39° again (run
+  ``qd2_tt``, six other runs on the machine). The drawn divider's own deck takes the same step.
+- **vco_range at 12.5 ps**, the step of the loop benches' curves, in place of 6.25 ps. The trapezoidal
+  step pulls the tank about 0.4% lower at 12.5 ps (review R3), so at tt the band edges moved from 2.8771
+  and 3.5976 GHz to 2.8695 and 3.5827, the least overlap from 129.33 to 128.08 MHz and the largest oxide
+  voltage from 1.8748 to 1.8741 V (run ``vr_tt``, 180 CPU seconds against 319 in the CI run). The lock
+  band that it prints now equals the loop benches' at slow and fast (6 and 8), where it was one band
+  higher, and its lock point's vi and Kvi moved with it (0.850 to 0.912 V and 167 to 157 MHz/V at tt).
+- **ISF at 100 steps a cycle** in place of 200. The noise bench at tt gave an ISF rms of 0.4854 against
+  0.4857 and phase noise at 1 MHz of -101.30 against -101.27 dBc/Hz, in 187 against 278 CPU seconds
+  (runs ``noise100`` and ``noise200``). The CI run's oscillator jitter at tt moved from 0.4486 to 0.4478 ps.
+- **The PFD buffers' skew from one cycle.** Every PFD charge measurement ran its five cycles once to find
+  the skew of the clock buffers (about 10 ps) and again with the sources moved by it. A one-cycle run now
+  finds the skew, because the buffers' delay is the same in the first cycle as in the last, and the
+  five-cycle run then lands within 1 ps, so the second five-cycle run is left out. The pump bench at slow
+  printed the same figures to five digits (e0 -6.3843 against -6.3822 ps, spur -60.256 dBc) in 256 against
+  328 CPU seconds (run ``pump_slow``), and the loop bench at tt every figure the same in 442 against 568
+  (run ``loop_tt``, before the ISF change).
+- **Tried and left out.** On the tt closed-loop deck, outside sign-off: ngspice's ``reltol`` at 2e-3 took
+  12% fewer iterations, but moved the phase-error sequence by up to 25 ps (2.3% of the step) against the
+  default tolerance, which the model comparison would inherit; KLU with it diverged at 271 ns (a varactor's
+  cosh overflow, as before); device bypass saved 6% (and gave a false operating point at slow before);
+  ``chgtol`` at 1e-13 removed the rejected time points but not the time. None is used.
+- **Load of the machine.** Two clean-clone CI runs of the same tree an hour apart (d70df62 and 1cb04c2)
+  printed 16.8 and 33.5 CPU seconds for the same tt quadrature deck, 270 and 319 for ``vco_range`` at tt
+  and 1,458 and 1,893 for ``loop_tran`` at tt, and on an idle machine four copies of one deck side by side
+  each took about a quarter longer than one alone. The CPU seconds of a run therefore rise with the load
+  on the host and on the machine's own cores, and a figure holds for the run that printed it. The power
+  deck, whose circuit changed least, took 54, 76 and 55 CPU seconds in the three runs compared here.
+
+The clean-clone CI run of 2026-12-23 on the tree with these cuts (empty HOME, 8 cores, the CI run of the
+datasheet and README) passed with exit 0 in 1,823 s of wall time and took 151.0 user and 1.8 system CPU
+minutes, 47 inside the 200. Its benches printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget a run
+     - tt
+     - slow
+     - fast
+     - ss_cold
+     - ff_hot
+     - Sum
+   * - ``loop_tran``
+     - 900
+     - 1202
+     - 1062
+     - 1405
+     -
+     -
+     - 3669
+   * - ``loop``
+     - 300, 600 at the crossings
+     - 339
+     - 175
+     - 255
+     - 340
+     - 351
+     - 1460
+   * - ``quadrature``, 63 runs
+     - 30
+     - 13.3
+     - 10.9
+     - 12.7
+     -
+     -
+     - 969
+   * - ``vco_range``
+     - 240
+     - 175
+     - 163
+     - 191
+     -
+     -
+     - 529
+   * - ``pump``
+     - 180
+     -
+     - 228
+     -
+     -
+     -
+     - 228
+   * - ``power``
+     - 180
+     - 55
+     -
+     -
+     -
+     -
+     - 55
+   * - ``logic``, no corner
+     - 180
+     - 67
+     -
+     -
+     -
+     -
+     - 67
+   * - ``flow``, no corner
+     - 180
+     - 609
+     -
+     -
+     -
+     -
+     - 609
+   * - ``cml_div2`` quadrature, 20 runs
+     - 30
+     - 185 in all
+     -
+     -
+     -
+     -
+     - 185
+   * - faults: ``vco_range``, ``loop``, ``logic``
+     -
+     - 186, 349, 67
+     - 169, no figure
+     - 192, 259
+     -
+     -
+     - 1222
+
+The quadrature row gives the runs without mismatch; the 60 mismatch samples took 12.0 to 21.8 CPU seconds
+each, and the divider's own 20 about 9. The filter-resistor fault's loop run at slow stops on
+``cal_fail`` before it prints a figure. The benches printed 8,993 CPU seconds (149.9 minutes) in all, and
+the other 2.9 minutes are sign-off's own work, the layout script, the package installation and the unit
+tests. ``loop_tran`` (1,062 to 1,405 s a corner against 900; its closed loop is about 80% of it), the
+loop bench at tt (339 s against 300: 176 s of block measurements and 163 s of jitter estimate, of which
+the three ISF transients are 106), ``pump`` (228 s against 180) and the flow (609 s against 180) stay past
+their shares of the plan. On 8 cores the wall time is set by ``loop_tran`` at fast (about 23 minutes),
+which starts among the first runs, and the faults after it, so the aim of 30 minutes of wall time is
+met by this run, within half a minute.
 
 Open problems
 -------------
 
 - **Filter-resistor fault absorbed.** The calibration measures the loop gain through the filter
-  resistor, so a resistor at half length is trimmed back (planted faults below). A circuit fault that
-  moves a model row past the calibration, the leg at 1/20, is not built yet, because CI's CPU budget has
-  no room for the three loop-bench runs it costs.
+  resistor, so a resistor at half length is trimmed back (planted faults below). The fault that the
+  calibration cannot absorb, the calibration leg with its devices doubled, runs outside CI as
+  ``make fault-calibration-leg`` and misses the bandwidth row at tt, slow and fast.
 - **Pumps at the top trim codes.** At code 63 the pump mismatch at slow reaches 2.0% at 1.4 V. No corner
   uses codes past 46.
 - **Integral pump switching charge.** It is 0.33 fC at fast and 0.25 fC at tt at their calibrated codes
@@ -1430,13 +1582,15 @@ Open problems
 - **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
   swings during acquisition.
 - **Quadrature under mismatch.** Judged as the worst of the four spacings, mean less and plus 3 sigma is
-  -4.11/+5.39° at tt, -5.36/+6.73° at slow and -5.75/+5.38° at fast (CI run after the calibration, whose
-  larger netlist draws other mismatch values from the same seeds) against ±3°, after six attempts
+  -4.11/+5.39° at tt, -5.34/+6.72° at slow and -5.82/+5.46° at fast (CI run after the CPU cuts; the
+  calibration's larger netlist draws other mismatch values from the same seeds than before) against ±3°,
+  after six attempts
   (quadrature notes above). The divider and the buffers' first inverters contribute about equally, and
   each must shrink by about three in sigma, or each output needs a duty-cycle correction.
-- **CI time.** The calibration's circuits made every deck that holds the bias cell and the pumps slower,
-  and ``loop_tran`` now takes 21 to 25 CPU minutes a corner against the plan's 15. The whole CI run is
-  past its 200 CPU minutes (run time notes above).
+- **CI time.** The whole CI run is within its 200 CPU minutes (152.8 in the CI run after the CPU cuts),
+  but ``loop_tran`` takes 18 to 23 CPU minutes a corner against the plan's 15, and the loop bench at tt,
+  ``pump`` and the flow are past their shares (CPU budget notes above). The CPU seconds of a run rise
+  with the machine's load, and the same tree printed up to twice as many in one CI run as in another.
 
 Logic flow
 ----------
@@ -1465,8 +1619,9 @@ designer could make, aimed at a short bench because a fault reruns its row at ev
 is a switch in the product.
 
 - ``bank_bits_reversed.patch`` declares the bank's bit ports MSB first while every instance lists them
-  LSB first. It must fail ``band_overlap``: in the CI run of 2026-12-23 it gave -112.6, -218.1 and -11.5 MHz of
-  least overlap at tt, slow and fast, against at least 0.
+  LSB first. It must fail ``band_overlap``: in the CI run of 2026-12-23 after the CPU cuts it gave -111.5,
+  -215.3 and -11.0 MHz of least overlap at tt, slow and fast (-112.6, -218.1 and -11.5 at the former
+  6.25 ps step), against at least 0.
 - ``monitor_no_hysteresis.patch`` clears the frequency alarm as soon as the window falls under the
   threshold. It must fail ``logic_bench``. In the CI run before the three-count hysteresis it gave one
   failure (``alarm_no_chatter``), and on the present RTL it gives two (``alarm_no_chatter`` and
@@ -1474,21 +1629,33 @@ is a switch in the product.
 - ``filter_resistor_half.patch`` draws the filter resistor at half its length (about 10.5 kOhm). It was
   aimed at ``bandwidth``: before the calibration it gave 1.220, 1.084 and 1.381 MHz at tt, slow and
   fast against 1.5 to 2.5. The calibration now measures the gain through that resistor and trims it
-  back: the bandwidth row holds at tt and fast, and at slow the count difference (45) is past the trim's
-  reach, so the bench stops on ``cal_fail`` and gives no value, which sign-off counts as an error, not as
-  a failed row. It stays in CI as a listed miss in ``signoff/pending``. The tenth of its length that a designer might
+  back: the bandwidth row holds at tt and fast (codes 55 and 63, 2.141 and 1.840 MHz in the CI run after
+  the CPU cuts), and at slow the count difference (45) is past the trim's reach, so the bench stops on
+  ``cal_fail`` and gives no value, which sign-off counts as an error, not as a failed row. It stays in CI
+  as a listed miss in ``signoff/pending``. The tenth of its length that a designer might
   also draw is refused by the bench's own check on the resistance, which stops the run rather than
   failing a row, so it is not the planted case.
 - ``integral_path_cut.patch`` wires the integral pump's output to an unconnected net in place of vi. It
   must fail ``lock_offset``, and because it reruns ``loop_tran`` at three corners it is the make target
   ``make fault-integral-path`` outside CI (integral path notes above: -418.5, -373.4 and -187.6 ps).
+- ``calibration_leg_double.patch`` doubles the calibration leg's current devices and halves its
+  degeneration sections, so the gain measurement reads too much loop gain and the table trims the pumps
+  too far down, a fault that the calibration cannot absorb because it is in the calibration itself. It
+  must fail ``bandwidth``. It reruns the loop bench at three corners (807 CPU seconds), which CI's margin
+  under its 200 CPU minutes is kept for (the duty-cycle monitor's bench still to come, and the machine's
+  load, CPU budget notes), so it is the make target ``make fault-calibration-leg`` outside CI. Its run on
+  2026-12-23 (``signoff sim`` of ``loop`` at tt, slow and fast on the patched copy) read count differences
+  of 183, 148 and 229 in place of 105, 84 and 133, chose codes 7, 14 and 0 in place of 29, 43 and 18, and
+  gave 1.245, 1.163 and 1.235 MHz of bandwidth, each past the row's 1.5 to 2.5, while the bandwidth at
+  the nominal code stayed near its clean value (2.102, 1.622 and 2.623 MHz against 2.090, 1.603 and
+  2.617).
 - The divider's layout fault of ``signoff/cml_div2.toml`` leaves out a via2 on a latch tail, which LVS
   catches (divider layout notes).
 
 ``signoff run ... --only faults`` cannot check them alone here: it first runs a clean copy of every row,
 which did not finish within the 60 minutes that sign-off gives it with other runs beside it. The whole
-CI run checks them against its own clean run; on 2026-12-23 all three failed their items as they must,
-in 832 s.
+CI run checks them against its own clean run. In the CI run of 2026-12-23 after the CPU cuts the bank and
+monitor faults failed their items as they must and the filter-resistor fault did not (above), in 364 s.
 
 Logic in the closed loop
 ------------------------

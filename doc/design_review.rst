@@ -319,13 +319,15 @@ D10). Where the part that carries the test is not built yet, the table says so, 
      - medium
      - The locked file lists the closed-loop rows first and the configuration's benches follow the rows,
        so ``loop_tran`` starts at once. Every bench prints ``cpu_seconds``, and ``.ci/run`` prints the
-       whole run's CPU time. A quadrature sample starts settled and takes 14 to 24 CPU seconds (about 90
-       before), ``vco_range`` measures over 8 tank cycles, the ISF comes from 20 kicks, and the loop bench
-       leaves the jitter estimate out at the two crossing corners.
+       whole run's CPU time. A quadrature sample starts settled, runs its transient once (its ``.meas``
+       line had made batch mode run it twice) at 50 steps a cycle and takes 12 to 22 CPU seconds;
+       ``vco_range`` measures over 8 tank cycles at 12.5 ps, the ISF comes from 20 kicks at 100 steps a
+       cycle, the PFD charge runs find the buffers' skew in one cycle, and the loop bench leaves the
+       jitter estimate out where no row needs it.
      - The CI log and the table of CPU seconds in the design notes. The clean-clone CI run of 2026-12-23
-       took 178.6 CPU minutes and 2,260 s of wall time on 8 cores, with ``loop_tran`` among the first
-       runs. ``loop_tran`` (15 to 21 minutes a corner), ``loop`` at the sign-off corners, ``pump`` and the
-       flow stay past their shares of the plan, as the design notes say.
+       after the CPU cuts took 152.8 CPU minutes and 1,823 s of wall time on 8 cores, with ``loop_tran``
+       among the first runs. ``loop_tran`` (18 to 23 minutes a corner), ``loop`` at tt (339 s), ``pump``
+       and the flow stay past their shares of the plan, as the design notes say.
    * - D10
      - ``freq_alarm`` toggled 3 to 6 times in 10,000 cycles at exactly two counts of error with ±20 ps of
        edge jitter, because it cleared two counts below its set point.

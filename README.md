@@ -18,21 +18,21 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-23 and took 51 min 25 s of wall time on 8 cores and 269.1 CPU minutes for both configurations, past the 200 that CI on 2 cores could finish in its 120 minutes (design notes, run time). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 27 of its 33 items met, the other 6 and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-23 and took 30 min 23 s of wall time on 8 cores and 152.8 CPU minutes for both configurations, inside the 200 that CI on 2 cores can finish in its 120 minutes (design notes, run time). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 27 of its 33 items met, the other 6 and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.877 | 2.845 | 2.901 | `vco_range` | met |
-| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.598 | 3.544 | 3.616 | `vco_range` | met |
-| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 129.3 | 67.6 | 177.6 | `vco_range` | met |
-| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.875 | 1.813 | 1.948 | `vco_range` | met |
+| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.869 | 2.837 | 2.893 | `vco_range` | met |
+| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.583 | 3.528 | 3.604 | `vco_range` | met |
+| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 128.1 | 67.0 | 176.4 | `vco_range` | met |
+| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.874 | 1.812 | 1.947 | `vco_range` | met |
 | Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.054 | 1.968 | 2.067 | `loop` | met |
 | Phase margin (deg) | at least 55 | model | 69.9 | 70.4 | 68.4 | `loop` | met |
 | Lock after band search (us) | at most 10 | model | 1.75 | 2.61 | 1.27 | `loop` | met |
 | Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.782 |  |  | `loop` | met, stretch met |
 | Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -60.3 |  | `pump` | met |
-| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -4.11, +5.39 | -5.36, +6.73 | -5.75, +5.38 | `quadrature` | not met |
-| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.68 | +0.84 | +1.17 | `quadrature` | met |
+| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -4.11, +5.39 | -5.34, +6.72 | -5.82, +5.46 | `quadrature` | not met |
+| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.71 | +0.81 | +1.20 | `quadrature` | met |
 | Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 21.05 |  |  | `power` | met |
 | Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 5.19 | 8.88 | 1.22 | `loop_tran` | met |
 | Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1097.0 | 1099.0 | 1095.3 | `loop_tran` | met |
@@ -76,7 +76,7 @@ make ci
 
 The project needs `ngspice` (45) with its `d_cosim` model and Icarus's `ivlng` library, Yosys with `read_slang` and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (for the logic's flow), Magic and Netgen (which `signoff` runs for DRC, LVS and the extraction), Icarus Verilog (`iverilog` and `vvp`, 13 here), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, pytest, cocotb 2.1 for the logic bench, matplotlib for the plots, klayout for the divider's layout script), and the sign-off command `signoff`, which judges every figure against the specification. `PYTHON_EXE` names the Python that has the `klayout` module when `python3` does not. Only a last line of `SIGNOFF PASS` from `signoff run` means the IP is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout. Outside CI, `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs each block's shortest bench at the five crossings (`make crossing-vco-range-c` and `make crossing-loop-d` rerun the two cases that failed there and were mended), `make pump-supply-offset` runs the pump bench with the two supplies 10 mV apart, and `make fault-integral-path` runs `loop_tran` at tt, slow and fast on a copy of the tree whose integral pump is cut from vi (about 28 minutes on 3 cores), which must miss the static offset's row at every corner.
+While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout. Outside CI, `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs each block's shortest bench at the five crossings (`make crossing-vco-range-c` and `make crossing-loop-d` rerun the two cases that failed there and were mended), `make pump-supply-offset` runs the pump bench with the two supplies 10 mV apart, `make fault-integral-path` runs `loop_tran` at tt, slow and fast on a copy of the tree whose integral pump is cut from vi (about 28 minutes on 3 cores), which must miss the static offset's row at every corner, and `make fault-calibration-leg` runs the loop bench at the same corners on a copy whose calibration leg has its devices doubled (about 6 minutes on 3 cores), which must miss the bandwidth row at every corner.
 
 ## Layout of the tree
 
