@@ -7,472 +7,240 @@ filter has two paths. A 200 uA proportional pump drives a 20 kOhm poly resistor 
 ripple capacitor, and tunes a small varactor. A 20 uA integral pump charges 4 pF that tunes the main
 varactor. A CML master-slave divider gives I from its master and Q from its slave, CML-to-CMOS buffers
 drive the outputs, and a TSPC divide-by-16 closes the loop at the PFD. The logic in ``rtl/`` (sequencer,
-band search, lock detector, frequency monitor and registers) runs on the reference clock.
-
-Every figure below names its bench and its run, and says which netlist it comes from.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Source
-     - Netlist
-   * - model
-     - the sampled loop model, fitted at each corner to block measurements on the schematic
-   * - schematic with extracted divider
-     - transistors with junction areas and estimated wire loads, with the CML divider's extracted netlist
-       (capacitance only) in every bench that holds it (``vco_range``, ``power``, ``loop``,
-       ``loop_tran``, ``pump``, ``noise`` and ``quadrature``)
-   * - schematic
-     - the same before the divider was drawn
-   * - extracted layout
-     - the drawn divider alone
-   * - logic bench
-     - the RTL in Icarus around the model
-   * - schematic with extracted divider and RTL
-     - the closed loop on transistors with the RTL of ``rtl/`` acting on it through ``d_cosim``
-   * - flow
-     - the RTL synthesised, placed and routed by the stock OpenROAD flow for sky130hd, timed at the kit's
-       slow and fast Liberty
+band search, gain measurement, lock detector, frequency monitor, duty-cycle monitor and registers) runs on
+the reference clock.
 
 Operating conditions
 --------------------
 
-.. list-table::
+.. csv-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   Quantity, Range
+   Supply, 1.71 to 1.89 V on every domain
+   Junction temperature, -40 to 125 °C
+   Reference, "100 MHz CMOS, through a kit input buffer"
+   Output load, 100 fF of wire and one ``sky130_fd_sc_hd__clkbuf_16`` on each output
+
+Every analog figure is given at tt, slow and fast. The loop-gain rows are also given at ss_cold and
+ff_hot, two crossings of the specification's ranges. The coil's Q is a corner parameter because the coil
+is a pi model outside the IP.
+
+.. csv-table::
    :header-rows: 1
 
-   * - Quantity
-     - Range
-   * - Supply
-     - 1.71 to 1.89 V on every domain
-   * - Junction temperature
-     - -40 to 125 °C
-   * - Reference
-     - 100 MHz CMOS, through a kit input buffer
-   * - Output load
-     - 100 fF of wire and one ``sky130_fd_sc_hd__clkbuf_16`` on each output
-
-Every analog figure is given at three corners. The coil's Q is a corner parameter because the coil is a
-pi model outside the IP.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Process
-     - Supply (V)
-     - Temperature (°C)
-     - R and C
-     - Coil Q
-   * - tt
-     - tt
-     - 1.8
-     - 27
-     - typical
-     - 11
-   * - slow
-     - ss
-     - 1.71
-     - 125
-     - high
-     - 10
-   * - fast
-     - ff
-     - 1.89
-     - -40
-     - low
-     - 12
+   Corner, Process, Supply (V), Temperature (°C), R and C, Coil Q
+   tt, tt, 1.8, 27, typical, 11
+   slow, ss, 1.71, 125, high, 10
+   fast, ff, 1.89, -40, low, 12
+   ss_cold, ss, 1.71, -40, high, 11
+   ff_hot, ff, 1.71, 125, high, 10
 
 Ports
 -----
 
-The analog top level (subcircuit ``pll``) has these pins.
+A chip team sees these ports of the IP.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 10 8 52
 
-   * - Pin
-     - Direction
-     - Description
-   * - ``vdd_osc``
-     - supply
-     - oscillator and bank
-   * - ``vdd_div``
-     - supply
-     - CML divider and output buffers
-   * - ``vdd_fb``
-     - supply
-     - feedback divider, reference and feedback buffers
-   * - ``vdd_cp``
-     - supply
-     - PFD, pumps and loop filter
-   * - ``vdd_bias``
-     - supply
-     - bias
-   * - ``vss``
-     - supply
-     - ground
-   * - ``ref_clk``
-     - in
-     - 100 MHz reference
-   * - ``out_i_p``, ``out_i_n``, ``out_q_p``, ``out_q_n``
-     - out
-     - 1.6 GHz CMOS quadrature clocks
-   * - ``fb_clk``
-     - out
-     - 100 MHz feedback clock to the logic
-   * - ``band0`` to ``band3``
-     - in
-     - bank code, a high bit adds capacitance
-   * - ``bias_en``
-     - in
-     - enables the bias cell and the pumps' bias
-   * - ``vco_en``
-     - in
-     - enables the oscillator's tail current
-   * - ``cp_en``
-     - in
-     - releases the PFD, which is held in reset while it is low
-   * - ``vi_hold``
-     - in
-     - ties vi to vmid during the band search and the gain measurement
-   * - ``kv_src``, ``kv_snk``
-     - in
-     - turn on the proportional pump's calibration leg, sourcing into vp or sinking from it
-   * - ``cp_trim0`` to ``cp_trim5``
-     - in
-     - trim code of both pumps' current, (24 + code)/54 of nominal, ``cp_trim0`` the least significant
+   Port, Direction, Width, Description
+   ``vdd_osc``, supply, 1, oscillator and bank
+   ``vdd_div``, supply, 1, CML divider and output buffers
+   ``vdd_fb``, supply, 1, "feedback divider, reference and feedback buffers"
+   ``vdd_cp``, supply, 1, "PFD, pumps and loop filter"
+   ``vdd_bias``, supply, 1, bias
+   ``vss``, supply, 1, ground
+   ``ref_clk``, in, 1, 100 MHz reference
+   ``rst_n``, in, 1, "asynchronous reset, active low"
+   ``reg_addr``, in, 4, register address
+   ``reg_wdata``, in, 8, write data
+   ``reg_we``, in, 1, "write strobe, sampled on the rising edge of ``ref_clk``"
+   ``reg_rdata``, out, 8, "read data, one cycle after the address"
+   "``out_i_p``, ``out_i_n``, ``out_q_p``, ``out_q_n``", out, 1 each, 1.6 GHz CMOS quadrature clocks
+   ``locked``, out, 1, lock qualified
+   ``cal_done``, out, 1, band search and gain measurement finished
+   ``cal_fail``, out, 1, "kept band further off than the fail limit, or a loop gain more than 20% past the trim's reach"
+   ``freq_alarm``, out, 1, frequency monitor alarm
+   ``duty_alarm``, out, 1, duty-cycle monitor alarm
 
 The supply domains are joined at the chip level. They are separate in the IP so that each domain's
 current can be measured and the tank and pumps can have their own clean supply.
 
-The logic (module ``amrpll_logic``) drives the control pins of ``pll`` and takes its ``fb_clk``. Its
-``band`` output goes to ``band0`` to ``band3``, ``kv_step`` to ``kv_src`` and ``kv_snk``, and ``cp_trim`` to
-``cp_trim0`` to ``cp_trim5``. Its sequence, band search, gain measurement, lock detector and frequency
-monitor are described in ``rtl/README.md``.
+The analog top level (subcircuit ``pll``) has the supply, ``ref_clk`` and output pins of the IP and these
+pins towards the logic.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 10 60
 
-   * - Port
-     - Direction
-     - Width
-     - Description
-   * - ``ref_clk``
-     - in
-     - 1
-     - 100 MHz reference
-   * - ``rst_n``
-     - in
-     - 1
-     - asynchronous reset, active low
-   * - ``fb_clk``
-     - in
-     - 1
-     - divided oscillator, 100 MHz at lock
-   * - ``reg_addr``
-     - in
-     - 4
-     - register address
-   * - ``reg_wdata``
-     - in
-     - 8
-     - write data
-   * - ``reg_we``
-     - in
-     - 1
-     - write strobe, sampled on the rising edge of ``ref_clk``
-   * - ``reg_rdata``
-     - out
-     - 8
-     - read data, one cycle after the address
-   * - ``locked``
-     - out
-     - 1
-     - lock qualified
-   * - ``cal_done``
-     - out
-     - 1
-     - band search and gain measurement finished
-   * - ``cal_fail``
-     - out
-     - 1
-     - kept band further off than the fail limit, or a loop gain more than 20% past the trim's reach
-   * - ``freq_alarm``
-     - out
-     - 1
-     - frequency monitor alarm
-   * - ``band``
-     - out
-     - 4
-     - band code to the MIM bank, a higher code is a lower frequency
-   * - ``bias_en``
-     - out
-     - 1
-     - bias enable
-   * - ``vco_en``
-     - out
-     - 1
-     - oscillator enable
-   * - ``vi_hold``
-     - out
-     - 1
-     - holds vi at vmid through the filter's hold gate
-   * - ``cp_en``
-     - out
-     - 1
-     - enables the PFD and both pumps
-   * - ``kv_step``
-     - out
-     - 2
-     - calibration leg, bit 0 sources into vp and bit 1 sinks from it
-   * - ``cp_trim``
-     - out
-     - 6
-     - trim code of both pumps
+   Pin, Direction, Description
+   ``fb_clk``, out, 100 MHz feedback clock to the logic
+   ``band0`` to ``band3``, in, "bank code, a high bit adds capacitance"
+   ``bias_en``, in, enables the bias cell and the pumps' bias
+   ``vco_en``, in, enables the oscillator's tail current
+   ``cp_en``, in, "releases the PFD, which is held in reset while it is low"
+   ``vi_hold``, in, ties vi to vmid during the band search and the gain measurement
+   "``kv_src``, ``kv_snk``", in, "turn on the proportional pump's calibration leg, sourcing into vp or sinking from it"
+   ``cp_trim0`` to ``cp_trim5``, in, "trim code of both pumps' current, (24 + code)/54 of nominal, ``cp_trim0`` the least significant"
+
+The logic (module ``amrpll_logic``) drives them and takes ``fb_clk``. Its ``band`` output goes to
+``band0`` to ``band3``, ``kv_step`` to ``kv_src`` and ``kv_snk``, and ``cp_trim`` to ``cp_trim0`` to
+``cp_trim5``. Bit k of ``duty_sel`` drives the duty-cycle monitor's ``selk``, and ``duty_cmp`` is the
+monitor's ``cmp``. Its other ports are those of the IP. The logic notes (amrpll logic) describe its
+sequence, band search, gain measurement and monitors.
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 18 10 8 64
+
+   Port, Direction, Width, Description
+   ``fb_clk``, in, 1, "divided oscillator, 100 MHz at lock"
+   ``duty_cmp``, in, 1, "decision of the duty-cycle monitor's comparator"
+   ``band``, out, 4, "band code to the MIM bank, a higher code is a lower frequency"
+   ``bias_en``, out, 1, bias enable
+   ``vco_en``, out, 1, oscillator enable
+   ``vi_hold``, out, 1, holds vi at vmid through the filter's hold gate
+   ``cp_en``, out, 1, enables the PFD and both pumps
+   ``kv_step``, out, 2, "calibration leg, bit 0 sources into vp and bit 1 sinks from it"
+   ``cp_trim``, out, 6, trim code of both pumps
+   ``duty_sel``, out, 4, "duty-cycle monitor selection, 1:0 the output, 2 the threshold (1 the low one), 3 swaps the comparator's inputs"
 
 Registers
 ---------
 
 Unlisted addresses read as zero. Control bits are cleared by reset.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 8 14 14 64
 
-   * - Address
-     - Name
-     - Access
-     - Bits
-   * - 0x0
-     - CONTROL
-     - read/write
-     - 0: re-search enable (0 after reset), 1: manual band enable, 2: restart (write 1, reads 0)
-   * - 0x1
-     - MANUAL_BAND
-     - read/write
-     - 3:0 band used when manual band is enabled
-   * - 0x2
-     - STATUS
-     - read, bit 4 write 1 to clear
-     - 0: ``locked``, 1: ``cal_done``, 2: ``cal_fail``, 3: ``freq_alarm``, 4: alarm sticky, 7:5: state code
-   * - 0x3
-     - THRESHOLD
-     - read/write
-     - monitor threshold in counts of 1,024, default 3. ``freq_alarm`` sets when the window differs from
-       1,024 by at least the threshold and clears when it differs by at most the threshold less 3, so a
-       threshold under 3 holds the alarm until the next search or reset
-   * - 0x4
-     - MONITOR
-     - read
-     - last window sum less 1,024, signed, saturated at -128 and 127
-   * - 0x5
-     - FAIL_LIMIT
-     - read/write
-     - largest kept error in counts of 1,024, default 20
-   * - 0x6
-     - KEPT_BAND
-     - read
-     - 3:0 band kept by the last search, 7: kept band runs fast
-   * - 0x7
-     - CAL_ERROR
-     - read
-     - error of the kept band in counts of 1,024, saturated at 255
-   * - 0x8
-     - GAIN_LOW
-     - read
-     - 7:0 of the last gain measurement's count difference (read it first)
-   * - 0x9
-     - GAIN_HIGH
-     - read
-     - 14:8 of the difference as read with GAIN_LOW, 7: sign
-   * - 0xA
-     - TRIM
-     - read
-     - 5:0 ``cp_trim`` in use, 6: saturated at code 0, 7: saturated at code 63
-   * - 0xB
-     - TRIM_CONTROL
-     - read/write
-     - 5:0 manual code (30 after reset), 6: skip the gain measurement and use the manual code
+   Address, Name, Access, Bits
+   0x0, CONTROL, read/write, "0: re-search enable (0 after reset), 1: manual band enable, 2: restart (write 1, reads 0)"
+   0x1, MANUAL_BAND, read/write, 3:0 band used when manual band is enabled
+   0x2, STATUS, "read, bit 4 write 1 to clear", "0: ``locked``, 1: ``cal_done``, 2: ``cal_fail``, 3: ``freq_alarm``, 4: alarm sticky, 7:5: state code"
+   0x3, THRESHOLD, read/write, "monitor threshold in counts of 1,024, default 3. ``freq_alarm`` sets when the window differs from 1,024 by at least the threshold and clears when it differs by at most the threshold less 3, so a threshold under 3 holds the alarm until the next search or reset"
+   0x4, MONITOR, read, "last window sum less 1,024, signed, saturated at -128 and 127"
+   0x5, FAIL_LIMIT, read/write, "largest kept error in counts of 1,024, default 20"
+   0x6, KEPT_BAND, read, "3:0 band kept by the last search, 7: kept band runs fast"
+   0x7, CAL_ERROR, read, "error of the kept band in counts of 1,024, saturated at 255"
+   0x8, GAIN_LOW, read, 7:0 of the last gain measurement's count difference (read it first)
+   0x9, GAIN_HIGH, read, "14:8 of the difference as read with GAIN_LOW, 7: sign"
+   0xA, TRIM, read, "5:0 ``cp_trim`` in use, 6: saturated at code 0, 7: saturated at code 63"
+   0xB, TRIM_CONTROL, read/write, "5:0 manual code (30 after reset), 6: skip the gain measurement and use the manual code"
+   0xC, DUTY_STATUS, "read, bit 7 write 1 to clear", "1:0: output of the last slot that tripped (0 ``out_i_p``, 1 ``out_i_n``, 2 ``out_q_p``, 3 ``out_q_n``, 0 after reset), 2: sign of that trip (1 above 52%, 0 below 48%), 3: ``duty_alarm``, 4: monitor running (``locked`` high), 6:5: read 0, 7: duty alarm sticky"
 
-The state code in STATUS follows the start-up sequence.
+Both sticky bits (STATUS bit 4 and DUTY_STATUS bit 7) are set while their alarm is high and are cleared
+by writing 1 to them while the alarm is low. A clear written while the alarm is high has no effect.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 20 80
 
-   * - State code
-     - State
-   * - 0
-     - off, right after reset
-   * - 1
-     - bias starting
-   * - 2
-     - oscillator starting
-   * - 3
-     - band search, vi held
-   * - 4
-     - vi released, pumps still off
-   * - 5
-     - tracking
-   * - 6
-     - calibration failed, vi held
-   * - 7
-     - gain measurement, vi held
+   State code, State
+   0, "off, right after reset"
+   1, bias starting
+   2, oscillator starting
+   3, "band search, vi held"
+   4, "vi released, pumps still off"
+   5, tracking
+   6, "calibration failed, vi held"
+   7, "gain measurement, vi held"
+
+Start-up
+--------
+
+After reset the sequencer enables the bias, then the oscillator, and holds vi at vmid for the band search
+and the gain measurement on the kept band. It then releases vi and raises ``cp_en`` one cycle later, so
+that the PFD starts from reset. ``cal_done`` rises at the end of the measurement. Lock is qualified over
+768 cycles, and the loop settles well inside them (lock after band search, under Loop).
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 46 12 24 18
+
+   Step, State code, Reference cycles, Time
+   Bias starting, 1, 64,
+   Oscillator starting, 2, 64,
+   "Band search, vi held", 3, "4 × 272 + 2 × 1,040",  about 32 us
+   "Gain measurement, vi held, to the release", 7, "33,346",
+   Search and measurement together, "3, 7", "36,520", 365 us
+   Release of vi after reset, 4, , about 367 us
+   ``cp_en`` after the release, 4, 1,
+   ``locked`` after the release, 5, 768, 7.7 us
 
 Blocks
 ------
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 14 86
 
-   * - Cell
-     - Content
-   * - ``pfd``
-     - two ``dfrtp_1`` flip-flops, NAND and AND reset path gated by ``en``, skewed switch drivers
-   * - ``cp``
-     - current-steering pump with a replica amplifier holding the dummy branch, and a replica branch
-       with a trim loop that matches up and down currents, sized by ``ratio`` (1 for the proportional
-       pump, 0.1 for the integral pump), and a calibration leg of 1/40 of the pump's current that
-       sources into or sinks from the output while ``kv_src`` or ``kv_snk`` is high
-   * - ``loop_filter``
-     - 20 kOhm poly resistor, 0.25 pF ripple capacitor, 4 pF integral capacitor, hold gate
-   * - ``bias``
-     - vdd over poly reference with start-up, a self-biased reference for the oscillator, a pump
-       reference that mixes the two for its temperature slope and is trimmed by ``cp_trim`` to
-       (24 + code)/54 of nominal, cascoded outputs, vcm and vmid from a replica of the tank common mode,
-       vcm filtered by 2 MOhm and 10 pF ahead of a low-noise buffer
-   * - ``vco``
-     - NMOS and PMOS LVT cross-coupled pairs, 3 mA tail, main and proportional varactors whose wells are
-       fed through 2 kOhm of poly
-   * - ``capbank``
-     - fixed MIM and four binary MIM-switch-MIM bits, off switches resting at 0.55 vdd
-   * - ``coil``
-     - 2 nH pi model, Q from the corner parameter ``coil_q``
-   * - ``cml_div2``
-     - master-slave CML latches with resistive loads, AC-coupled clock, exactly symmetric, drawn by
-       ``layout/cml_div2.py``
-   * - ``cml2cmos``
-     - differential amplifier that clips, a self-biased first inverter, two inverters, cross-coupled
-       aligning inverters
-   * - ``tspc_div16``
-     - four TSPC divide-by-2 stages
+   Cell, Content
+   ``pfd``, "two ``dfrtp_1`` flip-flops, NAND and AND reset path gated by ``en``, skewed switch drivers"
+   ``cp``, "current-steering pump with a replica amplifier holding the dummy branch, and a replica branch with a trim loop that matches up and down currents, sized by ``ratio`` (1 for the proportional pump, 0.1 for the integral pump), and a calibration leg of 1/40 of the pump's current that sources into or sinks from the output while ``kv_src`` or ``kv_snk`` is high"
+   ``loop_filter``, "20 kOhm poly resistor, 0.25 pF ripple capacitor, 4 pF integral capacitor, hold gate"
+   ``bias``, "vdd over poly reference with start-up, a self-biased reference for the oscillator, a pump reference that mixes the two for its temperature slope and is trimmed by ``cp_trim`` to (24 + code)/54 of nominal, cascoded outputs, vcm and vmid from a replica of the tank common mode, vcm filtered by 2 MOhm and 10 pF ahead of a low-noise buffer"
+   ``vco``, "NMOS and PMOS LVT cross-coupled pairs, 3 mA tail, main and proportional varactors whose wells are fed through 2 kOhm of poly"
+   ``capbank``, "fixed MIM and four binary MIM-switch-MIM bits, off switches resting at 0.55 vdd"
+   ``coil``, "2 nH pi model, Q from the corner parameter ``coil_q``"
+   ``cml_div2``, "master-slave CML latches with resistive loads, AC-coupled clock, exactly symmetric, drawn by ``layout/cml_div2.py``"
+   ``cml2cmos``, "differential amplifier that clips, a self-biased first inverter, two inverters, cross-coupled aligning inverters"
+   ``tspc_div16``, four TSPC divide-by-2 stages
+   ``duty_monitor``, "a kit series resistor and MIM low-pass on each output, a multiplexer of the four low-passed outputs and of two thresholds from one ladder of 25 equal kit resistors, a clocked comparator whose inputs can be swapped, and a latch that holds its decision"
 
-Runs
-----
+Sources and runs
+----------------
+
+Every figure below names its bench and its run, and says which netlist it comes from.
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   Source, Netlist
+   model, "the sampled loop model, fitted at each corner to block measurements on the schematic"
+   schematic with extracted divider, "transistors with junction areas and estimated wire loads, with the CML divider's extracted netlist (capacitance only) in every bench that holds it (``vco_range``, ``power``, ``loop``, ``loop_tran``, ``pump``, ``noise`` and ``quadrature``)"
+   schematic, the same before the divider was drawn
+   extracted layout, the drawn divider alone
+   logic bench, the RTL in Icarus around the model
+   schematic with extracted divider and RTL, the closed loop on transistors with the RTL of ``rtl/`` acting on it through ``d_cosim``
+   flow, "the RTL synthesised, placed and routed by the stock OpenROAD flow for sky130hd, timed at the kit's slow and fast Liberty"
 
 Most figures come from the CI run. The others come from single-bench runs, as the tables say.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 18 82
 
-   * - Run
-     - What was run
-   * - CI
-     - ``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on
-       2026-12-23 with the loop-gain calibration in and the CPU cuts of the design notes, with the logic in
-       the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 27 of its
-       33 items met, the other 6 and the filter-resistor fault on ``signoff/pending``
-   * - CI divider
-     - ``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS
-   * - integral fault
-     - ``make fault-integral-path`` on 2026-12-22, ``loop_tran`` at tt, slow and fast on a copy with the
-       integral pump cut from vi
-   * - leg fault
-     - ``make fault-calibration-leg`` on 2026-12-23, ``loop`` at tt, slow and fast on a copy with the
-       calibration leg's devices doubled
-   * - pump sweep
-     - ``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider
-       was drawn
-   * - toggle sweep
-     - ``signoff sim`` of the quadrature deck of ``signoff/cml_div2.toml`` with ``--at fin`` at slow
-   * - crossings, calibrated
-     - ``python3 benches/crossings.py --bench loop -j 5`` on 2026-12-23, the loop bench at the five
-       crossings with the calibration in
-   * - crossings
-     - ``make crossings`` on 2026-12-22 (``benches/crossings.py``), each bench through ``signoff sim`` on a
-       scratch configuration with the crossings as corners
-   * - logic loop
-     - ``signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22 with the logic
-       in the loop
+   Run, What was run
+   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-23 with the loop-gain calibration in and the CPU cuts of the design notes, with the logic in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 27 of its 33 items met, the other 6 and the filter-resistor fault on ``signoff/pending``"
+   CI divider, "``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS"
+   pump sweep, "``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn"
+   toggle sweep, ``signoff sim`` of the quadrature deck of ``signoff/cml_div2.toml`` with ``--at fin`` at slow
 
-The CI run took 30 min 23 s of wall time on 8 cores and 152.8 CPU minutes (151.0 user, 1.8 system),
-summed over every run of both configurations, inside the 200 that a 2-core machine can finish in CI's
-120 minutes. ``loop_tran`` takes 1,062 to 1,405 CPU seconds a corner, past the plan's 900, and at fast
-sets the wall time (about 23 minutes), so the aim of 30 minutes of wall time is met within half a
-minute. The design notes give every bench's CPU seconds, and how they rise with the machine's load.
-
-In the tables below Typ is the tt figure, and Min and Max are the extremes over tt, slow and fast with
-the corner that gave each. Where tt is itself an extreme, the figure of the third corner is given below
-the table. A row judged at one corner gives that corner's figure alone. Limits are the specification's.
+In the tables below Typ is the tt figure, and Min and Max are the extremes over the corners at which the
+row was measured, with the corner that gave each. Where tt is itself an extreme, the figure of the third
+corner is given below the table. A row judged at one corner gives that corner's figure alone. Limits are
+the specification's.
 
 Oscillator and tuning
 ---------------------
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Lowest frequency of the lowest band (GHz)
-     - 2.837 (slow)
-     - 2.869
-     - 2.893 (fast)
-     - at most 3.12
-     - schematic with extracted divider
-     - ``vco_range``
-     - CI
-   * - Highest frequency of the highest band (GHz)
-     - 3.528 (slow)
-     - 3.583
-     - 3.604 (fast)
-     - at least 3.28
-     - schematic with extracted divider
-     - ``vco_range``
-     - CI
-   * - Least overlap of adjacent bands (MHz)
-     - 67.0 (slow)
-     - 128.1
-     - 176.4 (fast)
-     - at least 0
-     - schematic with extracted divider
-     - ``vco_range``
-     - CI
-   * - Largest gate-oxide voltage, bank and core (V)
-     - 1.812 (slow)
-     - 1.874
-     - 1.947 (fast)
-     - at most 2.07
-     - schematic with extracted divider
-     - ``vco_range``
-     - CI
-   * - Swing at the lock band (V peak differential)
-     - 1.187 (slow)
-     - 1.298
-     - 1.344 (fast)
-     -
-     - schematic with extracted divider
-     - ``vco_range``
-     - CI
-   * - Least swing of any band (V peak differential)
-     - 0.892 (slow)
-     - 1.089
-     - 1.192 (fast)
-     -
-     - schematic with extracted divider
-     - ``vco_range``
-     - CI
-   * - Tank common mode (V)
-     - 0.872 (slow)
-     - 0.984
-     - 1.121 (fast)
-     -
-     - schematic with extracted divider
-     - ``vco_range``
-     - CI
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   Lowest frequency of the lowest band (GHz), 2.837 (slow), 2.869, 2.893 (fast), at most 3.12, schematic with extracted divider, ``vco_range``, CI
+   Highest frequency of the highest band (GHz), 3.528 (slow), 3.583, 3.604 (fast), at least 3.28, schematic with extracted divider, ``vco_range``, CI
+   Least overlap of adjacent bands (MHz), 67.0 (slow), 128.1, 176.4 (fast), at least 0, schematic with extracted divider, ``vco_range``, CI
+   "Largest gate-oxide voltage, bank and core (V)", 1.812 (slow), 1.874, 1.947 (fast), at most 2.07, schematic with extracted divider, ``vco_range``, CI
+   Swing at the lock band (V peak differential), 1.187 (slow), 1.298, 1.344 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Least swing of any band (V peak differential), 0.892 (slow), 1.089, 1.192 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Tank common mode (V), 0.872 (slow), 0.984, 1.121 (fast), , schematic with extracted divider, ``vco_range``, CI
 
 .. figure:: tuning_curves.png
 
@@ -482,280 +250,69 @@ Oscillator and tuning
 Loop
 ----
 
-.. list-table::
-   :header-rows: 1
+These rows were measured at tt, slow and fast.
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - vcm from the bias cell (V)
-     - 0.641 (slow)
-     - 0.695
-     - 0.803 (fast)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - vmid from the bias cell (V)
-     - 0.784 (slow)
-     - 0.846
-     - 0.963 (fast)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Lock band
-     - 6 (slow)
-     - 7
-     - 8 (fast)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Frequency of the lock band at vmid (GHz)
-     - 3.2003 (fast)
-     - 3.2095
-     - 3.2095 (slow)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Kvp at vcm (MHz/V)
-     - 75.9 (slow)
-     - 103.0
-     - 128.5 (fast)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Kvi at the lock vi (MHz/V)
-     - 152.3 (slow)
-     - 198.8
-     - 258.7 (fast)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Count difference of the gain measurement at code 32
-     - 84 (slow)
-     - 105
-     - 133 (fast)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - ``cp_trim`` code
-     - 18 (fast)
-     - 29
-     - 43 (slow)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Proportional pump current at the code (uA)
-     - 180.9 (fast)
-     - 195.7
-     - 219.9 (slow)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Open-loop bandwidth at the nominal code (MHz)
-     - 1.603 (slow)
-     - 2.090
-     - 2.617 (fast)
-     -
-     - model
-     - ``loop``
-     - CI
-   * - Filter resistor (kOhm)
-     - 17.14 (fast)
-     - 19.97
-     - 23.29 (slow)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Capacitance at vp (fF)
-     - 716 (slow)
-     - 751
-     - 788 (fast)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Capacitance at vi (fF)
-     - 4442 (fast)
-     - 4756
-     - 5066 (slow)
-     -
-     - schematic with extracted divider
-     - ``loop``
-     - CI
-   * - Open-loop bandwidth (MHz)
-     - 1.968 (slow)
-     - 2.054
-     - 2.067 (fast)
-     - 1.5 to 2.5
-     - model
-     - ``loop``
-     - CI
-   * - Phase margin (deg)
-     - 68.4 (fast)
-     - 69.9
-     - 70.4 (slow)
-     - at least 55
-     - model
-     - ``loop``
-     - CI
-   * - Closed-loop -3 dB frequency (MHz)
-     - 2.78 (slow)
-     - 2.90
-     - 2.94 (fast)
-     -
-     - model
-     - ``loop``
-     - CI
-   * - Lock after band search (us)
-     - 1.27 (fast)
-     - 1.75
-     - 2.61 (slow)
-     - at most 10
-     - model
-     - ``loop``
-     - CI
-   * - Locked phase offset e0 (ps)
-     - -18.2 (fast)
-     - -12.4
-     - -6.8 (slow)
-     -
-     - model
-     - ``loop``
-     - CI
+.. csv-table::
+   :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
+
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   vcm from the bias cell (V), 0.641 (slow), 0.695, 0.803 (fast), , schematic with extracted divider, ``loop``, CI
+   vmid from the bias cell (V), 0.784 (slow), 0.846, 0.963 (fast), , schematic with extracted divider, ``loop``, CI
+   Lock band, 6 (slow), 7, 8 (fast), , schematic with extracted divider, ``loop``, CI
+   Frequency of the lock band at vmid (GHz), 3.2003 (fast), 3.2095, 3.2095 (slow), , schematic with extracted divider, ``loop``, CI
+   Kvi at the lock vi (MHz/V), 152.3 (slow), 198.8, 258.7 (fast), , schematic with extracted divider, ``loop``, CI
+   Filter resistor (kOhm), 17.14 (fast), 19.97, 23.29 (slow), , schematic with extracted divider, ``loop``, CI
+   Capacitance at vp (fF), 716 (slow), 751, 788 (fast), , schematic with extracted divider, ``loop``, CI
+   Capacitance at vi (fF), 4442 (fast), 4756, 5066 (slow), , schematic with extracted divider, ``loop``, CI
+   Closed-loop -3 dB frequency (MHz), 2.78 (slow), 2.90, 2.94 (fast), , model, ``loop``, CI
+   Locked phase offset e0 (ps), -18.2 (fast), -12.4, -6.8 (slow), , model, ``loop``, CI
+
+These rows were measured at tt, slow, fast, ss_cold and ff_hot. The design notes (Loop-gain
+calibration) give each corner's figure. The bandwidth at the other end of the temperature range is
+measured at ss_cold and ff_hot alone, on the same band with the same code.
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
+
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   Count difference of the gain measurement at code 32, 80 (ss_cold), 105, 165 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   ``cp_trim`` code, 10 (ff_hot), 29, 46 (ss_cold), , schematic with extracted divider, ``loop``, CI
+   Kvp at vcm (MHz/V), 75.9 (slow), 103.0, 139.3 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   Proportional pump current at the code (uA), 115.4 (ff_hot), 195.7, 219.9 (slow), , schematic with extracted divider, ``loop``, CI
+   Open-loop bandwidth at the nominal code (MHz), 1.561 (ss_cold), 2.090, 3.023 (ff_hot), , model, ``loop``, CI
+   Open-loop bandwidth (MHz), 1.968 (slow), 2.054, 2.067 (fast), 1.5 to 2.5, model, ``loop``, CI
+   "Bandwidth at the other end of the temperature range, same code (MHz)", 1.897 (ss_cold at 125 °C), , 2.026 (ff_hot at -40 °C), 1.5 to 2.5, model, ``loop``, CI
+   Phase margin (deg), 68.4 (fast), 69.9, "70.4 (slow, ss_cold)", at least 55, model, ``loop``, CI
+   Lock after band search (us), 1.27 (fast), 1.75, 2.90 (ff_hot), at most 10, model, ``loop``, CI
 
 The lock time is the time for the loop to settle within 50 ps of its locked offset after vi is released,
 the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral
 pump's net charge a cycle is zero.
 
-The lock band of ``vco_range`` (8, 6 and 8 at tt, slow and fast) is that of ``loop`` at slow and fast and
-one band higher at tt, where the loop's band 7 sits 0.3% above 3.2 GHz at vmid. Both now run at 12.5 ps,
-but ``vco_range`` loads the buffers with 20 fF each and the loop benches with the IP's loads, and the loop
-bench measures its own curves, so the loop and its model agree.
-
 Noise and spurs
 ---------------
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)
-     -
-     - 0.782
-     -
-     - at most 1.5 at tt (stretch 1.2)
-     - model
-     - ``loop``
-     - CI
-   * - of it oscillator (ps)
-     -
-     - 0.448
-     -
-     - 
-     - model
-     - ``loop``
-     - CI
-   * - of it proportional pump (ps)
-     -
-     - 0.344
-     -
-     - 
-     - model
-     - ``loop``
-     - CI
-   * - of it integral pump (ps)
-     -
-     - 0.346
-     -
-     - 
-     - model
-     - ``loop``
-     - CI
-   * - of it filter resistor (ps)
-     -
-     - 0.083
-     -
-     - 
-     - model
-     - ``loop``
-     - CI
-   * - of it vcm (ps)
-     -
-     - 0.040
-     -
-     - 
-     - model
-     - ``loop``
-     - CI
-   * - of it reference (ps)
-     -
-     - 0.097
-     -
-     - 
-     - model
-     - ``loop``
-     - CI
-   * - of it divider chain and PFD (ps)
-     -
-     - 0.394
-     -
-     - 
-     - model
-     - ``loop``
-     - CI
-   * - Reference spur at 3.2 GHz (dBc)
-     - -60.5 (tt)
-     - -60.5
-     - -58.8 (fast)
-     - at most -40 at slow
-     - schematic
-     - ``pump``
-     - pump sweep
-   * - Reference spur at 1.6 GHz (dBc)
-     - -66.5 (tt)
-     - -66.5
-     - -64.8 (fast)
-     -
-     - schematic
-     - ``pump``
-     - pump sweep
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   "Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)", , 0.782, , at most 1.5 at tt (stretch 1.2), model, ``loop``, CI
+   of it oscillator (ps), , 0.448, , , model, ``loop``, CI
+   of it proportional pump (ps), , 0.344, , , model, ``loop``, CI
+   of it integral pump (ps), , 0.346, , , model, ``loop``, CI
+   of it filter resistor (ps), , 0.083, , , model, ``loop``, CI
+   of it vcm (ps), , 0.040, , , model, ``loop``, CI
+   of it reference (ps), , 0.097, , , model, ``loop``, CI
+   of it divider chain and PFD (ps), , 0.394, , , model, ``loop``, CI
+   Reference spur at 3.2 GHz (dBc), -60.5 (tt), -60.5, -58.8 (fast), at most -40 at slow, schematic, ``pump``, pump sweep
+   Reference spur at 1.6 GHz (dBc), -66.5 (tt), -66.5, -64.8 (fast), , schematic, ``pump``, pump sweep
 
-The jitter is an estimate from simulated sensitivities and device noise. The oscillator's impulse
-sensitivity function comes from 20 charge kicks in one transient and its sources from ``.noise`` at 16
-bias points of its cycle. The pumps' ``.noise`` is weighted by their on-time at lock. vcm's noise comes
-from ``.noise`` on the bias cell and enters as a voltage in series with the filter resistor. The divider
-chain's and the PFD's come from ``.noise`` at the bias points of their 22 switching edges, each divided by
-its edge's slope, and the reference is a crystal profile (-140 dBc/Hz at 10 kHz, -155 dBc/Hz floor).
-ngspice runs are noiseless in transient, so no transient's jitter is reported as random jitter.
-
-The jitter row is judged at tt, and CI runs the estimate there alone, to keep within its CPU budget.
-Single runs on 2026-12-23 (``signoff sim``, model) gave 0.813 ps at slow and 0.693 ps at fast, with
-0.548 and 0.291 ps of it from the divider chain and PFD and 0.042 and 0.041 ps from vcm.
-
-The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slow, the pump sweep's
--59.5 dBc.
+The jitter is an estimate from simulated sensitivities and device noise (design notes, Noise), and it is
+judged at tt. The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slow, the
+pump sweep's -59.5 dBc.
 
 .. figure:: phase_noise_tt.png
 
@@ -766,57 +323,16 @@ The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slo
 Charge pumps
 ------------
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Up/down mismatch, 0.3 to 1.4 V (%)
-     - 0.11 (fast)
-     - 0.19
-     - 0.58 (slow)
-     -
-     - schematic
-     - ``pump``
-     - pump sweep
-   * - PFD reset pulse (ps)
-     - 436 (fast)
-     - 575
-     - 795 (slow)
-     -
-     - schematic
-     - ``pump``
-     - pump sweep
-   * - Switching charge a cycle, proportional pump (fC)
-     - -0.19 (slow)
-     - 0.39
-     - 0.39 (tt)
-     -
-     - schematic
-     - ``pump``
-     - pump sweep
-   * - Switching charge a cycle, integral pump (fC)
-     - 0.10 (slow)
-     - 0.19
-     - 0.31 (fast)
-     -
-     - schematic
-     - ``pump``
-     - pump sweep
-   * - Leakage into vi, pumps idle (nA)
-     - 0.000 (fast)
-     - 0.001
-     - 0.053 (slow)
-     -
-     - schematic
-     - ``pump``
-     - pump sweep
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   "Up/down mismatch, 0.3 to 1.4 V (%)", 0.11 (fast), 0.19, 0.58 (slow), , schematic, ``pump``, pump sweep
+   PFD reset pulse (ps), 436 (fast), 575, 795 (slow), , schematic, ``pump``, pump sweep
+   "Switching charge a cycle, proportional pump (fC)", -0.19 (slow), 0.39, 0.39 (tt), , schematic, ``pump``, pump sweep
+   "Switching charge a cycle, integral pump (fC)", 0.10 (slow), 0.19, 0.31 (fast), , schematic, ``pump``, pump sweep
+   "Leakage into vi, pumps idle (nA)", 0.000 (fast), 0.001, 0.053 (slow), , schematic, ``pump``, pump sweep
 
 The proportional pump's switching charge at fast is 0.38 fC. The CI run gives the same 0.58% mismatch
 and 795 ps reset pulse at slow.
@@ -830,201 +346,60 @@ rising ``out_i_p``, each as a delay times 360° over the output period, less 90�
 cycles. The rails are read single-ended at half the supply, so a duty-cycle error counts. The divider's own
 error is the same figure at its differential outputs, from the same run.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Error without mismatch at the CMOS outputs (deg)
-     - +0.71 (tt)
-     - +0.71
-     - +1.20 (fast)
-     - within ±3
-     - schematic with extracted divider
-     - ``quadrature``
-     - CI
-   * - Divider's own error without mismatch (deg)
-     - -0.33 (tt)
-     - -0.33
-     - +0.38 (slow)
-     -
-     - schematic with extracted divider
-     - ``quadrature``
-     - CI
-   * - Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)
-     - +0.64, 1.58 (tt)
-     - +0.64, 1.58
-     - +0.69, 2.01 (slow)
-     -
-     - schematic with extracted divider
-     - ``quadrature``
-     - CI
-   * - Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)
-     - -4.11, +5.39 (tt)
-     - -4.11, +5.39
-     - -5.34, +6.72 (slow)
-     - within ±3, not met
-     - schematic with extracted divider
-     - ``quadrature``
-     - CI
-   * - Divider's own error under mismatch, mean and sigma (deg)
-     - +0.31, 0.87 (tt)
-     - +0.31, 0.87
-     - +0.39, 1.10 (fast)
-     -
-     - schematic with extracted divider
-     - ``quadrature``
-     - CI
-   * - Divider's own error under mismatch, mean less and plus 3 sigma (deg)
-     - -2.31, +2.92 (tt)
-     - -2.31, +2.92
-     - -2.92, +3.70 (fast)
-     -
-     - schematic with extracted divider
-     - ``quadrature``
-     - CI
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   Error without mismatch at the CMOS outputs (deg), +0.71 (tt), +0.71, +1.20 (fast), within ±3, schematic with extracted divider, ``quadrature``, CI
+   Divider's own error without mismatch (deg), -0.33 (tt), -0.33, +0.38 (slow), , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "+0.64, 1.58 (tt)", "+0.64, 1.58", "+0.69, 2.01 (slow)", , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-4.11, +5.39 (tt)", "-4.11, +5.39", "-5.34, +6.72 (slow)", "within ±3, not met", schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean and sigma (deg)", "+0.31, 0.87 (tt)", "+0.31, 0.87", "+0.39, 1.10 (fast)", , schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-2.31, +2.92 (tt)", "-2.31, +2.92", "-2.92, +3.70 (fast)", , schematic with extracted divider, ``quadrature``, CI
 
 Min and Max of the mismatch rows are the corners of least and most sigma. Without mismatch the error is
 +0.81° at slow and the divider's own -0.28° at fast. Under mismatch at fast the outputs give -0.18 and
 1.88° (mean, sigma), -5.82 and +5.46° (mean less and plus 3 sigma), and at slow the divider's own gives
 +0.03 and 0.92°, -2.73 and +2.80°.
 
-The mismatch rows are not met. The spacings' sigma is 0.9 to 1.5° at the outputs, and the worst of the
-four, whose sign flips from sample to sample, has about one and a half times that. The divider and the
-output buffers' first inverters contribute about equally (design notes). The drawn divider meets its own
-row at its own outputs, loaded by the buffers (-2.45 and +2.26°, extracted layout, CI divider run).
+The mismatch rows are not met (design notes, Quadrature as four spacings). The drawn divider meets its
+own row at its own outputs, loaded by the buffers (-2.45 and +2.26°, extracted layout, CI divider run).
 
 Closed loop on transistors
 --------------------------
 
 The closed loop runs with every analog block as transistors and the divider extracted, and with the
-logic of ``rtl/`` acting on it: ngspice runs the RTL in Icarus through ``d_cosim``, ``ref_clk`` and
-``fb_clk`` reach it through bridges, and its ``vi_hold``, ``cp_en`` and band outputs drive the IP through
-kit buffers. The band search is skipped by a preset, the state after a restart with manual band and the
-band that the search would keep, so vi is held at vmid while the tank starts. The sequencer releases
-``vi_hold`` on one reference edge and raises ``cp_en`` on the next, and the first counted reference
-edge comes 1.1 ns ahead of its feedback edge. The run lasts 1.47 us. The model is started from the same
-state. The run releases vi with a frequency error of at least 0.2%, so that a dead integral path would
-hold a static offset well past ±100 ps. Where the band's own error at vmid is under 0.25% the reference
-moves off 100 MHz in 1 kHz steps until the error is 0.25%, and the model runs on the same reference. In
-the CI run every corner kept 100 MHz.
+logic of ``rtl/`` acting on it through ``d_cosim``. It starts from the state after a restart with manual
+band, on the band that the search would keep, and releases vi with a frequency error of at least 0.2%.
+The model is started from the same state (design notes, Logic in the closed loop).
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Initial phase step (ps)
-     - 1095.3 (fast)
-     - 1097.0
-     - 1099.0 (slow)
-     - at least 1000
-     - schematic with extracted divider
-     - ``loop_tran``
-     - CI
-   * - Settled phase error (ps)
-     - 1.22 (fast)
-     - 5.19
-     - 8.88 (slow)
-     - at most 50
-     - schematic with extracted divider
-     - ``loop_tran``
-     - CI
-   * - Static offset at the end (ps)
-     - -42.0 (slow)
-     - -25.2
-     - -17.4 (fast)
-     - within ±100
-     - schematic with extracted divider
-     - ``loop_tran``
-     - CI
-   * - Static offset at the end (ps)
-     - -64.7 (slow)
-     - -44.2
-     - -26.7 (fast)
-     -
-     - model
-     - ``loop_tran``
-     - CI
-   * - Frequency error at release (%)
-     - 0.255 (fast)
-     - 0.417
-     - 0.417 (tt)
-     -
-     - schematic with extracted divider
-     - ``loop_tran``
-     - CI
-   * - Largest gap between model and transistors (% of the step)
-     - 7.6 (fast)
-     - 9.2
-     - 10.6 (slow)
-     - at most 20
-     - model and schematic with extracted divider
-     - ``loop_tran``
-     - CI
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   Initial phase step (ps), 1095.3 (fast), 1097.0, 1099.0 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
+   Settled phase error (ps), 1.22 (fast), 5.19, 8.88 (slow), at most 50, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -42.0 (slow), -25.2, -17.4 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -64.7 (slow), -44.2, -26.7 (fast), , model, ``loop_tran``, CI
+   Frequency error at release (%), 0.255 (fast), 0.417, 0.417 (tt), , schematic with extracted divider, ``loop_tran``, CI
+   Largest gap between model and transistors (% of the step), 7.6 (fast), 9.2, 10.6 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
 
 At slow the frequency error at release is 0.322%. Each corner runs at the trim code of its own gain
-measurement (29, 43 and 18 at tt, slow and fast).
+measurement (29, 43 and 18 at tt, slow and fast). The settled error is the largest deviation of
+t(fb) - t(ref) from its mean over the last 20 reference cycles, and that mean is the static offset.
 
-The logic's own figures in the same runs (``loop_tran`` at tt, slow and fast, CI run). The
-specification sets no limit on them; on a locked loop the count stays within ±1, since ``locked``
-itself needs 768 cycles, and the bench fails unless the reset release comes after the enable edge.
+The logic's own figures in the same runs have no limit in the specification.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Lock detector's running count at the end
-     - 0
-     - 0
-     - 0
-     -
-     - schematic with extracted divider and RTL
-     - ``loop_tran``
-     - CI
-   * - Reference cycles with ``freq_alarm`` high
-     - 0
-     - 0
-     - 0
-     -
-     - schematic with extracted divider and RTL
-     - ``loop_tran``
-     - CI
-   * - PFD reset release after the edge that raises ``cp_en`` (ps)
-     - 238 (fast)
-     - 250
-     - 297 (slow)
-     -
-     - schematic with extracted divider and RTL
-     - ``loop_tran``
-     - CI
-
-In those runs the band the logic drove was the preset one at each corner (7, 6 and 8). The same figures
-came from a separate run of ``loop_tran`` at the three corners (run logic loop).
-On the first 300 ns of the tt loop deck the logic added no time points (28,024 with it, 28,026 with
-sources in its place) and no measurable CPU time (design notes).
-
-The settled error is the largest deviation of t(fb) - t(ref) from its mean over the last 20 reference
-cycles, and that mean is the static offset.
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   Lock detector's running count at the end, 0, 0, 0, , schematic with extracted divider and RTL, ``loop_tran``, CI
+   Reference cycles with ``freq_alarm`` high, 0, 0, 0, , schematic with extracted divider and RTL, ``loop_tran``, CI
+   PFD reset release after the edge that raises ``cp_en`` (ps), 238 (fast), 250, 297 (slow), , schematic with extracted divider and RTL, ``loop_tran``, CI
 
 .. figure:: lock_transient_tt.png
 
@@ -1032,445 +407,121 @@ cycles, and that mean is the static offset.
    phase error by reference cycle and the two control voltages, drawn by ``doc/plots.py`` through
    ``make plots``.
 
-``loop_tran`` took 1,202, 1,062 and 1,405 CPU seconds at tt, slow and fast in the CI run (design notes,
-run time).
-
 Power
 -----
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Power of the analog blocks (mW)
-     -
-     - 21.05
-     -
-     - at most 36 at tt
-     - schematic with extracted divider
-     - ``power``
-     - CI
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   Power of the analog blocks (mW), , 21.05, , at most 36 at tt, schematic with extracted divider, ``power``, CI
 
 The ``power`` bench runs the top level with its outputs loaded by the kit cells. The domains take this
-share at tt. The bias takes 0.34 mW more than before the calibration: 0.08 mW for the trimmed pump
-reference and 0.26 mW for the low-noise vcm buffer.
+share at tt. The duty-cycle monitor's power is given in its own section.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 80 20
 
-   * - Domain
-     - mW
-   * - Oscillator and bank (``vdd_osc``)
-     - 5.82
-   * - CML divider and output buffers with their loads (``vdd_div``)
-     - 11.23
-   * - Feedback divider, reference and feedback buffers (``vdd_fb``)
-     - 0.18
-   * - PFD, pumps and filter (``vdd_cp``)
-     - 1.48
-   * - Bias, with the currents it delivers (``vdd_bias``)
-     - 2.34
-   * - Total
-     - 21.05
+   Domain, mW
+   Oscillator and bank (``vdd_osc``), 5.82
+   CML divider and output buffers with their loads (``vdd_div``), 11.23
+   "Feedback divider, reference and feedback buffers (``vdd_fb``)", 0.18
+   "PFD, pumps and filter (``vdd_cp``)", 1.48
+   "Bias, with the currents it delivers (``vdd_bias``)", 2.34
+   Total, 21.05
+
+Duty-cycle monitor
+------------------
+
+While ``locked`` is high the monitor checks that each output is high for 48 to 52% of its period. Every
+output drives its own kit series resistor into a MIM low-pass, the same load on all four, so the monitor
+costs no quadrature. ``duty_sel`` picks one low-passed output (bits 1:0, numbered as in DUTY_STATUS) and
+one of two thresholds (bit 2, 0 for 0.52 vdd and 1 for 0.48 vdd, from one ladder of 12 + 1 + 12 equal
+units). With bit 3 low the low-passed output is on the comparator's + input and the threshold on its -
+input, and bit 3 swaps them. The comparator decides on each rising edge of the buffered reference, holds
+its decision until the next one, and gives ``duty_cmp`` high when its + input was above its - input. With
+``bias_en`` low the monitor draws no current.
+
+- The logic sets ``duty_sel`` on a rising edge of ``ref_clk``, the comparator samples on the next edge
+  and the logic reads ``duty_cmp`` on the one after, so a decision arrives two cycles after its
+  selection. A decision is beyond the threshold when ``duty_cmp ^ duty_sel[3] ^ duty_sel[2]`` is 1.
+- The monitor visits eight slots in order: output 0 high, output 0 low, output 1 high and so on to
+  output 3 low. Each slot waits 8 cycles after its output and threshold change, then takes 64 decisions
+  with ``duty_sel[3]`` toggling every cycle (32 swapped). A slot trips when at least 48 of them say
+  beyond.
+- A pass of the eight slots takes 576 cycles, so a 5% error is flagged within 1,024 reference cycles.
+- ``duty_alarm`` rises at the end of a tripping slot. It falls at the end of the first whole pass in
+  which no slot trips, or when ``locked`` falls. While ``locked`` is low ``duty_sel`` is 0, the counts
+  are cleared and ``duty_alarm`` is low.
+
+Each trip point is the worst of the four outputs, the one furthest from 2%. The figures will come from
+the CI run.
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
+
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   "Trip point of the high threshold, above 50% (%)", pending, pending, pending, 1 to 3, schematic, ``duty``, CI
+   "Trip point of the low threshold, below 50% (%)", pending, pending, pending, 1 to 3, schematic, ``duty``, CI
+   "Trip point of the high threshold under mismatch, 3 sigma of 20 samples (%)", , pending, , 1 to 3 at tt, schematic, ``duty``, CI
+   "Trip point of the low threshold under mismatch, 3 sigma of 20 samples (%)", , pending, , 1 to 3 at tt, schematic, ``duty``, CI
+   Comparator offset (mV), pending, pending, pending, , schematic, ``duty``, CI
+   Power of the monitor (mW), , pending, , at most 0.3 at tt, schematic, ``duty``, CI
 
 Logic
 -----
 
-The logic bench has no analog corner, so its figures stand in the Typ column.
+The logic bench has no analog corner, so its figures stand in the Typ column (design notes, Logic).
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Failed bench cases
-     -
-     - 0
-     -
-     - 0
-     - logic bench
-     - ``logic``
-     - CI
-   * - Outputs unknown after reset
-     -
-     - 0
-     -
-     - 0
-     - logic bench
-     - ``logic``
-     - CI
-   * - Cycles from a 0.5% frequency error to the alarm
-     -
-     - 560
-     -
-     - at most 1024
-     - logic bench
-     - ``logic``
-     - CI
-   * - Calibration failure reported
-     -
-     - 1
-     -
-     - at least 1
-     - logic bench
-     - ``logic``
-     - CI
-   * - Cycles from the release to ``locked`` in a normal start
-     -
-     - 768
-     -
-     -
-     - logic bench
-     - ``logic``
-     - CI
-
-The bench has 21 cases. Among them, ``alarm_two_counts`` holds the frequency exactly two counts off
-(0.195%) with ±20 ps of edge jitter for 10,000 reference cycles and fails on any toggle of
-``freq_alarm`` after it first rises. Seven cases hold the gain measurement: a nominal part (code 30), a
-part for code 0 and one that saturates there, one that saturates at code 63, one past each end
-(``cal_fail`` with vi held), a manual code with the measurement skipped, and a re-search after loss of
-lock that measures again. The search with the gain measurement takes 36,520 reference cycles (365 us)
-from its start to the release.
-
-Loop settling and lock detection are two different figures. The loop settles in 1.28 to 2.67 us (model),
-and ``locked`` rises 768 reference cycles (7.7 us) after the release at each corner's band table because
-lock is qualified over 768 cycles.
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   Failed bench cases, , 0, , 0, logic bench, ``logic``, CI
+   Outputs unknown after reset, , 0, , 0, logic bench, ``logic``, CI
+   Cycles from a 0.5% frequency error to the alarm, , 560, , at most 1024, logic bench, ``logic``, CI
+   Calibration failure reported, , 1, , at least 1, logic bench, ``logic``, CI
+   Cycles from the release to ``locked`` in a normal start, , 768, , , logic bench, ``logic``, CI
 
 Logic flow
 ----------
 
-``flow/run.py`` runs the stock OpenROAD flow on ``rtl/`` for sky130hd from a clean build folder, with
-Yosys reading the sources through ``read_slang``. ``ref_clk`` is timed at 100 MHz and ``fb_clk`` as a
-clock of its own, asynchronous to it, whose Gray count reaches the ``ref_clk`` domain only through the
-two-flop synchronisers. The flow repairs and times the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C
-Liberty, the nearest views to the slow and fast corners, with a 5% derate on both. The figures are read
-from the flow's own reports. The logic's power comes from the flow's final power report at each Liberty
-corner, with OpenSTA's default switching activity and not with the logic's own, so it is an estimate.
+The stock OpenROAD flow for sky130hd times the logic at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C
+Liberty, the nearest views to the slow and fast corners, with a 5% derate on both. The power uses
+OpenSTA's default switching activity and not the logic's own, so it is an estimate.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Setup slack, worst of slow and fast, derated (ns)
-     - 0.326 (slow)
-     -
-     - 3.636 (fast)
-     - at least 0
-     - flow
-     - ``flow``
-     - CI
-   * - Hold slack, worst of slow and fast, derated (ns)
-     - 0.107 (fast)
-     -
-     - 0.295 (slow)
-     - at least 0
-     - flow
-     - ``flow``
-     - CI
-   * - Detailed routing violations
-     -
-     - 0
-     -
-     - 0
-     - flow
-     - ``flow``
-     - CI
-   * - Standard cells
-     -
-     - 3,034
-     -
-     -
-     - flow
-     - ``flow``
-     - CI
-   * - Cell area (um²)
-     -
-     - 29,620
-     -
-     -
-     - flow
-     - ``flow``
-     - CI
-   * - Die area (um²)
-     -
-     - 68,410
-     -
-     -
-     - flow
-     - ``flow``
-     - CI
-   * - Power, default activity (mW)
-     - 3.71 (slow)
-     -
-     - 5.43 (fast)
-     -
-     - flow
-     - ``flow``
-     - CI
-
-Crossings
----------
-
-``make crossings`` runs each block's shortest bench once, outside CI, at five crossings of the
-specification's ranges: A ss, 1.71 V, -40 °C, high resistors and capacitors; B ff, 1.71 V, 125 °C, low
-ones; C ss, 1.71 V, 125 °C, low ones; D ff, 1.89 V, -40 °C, high ones; E ff, 1.71 V, 125 °C, high ones;
-with the coil's Q at 11, and 10 at E. Min and Max are over the crossings that gave a figure, with the
-crossing that gave each. The design notes give every crossing's figure.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Min
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Lowest frequency of the lowest band (GHz)
-     - 2.689 (E)
-     - 3.085 (C)
-     - at most 3.12
-     - schematic with extracted divider
-     - ``vco_range``
-     - crossings
-   * - Highest frequency of the highest band (GHz)
-     - 3.425 (E)
-     - 3.759 (C)
-     - at least 3.28
-     - schematic with extracted divider
-     - ``vco_range``
-     - crossings
-   * - Least overlap of adjacent bands (MHz)
-     - 74.8 (A)
-     - 171.9 (B)
-     - at least 0
-     - schematic with extracted divider
-     - ``vco_range``
-     - crossings
-   * - Largest gate-oxide voltage (V)
-     - 1.758 (A)
-     - 1.918 (D)
-     - at most 2.07
-     - schematic with extracted divider
-     - ``vco_range``
-     - crossings
-   * - Open-loop bandwidth, calibrated (MHz)
-     - 1.958 (C)
-     - 2.002 (D)
-     - 1.5 to 2.5
-     - model
-     - ``loop``
-     - crossings, calibrated
-   * - Open-loop bandwidth at the nominal code (MHz)
-     - 1.561 (A)
-     - 3.135 (D)
-     -
-     - model
-     - ``loop``
-     - crossings, calibrated
-   * - Phase margin (deg)
-     - 68.2 (B, D)
-     - 71.0 (C)
-     - at least 55
-     - model
-     - ``loop``
-     - crossings, calibrated
-   * - Lock after band search (us)
-     - 1.45 (B)
-     - 2.90 (E)
-     - at most 10
-     - model
-     - ``loop``
-     - crossings, calibrated
-   * - Integrated jitter, estimate (ps rms)
-     - 0.724 (D)
-     - 0.862 (E)
-     - at most 1.5 at tt
-     - model
-     - ``loop``
-     - crossings, calibrated (B to E)
-   * - Quadrature error without mismatch (deg)
-     - -0.289 (D)
-     - -0.228 (C)
-     - within ±3
-     - schematic with extracted divider
-     - ``quadrature``
-     - crossings
-   * - Pump mismatch (%)
-     - 0.099 (D)
-     - 0.519 (C)
-     -
-     - schematic
-     - ``pump_match``
-     - crossings
-
-The loop rows come from ``python3 benches/crossings.py --bench loop -j 5`` on 2026-12-23 (run "crossings,
-calibrated"), with the loop-gain calibration in, and every crossing holds 1.5 to 2.5 MHz. The other rows
-were run on the circuits and benches before the output buffers' replica bias, the four-spacing quadrature
-figure, the ISF of 20 kicks, the 8-cycle window of ``vco_range`` and the trimmed pump reference, and were
-not repeated.
-
-Two crossings are corners of sign-off for the loop-gain rows: ss_cold (ss, 1.71 V, -40 °C, high
-resistors and capacitors, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high ones, Q 10). The CI run gives, from
-the loop bench (model):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - ss_cold
-     - ff_hot
-     - Limit
-     - Status
-   * - Count difference of the gain measurement at code 32
-     - 80
-     - 165
-     -
-     -
-   * - ``cp_trim`` code
-     - 46
-     - 10
-     -
-     -
-   * - Open-loop bandwidth at the nominal code (MHz)
-     - 1.561
-     - 3.023
-     -
-     -
-   * - Open-loop bandwidth, calibrated (MHz)
-     - 1.997
-     - 1.986
-     - 1.5 to 2.5
-     - met
-   * - Phase margin (deg)
-     - 70.4
-     - 69.4
-     - at least 55
-     - met
-   * - Lock after band search (us)
-     - 2.00
-     - 2.90
-     - at most 10
-     - met
-   * - Bandwidth at the other end of the temperature range with the same code (MHz)
-     - 1.897 at 125 °C
-     - 2.026 at -40 °C
-     - 1.5 to 2.5
-     - met
-   * - Kvp at vcm (MHz/V)
-     - 88.8
-     - 139.3
-     -
-     -
-   * - Proportional pump current at the code (uA)
-     - 207.0
-     - 115.4
-     -
-     -
-
-Planted faults
---------------
-
-Each fault is a patch that sign-off applies to a copy of the project, and each must turn a passing item
-into a failing one. In the CI run all three of ``signoff/amrpll.toml`` did, in 832 s. The fourth circuit
-fault reruns ``loop_tran`` at three corners, so it is a make target outside CI.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Patch
-     - Slip
-     - Item it must fail
-     - Figure on the patched copy
-   * - ``bank_bits_reversed.patch``
-     - the bank's bit ports declared MSB first
-     - ``band_overlap``
-     - -112.6, -218.1 and -11.5 MHz at tt, slow and fast (CI run)
-   * - ``monitor_no_hysteresis.patch``
-     - the frequency alarm cleared without hysteresis
-     - ``logic_bench``
-     - two failed cases, ``alarm_no_chatter`` and ``alarm_two_counts`` (CI run)
-   * - ``filter_resistor_half.patch``
-     - the filter resistor drawn at half its length
-     - ``bandwidth``
-     - 1.220, 1.084 and 1.381 MHz at tt, slow and fast (CI run)
-   * - ``integral_path_cut.patch``
-     - the integral pump's output wired to an unconnected net in place of vi
-     - ``lock_offset``
-     - -418.5, -373.4 and -187.6 ps at tt, slow and fast (integral fault run, ``make
-       fault-integral-path``)
-   * - ``layout_tail_contact.patch`` (divider)
-     - a via2 left out on a latch tail
-     - LVS of ``signoff/cml_div2.toml``
-     - LVS mismatch (CI divider run)
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   "Setup slack, worst of slow and fast, derated (ns)", 0.326 (slow), , 3.636 (fast), at least 0, flow, ``flow``, CI
+   "Hold slack, worst of slow and fast, derated (ns)", 0.107 (fast), , 0.295 (slow), at least 0, flow, ``flow``, CI
+   Detailed routing violations, , 0, , 0, flow, ``flow``, CI
+   Standard cells, , "3,034", , , flow, ``flow``, CI
+   Cell area (um²), , "29,620", , , flow, ``flow``, CI
+   Die area (um²), , "68,410", , , flow, ``flow``, CI
+   "Power, default activity (mW)", 3.71 (slow), , 5.43 (fast), , flow, ``flow``, CI
 
 Divider layout
 --------------
 
-The divider is drawn by a klayout.db script, 33.2 by 56.4 um (1880.9 um²), with the master and slave
-latches mirrored about the centre line, each pair's fingers interleaved with dummies at the ends, the clock
-fed at the midpoint between the latches, and the four outputs leaving on met3 wires of one length with vss
-between I and Q. In the CI divider run it passed DRC (the kit's KLayout deck and Magic's full rules), LVS,
-the extraction and the planted layout fault.
+The divider is drawn by a klayout.db script, 33.2 by 56.4 um (1880.9 um²). In the CI divider run it
+passed DRC (the kit's KLayout deck and Magic's full rules), LVS, the extraction and the planted layout
+fault.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
+   :widths: 30 9 8 9 10 14 8 6
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-     - Bench
-     - Run
-   * - Extracted wiring capacitance (fF)
-     -
-     - 201.9
-     -
-     -
-     - extracted layout
-     - ``cml_div2.wiring_fF``
-     - CI divider
-   * - Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)
-     -
-     - -1.57, +1.32
-     -
-     - within ±3 at tt
-     - extracted layout
-     - ``quadrature``
-     - CI divider
-   * - Highest input frequency divided by 2 (GHz)
-     - 8.25 (slow)
-     -
-     -
-     -
-     - extracted layout
-     - ``quadrature``
-     - toggle sweep
-
-On the schematic without wire loads the divider toggles to 12.0 GHz at slow.
+   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
+   Extracted wiring capacitance (fF), , 201.9, , , extracted layout, ``cml_div2.wiring_fF``, CI divider
+   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-1.57, +1.32", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
+   Highest input frequency divided by 2 (GHz), 8.25 (slow), , , , extracted layout, ``quadrature``, toggle sweep
 
 .. figure:: cml_div2_layout.png
 

@@ -183,7 +183,10 @@ Noise
 -----
 
 The noise figures are estimates from simulated sensitivities and device noise (``benches/noise_sources.py``
-and ``model/noise.py``), never the jitter of a transient.
+and ``model/noise.py``), never the jitter of a transient. ngspice runs are noiseless in transient, so no
+transient's jitter is reported as random jitter. The oscillator's impulse sensitivity function comes from
+20 charge kicks in one transient and its sources from ``.noise`` at 16 bias points of its cycle. The
+pumps' ``.noise`` is weighted by their on-time at lock.
 
 - **Flicker up-conversion cancelled to zero.** The cycle average of h(x) times the noise magnitude came out
   exactly zero for the symmetric core, because the tail current's contribution flips sign each half cycle
@@ -221,6 +224,13 @@ Logic
   zero-length time when a feedback edge fell on the period's end, and wrote the control register while the
   reset synchroniser still held the registers in reset, so re-search was never enabled. Each was fixed in
   the bench.
+- **Cases of the bench.** The bench had 21 cases in the CI run. Among them, ``alarm_two_counts`` holds
+  the frequency exactly two counts off (0.195%) with ±20 ps of edge jitter for 10,000 reference cycles
+  and fails on any toggle of ``freq_alarm`` after it first rises. Seven cases hold the gain measurement
+  (Loop-gain calibration below).
+- **Settling is not lock.** The loop settles in 1.28 to 2.67 us (model), and ``locked`` rises 768
+  reference cycles (7.7 us) after the release at each corner's band table, because lock is qualified
+  over 768 cycles.
 - **Cases against altered copies.** Single-change copies of the RTL, run once outside CI, each failed their
   case: the monitor left running during the search (S1) searched four more times, a count not cleared at
   ±2 (S2) never relocked in 5,000 cycles, an alarm without hysteresis (R9) set 28 times, and one output
@@ -355,12 +365,14 @@ code is printed beside it, scaled from the pumps at the code by the trim law. At
 the same band with the same code (``bandwidth_drift_mhz``).
 
 .. list-table:: Calibration at each corner (``loop``, model on schematic blocks with the extracted
-   divider, ``signoff sim`` on 2026-12-23 with the grouped trim devices)
+   divider, CI run)
    :header-rows: 1
 
    * - Corner
      - Difference
      - Code
+     - Kvp (MHz/V)
+     - Pump current (uA)
      - Bandwidth at code 30 (MHz)
      - Bandwidth (MHz)
      - Phase margin (°)
@@ -369,6 +381,8 @@ the same band with the same code (``bandwidth_drift_mhz``).
    * - tt
      - 105
      - 29
+     - 103.0
+     - 195.7
      - 2.090
      - 2.054
      - 69.9
@@ -377,6 +391,8 @@ the same band with the same code (``bandwidth_drift_mhz``).
    * - slow
      - 84
      - 43
+     - 75.9
+     - 219.9
      - 1.603
      - 1.968
      - 70.4
@@ -385,7 +401,9 @@ the same band with the same code (``bandwidth_drift_mhz``).
    * - fast
      - 133
      - 18
-     - 2.609
+     - 128.5
+     - 180.9
+     - 2.617
      - 2.067
      - 68.4
      - 1.27
@@ -393,6 +411,8 @@ the same band with the same code (``bandwidth_drift_mhz``).
    * - ss_cold
      - 80
      - 46
+     - 88.8
+     - 207.0
      - 1.561
      - 1.997
      - 70.4
@@ -401,11 +421,18 @@ the same band with the same code (``bandwidth_drift_mhz``).
    * - ff_hot
      - 165
      - 10
+     - 139.3
+     - 115.4
      - 3.023
      - 1.986
      - 69.4
      - 2.90
      - 2.026 at -40 °C
+
+The single-bench runs before CI (``signoff sim`` on 2026-12-23 with the grouped trim devices) gave the
+same differences, codes, bandwidths, margins and lock times, except 2.609 MHz at code 30 at fast. The bias
+cell takes 0.34 mW more at tt than before the calibration, 0.08 mW for the trimmed pump reference and
+0.26 mW for the low-noise vcm buffer (``power``, CI run).
 
 Failures met while building it:
 
@@ -499,6 +526,10 @@ from simulated sensitivities and device noise.
      - 0.394
    * - total
      - 0.782
+
+The jitter row is judged at tt, and CI runs the estimate there alone. Single runs on 2026-12-23
+(``signoff sim``, model) gave 0.813 ps at slow and 0.693 ps at fast, with 0.548 and 0.291 ps of it from
+the divider chain and PFD and 0.042 and 0.041 ps from vcm.
 
 Closed loop on transistors and the model
 ----------------------------------------
@@ -758,7 +789,7 @@ top level to a net that nothing else connects, in place of vi. Once the hold gat
 filter capacitor and only the proportional path pulls the oscillator onto the reference. It reruns
 ``loop_tran`` at three corners, so it is a make target outside CI (``make fault-integral-path``), which
 copies the tree, applies the patch, draws the divider, runs ``signoff sim`` at tt, slow and fast and
-prints sign-off's table. Its run (28 minutes on 3 cores) gave:
+prints sign-off's table. Its run on 2026-12-22 (28 minutes on 3 cores) gave:
 
 .. list-table::
    :header-rows: 1
@@ -883,11 +914,14 @@ of four spacings with its sign flips between samples, so its sigma is about twic
 0.45°. Both the divider and the buffers' first inverters must then shrink by about three in sigma, about
 ten times the gate area with the tails, loads and coupling capacitors to match, or each output needs a
 duty-cycle correction, which removes the inverters' offsets but not the skew. Neither fits the drawn cell
-and the buffers as they are, and the rows stay open with attempt 4's figures.
+and the buffers as they are, and the rows stay open with attempt 4's figures. In the CI run the spacings'
+sigma is 0.9 to 1.5° at the outputs, and the worst of the four, whose sign flips from sample to sample,
+has about one and a half times that.
 
 The drawn divider's own configuration judges the divider at its own outputs, loaded by the buffers, with
 the same four spacings (``quadrature_error.py --divider``). On the present cell it gives -2.42 and +2.24°
-(mean less and plus 3 sigma, 20 samples at tt, extracted layout, run ``divq_tt20``), with the outputs'
+(mean less and plus 3 sigma, 20 samples at tt, extracted layout, run ``divq_tt20``), and -2.45 and +2.26°
+in the CI divider run, with the outputs'
 figure printed beside it as ``outputs_error_deg``. ``divider_chain`` still divides to 100 MHz and
 ``vco_range`` is unchanged at tt, because the divider itself was not changed.
 
@@ -1303,6 +1337,10 @@ Every crossing now holds 1.5 to 2.5 MHz, and nothing failed:
 
 At C the pump mismatch at its code (41) is 0.955%, the largest of the five and just inside the plan's 1%.
 
+The figures of the earlier crossing table other than the loop's were run on the circuits and benches
+before the output buffers' replica bias, the four-spacing quadrature figure, the ISF of 20 kicks, the
+8-cycle window of ``vco_range`` and the trimmed pump reference, and were not repeated.
+
 The clean-clone run after the loop-gain calibration (2026-12-23, empty HOME, 8 cores, the CI run of the
 datasheet) passed with exit 0 in 3,085 s of wall time and took 266.7 user and 2.4 system CPU minutes,
 past the 200. The clean-clone run an hour before it, on the tree before ``loop_tran`` got 40 minutes and
@@ -1431,6 +1469,10 @@ Back within the budget
   voltage from 1.8748 to 1.8741 V (run ``vr_tt``, 180 CPU seconds against 319 in the CI run). The lock
   band that it prints now equals the loop benches' at slow and fast (6 and 8), where it was one band
   higher, and its lock point's vi and Kvi moved with it (0.850 to 0.912 V and 167 to 157 MHz/V at tt).
+  At tt it still keeps band 8 in the CI run, where the loop keeps band 7, which sits 0.3% above 3.2 GHz
+  at vmid. The two benches run at the same step, but ``vco_range`` loads the buffers with 20 fF each and
+  the loop benches with the IP's loads. The loop bench measures its own curves, so the loop and its
+  model agree.
 - **ISF at 100 steps a cycle** in place of 200. The noise bench at tt gave an ISF rms of 0.4854 against
   0.4857 and phase noise at 1 MHz of -101.30 against -101.27 dBc/Hz, in 187 against 278 CPU seconds
   (runs ``noise100`` and ``noise200``). The CI run's oscillator jitter at tt moved from 0.4486 to 0.4478 ps.
@@ -1595,21 +1637,24 @@ Open problems
 Logic flow
 ----------
 
-``flow/run.py`` runs the stock OpenROAD flow on ``rtl/`` for sky130hd, with Yosys reading the sources
-through ``read_slang``, at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty (the nearest views to
-the slow and fast corners) and a 5% derate on both. The first routed run of the earlier RTL missed setup
-by -5.29 ns at slow, because one reference cycle held the Gray decode, the edge count, the window update,
-an absolute value and the compare (hold +0.115 ns, no route violation, 2,729 cells, 28 minutes). The fix
-registers ``fb_edges`` in the edge sampler (one cycle of latency, the logic bench's 13 cases unchanged) and
-compares the window with limits taken from the threshold, against a window base registered a cycle early.
-On that RTL the flow gave +0.385 ns of setup slack (slow), +0.108 ns of hold (fast), no route violation,
-2,223 cells and 22,741 um² in 21 minutes, run by hand from a copy. Through ``signoff sim signoff/amrpll.toml
-flow`` (run ``flow``, a clean build folder, three ngspice runs beside it) it gave the same figures: setup
-+0.3847 ns at slow and +3.635 ns at fast, hold +0.2869 ns at slow and +0.1078 ns at fast, no route
-violation, 2,223 cells, 22,740 um² of cells on a 52,980 um² die, in 596 s. The power in the flow's report
-is 3.36 mW at slow and 4.90 mW at fast with OpenSTA's default switching activity, which the datasheet
-gives as an estimate. The whole CI run of the last session, with this bench in it, took 4,539 s and
-failed because ``loop`` passed its 15 minutes at tt (run time notes).
+``flow/run.py`` runs the stock OpenROAD flow on ``rtl/`` for sky130hd from a clean build folder, with Yosys
+reading the sources through ``read_slang``. ``ref_clk`` is timed at 100 MHz and ``fb_clk`` as a clock of
+its own, asynchronous to it, whose Gray count reaches the ``ref_clk`` domain only through the two-flop
+synchronisers. The flow repairs and times the design at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C
+Liberty (the nearest views to the slow and fast corners) and a 5% derate on both, and the figures are read
+from the flow's own reports. The first routed run of the earlier RTL missed setup by -5.29 ns at slow,
+because one reference cycle held the Gray decode, the edge count, the window update, an absolute value and
+the compare (hold +0.115 ns, no route violation, 2,729 cells, 28 minutes). The fix registers ``fb_edges``
+in the edge sampler (one cycle of latency, the logic bench's 13 cases unchanged) and compares the window
+with limits taken from the threshold, against a window base registered a cycle early. On that RTL the flow
+gave +0.385 ns of setup slack (slow), +0.108 ns of hold (fast), no route violation, 2,223 cells and 22,741
+um² in 21 minutes, run by hand from a copy. Through ``signoff sim signoff/amrpll.toml flow`` (run ``flow``,
+a clean build folder, three ngspice runs beside it) it gave the same figures: setup +0.3847 ns at slow and
++3.635 ns at fast, hold +0.2869 ns at slow and +0.1078 ns at fast, no route violation, 2,223 cells, 22,740
+um² of cells on a 52,980 um² die, in 596 s. The power in the flow's report is 3.36 mW at slow and 4.90 mW
+at fast with OpenSTA's default switching activity, which the datasheet gives as an estimate. The whole CI
+run of the last session, with this bench in it, took 4,539 s and failed because ``loop`` passed its 15
+minutes at tt (run time notes).
 
 Planted faults
 --------------
@@ -1673,6 +1718,14 @@ of a running loop. The wrapper prints a line each reference cycle, from which th
 ``lock_count`` (the lock detector's running count at the end), ``freq_alarm_high``, the band the logic
 drove, the times of the release and of ``cp_en``, and how far the PFD's reset release lies from the
 enable edge and from the feedback edge before it.
+
+The sequencer releases ``vi_hold`` on one reference edge and raises ``cp_en`` on the next, and the first
+counted reference edge comes 1.1 ns ahead of its feedback edge. The run lasts 1.47 us, and the model is
+started from the same state. In the CI run every corner kept 100 MHz, and the band that the logic drove
+was the preset one at each corner (7, 6 and 8). A separate run of ``loop_tran`` at tt, slow and fast with
+the logic in the loop (``signoff sim ... loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22) gave the
+same lock count, alarm and reset-release figures. On a locked loop the lock detector's count stays within
+±1, since ``locked`` itself needs 768 cycles.
 
 Failures met on the way, each with its fix:
 

@@ -63,6 +63,17 @@ The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which e
 
 The datasheet in `doc/` gives every figure as min, typ and max over the corners, with the ports, the registers, the tuning curves, the lock transient, the phase noise by source and the divider's layout. `signoff/pending`, which CI prints, lists every row not met and every part not built, with its reason.
 
+## Views
+
+| View | Where | Notes |
+|---|---|---|
+| Transistor netlists | `circuits/` | one hand-written SPICE subcircuit a block and the analog top level `pll.spice`, with the drawn divider's layout script `layout/cml_div2.py` (`make layout` writes its GDS) |
+| RTL | `rtl/` | the logic `amrpll_logic` in SystemVerilog, with its own notes |
+| Behavioural model | `model/amrpll_behavioural.sv` | module `amrpll` in SystemVerilog with the IP's ports, registers and start-up timing, for the chip team's own simulations. `make behavioural-view` checks it against the RTL in Icarus |
+| Loop model | `model/` | the sampled loop model, the noise sum, the phase-error measurement and the trim table's generator |
+| Documents | `doc/` | the datasheet, the design notes and the design review table |
+| Sign-off configurations | `signoff/` | `amrpll.toml` for the IP and `cml_div2.toml` for the drawn divider, with their locked limits and the pending list |
+
 ## Running it
 
 On a fresh machine with the tools below, these two commands install the Python packages and then run the unit tests and the sign-off:
