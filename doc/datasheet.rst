@@ -311,8 +311,8 @@ Noise and spurs
    Reference spur at 1.6 GHz (dBc), -66.5 (tt), -66.5, -64.8 (fast), , schematic, ``pump``, pump sweep
 
 The jitter is an estimate from simulated sensitivities and device noise (design notes, Noise), and it is
-judged at tt. The pump bench judges the spur at slow alone. The CI run gives -59.55 dBc at slow, the
-pump sweep's -59.5 dBc.
+judged at tt. The pump bench judges the spur at slow alone. The CI run gives -60.26 dBc at slow, and
+the pump sweep, an earlier run (Runs), gave -59.5 dBc.
 
 .. figure:: phase_noise_tt.png
 
@@ -334,8 +334,8 @@ Charge pumps
    "Switching charge a cycle, integral pump (fC)", 0.10 (slow), 0.19, 0.31 (fast), , schematic, ``pump``, pump sweep
    "Leakage into vi, pumps idle (nA)", 0.000 (fast), 0.001, 0.053 (slow), , schematic, ``pump``, pump sweep
 
-The proportional pump's switching charge at fast is 0.38 fC. The CI run gives the same 0.58% mismatch
-and 795 ps reset pulse at slow.
+The proportional pump's switching charge at fast is 0.38 fC. The pump sweep is an earlier run (Runs). The CI
+run, at the nominal code 30, gives 0.43% mismatch and a 794 ps reset pulse at slow.
 
 Quadrature
 ----------
@@ -520,7 +520,7 @@ fault.
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
    Extracted wiring capacitance (fF), , 201.9, , , extracted layout, ``cml_div2.wiring_fF``, CI divider
-   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-1.57, +1.32", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
+   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-2.45, +2.26", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
    Highest input frequency divided by 2 (GHz), 8.25 (slow), , , , extracted layout, ``quadrature``, toggle sweep
 
 .. figure:: cml_div2_layout.png

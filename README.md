@@ -59,7 +59,7 @@ The quadrature error is the worst of the four quarter-period spacings of `out_i_
 
 In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.42, 0.32 and 0.26% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps, missing the row at every corner. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,034 cells in 29,620 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length no longer fails the bandwidth row, because the calibration measures the gain through that resistor and trims it back (it raises `cal_fail` at slow), so it stands in `signoff/pending` as a listed miss.
 
-The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (201.9 fF of wiring), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -2.42 and +2.24° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
+The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (201.9 fF of wiring), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -2.45 and +2.26° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
 
 The datasheet in `doc/` gives every figure as min, typ and max over the corners, with the ports, the registers, the tuning curves, the lock transient, the phase noise by source and the divider's layout. `signoff/pending`, which CI prints, lists every row not met and every part not built, with its reason.
 
