@@ -3,7 +3,7 @@ CONFIG := signoff/amrpll.toml
 BENCH ?= loop_tran
 CORNER ?= tt
 
-.PHONY: ci test layout signoff pending sim behavioural plots loop-fine
+.PHONY: ci test layout signoff pending sim behavioural behavioural-view plots loop-fine
 
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/cml_div2.gds
@@ -37,6 +37,10 @@ behavioural:
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../benches/behavioural_loop.sp > behavioural_loop.log
 	python3 model/phase_error.py build/behavioural/behavioural_loop.txt 1.0 10e-9
+
+# The behavioural view of the IP against the RTL in Icarus, with the testbench's log
+behavioural-view:
+	python3 -m pytest -q -rP tests/test_behavioural_model.py
 
 RUN := build/signoff/amrpll/spec
 
