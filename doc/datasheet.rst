@@ -162,12 +162,12 @@ that the PFD starts from reset. ``cal_done`` rises at the end of the measurement
    :widths: 46 12 24 18
 
    Step, State code, Reference cycles, Time
+   Reset synchroniser and off state, 0, 3,
    Bias starting, 1, 64,
    Oscillator starting, 2, 64,
-   "Band search, vi held", 3, "4 × 272 + 2 × 1,040",  about 32 us
-   "Gain measurement, vi held, to the release", 7, "33,346",
-   Search and measurement together, "3, 7", "36,520", 365 us
-   Release of vi after reset, 4, , about 367 us
+   "Band search, vi held", 3, "3 + 4 × 273 + 2 × 1,041 = 3,177", 31.8 us
+   "Gain measurement, vi held, to the release", 7, "33,346", 333.5 us
+   Release of vi after ``rst_n`` rises, 4, "36,654", 366.5 us
    ``cp_en`` after the release, 4, 1,
    ``locked`` after the release, 5, 768, 7.7 us
 

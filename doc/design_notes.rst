@@ -345,7 +345,7 @@ bit, and only a difference more than 20% past the trim's reach raises ``cal_fail
   before counting, because the step of ``cp_trim`` to the measuring code moves the pump reference, which
   settles more slowly than vp. The table search takes 63 cycles with one comparator. The sequencer's
   state 7 holds vi during the measurement. From the end of the search to the release is 33,346 cycles,
-  and the search with the measurement takes 36,520 cycles (365 us). Registers 0x8 to 0xB hold the
+  and the search with the measurement takes 36,523 cycles (365.2 us). Registers 0x8 to 0xB hold the
   difference, the code with its saturation bits, and a manual code with a skip bit. The flow closes with
   3,034 cells, +0.326 ns of setup slack at slow and +0.107 ns of hold at fast (``flow``, run before CI).
 - **Logic bench.** Seven cases around the model: a nominal part, a part for code 0 and one saturating
