@@ -22,8 +22,12 @@ CASE_NAMES = [
     "normal_start_tt", "normal_start_slow", "normal_start_fast", "cal_impossible", "target_between_bands",
     "pumps_disabled", "vi_at_rail", "cycle_slip", "alarm_no_chatter", "alarm_two_counts", "band_off_research",
     "reference_pause", "monitor_onsets", "manual_band", "trim_nominal", "trim_code_0", "trim_code_63",
-    "trim_beyond_0", "trim_beyond_63", "trim_manual", "trim_research",
+    "trim_beyond_0", "trim_beyond_63", "trim_manual", "trim_research", "duty_i_p_high", "duty_i_p_low",
+    "duty_i_n_high", "duty_i_n_low", "duty_q_p_high", "duty_q_p_low", "duty_q_n_high", "duty_q_n_low",
+    "duty_pair_same", "duty_offset_no_trip", "duty_lock_loss",
 ]
+DUTY_TRIPS = ["duty_i_p_high", "duty_i_p_low", "duty_i_n_high", "duty_i_n_low", "duty_q_p_high", "duty_q_p_low",
+              "duty_q_n_high", "duty_q_n_low", "duty_pair_same"]
 NEVER = 99999
 FIGURE = re.compile(r"^reset_unknown_outputs = (\d+)$", re.M)
 
@@ -110,6 +114,7 @@ def figures(cases, unknown):
         "monitor_flag_cycles": min(cases["monitor_onsets"]["monitor_flag_cycles"], NEVER),
         "cal_fail_detected": cases["cal_impossible"]["cal_fail_detected"],
         "lock_detect_cycles": min(max(lock_cycles), NEVER),
+        "duty_flag_cycles": min(max(cases[name]["duty_flag_cycles"] for name in DUTY_TRIPS), NEVER),
     }
 
 

@@ -30,7 +30,8 @@ module loop_logic #(
         .reg_addr(4'h0), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(),
         .locked(locked), .cal_done(), .cal_fail(), .freq_alarm(freq_alarm),
         .band(band), .bias_en(), .vco_en(), .vi_hold(vi_hold), .cp_en(cp_en),
-        .cp_trim(cp_trim), .kv_step()
+        .cp_trim(cp_trim), .kv_step(),
+        .duty_sel(), .duty_cmp(1'b0), .duty_alarm()
     );
 
     // d_cosim starts every output at 0 through the operating point, where vi must be held. vi_hold

@@ -17,7 +17,10 @@ module amrpll_logic (
     output logic       vi_hold,
     output logic       cp_en,
     output logic [5:0] cp_trim,
-    output logic [1:0] kv_step
+    output logic [1:0] kv_step,
+    output logic [3:0] duty_sel,
+    input  logic       duty_cmp,
+    output logic       duty_alarm
 );
 
     logic        rst_n_ref;
@@ -52,6 +55,8 @@ module amrpll_logic (
     logic        lock_lost;
     logic [11:0] window;
     logic [2:0]  state_code;
+    logic [1:0]  duty_output;
+    logic        duty_high;
 
     // RESETS
     amrpll_reset_sync reset_ref (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(rst_n_ref));
@@ -119,6 +124,12 @@ module amrpll_logic (
         .threshold(threshold), .alarm(freq_alarm), .window(window)
     );
 
+    // DUTY CYCLE
+    amrpll_duty_monitor duty_monitor (
+        .clk(ref_clk), .rst_n(rst_n_ref), .active(locked), .duty_cmp(duty_cmp),
+        .duty_sel(duty_sel), .alarm(duty_alarm), .trip_output(duty_output), .trip_high(duty_high)
+    );
+
     // REGISTERS
     amrpll_registers registers (
         .clk(ref_clk), .rst_n(rst_n_ref),
@@ -127,6 +138,7 @@ module amrpll_logic (
         .state_code(state_code), .window(window), .kept_band(kept_band),
         .cal_error(cal_error), .cal_error_fast(cal_error_fast), .difference(difference),
         .cp_trim(cp_trim), .saturated_low(saturated_low), .saturated_high(saturated_high),
+        .duty_alarm(duty_alarm), .duty_output(duty_output), .duty_high(duty_high),
         .research_enable(research_enable), .manual_enable(manual_enable), .restart(restart),
         .manual_band(manual_band), .threshold(threshold), .fail_limit(fail_limit),
         .trim_skip(trim_skip), .manual_code(manual_code)

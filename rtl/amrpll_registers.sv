@@ -21,6 +21,9 @@ module amrpll_registers (
     input  logic [5:0]  cp_trim,
     input  logic        saturated_low,
     input  logic        saturated_high,
+    input  logic        duty_alarm,
+    input  logic [1:0]  duty_output,
+    input  logic        duty_high,
 
     // Control out
     output logic        research_enable,
@@ -46,6 +49,7 @@ module amrpll_registers (
     localparam logic [3:0] GAIN_HIGH    = 4'h9;
     localparam logic [3:0] TRIM         = 4'hA;
     localparam logic [3:0] TRIM_CONTROL = 4'hB;
+    localparam logic [3:0] DUTY_STATUS  = 4'hC;
 
     localparam logic [7:0] THRESHOLD_DEFAULT = 8'd3;
 
@@ -58,10 +62,13 @@ module amrpll_registers (
     logic        alarm_sticky;
     logic [12:0] excess;
     logic [7:0]  monitor_count;
-    logic sticky_clear;
+    logic        sticky_clear;
+    logic        duty_sticky;
+    logic        duty_sticky_clear;
     logic [6:0]  difference_high;      // taken with each read of the low byte
 
-    assign sticky_clear = reg_we && reg_addr == STATUS && reg_wdata[4];
+    assign sticky_clear      = reg_we && reg_addr == STATUS && reg_wdata[4];
+    assign duty_sticky_clear = reg_we && reg_addr == DUTY_STATUS && reg_wdata[7];
 
     // The window is read as its excess over 1,024 in one signed byte, so that no
     // read can straddle a bin update
@@ -79,11 +86,13 @@ module amrpll_registers (
             threshold       <= THRESHOLD_DEFAULT;
             fail_limit      <= FAIL_LIMIT_DEFAULT;
             alarm_sticky    <= 1'b0;
+            duty_sticky     <= 1'b0;
             trim_skip       <= 1'b0;
             manual_code     <= MANUAL_CODE_DEFAULT;
         end else begin
             restart      <= 1'b0;
             alarm_sticky <= freq_alarm || (alarm_sticky && !sticky_clear);
+            duty_sticky  <= duty_alarm || (duty_sticky && !duty_sticky_clear);
 
             if (reg_we) begin
                 case (reg_addr)
@@ -128,6 +137,7 @@ module amrpll_registers (
                 GAIN_HIGH:    reg_rdata <= {difference_high[6], difference_high};
                 TRIM:         reg_rdata <= {saturated_high, saturated_low, cp_trim};
                 TRIM_CONTROL: reg_rdata <= {1'b0, trim_skip, manual_code};
+                DUTY_STATUS:  reg_rdata <= {duty_sticky, 2'b0, locked, duty_alarm, duty_high, duty_output};
                 default:      reg_rdata <= '0;
             endcase
         end

@@ -11,8 +11,9 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "benches" / "logic"), str(ROOT
 import logic  # noqa: E402
 import plant  # noqa: E402
 import trim_table  # noqa: E402
-from loop_cases import (SETTLE, Bench, Sample, expected_difference, falls, leg_spans, measured_once,  # noqa: E402
-                        part_gain, rises, toggles_after_set, window_counts)
+from loop_cases import (PASS_CYCLES, SETTLE, Bench, Sample, duty_schedule_errors, duty_selection,  # noqa: E402
+                        expected_difference, falls, leg_spans, measured_once, next_pass, part_gain, rises,
+                        toggles_after_set, window_counts)
 
 
 
@@ -22,6 +23,9 @@ def cases(**overrides):
         base[f"normal_start_{corner}"]["lock_cycles"] = cycles
     base["monitor_onsets"]["monitor_flag_cycles"] = 560
     base["cal_impossible"]["cal_fail_detected"] = 1
+    for name in logic.DUTY_TRIPS:
+        base[name]["duty_flag_cycles"] = 192
+    base["duty_q_n_low"]["duty_flag_cycles"] = 624
     for name, values in overrides.items():
         base[name].update(values)
     return base
@@ -38,7 +42,25 @@ def trace(values, field="locked"):
 def test_figures_of_a_clean_run():
     figures = logic.figures(cases(), 0)
     assert figures == {"failures": 0, "reset_unknown_outputs": 0, "monitor_flag_cycles": 560,
-                       "cal_fail_detected": 1, "lock_detect_cycles": 768}
+                       "cal_fail_detected": 1, "lock_detect_cycles": 768, "duty_flag_cycles": 624}
+
+
+@pytest.mark.parametrize("first, last", [(700, 624), (624, 700)])
+def test_duty_flag_takes_the_slowest_case(first, last):
+    figures = logic.figures(cases(duty_i_p_high={"duty_flag_cycles": first},
+                                  duty_pair_same={"duty_flag_cycles": last}), 0)
+    assert figures["duty_flag_cycles"] == 700
+
+
+def test_a_duty_flag_that_never_came_is_large():
+    figures = logic.figures(cases(duty_q_p_low={"duty_flag_cycles": math.inf}), 0)
+    assert figures["duty_flag_cycles"] == logic.NEVER
+
+
+def test_the_no_trip_case_gives_no_flag_time():
+    assert "duty_offset_no_trip" in logic.CASE_NAMES
+    assert "duty_offset_no_trip" not in logic.DUTY_TRIPS
+    assert len(logic.DUTY_TRIPS) == 9
 
 
 def test_failures_count_every_failed_case():
@@ -101,6 +123,56 @@ def test_toggles_read_only_their_own_field():
 def test_toggles_of_an_unknown_field_fail():
     with pytest.raises(AttributeError):
         toggles_after_set(trace([0, 1]), "alarm")
+
+
+# DUTY-CYCLE SCHEDULE
+
+def duty_trace(lock, cycles, selection=duty_selection):
+    base = {"cal_done": 1, "cal_fail": 0, "freq_alarm": 0, "band": 7, "vco_en": 1, "vi_hold": 0, "cp_en": 1,
+            "cp_trim": 30, "kv_step": 0}
+    samples = [Sample(locked=0, **base) for _ in range(lock)]
+    return samples + [Sample(locked=1, duty_sel=selection(cycle), **base) for cycle in range(cycles)]
+
+
+def test_duty_selection_visits_the_slots_in_order():
+    # Output 0 high, output 0 low, output 1 high, ... output 3 low, with the swap on odd phases
+    firsts = [duty_selection(slot * 72) for slot in range(8)]
+    assert firsts == [0b0000, 0b0100, 0b0001, 0b0101, 0b0010, 0b0110, 0b0011, 0b0111]
+    assert duty_selection(7) == 0b1000
+    assert duty_selection(PASS_CYCLES) == 0
+
+
+def test_the_interface_schedule_has_no_error():
+    assert duty_schedule_errors(duty_trace(5, 2 * PASS_CYCLES), 5) == []
+
+
+def test_thresholds_in_the_wrong_order_are_found():
+    errors = duty_schedule_errors(duty_trace(5, PASS_CYCLES, lambda cycle: duty_selection(cycle) ^ 0b0100), 5)
+    assert len(errors) == PASS_CYCLES
+
+
+def test_a_swap_that_stops_toggling_is_found():
+    errors = duty_schedule_errors(duty_trace(5, PASS_CYCLES, lambda cycle: duty_selection(cycle) & 0b0111), 5)
+    assert len(errors) == 8 * 63
+
+
+def test_a_selection_before_lock_is_found():
+    samples = duty_trace(5, 10)
+    samples[2].duty_sel = 0b0100
+    assert duty_schedule_errors(samples, 5) == [2]
+
+
+def test_an_alarm_before_lock_is_found_from_the_start_given():
+    samples = duty_trace(5, 10)
+    samples[1].duty_alarm = 1
+    samples[3].duty_alarm = 1
+    assert duty_schedule_errors(samples, 5) == [1, 3]
+    assert duty_schedule_errors(samples, 5, start=2) == [3]
+
+
+@pytest.mark.parametrize("cycle, start", [(100, 100), (101, 676), (675, 676), (676, 676)])
+def test_next_pass_starts_on_the_grid_of_the_lock(cycle, start):
+    assert next_pass(100, cycle) == start
 
 
 # EDGE PLACEMENT

@@ -104,3 +104,63 @@ def test_held_loop_with_the_leg_settles_vp_where_held_vp_says():
         loop.cycle(hold=True, pumps=False)
     assert loop.vp == pytest.approx(plant.held_vp(oscillator, 32, 0b01), abs=1e-6)
     assert loop.vi == oscillator.vmid
+
+
+# DUTY COMPARATOR
+
+def settled(duty, offset=0.0):
+    comparator = plant.DutyComparator()
+    comparator.duty = list(duty)
+    comparator.offset = offset
+    return comparator
+
+
+def beyond(comparator, duty_sel):
+    return comparator.decide(duty_sel) ^ (duty_sel >> 3 & 1) ^ (duty_sel >> 2 & 1)
+
+
+@pytest.mark.parametrize("output", range(4))
+def test_each_output_selects_its_own_duty(output):
+    duty = [0.5] * 4
+    duty[output] = 0.55
+    comparator = settled(duty)
+    for selected in range(4):
+        assert beyond(comparator, selected) == int(selected == output)
+
+
+@pytest.mark.parametrize("duty, high, low", [(0.53, 1, 0), (0.515, 0, 0), (0.485, 0, 0), (0.47, 0, 1)])
+def test_thresholds_sit_at_52_and_48_percent(duty, high, low):
+    comparator = settled([duty] * 4)
+    assert beyond(comparator, 0b0000) == high
+    assert beyond(comparator, 0b0100) == low
+
+
+def test_swap_inverts_the_comparator_and_keeps_the_verdict():
+    comparator = settled([0.55] * 4)
+    assert comparator.decide(0b0000) == 1
+    assert comparator.decide(0b1000) == 0
+    assert beyond(comparator, 0b0000) == beyond(comparator, 0b1000) == 1
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_an_offset_past_the_margin_is_split_by_the_swap(offset):
+    comparator = settled([0.5] * 4, offset)
+    verdicts = [beyond(comparator, swap | threshold) for swap in (0, 0b1000) for threshold in (0, 0b100)]
+    assert sorted(verdicts) == [0, 0, 1, 1]
+
+
+def test_an_offset_inside_the_margin_leaves_the_verdict():
+    for offset in (0.02, -0.02):
+        comparator = settled([0.45] * 4, offset)
+        assert [beyond(comparator, 0b0100 | swap) for swap in (0, 0b1000)] == [1, 1]
+
+
+def test_unsettled_samples_say_beyond_for_eight_edges():
+    comparator = settled([0.5] * 4)
+    answers = [comparator.sample(0b0001 | (edge & 1) << 3) ^ (edge & 1) for edge in range(10)]
+    assert answers == [1] * 7 + [0] * 3
+
+
+def test_the_swap_alone_does_not_restart_the_settling():
+    comparator = settled([0.5] * 4)
+    assert [comparator.sample(swap) for swap in (0, 0b1000, 0, 0b1000)] == [0, 1, 0, 1]

@@ -18,7 +18,10 @@ module logic_top (
     output logic       vi_hold,
     output logic       cp_en,
     output logic [5:0] cp_trim,
-    output logic [1:0] kv_step
+    output logic [1:0] kv_step,
+    output logic [3:0] duty_sel,
+    input  logic       duty_cmp,
+    output logic       duty_alarm
 );
 
     // SET FROM PYTHON
@@ -40,7 +43,8 @@ module logic_top (
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .freq_alarm(freq_alarm),
         .band(band), .bias_en(bias_en), .vco_en(vco_en), .vi_hold(vi_hold), .cp_en(cp_en),
-        .cp_trim(cp_trim), .kv_step(kv_step)
+        .cp_trim(cp_trim), .kv_step(kv_step),
+        .duty_sel(duty_sel), .duty_cmp(duty_cmp), .duty_alarm(duty_alarm)
     );
 
     // REFERENCE

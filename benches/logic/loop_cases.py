@@ -14,6 +14,7 @@ import trim_table
 
 PERIOD_PS = 10_000
 HALF_PS = 5_000
+CMP_DELAY_PS = 1_000        # duty_cmp after the comparator's rising edge
 
 # REGISTERS
 CONTROL = 0x0
@@ -26,6 +27,7 @@ GAIN_LOW = 0x8
 GAIN_HIGH = 0x9
 TRIM = 0xA
 TRIM_CONTROL = 0xB
+DUTY_STATUS = 0xC
 
 RESEARCH_ENABLE = 0x01
 MANUAL_ENABLE = 0x02
@@ -34,6 +36,10 @@ STICKY = 0x10
 SKIP = 0x40
 SATURATED_LOW = 0x40
 SATURATED_HIGH = 0x80
+DUTY_HIGH = 0x04
+DUTY_ALARM = 0x08
+DUTY_RUNNING = 0x10
+DUTY_STICKY = 0x80
 
 # Bench cycle of the release when the measurement is skipped. The measurement adds a cycle to start,
 # two settling waits of 256 and two windows of 16,384, the table search (63) and two cycles to the
@@ -60,6 +66,8 @@ class Sample:
     cp_en: int
     cp_trim: int
     kv_step: int
+    duty_sel: int = 0
+    duty_alarm: int = 0
 
 
 WATCHED = ("locked", "cal_done", "cal_fail", "freq_alarm", "band", "vco_en", "vi_hold", "cp_en", "cp_trim",
@@ -117,6 +125,7 @@ class Bench:
         self.pumps = (trim_table.NOMINAL_CODE, 0b00)
         self.leg_faults = 0             # cycles with kv_step 11
         self.seed = seed
+        self.comparator = plant.DutyComparator()
 
     # DUT PINS
 
@@ -126,7 +135,8 @@ class Bench:
             locked=int(d.locked.value), cal_done=int(d.cal_done.value), cal_fail=int(d.cal_fail.value),
             freq_alarm=int(d.freq_alarm.value), band=d.band.value.to_unsigned(), vco_en=int(d.vco_en.value),
             vi_hold=int(d.vi_hold.value), cp_en=int(d.cp_en.value), cp_trim=d.cp_trim.value.to_unsigned(),
-            kv_step=d.kv_step.value.to_unsigned(),
+            kv_step=d.kv_step.value.to_unsigned(), duty_sel=d.duty_sel.value.to_unsigned(),
+            duty_alarm=int(d.duty_alarm.value),
         )
 
     def release_cycle(self):
@@ -163,7 +173,8 @@ class Bench:
         stop = start + PERIOD_PS
         events = self.pending + [(start + HALF_PS, 2, "half", None)]
         if reference:
-            events += [(start, 1, "ref", 1), (start + HALF_PS, 1, "ref", 0)]
+            events += [(start, 1, "ref", 1), (start + HALF_PS, 1, "ref", 0),
+                       (start + CMP_DELAY_PS, 1, "cmp", self.comparator.sample(state.duty_sel))]
         for time, width in pulses:
             if self.jitter_peak:
                 shift = self.random.uniform(-self.jitter_peak, self.jitter_peak) * 1e12
@@ -182,6 +193,8 @@ class Bench:
                 d.ref_clk.value = value
             elif kind == "fb":
                 d.fb_clk.value = value
+            elif kind == "cmp":
+                d.duty_cmp.value = value
             else:
                 for signal, level in self.at_half:
                     signal.value = level
@@ -304,6 +317,7 @@ class Bench:
         d.reg_wdata.value = 0
         d.ref_clk.value = 0
         d.fb_clk.value = 0
+        d.duty_cmp.value = 0
 
         # Outputs are unknown until the reset has acted, so the plant starts a period later
         await Timer(PERIOD_PS, unit="ps")
@@ -871,3 +885,244 @@ async def trim_research(dut):
     passed = (lock_cycles is not None and first_ok and second_ok and released and relocked and second != first)
     record("trim_research", passed, f"first search: {first_detail}; after the slip with Kvp 1.3 times: "
            f"{second_detail}, locked again {int(bool(relocked))}")
+
+
+# DUTY-CYCLE MONITOR
+
+OUTPUTS = ("out_i_p", "out_i_n", "out_q_p", "out_q_n")
+SLOT_CYCLES = 72            # 8 to settle and 64 decisions
+PASS_CYCLES = 8 * SLOT_CYCLES
+DUTY_FLAG_LIMIT = 1024
+DUTY_ERROR = 0.05
+
+# Comparator samples 8 to 71 cycles after a slot's change are counted, so an error that starts with
+# the sample 24 cycles in leaves 47 beyond on that visit, one short of a trip. The next visit flags it.
+WORST_ONSET = 24
+
+
+def duty_slot(output, high):
+    """Slot of an output and threshold in the monitor's pass."""
+    return 2 * output + (0 if high else 1)
+
+
+def duty_selection(cycle):
+    """duty_sel that the interface sets on a cycle of the pass, the swap bit taken as it reads on a decision."""
+    slot, phase = divmod(cycle % PASS_CYCLES, SLOT_CYCLES)
+    return (phase & 1) << 3 | (slot & 1) << 2 | slot >> 1
+
+
+def duty_schedule_errors(trace, lock, start=0):
+    """Cycles from lock on whose duty_sel breaks the slot order, or whose swap bit does not toggle while
+    decisions are taken, and cycles from start to lock with duty_sel or duty_alarm set."""
+    errors = [i for i in range(start, lock) if trace[i].duty_sel or trace[i].duty_alarm]
+    for i in range(lock, len(trace)):
+        if not trace[i].locked:
+            break
+        phase = (i - lock) % SLOT_CYCLES
+        wanted = duty_selection(i - lock)
+        taken = 7 <= phase <= 70
+        if (trace[i].duty_sel & 0b111) != (wanted & 0b111):
+            errors.append(i)
+        elif taken and phase > 7 and (trace[i].duty_sel ^ trace[i - 1].duty_sel) & 0b1000 == 0:
+            errors.append(i)
+    return errors
+
+
+def next_pass(lock, cycle):
+    """First cycle at or after cycle where a pass starts."""
+    return cycle + (lock - cycle) % PASS_CYCLES
+
+
+def duty_fields(status):
+    return {"output": status & 0b11, "high": int(bool(status & DUTY_HIGH)), "alarm": int(bool(status & DUTY_ALARM)),
+            "running": int(bool(status & DUTY_RUNNING)), "zero": status & 0x60 == 0,
+            "sticky": int(bool(status & DUTY_STICKY))}
+
+
+async def duty_trip(dut, name, duties, onset_slot, expected, flag_expected, offset):
+    """Lock, apply the duties from the worst cycle of onset_slot on, and check the flag, DUTY_STATUS with its
+    sticky bit, and the fall of the alarm one whole pass after the duties return to 50%.
+
+    expected is the (output, high) that DUTY_STATUS must report, and flag_expected the cycles from the
+    onset to the end of the first slot that trips.
+    """
+    bench = Bench(dut, "tt")
+    bench.comparator.offset = offset
+    lock_cycles = await bench.start_locked()
+    if lock_cycles is None:
+        record(name, False, "no lock", duty_flag_cycles=math.inf)
+        return
+    lock = bench.cycle
+    notes = []
+
+    # ONSET AND FLAG
+    await bench.run(onset_slot * SLOT_CYCLES + WORST_ONSET)
+    onset = bench.cycle
+    bench.comparator.duty = list(duties)
+    flagged = await bench.run_until(lambda s: s.duty_alarm, 2 * PASS_CYCLES)
+    flag_cycles = bench.cycle - onset if flagged else math.inf
+    raised = duty_fields(await bench.read(DUTY_STATUS))
+
+    # A clear while the alarm is high has no effect, on any cycle after it
+    await bench.write(DUTY_STATUS, DUTY_STICKY)
+    early_reads = []
+    for _ in range(3):
+        await bench.step()
+        early_reads.append(dut.reg_rdata.value.to_unsigned())
+    early_clear = duty_fields(min(early_reads, key=lambda status: status & DUTY_STICKY))
+
+    # REMOVAL AT A PASS START
+    # The error is held for one more whole pass, and the alarm must fall at the end of the first
+    # clean pass after it.
+    removal = next_pass(lock, bench.cycle + PASS_CYCLES)
+    await bench.run(removal - bench.cycle)
+    bench.comparator.duty = [0.5] * 4
+    held = all(s.duty_alarm for s in bench.trace[onset + flag_cycles:]) if flagged else False
+    fell = await bench.run_until(lambda s: not s.duty_alarm, 2 * PASS_CYCLES)
+    fall_cycles = bench.cycle - removal
+    after = duty_fields(await bench.read(DUTY_STATUS))
+    await bench.write(DUTY_STATUS, DUTY_STICKY)
+    cleared = duty_fields(await bench.read(DUTY_STATUS))
+    await bench.run(PASS_CYCLES)
+
+    schedule = duty_schedule_errors(bench.trace, lock)
+    stayed_locked = all(s.locked for s in bench.trace[lock:])
+    output, high = expected
+    passed = (flagged and flag_cycles <= DUTY_FLAG_LIMIT and flag_cycles == flag_expected
+              and raised["alarm"] and raised["output"] == output and raised["high"] == high
+              and raised["running"] and raised["sticky"] and raised["zero"]
+              and early_clear["sticky"] and held and fell and fall_cycles == PASS_CYCLES
+              and not after["alarm"] and after["sticky"] and after["output"] == output and after["high"] == high
+              and not cleared["sticky"] and not any(s.duty_alarm for s in bench.trace[removal + fall_cycles:])
+              and not schedule and stayed_locked)
+    notes.append(f"flagged {int(flagged)} {flag_cycles} cycles after the onset (slot end at {flag_expected})")
+    notes.append(f"DUTY_STATUS output {OUTPUTS[raised['output']]} sign {'high' if raised['high'] else 'low'} "
+                 f"alarm {raised['alarm']} running {raised['running']} sticky {raised['sticky']}")
+    notes.append(f"sticky after a clear during the alarm {early_clear['sticky']}")
+    notes.append(f"alarm held {int(held)}, fell {fall_cycles} cycles after the error ended")
+    notes.append(f"sticky after the fall {after['sticky']}, after its clear {cleared['sticky']}")
+    notes.append(f"duty_sel schedule errors {len(schedule)}, locked throughout {int(stayed_locked)}")
+    record(name, passed, f"duties {', '.join(f'{d:.2f}' for d in duties)}, offset {offset * 1e3:+.0f} mV: "
+           + "; ".join(notes), duty_flag_cycles=flag_cycles)
+
+
+def one_output(output, high):
+    duties = [0.5] * 4
+    duties[output] += DUTY_ERROR if high else -DUTY_ERROR
+    return duties
+
+
+# The offsets sit within the 54 mV between a 5% error and its threshold, alternating in sign
+DUTY_OFFSET = 0.02
+
+# The worst onset misses its own visit and is flagged at the end of the next one, a pass later
+WORST_FLAG = PASS_CYCLES + SLOT_CYCLES - WORST_ONSET
+
+
+@cocotb.test()
+async def duty_i_p_high(dut):
+    await duty_trip(dut, "duty_i_p_high", one_output(0, True), duty_slot(0, True), (0, 1), WORST_FLAG, DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_i_p_low(dut):
+    await duty_trip(dut, "duty_i_p_low", one_output(0, False), duty_slot(0, False), (0, 0), WORST_FLAG, -DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_i_n_high(dut):
+    await duty_trip(dut, "duty_i_n_high", one_output(1, True), duty_slot(1, True), (1, 1), WORST_FLAG, DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_i_n_low(dut):
+    await duty_trip(dut, "duty_i_n_low", one_output(1, False), duty_slot(1, False), (1, 0), WORST_FLAG, -DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_q_p_high(dut):
+    await duty_trip(dut, "duty_q_p_high", one_output(2, True), duty_slot(2, True), (2, 1), WORST_FLAG, DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_q_p_low(dut):
+    await duty_trip(dut, "duty_q_p_low", one_output(2, False), duty_slot(2, False), (2, 0), WORST_FLAG, -DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_q_n_high(dut):
+    await duty_trip(dut, "duty_q_n_high", one_output(3, True), duty_slot(3, True), (3, 1), WORST_FLAG, DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_q_n_low(dut):
+    await duty_trip(dut, "duty_q_n_low", one_output(3, False), duty_slot(3, False), (3, 0), WORST_FLAG, -DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_pair_same(dut):
+    # Both Q rails at 45% trip slots 5 and 7. Slot 5 misses its first visit, so slot 7 flags the
+    # error and out_q_n, the later slot of the pass, is reported.
+    await duty_trip(dut, "duty_pair_same", [0.5, 0.5, 0.45, 0.45], duty_slot(2, False), (3, 0),
+                    3 * SLOT_CYCLES - WORST_ONSET, DUTY_OFFSET)
+
+
+@cocotb.test()
+async def duty_offset_no_trip(dut):
+    # 50 mV of offset exceeds the 36 mV from 50% to either threshold, so only the swap keeps it out
+    # of the count
+    bench = Bench(dut, "tt")
+    bench.comparator.offset = 0.05
+    bench.comparator.duty = [0.505, 0.495, 0.51, 0.49]
+    lock_cycles = await bench.start_locked()
+    if lock_cycles is None:
+        record("duty_offset_no_trip", False, "no lock")
+        return
+    lock = bench.cycle
+    await bench.run(3 * PASS_CYCLES)
+    status = duty_fields(await bench.read(DUTY_STATUS))
+    alarms = sum(s.duty_alarm for s in bench.trace[lock:])
+
+    # Unswapped, out_q_p at the high threshold would say beyond on every decision
+    unswapped = bench.comparator.decide(0b0010) == 1
+    schedule = duty_schedule_errors(bench.trace, lock)
+    passed = (alarms == 0 and not status["alarm"] and not status["sticky"] and status["running"]
+              and status["zero"] and unswapped and not schedule)
+    detail = (f"duties 0.505, 0.495, 0.51, 0.49 with +50 mV offset for {3 * PASS_CYCLES} cycles: alarm cycles "
+              f"{alarms}, DUTY_STATUS alarm {status['alarm']} sticky {status['sticky']} running {status['running']}, "
+              f"unswapped decisions beyond {int(unswapped)}, duty_sel schedule errors {len(schedule)}")
+    record("duty_offset_no_trip", passed, detail)
+
+
+@cocotb.test()
+async def duty_lock_loss(dut):
+    # out_q_p at 55% from lock on trips slot 4 at the end of the first pass's fifth slot
+    bench = Bench(dut, "tt")
+    bench.comparator.duty = one_output(2, True)
+    lock_cycles = await bench.start_locked()
+    if lock_cycles is None:
+        record("duty_lock_loss", False, "no lock")
+        return
+    lock = bench.cycle
+    flagged = await bench.run_until(lambda s: s.duty_alarm, 2 * PASS_CYCLES)
+    first_flag = bench.cycle - lock
+
+    # A removed feedback edge drops lock, which must take the alarm and the selection with it
+    bench.edit = lambda pulses: pulses[1:]
+    dropped = await bench.run_until(lambda s: not s.locked, 300)
+    drop = bench.cycle
+    relocked = dropped and await bench.run_until(lambda s: s.locked, 2 * LOCK_LIMIT)
+    relock = bench.cycle
+    again = relocked and await bench.run_until(lambda s: s.duty_alarm, 2 * PASS_CYCLES)
+    second_flag = bench.cycle - relock
+    await bench.run(SLOT_CYCLES)
+
+    unlocked = bench.trace[drop:relock]
+    quiet = all(not s.duty_alarm and not s.duty_sel for s in unlocked)
+    schedule = duty_schedule_errors(bench.trace, relock, drop)
+    passed = (flagged and first_flag == 5 * SLOT_CYCLES and dropped and relocked and quiet and again
+              and second_flag == 5 * SLOT_CYCLES and not schedule)
+    record("duty_lock_loss", passed,
+           f"out_q_p at 55%: flagged {first_flag} cycles after lock; lock dropped {int(dropped)}, alarm and duty_sel "
+           f"low while unlocked {int(quiet)}; locked again {int(bool(relocked))} and flagged {second_flag} cycles "
+           f"later, duty_sel schedule errors {len(schedule)}")

@@ -110,3 +110,41 @@ def loop(oscillator, time, phase_error=0.0, code=trim_table.NOMINAL_CODE):
         f_target=F_TARGET,
     )
     return Loop(parameters, oscillator.vcm, oscillator.vmid, phase_error=phase_error, time=time)
+
+
+# DUTY-CYCLE MONITOR
+DUTY_HIGH = 0.52
+DUTY_LOW = 0.48
+
+
+class DutyComparator:
+    """The duty_monitor cell as the logic sees it: each output low-passed to its duty times VDD."""
+
+    SETTLE = 8          # samples after a change of output or threshold before a decision holds
+
+    def __init__(self):
+        self.duty = [0.5, 0.5, 0.5, 0.5]       # out_i_p, out_i_n, out_q_p, out_q_n
+        self.offset = 0.0                       # input offset, on the + input, V
+        self.selected = 0                       # output and threshold of the last sample
+        self.age = self.SETTLE
+
+    def decide(self, duty_sel):
+        """duty_cmp for duty_sel with the inputs settled."""
+        level = VDD * self.duty[duty_sel & 0b11]
+        threshold = VDD * (DUTY_LOW if duty_sel & 0b100 else DUTY_HIGH)
+        plus, minus = (threshold, level) if duty_sel & 0b1000 else (level, threshold)
+        return int(plus + self.offset > minus)
+
+    def sample(self, duty_sel):
+        """duty_cmp after a rising edge that samples duty_sel.
+
+        A sample taken fewer than SETTLE edges after the output or threshold changed is returned as
+        beyond, the worse answer for a false trip, so that a logic counting it can be caught.
+        """
+        if duty_sel & 0b111 != self.selected:
+            self.selected = duty_sel & 0b111
+            self.age = 0
+        self.age = min(self.age + 1, self.SETTLE)
+        if self.age < self.SETTLE:
+            return 1 ^ (duty_sel >> 3 & 1) ^ (duty_sel >> 2 & 1)
+        return self.decide(duty_sel)

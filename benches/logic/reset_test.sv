@@ -2,7 +2,7 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 28;
+    localparam int OUTPUT_BITS = 33;
 
     logic       ref_clk = 1'b0;
     logic       fb_clk  = 1'b0;
@@ -10,6 +10,7 @@ module reset_test;
     logic [3:0] reg_addr  = 4'h0;
     logic [7:0] reg_wdata = 8'h00;
     logic       reg_we    = 1'b0;
+    logic       duty_cmp  = 1'b0;
 
     logic [7:0] reg_rdata;
     logic       locked, cal_done, cal_fail, freq_alarm;
@@ -17,6 +18,8 @@ module reset_test;
     logic       bias_en, vco_en, vi_hold, cp_en;
     logic [5:0] cp_trim;
     logic [1:0] kv_step;
+    logic [3:0] duty_sel;
+    logic       duty_alarm;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -24,7 +27,7 @@ module reset_test;
     amrpll_logic dut (.*);
 
     assign outputs = {reg_rdata, locked, cal_done, cal_fail, freq_alarm, band,
-                      bias_en, vco_en, vi_hold, cp_en, cp_trim, kv_step};
+                      bias_en, vco_en, vi_hold, cp_en, cp_trim, kv_step, duty_sel, duty_alarm};
 
     // CLOCKS
     // The feedback clock is slightly slow and starts at an odd phase, so its edges
