@@ -11,7 +11,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # PORTS
-set data_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_we}]
+# duty_cmp leaves the monitor's latch within a nanosecond of the reference edge that clocks it, and is
+# read on the next one, so it has the data inputs' budget
+set data_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_we duty_cmp}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 

@@ -55,7 +55,7 @@ With the skip bit of TRIM_CONTROL set, the measurement is not run and `cp_trim` 
 
 The search is binary over the 4-bit code, from the most significant bit. Each step waits 16 cycles, then counts feedback edges over 256 reference cycles (one count is 0.39%). A count above 256 keeps the trial bit. The final code and the next higher code (14 and 15 when the final code is 15) are then each counted over 1,024 cycles (0.098% a count), and the one nearer 1,024 is kept. The lower code wins a tie. `cal_fail` is raised when the kept error exceeds the fail limit.
 
-The default fail limit is 20 counts (2%). The main varactor reaches about 3% either side of vmid, and 1% is kept for drift. A band step of at most 1.5% leaves the best band within 0.75% plus one count, well under the limit. A search takes 4 × 272 + 2 × 1,040 cycles, about 32 us.
+The default fail limit is 20 counts (2%). The main varactor reaches about 3% either side of vmid, and 1% is kept for drift. A band step of at most 1.5% leaves the best band within 0.75% plus one count, well under the limit. A search takes 3 + 4 × 273 + 2 × 1,041 = 3,177 cycles (31.8 us), where the 3 start it and each step ends with a cycle of decision.
 
 ## Gain measurement
 
@@ -68,7 +68,7 @@ The measurement runs on the kept band with vi held at vmid and the PFD in reset.
 
 Each window reads its exact count rounded down or up, depending on the phase of the first feedback edge, so each level can read one count off.
 
-The measurement takes 1 + 2 × (256 + 16,384) + 63 + 2 = 33,346 cycles from the end of the search to the release. The band search with the measurement takes 36,520 cycles (365 us), and vi is released about 367 us after reset. A restart during the measurement turns the leg off and leaves `cp_trim` at the measuring code until the next measurement or skip.
+The measurement takes 1 + 2 × (256 + 16,384) + 63 + 2 = 33,346 cycles from the end of the search to the release. The band search with the measurement takes 36,523 cycles (365.2 us), and vi is released 36,654 cycles (366.5 us) after `rst_n` rises. A restart during the measurement turns the leg off and leaves `cp_trim` at the measuring code until the next measurement or skip.
 
 ## Lock detector
 
