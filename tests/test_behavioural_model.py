@@ -25,15 +25,10 @@ def tool(name):
     return path
 
 
-def rtl_has_duty_ports(rtl=RTL):
-    return re.search(r"\bduty_sel\b", (rtl / "amrpll_logic.sv").read_text()) is not None
-
-
 def run_check(folder, model=MODEL, rtl=RTL):
     """Output of the testbench and the exit status of vvp."""
     image = folder / "behavioural_check.vvp"
-    defines = ["-DRTL_DUTY"] if rtl_has_duty_ports(rtl) else []
-    build = subprocess.run([tool("iverilog"), "-g2012", "-I", str(rtl), *defines, "-o", str(image),
+    build = subprocess.run([tool("iverilog"), "-g2012", "-I", str(rtl), "-o", str(image),
                             "-s", "behavioural_check", str(BENCH), str(model), *map(str, sorted(rtl.glob("*.sv")))],
                            capture_output=True, text=True)
     if build.returncode != 0:
@@ -57,7 +52,6 @@ def test_model_follows_the_rtl(tmp_path):
     print(output)
     assert counts(output) == (0, 0)
     assert status == 0
-    assert ("SKIP DUTY_STATUS" in output) != rtl_has_duty_ports()
 
 
 def test_a_planted_model_bug_is_caught(tmp_path):
@@ -87,10 +81,3 @@ def test_counts_read_both_lines():
 def test_a_truncated_output_fails():
     with pytest.raises(BenchFailed):
         counts((CASES / "behavioural_check_truncated.log").read_text())
-
-
-def test_the_duty_ports_are_detected(tmp_path):
-    (tmp_path / "amrpll_logic.sv").write_text("module amrpll_logic (\n    output logic [3:0] duty_sel\n);\nendmodule\n")
-    assert rtl_has_duty_ports(tmp_path)
-    (tmp_path / "amrpll_logic.sv").write_text("module amrpll_logic (\n    output logic locked\n);\nendmodule\n")
-    assert not rtl_has_duty_ports(tmp_path)

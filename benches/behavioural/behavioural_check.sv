@@ -69,9 +69,7 @@ module behavioural_check;
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(rtl_rdata),
         .locked(rtl_locked), .cal_done(rtl_cal_done), .cal_fail(rtl_cal_fail), .freq_alarm(rtl_freq_alarm),
         .band(band), .bias_en(bias_en), .vco_en(vco_en), .vi_hold(vi_hold), .cp_en(cp_en),
-`ifdef RTL_DUTY
         .duty_sel(duty_sel), .duty_cmp(duty_cmp), .duty_alarm(rtl_duty_alarm),
-`endif
         .cp_trim(cp_trim), .kv_step(kv_step)
     );
 
@@ -101,9 +99,7 @@ module behavioural_check;
 
     // DUTY COMPARATOR
     // All four outputs run at exactly 50%, under the high threshold and over the low one
-`ifdef RTL_DUTY
     always @(posedge ref_clk) duty_cmp <= duty_sel[2] ^ duty_sel[3];
-`endif
 
     // COMPARISON, every cycle
     always @(posedge ref_clk) address_read <= reg_addr;
@@ -121,13 +117,8 @@ module behavioural_check;
         if (model_cal_done !== rtl_cal_done) mismatch("cal_done", model_cal_done, rtl_cal_done);
         if (model_cal_fail !== rtl_cal_fail) mismatch("cal_fail", model_cal_fail, rtl_cal_fail);
         if (model_freq_alarm !== rtl_freq_alarm) mismatch("freq_alarm", model_freq_alarm, rtl_freq_alarm);
-`ifdef RTL_DUTY
         if (model_duty_alarm !== rtl_duty_alarm) mismatch("duty_alarm", model_duty_alarm, rtl_duty_alarm);
         if (model_rdata !== rtl_rdata) mismatch($sformatf("register %0h", address_read), model_rdata, rtl_rdata);
-`else
-        if (model_rdata !== rtl_rdata && address_read != 4'hC)
-            mismatch($sformatf("register %0h", address_read), model_rdata, rtl_rdata);
-`endif
     end
 
     task automatic check(input bit condition, input string what);
@@ -238,10 +229,6 @@ module behavioural_check;
     end
 
     initial begin
-`ifndef RTL_DUTY
-        $display("SKIP DUTY_STATUS (0xC) and duty_alarm: amrpll_logic in rtl/ has no duty ports yet");
-`endif
-
         // START-UP
         reset();
         check({out_i_p, out_i_n, out_q_p, out_q_n} === 4'b0000, "outputs not low in reset");
