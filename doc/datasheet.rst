@@ -69,44 +69,26 @@ A chip team sees these ports of the IP.
 The supply domains are joined at the chip level. They are separate in the IP so that each domain's
 current can be measured and the tank and pumps can have their own clean supply.
 
-The analog top level (subcircuit ``pll``) has the supply, ``ref_clk`` and output pins of the IP and these
-pins towards the logic.
-
-.. csv-table::
-   :header-rows: 1
-   :widths: 30 10 60
-
-   Pin, Direction, Description
-   ``fb_clk``, out, 100 MHz feedback clock to the logic
-   ``band0`` to ``band3``, in, "bank code, a high bit adds capacitance"
-   ``bias_en``, in, enables the bias cell and the pumps' bias
-   ``vco_en``, in, enables the oscillator's tail current
-   ``cp_en``, in, "releases the PFD, which is held in reset while it is low"
-   ``vi_hold``, in, ties vi to vmid during the band search and the gain measurement
-   "``kv_src``, ``kv_snk``", in, "turn on the proportional pump's calibration leg, sourcing into vp or sinking from it"
-   ``cp_trim0`` to ``cp_trim5``, in, "trim code of both pumps' current, (24 + code)/54 of nominal, ``cp_trim0`` the least significant"
-
-The logic (module ``amrpll_logic``) drives them and takes ``fb_clk``. Its ``band`` output goes to
-``band0`` to ``band3``, ``kv_step`` to ``kv_src`` and ``kv_snk``, and ``cp_trim`` to ``cp_trim0`` to
-``cp_trim5``. Bit k of ``duty_sel`` drives the duty-cycle monitor's ``selk``, and ``duty_cmp`` is the
-monitor's ``cmp``. Its other ports are those of the IP. The logic notes (amrpll logic) describe its
+The IP is delivered as the analog top level (subcircuit ``pll``) and the logic (module ``amrpll_logic``).
+Both carry the IP's ports above, the supplies and outputs on ``pll`` and the register port and status on
+the logic, and they connect to each other as follows. The logic notes (amrpll logic) describe its
 sequence, band search, gain measurement and monitors.
 
 .. csv-table::
    :header-rows: 1
-   :widths: 18 10 8 64
+   :widths: 20 22 8 50
 
-   Port, Direction, Width, Description
-   ``fb_clk``, in, 1, "divided oscillator, 100 MHz at lock"
-   ``duty_cmp``, in, 1, "decision of the duty-cycle monitor's comparator"
-   ``band``, out, 4, "band code to the MIM bank, a higher code is a lower frequency"
-   ``bias_en``, out, 1, bias enable
-   ``vco_en``, out, 1, oscillator enable
-   ``vi_hold``, out, 1, holds vi at vmid through the filter's hold gate
-   ``cp_en``, out, 1, enables the PFD and both pumps
-   ``kv_step``, out, 2, "calibration leg, bit 0 sources into vp and bit 1 sinks from it"
-   ``cp_trim``, out, 6, trim code of both pumps
-   ``duty_sel``, out, 4, "duty-cycle monitor selection, 1:0 the output, 2 the threshold (1 the low one), 3 swaps the comparator's inputs"
+   Logic port, ``pll`` pin, To, Description
+   ``fb_clk``, ``fb_clk``, logic, "divided oscillator, 100 MHz at lock"
+   ``band[3:0]``, ``band0`` to ``band3``, pll, "bank code, a higher code is a lower frequency"
+   ``bias_en``, ``bias_en``, pll, enables the bias cell and the pumps' bias
+   ``vco_en``, ``vco_en``, pll, enables the oscillator's tail current
+   ``vi_hold``, ``vi_hold``, pll, ties vi to vmid during the band search and the gain measurement
+   ``cp_en``, ``cp_en``, pll, "releases the PFD, which is held in reset while it is low"
+   ``kv_step[1:0]``, "``kv_src``, ``kv_snk``", pll, "calibration leg, bit 0 sources into vp and bit 1 sinks from it"
+   ``cp_trim[5:0]``, ``cp_trim0`` to ``cp_trim5``, pll, "trim code of both pumps' current, (24 + code)/54 of nominal"
+   ``duty_sel[3:0]``, ``duty_sel0`` to ``duty_sel3``, pll, "duty-cycle monitor selection, 1:0 the output, 2 the threshold (1 the low one), 3 swaps the comparator's inputs"
+   ``duty_cmp``, ``duty_cmp``, logic, decision of the duty-cycle monitor's comparator
 
 Registers
 ---------
@@ -390,16 +372,8 @@ At slow the frequency error at release is 0.322%. Each corner runs at the trim c
 measurement (29, 43 and 18 at tt, slow and fast). The settled error is the largest deviation of
 t(fb) - t(ref) from its mean over the last 20 reference cycles, and that mean is the static offset.
 
-The logic's own figures in the same runs have no limit in the specification.
-
-.. csv-table::
-   :header-rows: 1
-   :widths: 30 9 8 9 10 14 8 6
-
-   Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Lock detector's running count at the end, 0, 0, 0, , schematic with extracted divider and RTL, ``loop_tran``, CI
-   Reference cycles with ``freq_alarm`` high, 0, 0, 0, , schematic with extracted divider and RTL, ``loop_tran``, CI
-   PFD reset release after the edge that raises ``cp_en`` (ps), 238 (fast), 250, 297 (slow), , schematic with extracted divider and RTL, ``loop_tran``, CI
+In the same runs the lock detector's count ended at 0 and ``freq_alarm`` never rose (design notes, Logic
+in the closed loop).
 
 .. figure:: lock_transient_tt.png
 
@@ -435,26 +409,15 @@ share at tt. The duty-cycle monitor's power is given in its own section.
 Duty-cycle monitor
 ------------------
 
-While ``locked`` is high the monitor checks that each output is high for 48 to 52% of its period. Every
-output drives its own kit series resistor into a MIM low-pass, the same load on all four, so the monitor
-costs no quadrature. ``duty_sel`` picks one low-passed output (bits 1:0, numbered as in DUTY_STATUS) and
-one of two thresholds (bit 2, 0 for 0.52 vdd and 1 for 0.48 vdd, from one ladder of 12 + 1 + 12 equal
-units). With bit 3 low the low-passed output is on the comparator's + input and the threshold on its -
-input, and bit 3 swaps them. The comparator decides on each rising edge of the buffered reference, holds
-its decision until the next one, and gives ``duty_cmp`` high when its + input was above its - input. With
-``bias_en`` low the monitor draws no current.
-
-- The logic sets ``duty_sel`` on a rising edge of ``ref_clk``, the comparator samples on the next edge
-  and the logic reads ``duty_cmp`` on the one after, so a decision arrives two cycles after its
-  selection. A decision is beyond the threshold when ``duty_cmp ^ duty_sel[3] ^ duty_sel[2]`` is 1.
-- The monitor visits eight slots in order: output 0 high, output 0 low, output 1 high and so on to
-  output 3 low. Each slot waits 8 cycles after its output and threshold change, then takes 64 decisions
-  with ``duty_sel[3]`` toggling every cycle (32 swapped). A slot trips when at least 48 of them say
-  beyond.
-- A pass of the eight slots takes 576 cycles, so a 5% error is flagged within 1,024 reference cycles.
-- ``duty_alarm`` rises at the end of a tripping slot. It falls at the end of the first whole pass in
-  which no slot trips, or when ``locked`` falls. While ``locked`` is low ``duty_sel`` is 0, the counts
-  are cleared and ``duty_alarm`` is low.
+While ``locked`` is high the monitor checks that each output is high for 48 to 52% of its period. Each
+output drives its own kit series resistor into a MIM low-pass, the same load on all four, and a clocked
+comparator compares one low-passed output at a time with 0.52 or 0.48 of vdd from one resistor ladder,
+with its inputs swapped on alternate decisions. The logic visits the eight pairs of output and threshold
+in turn, 8 settling cycles and 64 decisions each, and a pair trips when at least 48 decisions say beyond.
+A pass takes 576 reference cycles, so a 5% error is flagged within 1,024. ``duty_alarm`` rises at the end
+of a tripping pair and falls at the end of the first whole pass with no trip, or when ``locked`` falls.
+DUTY_STATUS names the output and the sign of the last trip. The encoding of ``duty_sel`` and the timing of
+``duty_cmp`` are in the logic notes (amrpll logic, Duty-cycle monitor).
 
 Each trip point is the worst of the four outputs, the one furthest from 2%. The figures will come from
 the CI run.

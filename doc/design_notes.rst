@@ -1722,7 +1722,10 @@ enable edge and from the feedback edge before it.
 The sequencer releases ``vi_hold`` on one reference edge and raises ``cp_en`` on the next, and the first
 counted reference edge comes 1.1 ns ahead of its feedback edge. The run lasts 1.47 us, and the model is
 started from the same state. In the CI run every corner kept 100 MHz, and the band that the logic drove
-was the preset one at each corner (7, 6 and 8). A separate run of ``loop_tran`` at tt, slow and fast with
+was the preset one at each corner (7, 6 and 8). The lock detector's count ended at 0 and ``freq_alarm``
+never rose at any corner, and the PFD's reset was released 250, 297 and 239 ps after the reference edge
+that raises ``cp_en`` at tt, slow and fast, and 750, 797 and 740 ps after the feedback edge before it
+(CI run after the CPU cuts, schematic with extracted divider and RTL). A separate run of ``loop_tran`` at tt, slow and fast with
 the logic in the loop (``signoff sim ... loop_tran --corner tt,slow,fast -j 3`` on 2026-12-22) gave the
 same lock count, alarm and reset-release figures. On a locked loop the lock detector's count stays within
 ±1, since ``locked`` itself needs 768 cycles.
