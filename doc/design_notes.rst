@@ -1656,6 +1656,276 @@ at fast with OpenSTA's default switching activity, which the datasheet gives as 
 run of the last session, with this bench in it, took 4,539 s and failed because ``loop`` passed its 15
 minutes at tt (run time notes).
 
+Duty-cycle monitor logic
+------------------------
+
+The monitor is ``amrpll_duty_monitor`` in the reference domain. It drives the selection of the
+``duty_monitor`` cell on ``duty_sel``, reads the cell's clocked comparator on ``duty_cmp``, and runs
+while ``locked`` is high. Its status is register 0xC, DUTY_STATUS. The figures below come from the
+RTL in Icarus against a behavioural model of the comparator, and from the stock OpenROAD flow on the
+same RTL. No analog figure is involved.
+
+Design
+~~~~~~
+
+- A slot counter (0 to 7) and a phase counter (0 to 71) set ``duty_sel``. Bits 1:0 and 2 are the
+  slot's output and threshold, and bit 3 is the lowest phase bit, so the swap toggles every cycle.
+- The comparator samples the selection of a phase at the end of that phase, and the logic reads the
+  decision one edge later. We keep each selection for one more cycle (``sel_held``) and pair it with
+  the decision on ``duty_cmp``. The counted phases are 7 to 70, which are the comparator samples 8
+  to 71 edges after the slot's change, 64 of them and 32 swapped.
+- The last decision of a slot is read on the first edge of the next slot, and the count closes
+  there. The two cycles of latency therefore overlap the next slot's settling and never mix two
+  slots.
+- ``duty_sel`` and ``duty_alarm`` are gated by ``locked``, so both drop in the same cycle as lock.
+  The counters clear on the next edge, and the monitor starts again from slot 0 at the next lock.
+- The alarm is set at the close of a tripping slot. A flag records a trip within the pass, and at
+  the close of slot 7 the alarm is cleared when neither that slot nor the flag shows a trip.
+- DUTY_STATUS keeps the output and sign of the last trip through a lock loss. Its sticky bit follows
+  the alarm sticky bit of STATUS.
+
+With the comparator model following the duty at once, the worst onset is just after the 17th
+counted decision of a slot (phase 24). That visit counts 47, one short, and the next visit flags
+the error 576 + 72 − 24 = 624 cycles after the onset. Every other onset is flagged sooner.
+
+Bench
+~~~~~
+
+``plant.DutyComparator`` holds the duty of each output as a number, the thresholds at 0.52 and
+0.48 of VDD, the swap and an input offset on the + input. ``Bench.step`` asks it for a decision with
+the ``duty_sel`` seen at each rising edge of the reference and drives ``duty_cmp`` 1 ns after that
+edge. A sample taken fewer than 8 edges after a change of output or threshold is returned as beyond,
+the worse answer for a false trip, so that a logic counting before the settling ends trips early
+and misses its flag time.
+
+The cases reach lock first, as the other cases do.
+
+- ``duty_i_p_high`` to ``duty_q_n_low`` (8): one output at 55% or 45%, the others at 50%, with
+  ±20 mV of offset. The error starts at the worst phase of its slot. Each case checks the flag time
+  against 1,024 cycles and against the slot end (624), DUTY_STATUS (output, sign, alarm, running,
+  sticky, bits 6:5), that a clear written during the alarm leaves the sticky bit set on every
+  following cycle, that the alarm holds for a further whole pass, and that it falls exactly one
+  pass after the duties return to 50% at a pass start. The sticky bit must then survive until its
+  clear. The ``duty_sel`` schedule is checked on every cycle.
+- ``duty_pair_same``: both Q rails at 45%. Slot 5 misses its first visit and slot 7 flags the
+  error 192 cycles after the onset, reporting ``out_q_n`` below 48%.
+- ``duty_offset_no_trip``: duties 50.5, 49.5, 51 and 49% with +50 mV of offset, more than the 36 mV
+  from 50% to a threshold, for three passes. The alarm and sticky bit must stay low. The case also
+  checks that the unswapped decision alone would say beyond.
+- ``duty_lock_loss``: ``out_q_p`` at 55% from lock, then a removed feedback edge. The alarm and
+  ``duty_sel`` must be low on every cycle without lock, and the monitor must flag again exactly 360
+  cycles after the new lock, which shows it restarted from slot 0 with cleared counts.
+
+The bench gives ``duty_flag_cycles``, the worst flag time over the nine tripping cases. It has no
+row in the limits file, so it is printed only.
+
+Mutations
+~~~~~~~~~
+
+We checked the cases on copies of ``rtl/`` with one change each (two scripts outside the tree, not kept as fault patches). The first script runs ``duty_i_p_high``,
+``duty_q_n_low``, ``duty_pair_same`` and ``duty_offset_no_trip``, and the second runs
+``duty_lock_loss``. Every change failed at least one case.
+
+============================================================ =============================================
+Change                                                       Failed cases
+============================================================ =============================================
+decision paired with the present ``duty_sel`` (latency 1)    all four
+``duty_sel[3]`` held at 0 (no swap)                          all four, including the offset case
+sign bit inverted                                            the three tripping cases
+alarm cleared at the end of a pass whose slot 7 is clean     ``duty_i_p_high``
+counting from phase 5 (settling of 6 samples)                ``duty_q_n_low``, ``duty_pair_same``
+sticky clear acting for one cycle during the alarm           the three tripping cases
+slots ordered by threshold first                             all four
+alarm not gated by ``locked``                                ``duty_lock_loss``
+counts not cleared while unlocked                            ``duty_lock_loss``
+============================================================ =============================================
+
+The first version of the bench missed two of these. Its comparator model was settled at every
+sample, so counting from phase 5 added no beyond and the flag time stayed at 624. It read DUTY_STATUS
+only two cycles after the clear written during the alarm, by which time a sticky bit cleared for one
+cycle was set again. We gave the model its settling (unsettled samples say beyond) and read the
+status on each of the three cycles after that write, and both changes were then caught.
+
+A logic that starts counting later than phase 7 (fewer than 64 decisions, closing at the right
+phase) is not caught. A model comparator cannot see which of the settled decisions were counted.
+
+Runs
+~~~~
+
+All runs at tt, one sample, no mismatch.
+
+- ``signoff sim signoff/amrpll.toml logic``: 32 of 32 cases pass, ``failures`` 0,
+  ``reset_unknown_outputs`` 0, ``duty_flag_cycles`` 624, ``monitor_flag_cycles`` 560,
+  ``lock_detect_cycles`` 768, 105 CPU seconds.
+- ``signoff sim signoff/amrpll.toml flow``: 3,170 cells, 31,370 um², setup +0.273 ns (slow), hold
+  +0.115 ns (fast), no route violation, 864 CPU seconds.
+- ``python3 -m pytest -q tests``: 406 passed.
+
+The flow before the monitor gave 3,034 cells in 29,620 um², +0.326 ns of setup at slow and
++0.107 ns of hold at fast. The monitor and its register add 136 cells. The worst setup path is
+still in the band search (``search.edges``), not in the monitor. 
+
+Open
+~~~~
+
+- ``duty_cmp`` is timed as a data input of ``ref_clk`` with the other inputs' 4.0 and 0.5 ns. The
+  analog cell that drives it is not built yet (below), so its clock-to-output time is not known.
+- The bench's low-pass follows the duty at once. The settling of the cell's low-pass adds to the
+  624 cycles and is the cell's to state.
+
+Analog cell
+^^^^^^^^^^^
+
+The analog cell ``duty_monitor`` (a low-pass on each output, the ladder and the clocked comparator) and
+its ``duty`` bench are not built. A first cut (two RC sections of 60 kOhm and 0.1 pF on each output, a
+ladder of 25 units, a preamplified clocked comparator, 73 devices) ran its bench at tt, slow and fast
+outside the tree, and it did not yet give trip points: at each corner the decisions on ``out_i_p`` went
+back inside the threshold at the end of the ramp, or never said beyond, and one run took about five CPU
+minutes against the plan's 30 seconds. It is not kept, and the four duty rows and ``duty_monitor`` stay
+in ``signoff/pending``. Until the cell exists the logic reads ``duty_cmp`` low, and the closed-loop bench
+ties it low in its wrapper.
+
+
+Behavioural view
+~~~~~~~~~~~~~~~~
+
+``model/amrpll_behavioural.sv`` is a behavioural SystemVerilog model of the whole IP for chip-level
+simulation, module ``amrpll`` with the top level's ports. It is not the design. It holds the register
+file of ``amrpll_logic`` at the same addresses, with the same fields, reset values and access, and adds
+DUTY_STATUS at 0xC. The supply pins are there for connection only and are not checked.
+
+The sequence runs on ``ref_clk`` with the RTL's cycle counts, so every register and status output
+follows the RTL cycle for cycle in the cases of the testbench below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+   * - Reset synchroniser and the off state
+     - 3
+   * - Bias, then oscillator
+     - 64 + 64
+   * - Band search, from its state to the measurement
+     - 3 + 4 × (16 + 256 + 1) + 2 × (16 + 1,024 + 1) = 3,177
+   * - Gain measurement, to the release
+     - 1 + 2 × (256 + 16,384) + 63 + 2 = 33,346
+   * - Release to ``locked``
+     - 768
+
+vi is released 36,654 cycles (366.5 us) after ``rst_n`` rises, and ``locked`` rises 768 cycles later.
+``cal_done`` rises on the cycle of the release. Once locked, ``out_i_p`` and ``out_q_p`` run at 16 times
+the measured reference frequency with a 50% duty cycle, I a quarter period ahead of Q, and the n outputs
+are their complements. Each output period is cut from the last reference period, and the outputs start
+10 ps (``OUTPUT_DELAY``) after the reference edge that raises ``locked``. Before lock all four are low.
+
+The search and the measurement are timers. Their results are parameters, set by default to the tt figures
+that the project has recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Source
+   * - ``KEPT_BAND``, ``KEPT_ERROR``, ``KEPT_FAST``
+     - 7, 3 counts, fast
+     - ``loop`` at tt in CI (schematic with extracted divider), band 7 at 3.2095 GHz at vmid, +0.30%
+   * - ``GAIN_DIFFERENCE``, ``GAIN_CODE``
+     - 105, 29
+     - ``loop`` at tt in CI (schematic with extracted divider), datasheet table, and ``code_for`` of the
+       trim table for 105
+
+A kept error above FAIL_LIMIT ends the search in state 6 with ``cal_fail``, as in the RTL, and a
+difference outside the table's bounds fails or saturates the measurement.
+
+What the model leaves out
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+- The oscillator, the loop dynamics, jitter and phase noise. The closed loop settles in about 2 us,
+  inside the 768 cycles of the lock qualification, so ``locked`` is a timer.
+- The band. The outputs run at 16 times the reference on every band, including a manual one.
+- The frequency monitor's counts. The window always holds 1,024 edges, so MONITOR reads 0 and only a
+  threshold of 0 raises ``freq_alarm`` (at the first bin end after the release). A threshold of 1 or 2
+  holds the alarm, as in the RTL.
+- Loss of lock. ``locked`` never falls on its own, so a re-search starts only on ``freq_alarm``.
+- The duty-cycle monitor. The outputs run at 50%, so no slot trips, ``duty_alarm`` stays low and
+  DUTY_STATUS reads bit 4 (``locked``) alone. The sticky bit follows ``duty_alarm`` and clears on a write
+  of 1 to bit 7, as the interface states.
+- A manual band enabled in the middle of a search. Both the RTL and the model release at once, but the
+  RTL's search runs on in the background and at its end rewrites ``cal_done`` and KEPT_BAND, which the
+  model does not.
+
+The check against the RTL
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The testbench ``benches/behavioural/behavioural_check.sv`` runs the model beside ``amrpll_logic`` from
+``rtl/`` with the same reference and register traffic, and compares ``reg_rdata``, ``locked``,
+``cal_done``, ``cal_fail`` and ``freq_alarm`` on every cycle. It also checks the model alone against the
+figures above.
+
+The RTL's feedback clock is the reference itself after the release. While vi is held, it runs at a rate
+set by ``band`` and ``kv_step``: band 7 runs 3 counts of 1,024 fast, each band step moves it 1.5%, and
+the leg adds 53 and takes 52 counts of 16,384. The RTL then keeps band 7 with an error of 3 and measures
+a difference of 105, the model's defaults. Edge times are computed from absolute times with the first edge
+off the reference grid, so no count is rounded.
+
+The cases run in one pass:
+
+- A start with STATUS read on every cycle: the state codes 0, 1, 2, 3, 7, 4, 5 in order, ``cal_done``
+  before ``locked``, the release within 12 cycles of 36,645 (the figures 3 + 64 + 64 + 4 × 272 + 2 × 1,040
+  + 33,346) and ``locked`` 768 ± 2 cycles after it, no alarm, 1,600 rises of ``out_i_p`` in 100 reference
+  cycles and ``out_q_p`` 156.25 ps behind it.
+- Every address read after the calibration, then write 1 to clear: a threshold of 0 sets ``freq_alarm``,
+  a clear written while it is high leaves the sticky bit, and a clear after the alarm has fallen takes
+  it. The same for DUTY_STATUS bit 7.
+- A restart with manual band 5 and manual code 40 with the skip bit.
+- A reset, every address read, then four patterns (0xFF, 0x00, 0xA5, 0x5A) written and read back in each
+  read/write register. CONTROL is written within the oscillator start, so its manual band bit cannot act.
+- A start with the measurement skipped (code 12), a re-search on ``freq_alarm``, and a search that fails
+  against a fail limit of 2.
+
+The testbench connects ``duty_sel``, ``duty_cmp`` and ``duty_alarm`` of the RTL and compares 0xC and
+``duty_alarm`` as well. Its comparator answers for outputs at exactly 50% (``duty_cmp`` is ``duty_sel[2] ^ duty_sel[3]`` of the
+previous cycle), so every decision says "not beyond".
+
+``tests/test_behavioural_model.py`` builds and runs it with ``iverilog -g2012`` and ``vvp`` and fails on
+any mismatch, failed check or missing tool. ``make behavioural-view`` runs that file alone and prints the
+testbench's log. A planted bug, ``tests/faults/behavioural_sticky_clear.patch`` (the model's STATUS sticky
+bit clears on a write while the alarm is high), is applied to a copy of the model by the test and must
+be caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``python3 -m pytest tests/test_behavioural_model.py`` with the RTL's duty-cycle monitor (Icarus 13.0)
+     - 0 mismatches, 0 failed checks, 0xC and ``duty_alarm`` compared, 5 tests passed
+   * - Same testbench, planted bug
+     - 1 mismatch (STATUS reads 0xAB against 0xBB at cycle 38,043), run fails
+
+Release and lock cycles of the model (``make behavioural-view``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Cycle after ``rst_n`` rises
+   * - State 1, 2, 3 first read
+     - 4, 68, 132
+   * - State 7 first read
+     - 3,309
+   * - Release (and ``cal_done``)
+     - 36,654
+   * - ``locked``
+     - 37,422
+
+The read data lags the state by one cycle. The band search of the RTL takes 3,177 cycles from its state to
+the measurement, 9 more than 4 × 272 + 2 × 1,040 in the README's description, because each of the six
+steps ends on a decision cycle and the start takes three cycles. The model follows the RTL, and the
+release comes 36,654 cycles after ``rst_n`` rises against 36,645 from the description's figures.
+
 Planted faults
 --------------
 
