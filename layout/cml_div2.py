@@ -198,7 +198,7 @@ class Mos:
 
 # FLOORPLAN
 HALF = 16.6
-HEIGHT = 56.4
+HEIGHT = 72.6
 RING_IN = 16.0
 
 Y_VDD = (1.2, 2.4)
@@ -209,17 +209,30 @@ Y_CHANNEL = 14.6
 Y_PAIR = 19.3
 Y_TAPROW = 22.7
 Y_SWITCH = 23.5
-Y_GN, Y_GP = 26.7, 27.6
-Y_TAIL = 28.3
-Y_JOG = 34.7
-Y_MIM = 36.2
-Y_ROW0 = 48.0
+SWITCH_W = 3.0
+Y_GN, Y_GP = 27.7, 28.6
+Y_TAIL = 29.3
+TAIL_W = 12.0
+Y_JOG = Y_TAIL + TAIL_W + 0.4
+Y_MIM = Y_JOG + 1.5
+MIM_H = 19.2
+Y_ROW0 = Y_MIM + MIM_H + 1.8
 ROW_PITCH = 1.2
 
 U_LATCH, U_DATA = 3.625, 10.915
 U_OUT_A, U_OUT_B = 7.6, 13.2
 U_TRUNK = 3.645
 U_RISER = 15.3
+U_LATCH_TAIL = 1.25
+
+
+def span(fingers, length):
+    """Diffusion length of a finger array along x."""
+    return fingers * (length + 0.33) + 0.29
+
+
+# The Q rows lie nearer the pairs, so each Q gate drop runs on to its I twin's row and has the same length.
+DROP_END = {"ip": "ip", "in": "in", "qp": "ip", "qn": "in"}
 
 
 def channel_y(net):
@@ -265,13 +278,14 @@ def latch(side, nets):
         y = device.gate_y(gate)
         stack(side * u, y, "m1", "m3")
         stack(side * u, channel_y(net), "m2", "m3")
-        wire("m3", side * u, y, side * u, channel_y(net), M3W)
+        wire("m3", side * u, y, side * u, channel_y(DROP_END[net]), M3W)
 
     # clock switches
-    latch_switch = Mos(side, U_LATCH - 2.21 / 2, Y_SWITCH, 2.0, 0.15, list("AAAA"), ["t", "s", "t", "s", "t"])
-    data_switch = Mos(side, U_DATA - 3.17 / 2, Y_SWITCH, 2.0, 0.15, list("AAAAAA"),
-                      ["t", "s", "t", "s", "t", "s", "t"])
-    y_low, y_high = Y_SWITCH + 0.45, Y_SWITCH + 1.55
+    latch_switch = Mos(side, U_LATCH - span(8, 0.15) / 2, Y_SWITCH, SWITCH_W, 0.15, ["A"] * 8,
+                       ["t", "s"] * 4 + ["t"])
+    data_switch = Mos(side, U_DATA - span(12, 0.15) / 2, Y_SWITCH, SWITCH_W, 0.15, ["A"] * 12,
+                      ["t", "s"] * 6 + ["t"])
+    y_low, y_high = Y_SWITCH + 0.45, Y_SWITCH + SWITCH_W - 0.45
     for device, u in ((latch_switch, U_LATCH), (data_switch, U_DATA)):
         device.draw()
         device.strap("s", y_low)
@@ -288,14 +302,13 @@ def latch(side, nets):
         wire("m3", side * u, y, side * u, y_line, M3W)
 
     # tails
-    latch_tail = Mos(side, U_LATCH - 4.93 / 2, Y_TAIL, 6.0, 0.25, ["A"] * 8,
-                     ["vss", "d", "vss", "d", "vss", "d", "vss", "d", "vss"])
-    data_tail = Mos(side, U_DATA - 4.35 / 2, Y_TAIL, 6.0, 0.25, ["A"] * 7,
-                    ["d", "vss", "d", "vss", "d", "vss", "d", "vss"])
+    # The latch tail starts clear of the reference diode's nsdm, so both tails sit off their switches' centres.
+    latch_tail = Mos(side, U_LATCH_TAIL, Y_TAIL, TAIL_W, 0.5, ["A"] * 8, ["vss", "d"] * 4 + ["vss"])
+    data_tail = Mos(side, U_LATCH_TAIL + span(8, 0.5) + 0.7, Y_TAIL, TAIL_W, 0.5, ["A"] * 7, ["d", "vss"] * 4)
     for device, u in ((latch_tail, U_LATCH + 0.7), (data_tail, U_DATA + 0.7)):
         device.draw()
         device.strap("d", Y_TAIL + 0.45)
-        device.vias("vss", Y_TAIL + 1.1, Y_TAIL + 5.7)
+        device.vias("vss", Y_TAIL + 1.1, Y_TAIL + TAIL_W - 0.3)
         riser(side * u, Y_TAIL + 0.45, y_high)
 
 
@@ -318,19 +331,20 @@ for row, net in enumerate(CHANNEL):
         wire("m2", -14.0, y, 14.0, y, M2W)
 
 # reference diode on the axis
-reference = Mos(1, -0.435, Y_TAIL, 6.0, 0.25, ["A"], ["vss", "ib"])
+reference = Mos(1, -span(1, 0.5) / 2, Y_TAIL, TAIL_W, 0.5, ["A"], ["vss", "ib"])
 reference.draw()
-reference.vias("vss", Y_TAIL + 1.1, Y_TAIL + 5.7)
-rect("m1", reference.strip_u[1] - 0.13, Y_TAIL + 5.8, reference.strip_u[1] + 0.13, Y_TAIL + 6.62)
+reference.vias("vss", Y_TAIL + 1.1, Y_TAIL + TAIL_W - 0.3)
+rect("m1", reference.strip_u[1] - 0.13, Y_TAIL + TAIL_W - 0.2,
+     reference.strip_u[1] + 0.13, Y_TAIL + TAIL_W + 0.62)
 
 # tail row: vss strap and ib gate strip
-rect("m2", -RING_IN - 0.34, Y_TAIL + 1.0, RING_IN + 0.34, Y_TAIL + 5.8)
-label("m2", "vss", -RING_IN + 1.0, Y_TAIL + 3.4)
+rect("m2", -RING_IN - 0.34, Y_TAIL + 1.0, RING_IN + 0.34, Y_TAIL + TAIL_W - 0.2)
+label("m2", "vss", -RING_IN + 1.0, Y_TAIL + TAIL_W / 2)
 for side in (-1, 1):
-    cuts("via1", side * (RING_IN + 0.17) - 0.1, Y_TAIL + 1.1, side * (RING_IN + 0.17) + 0.1, Y_TAIL + 5.7,
-         0.15, 0.17, 0.0)
-y_ib = Y_TAIL + 6.505
-rect("m1", -13.1, y_ib - 0.12, 13.1, y_ib + 0.12)
+    cuts("via1", side * (RING_IN + 0.17) - 0.1, Y_TAIL + 1.1, side * (RING_IN + 0.17) + 0.1,
+         Y_TAIL + TAIL_W - 0.3, 0.15, 0.17, 0.0)
+y_ib = Y_TAIL + TAIL_W + 0.505
+rect("m1", -14.9, y_ib - 0.12, 14.9, y_ib + 0.12)
 stack(-12.9, y_ib, "m1", "m2")
 wire("m2", -HALF, y_ib, -12.9, y_ib, M2W)
 label("m2", "ib", -HALF + 0.3, y_ib)
@@ -343,16 +357,18 @@ for clock, y, side in (("gp", Y_GP, -1), ("gn", Y_GN, 1)):
     assert abs(abs(feed - side * far) - abs(feed + side * near)) < 1e-6
     riser(feed, Y_JOG, y)
 
-# tap row between the pairs and the switches
-rect("tap", -RING_IN, Y_TAPROW, RING_IN, Y_TAPROW + 0.34)
-rect("psdm", -RING_IN - 0.125, Y_TAPROW - 0.125, RING_IN + 0.125, Y_TAPROW + 0.465)
-rect("li", -RING_IN, Y_TAPROW + 0.085, RING_IN, Y_TAPROW + 0.255)
-rect("m1", -RING_IN, Y_TAPROW + 0.05, RING_IN, Y_TAPROW + 0.29)
-cuts("licon", -RING_IN + 0.2, Y_TAPROW + 0.085, RING_IN - 0.2, Y_TAPROW + 0.255, 0.17, 0.34, 0.0)
-cuts("mcon", -RING_IN + 0.2, Y_TAPROW + 0.085, RING_IN - 0.2, Y_TAPROW + 0.255, 0.17, 0.34, 0.0)
+# tap rows between the pairs and the switches, and over the tails
+# The upper row keeps the reference diode within the 15 um latch-up distance of a tap.
+for y in (Y_TAPROW, Y_TAIL + TAIL_W + 1.1):
+    rect("tap", -RING_IN, y, RING_IN, y + 0.34)
+    rect("psdm", -RING_IN - 0.125, y - 0.125, RING_IN + 0.125, y + 0.465)
+    rect("li", -RING_IN, y + 0.085, RING_IN, y + 0.255)
+    rect("m1", -RING_IN, y + 0.05, RING_IN, y + 0.29)
+    cuts("licon", -RING_IN + 0.2, y + 0.085, RING_IN - 0.2, y + 0.255, 0.17, 0.34, 0.0)
+    cuts("mcon", -RING_IN + 0.2, y + 0.085, RING_IN - 0.2, y + 0.255, 0.17, 0.34, 0.0)
 
 # RING
-RING_Y = (0.5, 55.0)
+RING_Y = (0.5, HEIGHT - 1.4)
 for x1, y1, x2, y2 in ((-RING_IN - 0.34, RING_Y[0], RING_IN + 0.34, RING_Y[0] + 0.34),
                        (-RING_IN - 0.34, RING_Y[1], RING_IN + 0.34, RING_Y[1] + 0.34),
                        (-RING_IN - 0.34, RING_Y[0], -RING_IN, RING_Y[1] + 0.34),
@@ -423,17 +439,17 @@ for side in (-1, 1):
         stack(x, output_head[1], "m1", "m3")
 
 # CLOCK COUPLING AND COMMON MODE
-def mim(x1, y1, size):
+def mim(x1, y1, width, height):
     """met3 bottom plate around a capm top plate; via3 to met4 over the top plate."""
-    rect("m3", x1 - 0.2, y1 - 0.2, x1 + size + 0.2, y1 + size + 0.2)
-    rect("capm", x1, y1, x1 + size, y1 + size)
-    rect("m4", x1 + 0.195, y1 + 0.195, x1 + size - 0.195, y1 + size - 0.195)
-    cuts("via3", x1, y1, x1 + size, y1 + size, 0.2, 0.2, 0.3)
+    rect("m3", x1 - 0.2, y1 - 0.2, x1 + width + 0.2, y1 + height + 0.2)
+    rect("capm", x1, y1, x1 + width, y1 + height)
+    rect("m4", x1 + 0.195, y1 + 0.195, x1 + width - 0.195, y1 + height - 0.195)
+    cuts("via3", x1, y1, x1 + width, y1 + height, 0.2, 0.2, 0.3)
 
 
-mim(-14.6, Y_MIM + 0.2, 8.0)
-mim(6.6, Y_MIM + 0.2, 8.0)
-mim(-5.0, Y_MIM + 0.2, 10.0)
+mim(-14.6, Y_MIM + 0.2, 10.0, MIM_H)
+mim(4.6, Y_MIM + 0.2, 10.0, MIM_H)
+mim(-3.0, Y_MIM + 0.2, 6.0, 16.8)
 
 # gp and gn trunks
 for side in (-1, 1):
@@ -442,8 +458,8 @@ for side in (-1, 1):
     wire("m2", side * 6.6, Y_JOG, side * U_TRUNK, Y_JOG, M2W)
 
 # ccm bottom plate to the vss strap
-stack(0.0, Y_TAIL + 4.5, "m2", "m3")
-wire("m3", 0.0, Y_TAIL + 4.5, 0.0, Y_MIM + 0.2, M3W)
+stack(0.0, Y_TAIL + TAIL_W / 2, "m2", "m3")
+wire("m3", 0.0, Y_TAIL + TAIL_W / 2, 0.0, Y_MIM + 0.2, M3W)
 
 # clock inputs on the top edge
 for side, net in ((-1, "clkp"), (1, "clkn")):
@@ -458,8 +474,8 @@ row_y = [Y_ROW0 + i * ROW_PITCH for i in range(6)]
 X_LEFT = -14.6
 heads = {}
 for row in (0, 1):
-    heads[("rbp", row)] = resistor(X_LEFT, row_y[row], 0.35, 10.0, False)
-    heads[("rbn", row)] = resistor(-X_LEFT - 14.16, row_y[row], 0.35, 10.0, False)
+    heads[("rbp", row)] = resistor(X_LEFT, row_y[row], 0.35, 3.0, False)
+    heads[("rbn", row)] = resistor(-X_LEFT - 7.16, row_y[row], 0.35, 3.0, False)
 for row in (2, 3):
     heads[("rbot", row)] = resistor(X_LEFT, row_y[row], 0.35, 20.0, False)
 for row in (4, 5):
@@ -479,14 +495,14 @@ for x, row in ((x_cm, 1), (x_cm_right, 1), (x_cm, 4)):
     stack(x, row_y[row], "m1", "m2")
 wire("m2", x_cm, row_y[1], x_cm_right, row_y[1], M2W)
 wire("m2", x_cm, row_y[1], x_cm, row_y[4], M2W)
-rect("m4", -0.6, Y_MIM + 9.5, 0.6, row_y[1] + 0.3)
+rect("m4", -0.6, Y_MIM + 16.0, 0.6, row_y[1] + 0.3)
 stack(0.0, row_y[1], "m2", "m4")
 
 # gp and gn to the coupling MIMs
 for side, key in ((-1, ("rbp", 0)), (1, ("rbn", 0))):
     x = heads[key][0 if side < 0 else 1][0]
     stack(x, row_y[0], "m1", "m3")
-    wire("m3", x, row_y[0], x, Y_MIM + 8.2, M3W)
+    wire("m3", x, row_y[0], x, Y_MIM + MIM_H, M3W)
 
 # rbot to vss, rtop to vdd
 x_low = heads[("rbot", 3)][0][0]
@@ -494,8 +510,10 @@ rect("m1", -RING_IN - 0.1, row_y[3] - 0.125, x_low, row_y[3] + 0.125)
 x_high = heads[("rtop", 5)][0][0]
 rect("m1", -U_RISER - 0.2, row_y[5] - 0.125, x_high, row_y[5] + 0.125)
 stack(-U_RISER, row_y[5], "m1", "m4")
-stack(-U_RISER, sum(Y_VDD) / 2, "m2", "m4")
-wire("m4", -U_RISER, sum(Y_VDD) / 2, -U_RISER, row_y[5], 0.6)
+# The riser's twin on the right ends open, so that qp and clkn see the same vdd wire as ip and clkp.
+for side in (-1, 1):
+    stack(side * U_RISER, sum(Y_VDD) / 2, "m2", "m4")
+    wire("m4", side * U_RISER, sum(Y_VDD) / 2, side * U_RISER, row_y[5], 0.6)
 
 rect("boundary", -HALF, 0.0, HALF, HEIGHT)
 
