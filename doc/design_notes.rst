@@ -566,20 +566,28 @@ Closed loop on transistors and the model
 Divider layout
 --------------
 
-The divider is drawn by ``layout/cml_div2.py`` (klayout.db only), 33.2 by 56.4 um. The master is on the
-left and the slave on the right, mirrored about the cell's centre line. Each pair's fingers run A B B A A B
-with one dummy finger at each end (every terminal of a dummy on vss, so LVS drops them and the schematic
-leaves them out). The clock lines gp and gn are fed exactly at the midpoint between the two latches'
-switches, the outputs leave on four straight met3 wires of one length at the bottom edge, and a vss line
-runs between the I and Q wires in the output channel. The coupling MIMs, the bias resistors and the
-common-mode divider sit on the clock side at the top. The 0p35 bias resistors are drawn as two series
-segments each, with the schematic's total lengths.
+The divider is drawn by ``layout/cml_div2.py`` (klayout.db only), 33.2 by 72.6 um (``cml_div2.area_um2`` =
+2421.2 in run ``div_final``). The master is on the left and the slave on the right, mirrored about the
+cell's centre line. Each pair's fingers run A B B A A B with one dummy finger at each end (every terminal
+of a dummy on vss, so LVS drops them and the schematic leaves them out). The clock switches have 3 um
+fingers, twelve for the data switch and eight for the latch switch, and the tails have 12 um fingers at
+0.5 um, seven and eight of them, on either side of the reference diode, which is one such finger. The
+clock lines gp and gn are fed exactly at the midpoint between the two latches' switches, the outputs
+leave on four straight met3 wires of one length at the bottom edge, and a vss line runs between the I
+and Q wires in the output channel. The coupling MIMs (10 by 19.2 um), the common-mode MIM (6 by 16.8 um)
+between them, the bias resistors and the common-mode divider sit on the clock side at the top. The 0p35
+resistors are drawn as two series segments each, with the schematic's total lengths. Two tap rows, one
+between the pairs and the switches and one over the tails, join the ring.
 
-The extraction (``signoff run signoff/cml_div2.toml --only drc,lvs,pex``, capacitance only) gives
-``cml_div2.wiring_fF`` = 201.9 fF over the whole cell. Each output carries 7.8 to 8.5 fF to ground and
-1.0 to 1.1 fF to each output of the other latch.
+The I rows of the output channel lie below the Q rows, so the gate drops of Q run on past their own row
+to the row of their I twin, and the vdd riser on the left has an open twin on the right. The two keep I
+and Q equally loaded.
 
-DRC and LVS failures met while drawing it, each fixed before the first clean run:
+The extraction (capacitance only) gives ``cml_div2.wiring_fF`` = 312.2 fF over the whole cell (run
+``div_final``), against 201.9 fF for the first cut. Each output carries 7.9 to 8.5 fF to ground (ip
+8.45, qp 8.47, in 7.94, qn 7.92 fF) and 1.1 to 1.3 fF to each output of the other latch.
+
+DRC and LVS failures met while drawing the first cut, each fixed before its first clean run:
 
 - **Ideal capacitors (LVS).** The schematic still held its wire estimates. They were removed, because the
   extraction gives them now.
@@ -602,12 +610,34 @@ DRC and LVS failures met while drawing it, each fixed before the first clean run
   qp by 3.35 fF against 1.5 fF for ip to qn. The vss shields between the pairs brought every I to Q
   coupling to about 1 fF.
 
+Failures met while redrawing it with the larger switches and tails:
+
+- **nsdm.1 between the tails.** The latch and data tails were first 0.6 um apart, which left 0.35 um
+  between their nsdm boxes. They are 0.7 um apart.
+- **LU.2 (Magic).** The reference diode's 12 um finger reached 15.6 um from the nearest tap. The tap row
+  over the tails holds every diffusion within the limit.
+- **Start-up residue.** With the coupling MIMs tripled and the first cut's 21 kOhm bias resistors, the
+  gates' time constant rose from about 3 to over 8 ns, and the gates were still settling when the quadrature
+  deck starts measuring at 7 ns. Without mismatch at tt the schematic gave -0.25° at 7 ns against -0.04°
+  from a copy of the deck that measures from 25 ns (scratch run ``nom_sch``). The bias resistors are a
+  third as long, so the time constant is about 4 ns again and the high-pass corner near 40 MHz.
+- **I and Q unequally loaded.** The first clean extraction with the shorter bias resistors gave Q early
+  by 0.25° without mismatch at tt, measured from 25 ns (scratch run ``nom_r2``). Adding the I outputs'
+  extra 0.17 fF to ground and 0.13 fF between the pair to the Q outputs in the deck took 0.14° of it away
+  (``nom_eq``). The vdd riser passed only ip's output wire and clkp's MIM, and the I gate drops were
+  1.8 um longer than the Q drops. With the riser's twin and the longer Q drops the skew from 25 ns is
+  0.05° (``nom_r5``).
+
+LVS of the redrawn cell matched at its first run. Magic reads a MIM's w along x and its l along y, which
+the schematic follows.
+
 The planted layout fault (``tests/faults/layout_tail_contact.patch``) leaves out the via2 between the
-slave latch tail's drain bus and its riser to the clock switch. LVS reports 21 nets against 20 and fails.
+slave latch tail's drain bus and its riser to the clock switch. LVS reports 21 nets against 20 and fails
+(run ``div_final``).
 
 The quadrature deck of ``signoff/cml_div2.toml`` (``benches/quadrature_div.sp``: the divider alone, 400 ohm a
 side from a 3.2 GHz source with 0.875 V differential peak at the pins, the two ``cml2cmos`` inputs and their
-loads) gives, with ``signoff sim``:
+loads) gave for the first cut, with ``signoff sim``:
 
 .. list-table::
    :header-rows: 1
@@ -647,6 +677,89 @@ Its mean current of about 1.6 mA (``power``) is half the 3 mA of the plan's budg
 conducts only while its own clock switch is on. That is enough: the extracted outputs swing 0.62, 0.62
 and 0.59 V peak differential at tt, slow and fast (the quadrature deck without mismatch) and the divider
 toggles to 8.25 GHz at slow, so the tails were left as they are.
+
+Once the buffers' duty errors are gone, the skew of Q against I is the worst spacing, and masking put most
+of the divider's share on its clock switches and tails. The cell was resized for that skew:
+
+- Clock switches three times as wide at the minimum length (data 36/0.15 with 12 fingers, latch 24/0.15
+  with 8), with the pairs and loads as they were.
+- Tails twice as wide and twice as long at the same current (data 84/0.5, latch 96/0.5), and the
+  reference diode scaled alike (12/0.5), so the 100 uA reference still gives 700 and 800 uA.
+- Coupling MIMs of 395 fF (10 by 19.2 um), about three times the first cut's 134 fF, which keeps them near
+  four times the switch gates. The bias resistors went from 2 x 10 to 2 x 3 um (about 7.9 kOhm drawn),
+  for the start-up residue above.
+
+Figures of the resized cell, on the extracted layout through ``signoff/cml_div2.toml`` (``error_deg`` is
+the divider's own worst spacing at its outputs), against the first cut in the same decks (runs
+``base_r1`` and ``base_sf20`` on the tree before the resize):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, run
+     - Resized
+     - First cut
+   * - error_deg over 20 samples at tt: mean, sigma, mean less and plus 3 sigma (deg), ``div_final``
+     - +0.003, 0.653, -1.96, +1.96
+     - -0.093, 0.784, -2.45, +2.26
+   * - Same at slow, ``div_sf20``
+     - +0.040, 0.652, -1.92, +2.00
+     - -0.070, 0.797, -2.46, +2.32
+   * - Same at fast, ``div_sf20``
+     - -0.021, 0.833, -2.52, +2.48
+     - -0.459, 0.928, -3.24, +2.33
+   * - outputs_error_deg at tt: mean, sigma (deg), ``div_final``
+     - +0.79, 1.80
+     - +0.01, 1.57
+   * - error_deg without mismatch at tt (deg), scratch run ``nom_r5``
+     - -0.155
+     - -0.326 (``nom_base``)
+   * - CPU seconds of a quadrature sample at tt, ``div_final``
+     - 10.7 (8.8 to 13.7)
+     - 9.6 (8.2 to 12.2)
+   * - Highest input frequency that divides by 2 at slow, no mismatch (GHz), ``fmax_new`` and ``fmax_base``
+     - 7.5 (fails at 7.75)
+     - 8.0 (fails at 8.25)
+
+At fast the first cut reached -3.24° (mean less 3 sigma), outside the row's ±3°, which ``signoff run``
+judges at tt alone. The sigma of each of the four spacings fell from 0.49 to 0.58° to 0.34 to 0.52° at
+tt. The loads and pairs were left as they were and keep their share of the mismatch. The buffers' duty
+error at the outputs grew. Without mismatch at tt, measured from 25 ns, the outputs' worst spacing is 1.65° from a
+short high time of out_i_p, against 0.64° with the first cut (scratch runs ``nom_r5`` and
+``nom_base``). The frequency check is a scratch copy of the deck at slow with 40 input cycles that asks
+for a ratio of 2 within 0.1% on both of the divider's outputs. It is stricter than the first cut's
+check, which gave 8.25 GHz for the same cell.
+
+In the IP's configuration (``signoff/amrpll.toml``, extracted divider) the tank sees the larger switch
+gates and coupling MIMs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run
+     - f_low_ghz
+     - f_high_ghz
+     - overlap_min_mhz
+     - oxide_max_v
+   * - tt, ``vco_tt``
+     - 2.851 (2.869)
+     - 3.546 (3.583)
+     - 125.8 (128.1)
+     - 1.869
+   * - slow, ``vco_sf``
+     - 2.818 (2.837)
+     - 3.489 (3.528)
+     - 65.2 (67.0)
+     - 1.809
+   * - fast, ``vco_sf``
+     - 2.875 (2.893)
+     - 3.570 (3.604)
+     - 172.5 (176.4)
+     - 1.942
+
+The first cut's figures are in parentheses. The bands moved down by 0.6 to 1.1% and every row keeps its
+margin. ``divider_chain`` divides to 100 MHz at slow (run ``chain_slow``), and ``power`` is 22.02 mW at tt
+(run ``power_tt``, 21.05 mW before), of which the divider and the buffers on its supply draw 12.19 mW.
 
 Output buffers and quadrature
 -----------------------------
@@ -906,6 +1019,22 @@ sign-off seeds unless stated:
      - tt
      - +0.32, 1.99, -5.66, +6.29 (present sizes +0.41, 1.76)
      - -0.03, 0.44, -1.34, +1.27 (present sizes -0.27, 0.61)
+   * - 7, ``div_final`` (the divider's own deck, resized and redrawn divider)
+     - as 4, clock switches three times as wide, tails 84/0.5 and 96/0.5, 395 fF coupling, 7.9 kOhm bias
+       resistors (divider layout notes)
+     - tt
+     - +0.79, 1.80, -4.62, +6.20 (``outputs_error_deg``)
+     - +0.00, 0.65, -1.96, +1.96
+   * - 7, ``div_sf20``
+     - as above
+     - slow
+     - +0.88, 2.76, -7.41, +9.16 (``outputs_error_deg``)
+     - +0.04, 0.65, -1.92, +2.00
+   * - 7, ``div_sf20``
+     - as above
+     - fast
+     - +0.52, 1.91, -5.22, +6.27 (``outputs_error_deg``)
+     - -0.02, 0.83, -2.52, +2.48
 
 Attempt 6 lowered the divider's own sigma by about 1/√3, as the gate areas predict, but the outputs'
 sigma hardly moved, because the buffers' first inverters pass on about as much as the divider. The worst
