@@ -107,7 +107,7 @@ def _flop(name, clock):
 FEEDBACK_EDGES = (
     [Edge("divider", ("i_p", "i_n"), True, "zero", held=("xdiv.gp", "xdiv.gn"), pairs=(("q_p", "q_n"),)),
      Edge("buffer_amplifier", ("xbufi.dn", "xbufi.dp"), False, "zero", pairs=(("i_p", "i_n"),)),
-     Edge("buffer_coupling", "xbufi.ap", False, "xbufi.vm", held=("xbufi.dn", "xbufi.dp")),
+     Edge("buffer_coupling", "xbufi.ap", False, "xbufi.vbp", held=("xbufi.dn", "xbufi.dp")),
      Edge("buffer_inverter1", "xbufi.bp", True, servo="xbufi.ap"),
      Edge("buffer_inverter2", "xbufi.cp", False, servo="xbufi.bp", held=("xbufi.cn",)),
      Edge("buffer_inverter3", "out_i_p", True, servo="xbufi.cp")]

@@ -2,10 +2,6 @@ amrpll quadrature of the 1.6 GHz outputs, divider and buffers on the IP's bias f
 
 .param fin=3.2e9
 .param amp=0.458 vcm_tank=0.985
-* time steps a 3.2 GHz cycle; against 80 the tt figure moved +0.03 deg and samples 1 to 4 by 0.02 deg at most
-.param steps=50
-.param tsettle=7n
-.param tstop={tsettle + 16/fin}
 
 * SUPPLY DOMAINS
 vdd_div vdd_div 0 {vdd}
@@ -72,26 +68,101 @@ xload_q_p out_q_p 0 0 vdd_load vdd_load load_q_p sky130_fd_sc_hd__clkbuf_16
 xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 
 * START-UP STATE
-* The divider is exactly symmetric and would stay balanced, so every output starts at its settled value
-* for the instant at which the tank crosses zero upwards, taken 15 ns into a run at tt and scaled with vdd.
-* The buffers' coupling capacitors start charged as well, because from the operating point they took
-* 6 ns to settle. The clock gates' common and differential modes (4 to 7 ns) are left to the operating
-* point, and so is the slow corner's own offset from the tt values, so the measured cycles start at 7 ns.
-.ic v(i_p)={0.9184*vdd} v(i_n)={0.6890*vdd} v(q_p)={0.9556*vdd} v(q_n)={0.6820*vdd}
-.ic v(xbufi.dn)={0.3585*vdd} v(xbufi.dp)={0.8886*vdd} v(xbufi.ap)={0.2526*vdd} v(xbufi.an)={0.7004*vdd}
-.ic v(xbufq.dn)={0.4049*vdd} v(xbufq.dp)={0.8075*vdd} v(xbufq.ap)={0.2655*vdd} v(xbufq.an)={0.6540*vdd}
+* The duty servos take about 45 ns to settle, so the deck runs in twice. The operating point ignores .ic
+* and holds each servo at its first inverter's DC trip point. A run at twice the time step starts there,
+* with each servo moved by its correction without mismatch at the corner (preset_*, from 60 ns runs of
+* this deck), and the measured run starts from the state in which that run ended, on a rising zero
+* crossing of the tank. Every node that holds state is carried over, because a node left to the operating
+* point sits at a static value that kicks the servos. The divider is exactly symmetric and would stay
+* balanced, so its outputs start the first run at their settled values for that instant, taken at tt and
+* scaled with vdd.
+.param preset_i_p={vdd < 1.75 ? 0.042 : vdd > 1.85 ? 0.048 : 0.046}
+.param preset_i_n={vdd < 1.75 ? 0.042 : vdd > 1.85 ? 0.048 : 0.046}
+.param preset_q_p={vdd < 1.75 ? 0.042 : vdd > 1.85 ? 0.048 : 0.046}
+.param preset_q_n={vdd < 1.75 ? 0.042 : vdd > 1.85 ? 0.048 : 0.046}
+.param ic_i_p={0.9184*vdd} ic_i_n={0.6890*vdd} ic_q_p={0.9556*vdd} ic_q_n={0.6820*vdd}
+.param ic_out_i_p=0 ic_out_i_n=0 ic_out_q_p=0 ic_out_q_n=0 ic_tank_p=0 ic_tank_n=0 ic_div_gp=0 ic_div_gn=0 ic_div_cm=0
+.param ic_bufi_dn=0 ic_bufi_dp=0 ic_bufi_ap=0 ic_bufi_an=0 ic_bufi_bp=0 ic_bufi_bn=0 ic_bufi_cp=0 ic_bufi_cn=0 ic_bufi_vbp=0 ic_bufi_vbn=0
+.param ic_bufi_vref=0 ic_bufi_fp1=0 ic_bufi_fp2=0 ic_bufi_fn1=0 ic_bufi_fn2=0 ic_bufi_mp=0 ic_bufi_mn=0 ic_bufi_stp=0 ic_bufi_stn=0
+.param ic_bufq_dn=0 ic_bufq_dp=0 ic_bufq_ap=0 ic_bufq_an=0 ic_bufq_bp=0 ic_bufq_bn=0 ic_bufq_cp=0 ic_bufq_cn=0 ic_bufq_vbp=0 ic_bufq_vbn=0
+.param ic_bufq_vref=0 ic_bufq_fp1=0 ic_bufq_fp2=0 ic_bufq_fn1=0 ic_bufq_fn2=0 ic_bufq_mp=0 ic_bufq_mn=0 ic_bufq_stp=0 ic_bufq_stn=0
+.ic v(i_p)={ic_i_p} v(i_n)={ic_i_n} v(q_p)={ic_q_p} v(q_n)={ic_q_n} v(out_i_p)={ic_out_i_p} v(out_i_n)={ic_out_i_n}
+.ic v(out_q_p)={ic_out_q_p} v(out_q_n)={ic_out_q_n} v(tank_p)={ic_tank_p} v(tank_n)={ic_tank_n} v(xdiv.gp)={ic_div_gp} v(xdiv.gn)={ic_div_gn} v(xdiv.cm)={ic_div_cm}
+.ic v(xbufi.dn)={ic_bufi_dn} v(xbufi.dp)={ic_bufi_dp} v(xbufi.ap)={ic_bufi_ap + preset_i_p} v(xbufi.an)={ic_bufi_an + preset_i_n} v(xbufi.bp)={ic_bufi_bp} v(xbufi.bn)={ic_bufi_bn} v(xbufi.cp)={ic_bufi_cp}
+.ic v(xbufi.cn)={ic_bufi_cn} v(xbufi.vbp)={ic_bufi_vbp + preset_i_p} v(xbufi.vbn)={ic_bufi_vbn + preset_i_n} v(xbufi.vref)={ic_bufi_vref} v(xbufi.fp1)={ic_bufi_fp1} v(xbufi.fp2)={ic_bufi_fp2}
+.ic v(xbufi.fn1)={ic_bufi_fn1} v(xbufi.fn2)={ic_bufi_fn2} v(xbufi.mp)={ic_bufi_mp} v(xbufi.mn)={ic_bufi_mn} v(xbufi.stp)={ic_bufi_stp} v(xbufi.stn)={ic_bufi_stn}
+.ic v(xbufq.dn)={ic_bufq_dn} v(xbufq.dp)={ic_bufq_dp} v(xbufq.ap)={ic_bufq_ap + preset_q_p} v(xbufq.an)={ic_bufq_an + preset_q_n} v(xbufq.bp)={ic_bufq_bp} v(xbufq.bn)={ic_bufq_bn} v(xbufq.cp)={ic_bufq_cp}
+.ic v(xbufq.cn)={ic_bufq_cn} v(xbufq.vbp)={ic_bufq_vbp + preset_q_p} v(xbufq.vbn)={ic_bufq_vbn + preset_q_n} v(xbufq.vref)={ic_bufq_vref} v(xbufq.fp1)={ic_bufq_fp1} v(xbufq.fp2)={ic_bufq_fp2}
+.ic v(xbufq.fn1)={ic_bufq_fn1} v(xbufq.fn2)={ic_bufq_fn2} v(xbufq.mp)={ic_bufq_mp} v(xbufq.mn)={ic_bufq_mn} v(xbufq.stp)={ic_bufq_stp} v(xbufq.stn)={ic_bufq_stn}
 
 .option method=trap
-.tran {1/fin/steps} {tstop} 0 {1/fin/steps}
-
-.meas tran ib_div_a avg i(vs_div) from={tsettle} to={tstop}
 
 * RUN
 * ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
 * Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
-run
-wrdata quadrature.txt v(out_i_p) v(out_q_p) v(i_p)-v(i_n) v(q_p)-v(q_n) v(tank_p)-v(tank_n) v(vdd_div)
+* 50 steps a tank cycle; against 80 the tt figure moved +0.03 deg and samples 1 to 4 by 0.02 deg at most
+* (replica buffers). 64 cycles to run in, then 1 ns and 16 cycles, which quadrature_error.py reads from 1 ns.
+let fine = 1/3.2e9/50
+let coarse = 2*fine
+let run_in = 64/3.2e9
+let tsettle = 1e-9
+let tstop = tsettle + 16/3.2e9
+
+op
+foreach node out_i_p out_i_n out_q_p out_q_n tank_p tank_n
+  let value = v({$node})
+  alterparam ic_{$node} = $&value
+end
+foreach node gp gn cm
+  let value = v(xdiv.{$node})
+  alterparam ic_div_{$node} = $&value
+end
+foreach buf bufi bufq
+  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn
+    let value = v(x{$buf}.{$node})
+    alterparam ic_{$buf}_{$node} = $&value
+  end
+  let value = v(x{$buf}.vbp)
+  set trip_{$buf}_vbp = $&value
+  let value = v(x{$buf}.vbn)
+  set trip_{$buf}_vbn = $&value
+end
+reset
+
+tran $&coarse $&run_in 0 $&coarse
+foreach node i_p i_n q_p q_n out_i_p out_i_n out_q_p out_q_n tank_p tank_n
+  let value = v({$node})[length(time)-1]
+  alterparam ic_{$node} = $&value
+end
+foreach node gp gn cm
+  let value = v(xdiv.{$node})[length(time)-1]
+  alterparam ic_div_{$node} = $&value
+end
+foreach buf bufi bufq
+  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn
+    let value = v(x{$buf}.{$node})[length(time)-1]
+    alterparam ic_{$buf}_{$node} = $&value
+  end
+end
+foreach rail i_p i_n q_p q_n
+  alterparam preset_{$rail} = 0
+end
+reset
+
+tran $&fine $&tstop 0 $&fine
+meas tran ib_div_a avg i(vs_div) from=$&tsettle to=$&tstop
+meas tran bias_i_p avg v(xbufi.vbp) from=$&tsettle to=$&tstop
+meas tran bias_i_n avg v(xbufi.vbn) from=$&tsettle to=$&tstop
+meas tran bias_q_p avg v(xbufq.vbp) from=$&tsettle to=$&tstop
+meas tran bias_q_n avg v(xbufq.vbn) from=$&tsettle to=$&tstop
+* each servo's move from the DC trip point, where a replica bias would have held the inverter
+let servo_i_p_mv = 1000*(bias_i_p - $trip_bufi_vbp)
+let servo_i_n_mv = 1000*(bias_i_n - $trip_bufi_vbn)
+let servo_q_p_mv = 1000*(bias_q_p - $trip_bufq_vbp)
+let servo_q_n_mv = 1000*(bias_q_n - $trip_bufq_vbn)
+print servo_i_p_mv servo_i_n_mv servo_q_p_mv servo_q_n_mv
+wrdata quadrature.txt v(out_i_p) v(out_q_p) v(i_p)-v(i_n) v(q_p)-v(q_n) v(tank_p)-v(tank_n) v(vdd_div) v(out_i_n) v(out_q_n)
 shell python3 $ROOT/benches/ngspice_cpu.py
 quit
 .endc

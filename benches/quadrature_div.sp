@@ -58,12 +58,11 @@ cw_fb_clk fb_clk 0 10f
 
 * START-UP STATE
 * The divider is exactly symmetric and would stay balanced, so every output starts at its settled value
-* for the instant at which the tank crosses zero upwards, and the buffers' coupling capacitors start
-* charged. The values are those of the IP's quadrature bench at tt, scaled with vdd. The clock gates
-* settle in 4 to 7 ns, so the measured cycles start at 7 ns.
+* for the instant at which the tank crosses zero upwards, taken from the IP's quadrature bench at tt and
+* scaled with vdd. The clock gates settle in about 4 ns, so the measured cycles start at 7 ns. The
+* buffers are only the divider's load here, and their duty servos start from the operating point and are
+* not settled when the divider is measured.
 .ic v(ip)={0.9184*vdd} v(in)={0.6890*vdd} v(qp)={0.9556*vdd} v(qn)={0.6820*vdd}
-.ic v(xbufi.dn)={0.3585*vdd} v(xbufi.dp)={0.8886*vdd} v(xbufi.ap)={0.2526*vdd} v(xbufi.an)={0.7004*vdd}
-.ic v(xbufq.dn)={0.4049*vdd} v(xbufq.dp)={0.8075*vdd} v(xbufq.ap)={0.2655*vdd} v(xbufq.an)={0.6540*vdd}
 
 .option method=trap
 .tran {1/fin/steps} {tstop} 0 {1/fin/steps}
@@ -73,7 +72,7 @@ cw_fb_clk fb_clk 0 10f
 * Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
 run
-wrdata quadrature.txt v(out_i_p) v(out_q_p) v(ip)-v(in) v(qp)-v(qn) v(clkp)-v(clkn) v(vdd_div)
+wrdata quadrature.txt v(out_i_p) v(out_q_p) v(ip)-v(in) v(qp)-v(qn) v(clkp)-v(clkn) v(vdd_div) v(out_i_n) v(out_q_n)
 shell python3 $ROOT/benches/ngspice_cpu.py
 quit
 .endc

@@ -14,47 +14,78 @@ cwtail tail vss 2f  $ wire estimate
 cwdp dp vss 4f  $ wire estimate
 cwdn dn vss 4f  $ wire estimate
 
-* TRIP-POINT REPLICA
-* ap and an are biased from a shorted copy of the first inverter, not from its own output. Fed back from
-* bp, the mean of ap followed the mean of bp, so the duty cycle settled where the trip point sat against
-* vdd/2 and both rails were high for 49% of the period at tt and fast. Biased at the trip point itself,
-* the worst output spacing without mismatch fell from 5.2 to 1.2 degrees over tt, slow and fast.
-xn1r vm vm vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ equal to xn1p, so its trip point matches
-xp1r vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ equal to xp1p
-cwvm vm vss 2f  $ wire estimate
-
 * TRUE PATH
-xccp dn ap sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 242 fF, about eight times the inverter input
-xrfp ap vm vss sky130_fd_pr__res_high_po_0p35 l=4  $ 4.9 kohm, 1.2 ns with the coupling capacitor
-xn1p bp ap vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ wide for a small trip-point spread at the slow edge
-xp1p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ wide, minimum length keeps ap fast
-xn2p cp bp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ fanout 2, and fanout 1 from the first inverter
-xp2p cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ fanout 2
-xn3p outp cp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74  $ drives 110 fF at fanout 2
-xp3p outp cp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=14.32 ps=17.9  $ drives 110 fF at fanout 2
+* The servo holds the output's mean, which equals its duty at vdd/2 only where the rising and falling edges
+* have the same shape. The output pfet at four times the nfet brings the two within 0.2% of a period at
+* every corner, where twice the nfet left 0.6%.
+xccp dn ap sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 242 fF, about four times the inverter input
+xrfp ap vbp vss sky130_fd_pr__res_high_po_0p35 l=4  $ 4.9 kohm from the servo, 1.2 ns with the coupling capacitor
+xn1p bp ap vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74  $ twice the first cut's area, its threshold times the slow edge sets skew
+xp1p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.35 pd=14.32 ps=17.9  $ matched in area, minimum length keeps ap fast
+xn2p cp bp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74  $ equal to the first inverter for the same skew
+xp2p cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.35 pd=14.32 ps=17.9  $ equal to the first inverter
+xn3p outp cp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74  $ drives 110 fF and the output's load
+xp3p outp cp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=27.44 ps=31.02  $ four times the nfet, see below
 cwap ap vss 3f  $ wire estimate
 cwbp bp vss 2f  $ wire estimate
 cwcp cp vss 3f  $ wire estimate
 cwoutp outp vss 3f  $ wire estimate inside the cell
 
 * COMPLEMENT PATH
-xccn dp an sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 242 fF, about eight times the inverter input
-xrfn an vm vss sky130_fd_pr__res_high_po_0p35 l=4  $ 4.9 kohm, 1.2 ns with the coupling capacitor
-xn1n bn an vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ wide for a small trip-point spread at the slow edge
-xp1n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ wide, minimum length keeps an fast
-xn2n cn bn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ fanout 2, and fanout 1 from the first inverter
-xp2n cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ fanout 2
-xn3n outn cn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74  $ drives 110 fF at fanout 2
-xp3n outn cn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=14.32 ps=17.9  $ drives 110 fF at fanout 2
+xccn dp an sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 242 fF, about four times the inverter input
+xrfn an vbn vss sky130_fd_pr__res_high_po_0p35 l=4  $ 4.9 kohm from the servo, 1.2 ns with the coupling capacitor
+xn1n bn an vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74  $ twice the first cut's area, its threshold times the slow edge sets skew
+xp1n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.35 pd=14.32 ps=17.9  $ wide, minimum length keeps an fast
+xn2n cn bn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74  $ equal to the first inverter for the same skew
+xp2n cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.35 pd=14.32 ps=17.9  $ equal to the first inverter
+xn3n outn cn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74  $ drives 110 fF and the output's load
+xp3n outn cn vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=27.44 ps=31.02  $ four times the nfet
 cwan an vss 3f  $ wire estimate
 cwbn bn vss 2f  $ wire estimate
 cwcn cn vss 3f  $ wire estimate
 cwoutn outn vss 3f  $ wire estimate inside the cell
 
 * COMPLEMENT ALIGNMENT
-xnxp cn cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, a sixth of the driving inverter
+xnxp cn cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, a twelfth of the driving inverter
 xpxp cn cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ weak
 xnxn cp cn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak
 xpxn cp cn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ weak
+
+* DUTY SERVO REFERENCE
+* Each rail's mean is held at half the supply, which puts its crossings of vdd/2 half a period apart
+* whatever the trip points of the inverters. The two rails of the buffer share the reference. The lower
+* resistor is 0.75% longer, which puts vref 3.4 mV above vdd/2, because each OTA settles about 4.7 mV
+* under its reference with the 1.6 GHz ripple on its input.
+xrref_top vdd vref vss sky130_fd_pr__res_high_po_5p73 l=200  $ 10 kohm, 90 uA, wide for 0.4 mV of mismatch and stiff against the pairs' kick
+xrref_bot vref vss vss sky130_fd_pr__res_high_po_5p73 l=201.5  $ 0.75% longer
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF against the pairs' kick
+cwvref vref vss 3f  $ wire estimate
+
+* DUTY SERVO, TRUE RAIL
+* The OTA integrates onto its own capacitor, about 21 MHz of loop bandwidth and 55 degrees of margin at tt,
+* and settles within 0.2% of duty in 20 ns. The 1.6 GHz ripple reaches the pair at about 0.12 V. A
+* faster filter and a smaller pair let 0.3 V through, and the settled duty moved by 1.7%.
+xrlp1 outp fp1 vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.2 kohm, first low-pass section
+xclp1 fp1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF
+xrlp2 fp1 fp2 vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.2 kohm into the pair's 0.25 pF gate
+xstp stp ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78  $ 20 uA tail
+xsipm mp fp2 stp vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=32.32  $ 45 um2, 1.2 mV of offset at 1 sigma with the loads
+xsipo vbp vref stp vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=32.32  $ matched
+xslpm mp mp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low gm against the pair
+xslpo vbp mp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched
+xcsp vbp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF, sets the loop bandwidth
+cwvbp vbp vss 3f  $ wire estimate
+
+* DUTY SERVO, COMPLEMENT RAIL
+xrln1 outn fn1 vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.2 kohm, first low-pass section
+xcln1 fn1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF
+xrln2 fn1 fn2 vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.2 kohm into the pair's 0.25 pF gate
+xstn stn ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78  $ 20 uA tail
+xsinm mn fn2 stn vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=32.32  $ 45 um2, 1.2 mV of offset at 1 sigma with the loads
+xsino vbn vref stn vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=32.32  $ matched
+xslnm mn mn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low gm against the pair
+xslno vbn mn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched
+xcsn vbn vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF, sets the loop bandwidth
+cwvbn vbn vss 3f  $ wire estimate
 
 .ends cml2cmos

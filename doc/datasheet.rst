@@ -169,7 +169,7 @@ Blocks
    ``capbank``, "fixed MIM and four binary MIM-switch-MIM bits, off switches resting at 0.55 vdd"
    ``coil``, "2 nH pi model, Q from the corner parameter ``coil_q``"
    ``cml_div2``, "master-slave CML latches with resistive loads, AC-coupled clock, exactly symmetric, drawn by ``layout/cml_div2.py``"
-   ``cml2cmos``, "differential amplifier that clips, a self-biased first inverter, two inverters, cross-coupled aligning inverters"
+   ``cml2cmos``, "differential amplifier that clips, an AC-coupled first inverter whose bias comes from a duty servo on each rail (its output low-passed and compared with vdd/2 by a long-channel OTA), two inverters, cross-coupled aligning inverters"
    ``tspc_div16``, four TSPC divide-by-2 stages
    ``duty_monitor``, "a kit series resistor and MIM low-pass on each output, a multiplexer of the four low-passed outputs and of two thresholds from one ladder of 25 equal kit resistors, a clocked comparator whose inputs can be swapped, and a latch that holds its decision"
 

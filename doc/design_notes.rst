@@ -1035,24 +1035,110 @@ sign-off seeds unless stated:
      - fast
      - +0.52, 1.91, -5.22, +6.27 (``outputs_error_deg``)
      - -0.02, 0.83, -2.52, +2.48
+   * - 8, ``mcC_tt``
+     - duty servo on each rail in place of the replica (notes below), attempt 7's divider in the IP's deck,
+       first inverters 6/12 as before
+     - tt
+     - +0.11, 1.15, -3.35, +3.57
+     - -0.12, 0.84, -2.64, +2.40
+   * - 9, ``mcE`` (kept)
+     - as 8, first and second inverters twice as wide (12/24), each servo preset by its corner's correction
+     - tt
+     - -0.17, 1.05, -3.32, +2.97
+     - -0.12, 0.84, -2.64, +2.40
+   * - 9, ``mcE``
+     - as above
+     - slow
+     - +0.49, 1.27, -3.31, +4.29
+     - -0.01, 0.67, -2.02, +2.00
+   * - 9, ``mcE``
+     - as above
+     - fast
+     - -0.28, 1.17, -3.79, +3.23
+     - -0.15, 1.24, -3.87, +3.57
 
 Attempt 6 lowered the divider's own sigma by about 1/√3, as the gate areas predict, but the outputs'
 sigma hardly moved, because the buffers' first inverters pass on about as much as the divider. The worst
 of four spacings with its sign flips between samples, so its sigma is about twice that of one spacing
-(2.29 against 1.0 to 1.4° at tt). Mean less and plus 3 sigma within ±3° needs each spacing's sigma near
-0.45°. Both the divider and the buffers' first inverters must then shrink by about three in sigma, about
-ten times the gate area with the tails, loads and coupling capacitors to match, or each output needs a
-duty-cycle correction, which removes the inverters' offsets but not the skew. Neither fits the drawn cell
-and the buffers as they are, and the rows stay open with attempt 4's figures. In the CI run the spacings'
-sigma is 0.9 to 1.5° at the outputs, and the worst of the four, whose sign flips from sample to sample,
-has about one and a half times that.
+(2.29 against 1.0 to 1.4° at tt). Attempts 7 to 9 are the design of the review's findings E1 and E2:
+the divider sized for skew and redrawn, and a duty servo on every output rail. Every row of attempts 8
+and 9 is from ``signoff sim`` of ``signoff/amrpll.toml`` (extracted divider, schematic buffers, 20
+samples with the sign-off seeds). The divider's column of attempts 8 and 9 is the divider's own error in
+the IP's deck, whose 400 ohm source gives the clock pins 0.77 V of swing against 0.86 V in the divider's
+own deck.
+
+The servo removes the duty errors as intended. Without mismatch every output is within 0.2% of 50% at
+every corner, and under mismatch the outputs' duty spreads by 0.09 to 0.10% (1 sigma) against about 1%
+with the replica. The rows are still missed, by 0.3 to 1.3°, because what is left is the skew and the
+servos' own offsets. Masking the mismatch of one group of devices at a time (``mult=100``, 20 samples
+at tt, runs under ``mask``) gave:
+
+- with every buffer device masked, sigma 0.67° (attempt 8), which is the divider's skew as the
+  buffers pass it on;
+- with only the servo devices masked, sigma 0.77° (attempt 9), so the servos' offsets add about 0.71°
+  in quadrature;
+- with the amplifier alone left live, 0.57°, and with the alignment inverters masked, 1.05°, so
+  neither adds measurably;
+- with the inverter chain alone left live (attempt 8), 0.97°, which doubling the first and second
+  inverters in attempt 9 brought down by about a tenth.
+
+Each servo's offset is its OTA's (1.19 mV at 1 sigma in a DC Monte Carlo of the OTA alone, 40 seeds,
+0.95 mV of it from the PMOS loads) and its reference's (0.4 mV), about 0.07% of duty, and the servo's
+settling in the deck adds the rest. Halving it needs four times the OTA's area, whose gate capacitance
+then sets the filter's pole near 40 MHz and would slow the servo by four. Degenerated low-threshold loads
+would cut the loads' share by about a third. Neither was tried. The rows stay in ``signoff/pending``
+with attempt 9's figures, and attempts 7 to 9 are the three on this design.
 
 The drawn divider's own configuration judges the divider at its own outputs, loaded by the buffers, with
-the same four spacings (``quadrature_error.py --divider``). On the present cell it gives -2.42 and +2.24°
-(mean less and plus 3 sigma, 20 samples at tt, extracted layout, run ``divq_tt20``), and -2.45 and +2.26°
-in the CI divider run, with the outputs'
-figure printed beside it as ``outputs_error_deg``. ``divider_chain`` still divides to 100 MHz and
-``vco_range`` is unchanged at tt, because the divider itself was not changed.
+the same four spacings (``quadrature_error.py --divider``). Its buffers' servos have not settled in that
+deck, so the outputs' figures are no longer printed there. ``vco_range``, ``divider_chain`` and ``power``
+with the resized divider are in the divider layout notes above.
+
+Duty servo in the output buffers
+--------------------------------
+
+Each rail of each ``cml2cmos`` buffer now has its own duty servo in place of the shorted replica. The
+rail's output, at the pin with its load, is low-passed by two 2.2 kOhm sections, the second into the
+gate of a 30/1.5 NMOS pair, and compared with vref from a poly divider. The OTA's output integrates on
+1.15 pF and sets the rail's first-inverter bias through the 4.9 kOhm resistor, so the rail's mean, and
+with it the duty at vdd/2, is held at 50%. The loop has about 21 MHz of bandwidth and 55° of margin at
+tt (an AC analysis of the OTA, filter and coupling node, with the duty's gain of 1.35 V/V measured with
+the bias forced in a transient). Started at the first inverter's DC trip point, where the duty is 2.7
+to 6.1% off, it comes within 0.22% of its final duty by 20 ns at every corner, overshoots by up to 0.16%
+and is within 0.05% by 45 ns (runs ``qdbgD``, nominal, 60 ns run in). Without mismatch the
+servo moves each bias by 46, 42 and 49 mV from the first inverter's DC trip point at tt, slow and fast.
+The four servos and their references take 0.5 mW, and the IP's analog power is 23.99 mW at tt (run
+``blk_tt``).
+
+Failures met while building it:
+
+- **Mean against duty.** The servo holds the output's mean, which equals its duty at vdd/2 only where
+  both edges have the same shape. With the first cut's 12/24 output inverter the duty sat 0.6% above
+  the mean at tt (a 2.2° error on two spacings of every sample), because the rising edge had a slow tail.
+  A 4.9 kOhm first filter resistor also pulled the output's levels by 12 and 22 mV. The output pfet is
+  four times the nfet, which leaves 0.1, -0.04 and 0.16% at tt, slow and fast (runs ``p36`` to ``p60``).
+- **Ripple at the OTA.** The OTA settles about 4.7 mV under vref with the 1.6 GHz ripple of 0.12 V on
+  its input, the same at every corner, and a faster filter with a 20/1 pair (0.3 V of ripple, run
+  ``qdbgA``) settled the duty 1.7% low. The filter is kept at 0.12 V, and the lower reference resistor
+  is 0.75% longer, which centres the duty.
+- **Margin.** The first loop, with the OTA integrating on the coupling node alone, had 20° of margin
+  and rang at 95 MHz. A lead network on the OTA's output gave 50° but a slow tail from its doublet.
+  The plain capacitor is kept.
+- **Start of the measured run.** The deck runs the servos in at 12.5 ps and starts the measured run at
+  6.25 ps from the state at the end, with every state node carried over by ``.ic``. With the OTAs'
+  tails, the clock pins and the inverter chain's nodes left to the operating point, the first runs held
+  a static imbalance that kicked each servo by about 10 mV and, on the buffer whose latch was switching
+  at the handover, swapped 1% of duty between its rails. Every such node is now carried.
+- **Reference.** A 90 kOhm divider let the pairs' gates kick vref by 24 mV at the start, which then
+  settled over 30 ns. The divider is 10 kOhm a side.
+
+The quadrature deck now starts from the operating point, where each servo holds its first inverter at
+its DC trip point, presets each servo by its corner's correction, runs 96 tank cycles at 12.5 ps, and
+measures 6 output cycles after 1 ns of a run at 6.25 ps that starts from the state in which the first
+ended. A sample took 29 to 62 CPU seconds with eight runs at once (33 to 52 on average at the three
+corners), past the plan's 30 s. It prints each output's duty (``duty_i_p_pct`` and the others, and the
+largest as ``duty_error_pct``) and each servo's move from the trip point (``servo_i_p_mv`` and the
+others) beside ``error_deg`` and the divider's own term.
 
 Run time
 --------

@@ -10,7 +10,8 @@ only the specification, the plan and the change, by hand calculation (P1 to P6).
 was reviewed by reading its netlists, model and CI results, with a clean-clone CI run, a logic testbench
 kept apart from the project and three schematic mismatch samples of the divider (D1 to D5), and the plan's
 changes for the loop-gain calibration and the duty-cycle monitor were reviewed before design work (D6 to
-D10). Where the part that carries the test is not built yet, the table says so, and the case stands in
+D10). The fourth landing was read with its clean-clone CI run, and nothing was run for that reading (E1
+to E5). Where the part that carries the test is not built yet, the table says so, and the case stands in
 ``signoff/pending`` with the rule that the part must follow.
 
 .. list-table::
@@ -337,3 +338,48 @@ D10). Where the part that carries the test is not built yet, the table says so, 
      - Logic bench case ``alarm_two_counts`` (10,000 cycles at exactly two counts, ±20 ps of jitter from a
        fixed seed, fails on any toggle after the first set). The planted fault
        ``monitor_no_hysteresis.patch`` fails it and ``alarm_no_chatter``.
+   * - E1
+     - The output buffers set about three quarters of the quadrature variance. Each first inverter sits at
+       the trip point of a replica that it does not match, and no size of the replica fits the power row.
+     - high
+     - The replica is gone. Each rail has a duty servo: its output is low-passed and compared with vdd/2
+       from a poly divider by a long-channel OTA, which moves that rail's first-inverter bias. Without
+       mismatch every output is within 0.2% of 50% at tt, slow and fast, and under mismatch the duties
+       spread by 0.09 to 0.10% at 1 sigma.
+     - ``quadrature`` and ``quadrature_mismatch_corners``, which print each output's duty and each servo's
+       move from the trip point. Both rows are still missed (-3.32/+2.97° at tt, -3.31/+4.29° at slow,
+       -3.79/+3.23° at fast, schematic buffers on the extracted divider) and stand in
+       ``signoff/pending``. Masking runs put about 0.71° of the remaining sigma on the servos' own
+       offsets (design notes, duty servo).
+   * - E2
+     - With the duty removed, the skew of Q against I is the worst spacing, 0.87 to 0.92° at 1 sigma,
+       with no margin at slow.
+     - medium
+     - The divider's clock switches are three times as wide, its tails twice as wide and twice as long
+       with the coupling MIMs grown to match, and the cell is redrawn. The buffers' first and second
+       inverters are twice as wide.
+     - ``cml_div2``'s own row (-1.96/+1.96° at tt against -2.45/+2.26°, extracted layout), ``vco_range``
+       (bands 0.6 to 1.1% lower, every tuning row met), ``power`` (23.99 mW at tt) and the quadrature
+       rows above. The skew with the buffers' mismatch masked is 0.67° at tt, so the skew alone now
+       leaves margin, and the servos' offsets are what keep the rows open.
+   * - E3
+     - The duty monitor's swap cannot cancel the comparator's offset, because a noise-free comparator
+       counts half its decisions anywhere within its offset of the threshold.
+     - high
+     - Not built yet. The plan now has an auto-zeroed preamplifier ahead of the latch, a low-impedance
+       last filter section, and the swap kept as a check with its halves counted apart.
+     - Open. It comes with the duty-cycle monitor's cell, listed as ``duty_monitor`` and the four duty rows
+       in ``signoff/pending``.
+   * - E4
+     - The jitter sum puts the divide-by-2 and the I buffer through the feedback path's transfer, leaves
+       out the Q buffer, and takes each divider stage at a static point held at its trip point.
+     - medium
+     - Not changed yet. The jitter estimate runs with the new buffers (0.838 ps at tt, run ``loop_tt``), with
+       the buffer's coupling node now referred to its servo's bias.
+     - Open. It comes with the change to the jitter sum, which adds a unit test of each transfer.
+   * - E5
+     - The gain measurement counts its two levels one after the other, so a drift of the oscillator over
+       its 330 us goes into the count difference.
+     - low
+     - Not changed yet. The order source, sink, sink, source in half windows cancels a linear drift.
+     - Open. It comes with the change to the gain measurement, with a logic bench case of a linear drift.

@@ -30,12 +30,17 @@ def square(time, rise_deg, fall_deg, low, high, edge=20e-12):
     return low + (high - low) * np.clip(level, 0, 1)
 
 
-def waveforms(out_i=IDEAL_I, out_q=IDEAL_Q, divider_i=IDEAL_I, divider_q=IDEAL_Q, clock_hz=2 * F_OUT, span=SPAN):
-    """The six columns of the decks: both output rails, the divider's differential I and Q, clock, supply."""
+def waveforms(out_i=IDEAL_I, out_q=IDEAL_Q, divider_i=IDEAL_I, divider_q=IDEAL_Q, clock_hz=2 * F_OUT, span=SPAN,
+              out_i_n=None, out_q_n=None):
+    """The eight columns of the decks: out_i_p and out_q_p, the divider's differential I and Q, clock, supply,
+    then out_i_n and out_q_n, which are the complements of the p rails unless their edges are given."""
     time = np.arange(0, span, STEP)
+    out_i_n = out_i_n or (out_i[1], out_i[0] + 360)
+    out_q_n = out_q_n or (out_q[1], out_q[0] + 360)
     return (time, square(time, *out_i, 0.0, VDD), square(time, *out_q, 0.0, VDD),
             square(time, *divider_i, -0.3, 0.3), square(time, *divider_q, -0.3, 0.3),
-            0.875 * np.sin(2 * np.pi * clock_hz * time), np.full_like(time, VDD))
+            0.875 * np.sin(2 * np.pi * clock_hz * time), np.full_like(time, VDD),
+            square(time, *out_i_n, 0.0, VDD), square(time, *out_q_n, 0.0, VDD))
 
 
 def edges(errors):
@@ -61,6 +66,7 @@ def run(arguments, capsys):
 # KNOWN ANSWERS
 def test_ideal_quadrature():
     result = quadrature_error.quadrature(*waveforms())
+    assert result["duty_pct"] == pytest.approx({"i_p": 50, "q_p": 50, "i_n": 50, "q_n": 50}, abs=0.01)
     assert result["spacings_deg"] == pytest.approx([0, 0, 0, 0], abs=0.01)
     assert result["error_deg"] == pytest.approx(0, abs=0.01)
     assert result["divider_error_deg"] == pytest.approx(0, abs=0.01)
@@ -73,6 +79,8 @@ def test_duty_error_on_one_rail_shows_on_the_falling_spacings():
     # out_i_p high for 51% of the period: its falling edge is 3.6 deg late
     result = quadrature_error.quadrature(*waveforms(out_i=(0.0, 183.6)))
     assert result["spacings_deg"] == pytest.approx([0, 3.6, -3.6, 0], abs=0.01)
+    assert result["duty_pct"]["i_p"] == pytest.approx(51.0, abs=0.01)
+    assert result["duty_pct"]["i_n"] == pytest.approx(49.0, abs=0.01)
     assert abs(result["error_deg"]) == pytest.approx(3.6, abs=0.01)
     assert result["divider_error_deg"] == pytest.approx(0, abs=0.01)
 
@@ -104,7 +112,7 @@ def test_divider_error_comes_from_the_divider_outputs():
 
 def test_rails_are_read_at_half_the_supply():
     # A slow rising edge on I: read at any other level than half the 1.6 V supply, its crossing moves.
-    time, out_i, out_q, divider_i, divider_q, clock, _ = waveforms(out_q=(91.0, 271.0))
+    time, out_i, out_q, divider_i, divider_q, clock, _, out_i_n, out_q_n = waveforms(out_q=(91.0, 271.0))
     out_i = square(time, 0.0, 180.0, 0.0, 1.6, edge=150e-12)
     out_q = square(time, 91.0, 271.0, 0.0, 1.6)
     result = quadrature_error.quadrature(time, out_i, out_q, divider_i, divider_q, clock, np.full_like(time, 1.6))
@@ -115,6 +123,31 @@ def test_swapped_outputs_fold_to_the_far_side():
     time, out_i, out_q, *rest = waveforms()
     result = quadrature_error.quadrature(time, out_q, out_i, *rest)
     assert abs(result["error_deg"]) == pytest.approx(180, abs=0.01)
+
+
+@pytest.mark.parametrize("duties, expected", [((51.0, 50.0, 50.0, 48.5), -1.5), ((48.5, 50.0, 50.0, 51.0), -1.5),
+                                              ((50.5, 52.0, 49.0, 50.0), 2.0), ((50.0, 49.0, 52.0, 50.5), 2.0)])
+def test_largest_duty_error_is_picked_in_either_order(tmp_path, capsys, duties, expected):
+    i_p, q_p, i_n, q_n = (3.6 * duty for duty in duties)
+    path = write(tmp_path / "quadrature.txt", *waveforms(out_i=(0.0, i_p), out_q=(90.0, 90.0 + q_p),
+                                                         out_i_n=(180.0, 180.0 + i_n), out_q_n=(270.0, 270.0 + q_n)))
+    code, figures, _ = run([path], capsys)
+    assert code == 0
+    assert [figures[f"duty_{name}_pct"] for name in ("i_p", "q_p", "i_n", "q_n")] == pytest.approx(duties, abs=0.01)
+    assert figures["duty_error_pct"] == pytest.approx(expected, abs=0.01)
+
+
+def test_start_option_moves_the_measured_cycles(tmp_path, capsys):
+    # The first two output periods after 1 ns carry a 2 deg skew of Q; a start after them does not see it.
+    time, out_i, out_q, *rest = waveforms(span=1e-9 + (quadrature_error.CYCLES + 6) * PERIOD)
+    late = square(time, 92.0, 272.0, 0.0, VDD)
+    out_q = np.where(time < 1e-9 + 2.2 * PERIOD, late, out_q)
+    path = write(tmp_path / "quadrature.txt", time, out_i, out_q, *rest)
+    code, figures, _ = run(["--start-ns", 1 + 3 * PERIOD * 1e9, path], capsys)
+    assert code == 0
+    assert figures["spacing_1_deg"] == pytest.approx(0, abs=0.01)
+    code, figures, _ = run(["--start-ns", 1, path], capsys)
+    assert figures["spacing_1_deg"] > 0.3
 
 
 def test_an_edge_lost_at_start_up_does_not_move_the_result():
@@ -150,7 +183,7 @@ def test_divider_option_judges_the_divider_outputs(tmp_path, capsys):
     code, figures, _ = run(["--divider", path], capsys)
     assert code == 0
     assert figures["error_deg"] == pytest.approx(-2.5, abs=0.01)
-    assert figures["outputs_error_deg"] == pytest.approx(4.0, abs=0.01)
+    assert "spacing_1_deg" not in figures and "duty_i_p_pct" not in figures
 
 
 def test_post_script_reads_the_run_folder(tmp_path):
@@ -197,7 +230,21 @@ def test_three_column_file_of_the_former_decks_fails(capsys):
     code, figures, err = run([CASES / "quadrature_three_columns.txt"], capsys)
     assert code == 1
     assert not figures
-    assert "expected 12 columns" in err
+    assert "expected 16 columns" in err
+
+
+def test_six_column_file_without_the_n_rails_fails(tmp_path, capsys):
+    path = write(tmp_path / "quadrature.txt", *waveforms()[:7])
+    code, figures, err = run([path], capsys)
+    assert code == 1
+    assert not figures
+    assert "expected 16 columns" in err
+
+
+def test_garbled_start_option_fails(tmp_path, capsys):
+    path = write(tmp_path / "quadrature.txt", *waveforms())
+    assert quadrature_error.main(["quadrature_error.py", "--start-ns", "x1", str(path)]) == 2
+    assert quadrature_error.main(["quadrature_error.py", str(path), "--start-ns"]) == 2
 
 
 def test_garbled_line_fails(tmp_path, capsys):
@@ -226,3 +273,26 @@ def test_too_few_cycles_after_start_up_fails(tmp_path, capsys):
     assert code == 1
     assert not figures
     assert "fewer than" in err
+
+
+def test_stuck_complement_rail_fails(tmp_path, capsys):
+    *columns, out_q_n = waveforms()
+    path = write(tmp_path / "quadrature.txt", *columns, np.zeros_like(columns[0]))
+    code, figures, err = run([path], capsys)
+    assert code == 1
+    assert "error_deg" not in figures
+    assert "rising edges of a rail" in err
+
+
+def test_divider_option_judges_the_divider_period(tmp_path, capsys):
+    # The outputs run at 3.3 GHz over 2 while the divider and clock are right: only the divider is judged.
+    time, out_i, out_q, *rest = waveforms()
+    out_i = square(time * 1.6 / 1.65, 0.0, 180.0, 0.0, VDD)
+    out_q = square(time * 1.6 / 1.65, 90.0, 270.0, 0.0, VDD)
+    path = write(tmp_path / "quadrature.txt", time, out_i, out_q, *rest)
+    code, figures, _ = run(["--divider", path], capsys)
+    assert code == 0
+    assert figures["divide_ratio"] == pytest.approx(2.0, abs=1e-4)
+    code, figures, err = run([path], capsys)
+    assert code == 1
+    assert "input periods" in err
