@@ -2,6 +2,8 @@ SHELL := bash
 CONFIG := signoff/amrpll.toml
 BENCH ?= loop_tran
 CORNER ?= tt
+# Four runs at a time: with all eight cores busy every run took about a third more CPU time
+JOBS ?= 4
 
 .PHONY: ci test layout signoff pending sim behavioural behavioural-view plots loop-fine
 
@@ -23,8 +25,8 @@ flow:
 
 signoff: layout
 	mkdir -p build
-	set -o pipefail; signoff run signoff/cml_div2.toml | tee build/signoff_cml_div2.log
-	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
+	set -o pipefail; signoff run -j $(JOBS) signoff/cml_div2.toml | tee build/signoff_cml_div2.log
+	set -o pipefail; signoff run -j $(JOBS) $(CONFIG) | tee build/signoff.log
 
 pending:
 	@echo "signoff/pending:"

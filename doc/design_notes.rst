@@ -1133,12 +1133,13 @@ Failures met while building it:
   settled over 30 ns. The divider is 10 kOhm a side.
 
 The quadrature deck now starts from the operating point, where each servo holds its first inverter at
-its DC trip point, presets each servo by its corner's correction, runs 96 tank cycles at 12.5 ps, and
-measures 6 output cycles after 1 ns of a run at 6.25 ps that starts from the state in which the first
-ended. A sample took 29 to 62 CPU seconds with eight runs at once (33 to 52 on average at the three
-corners), past the plan's 30 s. It prints each output's duty (``duty_i_p_pct`` and the others, and the
-largest as ``duty_error_pct``) and each servo's move from the trip point (``servo_i_p_mv`` and the
-others) beside ``error_deg`` and the divider's own term.
+its DC trip point, presets each servo by its correction without mismatch at the corner, runs 64 tank
+cycles at 12.5 ps, and measures 6 output cycles after 1 ns of a run at 6.25 ps that starts from the state
+in which the first ended. With 96 cycles to run in, attempt 9 gave -3.32/+2.97° at tt (run ``mcE``), and
+with 64 cycles -3.25/+2.98° (run ``mcF``), so the shorter run in is kept. A sample took 29 to 42 CPU
+seconds at tt with eight runs at once (``mcF``), past the plan's 30 s. It prints each output's duty
+(``duty_i_p_pct`` and the others, and the largest as ``duty_error_pct``) and each servo's move from the
+trip point (``servo_i_p_mv`` and the others) beside ``error_deg`` and the divider's own term.
 
 Run time
 --------
