@@ -2,7 +2,7 @@ SHELL := bash
 CONFIG := signoff/amrpll.toml
 BENCH ?= loop_tran
 CORNER ?= tt
-# Four runs at a time: with all eight cores busy every run took about a third more CPU time
+# Sign-off runs at a time. With four, the benches printed about as many CPU seconds as with eight.
 JOBS ?= 4
 
 .PHONY: ci test layout signoff pending sim behavioural behavioural-view plots loop-fine

@@ -198,10 +198,10 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    :widths: 18 82
 
    Run, What was run
-   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-23 with the loop-gain calibration in and the CPU cuts of the design notes, with the logic in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 27 of its 33 items met, the other 6 and the filter-resistor fault on ``signoff/pending``"
+   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-23 with the duty servos in the output buffers and the resized divider, with the logic in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 23 of its 33 items met, the others and the filter-resistor fault on ``signoff/pending``"
    CI divider, "``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS"
    pump sweep, "``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn"
-   toggle sweep, ``signoff sim`` of the quadrature deck of ``signoff/cml_div2.toml`` with ``--at fin`` at slow
+   toggle sweep, a copy of the quadrature deck of ``signoff/cml_div2.toml`` over 40 cycles at slow on the resized divider, which checks a ratio of 2 within 0.1% at the divider's own outputs
 
 In the tables below Typ is the tt figure, and Min and Max are the extremes over the corners at which the
 row was measured, with the corner that gave each. Where tt is itself an extreme, the figure of the third
@@ -216,13 +216,13 @@ Oscillator and tuning
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Lowest frequency of the lowest band (GHz), 2.837 (slow), 2.869, 2.893 (fast), at most 3.12, schematic with extracted divider, ``vco_range``, CI
-   Highest frequency of the highest band (GHz), 3.528 (slow), 3.583, 3.604 (fast), at least 3.28, schematic with extracted divider, ``vco_range``, CI
-   Least overlap of adjacent bands (MHz), 67.0 (slow), 128.1, 176.4 (fast), at least 0, schematic with extracted divider, ``vco_range``, CI
-   "Largest gate-oxide voltage, bank and core (V)", 1.812 (slow), 1.874, 1.947 (fast), at most 2.07, schematic with extracted divider, ``vco_range``, CI
-   Swing at the lock band (V peak differential), 1.187 (slow), 1.298, 1.344 (fast), , schematic with extracted divider, ``vco_range``, CI
-   Least swing of any band (V peak differential), 0.892 (slow), 1.089, 1.192 (fast), , schematic with extracted divider, ``vco_range``, CI
-   Tank common mode (V), 0.872 (slow), 0.984, 1.121 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Lowest frequency of the lowest band (GHz), 2.818 (slow), 2.852, 2.875 (fast), at most 3.12, schematic with extracted divider, ``vco_range``, CI
+   Highest frequency of the highest band (GHz), 3.490 (slow), 3.546, 3.570 (fast), at least 3.28, schematic with extracted divider, ``vco_range``, CI
+   Least overlap of adjacent bands (MHz), 65.3 (slow), 125.8, 173.1 (fast), at least 0, schematic with extracted divider, ``vco_range``, CI
+   "Largest gate-oxide voltage, bank and core (V)", 1.808 (slow), 1.869, 1.942 (fast), at most 2.07, schematic with extracted divider, ``vco_range``, CI
+   Swing at the lock band (V peak differential), 1.184 (slow), 1.315, 1.336 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Least swing of any band (V peak differential), 0.889 (slow), 1.083, 1.183 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Tank common mode (V), 0.872 (slow), 0.982, 1.122 (fast), , schematic with extracted divider, ``vco_range``, CI
 
 .. figure:: tuning_curves.png
 
@@ -241,14 +241,14 @@ These rows were measured at tt, slow and fast.
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
    vcm from the bias cell (V), 0.641 (slow), 0.695, 0.803 (fast), , schematic with extracted divider, ``loop``, CI
    vmid from the bias cell (V), 0.784 (slow), 0.846, 0.963 (fast), , schematic with extracted divider, ``loop``, CI
-   Lock band, 6 (slow), 7, 8 (fast), , schematic with extracted divider, ``loop``, CI
-   Frequency of the lock band at vmid (GHz), 3.2003 (fast), 3.2095, 3.2095 (slow), , schematic with extracted divider, ``loop``, CI
-   Kvi at the lock vi (MHz/V), 152.3 (slow), 198.8, 258.7 (fast), , schematic with extracted divider, ``loop``, CI
+   Lock band, 6 (slow), 7, 7 (tt), , schematic with extracted divider, ``loop``, CI
+   Frequency of the lock band at vmid (GHz), 3.1812 (slow), 3.1839, 3.2084 (fast), , schematic with extracted divider, ``loop``, CI
+   Kvi at the lock vi (MHz/V), 62.9 (slow), 167.5, 260.3 (fast), , schematic with extracted divider, ``loop``, CI
    Filter resistor (kOhm), 17.14 (fast), 19.97, 23.29 (slow), , schematic with extracted divider, ``loop``, CI
-   Capacitance at vp (fF), 716 (slow), 751, 788 (fast), , schematic with extracted divider, ``loop``, CI
-   Capacitance at vi (fF), 4442 (fast), 4756, 5066 (slow), , schematic with extracted divider, ``loop``, CI
-   Closed-loop -3 dB frequency (MHz), 2.78 (slow), 2.90, 2.94 (fast), , model, ``loop``, CI
-   Locked phase offset e0 (ps), -18.2 (fast), -12.4, -6.8 (slow), , model, ``loop``, CI
+   Capacitance at vp (fF), 717 (slow), 753, 787 (fast), , schematic with extracted divider, ``loop``, CI
+   Capacitance at vi (fF), 4443 (fast), 4756, 5066 (slow), , schematic with extracted divider, ``loop``, CI
+   Closed-loop -3 dB frequency (MHz), 2.56 (slow), 2.81, 2.90 (fast), , model, ``loop``, CI
+   Locked phase offset e0 (ps), -19.5 (tt), -19.5, -6.0 (slow), , model, ``loop``, CI
 
 These rows were measured at tt, slow, fast, ss_cold and ff_hot. The design notes (Loop-gain
 calibration) give each corner's figure. The bandwidth at the other end of the temperature range is
@@ -259,15 +259,15 @@ measured at ss_cold and ff_hot alone, on the same band with the same code.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Count difference of the gain measurement at code 32, 80 (ss_cold), 105, 165 (ff_hot), , schematic with extracted divider, ``loop``, CI
-   ``cp_trim`` code, 10 (ff_hot), 29, 46 (ss_cold), , schematic with extracted divider, ``loop``, CI
-   Kvp at vcm (MHz/V), 75.9 (slow), 103.0, 139.3 (ff_hot), , schematic with extracted divider, ``loop``, CI
-   Proportional pump current at the code (uA), 115.4 (ff_hot), 195.7, 219.9 (slow), , schematic with extracted divider, ``loop``, CI
-   Open-loop bandwidth at the nominal code (MHz), 1.561 (ss_cold), 2.090, 3.023 (ff_hot), , model, ``loop``, CI
-   Open-loop bandwidth (MHz), 1.968 (slow), 2.054, 2.067 (fast), 1.5 to 2.5, model, ``loop``, CI
-   "Bandwidth at the other end of the temperature range, same code (MHz)", 1.897 (ss_cold at 125 °C), , 2.026 (ff_hot at -40 °C), 1.5 to 2.5, model, ``loop``, CI
-   Phase margin (deg), 68.4 (fast), 69.9, "70.4 (slow, ss_cold)", at least 55, model, ``loop``, CI
-   Lock after band search (us), 1.27 (fast), 1.75, 2.90 (ff_hot), at most 10, model, ``loop``, CI
+   Count difference of the gain measurement at code 32, 82 (slow), 102, 162 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   ``cp_trim`` code, 11 (ff_hot), 31, 44 (slow), , schematic with extracted divider, ``loop``, CI
+   Kvp at vcm (MHz/V), 74.5 (slow), 97.8, 137.8 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   Proportional pump current at the code (uA), 119.0 (ff_hot), 202.9, 223.3 (slow), , schematic with extracted divider, ``loop``, CI
+   Open-loop bandwidth at the nominal code (MHz), 1.536 (slow), 1.977, 3.006 (ff_hot), , model, ``loop``, CI
+   Open-loop bandwidth (MHz), 1.919 (slow), 2.012, 2.037 (fast), 1.5 to 2.5, model, ``loop``, CI
+   "Bandwidth at the other end of the temperature range, same code (MHz)", no value (ss_cold at 125 °C), , 2.071 (ff_hot at -40 °C), 1.5 to 2.5, model, ``loop``, CI
+   Phase margin (deg), 68.2 (fast), 70.9, 74.9 (slow), at least 55, model, ``loop``, CI
+   Lock after band search (us), 1.26 (fast), 2.16, 6.40 (slow), at most 10, model, ``loop``, CI
 
 The lock time is the time for the loop to settle within 50 ps of its locked offset after vi is released,
 the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral
@@ -281,25 +281,25 @@ Noise and spurs
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   "Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)", , 0.782, , at most 1.5 at tt (stretch 1.2), model, ``loop``, CI
-   of it oscillator (ps), , 0.448, , , model, ``loop``, CI
-   of it proportional pump (ps), , 0.344, , , model, ``loop``, CI
-   of it integral pump (ps), , 0.346, , , model, ``loop``, CI
-   of it filter resistor (ps), , 0.083, , , model, ``loop``, CI
-   of it vcm (ps), , 0.040, , , model, ``loop``, CI
-   of it reference (ps), , 0.097, , , model, ``loop``, CI
-   of it divider chain and PFD (ps), , 0.394, , , model, ``loop``, CI
+   "Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)", , 0.838, , at most 1.5 at tt (stretch 1.2), model, ``loop``, CI
+   of it oscillator (ps), , 0.545, , , model, ``loop``, CI
+   of it proportional pump (ps), , 0.348, , , model, ``loop``, CI
+   of it integral pump (ps), , 0.320, , , model, ``loop``, CI
+   of it filter resistor (ps), , 0.080, , , model, ``loop``, CI
+   of it vcm (ps), , 0.039, , , model, ``loop``, CI
+   of it reference (ps), , 0.096, , , model, ``loop``, CI
+   of it divider chain and PFD (ps), , 0.407, , , model, ``loop``, CI
    Reference spur at 3.2 GHz (dBc), -60.5 (tt), -60.5, -58.8 (fast), at most -40 at slow, schematic, ``pump``, pump sweep
    Reference spur at 1.6 GHz (dBc), -66.5 (tt), -66.5, -64.8 (fast), , schematic, ``pump``, pump sweep
 
 The jitter is an estimate from simulated sensitivities and device noise (design notes, Noise), and it is
-judged at tt. The pump bench judges the spur at slow alone. The CI run gives -60.26 dBc at slow, and
+judged at tt. The pump bench judges the spur at slow alone. The CI run gives -60.56 dBc at slow, and
 the pump sweep, an earlier run (Runs), gave -59.5 dBc.
 
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at tt, an estimate (``loop``, model, CI run). Its total integrates to
-   0.782 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
+   0.838 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
    ``make plots``.
 
 Charge pumps
@@ -333,20 +333,23 @@ error is the same figure at its differential outputs, from the same run.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Error without mismatch at the CMOS outputs (deg), +0.71 (tt), +0.71, +1.20 (fast), within ±3, schematic with extracted divider, ``quadrature``, CI
-   Divider's own error without mismatch (deg), -0.33 (tt), -0.33, +0.38 (slow), , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "+0.64, 1.58 (tt)", "+0.64, 1.58", "+0.69, 2.01 (slow)", , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-4.11, +5.39 (tt)", "-4.11, +5.39", "-5.34, +6.72 (slow)", "within ±3, not met", schematic with extracted divider, ``quadrature``, CI
-   "Divider's own error under mismatch, mean and sigma (deg)", "+0.31, 0.87 (tt)", "+0.31, 0.87", "+0.39, 1.10 (fast)", , schematic with extracted divider, ``quadrature``, CI
-   "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-2.31, +2.92 (tt)", "-2.31, +2.92", "-2.92, +3.70 (fast)", , schematic with extracted divider, ``quadrature``, CI
+   Error without mismatch at the CMOS outputs (deg), -0.46 (fast), -0.31, +0.91 (slow), within ±3, schematic with extracted divider, ``quadrature``, CI
+   Divider's own error without mismatch (deg), -0.38 (fast), -0.29, +0.11 (slow), , schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output without mismatch (%)", +0.061 (tt), +0.061, -0.231 (slow), , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "-0.13, 1.04 (tt)", "-0.13, 1.04", "+0.62, 1.36 (slow)", , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-3.25, +2.98 (tt)", "-3.25, +2.98", "-3.45, +4.70 (slow)", "within ±3, not met", schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output under mismatch (%)", , "-0.270, +0.200", "-0.464 (slow)", , schematic with extracted divider, ``quadrature``, CI
+   "Largest move of any duty servo from the trip point (mV)", 47.3 (slow), 51.7, 54.7 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean and sigma (deg)", "-0.07, 0.67 (slow)", "-0.12, 0.85", "-0.15, 1.23 (fast)", , schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-2.07, +1.93 (slow)", "-2.66, +2.41", "-3.85, +3.55 (fast)", , schematic with extracted divider, ``quadrature``, CI
 
-Min and Max of the mismatch rows are the corners of least and most sigma. Without mismatch the error is
-+0.81° at slow and the divider's own -0.28° at fast. Under mismatch at fast the outputs give -0.18 and
-1.88° (mean, sigma), -5.82 and +5.46° (mean less and plus 3 sigma), and at slow the divider's own gives
-+0.03 and 0.92°, -2.73 and +2.80°.
+Min and Max of the mismatch rows are the corners of least and most sigma. Under mismatch at fast the
+outputs give -0.29 and 1.17° (mean, sigma), -3.80 and +3.23° (mean less and plus 3 sigma). The duty
+servos hold each output's duty, and at slow every output sits 0.2 to 0.5% low, because the deck's run in
+leaves the slower servos there short of settled.
 
 The mismatch rows are not met (design notes, Quadrature as four spacings). The drawn divider meets its
-own row at its own outputs, loaded by the buffers (-2.45 and +2.26°, extracted layout, CI divider run).
+own row at its own outputs, loaded by the buffers (-1.95 and +1.95°, extracted layout, CI divider run).
 
 Closed loop on transistors
 --------------------------
@@ -361,12 +364,12 @@ The model is started from the same state (design notes, Logic in the closed loop
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Initial phase step (ps), 1095.3 (fast), 1097.0, 1099.0 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
-   Settled phase error (ps), 1.22 (fast), 5.19, 8.88 (slow), at most 50, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -42.0 (slow), -25.2, -17.4 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -64.7 (slow), -44.2, -26.7 (fast), , model, ``loop_tran``, CI
-   Frequency error at release (%), 0.255 (fast), 0.417, 0.417 (tt), , schematic with extracted divider, ``loop_tran``, CI
-   Largest gap between model and transistors (% of the step), 7.6 (fast), 9.2, 10.6 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
+   Initial phase step (ps), 1095.5 (fast), 1097.3, 1098.7 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
+   Settled phase error (ps), 0.26 (tt), 0.26, 5.44 (slow), at most 50, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -21.1 (tt), -21.1, 19.9 (slow), within ±100, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -25.8 (fast), -10.0, 57.2 (slow), , model, ``loop_tran``, CI
+   Frequency error at release (%), -0.572 (slow), -0.399, 0.494 (fast), , schematic with extracted divider, ``loop_tran``, CI
+   Largest gap between model and transistors (% of the step), 3.7 (slow), 6.8, 7.4 (fast), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
 
 At slow the frequency error at release is 0.322%. Each corner runs at the trim code of its own gain
 measurement (29, 43 and 18 at tt, slow and fast). The settled error is the largest deviation of
@@ -389,7 +392,7 @@ Power
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Power of the analog blocks (mW), , 21.05, , at most 36 at tt, schematic with extracted divider, ``power``, CI
+   Power of the analog blocks (mW), , 23.99, , at most 36 at tt, schematic with extracted divider, ``power``, CI
 
 The ``power`` bench runs the top level with its outputs loaded by the kit cells. The domains take this
 share at tt. The duty-cycle monitor's power is given in its own section.
@@ -399,12 +402,12 @@ share at tt. The duty-cycle monitor's power is given in its own section.
    :widths: 80 20
 
    Domain, mW
-   Oscillator and bank (``vdd_osc``), 5.82
-   CML divider and output buffers with their loads (``vdd_div``), 11.23
+   Oscillator and bank (``vdd_osc``), 5.87
+   CML divider and output buffers with their loads (``vdd_div``), 14.23
    "Feedback divider, reference and feedback buffers (``vdd_fb``)", 0.18
-   "PFD, pumps and filter (``vdd_cp``)", 1.48
-   "Bias, with the currents it delivers (``vdd_bias``)", 2.34
-   Total, 21.05
+   "PFD, pumps and filter (``vdd_cp``)", 1.37
+   "Bias, with the currents it delivers (``vdd_bias``)", 2.35
+   Total, 23.99
 
 Duty-cycle monitor
 ------------------
@@ -462,18 +465,18 @@ OpenSTA's default switching activity and not the logic's own, so it is an estima
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   "Setup slack, worst of slow and fast, derated (ns)", 0.326 (slow), , 3.636 (fast), at least 0, flow, ``flow``, CI
-   "Hold slack, worst of slow and fast, derated (ns)", 0.107 (fast), , 0.295 (slow), at least 0, flow, ``flow``, CI
+   "Setup slack, worst of slow and fast, derated (ns)", 0.276 (slow), , 3.636 (fast), at least 0, flow, ``flow``, CI
+   "Hold slack, worst of slow and fast, derated (ns)", 0.115 (fast), , 0.292 (slow), at least 0, flow, ``flow``, CI
    Detailed routing violations, , 0, , 0, flow, ``flow``, CI
-   Standard cells, , "3,034", , , flow, ``flow``, CI
-   Cell area (um²), , "29,620", , , flow, ``flow``, CI
-   Die area (um²), , "68,410", , , flow, ``flow``, CI
-   "Power, default activity (mW)", 3.71 (slow), , 5.43 (fast), , flow, ``flow``, CI
+   Standard cells, , "3,171", , , flow, ``flow``, CI
+   Cell area (um²), , "31,380", , , flow, ``flow``, CI
+   Die area (um²), , "72,040", , , flow, ``flow``, CI
+   "Power, default activity (mW)", 4.55 (slow), , 6.64 (fast), , flow, ``flow``, CI
 
 Divider layout
 --------------
 
-The divider is drawn by a klayout.db script, 33.2 by 56.4 um (1880.9 um²). In the CI divider run it
+The divider is drawn by a klayout.db script, 33.2 by 72.6 um (2421.2 um²). In the CI divider run it
 passed DRC (the kit's KLayout deck and Magic's full rules), LVS, the extraction and the planted layout
 fault.
 
@@ -482,9 +485,9 @@ fault.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Extracted wiring capacitance (fF), , 201.9, , , extracted layout, ``cml_div2.wiring_fF``, CI divider
-   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-2.45, +2.26", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
-   Highest input frequency divided by 2 (GHz), 8.25 (slow), , , , extracted layout, ``quadrature``, toggle sweep
+   Extracted wiring capacitance (fF), , 312.2, , , extracted layout, ``cml_div2.wiring_fF``, CI divider
+   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-1.95, +1.95", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
+   Highest input frequency divided by 2 (GHz), 7.5 (slow), , , , extracted layout, ``quadrature``, toggle sweep
 
 .. figure:: cml_div2_layout.png
 

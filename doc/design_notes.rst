@@ -781,7 +781,7 @@ The ``quadrature`` rows of ``signoff/amrpll.toml`` are judged at the IP's CMOS o
      - amplifier with 400 uA and 1.2 kOhm loads, 0.5 V linear swing; first inverter 1/2
      - 1.03, 5.52
      - -15.5, +17.6
-   * - 2 (present buffers)
+   * - 2 (replica buffers, kept until the duty servo)
      - l=1 mirror, 800 uA tail, 1.8 kOhm loads, so the pair clips near 1.2 V; first inverter 6/12 with
        242 fF coupling and 4.9 kOhm feedback; second and output inverters 6/12 and 12/24
      - -0.67, 0.96
@@ -820,7 +820,7 @@ The ``quadrature`` rows of ``signoff/amrpll.toml`` are judged at the IP's CMOS o
   sign-off's -2.34° until the folder held sign-off's ``.spiceinit``. With it, four seeds reproduced
   exactly.
 
-The present buffers raise the IP's power from 17.31 to 20.68 mW at tt (``power``, run ``b_d9_power``).
+The replica buffers raised the IP's power from 17.31 to 20.68 mW at tt (``power``, run ``b_d9_power``).
 ``divider_chain`` still divides to 100 MHz at tt, slow and fast, and ``loop_tran`` at slow with them
 settled to 9.43 ps with 11.1% model error in 975 CPU seconds (``signoff sim``, outside CI).
 
@@ -1017,8 +1017,8 @@ sign-off seeds unless stated:
    * - 6, ``ds0`` and ``ds1`` (schematic divider, seeds 1 to 8, not drawn)
      - as 4, divider pairs and switches twice as wide, tails 84/0.5 and 96/0.5, loads twice as wide
      - tt
-     - +0.32, 1.99, -5.66, +6.29 (present sizes +0.41, 1.76)
-     - -0.03, 0.44, -1.34, +1.27 (present sizes -0.27, 0.61)
+     - +0.32, 1.99, -5.66, +6.29 (sizes of attempt 4 +0.41, 1.76)
+     - -0.03, 0.44, -1.34, +1.27 (sizes of attempt 4 -0.27, 0.61)
    * - 7, ``div_final`` (the divider's own deck, resized and redrawn divider)
      - as 4, clock switches three times as wide, tails 84/0.5 and 96/0.5, 395 fF coupling, 7.9 kOhm bias
        resistors (divider layout notes)
@@ -1140,6 +1140,52 @@ with 64 cycles -3.25/+2.98° (run ``mcF``), so the shorter run in is kept. A sam
 seconds at tt with eight runs at once (``mcF``), past the plan's 30 s. It prints each output's duty
 (``duty_i_p_pct`` and the others, and the largest as ``duty_error_pct``) and each servo's move from the
 trip point (``servo_i_p_mv`` and the others) beside ``error_deg`` and the divider's own term.
+
+CPU time with the duty servos
+-----------------------------
+
+The clean-clone run of this landing (2026-12-23, empty HOME, 8 cores, four sign-off runs at a time, the CI
+run of the README and datasheet) passed in 4,581 s of wall time and took 232.5 user and 2.3 system CPU
+minutes, past the 200 minutes within which CI on 2 cores must finish. An earlier run of the same circuits
+with eight runs at a time stopped at the ``ss_cold`` rows, and its benches printed 206 CPU minutes
+against 221 in this one, so running four at a time did not save CPU time. The benches printed these CPU
+seconds (tt, slow, fast, ss_cold, ff_hot):
+
+- ``loop_tran``: 1701, 1387, 2021 (3242 in all in the previous landing's run). The divider's extracted
+  netlist grew with its threefold clock switches, and each buffer gained four OTAs and larger inverters.
+- ``loop``: 500, 240, 367, stopped early at ss_cold, 508.
+- ``quadrature``: 63 runs, 2,871 s in all. A mismatch sample took 30.9 to 69.7 s (45.8 on average),
+  past the plan's 30 s, because the servos need their 20 ns run in before the measured run (1,129 s in
+  all before the servos).
+- ``vco_range`` 251, 209, 276; ``pump`` 311 at slow; ``power`` 112; ``logic`` 131; ``flow`` 879.
+- ``cml_div2``'s 21 quadrature runs, 217 s in all.
+- Faults: ``vco_range`` 267, 230, 298; ``logic`` 117; ``loop`` 350 at fast (it stops early at tt and
+  slow with ``cal_fail``).
+
+The benches printed 13,245 CPU seconds (221 minutes) in all. The run is over its budget by about 35
+minutes. The largest shares that could come back are the quadrature run in (a faster servo, which the
+offset budget resists, notes above) and ``loop_tran``. Neither was changed in this landing.
+
+Drift at ss_cold
+----------------
+
+**The band kept at -40 °C cannot reach 3.2 GHz at 125 °C.** The first CI run with the resized divider
+(2026-12-23) stopped the loop bench at ``ss_cold`` in its run at the far temperature, so none of the four
+loop-gain rows got a figure there. On the band that the search keeps at -40 °C the oscillator gives
+3.187 GHz at vmid and at most 3.219 GHz at the top of vi, and at 125 °C on the same band 3.140 and
+3.163 GHz. The tank falls by 1.5% at vmid and 1.75% at the top of vi over the range, and the main
+varactor reaches only 1.0% above vmid, so whichever band the search keeps (it keeps the one nearest at
+vmid, up to half a step of 1.3% away) the lock point at 125 °C is out of reach. The same rows were met
+at ``ss_cold`` before the divider was resized (1.897 MHz at 125 °C). The likely cause, not checked by a
+separate run, is the gate capacitance of the threefold clock switches, which the tank sees through the
+395 fF coupling MIMs and which changes with temperature.
+
+- Re-centring the bank by 1% (a 14.85 um fixed MIM, scratch run ``loopx`` with ``vco_range`` run
+  ``vcox``) put the bands back where they were (2.872 to 3.584 GHz at tt) but left ``ss_cold`` failing
+  the same way, with 3.184 GHz at vmid and 3.160 GHz at the top of vi at 125 °C. The bank was left as it
+  was.
+- Not fixed. It needs more of the main varactor's reach above vmid, a lower vmid, or a band search
+  that leaves room for heating when it calibrates cold. The four rows stand in ``signoff/pending``.
 
 Run time
 --------

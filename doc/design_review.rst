@@ -347,8 +347,8 @@ to E5). Where the part that carries the test is not built yet, the table says so
        mismatch every output is within 0.2% of 50% at tt, slow and fast, and under mismatch the duties
        spread by 0.09 to 0.10% at 1 sigma.
      - ``quadrature`` and ``quadrature_mismatch_corners``, which print each output's duty and each servo's
-       move from the trip point. Both rows are still missed (-3.32/+2.97° at tt, -3.31/+4.29° at slow,
-       -3.79/+3.23° at fast, schematic buffers on the extracted divider) and stand in
+       move from the trip point. Both rows are still missed (-3.25/+2.98° at tt, -3.45/+4.70° at slow,
+       -3.80/+3.23° at fast, schematic buffers on the extracted divider, CI run of 2026-12-23) and stand in
        ``signoff/pending``. Masking runs put about 0.71° of the remaining sigma on the servos' own
        offsets (design notes, duty servo).
    * - E2

@@ -18,48 +18,48 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-23 and took 30 min 23 s of wall time on 8 cores and 152.8 CPU minutes for both configurations, inside the 200 that CI on 2 cores can finish in its 120 minutes (design notes, run time). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 27 of its 33 items met, the other 6 and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-23 and took 76 min 21 s of wall time on 8 cores, four sign-off runs at a time, and 234.8 CPU minutes for both configurations, past the 200 that CI on 2 cores can finish in its 120 minutes (design notes, run time). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 23 of its 33 items met, the others and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.869 | 2.837 | 2.893 | `vco_range` | met |
-| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.583 | 3.528 | 3.604 | `vco_range` | met |
-| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 128.1 | 67.0 | 176.4 | `vco_range` | met |
-| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.874 | 1.812 | 1.947 | `vco_range` | met |
-| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.054 | 1.968 | 2.067 | `loop` | met |
-| Phase margin (deg) | at least 55 | model | 69.9 | 70.4 | 68.4 | `loop` | met |
-| Lock after band search (us) | at most 10 | model | 1.75 | 2.61 | 1.27 | `loop` | met |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.782 |  |  | `loop` | met, stretch met |
-| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -60.3 |  | `pump` | met |
-| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -4.11, +5.39 | -5.34, +6.72 | -5.82, +5.46 | `quadrature` | not met |
-| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.71 | +0.81 | +1.20 | `quadrature` | met |
-| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 21.05 |  |  | `power` | met |
-| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 5.19 | 8.88 | 1.22 | `loop_tran` | met |
-| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1097.0 | 1099.0 | 1095.3 | `loop_tran` | met |
-| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -25.2 | -42.0 | -17.4 | `loop_tran` | met |
-| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 9.2 | 10.6 | 7.6 | `loop_tran` | met |
+| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.852 | 2.818 | 2.875 | `vco_range` | met |
+| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.546 | 3.490 | 3.570 | `vco_range` | met |
+| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 125.8 | 65.3 | 173.1 | `vco_range` | met |
+| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.869 | 1.808 | 1.942 | `vco_range` | met |
+| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.012 | 1.919 | 2.037 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 70.9 | 74.9 | 68.2 | `loop` | met |
+| Lock after band search (us) | at most 10 | model | 2.16 | 6.40 | 1.26 | `loop` | met |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.838 |  |  | `loop` | met, stretch met |
+| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -60.6 |  | `pump` | met |
+| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -3.25, +2.98 | -3.45, +4.70 | -3.80, +3.23 | `quadrature` | not met |
+| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | -0.31 | +0.91 | -0.46 | `quadrature` | met |
+| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 23.99 |  |  | `power` | met |
+| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 0.26 | 5.44 | 1.08 | `loop_tran` | met |
+| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1097.3 | 1098.7 | 1095.6 | `loop_tran` | met |
+| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -21.1 | +19.9 | -16.2 | `loop_tran` | met |
+| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 6.8 | 3.7 | 7.4 | `loop_tran` | met |
 | Failed logic bench cases | 0 | logic bench | 0 |  |  | `logic` | met |
 | Outputs unknown after reset | 0 | logic bench | 0 |  |  | `logic` | met |
 | Cycles from a 0.5% error to the alarm | at most 1024 | logic bench | 560 |  |  | `logic` | met |
 | Calibration failure reported | at least 1 | logic bench | 1 |  |  | `logic` | met |
-| Setup slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.326 |  |  | `flow` | met |
-| Hold slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.107 |  |  | `flow` | met |
+| Setup slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.276 |  |  | `flow` | met |
+| Hold slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.115 |  |  | `flow` | met |
 | Violations after detailed routing | 0 | flow | 0 |  |  | `flow` | met |
 
 | Row at the crossing corners | Limit | From | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | 1.997 | 1.986 | `loop` | met |
-| Phase margin (deg) | at least 55 | model | 70.4 | 69.4 | `loop` | met |
-| Lock after band search and calibration (us) | at most 10 | model | 2.00 | 2.90 | `loop` | met |
-| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | 1.897 | 2.026 | `loop` | met |
+| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | no value | 2.029 | `loop` | not met at ss_cold |
+| Phase margin (deg) | at least 55 | model | no value | 68.6 | `loop` | not met at ss_cold |
+| Lock after band search and calibration (us) | at most 10 | model | no value | 2.67 | `loop` | not met at ss_cold |
+| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | no value | 2.071 | `loop` | not met at ss_cold |
 
-Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). The gain measurement gives count differences of 80 and 165 and codes 46 and 10 there, which move the bandwidth from 1.561 and 3.023 MHz at the nominal code to 1.997 and 1.986 MHz. The phase margin is 70.4 and 69.4° and the lock time 2.00 and 2.90 us. With the same code at the other end of the temperature range the bandwidth is 1.897 MHz at 125 °C and 2.026 MHz at -40 °C. All four rows are met at both corners (model). `make crossings`, run for the loop bench at all five crossings, gave 1.958 to 2.002 MHz after calibration. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
+Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ff_hot the gain measurement gives a count difference of 162 and code 11, which moves the bandwidth from 3.006 MHz at the nominal code to 2.029 MHz, and at -40 °C with the same code it is 2.071 MHz. At ss_cold the loop bench stops without a figure. On the band that the search keeps at -40 °C (3.187 GHz at vmid), the oscillator reaches at most 3.163 GHz at 125 °C with vi at the top of its range, so the bench's run at the far temperature finds no lock point. The resized divider (below) added tank capacitance that drifts with temperature, and the main varactor's reach above vmid no longer covers it. These four rows were met at both corners before the divider was resized, and they stand in `signoff/pending` (design notes, drift at ss_cold). The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
 
-The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Without mismatch it is within 1.2° at every corner, but under mismatch its sigma (2.0 to 2.8°) is about two and a half times what the row allows. The divider and the output buffers' first inverters contribute about equally, and six recorded attempts (design notes) have not closed the row. The drawn divider alone meets its own row at its own outputs.
+The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers now has a duty servo, which holds it at 50% within 0.2% without mismatch, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma fell from 1.6 to 2.0° to 1.0 to 1.4°, still about a third more than the row allows. Masking runs put about 0.7° of it on the servos' own offsets and 0.67° on the divider's skew, and three recorded attempts on this design (design notes) have not closed the row. The drawn divider alone meets its own row at its own outputs.
 
-In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.42, 0.32 and 0.26% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps, missing the row at every corner. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,034 cells in 29,620 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length no longer fails the bandwidth row, because the calibration measures the gain through that resistor and trims it back (it raises `cal_fail` at slow), so it stands in `signoff/pending` as a listed miss.
+In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.40, 0.57 and 0.49% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,171 cells in 31,380 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length does not fail the bandwidth row, because the calibration measures the gain through that resistor and trims it back at fast and raises `cal_fail` at tt and slow, so it stands in `signoff/pending` as a listed miss.
 
-The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (201.9 fF of wiring), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -2.45 and +2.26° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
+The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (312.2 fF of wiring, 2,421 um²), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -1.95 and +1.95° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
 
 The datasheet in `doc/` gives every figure as min, typ and max over the corners, with the ports, the registers, the tuning curves, the lock transient, the phase noise by source and the divider's layout. `signoff/pending`, which CI prints, lists every row not met and every part not built, with its reason.
 
@@ -83,7 +83,7 @@ python3 -m pip install -r requirements.txt
 make ci
 ```
 
-`make ci` runs the unit tests, draws the divider (`make layout`, which writes `build/layout/cml_div2.gds`), then `signoff run` whole on `signoff/cml_div2.toml` and on `signoff/amrpll.toml` at the typical, slow and fast corners, with the logic's flow and the planted faults, and prints `signoff/pending`. `.ci/run` does the same in CI after installing `make`, and Debian's `iverilog` where none is present, and checks that every tool it needs is on the path.
+`make ci` runs the unit tests, draws the divider (`make layout`, which writes `build/layout/cml_div2.gds`), then `signoff run` whole, four runs at a time (`JOBS`), on `signoff/cml_div2.toml` and on `signoff/amrpll.toml` at the typical, slow and fast corners, with the logic's flow and the planted faults, and prints `signoff/pending`. `.ci/run` does the same in CI after installing `make`, and Debian's `iverilog` where none is present, and checks that every tool it needs is on the path.
 
 The project needs `ngspice` (45) with its `d_cosim` model and Icarus's `ivlng` library, Yosys with `read_slang` and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (for the logic's flow), Magic and Netgen (which `signoff` runs for DRC, LVS and the extraction), Icarus Verilog (`iverilog` and `vvp`, 13 here), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, pytest, cocotb 2.1 for the logic bench, matplotlib for the plots, klayout for the divider's layout script), and the sign-off command `signoff`, which judges every figure against the specification. `PYTHON_EXE` names the Python that has the `klayout` module when `python3` does not. Only a last line of `SIGNOFF PASS` from `signoff run` means the IP is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
