@@ -1166,6 +1166,22 @@ The benches printed 13,245 CPU seconds (221 minutes) in all. The run is over its
 minutes. The largest shares that could come back are the quadrature run in (a faster servo, which the
 offset budget resists, notes above) and ``loop_tran``. Neither was changed in this landing.
 
+**Two threads in every ngspice run.** ngspice loads the devices on two OpenMP threads unless
+``num_threads`` is set, and the waiting thread spins, so the kernel charges a run for both. Only the
+``.noise`` decks of ``noise_sources.py`` set one thread. The same decks, run side by side on the same
+machine with one and with two threads (copies of runs ``thr_vco`` and ``thr_q`` and of the tt loop deck
+of ``lt_tt`` cut to 50 ns, 2026-12-23):
+
+- ``vco_range`` at tt: 383 CPU seconds with one thread, 625 with two, in 398 and 375 s of wall time.
+- ``quadrature`` at tt without mismatch: 42.3 and 76.4 CPU seconds, in 43 and 46 s of wall time.
+- the closed loop on transistors: 54.4 and 63.7 CPU seconds, in 56 and 36 s of wall time. The larger
+  circuit keeps the second thread busier, so it saves less.
+
+The waveforms were the same to within 4 uV on vi and the same edge times. Every deck now sets one thread
+in its ``.control`` section, and ``blocks.ngspice`` writes a ``.spiceinit`` with it into the run folder of
+the command benches. ``divider_chain.sp`` gained a ``.control`` section for it, which also prints its CPU
+seconds.
+
 Drift at ss_cold
 ----------------
 
