@@ -14,7 +14,7 @@ F_TARGET = 3.2e9
 BANDS = 16
 CURVE_TIME = 17e-9
 CURVE_RISES = (24, 44)   # tank cycles between which a point's frequency is taken, after start-up
-TANK_ABOVE_VMID = 0.15   # the bias replica puts vmid this far under the tank common mode
+TANK_ABOVE_VMID = 0.42   # the bias replica puts vmid this far under the tank common mode
 TRIM_BITS = 6
 TRIM_NOMINAL = trim_table.NOMINAL_CODE
 TRIM_MEASURE = trim_table.MEASURE_CODE
@@ -173,7 +173,8 @@ def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None):
     IP's loads, so the tank sees the same load as in the top level. The tank, vp and vi are held through
     the operating point, because the kit varactor's log(cosh()) overflows while ngspice steps gmin, and
     the divider's master starts unbalanced, because an exactly symmetric latch stays balanced in ngspice.
-    The tank is held 50 mV either side of its own common mode, vmid plus 0.15 V unless `tank_cm` is given.
+    The tank is held 50 mV either side of its own common mode, vmid plus TANK_ABOVE_VMID unless `tank_cm`
+    is given.
     """
     vdd = corner.vdd
     held = ""

@@ -44,7 +44,7 @@ xr_cpi s_cpi 0 0 sky130_fd_pr__res_high_po_5p73 l=41.55
 * for the loop filter (20 kOhm and 0.25 pF on vp, 4 pF held to vmid through 5 kOhm on vi).
 * Every setting is a parameter, changed with alterparam and reset before each run, so that
 * the operating point starts from the node levels of that run.
-.param viset=0.84 vioff=0 vpstep=0 vistep=0 rfpval=1m rfival=1m rcval=1e12
+.param viset=0.58 vioff=0 vpstep=0 vistep=0 rfpval=1m rfival=1m rcval=1e12
 .param lev0=0 lev1=0 lev2=0 lev3=0
 vvpstep vp_a vcm pulse(0 {vpstep} 0.2n 20p 20p 100n 200n)
 rfp vp_a vp {rfpval}
@@ -85,9 +85,9 @@ cw_oqn oqn 0 20f
 
 * The kit varactor's log(cosh()) overflows while ngspice steps gmin, so the tank and the
 * varactor wells are held at their levels through the operating point, vi at the run's own value.
-* The tank starts 0.15 V above vmid, near its own common mode at every corner, once vmid is known.
+* The tank starts 0.42 V above vmid, near its own common mode at every corner, once vmid is known.
 .param vpset=0.69 tankset=1.0
-.nodeset v(p)={tankset} v(n)={tankset} v(vcm)=0.69 v(vmid)=0.84 v(vp)=0.69 v(xvco.vp_well)=0.69
+.nodeset v(p)={tankset} v(n)={tankset} v(vcm)=0.69 v(vmid)=0.58 v(vp)=0.69 v(xvco.vp_well)=0.69
 .nodeset v(vi)={viset} v(vi_a)={viset} v(vi_o)={viset} v(xvco.vi_well)={viset}
 .ic v(p)={tankset} v(n)={tankset} v(xvco.vp_well)={vpset} v(xvco.vi_well)={viset}
 
@@ -120,7 +120,7 @@ destroy $tp
 let vcmv = $r_vcm
 let vmidv = $r_vmid
 alterparam vpset = $&vcmv
-let tanklevel = vmidv + 0.15
+let tanklevel = vmidv + 0.42
 alterparam tankset = $&tanklevel
 let delta = 0.05
 let vset = vector(3)

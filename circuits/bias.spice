@@ -192,12 +192,17 @@ cw_rep_tail rep_tail vss 2f  $ wire estimate
 cw_rep_ib rep_ib vss 3f  $ wire estimate
 
 * TAPS
-* 10 uA down two 14 kOhm poly resistors puts vmid 0.15 V and vcm 0.30 V under the tank common mode
-xrtap1 tank tap_mid vss sky130_fd_pr__res_high_po_0p35 l=13  $ 14 kOhm, 0.15 V at 10 uA
-xrtap2 tap_mid tap_cm vss sky130_fd_pr__res_high_po_0p35 l=13  $ 14 kOhm, 0.15 V at 10 uA
-xtap_sink tap_cm ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA, one unit of ngate
+* 10 uA down three poly resistors puts vcm 0.30 V and vmid 0.42 V under the tank common mode.
+* The main varactor flattens about 0.2 V above the tank's own level, so at 0.15 V under it vi had only
+* 1% of reach upwards at ss and -40 C. At 0.42 V it has about 2.4% up at ss and down at ff, which covers
+* the tank's 1.5 to 1.75% drift over temperature after calibration and half a band step.
+xrtap1 tank tap_top vss sky130_fd_pr__res_high_po_0p35 l=13  $ 14 kOhm, 0.15 V at 10 uA
+xrtap2 tap_top tap_cm vss sky130_fd_pr__res_high_po_0p35 l=13  $ 14 kOhm, 0.15 V at 10 uA
+xrtap3 tap_cm tap_mid vss sky130_fd_pr__res_high_po_0p35 l=11.3  $ 12 kOhm, 0.12 V at 10 uA, balances the reach above vmid at ss_cold and below it at ff_hot
+xtap_sink tap_mid ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA, one unit of ngate
 xctap_cm tap_cm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters the tap
 xctap_mid tap_mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters the tap
+cw_tap_top tap_top vss 1f  $ wire estimate
 cw_tap_cm tap_cm vss 2f  $ wire estimate
 cw_tap_mid tap_mid vss 2f  $ wire estimate
 * vcm reaches the proportional varactor as a voltage in series with the 20 kOhm filter resistor, so the
@@ -254,20 +259,26 @@ cw_cm_pcas cm_pcas vss 2f  $ wire estimate
 cw_vcm vcm vss 10f  $ wire estimate
 
 * VMID BUFFER
-* two-stage amplifier in unity gain, the second stage sources freely and sinks 100 uA
-xmid_tail mid_tail ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA tail
-xmid_inp mid_o tap_mid mid_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair, 10 uA each
-xmid_inn mid_d vmid mid_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair, feedback on the diode side
-xmid_ld mid_d mid_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
-xmid_lo mid_o mid_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
-xmid_out vmid mid_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ ten loads at the same density, no systematic offset
-xmid_sink vmid ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ 100 uA
-xmid_off mid_o en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output stage off when disabled
+* two-stage amplifier in unity gain, the second stage sinks freely and sources 100 uA. vmid lies 0.45 V
+* above ground at ss and -40 C, too low for an NMOS input pair, so the pair is PMOS.
+xmid_tsw mid_ts en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=17.2 ps=17.2  $ switch, 2 units
+xmid_tail mid_tail pgate mid_ts vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=17.2 ps=17.2  $ 20 uA tail
+xmid_inp mid_o tap_mid mid_tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair, 10 uA each
+xmid_inn mid_d vmid mid_tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input pair, feedback on the diode side
+xmid_ld mid_d mid_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+xmid_lo mid_o mid_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+xmid_out vmid mid_o vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=1.74 as=1.74 pd=13.7 ps=13.7  $ ten loads at the same density, no systematic offset
+xmid_src_sw mid_ss en_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ switch, 10 units
+xmid_src_m mid_sm pgate mid_ss vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ 100 uA
+xmid_src_c vmid pcas mid_sm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=6.96 as=6.96 pd=51.5 ps=51.5  $ cascode
+xmid_off mid_o en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output stage off when disabled
 xcmid_comp vmid mid_o sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF Miller
 xcmid_dec vmid vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.3 pF decoupling
+cw_mid_ts mid_ts vss 1f  $ wire estimate
 cw_mid_tail mid_tail vss 2f  $ wire estimate
 cw_mid_d mid_d vss 2f  $ wire estimate
 cw_mid_o mid_o vss 2f  $ wire estimate
+cw_mid_sm mid_sm vss 2f  $ wire estimate
 cw_vmid vmid vss 5f  $ wire estimate
 
 .ends bias
