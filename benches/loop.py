@@ -33,10 +33,11 @@ CHARGE_OFFSETS = (-50e-12, 50e-12)   # phase offsets of the charge runs, either 
 # CURVE POINTS
 # vcm and vmid are grid points with close neighbours, so the model's slope at lock is local. The
 # lock-time run starts at every phase of the reference period and drives vp into both rails, so the
-# vp curve and the pump tables reach them too.
+# vp curve and the pump tables reach them too. vmid sits low on the main varactor's curve and the drift
+# run can lock well above it, so the vi curve reaches further up than down.
 VP_OFFSETS = (-0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.5)
 VP_RAIL_MARGIN = 0.05
-VI_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.45)
+VI_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.45, 0.6, 0.75)
 VI_LOWEST = 0.1
 VI_HEADROOM = 0.35       # top of the vi curve below vdd
 PUMP_POINTS = 37
