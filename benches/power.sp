@@ -4,7 +4,7 @@ amrpll power at 3.2 GHz, every analog block running with its real load
 
 .include circuits/pll.spice
 
-.param band=7
+.param band=5
 .param tstart=30n tstop=50n
 
 * SUPPLY DOMAINS
