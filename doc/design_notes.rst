@@ -1169,23 +1169,172 @@ offset budget resists, notes above) and ``loop_tran``. Neither was changed in th
 Drift at ss_cold
 ----------------
 
-**The band kept at -40 °C cannot reach 3.2 GHz at 125 °C.** The first CI run with the resized divider
+**The band kept at -40 °C could not reach 3.2 GHz at 125 °C.** The first CI run with the resized divider
 (2026-12-23) stopped the loop bench at ``ss_cold`` in its run at the far temperature, so none of the four
-loop-gain rows got a figure there. On the band that the search keeps at -40 °C the oscillator gives
-3.187 GHz at vmid and at most 3.219 GHz at the top of vi, and at 125 °C on the same band 3.140 and
-3.163 GHz. The tank falls by 1.5% at vmid and 1.75% at the top of vi over the range, and the main
-varactor reaches only 1.0% above vmid, so whichever band the search keeps (it keeps the one nearest at
-vmid, up to half a step of 1.3% away) the lock point at 125 °C is out of reach. The same rows were met
-at ``ss_cold`` before the divider was resized (1.897 MHz at 125 °C). The likely cause, not checked by a
-separate run, is the gate capacitance of the threefold clock switches, which the tank sees through the
-395 fF coupling MIMs and which changes with temperature.
+loop-gain rows got a figure there. The same rows were met at ``ss_cold`` before the divider was resized
+(1.897 MHz at 125 °C). Scratch run ``drift_base_ss_cold`` (``loop`` on the schematic with the extracted
+divider) stopped the same way: the search keeps band 7 at -40 °C, 3.187 GHz at vmid (0.730 V), and at
+125 °C the model finds no vi that gives the target.
 
-- Re-centring the bank by 1% (a 14.85 um fixed MIM, scratch run ``loopx`` with ``vco_range`` run
-  ``vcox``) put the bands back where they were (2.872 to 3.584 GHz at tt) but left ``ss_cold`` failing
-  the same way, with 3.184 GHz at vmid and 3.160 GHz at the top of vi at 125 °C. The bank was left as it
-  was.
-- Not fixed. It needs more of the main varactor's reach above vmid, a lower vmid, or a band search
-  that leaves room for heating when it calibrates cold. The four rows stand in ``signoff/pending``.
+We measured f(vi) on the kept band at both temperatures with the tank deck of ``benches/blocks.py``
+(vp at vcm, the corner's header with its ``.temp`` changed), at ``ss_cold`` on band 7 and at ``ff_hot``
+on its own kept band 2 (scratch runs ``sweep_ss_cold_b7`` and ``sweep_ff_hot_b2``).
+
+.. list-table:: Tank frequency against vi on the band kept before the change (GHz, schematic with the
+   extracted divider)
+   :header-rows: 1
+
+   * - vi (V)
+     - ss_cold, band 7, -40 °C
+     - ss_cold, band 7, 125 °C
+     - ff_hot, band 2, 125 °C
+     - ff_hot, band 2, -40 °C
+   * - 0.3
+     - 3.1070
+     - 3.0621
+     - 3.0470
+     - 3.0844
+   * - 0.5
+     - 3.1465
+     - 3.0981
+     - 3.0814
+     - 3.1057
+   * - 0.7
+     - 3.1823
+     - 3.1287
+     - 3.1467
+     - 3.1683
+   * - 0.9
+     - 3.2099
+     - 3.1521
+     - 3.2039
+     - 3.2422
+   * - 1.1
+     - 3.2253
+     - 3.1650
+     - 3.2453
+     - 3.2996
+   * - 1.4
+     - 3.2309
+     - 3.1695
+     - 3.2787
+     - 3.3455
+   * - vmid (V)
+     - 0.730
+     - 0.784
+     - 0.870
+     - 0.862
+
+- **Cause.** At ``ss_cold`` the main varactor's curve is steep up to about 0.8 V (19 MHz per 0.1 V) and
+  flat above 1.1 V, so with vmid at 0.73 V vi had only 1.4% of reach above it at -40 °C. Over the range
+  the tank falls by 1.45% at vi = 0.3 V, 1.7% at 0.7 V and 1.9% at 1.4 V, and on band 7 the top of the
+  range at 125 °C is 3.170 GHz, about 1% short of the target. No choice of band at the old vmid leaves
+  room, because the search keeps the band nearest the target at vmid. The curve's knee sits at a fixed
+  distance under the tank's level, and vmid was only 0.15 V under it. The drift grew when the divider
+  was resized, most likely from the gate capacitance of its threefold clock switches, which the tank
+  sees through the 395 fF coupling MIMs. No separate run checked that.
+- **What the fix must give.** With half a band step (0.65%) of residual either way, ``ss_cold`` needs
+  f(125 °C, top of vi) at least 1.0065 times f(-40 °C, vmid), which on these curves puts vmid at or
+  below 0.51 V there. ``ff_hot`` cools instead and its tank rises by 1.1% at vmid, so it needs f(-40 °C,
+  0.3 V) at most 0.9935 times f(125 °C, vmid), which puts vmid at or above 0.575 V there. Both hold for
+  a shift of vmid by 0.22 to 0.30 V. The ff curve is steeper (7.6% over 0.3 to 1.4 V, against 4.0% at
+  ``ss_cold``), so the one shift serves both ends without a larger varactor. A larger main varactor
+  would have raised Kvi and the tank capacitance together and needed the bank and the integral path
+  re-sized.
+- **Fix.** A third poly resistor (12 kOhm) under the vcm tap puts vmid 0.42 V under the tank common mode
+  (0.15 V before), and vcm stays 0.30 V under it. vmid is 0.471 V at ``ss_cold``, 0.599 V at ``ff_hot``,
+  0.566 V at tt, 0.519 V at slow and 0.666 V at fast, a shift of 0.26 to 0.30 V, which leaves about 0.25% over the half
+  step at each crossing corner. At 0.47 V the vmid buffer's NMOS input pair had no room for its tail,
+  so the buffer now has a PMOS input pair with NMOS mirror loads, an NMOS output stage that sinks
+  freely and a cascoded 100 uA source, the same form as the vcm buffer. Its offset is under 0.3 mV at
+  ``ss_cold`` and ``ff_hot`` from -40 to 125 °C (operating points of the bias cell, run outside CI). The
+  benches hold the tank at vmid plus 0.42 V through the operating point (``TANK_ABOVE_VMID``,
+  ``vco_range``), and the loop bench's vi curve now reaches 0.75 V above vmid, where the drift run locks.
+
+.. list-table:: Loop after the change (``loop``, model on schematic blocks with the extracted divider,
+   scratch runs ``drift_vmid_<corner>``)
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - f at vmid (GHz)
+     - Code
+     - Kvi at lock (MHz/V)
+     - Bandwidth (MHz)
+     - Phase margin (°)
+     - Lock (us)
+     - At the other temperature (MHz)
+     - vi at lock there (V)
+   * - tt
+     - 5
+     - 3.1951
+     - 26
+     - 226.8
+     - 2.007
+     - 69.3
+     - 1.59
+     -
+     -
+   * - slow
+     - 4
+     - 3.2185
+     - 39
+     - 196.8
+     - 1.997
+     - 69.2
+     - 1.92
+     -
+     -
+   * - fast
+     - 5
+     - 3.1917
+     - 16
+     - 265.7
+     - 2.011
+     - 68.7
+     - 1.45
+     -
+     -
+   * - ss_cold
+     - 5
+     - 3.2188
+     - 43
+     - 206.9
+     - 2.037
+     - 70.0
+     - 1.83
+     - 1.979 at 125 °C
+     - 0.668
+   * - ff_hot
+     - 0
+     - 3.1954
+     - 3
+     - 353.3
+     - 2.003
+     - 68.1
+     - 2.26
+     - 1.827 at -40 °C
+     - 0.545
+
+- Kvi at lock is now 197 to 353 MHz/V over the five corners, against 62.9 to 260.3 MHz/V at tt, slow
+  and fast in the CI run, because vi now sits on the steep part of the curve. The phase margin stays at
+  68 to 70° and the slow corner's lock time fell from 6.40 to 1.92 us, so the integral path was left as
+  it was.
+- The jitter estimate at tt is 0.731 ps (0.838 ps in the CI run), from ``drift_vmid_tt``.
+- At ``ff_hot`` the search now keeps band 0, the top of the bank, 0.14% under the target at vmid, and
+  the gain measurement gives a count difference of 205 and code 3 (162 and code 11 before), because
+  Kvp at vcm is higher on band 0 (174 MHz/V). The code saturates at 0 from a difference of 234 (14%
+  more) and ``cal_fail`` rises from 281. Moving the bank up by one step would give both margins back,
+  and is left open.
+- The band rows do not depend on vmid. ``vco_range`` (scratch run ``drift_vmid_vco``) gives 2.852, 2.817
+  and 2.876 GHz for the lowest band, 3.546, 3.490 and 3.571 GHz for the highest, 125.3, 66.1 and
+  172.7 MHz of least overlap and 1.866, 1.812 and 1.938 V of oxide at tt, slow and fast. ``power`` runs
+  band 5, which the search now keeps at tt, and gives 24.00 mW (``drift_vmid_power_b5_tt``). The
+  reference spur at slow is -59.68 dBc (``drift_vmid_pump_slow``). ``bias_check`` starts at every
+  corner, with vmid at 0.566, 0.519 and 0.666 V (``drift_vmid_power_tt`` and ``drift_vmid_bias``).
+- Re-centring the bank by 1% alone (a 14.85 um fixed MIM, scratch run ``loopx`` with ``vco_range`` run
+  ``vcox``), tried first, left ``ss_cold`` failing the same way (3.184 GHz at vmid and 3.160 GHz at the
+  top of vi at 125 °C).
 
 Run time
 --------

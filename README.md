@@ -53,7 +53,7 @@ After the band search the logic measures the loop's own gain on the kept band: a
 | Lock after band search and calibration (us) | at most 10 | model | no value | 2.67 | `loop` | not met at ss_cold |
 | Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | no value | 2.071 | `loop` | not met at ss_cold |
 
-Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ff_hot the gain measurement gives a count difference of 162 and code 11, which moves the bandwidth from 3.006 MHz at the nominal code to 2.029 MHz, and at -40 °C with the same code it is 2.071 MHz. At ss_cold the loop bench stops without a figure. On the band that the search keeps at -40 °C (3.187 GHz at vmid), the oscillator reaches at most 3.163 GHz at 125 °C with vi at the top of its range, so the bench's run at the far temperature finds no lock point. The resized divider (below) added tank capacitance that drifts with temperature, and the main varactor's reach above vmid no longer covers it. These four rows were met at both corners before the divider was resized, and they stand in `signoff/pending` (design notes, drift at ss_cold). The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
+Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ff_hot the gain measurement gives a count difference of 162 and code 11, which moves the bandwidth from 3.006 MHz at the nominal code to 2.029 MHz, and at -40 °C with the same code it is 2.071 MHz. In the CI run the loop bench stopped at ss_cold without a figure: on the band that the search keeps at -40 °C (3.187 GHz at vmid) the oscillator reached at most 3.170 GHz at 125 °C with vi at the top of its range, because vmid sat only 0.15 V under the tank common mode, close to where the main varactor's curve flattens. vmid now sits 0.42 V under it, and the scratch loop runs after the change give 2.037 MHz, 70.0°, 1.83 us and 1.979 MHz at 125 °C at ss_cold, and 2.003 MHz, 68.1°, 2.26 us and 1.827 MHz at -40 °C at ff_hot (design notes, drift at ss_cold). The tables above are those of the CI run. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
 
 The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers now has a duty servo, which holds it at 50% within 0.2% without mismatch, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma fell from 1.6 to 2.0° to 1.0 to 1.4°, still about a third more than the row allows. Masking runs put about 0.7° of it on the servos' own offsets and 0.67° on the divider's skew, and three recorded attempts on this design (design notes) have not closed the row. The drawn divider alone meets its own row at its own outputs.
 
