@@ -1332,6 +1332,10 @@ on its own kept band 2 (scratch runs ``sweep_ss_cold_b7`` and ``sweep_ff_hot_b2`
   band 5, which the search now keeps at tt, and gives 24.00 mW (``drift_vmid_power_b5_tt``). The
   reference spur at slow is -59.68 dBc (``drift_vmid_pump_slow``). ``bias_check`` starts at every
   corner, with vmid at 0.566, 0.519 and 0.666 V (``drift_vmid_power_tt`` and ``drift_vmid_bias``).
+- ``loop_tran`` at tt (scratch run ``drift_vmid_tran_tt``, schematic with the extracted divider) releases
+  vi 0.25% under the target on band 5 and gives a step of 1095 ps, 0.48 ps of settled error, -7.2 ps of
+  static offset and 10.0% between model and transistors (0.26 ps, -21.1 ps and 6.8% in the CI run). The
+  lock detector's count was 0 at the end. It took 2143 CPU seconds with seven other runs on the machine.
 - Re-centring the bank by 1% alone (a 14.85 um fixed MIM, scratch run ``loopx`` with ``vco_range`` run
   ``vcox``), tried first, left ``ss_cold`` failing the same way (3.184 GHz at vmid and 3.160 GHz at the
   top of vi at 125 °C).
