@@ -54,38 +54,48 @@ xpxn cp cn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 * DUTY SERVO REFERENCE
 * Each rail's mean is held at half the supply, which puts its crossings of vdd/2 half a period apart
 * whatever the trip points of the inverters. The two rails of the buffer share the reference. The lower
-* resistor is 0.75% longer, which puts vref 3.4 mV above vdd/2, because each OTA settles about 4.7 mV
-* under its reference with the 1.6 GHz ripple on its input.
+* resistor is 1.55% longer, which puts vref 6.9 mV above vdd/2, because each OTA settles under its
+* reference with the 1.6 GHz ripple on its input. That length centres the outputs' duty at tt.
 xrref_top vdd vref vss sky130_fd_pr__res_high_po_5p73 l=200  $ 10 kohm, 90 uA, wide for 0.4 mV of mismatch and stiff against the pairs' kick
-xrref_bot vref vss vss sky130_fd_pr__res_high_po_5p73 l=201.5  $ 0.75% longer
+xrref_bot vref vss vss sky130_fd_pr__res_high_po_5p73 l=203.1  $ 1.55% longer
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF against the pairs' kick
 cwvref vref vss 3f  $ wire estimate
 
 * DUTY SERVO, TRUE RAIL
-* The OTA integrates onto its own capacitor, about 21 MHz of loop bandwidth and 55 degrees of margin at tt,
-* and settles within 0.2% of duty in 20 ns. The 1.6 GHz ripple reaches the pair at about 0.12 V. A
-* faster filter and a smaller pair let 0.3 V through, and the settled duty moved by 1.7%.
-xrlp1 outp fp1 vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.2 kohm, first low-pass section
-xclp1 fp1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF
-xrlp2 fp1 fp2 vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.2 kohm into the pair's 0.25 pF gate
+* Each load is a low-threshold pfet over a poly resistor that drops 0.25 to 0.32 V. At DC the resistor
+* divides the load's transconductance by about three, which cuts the loads' share of the offset. Above
+* about 8 MHz the bypass capacitor turns the mirror back into a plain one, so its pole stays near 80 MHz.
+* The bypass leaves a doublet whose tail settles with the resistor, and the quadrature deck presets the
+* loads' sources for it. The OTA integrates onto its own capacitor, about 23 MHz of loop bandwidth at tt.
+xrlp1 outp fp1 vss sky130_fd_pr__res_high_po_0p69 l=1.5  $ 1.2 kohm, first low-pass section, half the impedance for the larger pair
+xclp1 fp1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  $ 30 fF
+xrlp2 fp1 fp2 vss sky130_fd_pr__res_high_po_0p69 l=1.5  $ 1.2 kohm into the pair's 0.32 pF, 0.12 V of 1.6 GHz ripple at the gate
 xstp stp ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78  $ 20 uA tail
-xsipm mp fp2 stp vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=32.32  $ 45 um2, 1.2 mV of offset at 1 sigma with the loads
-xsipo vbp vref stp vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=32.32  $ matched
-xslpm mp mp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low gm against the pair
-xslpo vbp mp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched
-xcsp vbp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF, sets the loop bandwidth
+xsipm mp fp2 stp vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=12 ad=8.7 as=10.15 pd=33.48 ps=49.06  $ 90 um2, 0.5 mV of offset at 1 sigma, deep in weak inversion
+xsipo vbp vref stp vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=12 ad=8.7 as=10.15 pd=33.48 ps=49.06  $ matched
+xslpm mp mp rmp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low threshold for the resistor's drop, small for the mirror pole
+xslpo vbp mp rop vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched
+xrspm vdd rmp vss sky130_fd_pr__res_high_po_0p69 l=70  $ 33 kohm, 0.3% matching at 48 um2
+xrspo vdd rop vss sky130_fd_pr__res_high_po_0p69 l=70  $ matched
+xcbpm rmp vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  $ 2.3 pF, fifteen times the mirror node, which keeps the doublet small
+xcbpo rop vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  $ matched
+xcsp vbp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.25 pF, sets the loop bandwidth against the larger pair's gm
 cwvbp vbp vss 3f  $ wire estimate
 
 * DUTY SERVO, COMPLEMENT RAIL
-xrln1 outn fn1 vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.2 kohm, first low-pass section
-xcln1 fn1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF
-xrln2 fn1 fn2 vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.2 kohm into the pair's 0.25 pF gate
+xrln1 outn fn1 vss sky130_fd_pr__res_high_po_0p69 l=1.5  $ 1.2 kohm, first low-pass section
+xcln1 fn1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  $ 30 fF
+xrln2 fn1 fn2 vss sky130_fd_pr__res_high_po_0p69 l=1.5  $ 1.2 kohm into the pair's 0.32 pF
 xstn stn ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78  $ 20 uA tail
-xsinm mn fn2 stn vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=32.32  $ 45 um2, 1.2 mV of offset at 1 sigma with the loads
-xsino vbn vref stn vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=4.35 as=5.8 pd=16.74 ps=32.32  $ matched
-xslnm mn mn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low gm against the pair
-xslno vbn mn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched
-xcsn vbn vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF, sets the loop bandwidth
+xsinm mn fn2 stn vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=12 ad=8.7 as=10.15 pd=33.48 ps=49.06  $ 90 um2, 0.5 mV of offset at 1 sigma
+xsino vbn vref stn vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=12 ad=8.7 as=10.15 pd=33.48 ps=49.06  $ matched
+xslnm mn mn rmn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low threshold for the resistor's drop
+xslno vbn mn ron vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched
+xrsnm vdd rmn vss sky130_fd_pr__res_high_po_0p69 l=70  $ 33 kohm
+xrsno vdd ron vss sky130_fd_pr__res_high_po_0p69 l=70  $ matched
+xcbnm rmn vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  $ 2.3 pF
+xcbno ron vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  $ matched
+xcsn vbn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.25 pF
 cwvbn vbn vss 3f  $ wire estimate
 
 .ends cml2cmos
