@@ -70,42 +70,49 @@ xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 * START-UP STATE
 * The duty servos take about 45 ns to settle, so the deck runs in twice. The operating point ignores .ic
 * and holds each servo at its first inverter's DC trip point. A run at twice the time step starts there,
-* with each servo moved by its correction without mismatch at the corner (preset_*, from 60 ns runs of
-* this deck), and the measured run starts from the state in which that run ended, on a rising zero
+* with each servo moved by its correction without mismatch at the corner (preset_*, the mean of each bias
+* over 55 to 60 ns of 60 ns runs in of this deck). The sources of the servos' loads start 12 mV low, where
+* the ripple on the OTAs' inputs leaves them, because their bypass capacitors would take some 20 ns to get
+* there. The measured run starts from the state in which that run ended, on a rising zero
 * crossing of the tank. Every node that holds state is carried over, because a node left to the operating
 * point sits at a static value that kicks the servos. The divider is exactly symmetric and would stay
 * balanced, so its outputs start the first run at their settled values for that instant, taken at tt and
 * scaled with vdd.
-.param preset_i_p={vdd < 1.75 ? 0.042 : vdd > 1.85 ? 0.048 : 0.046}
-.param preset_i_n={vdd < 1.75 ? 0.042 : vdd > 1.85 ? 0.048 : 0.046}
-.param preset_q_p={vdd < 1.75 ? 0.042 : vdd > 1.85 ? 0.048 : 0.046}
-.param preset_q_n={vdd < 1.75 ? 0.042 : vdd > 1.85 ? 0.048 : 0.046}
+.param preset_i_p={vdd < 1.75 ? 0.0401 : vdd > 1.85 ? 0.0453 : 0.043}
+.param preset_i_n={vdd < 1.75 ? 0.0396 : vdd > 1.85 ? 0.046 : 0.0429}
+.param preset_q_p={vdd < 1.75 ? 0.0401 : vdd > 1.85 ? 0.0462 : 0.0432}
+.param preset_q_n={vdd < 1.75 ? 0.0395 : vdd > 1.85 ? 0.0452 : 0.0426}
+.param preset_load=-0.012
 .param ic_i_p={0.9184*vdd} ic_i_n={0.6890*vdd} ic_q_p={0.9556*vdd} ic_q_n={0.6820*vdd}
 .param ic_out_i_p=0 ic_out_i_n=0 ic_out_q_p=0 ic_out_q_n=0 ic_tank_p=0 ic_tank_n=0 ic_div_gp=0 ic_div_gn=0 ic_div_cm=0
 .param ic_bufi_dn=0 ic_bufi_dp=0 ic_bufi_ap=0 ic_bufi_an=0 ic_bufi_bp=0 ic_bufi_bn=0 ic_bufi_cp=0 ic_bufi_cn=0 ic_bufi_vbp=0 ic_bufi_vbn=0
-.param ic_bufi_vref=0 ic_bufi_fp1=0 ic_bufi_fp2=0 ic_bufi_fn1=0 ic_bufi_fn2=0 ic_bufi_mp=0 ic_bufi_mn=0 ic_bufi_stp=0 ic_bufi_stn=0
+.param ic_bufi_vref=0 ic_bufi_fp1=0 ic_bufi_fp2=0 ic_bufi_fn1=0 ic_bufi_fn2=0 ic_bufi_mp=0 ic_bufi_mn=0 ic_bufi_stp=0 ic_bufi_stn=0 ic_bufi_rmp=0 ic_bufi_rop=0 ic_bufi_rmn=0 ic_bufi_ron=0
 .param ic_bufq_dn=0 ic_bufq_dp=0 ic_bufq_ap=0 ic_bufq_an=0 ic_bufq_bp=0 ic_bufq_bn=0 ic_bufq_cp=0 ic_bufq_cn=0 ic_bufq_vbp=0 ic_bufq_vbn=0
-.param ic_bufq_vref=0 ic_bufq_fp1=0 ic_bufq_fp2=0 ic_bufq_fn1=0 ic_bufq_fn2=0 ic_bufq_mp=0 ic_bufq_mn=0 ic_bufq_stp=0 ic_bufq_stn=0
+.param ic_bufq_vref=0 ic_bufq_fp1=0 ic_bufq_fp2=0 ic_bufq_fn1=0 ic_bufq_fn2=0 ic_bufq_mp=0 ic_bufq_mn=0 ic_bufq_stp=0 ic_bufq_stn=0 ic_bufq_rmp=0 ic_bufq_rop=0 ic_bufq_rmn=0 ic_bufq_ron=0
 .ic v(i_p)={ic_i_p} v(i_n)={ic_i_n} v(q_p)={ic_q_p} v(q_n)={ic_q_n} v(out_i_p)={ic_out_i_p} v(out_i_n)={ic_out_i_n}
 .ic v(out_q_p)={ic_out_q_p} v(out_q_n)={ic_out_q_n} v(tank_p)={ic_tank_p} v(tank_n)={ic_tank_n} v(xdiv.gp)={ic_div_gp} v(xdiv.gn)={ic_div_gn} v(xdiv.cm)={ic_div_cm}
 .ic v(xbufi.dn)={ic_bufi_dn} v(xbufi.dp)={ic_bufi_dp} v(xbufi.ap)={ic_bufi_ap + preset_i_p} v(xbufi.an)={ic_bufi_an + preset_i_n} v(xbufi.bp)={ic_bufi_bp} v(xbufi.bn)={ic_bufi_bn} v(xbufi.cp)={ic_bufi_cp}
 .ic v(xbufi.cn)={ic_bufi_cn} v(xbufi.vbp)={ic_bufi_vbp + preset_i_p} v(xbufi.vbn)={ic_bufi_vbn + preset_i_n} v(xbufi.vref)={ic_bufi_vref} v(xbufi.fp1)={ic_bufi_fp1} v(xbufi.fp2)={ic_bufi_fp2}
 .ic v(xbufi.fn1)={ic_bufi_fn1} v(xbufi.fn2)={ic_bufi_fn2} v(xbufi.mp)={ic_bufi_mp} v(xbufi.mn)={ic_bufi_mn} v(xbufi.stp)={ic_bufi_stp} v(xbufi.stn)={ic_bufi_stn}
+.ic v(xbufi.rmp)={ic_bufi_rmp + preset_load} v(xbufi.rop)={ic_bufi_rop + preset_load} v(xbufi.rmn)={ic_bufi_rmn + preset_load} v(xbufi.ron)={ic_bufi_ron + preset_load}
 .ic v(xbufq.dn)={ic_bufq_dn} v(xbufq.dp)={ic_bufq_dp} v(xbufq.ap)={ic_bufq_ap + preset_q_p} v(xbufq.an)={ic_bufq_an + preset_q_n} v(xbufq.bp)={ic_bufq_bp} v(xbufq.bn)={ic_bufq_bn} v(xbufq.cp)={ic_bufq_cp}
 .ic v(xbufq.cn)={ic_bufq_cn} v(xbufq.vbp)={ic_bufq_vbp + preset_q_p} v(xbufq.vbn)={ic_bufq_vbn + preset_q_n} v(xbufq.vref)={ic_bufq_vref} v(xbufq.fp1)={ic_bufq_fp1} v(xbufq.fp2)={ic_bufq_fp2}
 .ic v(xbufq.fn1)={ic_bufq_fn1} v(xbufq.fn2)={ic_bufq_fn2} v(xbufq.mp)={ic_bufq_mp} v(xbufq.mn)={ic_bufq_mn} v(xbufq.stp)={ic_bufq_stp} v(xbufq.stn)={ic_bufq_stn}
+.ic v(xbufq.rmp)={ic_bufq_rmp + preset_load} v(xbufq.rop)={ic_bufq_rop + preset_load} v(xbufq.rmn)={ic_bufq_rmn + preset_load} v(xbufq.ron)={ic_bufq_ron + preset_load}
 
-.option method=trap
+* KLU and noopiter leave every printed figure as it was on Sparse and take less CPU time
+.option method=trap klu noopiter
 
 * RUN
 * ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
 * Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
 * 50 steps a tank cycle; against 80 the tt figure moved +0.03 deg and samples 1 to 4 by 0.02 deg at most
-* (replica buffers). 64 cycles to run in, then 1 ns and 16 cycles, which quadrature_error.py reads from 1 ns.
+* (replica buffers). 96 cycles to run in, then 1 ns and 16 cycles, which quadrature_error.py reads from 1 ns.
+* With 64 cycles the slow corner's samples stopped 0.2 deg short of their settled figure.
 let fine = 1/3.2e9/50
 let coarse = 2*fine
-let run_in = 64/3.2e9
+let run_in = 96/3.2e9
 let tsettle = 1e-9
 let tstop = tsettle + 16/3.2e9
 
@@ -119,7 +126,7 @@ foreach node gp gn cm
   alterparam ic_div_{$node} = $&value
 end
 foreach buf bufi bufq
-  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn
+  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn rmp rop rmn ron
     let value = v(x{$buf}.{$node})
     alterparam ic_{$buf}_{$node} = $&value
   end
@@ -130,6 +137,13 @@ foreach buf bufi bufq
 end
 reset
 
+* The run in keeps only the nodes that the measured run starts from.
+save i_p i_n q_p q_n out_i_p out_i_n out_q_p out_q_n tank_p tank_n xdiv.gp xdiv.gn xdiv.cm
+foreach buf bufi bufq
+  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn rmp rop rmn ron
+    save x{$buf}.{$node}
+  end
+end
 tran $&coarse $&run_in 0 $&coarse
 foreach node i_p i_n q_p q_n out_i_p out_i_n out_q_p out_q_n tank_p tank_n
   let value = v({$node})[length(time)-1]
@@ -140,16 +154,18 @@ foreach node gp gn cm
   alterparam ic_div_{$node} = $&value
 end
 foreach buf bufi bufq
-  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn
+  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn rmp rop rmn ron
     let value = v(x{$buf}.{$node})[length(time)-1]
     alterparam ic_{$buf}_{$node} = $&value
   end
 end
-foreach rail i_p i_n q_p q_n
+foreach rail i_p i_n q_p q_n load
   alterparam preset_{$rail} = 0
 end
 reset
 
+save out_i_p out_i_n out_q_p out_q_n i_p i_n q_p q_n tank_p tank_n vdd_div vs_div#branch
+save xbufi.vbp xbufi.vbn xbufq.vbp xbufq.vbn
 tran $&fine $&tstop 0 $&fine
 meas tran ib_div_a avg i(vs_div) from=$&tsettle to=$&tstop
 meas tran bias_i_p avg v(xbufi.vbp) from=$&tsettle to=$&tstop
