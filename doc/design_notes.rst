@@ -1056,6 +1056,22 @@ sign-off seeds unless stated:
      - fast
      - -0.28, 1.17, -3.79, +3.23
      - -0.15, 1.24, -3.87, +3.57
+   * - 10, ``s10_tt`` (kept)
+     - as 9, servo OTA with a 60/1.5 pair and low-threshold loads over bypassed 33 kOhm resistors, filter
+       at half the impedance, 96 tank cycles to run in with the loads' sources preset as well
+     - tt
+     - +0.11, 1.01, -2.91, +3.13
+     - -0.12, 0.85, -2.67, +2.42
+   * - 10, ``s10_slow``
+     - as above
+     - slow
+     - +0.19, 1.15, -3.24, +3.63
+     - -0.09, 0.66, -2.08, +1.89
+   * - 10, ``s10_fast``
+     - as above
+     - fast
+     - +0.33, 1.18, -3.22, +3.88
+     - -0.11, 1.26, -3.88, +3.65
 
 Attempt 6 lowered the divider's own sigma by about 1/√3, as the gate areas predict, but the outputs'
 sigma hardly moved, because the buffers' first inverters pass on about as much as the divider. The worst
@@ -1082,12 +1098,25 @@ at tt, runs under ``mask``) gave:
 - with the inverter chain alone left live (attempt 8), 0.97°, which doubling the first and second
   inverters in attempt 9 brought down by about a tenth.
 
-Each servo's offset is its OTA's (1.19 mV at 1 sigma in a DC Monte Carlo of the OTA alone, 40 seeds,
-0.95 mV of it from the PMOS loads) and its reference's (0.4 mV), about 0.07% of duty, and the servo's
-settling in the deck adds the rest. Halving it needs four times the OTA's area, whose gate capacitance
-then sets the filter's pole near 40 MHz and would slow the servo by four. Degenerated low-threshold loads
-would cut the loads' share by about a third. Neither was tried. The rows stay in ``signoff/pending``
-with attempt 9's figures, and attempts 7 to 9 are the three on this design.
+Each servo's offset in attempt 9 was its OTA's (1.19 mV at 1 sigma in a DC Monte Carlo of the OTA
+alone, 40 seeds, 0.95 mV of it from the PMOS loads) and its reference's (0.4 mV), about 0.07% of duty,
+and the servo's settling in the deck added the rest. Attempt 10 halved the OTA's share (servo offset
+notes below) and runs the deck's servos in for 30 ns in place of 20 ns. Its rows are from ``signoff sim``
+with the sign-off seeds, extracted divider and schematic buffers, on the same samples as attempt 9:
+
+- The outputs' duty spreads by 0.07 to 0.09% (1 sigma) against 0.09 to 0.10%, and the largest duty
+  error of any sample is 0.24, 0.40 and 0.28% at tt, slow and fast.
+- The sigma of ``error_deg`` moved from 1.04, 1.36 and 1.17° to 1.01, 1.15 and 1.18°. Each single
+  spacing has a sigma of 0.62 to 0.80°, which is now almost all skew of Q against I, so the servo
+  cannot reach it.
+- The means moved to +0.11, +0.19 and +0.33°. They follow the corner's duty centring (the samples'
+  mean duty is 50.06, 49.84 and 50.10%), which moves spacings 2 and 4 against the skew of spacings 1
+  and 3.
+- The worst end is 3.13, 3.63 and 3.88° at tt, slow and fast, against 3.25, 4.70 and 3.80°.
+
+The rows stay in ``signoff/pending`` with attempt 10's figures. Attempt 10 is the fourth on this design.
+What is left is the divider's skew and the inverter chain's, as the masking runs above showed, and a
+corner spread of 0.26% in the duty's centring that one reference ratio cannot remove.
 
 The drawn divider's own configuration judges the divider at its own outputs, loaded by the buffers, with
 the same four spacings (``quadrature_error.py --divider``). Its buffers' servos have not settled in that
@@ -1098,17 +1127,19 @@ Duty servo in the output buffers
 --------------------------------
 
 Each rail of each ``cml2cmos`` buffer now has its own duty servo in place of the shorted replica. The
-rail's output, at the pin with its load, is low-passed by two 2.2 kOhm sections, the second into the
-gate of a 30/1.5 NMOS pair, and compared with vref from a poly divider. The OTA's output integrates on
-1.15 pF and sets the rail's first-inverter bias through the 4.9 kOhm resistor, so the rail's mean, and
-with it the duty at vdd/2, is held at 50%. The loop has about 21 MHz of bandwidth and 55° of margin at
-tt (an AC analysis of the OTA, filter and coupling node, with the duty's gain of 1.35 V/V measured with
-the bias forced in a transient). Started at the first inverter's DC trip point, where the duty is 2.7
-to 6.1% off, it comes within 0.22% of its final duty by 20 ns at every corner, overshoots by up to 0.16%
-and is within 0.05% by 45 ns (runs ``qdbgD``, nominal, 60 ns run in). Without mismatch the
-servo moves each bias by 46, 42 and 49 mV from the first inverter's DC trip point at tt, slow and fast.
-The four servos and their references take 0.5 mW, and the IP's analog power is 23.99 mW at tt (run
-``blk_tt``).
+rail's output, at the pin with its load, is low-passed by two sections (2.2 kOhm and 15 fF in the first
+cut), the second into the gate of the OTA's NMOS pair, and compared with vref from a poly divider. The
+OTA's output integrates on its capacitor (1.15 pF in the first cut) and sets the rail's first-inverter
+bias through the 4.9 kOhm resistor, so the rail's mean, and with it the duty at vdd/2, is held at 50%.
+The first cut's OTA had a 30/1.5 pair and 8/1.5 PMOS diode-mirror loads on a 20 uA tail. Its loop has
+about 21 MHz of bandwidth and 55° of margin at tt (an AC analysis of the OTA, filter and coupling node,
+with the duty's gain of 1.35 V/V measured with the bias forced in a transient). Started at the first
+inverter's DC trip point, where the duty is 2.7 to 6.1% off, it comes within 0.22% of its final duty by
+20 ns at every corner, overshoots by up to 0.16% and is within 0.05% by 45 ns (runs ``qdbgD``, nominal,
+60 ns run in). Without mismatch the servo moves each bias by 46, 42 and 49 mV from the first inverter's
+DC trip point at tt, slow and fast. The four servos and their references take 0.5 mW, and the IP's
+analog power is 23.99 mW at tt (run ``blk_tt``). The OTA of attempt 10, which replaced it, is described
+under servo offset below.
 
 Failures met while building it:
 
@@ -1132,14 +1163,136 @@ Failures met while building it:
 - **Reference.** A 90 kOhm divider let the pairs' gates kick vref by 24 mV at the start, which then
   settled over 30 ns. The divider is 10 kOhm a side.
 
-The quadrature deck now starts from the operating point, where each servo holds its first inverter at
-its DC trip point, presets each servo by its correction without mismatch at the corner, runs 64 tank
-cycles at 12.5 ps, and measures 6 output cycles after 1 ns of a run at 6.25 ps that starts from the state
-in which the first ended. With 96 cycles to run in, attempt 9 gave -3.32/+2.97° at tt (run ``mcE``), and
-with 64 cycles -3.25/+2.98° (run ``mcF``), so the shorter run in is kept. A sample took 29 to 42 CPU
-seconds at tt with eight runs at once (``mcF``), past the plan's 30 s. It prints each output's duty
-(``duty_i_p_pct`` and the others, and the largest as ``duty_error_pct``) and each servo's move from the
-trip point (``servo_i_p_mv`` and the others) beside ``error_deg`` and the divider's own term.
+The quadrature deck starts from the operating point, where each servo holds its first inverter at its
+DC trip point, presets each servo by its correction without mismatch at the corner, runs the servos in
+at 12.5 ps, and measures 6 output cycles after 1 ns of a run at 6.25 ps that starts from the state in
+which the first ended. For attempt 9 a 96-cycle run in gave -3.32/+2.97° at tt (run ``mcE``) and a
+64-cycle one -3.25/+2.98° (run ``mcF``), so the shorter was kept then. A sample took 29 to 42 CPU
+seconds at tt with eight runs at once (``mcF``), past the plan's 30 s. The deck prints each output's
+duty (``duty_i_p_pct`` and the others, and the largest as ``duty_error_pct``) and each servo's move from
+the trip point (``servo_i_p_mv`` and the others) beside ``error_deg`` and the divider's own term.
+Attempt 10 changed the run in and the solver (servo offset notes below).
+
+Servo offset
+~~~~~~~~~~~~
+
+In the first cut's OTA the PMOS loads gave 0.95 of the 1.19 mV of offset, because their transconductance
+was 0.38 times the pair's, and the pair gave 0.71 mV (the kit's 3.356 mV um for the nfet's threshold
+over 45 um2). A plain mirror cannot trade much of this away. Its offset from the loads grows with the
+mirror pole times the square root of the loads' area, and the pole (about 80 MHz) must stay well above
+the loop's crossover. Attempt 10 therefore degenerates the loads at DC alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - First cut
+     - Attempt 10
+   * - Pair
+     - nfet 30/1.5, 6 fingers
+     - nfet 60/1.5, 12 fingers (0.50 mV at 1 sigma)
+   * - Loads
+     - pfet 8/1.5
+     - low-threshold pfet 8/1.5 over ``res_high_po_0p69`` l=70 (33 kOhm, 0.25 to 0.32 V)
+   * - Load bypass
+     - none
+     - 2.3 pF MIM (34 by 34 um) from each load's source to vdd
+   * - Integrating capacitor
+     - 1.15 pF (24 by 24 um)
+     - 1.25 pF (25 by 25 um)
+   * - Filter
+     - 2 x 2.2 kOhm (``0p35`` l=1.5), 15 fF
+     - 2 x 1.2 kOhm (``0p69`` l=1.5), 30 fF
+   * - Reference, lower resistor
+     - 0.75% longer
+     - 1.55% longer (l=203.1)
+   * - Tail and power
+     - 20 uA
+     - 20 uA, unchanged
+
+The resistor divides each load's transconductance by about three at DC. The bypass capacitor turns the
+mirror back into a plain one above about 8 MHz, so the mirror pole stays where it was. The low-threshold
+pfet, whose threshold mismatch is twice the standard one's, is what leaves room for the resistor's drop.
+The filter has half the impedance for the pair's doubled gate, so its poles and the 1.6 GHz ripple at the
+pair are unchanged (0.33 V peak to peak at tt against 0.32 V, scratch runs ``ripple_new`` and
+``ripple_old``). The reference was re-centred because the new OTA's own systematic offset is about
+1.2 mV lower, which had left every duty about 0.15% low at tt.
+
+Figures of the OTA alone (a DC Monte Carlo with the output held at its bias and the input servoed to zero
+output current, 40 seeds, the kit's mismatch, scratch bench ``ota``) and of the loop (the AC model of the
+first cut, with an 80 fF inverter gate on the coupling node, which gives 62° where the first cut's
+analysis gave 55°, so its differences are what count):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - OTA offset at 1 sigma, first cut (mV)
+     - 1.26
+     - 1.32
+     - 1.24
+   * - OTA offset at 1 sigma, attempt 10 (mV)
+     - 0.59
+     - 0.62
+     - 0.58
+   * - Systematic offset, first cut and attempt 10 (mV)
+     - 2.33, 1.10
+     - 1.95, 1.45
+     - 2.44, 0.52
+   * - Crossover (MHz), first cut and attempt 10
+     - 22.7, 23.1
+     - 15.3, 15.6
+     - 31.3, 31.8
+   * - Phase margin (deg), first cut and attempt 10
+     - 62.0, 60.0
+     - 66.7, 65.0
+     - 58.3, 55.8
+   * - Output pfet's source to drain against its saturation voltage (V)
+     - 0.62, 0.22
+     - 0.54, 0.26
+     - 0.71, 0.20
+
+Every OTA device sees at most the supply (1.89 V at fast), inside the kit's 1.95 V. Without mismatch the
+worst spacing is 0.41, 0.58 and 0.57° at tt, slow and fast (the nominal runs of ``s10_tt``, ``s10_slow``
+and ``s10_fast``), so ``quadrature_corners`` stays met.
+
+The servos' bias currents are unchanged. ``power`` gives 24.82 mW at tt (run ``s10_power``) against
+23.99 mW with the first cut's OTA on the same tree (scratch run ``s9_power``), 0.76 mW of the difference
+in ``vdd_div``. The bench's window also caught the tank at 3.238 GHz against 3.134 GHz, and the CMOS
+stages' power follows the frequency, so the servos' own share was not separated from it. By estimate
+the larger filter and pair gates take about 0.2 mW more from the outputs. With each servo
+preset, nominal runs of 60 ns come within 0.09, 0.14 and 0.14% of their final duty by 20 ns at tt, slow
+and fast, and within 0.07% by 25 ns. Without mismatch the outputs' duty settles at 50.03 to 50.12% at tt,
+49.83 to 49.94% at slow and 50.03 to 50.13% at fast (scratch runs ``pset60``).
+
+Failures met while building it:
+
+- **Degenerated standard-threshold loads.** The standard pfet's threshold (1.04 V at l=1.5) left the
+  pair's drain at 0.58 V, so a resistor of any use pushed the pair out of saturation. With 0.15 V of drop
+  the systematic offset rose to 5.9 and 8.1 mV at tt and slow and the slow corner's sigma to 1.1 mV
+  (scratch design ``r1``).
+- **Unbypassed degeneration.** Without the bypass the mirror node sees the resistor, and by the operating
+  point's figures its pole falls near 14 MHz, under the crossover.
+- **First filter.** With the pair doubled and only the second section's resistor halved, the margin at
+  tt fell from 62 to 53°, because the first resistor then drove the pair's doubled gate. Both sections
+  are now at half the impedance.
+- **Doublet.** With a 0.3 pF bypass and 16/1.5 loads the servos, started at the trip point, undershot
+  their final duty by about 0.3% at 30 ns and came back only slowly (scratch runs ``set60``). The bypass
+  is now fifteen times the mirror node and the loads are 8/1.5.
+- **Loads' sources.** The ripple raises the loads' mean current, so their sources settle 12 mV under the
+  operating point at every corner, as slowly as the bypass lets them. The deck presets them by -12 mV
+  (``preset_load``) with the servos' own presets (scratch runs ``slow60``).
+- **Run in at slow.** Even from presets at the corner's own corrections the slow corner's samples kept
+  moving after 20 ns: seed 1 gave 1.75, 1.66, 1.62 and 1.52° with 64, 80, 96 and 160 cycles, seed 2
+  0.88° with 80 and 0.72° with 160 (scratch runs ``c7`` and ``c8``). The first cut did the same (seed 1,
+  1.29° with 64 cycles and 1.01° with 160, ``old_cyc64`` and ``old_cyc160``). At tt seed 1 moved from
+  1.85 to 1.72° between 64 and 96 cycles (``c7`` and ``cpu``). The deck now runs in 96 cycles at every
+  corner.
+- **Handover.** Running the servos in at 6.25 ps in place of 12.5 ps moved seed 1 at tt by 0.03°
+  (scratch run ``c7``), so the coarser run in stays.
 
 CPU time with the duty servos
 -----------------------------
@@ -1165,6 +1318,40 @@ seconds (tt, slow, fast, ss_cold, ff_hot):
 The benches printed 13,245 CPU seconds (221 minutes) in all. The run is over its budget by about 35
 minutes. The largest shares that could come back are the quadrature run in (a faster servo, which the
 offset budget resists, notes above) and ``loop_tran``. Neither was changed in this landing.
+
+The quadrature deck was then cut down without changing its figures, and its run in was lengthened for
+the slow corner (servo offset notes). On seeds 1 to 4 at tt with four runs at once and the same circuit
+(scratch runs ``cpu``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU seconds a sample
+     - Figures
+   * - Sparse, every vector kept, 64 cycles to run in
+     - 45.6 to 48.1
+     - reference
+   * - KLU, ``noopiter``, only the carried nodes kept in the run in and the printed ones in the measured run,
+       64 cycles
+     - 26.8 to 33.6
+     - identical to every printed digit
+   * - as above, 96 cycles
+     - 37.6 to 43.5
+     - moved by the longer settling
+
+The operating points are a large share of a sample. The first takes about 2,000 Newton iterations and 4
+to 5 s at tt, and the start of each transient with its ``.ic`` about 950 and 1,650 more, against about
+four iterations a time point in the transients. ``noopiter`` takes 10 to 15% off the first two. KLU
+accepts every node of this deck's ``.ic``. A run in at a coarser step of 25 ps left the servos 1 to 2 mV
+away from where the 12.5 ps run in leaves them and moved a sample by 0.05 to 0.1°, or by 0.8° where the
+worst spacing changed (scratch runs ``c2`` and ``c3``), so the run in stays at 12.5 ps. One transient
+with breakpoints from a marker source after the run in did not force the fine step (scratch run
+``single_bp``). In the attempt 10 runs a mismatch sample took 25.9 to 56.7 s (40.8 on average) at tt, 27.8 to
+46.4 s (33.5) at slow and 35.9 to 59.5 s (46.1) at fast (runs ``s10_tt``, ``s10_slow`` and ``s10_fast``,
+four at once on a shared machine), about 2,530 s for the 63 runs of CI against 2,871 s. The plan's 30 s a
+sample is still not met. The run in is what costs it, and 64 cycles would come near it at the price of
+the slow corner's 0.2°.
 
 Drift at ss_cold
 ----------------
@@ -1250,7 +1437,8 @@ against that run at tt:
 KLU, which cuts a transient of the tank by about a quarter with the same figures, serves the tank decks
 of the loop benches and the power deck. It broke ``vco_range`` (its ``.ic`` and ``.nodeset`` name nodes
 that KLU cannot add to the matrix) and diverged in the closed loop (a varactor's cosh overflow and a time
-step too small at 146 ns of the tt deck), so those stay on Sparse, as does every ``.noise`` deck.
+step too small at 146 ns of the tt deck), so those stay on Sparse, as does every ``.noise`` deck. The
+quadrature deck runs on KLU since attempt 10, with the same figures as on Sparse.
 
 The second clean-clone run (2026-12-23, empty HOME, 8 cores, the CI run of the datasheet) passed in
 2,260 s of wall time and took 176.6 user and 2.0 system CPU minutes. Its benches printed these CPU
