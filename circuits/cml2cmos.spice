@@ -69,7 +69,7 @@ cwvref vref vss 3f  $ wire estimate
 * loads' sources for it. The OTA integrates onto its own capacitor, about 23 MHz of loop bandwidth at tt.
 xrlp1 outp fp1 vss sky130_fd_pr__res_high_po_0p69 l=1.5  $ 1.2 kohm, first low-pass section, half the impedance for the larger pair
 xclp1 fp1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  $ 30 fF
-xrlp2 fp1 fp2 vss sky130_fd_pr__res_high_po_0p69 l=1.5  $ 1.2 kohm into the pair's 0.32 pF, 0.12 V of 1.6 GHz ripple at the gate
+xrlp2 fp1 fp2 vss sky130_fd_pr__res_high_po_0p69 l=1.5  $ 1.2 kohm into the pair's 0.32 pF, which keeps the first cut's ripple at the gate
 xstp stp ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78  $ 20 uA tail
 xsipm mp fp2 stp vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=12 ad=8.7 as=10.15 pd=33.48 ps=49.06  $ 90 um2, 0.5 mV of offset at 1 sigma, deep in weak inversion
 xsipo vbp vref stp vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=12 ad=8.7 as=10.15 pd=33.48 ps=49.06  $ matched
