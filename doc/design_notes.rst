@@ -1177,7 +1177,7 @@ Servo offset
 ~~~~~~~~~~~~
 
 In the first cut's OTA the PMOS loads gave 0.95 of the 1.19 mV of offset, because their transconductance
-was 0.38 times the pair's, and the pair gave 0.71 mV (the kit's 3.356 mV um for the nfet's threshold
+was 0.43 times the pair's, and the pair gave 0.71 mV (the kit's 3.356 mV um for the nfet's threshold
 over 45 um2). A plain mirror cannot trade much of this away. Its offset from the loads grows with the
 mirror pole times the square root of the loads' area, and the pole (about 80 MHz) must stay well above
 the loop's crossover. Attempt 10 therefore degenerates the loads at DC alone:
@@ -1219,9 +1219,10 @@ pair are unchanged (0.33 V peak to peak at tt against 0.32 V, scratch runs ``rip
 1.2 mV lower, which had left every duty about 0.15% low at tt.
 
 Figures of the OTA alone (a DC Monte Carlo with the output held at its bias and the input servoed to zero
-output current, 40 seeds, the kit's mismatch, scratch bench ``ota``) and of the loop (the AC model of the
-first cut, with an 80 fF inverter gate on the coupling node, which gives 62° where the first cut's
-analysis gave 55°, so its differences are what count):
+output current, 40 seeds, the kit's mismatch, scratch bench ``ota``) and of the loop (an AC model of the
+OTA, filter and coupling node with the duty's gain of 1.35 V/V and an 80 fF inverter gate on the coupling
+node, which gives 62° for the first cut where its own analysis gave 55°, so the model's differences are
+what count):
 
 .. list-table::
    :header-rows: 1
@@ -1257,25 +1258,27 @@ analysis gave 55°, so its differences are what count):
 
 Every OTA device sees at most the supply (1.89 V at fast), inside the kit's 1.95 V. Without mismatch the
 worst spacing is 0.41, 0.58 and 0.57° at tt, slow and fast (the nominal runs of ``s10_tt``, ``s10_slow``
-and ``s10_fast``), so ``quadrature_corners`` stays met.
+and ``s10_fast``), so ``quadrature_corners`` stays met. With each servo preset, nominal runs of 60 ns come within 0.09,
+0.14 and 0.14% of their final duty by 20 ns at tt, slow and fast, and within 0.07% by 25 ns. Without
+mismatch the outputs' duty settles at 50.03 to 50.12% at tt, 49.83 to 49.94% at slow and 50.03 to 50.13%
+at fast (scratch runs ``pset60``).
 
 The servos' bias currents are unchanged. ``power`` gives 24.82 mW at tt (run ``s10_power``) against
 23.99 mW with the first cut's OTA on the same tree (scratch run ``s9_power``), 0.76 mW of the difference
 in ``vdd_div``. The bench's window also caught the tank at 3.238 GHz against 3.134 GHz, and the CMOS
 stages' power follows the frequency, so the servos' own share was not separated from it. By estimate
-the larger filter and pair gates take about 0.2 mW more from the outputs. With each servo
-preset, nominal runs of 60 ns come within 0.09, 0.14 and 0.14% of their final duty by 20 ns at tt, slow
-and fast, and within 0.07% by 25 ns. Without mismatch the outputs' duty settles at 50.03 to 50.12% at tt,
-49.83 to 49.94% at slow and 50.03 to 50.13% at fast (scratch runs ``pset60``).
+the larger filter and pair gates take about 0.2 mW more from the outputs. ``divider_chain`` still
+divides to 100 MHz at slow (99.99 MHz, run ``s10_chain``), and the divider's own deck gives -0.151°
+without mismatch at tt (run ``s10_div``).
 
 Failures met while building it:
 
 - **Degenerated standard-threshold loads.** The standard pfet's threshold (1.04 V at l=1.5) left the
-  pair's drain at 0.58 V, so a resistor of any use pushed the pair out of saturation. With 0.15 V of drop
+  pair's drain at 0.58 V, so a resistor of any use pushed the pair out of saturation. With 0.16 V of drop
   the systematic offset rose to 5.9 and 8.1 mV at tt and slow and the slow corner's sigma to 1.1 mV
   (scratch design ``r1``).
 - **Unbypassed degeneration.** Without the bypass the mirror node sees the resistor, and by the operating
-  point's figures its pole falls near 14 MHz, under the crossover.
+  point's figures its pole falls to 15 to 20 MHz, at the crossover.
 - **First filter.** With the pair doubled and only the second section's resistor halved, the margin at
   tt fell from 62 to 53°, because the first resistor then drove the pair's doubled gate. Both sections
   are now at half the impedance.
