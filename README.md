@@ -55,7 +55,7 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ff_hot the gain measurement gives a count difference of 162 and code 11, which moves the bandwidth from 3.006 MHz at the nominal code to 2.029 MHz, and at -40 °C with the same code it is 2.071 MHz. At ss_cold the loop bench stops without a figure. On the band that the search keeps at -40 °C (3.187 GHz at vmid), the oscillator reaches at most 3.163 GHz at 125 °C with vi at the top of its range, so the bench's run at the far temperature finds no lock point. The resized divider (below) added tank capacitance that drifts with temperature, and the main varactor's reach above vmid no longer covers it. These four rows were met at both corners before the divider was resized, and they stand in `signoff/pending` (design notes, drift at ss_cold). The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
 
-The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers now has a duty servo, which holds it at 50% within 0.2% without mismatch, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma fell from 1.6 to 2.0° to 1.0 to 1.4°, still about a third more than the row allows. Masking runs put about 0.7° of it on the servos' own offsets and 0.67° on the divider's skew, and three recorded attempts on this design (design notes) have not closed the row. The drawn divider alone meets its own row at its own outputs.
+The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers now has a duty servo, which holds it at 50% within 0.2% without mismatch, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma fell from 1.6 to 2.0° to 1.0 to 1.4°, still about a third more than the row allows. Masking runs put about 0.7° of it on the servos' own offsets and 0.67° on the divider's skew, and four recorded attempts on this design (design notes) have not closed the row. The fourth, not yet in a CI run, halved each servo's offset and left the skew of Q against I as the remaining term. The drawn divider alone meets its own row at its own outputs.
 
 In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.40, 0.57 and 0.49% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,171 cells in 31,380 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length does not fail the bandwidth row, because the calibration measures the gain through that resistor and trims it back at fast and raises `cal_fail` at tt and slow, so it stands in `signoff/pending` as a listed miss.
 
