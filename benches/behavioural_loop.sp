@@ -39,7 +39,6 @@ ci vi 0 {ci}
 .ic v(vp)={vcmv} v(vi)={vi0} v(theta)={-0.4*ndiv}
 .tran 5p 1.5u uic
 .control
-set num_threads=1
 run
 meas tran tfb when v(fb)=0.5 rise=1
 wrdata behavioural_loop.txt v(ref) v(fb)

@@ -51,7 +51,6 @@ xci vi 0 sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
 
 .option method=trap
 .control
-set num_threads=1
 op
 let i_vco_ua = i(vs_vco)*1e6
 let i_div_ua = i(vs_div)*1e6

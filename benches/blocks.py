@@ -61,10 +61,6 @@ def ngspice(corner, name, body):
     """Run one deck in the corner's folder, keep its log, and return its output."""
     deck, log = corner.folder / f"{name}.sp", corner.folder / f"{name}.log"
     deck.write_text(f"* amrpll {name}\n{body}\n.end\n")
-
-    # ngspice reads .spiceinit from its working folder. Without it the device load runs on two OpenMP
-    # threads, and the idle one's spinning nearly doubles the CPU time of a run for the same figures.
-    (corner.folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     found = ERROR_LINE.search(done.stdout + done.stderr)

@@ -107,14 +107,4 @@ xpfd fb vdd_load vdd_load 0 0 vdd_load vdd_load pfd_q sky130_fd_sc_hd__dfrtp_1
 .meas tran p_buf_mw param='-(i_bufi+i_bufq)*vdd*1000'
 .meas tran p_tspc_mw param='-i_tspc*vdd*1000'
 
-* RUN
-* The deck quits after the shell command, because ngspice would otherwise evaluate every .meas a
-* second time at the end of the batch run.
-.control
-set num_threads=1
-run
-shell python3 $ROOT/benches/ngspice_cpu.py
-quit
-.endc
-
 .end

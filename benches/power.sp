@@ -78,7 +78,6 @@ xload_fb fb_clk vdd_load vdd_load 0 0 vdd_load vdd_load load_fb sky130_fd_sc_hd_
 * The deck quits after the shell command, because ngspice would otherwise evaluate every .meas a
 * second time at the end of the batch run, and the param lines fail there.
 .control
-set num_threads=1
 run
 shell python3 $ROOT/benches/ngspice_cpu.py
 quit

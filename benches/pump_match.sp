@@ -47,7 +47,6 @@ vprobe_is force force_i 0
 
 .option method=trap
 .control
-set num_threads=1
 * zero phase error run
 tran 5p 42n
 let vhalf = v(vdd)[0]/2

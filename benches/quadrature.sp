@@ -107,7 +107,6 @@ xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 * ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
 * Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
-set num_threads=1
 * 50 steps a tank cycle; against 80 the tt figure moved +0.03 deg and samples 1 to 4 by 0.02 deg at most
 * (replica buffers). 96 cycles to run in, then 1 ns and 16 cycles, which quadrature_error.py reads from 1 ns.
 * With 64 cycles the slow corner's samples stopped 0.2 deg short of their settled figure.

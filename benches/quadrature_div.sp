@@ -71,7 +71,6 @@ cw_fb_clk fb_clk 0 10f
 * ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
 * Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
-set num_threads=1
 run
 wrdata quadrature.txt v(out_i_p) v(out_q_p) v(ip)-v(in) v(qp)-v(qn) v(clkp)-v(clkn) v(vdd_div) v(out_i_n) v(out_q_n)
 shell python3 $ROOT/benches/ngspice_cpu.py

@@ -95,7 +95,6 @@ cw_oqn oqn 0 20f
 ikick p n pulse(0 1m 0.1n 20p 20p 50p 1)
 
 .control
-set num_threads=1
 set noaskquit
 save p n ip in vp vi vcm vmid vdd b0 b1 b2 b3 vvpstep#branch vvistep#branch vsup#branch
 save xbank.a0 xbank.c0 xbank.a1 xbank.c1 xbank.a2 xbank.c2 xbank.a3 xbank.c3
