@@ -1354,24 +1354,7 @@ with breakpoints from a marker source after the run in did not force the fine st
 46.4 s (33.5) at slow and 35.9 to 59.5 s (46.1) at fast (runs ``s10_tt``, ``s10_slow`` and ``s10_fast``,
 four at once on a shared machine), about 2,530 s for the 63 runs of CI against 2,871 s. The plan's 30 s a
 sample is still not met. The run in is what costs it, and 64 cycles would come near it at the price of
-the slow corner's 0.2°. Every run in this paragraph had ngspice's two threads, which the next
-paragraph removes.
-
-**Two threads in every ngspice run.** ngspice loads the devices on two OpenMP threads unless
-``num_threads`` is set, and the waiting thread spins, so the kernel charges a run for both. Only the
-``.noise`` decks of ``noise_sources.py`` set one thread. The same decks, run side by side on the same
-machine with one and with two threads (copies of runs ``thr_vco`` and ``thr_q`` and of the tt loop deck
-of ``lt_tt`` cut to 50 ns, 2026-12-23):
-
-- ``vco_range`` at tt: 383 CPU seconds with one thread, 625 with two, in 398 and 375 s of wall time.
-- ``quadrature`` at tt without mismatch: 42.3 and 76.4 CPU seconds, in 43 and 46 s of wall time.
-- the closed loop on transistors: 54.4 and 63.7 CPU seconds, in 56 and 36 s of wall time. The larger
-  circuit keeps the second thread busier, so it saves less.
-
-The waveforms were the same to within 4 uV on vi and the same edge times. Every deck now sets one thread
-in its ``.control`` section, and ``blocks.ngspice`` writes a ``.spiceinit`` with it into the run folder of
-the command benches. ``divider_chain.sp`` gained a ``.control`` section for it, which also prints its CPU
-seconds.
+the slow corner's 0.2°.
 
 Drift at ss_cold
 ----------------
