@@ -73,9 +73,8 @@ def ngspice(corner, name, body):
 def includes(corner, solver="sparse"):
     """Kit header, netlist and matrix solver.
 
-    KLU cuts a transient of the tank by about a quarter with the same figures, and serves the tank decks.
-    It stays out of the closed loop, where it diverged (a varactor's cosh overflow at 146 ns of the tt
-    loop deck), and out of .noise, which it breaks.
+    KLU cuts a transient of the tank by about a quarter, and one of the closed loop by about a third, with
+    the same figures, and serves those decks. It stays out of .noise, which it breaks.
     """
     return f""".include "{corner.header}"
 .include "{corner.netlist}"

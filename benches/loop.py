@@ -496,7 +496,7 @@ def top(corner, band, reference, logic, extra, early="0"):
     controls = ["vi_hold", "cp_en"] + [f"band{bit}" for bit in range(4)]
     outputs = " ".join(f"{'~' if name == 'vi_hold' else ''}{name}_logic" for name in controls)
     drivers = "\n".join(f"x{name}_driver {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in controls)
-    return f"""{blocks.includes(corner)}
+    return f"""{blocks.includes(corner, "klu")}
 .include "{ROOT}/circuits/pll.spice"
 
 * SUPPLY

@@ -1356,6 +1356,44 @@ four at once on a shared machine), about 2,530 s for the 63 runs of CI against 2
 sample is still not met. The run in is what costs it, and 64 cycles would come near it at the price of
 the slow corner's 0.2°.
 
+**KLU in the closed loop.** The closed loop on transistors had stayed on Sparse since KLU diverged in
+an earlier cut of the tt deck (a varactor's cosh overflow at 146 ns). On the present circuits the tt
+loop deck cut to 300 ns ran on both solvers side by side with sign-off's start-up file: KLU took 211 CPU
+seconds against 326, the feedback edges agreed within 0.07 ps and vi within 47 uV. ``loop_tran`` now runs
+its pre-run and closed loop on KLU, and locked at every corner (scratch runs ``klu_lt_tt``, ``klu_lt_slow``
+and ``klu_lt_fast``, schematic with the extracted divider, three runs at once on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled error (ps)
+     - Static offset (ps)
+     - Model gap (%)
+     - Residual at release (%)
+     - CPU seconds
+   * - tt
+     - 1.56
+     - -7.9
+     - 10.8
+     - -0.251
+     - 1474
+   * - slow
+     - 8.33
+     - -29.9
+     - 16.0
+     - +0.599
+     - 1317
+   * - fast
+     - 0.39
+     - -2.1
+     - 13.1
+     - -0.250
+     - 1810
+
+The closed loop itself took 1166 of the 1474 seconds at tt. KLU still breaks ``vco_range``, whose first
+operating point then gives no vectors (scratch run ``vr_klu``), so that deck stays on Sparse.
+
 Drift at ss_cold
 ----------------
 
