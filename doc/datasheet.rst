@@ -198,7 +198,7 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    :widths: 18 82
 
    Run, What was run
-   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-23 with the duty servos in the output buffers and the resized divider, with the logic in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 23 of its 33 items met, the others and the filter-resistor fault on ``signoff/pending``"
+   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-24 with the duty servos of the halved offset in the output buffers, the resized divider and vmid 0.42 V under the tank, with the logic in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 23 of its 33 items met, the others and the filter-resistor fault on ``signoff/pending``"
    CI divider, "``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS"
    pump sweep, "``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn"
    toggle sweep, a copy of the quadrature deck of ``signoff/cml_div2.toml`` over 40 cycles at slow on the resized divider, which checks a ratio of 2 within 0.1% at the divider's own outputs
@@ -216,13 +216,13 @@ Oscillator and tuning
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Lowest frequency of the lowest band (GHz), 2.818 (slow), 2.852, 2.875 (fast), at most 3.12, schematic with extracted divider, ``vco_range``, CI
-   Highest frequency of the highest band (GHz), 3.490 (slow), 3.546, 3.570 (fast), at least 3.28, schematic with extracted divider, ``vco_range``, CI
-   Least overlap of adjacent bands (MHz), 65.3 (slow), 125.8, 173.1 (fast), at least 0, schematic with extracted divider, ``vco_range``, CI
-   "Largest gate-oxide voltage, bank and core (V)", 1.808 (slow), 1.869, 1.942 (fast), at most 2.07, schematic with extracted divider, ``vco_range``, CI
-   Swing at the lock band (V peak differential), 1.184 (slow), 1.315, 1.336 (fast), , schematic with extracted divider, ``vco_range``, CI
-   Least swing of any band (V peak differential), 0.889 (slow), 1.083, 1.183 (fast), , schematic with extracted divider, ``vco_range``, CI
-   Tank common mode (V), 0.872 (slow), 0.982, 1.122 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Lowest frequency of the lowest band (GHz), 2.817 (slow), 2.852, 2.875 (fast), at most 3.12, schematic with extracted divider, ``vco_range``, CI
+   Highest frequency of the highest band (GHz), 3.489 (slow), 3.546, 3.571 (fast), at least 3.28, schematic with extracted divider, ``vco_range``, CI
+   Least overlap of adjacent bands (MHz), 66.2 (slow), 125.3, 172.9 (fast), at least 0, schematic with extracted divider, ``vco_range``, CI
+   "Largest gate-oxide voltage, bank and core (V)", 1.812 (slow), 1.866, 1.938 (fast), at most 2.07, schematic with extracted divider, ``vco_range``, CI
+   Swing at the lock band (V peak differential), 1.154 (slow), 1.289, 1.329 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Least swing of any band (V peak differential), 0.886 (slow), 1.086, 1.188 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Tank common mode (V), 0.874 (slow), 0.984, 1.122 (fast), , schematic with extracted divider, ``vco_range``, CI
 
 .. figure:: tuning_curves.png
 
@@ -239,16 +239,16 @@ These rows were measured at tt, slow and fast.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   vcm from the bias cell (V), 0.641 (slow), 0.695, 0.803 (fast), , schematic with extracted divider, ``loop``, CI
-   vmid from the bias cell (V), 0.784 (slow), 0.846, 0.963 (fast), , schematic with extracted divider, ``loop``, CI
-   Lock band, 6 (slow), 7, 7 (tt), , schematic with extracted divider, ``loop``, CI
-   Frequency of the lock band at vmid (GHz), 3.1812 (slow), 3.1839, 3.2084 (fast), , schematic with extracted divider, ``loop``, CI
-   Kvi at the lock vi (MHz/V), 62.9 (slow), 167.5, 260.3 (fast), , schematic with extracted divider, ``loop``, CI
+   vcm from the bias cell (V), 0.644 (slow), 0.697, 0.805 (fast), , schematic with extracted divider, ``loop``, CI
+   vmid from the bias cell (V), 0.519 (slow), 0.566, 0.666 (fast), , schematic with extracted divider, ``loop``, CI
+   Lock band, 4 (slow), 5, 5 (tt), , schematic with extracted divider, ``loop``, CI
+   Frequency of the lock band at vmid (GHz), 3.1917 (fast), 3.1949, 3.2184 (slow), , schematic with extracted divider, ``loop``, CI
+   Kvi at the lock vi (MHz/V), 197.1 (slow), 230.6, 265.9 (fast), , schematic with extracted divider, ``loop``, CI
    Filter resistor (kOhm), 17.14 (fast), 19.97, 23.29 (slow), , schematic with extracted divider, ``loop``, CI
-   Capacitance at vp (fF), 717 (slow), 753, 787 (fast), , schematic with extracted divider, ``loop``, CI
-   Capacitance at vi (fF), 4443 (fast), 4756, 5066 (slow), , schematic with extracted divider, ``loop``, CI
-   Closed-loop -3 dB frequency (MHz), 2.56 (slow), 2.81, 2.90 (fast), , model, ``loop``, CI
-   Locked phase offset e0 (ps), -19.5 (tt), -19.5, -6.0 (slow), , model, ``loop``, CI
+   Capacitance at vp (fF), 715 (slow), 752, 788 (fast), , schematic with extracted divider, ``loop``, CI
+   Capacitance at vi (fF), 4538 (fast), 4841, 5183 (slow), , schematic with extracted divider, ``loop``, CI
+   Closed-loop -3 dB frequency (MHz), 2.80 (tt), 2.80, 2.89 (fast), , model, ``loop``, CI
+   Locked phase offset e0 (ps), -2.0 (slow), -1.5, 1.7 (fast), , model, ``loop``, CI
 
 These rows were measured at tt, slow, fast, ss_cold and ff_hot. The design notes (Loop-gain
 calibration) give each corner's figure. The bandwidth at the other end of the temperature range is
@@ -259,15 +259,15 @@ measured at ss_cold and ff_hot alone, on the same band with the same code.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Count difference of the gain measurement at code 32, 82 (slow), 102, 162 (ff_hot), , schematic with extracted divider, ``loop``, CI
-   ``cp_trim`` code, 11 (ff_hot), 31, 44 (slow), , schematic with extracted divider, ``loop``, CI
-   Kvp at vcm (MHz/V), 74.5 (slow), 97.8, 137.8 (ff_hot), , schematic with extracted divider, ``loop``, CI
-   Proportional pump current at the code (uA), 119.0 (ff_hot), 202.9, 223.3 (slow), , schematic with extracted divider, ``loop``, CI
-   Open-loop bandwidth at the nominal code (MHz), 1.536 (slow), 1.977, 3.006 (ff_hot), , model, ``loop``, CI
-   Open-loop bandwidth (MHz), 1.919 (slow), 2.012, 2.037 (fast), 1.5 to 2.5, model, ``loop``, CI
-   "Bandwidth at the other end of the temperature range, same code (MHz)", no value (ss_cold at 125 °C), , 2.071 (ff_hot at -40 °C), 1.5 to 2.5, model, ``loop``, CI
-   Phase margin (deg), 68.2 (fast), 70.9, 74.9 (slow), at least 55, model, ``loop``, CI
-   Lock after band search (us), 1.26 (fast), 2.16, 6.40 (slow), at most 10, model, ``loop``, CI
+   Count difference of the gain measurement at code 32, 85 (ss_cold), 116, 204 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   ``cp_trim`` code, 3 (ff_hot), 24, 42 (ss_cold), , schematic with extracted divider, ``loop``, CI
+   Kvp at vcm (MHz/V), 81.2 (slow), 108.8, 173.6 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   Proportional pump current at the code (uA), 92.5 (ff_hot), 177.5, 207.2 (slow), , schematic with extracted divider, ``loop``, CI
+   Open-loop bandwidth at the nominal code (MHz), 1.648 (ss_cold), 2.212, 3.699 (ff_hot), , model, ``loop``, CI
+   Open-loop bandwidth (MHz), 1.979 (tt), 1.979, 2.044 (fast), 1.5 to 2.5, model, ``loop``, CI
+   "Bandwidth at the other end of the temperature range, same code (MHz)", 1.835 (ff_hot at -40 °C), , 1.934 (ss_cold at 125 °C), 1.5 to 2.5, model, ``loop``, CI
+   Phase margin (deg), 68.1 (ff_hot), 69.4, 70.0 (ss_cold), at least 55, model, ``loop``, CI
+   Lock after band search (us), 1.45 (fast), 1.62, 2.25 (ff_hot), at most 10, model, ``loop``, CI
 
 The lock time is the time for the loop to settle within 50 ps of its locked offset after vi is released,
 the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral
@@ -281,25 +281,25 @@ Noise and spurs
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   "Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)", , 0.838, , at most 1.5 at tt (stretch 1.2), model, ``loop``, CI
-   of it oscillator (ps), , 0.545, , , model, ``loop``, CI
-   of it proportional pump (ps), , 0.348, , , model, ``loop``, CI
-   of it integral pump (ps), , 0.320, , , model, ``loop``, CI
-   of it filter resistor (ps), , 0.080, , , model, ``loop``, CI
-   of it vcm (ps), , 0.039, , , model, ``loop``, CI
+   "Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)", , 0.742, , at most 1.5 at tt (stretch 1.2), model, ``loop``, CI
+   of it oscillator (ps), , 0.320, , , model, ``loop``, CI
+   of it proportional pump (ps), , 0.335, , , model, ``loop``, CI
+   of it integral pump (ps), , 0.385, , , model, ``loop``, CI
+   of it filter resistor (ps), , 0.090, , , model, ``loop``, CI
+   of it vcm (ps), , 0.043, , , model, ``loop``, CI
    of it reference (ps), , 0.096, , , model, ``loop``, CI
-   of it divider chain and PFD (ps), , 0.407, , , model, ``loop``, CI
+   of it divider chain and PFD (ps), , 0.411, , , model, ``loop``, CI
    Reference spur at 3.2 GHz (dBc), -60.5 (tt), -60.5, -58.8 (fast), at most -40 at slow, schematic, ``pump``, pump sweep
    Reference spur at 1.6 GHz (dBc), -66.5 (tt), -66.5, -64.8 (fast), , schematic, ``pump``, pump sweep
 
 The jitter is an estimate from simulated sensitivities and device noise (design notes, Noise), and it is
-judged at tt. The pump bench judges the spur at slow alone. The CI run gives -60.56 dBc at slow, and
+judged at tt. The pump bench judges the spur at slow alone. The CI run gives -59.71 dBc at slow, and
 the pump sweep, an earlier run (Runs), gave -59.5 dBc.
 
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at tt, an estimate (``loop``, model, CI run). Its total integrates to
-   0.838 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
+   0.742 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
    ``make plots``.
 
 Charge pumps
@@ -333,23 +333,24 @@ error is the same figure at its differential outputs, from the same run.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Error without mismatch at the CMOS outputs (deg), -0.46 (fast), -0.31, +0.91 (slow), within ±3, schematic with extracted divider, ``quadrature``, CI
-   Divider's own error without mismatch (deg), -0.38 (fast), -0.29, +0.11 (slow), , schematic with extracted divider, ``quadrature``, CI
-   "Largest duty error of any output without mismatch (%)", +0.061 (tt), +0.061, -0.231 (slow), , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "-0.13, 1.04 (tt)", "-0.13, 1.04", "+0.62, 1.36 (slow)", , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-3.25, +2.98 (tt)", "-3.25, +2.98", "-3.45, +4.70 (slow)", "within ±3, not met", schematic with extracted divider, ``quadrature``, CI
-   "Largest duty error of any output under mismatch (%)", , "-0.270, +0.200", "-0.464 (slow)", , schematic with extracted divider, ``quadrature``, CI
-   "Largest move of any duty servo from the trip point (mV)", 47.3 (slow), 51.7, 54.7 (fast), , schematic with extracted divider, ``quadrature``, CI
-   "Divider's own error under mismatch, mean and sigma (deg)", "-0.07, 0.67 (slow)", "-0.12, 0.85", "-0.15, 1.23 (fast)", , schematic with extracted divider, ``quadrature``, CI
-   "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-2.07, +1.93 (slow)", "-2.66, +2.41", "-3.85, +3.55 (fast)", , schematic with extracted divider, ``quadrature``, CI
+   Error without mismatch at the CMOS outputs (deg), +0.41 (tt), +0.41, +0.58 (slow), within ±3, schematic with extracted divider, ``quadrature``, CI
+   Divider's own error without mismatch (deg), -0.38 (fast), -0.29, +0.10 (slow), , schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output without mismatch (%)", -0.261 (slow), +0.104, +0.132 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "+0.10, 1.00 (tt)", "+0.10, 1.00", "+0.13, 1.22 (slow)", , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-2.91, +3.10 (tt)", "-2.91, +3.10", "-3.52, +3.79 (slow)", "within ±3, not met", schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output under mismatch (%)", -0.348 (slow), "+0.070 to +0.262", +0.282 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Largest move of any duty servo from the trip point (mV)", 45.6 (slow), 49.6, 53.3 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean and sigma (deg)", "+0.05, 0.64 (slow)", "+0.11, 0.76", "+0.15, 1.09 (fast)", , schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-1.88, +1.98 (slow)", "-2.17, +2.38", "-3.13, +3.43 (fast)", , schematic with extracted divider, ``quadrature``, CI
 
 Min and Max of the mismatch rows are the corners of least and most sigma. Under mismatch at fast the
-outputs give -0.29 and 1.17° (mean, sigma), -3.80 and +3.23° (mean less and plus 3 sigma). The duty
-servos hold each output's duty, and at slow every output sits 0.2 to 0.5% low, because the deck's run in
-leaves the slower servos there short of settled.
+outputs give +0.17 and 1.06° (mean, sigma), -3.02 and +3.35° (mean less and plus 3 sigma). The duty
+servos hold each output's duty within 0.35% of 50% in every sample. A sample runs its servos in for 96
+tank cycles, and at slow they are still moving by then, so the slow figures read about 0.1° worse than
+after 160 cycles.
 
 The mismatch rows are not met (design notes, Quadrature as four spacings). The drawn divider meets its
-own row at its own outputs, loaded by the buffers (-1.95 and +1.95°, extracted layout, CI divider run).
+own row at its own outputs, loaded by the buffers (-1.97 and +1.97°, extracted layout, CI divider run).
 
 Closed loop on transistors
 --------------------------
@@ -364,12 +365,12 @@ The model is started from the same state (design notes, Logic in the closed loop
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Initial phase step (ps), 1095.5 (fast), 1097.3, 1098.7 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
-   Settled phase error (ps), 0.26 (tt), 0.26, 5.44 (slow), at most 50, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -21.1 (tt), -21.1, 19.9 (slow), within ±100, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -25.8 (fast), -10.0, 57.2 (slow), , model, ``loop_tran``, CI
-   Frequency error at release (%), -0.572 (slow), -0.399, 0.494 (fast), , schematic with extracted divider, ``loop_tran``, CI
-   Largest gap between model and transistors (% of the step), 3.7 (slow), 6.8, 7.4 (fast), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
+   Initial phase step (ps), 1090.1 (fast), 1095.4, 1098.4 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
+   Settled phase error (ps), 0.39 (fast), 1.56, 8.33 (slow), at most 50, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -29.9 (slow), -7.9, -2.1 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -55.7 (slow), -4.5, -0.8 (fast), , model, ``loop_tran``, CI
+   Frequency error at release (%), -0.251 (tt), -0.251, 0.599 (slow), , schematic with extracted divider, ``loop_tran``, CI
+   Largest gap between model and transistors (% of the step), 10.8 (tt), 10.8, 16.0 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
 
 At slow the frequency error at release is 0.322%. Each corner runs at the trim code of its own gain
 measurement (29, 43 and 18 at tt, slow and fast). The settled error is the largest deviation of
@@ -392,7 +393,7 @@ Power
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Power of the analog blocks (mW), , 23.99, , at most 36 at tt, schematic with extracted divider, ``power``, CI
+   Power of the analog blocks (mW), , 24.87, , at most 36 at tt, schematic with extracted divider, ``power``, CI
 
 The ``power`` bench runs the top level with its outputs loaded by the kit cells. The domains take this
 share at tt. The duty-cycle monitor's power is given in its own section.
@@ -402,12 +403,12 @@ share at tt. The duty-cycle monitor's power is given in its own section.
    :widths: 80 20
 
    Domain, mW
-   Oscillator and bank (``vdd_osc``), 5.87
-   CML divider and output buffers with their loads (``vdd_div``), 14.23
+   Oscillator and bank (``vdd_osc``), 5.83
+   CML divider and output buffers with their loads (``vdd_div``), 15.03
    "Feedback divider, reference and feedback buffers (``vdd_fb``)", 0.18
-   "PFD, pumps and filter (``vdd_cp``)", 1.37
-   "Bias, with the currents it delivers (``vdd_bias``)", 2.35
-   Total, 23.99
+   "PFD, pumps and filter (``vdd_cp``)", 1.51
+   "Bias, with the currents it delivers (``vdd_bias``)", 2.33
+   Total, 24.87
 
 Duty-cycle monitor
 ------------------
@@ -486,7 +487,7 @@ fault.
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
    Extracted wiring capacitance (fF), , 312.2, , , extracted layout, ``cml_div2.wiring_fF``, CI divider
-   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-1.95, +1.95", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
+   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-1.97, +1.97", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
    Highest input frequency divided by 2 (GHz), 7.5 (slow), , , , extracted layout, ``quadrature``, toggle sweep
 
 .. figure:: cml_div2_layout.png

@@ -1072,6 +1072,21 @@ sign-off seeds unless stated:
      - fast
      - +0.33, 1.18, -3.22, +3.88
      - -0.11, 1.26, -3.88, +3.65
+   * - 10, CI run of 2026-12-24
+     - as above, with vmid 0.42 V under the tank (drift at ss_cold)
+     - tt
+     - +0.10, 1.00, -2.91, +3.10
+     - +0.11, 0.76, -2.17, +2.38
+   * - 10, CI run of 2026-12-24
+     - as above
+     - slow
+     - +0.13, 1.22, -3.52, +3.79
+     - +0.05, 0.64, -1.88, +1.98
+   * - 10, CI run of 2026-12-24
+     - as above
+     - fast
+     - +0.17, 1.06, -3.02, +3.35
+     - +0.15, 1.09, -3.13, +3.43
 
 Attempt 6 lowered the divider's own sigma by about 1/√3, as the gate areas predict, but the outputs'
 sigma hardly moved, because the buffers' first inverters pass on about as much as the divider. The worst
@@ -1114,7 +1129,12 @@ with the sign-off seeds, extracted divider and schematic buffers, on the same sa
   and 3.
 - The worst end is 3.13, 3.63 and 3.88° at tt, slow and fast, against 3.25, 4.70 and 3.80°.
 
-The rows stay in ``signoff/pending`` with attempt 10's figures. Attempt 10 is the fourth on this design.
+The rows stay in ``signoff/pending`` with attempt 10's figures from the clean-clone CI run of 2026-12-24,
+whose samples are the same seeds as ``s10_*`` on the tree with the lower vmid (table above). In that run
+every output's duty stayed within 0.35% of 50% in every sample, the largest servo move was 53.3 mV (fast),
+and the divider's own term at its outputs was -2.17/+2.38° at tt, -1.88/+1.98° at slow and -3.13/+3.43° at
+fast. The slow corner's spread grew from 1.15 to 1.22° against ``s10_slow``, which is within what 20
+samples resolve. Attempt 10 is the fourth on this design.
 What is left is the divider's skew and the inverter chain's, as the masking runs above showed, and a
 corner spread of 0.26% in the duty's centring that one reference ratio cannot remove.
 
@@ -1394,6 +1414,31 @@ and ``klu_lt_fast``, schematic with the extracted divider, three runs at once on
 The closed loop itself took 1166 of the 1474 seconds at tt. KLU still breaks ``vco_range``, whose first
 operating point then gives no vectors (scratch run ``vr_klu``), so that deck stays on Sparse.
 
+**The CI run of 2026-12-24.** The clean-clone run with the halved servo offset, the lower vmid and the
+closed loop on KLU passed in 68 min 10 s of wall time on 8 cores, four sign-off runs at a time, and took
+202.6 user and 2.2 system CPU minutes, 204.8 in all, against 234.8 in the run before. It is still over
+the 200 minutes by 4.8. The benches printed these CPU seconds:
+
+- ``loop_tran``: 1399, 1250 and 1608 at tt, slow and fast (1701, 1387 and 2021 on Sparse).
+- ``loop``: 498, 240, 346, 459 and 473 at tt, slow, fast, ss_cold and ff_hot. ss_cold now runs to the
+  end with its drift run, where it stopped early before.
+- ``quadrature``: 63 runs, 1,991 s in all (2,871 before). A mismatch sample took 23.5 to 46.4 s, on
+  average 30.5 at tt, 26.1 at slow and 38.2 at fast, 31.6 in all, so the plan's 30 s a sample is met at
+  slow and missed at tt and fast.
+- ``vco_range`` 267, 231 and 279; ``pump`` 292 at slow; ``power`` 81; ``logic`` 102; ``flow`` 710.
+- ``cml_div2``'s 21 quadrature runs, 197 s in all.
+- Faults: ``vco_range`` 235, 212 and 276; ``logic`` 92; ``loop`` 462 at tt and 359 at fast. The
+  filter resistor at half length is now trimmed back at tt, so that run goes to the end, and it stops
+  early at slow with ``cal_fail``.
+
+The benches printed 12,057 CPU seconds (201 minutes). The rest is sign-off's own work, the layout
+script, the package installation and the unit tests. What could still come back, none of it tried here:
+
+- ``vco_range`` on KLU, once its first operating point gives vectors there. It runs six times in CI
+  with its fault, about 1,500 CPU seconds.
+- The quadrature deck's two operating points with ``.ic`` (about 2,600 Newton iterations a sample).
+- The 30 ns run in, whose length the servos' slow tail at slow sets (servo offset notes).
+
 Drift at ss_cold
 ----------------
 
@@ -1567,6 +1612,10 @@ on its own kept band 2 (scratch runs ``sweep_ss_cold_b7`` and ``sweep_ff_hot_b2`
 - Re-centring the bank by 1% alone (a 14.85 um fixed MIM, scratch run ``loopx`` with ``vco_range`` run
   ``vcox``), tried first, left ``ss_cold`` failing the same way (3.184 GHz at vmid and 3.160 GHz at the
   top of vi at 125 °C).
+- The clean-clone CI run of 2026-12-24 met the four rows at both crossings (``loop``, model on the
+  schematic with the extracted divider): 1.993 MHz, 70.0°, 1.83 us and 1.934 MHz at 125 °C at ``ss_cold``
+  (code 42), and 1.998 MHz, 68.1°, 2.25 us and 1.835 MHz at -40 °C at ``ff_hot`` (code 3 from a count
+  difference of 204, 30 counts from the code's end).
 
 Run time
 --------

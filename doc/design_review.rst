@@ -347,10 +347,11 @@ to E5). Where the part that carries the test is not built yet, the table says so
        mismatch every output is within 0.2% of 50% at tt, slow and fast, and under mismatch the duties
        spread by 0.09 to 0.10% at 1 sigma.
      - ``quadrature`` and ``quadrature_mismatch_corners``, which print each output's duty and each servo's
-       move from the trip point. Both rows are still missed (-3.25/+2.98° at tt, -3.45/+4.70° at slow,
-       -3.80/+3.23° at fast, schematic buffers on the extracted divider, CI run of 2026-12-23) and stand in
-       ``signoff/pending``. Masking runs put about 0.71° of the remaining sigma on the servos' own
-       offsets (design notes, duty servo).
+       move from the trip point. Both rows are still missed (-2.91/+3.10° at tt, -3.52/+3.79° at slow,
+       -3.02/+3.35° at fast, schematic buffers on the extracted divider, CI run of 2026-12-24) and stand in
+       ``signoff/pending``. The servos' OTA offset was halved to 0.59 mV at 1 sigma, and every output's
+       duty stays within 0.35% of 50% under mismatch. What remains is the skew of Q against I (design
+       notes, duty servo and servo offset).
    * - E2
      - With the duty removed, the skew of Q against I is the worst spacing, 0.87 to 0.92° at 1 sigma,
        with no margin at slow.
@@ -358,10 +359,11 @@ to E5). Where the part that carries the test is not built yet, the table says so
      - The divider's clock switches are three times as wide, its tails twice as wide and twice as long
        with the coupling MIMs grown to match, and the cell is redrawn. The buffers' first and second
        inverters are twice as wide.
-     - ``cml_div2``'s own row (-1.96/+1.96° at tt against -2.45/+2.26°, extracted layout), ``vco_range``
-       (bands 0.6 to 1.1% lower, every tuning row met), ``power`` (23.99 mW at tt) and the quadrature
-       rows above. The skew with the buffers' mismatch masked is 0.67° at tt, so the skew alone now
-       leaves margin, and the servos' offsets are what keep the rows open.
+     - ``cml_div2``'s own row (-1.97/+1.97° at tt against -2.45/+2.26°, extracted layout), ``vco_range``
+       (bands 0.6 to 1.1% lower, every tuning row met), ``power`` (24.87 mW at tt) and the quadrature
+       rows above. The skew with the buffers' mismatch masked is 0.67° at tt. With the servos' offsets
+       halved, each single spacing's sigma is 0.62 to 0.80°, almost all skew of Q against I from the
+       divider and the inverter chains, and the rows stay open on it.
    * - E3
      - The duty monitor's swap cannot cancel the comparator's offset, because a noise-free comparator
        counts half its decisions anywhere within its offset of the threshold.
@@ -374,8 +376,8 @@ to E5). Where the part that carries the test is not built yet, the table says so
      - The jitter sum puts the divide-by-2 and the I buffer through the feedback path's transfer, leaves
        out the Q buffer, and takes each divider stage at a static point held at its trip point.
      - medium
-     - Not changed yet. The jitter estimate runs with the new buffers (0.838 ps at tt, run ``loop_tt``), with
-       the buffer's coupling node now referred to its servo's bias.
+     - Not changed yet. The jitter estimate runs with the new buffers (0.742 ps at tt, CI run of
+       2026-12-24), with the buffer's coupling node now referred to its servo's bias.
      - Open. It comes with the change to the jitter sum, which adds a unit test of each transfer.
    * - E5
      - The gain measurement counts its two levels one after the other, so a drift of the oscillator over

@@ -18,26 +18,26 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-23 and took 76 min 21 s of wall time on 8 cores, four sign-off runs at a time, and 234.8 CPU minutes for both configurations, past the 200 that CI on 2 cores can finish in its 120 minutes (design notes, run time). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 23 of its 33 items met, the others and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-24 and took 68 min 10 s of wall time on 8 cores, four sign-off runs at a time, and 204.8 CPU minutes for both configurations, still past the 200 that CI on 2 cores can finish in its 120 minutes (design notes, run time). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 27 of its 33 items met, the others and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.852 | 2.818 | 2.875 | `vco_range` | met |
-| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.546 | 3.490 | 3.570 | `vco_range` | met |
-| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 125.8 | 65.3 | 173.1 | `vco_range` | met |
-| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.869 | 1.808 | 1.942 | `vco_range` | met |
-| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.012 | 1.919 | 2.037 | `loop` | met |
-| Phase margin (deg) | at least 55 | model | 70.9 | 74.9 | 68.2 | `loop` | met |
-| Lock after band search (us) | at most 10 | model | 2.16 | 6.40 | 1.26 | `loop` | met |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.838 |  |  | `loop` | met, stretch met |
-| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -60.6 |  | `pump` | met |
-| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -3.25, +2.98 | -3.45, +4.70 | -3.80, +3.23 | `quadrature` | not met |
-| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | -0.31 | +0.91 | -0.46 | `quadrature` | met |
-| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 23.99 |  |  | `power` | met |
-| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 0.26 | 5.44 | 1.08 | `loop_tran` | met |
-| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1097.3 | 1098.7 | 1095.6 | `loop_tran` | met |
-| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -21.1 | +19.9 | -16.2 | `loop_tran` | met |
-| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 6.8 | 3.7 | 7.4 | `loop_tran` | met |
+| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.852 | 2.817 | 2.875 | `vco_range` | met |
+| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.546 | 3.489 | 3.571 | `vco_range` | met |
+| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 125.3 | 66.2 | 172.9 | `vco_range` | met |
+| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.866 | 1.812 | 1.938 | `vco_range` | met |
+| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 1.979 | 1.999 | 2.044 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 69.4 | 69.2 | 68.9 | `loop` | met |
+| Lock after band search (us) | at most 10 | model | 1.62 | 1.92 | 1.45 | `loop` | met |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.742 |  |  | `loop` | met, stretch met |
+| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -59.7 |  | `pump` | met |
+| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -2.91, +3.10 | -3.52, +3.79 | -3.02, +3.35 | `quadrature` | not met |
+| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.41 | +0.58 | +0.55 | `quadrature` | met |
+| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 24.87 |  |  | `power` | met |
+| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 1.56 | 8.33 | 0.39 | `loop_tran` | met |
+| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1095.4 | 1098.4 | 1090.1 | `loop_tran` | met |
+| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -7.9 | -29.9 | -2.1 | `loop_tran` | met |
+| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 10.8 | 16.0 | 13.1 | `loop_tran` | met |
 | Failed logic bench cases | 0 | logic bench | 0 |  |  | `logic` | met |
 | Outputs unknown after reset | 0 | logic bench | 0 |  |  | `logic` | met |
 | Cycles from a 0.5% error to the alarm | at most 1024 | logic bench | 560 |  |  | `logic` | met |
@@ -48,18 +48,18 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 | Row at the crossing corners | Limit | From | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | no value | 2.029 | `loop` | not met at ss_cold |
-| Phase margin (deg) | at least 55 | model | no value | 68.6 | `loop` | not met at ss_cold |
-| Lock after band search and calibration (us) | at most 10 | model | no value | 2.67 | `loop` | not met at ss_cold |
-| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | no value | 2.071 | `loop` | not met at ss_cold |
+| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | 1.993 | 1.998 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 70.0 | 68.1 | `loop` | met |
+| Lock after band search and calibration (us) | at most 10 | model | 1.83 | 2.25 | `loop` | met |
+| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | 1.934 | 1.835 | `loop` | met |
 
-Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ff_hot the gain measurement gives a count difference of 162 and code 11, which moves the bandwidth from 3.006 MHz at the nominal code to 2.029 MHz, and at -40 °C with the same code it is 2.071 MHz. In the CI run the loop bench stopped at ss_cold without a figure: on the band that the search keeps at -40 °C (3.187 GHz at vmid) the oscillator reached at most 3.170 GHz at 125 °C with vi at the top of its range, because vmid sat only 0.15 V under the tank common mode, close to where the main varactor's curve flattens. vmid now sits 0.42 V under it, and the scratch loop runs after the change give 2.037 MHz, 70.0°, 1.83 us and 1.979 MHz at 125 °C at ss_cold, and 2.003 MHz, 68.1°, 2.26 us and 1.827 MHz at -40 °C at ff_hot (design notes, drift at ss_cold). The tables above are those of the CI run. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
+Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ss_cold the gain measurement gives a count difference of 85 and code 42, which moves the bandwidth from 1.648 MHz at the nominal code to 1.993 MHz, and at ff_hot 204 and code 3, from 3.699 MHz to 1.998 MHz. With the same code at the other end of the temperature range the bandwidth is 1.934 and 1.835 MHz. The previous CI run stopped the loop bench at ss_cold, because vmid sat only 0.15 V under the tank common mode, close to where the main varactor's curve flattens, and the band kept at -40 °C could not reach 3.2 GHz at 125 °C. vmid now sits 0.42 V under it (design notes, drift at ss_cold). At ff_hot the code of 3 leaves the gain measurement 30 counts from the trim's end, and the search keeps band 0 there, the top of the bank. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
 
-The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers now has a duty servo, which holds it at 50% within 0.2% without mismatch, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma fell from 1.6 to 2.0° to 1.0 to 1.4°, still about a third more than the row allows. Masking runs put about 0.7° of it on the servos' own offsets and 0.67° on the divider's skew, and four recorded attempts on this design (design notes) have not closed the row. The fourth, not yet in a CI run, halved each servo's offset and left the skew of Q against I as the remaining term. The drawn divider alone meets its own row at its own outputs.
+The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers has a duty servo, which holds it at 50% within 0.3% without mismatch and within 0.35% in every mismatch sample, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma fell from 1.6 to 2.0° to 1.0 to 1.2°, still about a fifth more than the row allows. The fourth recorded attempt on this design (design notes) halved each servo's offset, and what remains is the skew of Q against I from the divider and the inverter chains. The drawn divider alone meets its own row at its own outputs.
 
-In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.40, 0.57 and 0.49% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,171 cells in 31,380 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length does not fail the bandwidth row, because the calibration measures the gain through that resistor and trims it back at fast and raises `cal_fail` at tt and slow, so it stands in `signoff/pending` as a listed miss.
+In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, 0.60 and 0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,171 cells in 31,380 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length does not fail the bandwidth row, because the calibration measures the gain through that resistor and trims it back at tt and fast and raises `cal_fail` at slow, so it stands in `signoff/pending` as a listed miss.
 
-The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (312.2 fF of wiring, 2,421 um²), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -1.95 and +1.95° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
+The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (312.2 fF of wiring, 2,421 um²), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -1.97 and +1.97° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
 
 The datasheet in `doc/` gives every figure as min, typ and max over the corners, with the ports, the registers, the tuning curves, the lock transient, the phase noise by source and the divider's layout. `signoff/pending`, which CI prints, lists every row not met and every part not built, with its reason.
 
