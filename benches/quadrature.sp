@@ -116,17 +116,22 @@ let run_in = 96/3.2e9
 let tsettle = 1e-9
 let tstop = tsettle + 16/3.2e9
 
+* nodes that carry state from one run to the next
+set top_nodes = ( out_i_p out_i_n out_q_p out_q_n tank_p tank_n )
+set div_nodes = ( gp gn cm )
+set buf_nodes = ( dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn rmp rop rmn ron )
+
 op
-foreach node out_i_p out_i_n out_q_p out_q_n tank_p tank_n
+foreach node $top_nodes
   let value = v({$node})
   alterparam ic_{$node} = $&value
 end
-foreach node gp gn cm
+foreach node $div_nodes
   let value = v(xdiv.{$node})
   alterparam ic_div_{$node} = $&value
 end
 foreach buf bufi bufq
-  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn rmp rop rmn ron
+  foreach node $buf_nodes
     let value = v(x{$buf}.{$node})
     alterparam ic_{$buf}_{$node} = $&value
   end
@@ -138,23 +143,26 @@ end
 reset
 
 * The run in keeps only the nodes that the measured run starts from.
-save i_p i_n q_p q_n out_i_p out_i_n out_q_p out_q_n tank_p tank_n xdiv.gp xdiv.gn xdiv.cm
+save i_p i_n q_p q_n $top_nodes
+foreach node $div_nodes
+  save xdiv.{$node}
+end
 foreach buf bufi bufq
-  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn rmp rop rmn ron
+  foreach node $buf_nodes
     save x{$buf}.{$node}
   end
 end
 tran $&coarse $&run_in 0 $&coarse
-foreach node i_p i_n q_p q_n out_i_p out_i_n out_q_p out_q_n tank_p tank_n
+foreach node i_p i_n q_p q_n $top_nodes
   let value = v({$node})[length(time)-1]
   alterparam ic_{$node} = $&value
 end
-foreach node gp gn cm
+foreach node $div_nodes
   let value = v(xdiv.{$node})[length(time)-1]
   alterparam ic_div_{$node} = $&value
 end
 foreach buf bufi bufq
-  foreach node dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn rmp rop rmn ron
+  foreach node $buf_nodes
     let value = v(x{$buf}.{$node})[length(time)-1]
     alterparam ic_{$buf}_{$node} = $&value
   end
