@@ -73,8 +73,9 @@ def ngspice(corner, name, body):
 def includes(corner, solver="sparse"):
     """Kit header, netlist and matrix solver.
 
-    KLU cuts a transient of the tank by about a quarter, and one of the closed loop by about a third, with
-    the same figures, and serves those decks. It stays out of .noise, which it breaks.
+    KLU cuts a transient of the tank by about a quarter with the same figures, and serves the tank decks.
+    A 300 ns cut of the tt closed loop took about a third less on it, with the feedback edges within
+    0.07 ps of Sparse, so the closed loop runs on it too. It stays out of .noise, which it breaks.
     """
     return f""".include "{corner.header}"
 .include "{corner.netlist}"

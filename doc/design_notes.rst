@@ -1414,6 +1414,15 @@ and ``klu_lt_fast``, schematic with the extracted divider, three runs at once on
 The closed loop itself took 1166 of the 1474 seconds at tt. KLU still breaks ``vco_range``, whose first
 operating point then gives no vectors (scratch run ``vr_klu``), so that deck stays on Sparse.
 
+**A start-up file in the run folder.** Run by hand, ngspice loads its devices on two threads and the
+waiting one spins, so a bare run of the ``vco_range`` deck took 625 CPU seconds against 383 on one
+thread. ``blocks.ngspice`` was made to write a ``.spiceinit`` with one thread into each command bench's
+folder. ngspice reads that file in place of the one sign-off passes through ``SPICE_USERINIT_DIR``, which
+already sets one thread and also the kit's ``ngbehavior=hsa``, and without the latter the fast corner's
+first tank deck stopped on the kit's parameter check (``u0`` not positive for a bin of the buffer's input
+pair at -40 °C, in a sign-off fault run of ``loop``). The change was reverted before any CI run. The
+benches run under sign-off were never on two threads, so it saved nothing there.
+
 **The CI run of 2026-12-24.** The clean-clone run with the halved servo offset, the lower vmid and the
 closed loop on KLU passed in 68 min 10 s of wall time on 8 cores, four sign-off runs at a time, and took
 202.6 user and 2.2 system CPU minutes, 204.8 in all, against 234.8 in the run before. It is still over
