@@ -68,20 +68,20 @@ xload_q_p out_q_p 0 0 vdd_load vdd_load load_q_p sky130_fd_sc_hd__clkbuf_16
 xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 
 * START-UP STATE
-* The duty servos take about 45 ns to settle, so the deck runs in twice. The operating point ignores .ic
-* and holds each servo at its first inverter's DC trip point. A run at twice the time step starts there,
-* with each servo moved by its correction without mismatch at the corner (preset_*, the mean of each bias
-* over 55 to 60 ns of 60 ns runs in of this deck). The sources of the servos' loads start 12 mV low, where
-* the ripple on the OTAs' inputs leaves them, because their bypass capacitors would take some 20 ns to get
-* there. The measured run starts from the state in which that run ended, on a rising zero
-* crossing of the tank. Every node that holds state is carried over, because a node left to the operating
-* point sits at a static value that kicks the servos. The divider is exactly symmetric and would stay
-* balanced, so its outputs start the first run at their settled values for that instant, taken at tt and
-* scaled with vdd.
-.param preset_i_p={vdd < 1.75 ? 0.0401 : vdd > 1.85 ? 0.0453 : 0.043}
-.param preset_i_n={vdd < 1.75 ? 0.0396 : vdd > 1.85 ? 0.046 : 0.0429}
-.param preset_q_p={vdd < 1.75 ? 0.0401 : vdd > 1.85 ? 0.0462 : 0.0432}
-.param preset_q_n={vdd < 1.75 ? 0.0395 : vdd > 1.85 ? 0.0452 : 0.0426}
+* The duty servos take about 20 ns to settle, so the deck runs them in for 30 ns before it measures. The
+* operating point ignores .ic and holds each servo at its first inverter's DC trip point. The run starts
+* there, with each servo moved by its correction without mismatch at the corner (preset_*, the mean of
+* each bias over the measured window of this deck). The sources of the servos' loads start 12 mV low,
+* where the ripple on the OTAs' inputs leaves them, because their bypass capacitors would take some 20 ns
+* to get there. The divider is exactly symmetric and would stay balanced, so its outputs start at their
+* settled values for that instant, taken at tt and scaled with vdd.
+* A second run started from the state in which a coarser run in ended kicked the clock pins and the
+* coupling nodes, and the skew that this left decayed over some 10 ns of the measured window. The deck
+* therefore runs one transient at the measuring step and saves only the window.
+.param preset_i_p={vdd < 1.75 ? 0.029 : vdd > 1.85 ? 0.0388 : 0.0352}
+.param preset_i_n={vdd < 1.75 ? 0.0287 : vdd > 1.85 ? 0.0392 : 0.0352}
+.param preset_q_p={vdd < 1.75 ? 0.029 : vdd > 1.85 ? 0.0392 : 0.0354}
+.param preset_q_n={vdd < 1.75 ? 0.0289 : vdd > 1.85 ? 0.0387 : 0.0351}
 .param preset_load=-0.012
 .param ic_i_p={0.9184*vdd} ic_i_n={0.6890*vdd} ic_q_p={0.9556*vdd} ic_q_n={0.6820*vdd}
 .param ic_out_i_p=0 ic_out_i_n=0 ic_out_q_p=0 ic_out_q_n=0 ic_tank_p=0 ic_tank_n=0 ic_div_gp=0 ic_div_gn=0 ic_div_cm=0
@@ -107,16 +107,15 @@ xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 * ngspice's own analysis time is wall-clock time, so ngspice_cpu.py reads the CPU time from the kernel.
 * Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
-* 50 steps a tank cycle; against 80 the tt figure moved +0.03 deg and samples 1 to 4 by 0.02 deg at most
-* (replica buffers). 96 cycles to run in, then 1 ns and 16 cycles, which quadrature_error.py reads from 1 ns.
-* With 64 cycles the slow corner's samples stopped 0.2 deg short of their settled figure.
+* 50 steps a tank cycle; against 100 the tt figure moved by 0.05 deg and the outputs' duty by 0.015%.
+* 96 cycles to run in, then 1 ns and 16 cycles, which quadrature_error.py reads from 31 ns. Against 200
+* cycles to run in, the tt figure moved by 0.04 deg.
 let fine = 1/3.2e9/50
-let coarse = 2*fine
 let run_in = 96/3.2e9
-let tsettle = 1e-9
+let tsettle = run_in + 1e-9
 let tstop = tsettle + 16/3.2e9
 
-* nodes that carry state from one run to the next
+* nodes that the run starts from
 set top_nodes = ( out_i_p out_i_n out_q_p out_q_n tank_p tank_n )
 set div_nodes = ( gp gn cm )
 set buf_nodes = ( dn dp ap an bp bn cp cn vbp vbn vref fp1 fp2 fn1 fn2 mp mn stp stn rmp rop rmn ron )
@@ -142,39 +141,9 @@ foreach buf bufi bufq
 end
 reset
 
-* The run in keeps only the nodes that the measured run starts from.
-save i_p i_n q_p q_n $top_nodes
-foreach node $div_nodes
-  save xdiv.{$node}
-end
-foreach buf bufi bufq
-  foreach node $buf_nodes
-    save x{$buf}.{$node}
-  end
-end
-tran $&coarse $&run_in 0 $&coarse
-foreach node i_p i_n q_p q_n $top_nodes
-  let value = v({$node})[length(time)-1]
-  alterparam ic_{$node} = $&value
-end
-foreach node $div_nodes
-  let value = v(xdiv.{$node})[length(time)-1]
-  alterparam ic_div_{$node} = $&value
-end
-foreach buf bufi bufq
-  foreach node $buf_nodes
-    let value = v(x{$buf}.{$node})[length(time)-1]
-    alterparam ic_{$buf}_{$node} = $&value
-  end
-end
-foreach rail i_p i_n q_p q_n load
-  alterparam preset_{$rail} = 0
-end
-reset
-
 save out_i_p out_i_n out_q_p out_q_n i_p i_n q_p q_n tank_p tank_n vdd_div vs_div#branch
 save xbufi.vbp xbufi.vbn xbufq.vbp xbufq.vbn
-tran $&fine $&tstop 0 $&fine
+tran $&fine $&tstop $&run_in $&fine
 meas tran ib_div_a avg i(vs_div) from=$&tsettle to=$&tstop
 meas tran bias_i_p avg v(xbufi.vbp) from=$&tsettle to=$&tstop
 meas tran bias_i_n avg v(xbufi.vbn) from=$&tsettle to=$&tstop

@@ -1129,14 +1129,15 @@ with the sign-off seeds, extracted divider and schematic buffers, on the same sa
   and 3.
 - The worst end is 3.13, 3.63 and 3.88° at tt, slow and fast, against 3.25, 4.70 and 3.80°.
 
-The rows stay in ``signoff/pending`` with attempt 10's figures from the clean-clone CI run of 2026-12-24,
+Attempt 10's rows stood in ``signoff/pending`` with its figures from the clean-clone CI run of 2026-12-24,
 whose samples are the same seeds as ``s10_*`` on the tree with the lower vmid (table above). In that run
 every output's duty stayed within 0.35% of 50% in every sample, the largest servo move was 53.3 mV (fast),
 and the divider's own term at its outputs was -2.17/+2.38° at tt, -1.88/+1.98° at slow and -3.13/+3.43° at
 fast. The slow corner's spread grew from 1.15 to 1.22° against ``s10_slow``, which is within what 20
 samples resolve. Attempt 10 is the fourth on this design.
-What is left is the divider's skew and the inverter chain's, as the masking runs above showed, and a
-corner spread of 0.26% in the duty's centring that one reference ratio cannot remove.
+What was left looked like the divider's skew and the inverter chain's, as the masking runs above showed,
+and a corner spread of 0.26% in the duty's centring that one reference ratio cannot remove. Attempt 11
+(below) found that part of that skew came from the deck's handover, and met both rows.
 
 The drawn divider's own configuration judges the divider at its own outputs, loaded by the buffers, with
 the same four spacings (``quadrature_error.py --divider``). Its buffers' servos have not settled in that
@@ -1315,7 +1316,86 @@ Failures met while building it:
   1.85 to 1.72° between 64 and 96 cycles (``c7`` and ``cpu``). The deck now runs in 96 cycles at every
   corner.
 - **Handover.** Running the servos in at 6.25 ps in place of 12.5 ps moved seed 1 at tt by 0.03°
-  (scratch run ``c7``), so the coarser run in stays.
+  (scratch run ``c7``), so the coarser run in stayed. The handover itself kicked the clock gates, which
+  attempt 11 found and removed (quadrature met, below).
+
+Quadrature met
+--------------
+
+Attempt 11 is the fifth on the servo design. It changed the quadrature deck and the buffers.
+
+- **Handover kick.** The deck ran the servos in at 12.5 ps and started the measured run from the state
+  in which that run ended, by ``.ic``. A node's ``.ic`` carries its voltage but not the current in the
+  capacitors on it, and the handover fell on a zero crossing of the tank, where the current in the
+  divider's clock coupling MIMs peaks. The restart kicked the clock gates, and the skew of Q against I
+  that this left was -0.55° at the handover and decayed with the gates' 3 ns bias time constant
+  (-0.24° at 2.9 ns, -0.01° at 12 ns, attempt 10's circuit without mismatch at tt, scratch run
+  ``diag``). The measured window, 1 to 5 ns after the handover, read -0.23° of the divider's own skew,
+  and the bare schematic divider with four equal capacitive loads gives 0.000° (``divonly``). The
+  outputs' duty was still moving 12 ns after the handover. The deck now runs one transient at 6.25 ps
+  and saves only the window after 31 ns. Against 100 steps a tank cycle the tt figure moved by 0.05°,
+  and against 200 cycles of run in by 0.04° (``nom_f100``, ``s_fine200``).
+- **Centring against corner.** On attempt 10's circuit the corrected deck put the samples' mean skew at
+  -0.10° in place of -0.30° at tt, but the outputs' mean duty at 50.07, 49.87 and 50.12% at tt, slow and
+  fast, which gave -2.74/+3.16, -3.40/+3.58 and -3.37/+3.39° (``f96``, same seeds as CI). The servo
+  holds the output's mean, and its filter's first resistor (1.2 kOhm) draws up to 0.75 mA from the
+  output, which pulls the output's levels by about 25 mV through the output devices. Their ratio moves
+  with the corner, and the difference between mean and duty was -0.15, +0.15 and -0.29% at tt, slow and
+  fast. With an ideal buffer in front of the filter it was -0.07, +0.04 and -0.11% (``nom_ebuf``). A
+  4.2 kOhm first resistor left -0.11, +0.11 and -0.22% (``nomA``) and would have taken the filter's pole
+  down to about four times the loop's crossover, so it was dropped.
+- **Buffers at twice the area.** Every buffer device up to the output is now twice as wide: the
+  amplifier's tail at 1.6 mA, its pair 12/0.15, its loads 900 ohm at twice the width, the coupling MIMs
+  487 fF with 3.0 kOhm bias resistors, the three inverters 24/48, 24/48 and 24/96, and the alignment
+  inverters 2/4. The output stage's lower on-resistance against the same filter current brought the
+  difference between mean and duty to -0.03, +0.11 and -0.10% at tt, slow and fast (``nomX2``), and the
+  chain's delay mismatch has twice the gate area. The servo OTAs and their filters are unchanged. The
+  reference's lower resistor is now 1.85% long (203.7 um) in place of 1.55%, which centres the duty
+  between the corners. Without mismatch the outputs' duty is then 50.01 to 50.03% at tt, 49.99 to 50.01%
+  at slow and 49.98 to 49.99% at fast, with each servo 35, 29 and 39 mV from its trip point
+  (``x2vnom``).
+
+Figures of attempt 11 from scratch runs of the quadrature deck (extracted divider, schematic buffers,
+the sign-off seeds, eight runs at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run
+     - error_deg: mean, sigma, less and plus 3 sigma
+     - divider_error_deg: mean, sigma, less and plus 3 sigma
+     - Largest duty error, largest servo move
+     - CPU seconds a sample, mean and largest
+   * - tt, ``x2v``
+     - -0.08, 0.79, -2.46, +2.29
+     - -0.00, 0.69, -2.08, +2.08
+     - 0.18%, 40.7 mV
+     - 30.9, 35.0
+   * - slow, ``x2v``
+     - -0.15, 0.79, -2.51, +2.22
+     - -0.10, 0.67, -2.10, +1.90
+     - 0.17%, 33.7 mV
+     - 29.6, 33.4
+   * - fast, ``x2v``
+     - -0.51, 0.59, -2.27, +1.24
+     - -0.12, 0.96, -2.99, +2.75
+     - 0.16%, 46.3 mV
+     - 33.6, 39.0
+
+Both quadrature rows are met by these runs, with 0.5° of margin or more. The same seeds with the
+doubled buffers and the old reference gave -2.62/+2.14, -2.72/+2.71 and -2.98/+2.68° (``x2``), so the
+re-centred reference is worth about 0.3° at slow and fast. The fast corner's mean of -0.51° with a sigma
+of 0.59° is the sign of the worst spacing, which fell negative in 16 of its 20 samples, so that corner's
+figure will move more than the others with other seeds.
+
+- **Shorter run in.** With 64 cycles of run in in place of 96 the samples moved by up to 0.40° and
+  their duty by up to 0.21% (``x2v64``, slow), so the servos have not settled under mismatch by 20 ns and
+  the deck keeps 96 cycles. A sample takes about 31 CPU seconds at tt and 34 at fast, past the plan's 30.
+- **Power.** ``power`` gives 31.63 mW at tt (scratch run ``pw1``) against 24.87 mW, inside the 36 mW row.
+  The buffers' share is about 6.8 mW more, 2.9 mW of it in the two amplifiers' doubled tails.
+- **Servo loop.** The coupling node's time constant grew from 1.2 to 1.4 ns and the first inverter's
+  gate doubled. The servo's AC model was not rerun for it. The settling seen in the deck is the 96 and
+  64 cycle comparison above.
 
 CPU time with the duty servos
 -----------------------------
@@ -2325,12 +2405,6 @@ Open problems
   1 MHz, and the estimate is probably 3 to 5 dB pessimistic (noise notes above).
 - **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
   swings during acquisition.
-- **Quadrature under mismatch.** Judged as the worst of the four spacings, mean less and plus 3 sigma is
-  -4.11/+5.39° at tt, -5.34/+6.72° at slow and -5.82/+5.46° at fast (CI run after the CPU cuts; the
-  calibration's larger netlist draws other mismatch values from the same seeds than before) against ±3°,
-  after six attempts
-  (quadrature notes above). The divider and the buffers' first inverters contribute about equally, and
-  each must shrink by about three in sigma, or each output needs a duty-cycle correction.
 - **CI time.** The whole CI run is within its 200 CPU minutes (152.8 in the CI run after the CPU cuts),
   but ``loop_tran`` takes 18 to 23 CPU minutes a corner against the plan's 15, and the loop bench at tt,
   ``pump`` and the flow are past their shares (CPU budget notes above). The CPU seconds of a run rise
