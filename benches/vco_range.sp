@@ -7,7 +7,9 @@ amrpll vco_range: band coverage, swing, oxide stress and control-port load of th
 .include circuits/cml2cmos.spice
 .include circuits/bias.spice
 
-.option method=trap abstol=1e-10 vntol=1e-7
+* Plain Newton fails at every operating point of this deck and gmin stepping finds it, so
+* noopiter skips the first 100 iterations.
+.option method=trap abstol=1e-10 vntol=1e-7 klu noopiter
 
 * SUPPLIES
 * The tank, the divider with its buffers and the bias block have separate sources, so the
@@ -86,9 +88,11 @@ cw_oqn oqn 0 20f
 * The kit varactor's log(cosh()) overflows while ngspice steps gmin, so the tank and the
 * varactor wells are held at their levels through the operating point, vi at the run's own value.
 * The tank starts 0.42 V above vmid, near its own common mode at every corner, once vmid is known.
+* vi_o, set by its two sources, has no nodeset. It has no diagonal entry in the matrix, and KLU
+* cannot add one, so a nodeset there aborts every analysis.
 .param vpset=0.69 tankset=1.0
 .nodeset v(p)={tankset} v(n)={tankset} v(vcm)=0.69 v(vmid)=0.58 v(vp)=0.69 v(xvco.vp_well)=0.69
-.nodeset v(vi)={viset} v(vi_a)={viset} v(vi_o)={viset} v(xvco.vi_well)={viset}
+.nodeset v(vi)={viset} v(vi_a)={viset} v(xvco.vi_well)={viset}
 .ic v(p)={tankset} v(n)={tankset} v(xvco.vp_well)={vpset} v(xvco.vi_well)={viset}
 
 * START-UP KICK
