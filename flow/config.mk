@@ -30,5 +30,15 @@ export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10
 export TNS_END_PERCENT    = 100
 
+# ROUTING
+# The platform's script with met1 derated harder, which starts detailed route with a third fewer violations
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# These replace the flow's own arguments, so its defaults are repeated here. Detailed route reuses the
+# access points that global route stored in the database (-no_pin_access), which saves two CPU minutes
+# and gives the same routes. Note that the antenna repair after detailed route reruns it with the same
+# arguments, and it has not yet had to insert a diode here.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
