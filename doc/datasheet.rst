@@ -198,7 +198,7 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    :widths: 18 82
 
    Run, What was run
-   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-24 with the duty servos of the halved offset in the output buffers, the resized divider and vmid 0.42 V under the tank, with the logic in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 23 of its 33 items met, the others and the filter-resistor fault on ``signoff/pending``"
+   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-24 with the output buffers at twice the first servo design's size, the re-centred servo reference and the quadrature deck as one transient, with the logic in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 29 of its 33 items met, the four duty rows and the filter-resistor fault on ``signoff/pending``"
    CI divider, "``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS"
    pump sweep, "``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn"
    toggle sweep, a copy of the quadrature deck of ``signoff/cml_div2.toml`` over 40 cycles at slow on the resized divider, which checks a ratio of 2 within 0.1% at the divider's own outputs
@@ -216,12 +216,12 @@ Oscillator and tuning
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Lowest frequency of the lowest band (GHz), 2.817 (slow), 2.852, 2.875 (fast), at most 3.12, schematic with extracted divider, ``vco_range``, CI
-   Highest frequency of the highest band (GHz), 3.489 (slow), 3.546, 3.571 (fast), at least 3.28, schematic with extracted divider, ``vco_range``, CI
-   Least overlap of adjacent bands (MHz), 66.2 (slow), 125.3, 172.9 (fast), at least 0, schematic with extracted divider, ``vco_range``, CI
-   "Largest gate-oxide voltage, bank and core (V)", 1.812 (slow), 1.866, 1.938 (fast), at most 2.07, schematic with extracted divider, ``vco_range``, CI
-   Swing at the lock band (V peak differential), 1.154 (slow), 1.289, 1.329 (fast), , schematic with extracted divider, ``vco_range``, CI
-   Least swing of any band (V peak differential), 0.886 (slow), 1.086, 1.188 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Lowest frequency of the lowest band (GHz), 2.818 (slow), 2.853, 2.876 (fast), at most 3.12, schematic with extracted divider, ``vco_range``, CI
+   Highest frequency of the highest band (GHz), 3.491 (slow), 3.547, 3.571 (fast), at least 3.28, schematic with extracted divider, ``vco_range``, CI
+   Least overlap of adjacent bands (MHz), 66.2 (slow), 125.3, 173.2 (fast), at least 0, schematic with extracted divider, ``vco_range``, CI
+   "Largest gate-oxide voltage, bank and core (V)", 1.811 (slow), 1.867, 1.938 (fast), at most 2.07, schematic with extracted divider, ``vco_range``, CI
+   Swing at the lock band (V peak differential), 1.154 (slow), 1.290, 1.330 (fast), , schematic with extracted divider, ``vco_range``, CI
+   Least swing of any band (V peak differential), 0.888 (slow), 1.087, 1.191 (fast), , schematic with extracted divider, ``vco_range``, CI
    Tank common mode (V), 0.874 (slow), 0.984, 1.122 (fast), , schematic with extracted divider, ``vco_range``, CI
 
 .. figure:: tuning_curves.png
@@ -242,13 +242,13 @@ These rows were measured at tt, slow and fast.
    vcm from the bias cell (V), 0.644 (slow), 0.697, 0.805 (fast), , schematic with extracted divider, ``loop``, CI
    vmid from the bias cell (V), 0.519 (slow), 0.566, 0.666 (fast), , schematic with extracted divider, ``loop``, CI
    Lock band, 4 (slow), 5, 5 (tt), , schematic with extracted divider, ``loop``, CI
-   Frequency of the lock band at vmid (GHz), 3.1917 (fast), 3.1949, 3.2184 (slow), , schematic with extracted divider, ``loop``, CI
-   Kvi at the lock vi (MHz/V), 197.1 (slow), 230.6, 265.9 (fast), , schematic with extracted divider, ``loop``, CI
+   Frequency of the lock band at vmid (GHz), 3.1936 (fast), 3.1967, 3.2194 (slow), , schematic with extracted divider, ``loop``, CI
+   Kvi at the lock vi (MHz/V), 196.6 (slow), 226.6, 269.7 (fast), , schematic with extracted divider, ``loop``, CI
    Filter resistor (kOhm), 17.14 (fast), 19.97, 23.29 (slow), , schematic with extracted divider, ``loop``, CI
-   Capacitance at vp (fF), 715 (slow), 752, 788 (fast), , schematic with extracted divider, ``loop``, CI
-   Capacitance at vi (fF), 4538 (fast), 4841, 5183 (slow), , schematic with extracted divider, ``loop``, CI
-   Closed-loop -3 dB frequency (MHz), 2.80 (tt), 2.80, 2.89 (fast), , model, ``loop``, CI
-   Locked phase offset e0 (ps), -2.0 (slow), -1.5, 1.7 (fast), , model, ``loop``, CI
+   Capacitance at vp (fF), 715 (slow), 751, 788 (fast), , schematic with extracted divider, ``loop``, CI
+   Capacitance at vi (fF), 4538 (fast), 4842, 5183 (slow), , schematic with extracted divider, ``loop``, CI
+   Closed-loop -3 dB frequency (MHz), 2.80 (tt), 2.80, 2.86 (fast), , model, ``loop``, CI
+   Locked phase offset e0 (ps), -2.5 (slow), -1.5, 1.9 (fast), , model, ``loop``, CI
 
 These rows were measured at tt, slow, fast, ss_cold and ff_hot. The design notes (Loop-gain
 calibration) give each corner's figure. The bandwidth at the other end of the temperature range is
@@ -259,15 +259,15 @@ measured at ss_cold and ff_hot alone, on the same band with the same code.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Count difference of the gain measurement at code 32, 85 (ss_cold), 116, 204 (ff_hot), , schematic with extracted divider, ``loop``, CI
-   ``cp_trim`` code, 3 (ff_hot), 24, 42 (ss_cold), , schematic with extracted divider, ``loop``, CI
-   Kvp at vcm (MHz/V), 81.2 (slow), 108.8, 173.6 (ff_hot), , schematic with extracted divider, ``loop``, CI
-   Proportional pump current at the code (uA), 92.5 (ff_hot), 177.5, 207.2 (slow), , schematic with extracted divider, ``loop``, CI
-   Open-loop bandwidth at the nominal code (MHz), 1.648 (ss_cold), 2.212, 3.699 (ff_hot), , model, ``loop``, CI
-   Open-loop bandwidth (MHz), 1.979 (tt), 1.979, 2.044 (fast), 1.5 to 2.5, model, ``loop``, CI
+   Count difference of the gain measurement at code 32, 86 (ss_cold), 114, 204 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   ``cp_trim`` code, 3 (ff_hot), 25, 41 (ss_cold), , schematic with extracted divider, ``loop``, CI
+   Kvp at vcm (MHz/V), 81.3 (slow), 106.6, 173.6 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   Proportional pump current at the code (uA), 92.5 (ff_hot), 181.1, 204.3 (slow), , schematic with extracted divider, ``loop``, CI
+   Open-loop bandwidth at the nominal code (MHz), 1.670 (ss_cold), 2.169, 3.698 (ff_hot), , model, ``loop``, CI
+   Open-loop bandwidth (MHz), 1.972 (slow), 1.979, 2.016 (fast), 1.5 to 2.5, model, ``loop``, CI
    "Bandwidth at the other end of the temperature range, same code (MHz)", 1.835 (ff_hot at -40 °C), , 1.934 (ss_cold at 125 °C), 1.5 to 2.5, model, ``loop``, CI
-   Phase margin (deg), 68.1 (ff_hot), 69.4, 70.0 (ss_cold), at least 55, model, ``loop``, CI
-   Lock after band search (us), 1.45 (fast), 1.62, 2.25 (ff_hot), at most 10, model, ``loop``, CI
+   Phase margin (deg), 68.5 (fast), 69.4, 69.4 (tt), at least 55, model, ``loop``, CI
+   Lock after band search (us), 1.48 (fast), 1.61, 1.92 (slow), at most 10, model, ``loop``, CI
 
 The lock time is the time for the loop to settle within 50 ps of its locked offset after vi is released,
 the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral
@@ -333,24 +333,25 @@ error is the same figure at its differential outputs, from the same run.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Error without mismatch at the CMOS outputs (deg), +0.41 (tt), +0.41, +0.58 (slow), within ±3, schematic with extracted divider, ``quadrature``, CI
-   Divider's own error without mismatch (deg), -0.38 (fast), -0.29, +0.10 (slow), , schematic with extracted divider, ``quadrature``, CI
-   "Largest duty error of any output without mismatch (%)", -0.261 (slow), +0.104, +0.132 (fast), , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "+0.10, 1.00 (tt)", "+0.10, 1.00", "+0.13, 1.22 (slow)", , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-2.91, +3.10 (tt)", "-2.91, +3.10", "-3.52, +3.79 (slow)", "within ±3, not met", schematic with extracted divider, ``quadrature``, CI
-   "Largest duty error of any output under mismatch (%)", -0.348 (slow), "+0.070 to +0.262", +0.282 (fast), , schematic with extracted divider, ``quadrature``, CI
-   "Largest move of any duty servo from the trip point (mV)", 45.6 (slow), 49.6, 53.3 (fast), , schematic with extracted divider, ``quadrature``, CI
-   "Divider's own error under mismatch, mean and sigma (deg)", "+0.05, 0.64 (slow)", "+0.11, 0.76", "+0.15, 1.09 (fast)", , schematic with extracted divider, ``quadrature``, CI
-   "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-1.88, +1.98 (slow)", "-2.17, +2.38", "-3.13, +3.43 (fast)", , schematic with extracted divider, ``quadrature``, CI
+   Error without mismatch at the CMOS outputs (deg), -0.12 (slow), +0.08, +0.08 (tt), within ±3, schematic with extracted divider, ``quadrature``, CI
+   Divider's own error without mismatch (deg), -0.07 (slow), +0.03, +0.07 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output without mismatch (%)", -0.023 (fast), +0.019, +0.019 (tt), , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "-0.47, 0.62 (fast)", "-0.02, 0.79", "-0.07, 0.80 (slow)", , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-2.34, +1.40 (fast)", "-2.39, +2.34", "-2.46, +2.32 (slow)", "within ±3, met", schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output under mismatch (%)", -0.167 (slow), "-0.138 to +0.170", +0.170 (tt), , schematic with extracted divider, ``quadrature``, CI
+   "Largest move of any duty servo from the trip point (mV)", 33.9 (slow), 40.9, 46.3 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean and sigma (deg)", "-0.10, 0.67 (slow)", "-0.00, 0.69", "-0.12, 0.96 (fast)", , schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-2.10, +1.90 (slow)", "-2.08, +2.08", "-2.99, +2.75 (fast)", , schematic with extracted divider, ``quadrature``, CI
 
-Min and Max of the mismatch rows are the corners of least and most sigma. Under mismatch at fast the
-outputs give +0.17 and 1.06° (mean, sigma), -3.02 and +3.35° (mean less and plus 3 sigma). The duty
-servos hold each output's duty within 0.35% of 50% in every sample. A sample runs its servos in for 96
-tank cycles, and at slow they are still moving by then, so the slow figures read about 0.1° worse than
-after 160 cycles.
+Min and Max of the mismatch rows are the corners of least and most sigma. Under mismatch at tt the
+outputs give -0.02 and 0.79° (mean, sigma), -2.39 and +2.34° (mean less and plus 3 sigma). The duty
+servos hold each output's duty within 0.17% of 50% in every sample. A sample runs its servos in for 96
+tank cycles and measures 1 ns later, in one transient at 50 steps a tank cycle. With 64 cycles the
+samples had not settled (design notes, quadrature met). A sample took 37, 35 and 39 CPU seconds on
+average at tt, slow and fast in CI, past the plan's 30.
 
-The mismatch rows are not met (design notes, Quadrature as four spacings). The drawn divider meets its
-own row at its own outputs, loaded by the buffers (-1.97 and +1.97°, extracted layout, CI divider run).
+The mismatch rows are met. The drawn divider meets its own row at its own outputs, loaded by the buffers
+(-1.88 and +2.01°, extracted layout, CI divider run).
 
 Closed loop on transistors
 --------------------------
@@ -365,12 +366,12 @@ The model is started from the same state (design notes, Logic in the closed loop
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Initial phase step (ps), 1090.1 (fast), 1095.4, 1098.4 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
-   Settled phase error (ps), 0.39 (fast), 1.56, 8.33 (slow), at most 50, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -29.9 (slow), -7.9, -2.1 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -55.7 (slow), -4.5, -0.8 (fast), , model, ``loop_tran``, CI
-   Frequency error at release (%), -0.251 (tt), -0.251, 0.599 (slow), , schematic with extracted divider, ``loop_tran``, CI
-   Largest gap between model and transistors (% of the step), 10.8 (tt), 10.8, 16.0 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
+   Initial phase step (ps), 1091.9 (fast), 1095.7, 1098.9 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
+   Settled phase error (ps), 0.27 (fast), 3.70, 8.18 (slow), at most 50, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -30.6 (slow), -14.7, -1.9 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -58.7 (slow), -21.4, -0.1 (fast), , model, ``loop_tran``, CI
+   Frequency error at release (%), -0.250 (fast), 0.251, 0.727 (slow), , schematic with extracted divider, ``loop_tran``, CI
+   Largest gap between model and transistors (% of the step), 9.0 (tt), 9.0, 17.1 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
 
 At slow the frequency error at release is 0.322%. Each corner runs at the trim code of its own gain
 measurement (29, 43 and 18 at tt, slow and fast). The settled error is the largest deviation of
@@ -393,7 +394,7 @@ Power
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Power of the analog blocks (mW), , 24.87, , at most 36 at tt, schematic with extracted divider, ``power``, CI
+   Power of the analog blocks (mW), , 31.63, , at most 36 at tt, schematic with extracted divider, ``power``, CI
 
 The ``power`` bench runs the top level with its outputs loaded by the kit cells. The domains take this
 share at tt. The duty-cycle monitor's power is given in its own section.
@@ -403,12 +404,12 @@ share at tt. The duty-cycle monitor's power is given in its own section.
    :widths: 80 20
 
    Domain, mW
-   Oscillator and bank (``vdd_osc``), 5.83
-   CML divider and output buffers with their loads (``vdd_div``), 15.03
+   Oscillator and bank (``vdd_osc``), 5.88
+   CML divider and output buffers with their loads (``vdd_div``), 21.88
    "Feedback divider, reference and feedback buffers (``vdd_fb``)", 0.18
-   "PFD, pumps and filter (``vdd_cp``)", 1.51
-   "Bias, with the currents it delivers (``vdd_bias``)", 2.33
-   Total, 24.87
+   "PFD, pumps and filter (``vdd_cp``)", 1.36
+   "Bias, with the currents it delivers (``vdd_bias``)", 2.32
+   Total, 31.63
 
 Duty-cycle monitor
 ------------------
@@ -466,13 +467,13 @@ OpenSTA's default switching activity and not the logic's own, so it is an estima
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   "Setup slack, worst of slow and fast, derated (ns)", 0.276 (slow), , 3.636 (fast), at least 0, flow, ``flow``, CI
-   "Hold slack, worst of slow and fast, derated (ns)", 0.115 (fast), , 0.292 (slow), at least 0, flow, ``flow``, CI
+   "Setup slack, worst of slow and fast, derated (ns)", 0.339 (slow), , 3.633 (fast), at least 0, flow, ``flow``, CI
+   "Hold slack, worst of slow and fast, derated (ns)", 0.104 (fast), , 0.288 (slow), at least 0, flow, ``flow``, CI
    Detailed routing violations, , 0, , 0, flow, ``flow``, CI
-   Standard cells, , "3,171", , , flow, ``flow``, CI
-   Cell area (um²), , "31,380", , , flow, ``flow``, CI
+   Standard cells, , "3,168", , , flow, ``flow``, CI
+   Cell area (um²), , "31,430", , , flow, ``flow``, CI
    Die area (um²), , "72,040", , , flow, ``flow``, CI
-   "Power, default activity (mW)", 4.55 (slow), , 6.64 (fast), , flow, ``flow``, CI
+   "Power, default activity (mW)", 4.60 (slow), , 6.70 (fast), , flow, ``flow``, CI
 
 Divider layout
 --------------
@@ -487,7 +488,7 @@ fault.
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
    Extracted wiring capacitance (fF), , 312.2, , , extracted layout, ``cml_div2.wiring_fF``, CI divider
-   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-1.97, +1.97", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
+   "Quadrature error at the divider's outputs, mean less and plus 3 sigma of 20 samples at tt (deg)", , "-1.88, +2.01", , within ±3 at tt, extracted layout, ``quadrature``, CI divider
    Highest input frequency divided by 2 (GHz), 7.5 (slow), , , , extracted layout, ``quadrature``, toggle sweep
 
 .. figure:: cml_div2_layout.png

@@ -1348,8 +1348,10 @@ Attempt 11 is the fifth on the servo design. It changed the quadrature deck and 
   amplifier's tail at 1.6 mA, its pair 12/0.15, its loads 900 ohm at twice the width, the coupling MIMs
   487 fF with 3.0 kOhm bias resistors, the three inverters 24/48, 24/48 and 24/96, and the alignment
   inverters 2/4. The output stage's lower on-resistance against the same filter current brought the
-  difference between mean and duty to -0.03, +0.11 and -0.10% at tt, slow and fast (``nomX2``), and the
-  chain's delay mismatch has twice the gate area. The servo OTAs and their filters are unchanged. The
+  difference between mean and duty to -0.03, +0.11 and -0.10% at tt, slow and fast (``nomX2``). The
+  buffers' share of the skew of Q against I fell only from 0.53, 0.67 and 0.50° to 0.49, 0.60 and 0.48°
+  at 1 sigma at tt, slow and fast (``f96`` against ``x2v``), so their delay mismatch does not come
+  mainly from the devices that were doubled. The servo OTAs and their filters are unchanged. The
   reference's lower resistor is now 1.85% long (203.7 um) in place of 1.55%, which centres the duty
   between the corners. Without mismatch the outputs' duty is then 50.01 to 50.03% at tt, 49.99 to 50.01%
   at slow and 49.98 to 49.99% at fast, with each servo 35, 29 and 39 mV from its trip point
@@ -1381,8 +1383,27 @@ the sign-off seeds, eight runs at a time):
      - -0.12, 0.96, -2.99, +2.75
      - 0.16%, 46.3 mV
      - 33.6, 39.0
+   * - tt, CI run of 2026-12-24
+     - -0.02, 0.79, -2.39, +2.34
+     - -0.00, 0.69, -2.08, +2.08
+     - 0.17%, 40.9 mV
+     - 37.2, 45.2
+   * - slow, CI run of 2026-12-24
+     - -0.07, 0.80, -2.46, +2.32
+     - -0.10, 0.67, -2.10, +1.90
+     - 0.17%, 33.9 mV
+     - 35.1, 41.8
+   * - fast, CI run of 2026-12-24
+     - -0.47, 0.62, -2.34, +1.40
+     - -0.12, 0.96, -2.99, +2.75
+     - 0.16%, 46.3 mV
+     - 39.1, 43.8
 
-Both quadrature rows are met by these runs, with 0.5° of margin or more. The same seeds with the
+Both quadrature rows are met by these runs and by the clean-clone CI run, whose presets are the servos'
+corrections of ``x2vnom``, with 0.5° of margin or more. Without mismatch the CI run gives +0.08, -0.12
+and -0.06° at tt, slow and fast, with every output's duty within 0.023% of 50%. The drawn divider's own
+row gives -1.88/+2.01° at tt in the same CI run (-1.97/+1.97° before), so the doubled buffers' load
+leaves it met. This is attempt 11, the fifth on this design. The same seeds with the
 doubled buffers and the old reference gave -2.62/+2.14, -2.72/+2.71 and -2.98/+2.68° (``x2``), so the
 re-centred reference is worth about 0.3° at slow and fast. The fast corner's mean of -0.51° with a sigma
 of 0.59° is the sign of the worst spacing, which fell negative in 16 of its 20 samples, so that corner's
@@ -1391,11 +1412,66 @@ figure will move more than the others with other seeds.
 - **Shorter run in.** With 64 cycles of run in in place of 96 the samples moved by up to 0.40° and
   their duty by up to 0.21% (``x2v64``, slow), so the servos have not settled under mismatch by 20 ns and
   the deck keeps 96 cycles. A sample takes about 31 CPU seconds at tt and 34 at fast, past the plan's 30.
-- **Power.** ``power`` gives 31.63 mW at tt (scratch run ``pw1``) against 24.87 mW, inside the 36 mW row.
+- **Power.** ``power`` gives 31.63 mW at tt (scratch run ``pw1`` and the CI run) against 24.87 mW, inside
+  the 36 mW row.
   The buffers' share is about 6.8 mW more, 2.9 mW of it in the two amplifiers' doubled tails.
 - **Servo loop.** The coupling node's time constant grew from 1.2 to 1.4 ns and the first inverter's
   gate doubled. The servo's AC model was not rerun for it. The settling seen in the deck is the 96 and
   64 cycle comparison above.
+
+CPU time of attempt 11
+----------------------
+
+- **vco_range on KLU.** Without the ``.nodeset`` on ``vi_o`` and with ``klu noopiter`` the deck took 210,
+  205 and 220 CPU seconds at tt, slow and fast against 235, 233 and 262 on Sparse (scratch runs
+  ``vco_new`` and ``vco_base``, two at once). Plain Newton failed at every one of its 58 operating points
+  before, and gmin stepping found them, so ``noopiter`` changes no solution. The band edges and the
+  least overlap moved by 0.3 MHz at most, the swing and oxide figures by up to 2 mV, Kvp at tt by 4.5% and
+  Kvi at fast by 1.5%. The Sparse deck with only the ``vi_o`` entry removed moved Kvp at tt by 3.4% and a
+  band edge at fast by 1.05 MHz (``vco_ctlrun``), because each gain is the difference of two 8-cycle
+  frequencies about 10 MHz apart. Those moves are the deck's own repeatability, not KLU's.
+- **Flow routing.** Global route now leaves 70% of met1 to the pins (``flow/fastroute.tcl``, the
+  platform's script with one more layer adjustment), so detailed route starts from 1,179 violations in
+  place of 1,783 and ends in four iterations in place of seven. Detailed route also reuses the access
+  points that global route stored (``-no_pin_access``), which gave the same routes and saves about 120 s.
+  With three flows at once the bench took 503 CPU seconds against 796 with the old settings, with 0.339
+  and 0.104 ns of setup and hold slack and no violations (scratch runs ``fr70pa`` and ``base``). Lower
+  placement density or utilisation saved less and cost area or setup slack (``d50``, ``u35d50``,
+  ``u30d45``). The antenna repair after detailed route reruns it with the same arguments and has not yet
+  had to insert a diode here, so a diode's routing without its own pin access is untested.
+
+**The CI run of attempt 11.** The clean-clone run of 2026-12-24 (empty HOME, 8 cores, four sign-off runs at
+a time, commit with the doubled buffers, ``vco_range`` on KLU and the flow's routing settings) passed in
+80 min 12 s of wall time and took 243.3 user and 2.5 system CPU minutes, 245.8 in all, against 204.8 in
+the run before. The benches printed these CPU seconds:
+
+- ``loop_tran``: 1755, 1558 and 2094 at tt, slow and fast (1399, 1250 and 1608 before).
+- ``loop``: 590, 271, 457, 590 and 592 at tt, slow, fast, ss_cold and ff_hot (498, 240, 346, 459, 473).
+- ``quadrature``: 63 runs, 2,342 s in all (1,991 before). A mismatch sample took 28.9 to 45.2 s, on
+  average 37.2 at tt, 35.1 at slow and 39.1 at fast.
+- ``vco_range`` 269, 240 and 306 (267, 231 and 279 on Sparse before); ``pump`` 349; ``power`` 75;
+  ``logic`` 115; ``flow`` 559 (710).
+- ``cml_div2``'s 21 quadrature runs, 225 s in all.
+- Faults: ``vco_range`` 301, 250 and 289; ``logic`` 123; ``loop`` 663 at tt and 435 at fast.
+
+Every bench but ``power`` took 10 to 45% more CPU time than in the run before. The logic bench, which
+holds no part that changed, took 13% more and its fault run 34% more, and ``vco_range`` on KLU took about
+as long as it did on Sparse there. ``loop_tran`` at tt gave the same figures
+as a scratch run of the same tree an hour earlier (``lt1``, with eight other simulations at once), which
+took 1308 CPU seconds against 1755, and its closed loop ran 38% longer in wall time in CI with a load of
+four. The machine was slower during the CI run, so the savings of ``vco_range`` and the flow cannot be
+read from it. The single-transient quadrature deck has 5,769 time points at 6.25 ps against 2,400 at
+12.5 ps and 960 at 6.25 ps before, and in scratch runs it took about as long a sample as the old deck
+took in CI. The rows of attempt 11 are met, but the CI run is 46 minutes over its budget of 200 CPU
+minutes and the plan's budget of 30 CPU seconds a quadrature sample is missed at every corner.
+
+What was tried for the quadrature sample's CPU time and dropped:
+
+- A shorter run in (64 cycles) leaves the servos unsettled under mismatch (``x2v64``).
+- The four ``clkbuf_16`` loads with their 40 fingers merged into four devices gave the same figures
+  within 0.001° and the same CPU time (``ldm``), because the time goes into the buffers, divider and bias.
+- The operating points take about 5.5 of a sample's 29 CPU seconds at tt (``optime``), so neither the
+  ``.ic`` nor the operating point is where the time goes.
 
 CPU time with the duty servos
 -----------------------------
@@ -1491,8 +1567,11 @@ and ``klu_lt_fast``, schematic with the extracted divider, three runs at once on
      - -0.250
      - 1810
 
-The closed loop itself took 1166 of the 1474 seconds at tt. KLU still breaks ``vco_range``, whose first
-operating point then gives no vectors (scratch run ``vr_klu``), so that deck stays on Sparse.
+The closed loop itself took 1166 of the 1474 seconds at tt. KLU then still broke ``vco_range``, whose first
+operating point gave no vectors (scratch run ``vr_klu``). The cause was its ``.nodeset`` on ``vi_o``, a
+node between two sources and nothing else, whose row in the matrix has no diagonal entry. Sparse adds
+one and KLU cannot, so every analysis stopped. The two sources set that node anyway, and the deck now
+runs on KLU with ``noopiter`` and without that entry (CPU time of attempt 11, below).
 
 **A start-up file in the run folder.** Run by hand, ngspice loads its devices on two threads and the
 waiting one spins, so a bare run of the ``vco_range`` deck took 625 CPU seconds against 383 on one
@@ -2405,10 +2484,10 @@ Open problems
   1 MHz, and the estimate is probably 3 to 5 dB pessimistic (noise notes above).
 - **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
   swings during acquisition.
-- **CI time.** The whole CI run is within its 200 CPU minutes (152.8 in the CI run after the CPU cuts),
-  but ``loop_tran`` takes 18 to 23 CPU minutes a corner against the plan's 15, and the loop bench at tt,
-  ``pump`` and the flow are past their shares (CPU budget notes above). The CPU seconds of a run rise
-  with the machine's load, and the same tree printed up to twice as many in one CI run as in another.
+- **CI time.** The CI run of 2026-12-24 with attempt 11 took 245.8 CPU minutes against 200, and
+  ``loop_tran`` takes 26 to 35 CPU minutes a corner in it against the plan's 15 (CPU time of attempt 11
+  above). The same deck printed 25% fewer CPU seconds in a scratch run of the same tree an hour earlier,
+  so a CI run's CPU time is not repeatable on this machine to better than about a quarter.
 
 Logic flow
 ----------

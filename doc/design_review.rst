@@ -343,27 +343,26 @@ to E5). Where the part that carries the test is not built yet, the table says so
        the trip point of a replica that it does not match, and no size of the replica fits the power row.
      - high
      - The replica is gone. Each rail has a duty servo: its output is low-passed and compared with vdd/2
-       from a poly divider by a long-channel OTA, which moves that rail's first-inverter bias. Without
-       mismatch every output is within 0.2% of 50% at tt, slow and fast, and under mismatch the duties
-       spread by 0.09 to 0.10% at 1 sigma.
+       from a poly divider by a long-channel OTA, which moves that rail's first-inverter bias. The OTA's
+       offset is 0.59 mV at 1 sigma. Every buffer device up to the output is twice as wide, which also
+       holds the duty's centring within 0.05% over the corners, and the reference is re-centred.
      - ``quadrature`` and ``quadrature_mismatch_corners``, which print each output's duty and each servo's
-       move from the trip point. Both rows are still missed (-2.91/+3.10° at tt, -3.52/+3.79° at slow,
-       -3.02/+3.35° at fast, schematic buffers on the extracted divider, CI run of 2026-12-24) and stand in
-       ``signoff/pending``. The servos' OTA offset was halved to 0.59 mV at 1 sigma, and every output's
-       duty stays within 0.35% of 50% under mismatch. What remains is the skew of Q against I (design
-       notes, duty servo and servo offset).
+       move from the trip point. Both rows are met (-2.39/+2.34° at tt, -2.46/+2.32° at slow, -2.34/+1.40° at fast, schematic buffers on the extracted divider, CI run of 2026-12-24). The quadrature deck runs as one
+       transient, because the handover between two runs kicked the clock gates and read skew that the
+       divider does not have (design notes, quadrature met).
    * - E2
      - With the duty removed, the skew of Q against I is the worst spacing, 0.87 to 0.92° at 1 sigma,
        with no margin at slow.
      - medium
      - The divider's clock switches are three times as wide, its tails twice as wide and twice as long
-       with the coupling MIMs grown to match, and the cell is redrawn. The buffers' first and second
-       inverters are twice as wide.
-     - ``cml_div2``'s own row (-1.97/+1.97° at tt against -2.45/+2.26°, extracted layout), ``vco_range``
-       (bands 0.6 to 1.1% lower, every tuning row met), ``power`` (24.87 mW at tt) and the quadrature
-       rows above. The skew with the buffers' mismatch masked is 0.67° at tt. With the servos' offsets
-       halved, each single spacing's sigma is 0.62 to 0.80°, almost all skew of Q against I from the
-       divider and the inverter chains, and the rows stay open on it.
+       with the coupling MIMs grown to match, and the cell is redrawn. Every buffer device up to the
+       output is twice as wide as in the first servo design, at 31.6 mW of analog power at tt against 36.
+     - ``cml_div2``'s own row (-1.88/+2.01° at tt, extracted layout, CI run of 2026-12-24), ``vco_range`` (every tuning row met),
+       ``power`` (31.63 mW at tt, CI run of 2026-12-24) and the quadrature rows above. Each single spacing's sigma is 0.60 to 0.70° at
+       tt, slow and fast in scratch runs of the final design (``x2v``). The skew of Q against I has a sigma
+       of 0.63 to 0.64°, of which the divider's own is 0.37 to 0.52° and the buffers' 0.48 to 0.60°. The
+       doubled buffers lowered their own share by about a tenth, so the rows are met by the duty's
+       centring and the corrected deck more than by the skew.
    * - E3
      - The duty monitor's swap cannot cancel the comparator's offset, because a noise-free comparator
        counts half its decisions anywhere within its offset of the threshold.

@@ -18,48 +18,48 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-24 and took 68 min 10 s of wall time on 8 cores, four sign-off runs at a time, and 204.8 CPU minutes for both configurations, still past the 200 that CI on 2 cores can finish in its 120 minutes (design notes, run time). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 27 of its 33 items met, the others and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-24 and took 80 min 12 s of wall time on 8 cores, four sign-off runs at a time, and 245.8 CPU minutes for both configurations, past the 200 that CI on 2 cores can finish in its 120 minutes (design notes, CPU time of attempt 11). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 29 of its 33 items met, the four duty rows and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.852 | 2.817 | 2.875 | `vco_range` | met |
-| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.546 | 3.489 | 3.571 | `vco_range` | met |
-| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 125.3 | 66.2 | 172.9 | `vco_range` | met |
-| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.866 | 1.812 | 1.938 | `vco_range` | met |
-| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 1.979 | 1.999 | 2.044 | `loop` | met |
-| Phase margin (deg) | at least 55 | model | 69.4 | 69.2 | 68.9 | `loop` | met |
-| Lock after band search (us) | at most 10 | model | 1.62 | 1.92 | 1.45 | `loop` | met |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.742 |  |  | `loop` | met, stretch met |
+| Lowest frequency of the lowest band (GHz) | at most 3.12 | schematic with extracted divider | 2.853 | 2.818 | 2.876 | `vco_range` | met |
+| Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.547 | 3.491 | 3.571 | `vco_range` | met |
+| Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 125.3 | 66.2 | 173.2 | `vco_range` | met |
+| Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.867 | 1.811 | 1.938 | `vco_range` | met |
+| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 1.979 | 1.972 | 2.016 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 69.4 | 69.3 | 68.5 | `loop` | met |
+| Lock after band search (us) | at most 10 | model | 1.61 | 1.92 | 1.48 | `loop` | met |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.741 |  |  | `loop` | met, stretch met |
 | Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -59.7 |  | `pump` | met |
-| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -2.91, +3.10 | -3.52, +3.79 | -3.02, +3.35 | `quadrature` | not met |
-| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.41 | +0.58 | +0.55 | `quadrature` | met |
-| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 24.87 |  |  | `power` | met |
-| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 1.56 | 8.33 | 0.39 | `loop_tran` | met |
-| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1095.4 | 1098.4 | 1090.1 | `loop_tran` | met |
-| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -7.9 | -29.9 | -2.1 | `loop_tran` | met |
-| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 10.8 | 16.0 | 13.1 | `loop_tran` | met |
+| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -2.39, +2.34 | -2.46, +2.32 | -2.34, +1.40 | `quadrature` | met |
+| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.08 | -0.12 | -0.06 | `quadrature` | met |
+| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 31.63 |  |  | `power` | met |
+| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 3.70 | 8.18 | 0.27 | `loop_tran` | met |
+| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1095.7 | 1098.9 | 1091.9 | `loop_tran` | met |
+| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -14.7 | -30.6 | -1.9 | `loop_tran` | met |
+| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 9.0 | 17.1 | 13.9 | `loop_tran` | met |
 | Failed logic bench cases | 0 | logic bench | 0 |  |  | `logic` | met |
 | Outputs unknown after reset | 0 | logic bench | 0 |  |  | `logic` | met |
 | Cycles from a 0.5% error to the alarm | at most 1024 | logic bench | 560 |  |  | `logic` | met |
 | Calibration failure reported | at least 1 | logic bench | 1 |  |  | `logic` | met |
-| Setup slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.276 |  |  | `flow` | met |
-| Hold slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.115 |  |  | `flow` | met |
+| Setup slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.339 |  |  | `flow` | met |
+| Hold slack of the routed logic, worst of slow and fast, 5% derate (ns) | at least 0 | flow | 0.104 |  |  | `flow` | met |
 | Violations after detailed routing | 0 | flow | 0 |  |  | `flow` | met |
 
 | Row at the crossing corners | Limit | From | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | 1.993 | 1.998 | `loop` | met |
-| Phase margin (deg) | at least 55 | model | 70.0 | 68.1 | `loop` | met |
-| Lock after band search and calibration (us) | at most 10 | model | 1.83 | 2.25 | `loop` | met |
-| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | 1.934 | 1.835 | `loop` | met |
+| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | 1.991 | 1.998 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 70.1 | 68.1 | `loop` | met |
+| Lock after band search and calibration (us) | at most 10 | model | 1.83 | 2.24 | `loop` | met |
+| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | 1.928 | 1.800 | `loop` | met |
 
-Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ss_cold the gain measurement gives a count difference of 85 and code 42, which moves the bandwidth from 1.648 MHz at the nominal code to 1.993 MHz, and at ff_hot 204 and code 3, from 3.699 MHz to 1.998 MHz. With the same code at the other end of the temperature range the bandwidth is 1.934 and 1.835 MHz. The previous CI run stopped the loop bench at ss_cold, because vmid sat only 0.15 V under the tank common mode, close to where the main varactor's curve flattens, and the band kept at -40 °C could not reach 3.2 GHz at 125 °C. vmid now sits 0.42 V under it (design notes, drift at ss_cold). At ff_hot the code of 3 leaves the gain measurement 30 counts from the trim's end, and the search keeps band 0 there, the top of the bank. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
+Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ss_cold the gain measurement gives a count difference of 86 and code 41, which moves the bandwidth from 1.670 MHz at the nominal code to 1.991 MHz, and at ff_hot 204 and code 3, from 3.698 MHz to 1.998 MHz. With the same code at the other end of the temperature range the bandwidth is 1.928 and 1.800 MHz. At ff_hot the code of 3 leaves the gain measurement 30 counts from the trim's end, and the search keeps band 0 there, the top of the bank. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
 
-The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers has a duty servo, which holds it at 50% within 0.3% without mismatch and within 0.35% in every mismatch sample, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma fell from 1.6 to 2.0° to 1.0 to 1.2°, still about a fifth more than the row allows. The fourth recorded attempt on this design (design notes) halved each servo's offset, and what remains is the skew of Q against I from the divider and the inverter chains. The drawn divider alone meets its own row at its own outputs.
+The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers has a duty servo, which holds it within 0.02% of 50% without mismatch and within 0.17% in every mismatch sample, every buffer device up to the output is twice the first servo design's size, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma is 0.62 to 0.80°, and the rows are met with 0.5° of margin or more. The quadrature deck runs its servos in and measures in one transient, because a handover between two runs had kicked the divider's clock gates and read a skew that the divider does not have (design notes, quadrature met). The drawn divider alone meets its own row at its own outputs.
 
-In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, 0.60 and 0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,171 cells in 31,380 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length does not fail the bandwidth row, because the calibration measures the gain through that resistor and trims it back at tt and fast and raises `cal_fail` at slow, so it stands in `signoff/pending` as a listed miss.
+In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, 0.73 and 0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,168 cells in 31,430 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length does not fail the bandwidth row, because the calibration measures the gain through that resistor and trims it back at tt and fast (1.915 and 2.160 MHz) and raises `cal_fail` at slow, so it stands in `signoff/pending` as a listed miss.
 
-The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (312.2 fF of wiring, 2,421 um²), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -1.97 and +1.97° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
+The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (312.2 fF of wiring, 2,421 um²), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -1.88 and +2.01° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
 
 The datasheet in `doc/` gives every figure as min, typ and max over the corners, with the ports, the registers, the tuning curves, the lock transient, the phase noise by source and the divider's layout. `signoff/pending`, which CI prints, lists every row not met and every part not built, with its reason.
 
