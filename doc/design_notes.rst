@@ -1459,8 +1459,10 @@ holds no part that changed, took 13% more and its fault run 34% more, and ``vco_
 as long as it did on Sparse there. ``loop_tran`` at tt gave the same figures
 as a scratch run of the same tree an hour earlier (``lt1``, with eight other simulations at once), which
 took 1308 CPU seconds against 1755, and its closed loop ran 38% longer in wall time in CI with a load of
-four. The machine was slower during the CI run, so the savings of ``vco_range`` and the flow cannot be
-read from it. The single-transient quadrature deck has 5,769 time points at 6.25 ps against 2,400 at
+four. The nominal quadrature deck at tt, with the same figures to the last digit, took 26.3 CPU seconds
+with eight simulations at once before the CI run (``x2vnom``) and 37.3 alone right after it (``speed``).
+The machine was slower during the CI run, so the savings of ``vco_range`` and the flow cannot be read
+from it. The single-transient quadrature deck has 5,769 time points at 6.25 ps against 2,400 at
 12.5 ps and 960 at 6.25 ps before, and in scratch runs it took about as long a sample as the old deck
 took in CI. The rows of attempt 11 are met, but the CI run is 46 minutes over its budget of 200 CPU
 minutes and the plan's budget of 30 CPU seconds a quadrature sample is missed at every corner.
