@@ -68,7 +68,8 @@ xload_q_p out_q_p 0 0 vdd_load vdd_load load_q_p sky130_fd_sc_hd__clkbuf_16
 xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 
 * START-UP STATE
-* The duty servos take about 20 ns to settle, so the deck runs them in for 30 ns before it measures. The
+* Under mismatch the duty servos had not settled after 64 tank cycles (samples moved by up to 0.4 deg
+* against 96), so the deck runs them in for 96 cycles, 30 ns. The
 * operating point ignores .ic and holds each servo at its first inverter's DC trip point. The run starts
 * there, with each servo moved by its correction without mismatch at the corner (preset_*, the mean of
 * each bias over the measured window of this deck). The sources of the servos' loads start 12 mV low,

@@ -4,7 +4,7 @@
 * The loads would give 1.4 V at full steering, so the on side of the pair reaches triode and clips near
 * 1.2 V. A clipped swing keeps the edge rate at ap high and makes the delay nearly independent of the
 * tail current and load mismatch, which a 0.5 V linear swing converted into several degrees of skew.
-* Every device up to the output is twice the size of attempt 10's at the same delays, because the two
+* Every device up to the output is twice the size of attempt 10's, at the same ratios, because the two
 * buffers' delay mismatch was the larger half of the skew of Q against I.
 xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 50 uA diode, long for a 1% mirror
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=20.88 pd=73.28 ps=82.44  $ 32x the reference, 1.6 mA for the edge rate at ap into the doubled inverters
