@@ -27,19 +27,20 @@ LEG_SWING = 0.1          # vp either side of vcm during the gain measurement
 
 # PFD CHARGE RUNS
 CHARGE_CYCLES = 5        # the last full cycle is integrated
+BENCH_CHARGE_CYCLES = 4  # this bench's own charge runs, a cycle short of CHARGE_CYCLES
 SKEW_CYCLES = 1          # cycles of the short run that finds the buffers' skew before the charge runs
 CHARGE_STEP = 10e-12
 QUIET_LEAD = 3e-9        # a cycle's window opens this long before its reference edge
-E0_PROBE = 30e-12        # second phase offset of the e0 search
 E0_TOLERANCE = 0.01e-15  # integral pump's net charge a cycle left at e0
 
 # RIPPLE RUNS
 RIPPLE_STEP = 12.5e-12   # the largest step of the tank curves, so Kv and the ripple see the same tank
 SETTLE_CYCLES = 4
-RIPPLE_CYCLES = 10
+RIPPLE_CYCLES = 6
 HARMONICS = 8
 KV_DELTA = 0.05          # vp and vi either side of the lock point for Kvp and Kvi
 VI_SPREAD = 0.1          # vi either side of vmid for the lock vi
+LOCK_CURVE_TIME = 14.5e-9  # the last crossing that tank_frequency reads comes by 13.8 ns near 3.2 GHz
 TANK_PERIOD = 1 / 3.2e9  # boxcar that takes the tank's own harmonics off vp and vi
 WELL_FREQUENCY = 6.4e9   # the tank's common mode on the varactor wells
 BARE_WELL_RIPPLE = (35e-3, 12e-3)  # on vp and vi in the tt run with the wells straight on the filter
@@ -429,6 +430,7 @@ vforce_vi vi 0 dc {vi:.6f} sin({vi:.6f} {ripple[1]:.6e} {WELL_FREQUENCY:.6e})
 .control
 set wr_singlescale
 set wr_vecnames
+save ref fb dn i(vforce_vp) i(vforce_vi)
 {chr(10).join(runs)}
 {IDLE_SCRIPT if idle else ""}
 .endc""")
@@ -465,7 +467,7 @@ def read_run(path, vdd, cycles=CHARGE_CYCLES):
 
 
 def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=None, ripple=(0.0, 0.0),
-                code=None):
+                code=None, cycles=CHARGE_CYCLES):
     """Reset pulse, switching charge and idle leakage of both pumps, vp at vcm and vi at vi.
 
     phase_offsets are t(fb) - t(ref) at the PFD's clock pins. The buffers skew the sources by about 10 ps
@@ -475,6 +477,7 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=N
     switching_charge is what a cycle nets beyond up x (reset + e) - down x reset (e > 0, feedback late)
     or up x reset - down x (reset - e) (e < 0), and beyond the leakage over the idle rest of the period,
     with the currents of the static tables at the node's voltage. It is the mean over the phase offsets.
+    The tables at vcm and vi are measured once for each set of levels and reused by later calls.
     """
     offsets = [float(offset) for offset in phase_offsets]
     if not offsets:
@@ -483,12 +486,16 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=N
         short, _ = charge_run(corner, f"{name}_skew", vcm, vmid, vi, offsets, ripple, code, SKEW_CYCLES,
                               idle=False)
         skew = float(np.mean([run["offset"] - offset for run, offset in zip(short, offsets)]))
-    runs, idle = charge_run(corner, name, vcm, vmid, vi, [offset - skew for offset in offsets], ripple, code)
+    runs, idle = charge_run(corner, name, vcm, vmid, vi, [offset - skew for offset in offsets], ripple, code,
+                            cycles)
     if max(abs(run["offset"] - offset) for run, offset in zip(runs, offsets)) > 1e-12:
         skew += float(np.mean([run["offset"] - offset for run, offset in zip(runs, offsets)]))
         runs, idle = charge_run(corner, f"{name}_aligned", vcm, vmid, vi, [offset - skew for offset in offsets],
-                                ripple, code)
-    tables = pump_tables(corner, vcm, vmid, voltages=[vcm, vi], name=f"{name}_tables", code=code)
+                                ripple, code, cycles)
+    key = (corner.name, str(corner.folder), vcm, vmid, vi, code, os.environ.get(SUPPLY_OFFSET, ""))
+    if key not in LEVEL_TABLES:
+        LEVEL_TABLES[key] = pump_tables(corner, vcm, vmid, voltages=[vcm, vi], name=f"{name}_tables", code=code)
+    tables = LEVEL_TABLES[key]
     reset = min(runs, key=lambda run: abs(run["offset"]))["reset_pulse"]
     result = {"reset_pulse": reset, "phase_offsets": [run["offset"] for run in runs], "skew": skew}
     for pump_name, voltage, leakage in (("proportional", vcm, idle[0]), ("integral", vi, idle[1])):
@@ -501,14 +508,26 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=N
     return result
 
 
+LEVEL_TABLES = {}
+
+
+def charge_at_zero(charge, offset, up, down):
+    """Net charge a cycle (C) carried back from a run at a small phase offset to e = 0.
+
+    With the feedback late the up current runs the offset longer, and with it early the down current does.
+    """
+    return charge - offset * (up if offset > 0 else down)
+
+
 # LOCK POINT AND OSCILLATOR GAIN
 
 def lock_point(corner, vcm, vmid):
     """Lock band, the vi that gives the target there with vp at vcm, and Kvp and Kvi at that point."""
     lock = blocks.lock_band(corner, vcm, vmid, RIPPLE_STEP)
     band = lock["band"]
+    held = vmid + blocks.TANK_ABOVE_VMID
     around = blocks.tank_frequency(corner, "lock_vi", [(band, vcm, vmid - VI_SPREAD), (band, vcm, vmid + VI_SPREAD)],
-                                   RIPPLE_STEP)
+                                   RIPPLE_STEP, held, stop=LOCK_CURVE_TIME)
     levels = [vmid - VI_SPREAD, vmid, vmid + VI_SPREAD]
     frequencies = [around[0], lock["f_vmid"], around[1]]
     fit = np.polyfit(levels, frequencies, 2)
@@ -520,7 +539,7 @@ def lock_point(corner, vcm, vmid):
     vi = min(roots, key=lambda root: abs(root - vmid))
     gains = blocks.tank_frequency(corner, "gains", [(band, vcm, vi - KV_DELTA), (band, vcm, vi + KV_DELTA),
                                                     (band, vcm - KV_DELTA, vi), (band, vcm + KV_DELTA, vi)],
-                                  RIPPLE_STEP)
+                                  RIPPLE_STEP, held, stop=LOCK_CURVE_TIME)
     return {"band": band, "vi": vi, "f_vmid": lock["f_vmid"],
             "kvi": (gains[1] - gains[0]) / (2 * KV_DELTA), "kvp": (gains[3] - gains[2]) / (2 * KV_DELTA)}
 
@@ -532,7 +551,7 @@ def tank_deck(corner, band, vcm, vmid, vi, offset, code=None):
     vdd = corner.vdd
     code = corner.trim if code is None else code
     common = vmid + blocks.TANK_ABOVE_VMID
-    return f"""{blocks.includes(corner)}
+    return f"""{blocks.includes(corner, "klu")}
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -565,6 +584,7 @@ def ripple_run(corner, name, band, vcm, vmid, vi, offset, code=None):
 .control
 set wr_singlescale
 set wr_vecnames
+save ref vp vi i(vprobe_p) i(vprobe_i)
 tran {RIPPLE_STEP} {stop:.6e} 0 {RIPPLE_STEP}
 wrdata {name}.txt v(ref) v(vp) v(vi) i(vprobe_p) i(vprobe_i)
 .endc""")
@@ -635,18 +655,21 @@ def main(arguments):
                    kvi_mhz_per_v=lock["kvi"] / 1e6)
 
     # e0 from the integral pump's net charge at zero offset, then the charges at e0
-    probe = pfd_charges(corner, vcm, vmid, vi, [0.0, E0_PROBE], code=code)
+    cycles = BENCH_CHARGE_CYCLES
+    probe = pfd_charges(corner, vcm, vmid, vi, [0.0], code=code, cycles=cycles)
     skew = probe["skew"]
     integral_pump = probe["integral"]
-    at_zero = np.interp(0.0, probe["phase_offsets"], integral_pump["net_charge"])
+    at_zero = charge_at_zero(integral_pump["net_charge"][0], probe["phase_offsets"][0], integral_pump["up"],
+                             integral_pump["down"])
     e0 = locked_offset(at_zero, integral_pump["up"], integral_pump["down"])
-    at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0", skew=skew, code=code)
+    at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0", skew=skew, code=code, cycles=cycles)
 
     # one secant step, because the slope through e = 0 changes from the down to the up current
     reached, left = at_e0["phase_offsets"][0], at_e0["integral"]["net_charge"][0]
     if abs(left) > E0_TOLERANCE and abs(reached) > 1e-12:
         e0 = reached - left * reached / (left - at_zero)
-        at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0_secant", skew=skew, code=code)
+        at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0_secant", skew=skew, code=code,
+                            cycles=cycles)
     e0 = at_e0["phase_offsets"][0]
     figures.update(e0_ps=e0 * 1e12, reset_pulse_ps=at_e0["reset_pulse"] * 1e12,
                    charge_p_fc=at_e0["proportional"]["switching_charge"] * 1e15,
@@ -670,7 +693,7 @@ def main(arguments):
     figures.update(well_ripple_vp_mv=running["fast_vp"] * 1e3, well_ripple_vi_mv=running["fast_vi"] * 1e3)
     for label, ripple in (("tank", (running["fast_vp"], running["fast_vi"])), ("bare", BARE_WELL_RIPPLE)):
         shaken = pfd_charges(corner, vcm, vmid, vi, [e0], name=f"pfd_charges_{label}_ripple", skew=skew,
-                             ripple=ripple, code=code)
+                             ripple=ripple, code=code, cycles=cycles)
         figures[f"cycle_charge_p_{label}_fc"] = shaken["proportional"]["net_charge"][0] * 1e15
         figures[f"cycle_charge_i_{label}_fc"] = shaken["integral"]["net_charge"][0] * 1e15
 

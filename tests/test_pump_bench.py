@@ -103,6 +103,14 @@ def test_a_pump_that_loses_charge_locks_with_the_feedback_late():
     assert pump.locked_offset(+0.4e-15, 20e-6, 16e-6) == pytest.approx(-25e-12)
 
 
+def test_charge_at_zero_takes_the_current_on_the_late_side():
+    # feedback late by 0.5 ps: the up current ran 0.5 ps longer
+    assert pump.charge_at_zero(1.0e-17, 0.5e-12, 20e-6, 10e-6) == pytest.approx(0.0, abs=1e-22)
+    # feedback early by 0.5 ps: the down current ran 0.5 ps longer
+    assert pump.charge_at_zero(-0.5e-17, -0.5e-12, 20e-6, 10e-6) == pytest.approx(0.0, abs=1e-22)
+    assert pump.charge_at_zero(1.0e-17, 0.0, 20e-6, 10e-6) == pytest.approx(1.0e-17)
+
+
 def test_integral_of_a_known_pulse():
     time = np.linspace(0, 10e-9, 10001)
     current = np.where((time > 2e-9) & (time < 2.5e-9), 200e-6, 0.0)
