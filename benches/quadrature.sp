@@ -79,10 +79,14 @@ xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 * A second run started from the state in which a coarser run in ended kicked the clock pins and the
 * coupling nodes, and the skew that this left decayed over some 10 ns of the measured window. The deck
 * therefore runs one transient at the measuring step and saves only the window.
-.param preset_i_p={vdd < 1.75 ? 0.029 : vdd > 1.85 ? 0.0388 : 0.0352}
-.param preset_i_n={vdd < 1.75 ? 0.0287 : vdd > 1.85 ? 0.0392 : 0.0352}
-.param preset_q_p={vdd < 1.75 ? 0.029 : vdd > 1.85 ? 0.0392 : 0.0354}
-.param preset_q_n={vdd < 1.75 ? 0.0289 : vdd > 1.85 ? 0.0387 : 0.0351}
+* The presets follow the process as well as the supply, because ff at 1.71 V (ff_hot) settles near
+* 38 mV where ss at the same supply and temperature settles near 29 mV. The kit's corner shift of the
+* nfet threshold (-15 mV at ff) tells the processes apart.
+.param fast_process={sw_vth0_sky130_fd_pr__nfet_01v8 < -0.01}
+.param preset_i_p={fast_process ? (vdd < 1.75 ? 0.0379 : 0.0388) : vdd < 1.75 ? 0.029 : 0.0352}
+.param preset_i_n={fast_process ? (vdd < 1.75 ? 0.0377 : 0.0392) : vdd < 1.75 ? 0.0287 : 0.0352}
+.param preset_q_p={fast_process ? (vdd < 1.75 ? 0.0381 : 0.0392) : vdd < 1.75 ? 0.029 : 0.0354}
+.param preset_q_n={fast_process ? (vdd < 1.75 ? 0.0376 : 0.0387) : vdd < 1.75 ? 0.0289 : 0.0351}
 .param preset_load=-0.012
 .param ic_i_p={0.9184*vdd} ic_i_n={0.6890*vdd} ic_q_p={0.9556*vdd} ic_q_n={0.6820*vdd}
 .param ic_out_i_p=0 ic_out_i_n=0 ic_out_q_p=0 ic_out_q_n=0 ic_tank_p=0 ic_tank_n=0 ic_div_gp=0 ic_div_gn=0 ic_div_cm=0
