@@ -2,8 +2,8 @@ SHELL := bash
 CONFIG := signoff/amrpll.toml
 BENCH ?= loop_tran
 CORNER ?= tt
-# Sign-off runs at a time. With four, the benches printed about as many CPU seconds as with eight.
-JOBS ?= 4
+# One sign-off run a core, so that no bench shares its core and every time-out holds on two cores as on eight
+JOBS ?= $(shell nproc)
 
 .PHONY: ci test layout signoff pending sim behavioural behavioural-view plots loop-fine
 
@@ -90,7 +90,7 @@ define patched_tree
 	$(MAKE) -C $(1) layout
 endef
 
-.PHONY: fault-integral-path fault-calibration-leg
+.PHONY: fault-integral-path fault-calibration-leg fault-bank-bits fault-filter-resistor
 fault-integral-path:
 	$(call patched_tree,$(FAULT_TREE),tests/faults/integral_path_cut.patch)
 	-cd $(FAULT_TREE) && signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3 --out $(FAULT_RUN)
@@ -107,3 +107,26 @@ fault-calibration-leg:
 	-cd $(LEG_TREE) && signoff sim signoff/amrpll.toml loop --corner tt,slow,fast -j 3 --out $(LEG_RUN)
 	cat $(LEG_TREE)/$(LEG_RUN)/spec/table.md
 	grep -E "^(row|bandwidth)," $(LEG_TREE)/$(LEG_RUN)/spec/values.csv
+
+# The bank's bits reversed on a patched copy of the tree, outside CI (vco_range at three corners, about
+# 14 CPU minutes), which must miss the band overlap's row at every corner
+BANK_TREE := build/fault_bank_bits/tree
+BANK_RUN := build/signoff/fault_bank_bits
+
+fault-bank-bits:
+	$(call patched_tree,$(BANK_TREE),tests/faults/bank_bits_reversed.patch)
+	-cd $(BANK_TREE) && signoff sim signoff/amrpll.toml vco_range --corner tt,slow,fast -j 3 --out $(BANK_RUN)
+	cat $(BANK_TREE)/$(BANK_RUN)/spec/table.md
+	grep -E "^(row|band_overlap)," $(BANK_TREE)/$(BANK_RUN)/spec/values.csv
+
+# The filter resistor at half length on a patched copy of the tree, outside CI (the loop bench at three
+# corners, about 20 CPU minutes). The calibration measures the gain through the same resistor, so this
+# slip is trimmed back or flagged by cal_fail rather than missing the bandwidth row.
+FILTER_TREE := build/fault_filter_resistor/tree
+FILTER_RUN := build/signoff/fault_filter_resistor
+
+fault-filter-resistor:
+	$(call patched_tree,$(FILTER_TREE),tests/faults/filter_resistor_half.patch)
+	-cd $(FILTER_TREE) && signoff sim signoff/amrpll.toml loop --corner tt,slow,fast -j 3 --out $(FILTER_RUN)
+	cat $(FILTER_TREE)/$(FILTER_RUN)/spec/table.md
+	grep -E "^(row|bandwidth)," $(FILTER_TREE)/$(FILTER_RUN)/spec/values.csv
