@@ -11,7 +11,8 @@ was reviewed by reading its netlists, model and CI results, with a clean-clone C
 kept apart from the project and three schematic mismatch samples of the divider (D1 to D5), and the plan's
 changes for the loop-gain calibration and the duty-cycle monitor were reviewed before design work (D6 to
 D10). The fourth landing was read with its clean-clone CI run, and nothing was run for that reading (E1
-to E5). Where the part that carries the test is not built yet, the table says so, and the case stands in
+to E5). The duty servos and the resized divider were read with the same tree run whole on a clean clone
+on six cores and held to two cores, and with two mismatch samples at slow in a longer deck (F1 to F5). Where the part that carries the test is not built yet, the table says so, and the case stands in
 ``signoff/pending`` with the rule that the part must follow.
 
 .. list-table::
@@ -384,3 +385,43 @@ to E5). Where the part that carries the test is not built yet, the table says so
      - low
      - Not changed yet. The order source, sink, sink, source in half windows cancels a linear drift.
      - Open. It comes with the change to the gain measurement, with a logic bench case of a linear drift.
+   * - F1
+     - Held to two cores, ``make ci`` ran four sign-off runs at a time, so ``loop_tran`` had half a core
+       and timed out at 40 minutes at tt, slow and fast. On six cores the run took 223.9 CPU minutes, which
+       two cores cannot finish inside CI's 120 minutes.
+     - high
+     - Partly fixed. ``make ci`` runs one sign-off run a core (``nproc``). The bank's bits reversed and the
+       filter resistor at half length left CI for make targets, and CI's circuit fault is now the servo
+       reference resistor drawn long, which reruns three short quadrature decks. The pump bench was cut
+       by about two fifths. The closed loop, the loop bench's measurements, ``vco_range``, the quadrature
+       samples and the jitter estimate are still over their shares of the plan's CPU budget (design notes,
+       CPU budget on two cores).
+     - Open. The CPU table of the design notes, from the clean-clone run of this landing. ``.ci/run``
+       held to two cores was not run.
+   * - F2
+     - The power deck starts vi at the former vmid (0.84 V against 0.566 V at tt), so vi is still 61 mV
+       above vmid when power is measured and the tank runs about 14 MHz high.
+     - low
+     - Not fixed. Three ways of starting vi at vmid failed in the deck (design notes, power deck start
+       state).
+     - Open. ``power`` with vi printed over its window.
+   * - F3
+     - The quadrature deck picks its servo presets by supply alone, so ff at 1.71 V (ff_hot) starts from
+       the ss preset of 29 mV where its servos settle near 38 mV.
+     - low
+     - The deck reads the process from the kit's nfet threshold shift and gives ff at 1.71 V its own
+       presets (37.6 to 38.1 mV). The other corners keep theirs.
+     - ``quadrature`` at ff_hot without mismatch (scratch run): the servos settle at 37.8 to 38.3 mV from
+       that start, error 0.456°. The tt run gave the same figures to the last digit.
+   * - F4
+     - The model starts the phase step from its fitted curve's frequency at release, 0.08% off what the
+       transistor deck's pre-run measures at slow and fast, and ``model_error_pct`` is 17.1 and 13.9%.
+     - medium
+     - Not landed. The anchor to the pre-run's frequency is written but has not run on the closed loop.
+     - Open. ``model_agreement`` at tt, slow and fast with both release frequencies printed.
+   * - F5
+     - The loop bench derives the oscillator's phase noise at tt alone.
+     - medium
+     - Not fixed. The estimate ran at slow once outside CI (0.822 ps, -104.0 dBc/Hz at 1 MHz, read from
+       its table), and at fast it did not finish inside the bench's 25 minutes with three runs at once.
+     - Open. ``loop`` printing ``jitter_ps`` and the phase noise at 1 MHz at tt, slow and fast.
