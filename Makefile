@@ -76,11 +76,6 @@ pump-supply-offset: layout
 	signoff sim $(CONFIG) pump --corner tt,slow -j 2 --out build/pump_supply_offset/one_supply
 	VDD_CP_OFFSET_MV=-10 signoff sim $(CONFIG) pump --corner tt,slow -j 2 --out build/pump_supply_offset/vdd_cp_minus_10mv
 
-# The integral pump cut from vi on a patched copy of the tree, outside CI (loop_tran at three corners,
-# about 30 minutes on 3 cores)
-FAULT_TREE := build/fault_integral_path/tree
-FAULT_RUN := build/signoff/fault_integral_path
-
 # A copy of the tree's files with the patch $(2) applied, in the folder $(1), and its divider drawn
 define patched_tree
 	rm -rf $(1)
@@ -90,43 +85,31 @@ define patched_tree
 	$(MAKE) -C $(1) layout
 endef
 
+# The bench $(3) at tt, slow and fast on a copy in build/fault_$(1)/tree patched by $(2), with the row $(4)
+define fault_run
+	$(call patched_tree,build/fault_$(1)/tree,$(2))
+	-cd build/fault_$(1)/tree && signoff sim signoff/amrpll.toml $(3) --corner tt,slow,fast -j 3 --out build/signoff/fault_$(1)
+	cat build/fault_$(1)/tree/build/signoff/fault_$(1)/spec/table.md
+	grep -E "^(row|$(4))," build/fault_$(1)/tree/build/signoff/fault_$(1)/spec/values.csv
+endef
+
+# FAULTS OUTSIDE CI
+# Each reruns a long bench at three corners, so CI aims its own faults at short benches instead.
 .PHONY: fault-integral-path fault-calibration-leg fault-bank-bits fault-filter-resistor
+
+# The integral pump cut from vi (loop_tran, about 30 minutes on 3 cores), which must miss the static offset
 fault-integral-path:
-	$(call patched_tree,$(FAULT_TREE),tests/faults/integral_path_cut.patch)
-	-cd $(FAULT_TREE) && signoff sim signoff/amrpll.toml loop_tran --corner tt,slow,fast -j 3 --out $(FAULT_RUN)
-	cat $(FAULT_TREE)/$(FAULT_RUN)/spec/table.md
-	grep -E "^(row|lock_offset)," $(FAULT_TREE)/$(FAULT_RUN)/spec/values.csv
+	$(call fault_run,integral_path,tests/faults/integral_path_cut.patch,loop_tran,lock_offset)
 
-# The calibration leg with its devices doubled on a patched copy of the tree, outside CI (the loop bench
-# at three corners, about 13 CPU minutes), which must miss the bandwidth row at every corner
-LEG_TREE := build/fault_calibration_leg/tree
-LEG_RUN := build/signoff/fault_calibration_leg
-
+# The calibration leg with its devices doubled (loop, about 13 CPU minutes), which must miss the bandwidth
 fault-calibration-leg:
-	$(call patched_tree,$(LEG_TREE),tests/faults/calibration_leg_double.patch)
-	-cd $(LEG_TREE) && signoff sim signoff/amrpll.toml loop --corner tt,slow,fast -j 3 --out $(LEG_RUN)
-	cat $(LEG_TREE)/$(LEG_RUN)/spec/table.md
-	grep -E "^(row|bandwidth)," $(LEG_TREE)/$(LEG_RUN)/spec/values.csv
+	$(call fault_run,calibration_leg,tests/faults/calibration_leg_double.patch,loop,bandwidth)
 
-# The bank's bits reversed on a patched copy of the tree, outside CI (vco_range at three corners, about
-# 14 CPU minutes), which must miss the band overlap's row at every corner
-BANK_TREE := build/fault_bank_bits/tree
-BANK_RUN := build/signoff/fault_bank_bits
-
+# The bank's bits reversed (vco_range, about 11 CPU minutes), which must miss the band overlap
 fault-bank-bits:
-	$(call patched_tree,$(BANK_TREE),tests/faults/bank_bits_reversed.patch)
-	-cd $(BANK_TREE) && signoff sim signoff/amrpll.toml vco_range --corner tt,slow,fast -j 3 --out $(BANK_RUN)
-	cat $(BANK_TREE)/$(BANK_RUN)/spec/table.md
-	grep -E "^(row|band_overlap)," $(BANK_TREE)/$(BANK_RUN)/spec/values.csv
+	$(call fault_run,bank_bits,tests/faults/bank_bits_reversed.patch,vco_range,band_overlap)
 
-# The filter resistor at half length on a patched copy of the tree, outside CI (the loop bench at three
-# corners, about 20 CPU minutes). The calibration measures the gain through the same resistor, so this
-# slip is trimmed back or flagged by cal_fail rather than missing the bandwidth row.
-FILTER_TREE := build/fault_filter_resistor/tree
-FILTER_RUN := build/signoff/fault_filter_resistor
-
+# The filter resistor at half length (loop, about 14 CPU minutes). The calibration measures the gain
+# through the same resistor, so the slip is trimmed back or flagged by cal_fail.
 fault-filter-resistor:
-	$(call patched_tree,$(FILTER_TREE),tests/faults/filter_resistor_half.patch)
-	-cd $(FILTER_TREE) && signoff sim signoff/amrpll.toml loop --corner tt,slow,fast -j 3 --out $(FILTER_RUN)
-	cat $(FILTER_TREE)/$(FILTER_RUN)/spec/table.md
-	grep -E "^(row|bandwidth)," $(FILTER_TREE)/$(FILTER_RUN)/spec/values.csv
+	$(call fault_run,filter_resistor,tests/faults/filter_resistor_half.patch,loop,bandwidth)

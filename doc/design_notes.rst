@@ -2465,6 +2465,86 @@ their shares of the plan. On 8 cores the wall time is set by ``loop_tran`` at fa
 which starts among the first runs, and the faults after it, so the aim of 30 minutes of wall time is
 met by this run, within half a minute.
 
+CPU budget on two cores
+-----------------------
+
+Held to two cores, ``make ci`` ran four sign-off runs at a time and ``loop_tran`` timed out at every
+corner. ``make ci`` now runs one sign-off run a core (``nproc``), so each bench has a core to itself
+and its time-out means the same on two cores as on eight. The plan's shares of 180 CPU minutes are not
+met yet. What was measured and tried is below, with the CPU table of this landing's clean-clone run at
+the end.
+
+- **Where loop_tran spends its time.** The tt run ``prof/loop_tran`` (schematic with the extracted
+  divider, with four other runs on the machine) took, in CPU seconds of each ngspice run: bias levels
+  0.5, bank ends 12.7, bands 19.8, gain measurement 2.2, curves 155.9 (23 tank transients of 17 ns),
+  port capacitance 27.1, filter 3.6, pump tables 26.8, PFD charges 51.8, pre-run 46.2 and the closed
+  loop 1,214. The block measurements alone (about 300 s) are over their 200, and the closed loop with
+  its pre-run is over the 800 that is left. A 200 ns cut of the closed-loop deck (scratch run ``cl/base2``)
+  took 18,348 accepted and 3,563 rejected time points at 4.1 Newton iterations a point, and device
+  evaluation was 110 of its 155 CPU seconds. In a tank deck the bias cell's 144 devices are about half of
+  the device evaluation (a scratch deck with the cell replaced by current sources, which no bench may use).
+- **Device bypass in the closed loop, rejected.** ``bypass=1`` cut device evaluation by about a quarter
+  and the 200 ns deck from 155 to 115 CPU seconds, but it moved the feedback edges by up to 22 ps against
+  the same deck without it (scratch runs ``cl/base2`` and ``cl/byp2``), where moving to KLU had moved them
+  by 0.07 ps. It would also bring back the false operating point at slow (closed loop notes above).
+  Setting ``option bypass=1`` after a ``stop`` at 50 ps and ``resume`` left device evaluation unchanged,
+  so the operating point cannot be kept free of it that way, and a ``resume`` after ``alter`` lost the
+  altered source values (the second point of a curves deck moved by 0.15%).
+- **Looser tolerance in the closed loop, rejected.** ``reltol=2e-3`` with bypass cut the Newton
+  iterations by 14% and the deck to 106 CPU seconds, and moved the feedback edges by up to 91 ps
+  (scratch run ``cl/rel``).
+- **The tank curves are not settled when their window opens.** On band 5 at tt, the tank reaches its
+  full swing within 1 ns of the start, but its period read between rising crossings 10 and 30 is 0.04%
+  shorter than between 24 and 44, where the curves read it (scratch run ``exp/h``). The varactor wells
+  settle with a time constant near 3.5 ns from 65 mV above their control (runs ``w_tt_b0``, ``w_tt_b15``,
+  ``w_tt_b7`` of ``vco_range``'s deck), so ``vco_range``'s 8-cycle window from 6 ns reads band 0 at vmid
+  5 MHz high (3.4050 against 3.3999 GHz from 11 ns), ten times the 0.4 MHz that the deck's repeatability
+  was taken to be. A shorter window, or stepping vi within one transient, moves the curves by more than
+  that, so a reference run with a long settle must come before either cut. Neither was made.
+- **vco_range.** Three runs at once took 285, 261 and 292 CPU seconds at tt, slow and fast (scratch runs
+  ``vco_prof/base_*``), with the CI run's figures. Its 58 transients of 10 ns cost about 200 s (4 Newton
+  iterations a point, 16% of points rejected), and their operating points about 45 s. No cut was made.
+- **Pump bench, cut.** The ripple run is on KLU and saves only the vectors that it reads, and reads six
+  reference cycles after four of settling in place of ten (alone at tt, 96.7 against 128.6 CPU seconds,
+  and 0.02 dB of spur). e0 comes from one probe run at zero offset whose charge is carried back to e = 0
+  with the up or down current, in place of a second run at 30 ps. The bench's own charge runs last four
+  cycles in place of five (the loop bench keeps five, and from cycle 4 to 5 the charge moves by up to
+  0.0006 fC at slow). The level tables at vcm and vi are measured once for each set of levels, and the
+  lock-vi and gain tank runs stop at 14.5 ns, after the last crossing they read. Three corners at once
+  (runs ``pump_base`` and ``pump_new``, schematic) took 360, 364 and 416 CPU seconds at tt, slow and fast
+  before and 213, 202 and 249 after. ``spur_dbc`` moved from -62.23, -59.68 and -65.30 to -62.47, -59.72
+  and -65.56 dBc (windows of 4 to 10 cycles on the old waveform spread it by 0.5 dB), and e0 by up to
+  0.22 ps, inside the search's own 0.5 ps tolerance. The tables, band, vi at lock, Kvp and Kvi did not
+  move. The bench is still over its 180 s share on a loaded machine.
+- **Quadrature samples.** On seeds 1 to 4 (scratch run ``before``, three at once) a mismatch sample took
+  33.9 to 38.2 CPU seconds at tt, 30.7 to 38.1 at slow and 37.8 to 44.5 at fast. The transient is about 90%
+  of a sample (5,769 time points at 3.9 Newton iterations), and the operating points and ``.ic`` about
+  2.5 s, so dropping ``.ic`` lines saves little. Looser tolerances (``reltol=2e-3``, or ``vntol=1e-5``
+  with ``abstol=1e-10``) saved 3 to 5% of the iterations and moved the tt figure by up to 0.026°. Three
+  samples read from one run at window starts of 13 to 31 ns still moved by 0.04 to 0.09° over the last
+  2.5 ns, decaying with about 9 ns, so the run in cannot be shortened without moving the figures. The
+  divider's own configuration took 201 CPU seconds in all, inside its 350.
+- **Jitter estimate.** Three ``loop`` runs at once with the estimate at every corner (run
+  ``noise_before``, schematic) spent 238 CPU seconds on it at tt and 239 at slow: about 130 s on three tank
+  transients (the period run repeats the first 37 ns of the quiet run), 49 to 58 s on the ISF's 64
+  operating points and ``.noise``, and about 50 s on the divider chain's edges. At fast the 64 operating
+  points fail both gmin methods and are found by source stepping (127 s), and the run hit the bench's 25
+  minutes in ``edge_noise_op`` with three runs at once. The estimate gave 0.741 ps at tt and 0.822 ps at
+  slow, and -104.7 and -104.0 dBc/Hz at 1 MHz, read from its table. No cut was made, and CI still runs
+  it at tt alone.
+- **Power deck start state, not landed.** The deck still starts vi at 0.84 V. Leaving vi out of ``.ic``
+  overflows the varactor's ``cosh`` in the operating point at every corner (run ``power_new``). Taking
+  vmid from a one-step transient made the ``.meas`` lines run on that transient and fail, and with the
+  measurements in the control section vmid's vector was gone after ``run``, and the one-step transient
+  failed at fast with vi held at 0.6 V (run ``power_new2``). A control variable set with ``set`` in
+  place of a vector is the next thing to try.
+- **Servo presets at ff_hot.** The quadrature deck now tells ff from ss by the kit's nfet threshold shift
+  and gives ff at 1.71 V presets of 37.6 to 38.1 mV. At ff_hot without mismatch the servos settled at
+  37.8 to 38.3 mV from that start, with 0.456° of error against 0.543° from the ss preset (scratch runs
+  ``ffhot_before`` and ``ffhot_after``), and tt gave the same figures to the last digit.
+
+CI_TABLE_PLACEHOLDER
+
 Open problems
 -------------
 
@@ -2790,23 +2870,31 @@ Each ``[[fault]]`` is a patch in ``tests/faults/`` that sign-off applies to a co
 designer could make, aimed at a short bench because a fault reruns its row at every corner. None of them
 is a switch in the product.
 
-- ``bank_bits_reversed.patch`` declares the bank's bit ports MSB first while every instance lists them
-  LSB first. It must fail ``band_overlap``: in the CI run of 2026-12-23 after the CPU cuts it gave -111.5,
-  -215.3 and -11.0 MHz of least overlap at tt, slow and fast (-112.6, -218.1 and -11.5 at the former
-  6.25 ps step), against at least 0.
+- ``servo_reference_long.patch`` draws the lower resistor of the output buffers' servo reference at
+  l=223.7 um in place of 203.7 um, which raises vref by about 2.4% of the supply. Every rail's servo then
+  holds its duty near 52.4%. It must fail ``quadrature_corners``, three short decks without mismatch. On
+  a patched copy (scratch run ``fault``, schematic buffers with the extracted divider) it gave +8.58,
+  +8.44 and -8.36° at tt, slow and fast against ±3, each deck running to its end.
 - ``monitor_no_hysteresis.patch`` clears the frequency alarm as soon as the window falls under the
   threshold. It must fail ``logic_bench``. In the CI run before the three-count hysteresis it gave one
   failure (``alarm_no_chatter``), and on the present RTL it gives two (``alarm_no_chatter`` and
   ``alarm_two_counts``, frequency monitor notes above).
+- ``bank_bits_reversed.patch`` declares the bank's bit ports MSB first while every instance lists them
+  LSB first. It must fail ``band_overlap``. It reruns ``vco_range`` at three corners (about 660 CPU
+  seconds), so it is the make target ``make fault-bank-bits`` outside CI. Its run of 2026-12-24 on the
+  patched copy gave -109.68, -208.34 and -12.06 MHz of least overlap at tt, slow and fast against at least
+  0 (schematic with the extracted divider, 222, 204 and 236 CPU seconds).
 - ``filter_resistor_half.patch`` draws the filter resistor at half its length (about 10.5 kOhm). It was
   aimed at ``bandwidth``: before the calibration it gave 1.220, 1.084 and 1.381 MHz at tt, slow and
   fast against 1.5 to 2.5. The calibration now measures the gain through that resistor and trims it
-  back: the bandwidth row holds at tt and fast (codes 55 and 63, 2.141 and 1.840 MHz in the CI run after
-  the CPU cuts), and at slow the count difference (45) is past the trim's reach, so the bench stops on
-  ``cal_fail`` and gives no value, which sign-off counts as an error, not as a failed row. It stays in CI
-  as a listed miss in ``signoff/pending``. The tenth of its length that a designer might
-  also draw is refused by the bench's own check on the resistance, which stops the run rather than
-  failing a row, so it is not the planted case.
+  back, so the slip is absorbed or flagged by the design's own measurement. It reruns the loop bench at
+  three corners, so it is the make target ``make fault-filter-resistor`` outside CI. Its run of
+  2026-12-24 (model fitted to the schematic) read count differences of 61 and 72 at tt and fast, chose
+  codes 63 and 54 and gave 1.915 and 2.160 MHz, inside the row, and at slow the count difference of 48 is
+  past the trim's reach, so the bench stops on ``cal_fail`` (490 and 331 CPU seconds at tt and fast). The
+  circuit fault that must move a row of the model is therefore still to come, and ``signoff/pending``
+  lists it as ``model_fault``. The tenth of its length that a designer might also draw is refused by
+  the bench's own check on the resistance, which stops the run rather than failing a row.
 - ``integral_path_cut.patch`` wires the integral pump's output to an unconnected net in place of vi. It
   must fail ``lock_offset``, and because it reruns ``loop_tran`` at three corners it is the make target
   ``make fault-integral-path`` outside CI (integral path notes above: -418.5, -373.4 and -187.6 ps).
@@ -2826,8 +2914,7 @@ is a switch in the product.
 
 ``signoff run ... --only faults`` cannot check them alone here: it first runs a clean copy of every row,
 which did not finish within the 60 minutes that sign-off gives it with other runs beside it. The whole
-CI run checks them against its own clean run. In the CI run of 2026-12-23 after the CPU cuts the bank and
-monitor faults failed their items as they must and the filter-resistor fault did not (above), in 364 s.
+CI run checks the servo, monitor and layout faults against its own clean run.
 
 Logic in the closed loop
 ------------------------

@@ -57,7 +57,7 @@ Two crossings of the specification's ranges are corners of sign-off for the loop
 
 The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers has a duty servo, which holds it within 0.02% of 50% without mismatch and within 0.17% in every mismatch sample, every buffer device up to the output is twice the first servo design's size, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma is 0.62 to 0.80°, and the rows are met with 0.5° of margin or more. The quadrature deck runs its servos in and measures in one transient, because a handover between two runs had kicked the divider's clock gates and read a skew that the divider does not have (design notes, quadrature met). The drawn divider alone meets its own row at its own outputs.
 
-In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, 0.73 and 0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,168 cells in 31,430 um². Of the three planted faults of CI, the bank's bits reversed and the monitor's hysteresis left out failed the rows they aim at. The filter resistor at half length does not fail the bandwidth row, because the calibration measures the gain through that resistor and trims it back at tt and fast (1.915 and 2.160 MHz) and raises `cal_fail` at slow, so it stands in `signoff/pending` as a listed miss.
+In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, 0.73 and 0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,168 cells in 31,430 um². Of the planted faults of CI, the servo reference resistor drawn long, which the quadrature rows without mismatch must catch at every corner, and the monitor's hysteresis left out are aimed at short benches (CI_FAULT_RESULT). The bank's bits reversed and the filter resistor at half length rerun long benches at three corners, so they are make targets outside CI. Their runs of 2026-12-24 gave least overlaps of -109.68, -208.34 and -12.06 MHz at tt, slow and fast (`make fault-bank-bits`, schematic with extracted divider), and for the filter resistor bandwidths of 1.915 and 2.160 MHz at tt and fast, trimmed back by the calibration, and `cal_fail` at slow (`make fault-filter-resistor`, model). The circuit fault that must move a row of the model is still to come, and `signoff/pending` lists it as `model_fault`.
 
 The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (312.2 fF of wiring, 2,421 um²), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -1.88 and +2.01° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
 
@@ -83,11 +83,11 @@ python3 -m pip install -r requirements.txt
 make ci
 ```
 
-`make ci` runs the unit tests, draws the divider (`make layout`, which writes `build/layout/cml_div2.gds`), then `signoff run` whole, four runs at a time (`JOBS`), on `signoff/cml_div2.toml` and on `signoff/amrpll.toml` at the typical, slow and fast corners, with the logic's flow and the planted faults, and prints `signoff/pending`. `.ci/run` does the same in CI after installing `make`, and Debian's `iverilog` where none is present, and checks that every tool it needs is on the path.
+`make ci` runs the unit tests, draws the divider (`make layout`, which writes `build/layout/cml_div2.gds`), then `signoff run` whole, one run a core (`JOBS`, by default the machine's `nproc`), on `signoff/cml_div2.toml` and on `signoff/amrpll.toml` at the typical, slow and fast corners, with the logic's flow and the planted faults, and prints `signoff/pending`. `.ci/run` does the same in CI after installing `make`, and Debian's `iverilog` where none is present, and checks that every tool it needs is on the path.
 
 The project needs `ngspice` (45) with its `d_cosim` model and Icarus's `ivlng` library, Yosys with `read_slang` and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (for the logic's flow), Magic and Netgen (which `signoff` runs for DRC, LVS and the extraction), Icarus Verilog (`iverilog` and `vvp`, 13 here), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, pytest, cocotb 2.1 for the logic bench, matplotlib for the plots, klayout for the divider's layout script), and the sign-off command `signoff`, which judges every figure against the specification. `PYTHON_EXE` names the Python that has the `klayout` module when `python3` does not. Only a last line of `SIGNOFF PASS` from `signoff run` means the IP is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout. Outside CI, `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs each block's shortest bench at the five crossings (`make crossing-vco-range-c` and `make crossing-loop-d` rerun the two cases that failed there and were mended), `make pump-supply-offset` runs the pump bench with the two supplies 10 mV apart, `make fault-integral-path` runs `loop_tran` at tt, slow and fast on a copy of the tree whose integral pump is cut from vi (about 28 minutes on 3 cores), which must miss the static offset's row at every corner, and `make fault-calibration-leg` runs the loop bench at the same corners on a copy whose calibration leg has its devices doubled (about 6 minutes on 3 cores), which must miss the bandwidth row at every corner.
+While designing, `make sim BENCH=vco_range CORNER=tt` runs one bench at one corner. `make plots` redraws the datasheet's four figures from the last `make ci` and the layout. Outside CI, `make loop-fine` runs the closed loop at tt at half the CI time step (about 17 CPU minutes), `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs each block's shortest bench at the five crossings (`make crossing-vco-range-c` and `make crossing-loop-d` rerun the two cases that failed there and were mended), `make pump-supply-offset` runs the pump bench with the two supplies 10 mV apart, `make fault-integral-path` runs `loop_tran` at tt, slow and fast on a copy of the tree whose integral pump is cut from vi (about 28 minutes on 3 cores), which must miss the static offset's row at every corner, and `make fault-calibration-leg` runs the loop bench at the same corners on a copy whose calibration leg has its devices doubled (about 6 minutes on 3 cores), which must miss the bandwidth row at every corner. `make fault-bank-bits` runs `vco_range` at the same corners on a copy whose bank bits are declared in reverse order, which must miss the band overlap's row at every corner, and `make fault-filter-resistor` runs the loop bench on a copy whose filter resistor is drawn at half length, which the calibration trims back or flags with `cal_fail`.
 
 ## Layout of the tree
 
