@@ -2535,9 +2535,15 @@ the end.
 - **Power deck start state, not landed.** The deck still starts vi at 0.84 V. Leaving vi out of ``.ic``
   overflows the varactor's ``cosh`` in the operating point at every corner (run ``power_new``). Taking
   vmid from a one-step transient made the ``.meas`` lines run on that transient and fail, and with the
-  measurements in the control section vmid's vector was gone after ``run``, and the one-step transient
-  failed at fast with vi held at 0.6 V (run ``power_new2``). A control variable set with ``set`` in
-  place of a vector is the next thing to try.
+  measurements in the control section vmid's vector was gone after ``run`` (run ``power_new2``). Keeping
+  vmid in a control variable, then ``alterparam`` and ``reset``, started vi at vmid at tt and slow
+  (0.568 and 0.523 V) and gave 32.02 and 27.88 mW, with vi 15 to 25 mV above vmid over the window
+  because the pumps still run against the hold gate (run ``power_f2b``). At fast the second operating
+  point failed every stepping method and overflowed ``cosh``, where the first, at 0.84 V, needed source
+  stepping already. Starting vp at vcm and the tank 0.42 V above vmid (``power_f2c``), or the varactor
+  wells with vi and vp (``power_f2d``), failed at fast the same way and moved vi 42 to 45 mV under vmid
+  at tt. The deck was reverted, since a deck that stops at fast is worse than a known 14 MHz offset at
+  tt. Holding the tank's wells through the operating point at fast is the next thing to try.
 - **Servo presets at ff_hot.** The quadrature deck now tells ff from ss by the kit's nfet threshold shift
   and gives ff at 1.71 V presets of 37.6 to 38.1 mV. At ff_hot without mismatch the servos settled at
   37.8 to 38.3 mV from that start, with 0.456° of error against 0.543° from the ss preset (scratch runs
