@@ -402,8 +402,8 @@ on six cores and held to two cores, and with two mismatch samples at slow in a l
      - The power deck starts vi at the former vmid (0.84 V against 0.566 V at tt), so vi is still 61 mV
        above vmid when power is measured and the tank runs about 14 MHz high.
      - low
-     - Not fixed. Three ways of starting vi at vmid failed in the deck (design notes, power deck start
-       state).
+     - Not fixed. vi started at vmid at tt and slow with vmid read by a one-step run first, but the
+       second operating point failed at fast, and the deck was kept (design notes, power deck start state).
      - Open. ``power`` with vi printed over its window.
    * - F3
      - The quadrature deck picks its servo presets by supply alone, so ff at 1.71 V (ff_hot) starts from
