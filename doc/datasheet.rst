@@ -198,7 +198,7 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    :widths: 18 82
 
    Run, What was run
-   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-24 with the output buffers at twice the first servo design's size, the re-centred servo reference and the quadrature deck as one transient, with the logic in the closed loop, the flow and the three planted faults, which ended in SIGNOFF OPEN with 29 of its 33 items met, the four duty rows and the filter-resistor fault on ``signoff/pending``"
+   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-24 with one sign-off run a core, the logic in the closed loop, the flow and the two planted faults of this configuration, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both faults caught, the four duty rows on ``signoff/pending``. Every figure it shares with the run before it is the same, apart from the spur at slow (-59.72 against -59.71 dBc)"
    CI divider, "``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS"
    pump sweep, "``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn"
    toggle sweep, a copy of the quadrature deck of ``signoff/cml_div2.toml`` over 40 cycles at slow on the resized divider, which checks a ratio of 2 within 0.1% at the divider's own outputs
@@ -293,7 +293,7 @@ Noise and spurs
    Reference spur at 1.6 GHz (dBc), -66.5 (tt), -66.5, -64.8 (fast), , schematic, ``pump``, pump sweep
 
 The jitter is an estimate from simulated sensitivities and device noise (design notes, Noise), and it is
-judged at tt. The pump bench judges the spur at slow alone. The CI run gives -59.71 dBc at slow, and
+judged at tt. The pump bench judges the spur at slow alone. The CI run gives -59.72 dBc at slow, and
 the pump sweep, an earlier run (Runs), gave -59.5 dBc.
 
 .. figure:: phase_noise_tt.png

@@ -2549,7 +2549,53 @@ the end.
   37.8 to 38.3 mV from that start, with 0.456° of error against 0.543° from the ss preset (scratch runs
   ``ffhot_before`` and ``ffhot_after``), and tt gave the same figures to the last digit.
 
-CI_TABLE_PLACEHOLDER
+The clean-clone run of this landing (``.ci/run`` with an empty HOME on 2026-12-24, 8 cores, eight
+sign-off runs at a time) took 30.8 minutes of wall time and 173.0 CPU minutes (``times``: 171 min 7 s
+user and 1 min 50 s system), inside the 180 of the plan, though with little margin for the duty bench,
+the jitter check and a loaded machine. The benches printed, in CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Printed
+     - Share of the plan
+   * - ``loop_tran`` at tt, slow, fast
+     - 1,366, 1,211, 1,580
+     - 1,000 a corner
+   * - ``loop`` at tt (with the jitter estimate), slow, fast, ss_cold, ff_hot
+     - 505, 263, 375, 481, 509
+     - 400, 200, 200, 350, 350
+   * - ``quadrature``, 63 runs
+     - 2,040 (mean 31.6, 30.3 and 35.2 at tt, slow and fast, largest 40.8)
+     - 30 a sample
+   * - ``vco_range`` at tt, slow, fast
+     - 244, 228, 265
+     - 200 a corner
+   * - ``pump`` at slow
+     - 197
+     - 180
+   * - ``power`` at tt
+     - 71
+     - 180
+   * - ``logic``
+     - 100
+     - 180
+   * - ``flow``
+     - 458
+     - 500
+   * - Faults (servo reference 83, monitor hysteresis 96)
+     - 179
+     - 600
+   * - ``cml_div2`` configuration (20 quadrature runs)
+     - 221
+     - 350
+
+The benches' sum is 10,293 s (171.6 min). Every row met before is met with the same figure, apart from
+the spur at slow (-59.72 against -59.71 dBc). ``.ci/run`` held to two cores was not run. From this
+run's total, two cores would need about 87 minutes plus the imbalance of the last benches, within CI's
+120, but ``loop_tran``, ``loop``, the quadrature samples, ``vco_range`` and ``pump`` are each over their
+share.
 
 Open problems
 -------------

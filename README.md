@@ -18,7 +18,7 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-24 and took 80 min 12 s of wall time on 8 cores, four sign-off runs at a time, and 245.8 CPU minutes for both configurations, past the 200 that CI on 2 cores can finish in its 120 minutes (design notes, CPU time of attempt 11). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 29 of its 33 items met, the four duty rows and one planted fault on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-24 and took 30 min 46 s of wall time on 8 cores, one sign-off run a core, and 173.0 CPU minutes for both configurations, inside the 180 that lets CI on 2 cores finish in its 120 minutes, although several benches are still over their own shares (design notes, CPU budget on two cores). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both of its planted faults caught, the four duty rows on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Two crossings of the specification's ranges are corners of sign-off for the loop
 
 The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers has a duty servo, which holds it within 0.02% of 50% without mismatch and within 0.17% in every mismatch sample, every buffer device up to the output is twice the first servo design's size, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma is 0.62 to 0.80°, and the rows are met with 0.5° of margin or more. The quadrature deck runs its servos in and measures in one transient, because a handover between two runs had kicked the divider's clock gates and read a skew that the divider does not have (design notes, quadrature met). The drawn divider alone meets its own row at its own outputs.
 
-In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, 0.73 and 0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,168 cells in 31,430 um². Of the planted faults of CI, the servo reference resistor drawn long, which the quadrature rows without mismatch must catch at every corner, and the monitor's hysteresis left out are aimed at short benches (CI_FAULT_RESULT). The bank's bits reversed and the filter resistor at half length rerun long benches at three corners, so they are make targets outside CI. Their runs of 2026-12-24 gave least overlaps of -109.68, -208.34 and -12.06 MHz at tt, slow and fast (`make fault-bank-bits`, schematic with extracted divider), and for the filter resistor bandwidths of 1.915 and 2.160 MHz at tt and fast, trimmed back by the calibration, and `cal_fail` at slow (`make fault-filter-resistor`, model). The circuit fault that must move a row of the model is still to come, and `signoff/pending` lists it as `model_fault`.
+In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, 0.73 and 0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,168 cells in 31,430 um². Of the planted faults of CI, the servo reference resistor drawn long, which the quadrature rows without mismatch must catch at every corner, and the monitor's hysteresis left out are aimed at short benches (in this run the servo fault gave +8.58, +8.44 and -8.36° at tt, slow and fast, and the monitor fault two failed cases, so both were caught). The bank's bits reversed and the filter resistor at half length rerun long benches at three corners, so they are make targets outside CI. Their runs of 2026-12-24 gave least overlaps of -109.68, -208.34 and -12.06 MHz at tt, slow and fast (`make fault-bank-bits`, schematic with extracted divider), and for the filter resistor bandwidths of 1.915 and 2.160 MHz at tt and fast, trimmed back by the calibration, and `cal_fail` at slow (`make fault-filter-resistor`, model). The circuit fault that must move a row of the model is still to come, and `signoff/pending` lists it as `model_fault`.
 
 The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (312.2 fF of wiring, 2,421 um²), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -1.88 and +2.01° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
 
