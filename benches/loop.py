@@ -687,8 +687,9 @@ def release_residual(frequency, period):
     return residual
 
 
-def compare(parameters, errors, state, folder):
-    model = loop_model.simulate(parameters, state["vp"], state["vi"], errors[0], len(errors))
+def compare(parameters, errors, state, folder, anchor=0.0):
+    """The model's phase-step response against the transistors', with the model's oscillator moved by `anchor`, Hz."""
+    model = loop_model.simulate(parameters, state["vp"], state["vi"], errors[0], len(errors), anchor)
     np.savetxt(folder / "phase_error.txt", np.column_stack([errors, model]),
                header="e(k) = t(fb) - t(ref) in s, one line a reference cycle: transistors, model")
     transistors, model = phase_error.read_sequences(folder / "phase_error.txt")
@@ -727,12 +728,17 @@ def main(arguments):
 
             result, errors, state, logic = closed_loop(corner, figures["band_code"], previous, edge, delay,
                                                        options.step, LOOP_TIME, period)
-            deviation = (parameters.oscillator.frequency(np.array([state["vp"]]), state["vi"])[0]
-                         / run_parameters.f_target - 1)
+            # The fitted curves miss the deck's own frequency at release by a few hundredths of a percent,
+            # which the step response magnifies, so the model starts from the pre-run's frequency.
+            fitted = float(parameters.oscillator.frequency(np.array([state["vp"]]), state["vi"])[0])
+            deviation = fitted / run_parameters.f_target - 1
+            anchor = frequency - fitted
+            unanchored = compare(run_parameters, errors, state, corner.folder)["model_error_pct"]
             figures.update({
                 "step_ps": result["step_ps"], "settled_error_ps": result["settled_error_ps"],
                 "static_offset_ps": result["static_offset_ps"],
-                **compare(run_parameters, errors, state, corner.folder),
+                **compare(run_parameters, errors, state, corner.folder, anchor),
+                "model_anchor_pct": anchor / run_parameters.f_target * 100, "model_error_unanchored_pct": unanchored,
                 "vp_release_v": state["vp"], "vi_release_v": state["vi"],
                 "reference_mhz": 1e-6 / period, "reference_offset_khz": (1 / period - 1 / REF_PERIOD) / 1e3,
                 "f_error_natural_pct": (frequency / F_TARGET - 1) * 100,
