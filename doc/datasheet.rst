@@ -371,7 +371,7 @@ The model is started from the same state (design notes, Logic in the closed loop
    Static offset at the end (ps), -30.6 (slow), -14.7, -1.9 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
    Static offset at the end (ps), -58.7 (slow), -21.4, -0.1 (fast), , model, ``loop_tran``, CI
    Frequency error at release (%), -0.250 (fast), 0.251, 0.727 (slow), , schematic with extracted divider, ``loop_tran``, CI
-   Largest gap between model and transistors (% of the step), 9.0 (tt), 9.0, 17.1 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
+   Largest gap between model and transistors (% of the step), 7.9 (tt), 7.9, 13.7 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, scratch runs ``f4_ttfast`` and ``f4_slow``
 
 At slow the frequency error at release is 0.322%. Each corner runs at the trim code of its own gain
 measurement (29, 43 and 18 at tt, slow and fast). The settled error is the largest deviation of

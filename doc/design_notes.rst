@@ -2544,6 +2544,14 @@ the end.
   wells with vi and vp (``power_f2d``), failed at fast the same way and moved vi 42 to 45 mV under vmid
   at tt. The deck was reverted, since a deck that stops at fast is worse than a known 14 MHz offset at
   tt. Holding the tank's wells through the operating point at fast is the next thing to try.
+- **Model anchored at the pre-run's frequency.** The fitted curves gave a release frequency 0.082% under
+  the transistor deck's pre-run at slow and 0.082% over it at fast (0.019% at tt), and the model's step
+  response followed that start. The model's oscillator is now moved by the gap at the release state.
+  ``model_error_pct`` fell from 8.98, 17.15 and 13.86% to 7.93, 13.72 and 9.34% at tt, slow and fast
+  (scratch runs ``f4_ttfast`` and ``f4_slow``, schematic with the extracted divider, every other figure
+  the same as the CI run's). What is left at slow was not traced. The curves' windows open before the
+  varactor wells have settled (above), which bears on their slopes as well as their level, and was not
+  separated from the curves deck's loads or the varactors' curvature over vp's swing.
 - **Servo presets at ff_hot.** The quadrature deck now tells ff from ss by the kit's nfet threshold shift
   and gives ff at 1.71 V presets of 37.6 to 38.1 mV. At ff_hot without mismatch the servos settled at
   37.8 to 38.3 mV from that start, with 0.456° of error against 0.543° from the ss preset (scratch runs

@@ -417,8 +417,11 @@ on six cores and held to two cores, and with two mismatch samples at slow in a l
      - The model starts the phase step from its fitted curve's frequency at release, 0.08% off what the
        transistor deck's pre-run measures at slow and fast, and ``model_error_pct`` is 17.1 and 13.9%.
      - medium
-     - Not landed. The anchor to the pre-run's frequency is written but has not run on the closed loop.
-     - Open. ``model_agreement`` at tt, slow and fast with both release frequencies printed.
+     - The model's oscillator is moved by the gap between the pre-run's frequency and the fitted curve's at
+       the release state, and the bench prints both release frequencies, the anchor and the gap without it.
+     - ``model_agreement`` at tt, slow and fast (scratch runs ``f4_ttfast`` and ``f4_slow``, schematic with
+       the extracted divider): 7.93, 13.72 and 9.34% with the anchor, 8.98, 17.15 and 13.86% without, for
+       anchors of -0.019, +0.082 and -0.082%. Every other figure of those runs equals the CI run's.
    * - F5
      - The loop bench derives the oscillator's phase noise at tt alone.
      - medium
