@@ -18,7 +18,7 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-24 and took 30 min 46 s of wall time on 8 cores, one sign-off run a core, and 173.0 CPU minutes for both configurations, inside the 180 that lets CI on 2 cores finish in its 120 minutes, although several benches are still over their own shares (design notes, CPU budget on two cores). The model-against-transistors row comes from `loop_tran` runs of the next commit, which starts the model from the pre-run's frequency (scratch runs `f4_slow` and `f4_ttfast`, every other figure of those runs the same as CI's). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both of its planted faults caught, the four duty rows on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-24 and took 30 min 46 s of wall time on 8 cores, one sign-off run a core, and 173.0 CPU minutes for both configurations, inside the 180 that lets CI on 2 cores finish in its 120 minutes, although several benches are still over their own shares (design notes, CPU budget on two cores). The model-against-transistors row comes from `loop_tran` runs of the commit after that run, which starts the model from the pre-run's frequency (scratch runs `f4_slow` and `f4_ttfast`, every other figure of those runs the same as CI's). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both of its planted faults caught, the four duty rows on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
