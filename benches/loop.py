@@ -733,6 +733,7 @@ def main(arguments):
             fitted = float(parameters.oscillator.frequency(np.array([state["vp"]]), state["vi"])[0])
             deviation = fitted / run_parameters.f_target - 1
             anchor = frequency - fitted
+            # compare() writes phase_error.txt, so the anchored call, whose table is kept, comes second
             unanchored = compare(run_parameters, errors, state, corner.folder)["model_error_pct"]
             figures.update({
                 "step_ps": result["step_ps"], "settled_error_ps": result["settled_error_ps"],

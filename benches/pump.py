@@ -466,6 +466,9 @@ def read_run(path, vdd, cycles=CHARGE_CYCLES):
             "integral": integral(time, current_i, start, start + REF_PERIOD)}
 
 
+LEVEL_TABLES = {}   # static tables at vcm and vi, keyed by corner, levels and trim code
+
+
 def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=None, ripple=(0.0, 0.0),
                 code=None, cycles=CHARGE_CYCLES):
     """Reset pulse, switching charge and idle leakage of both pumps, vp at vcm and vi at vi.
@@ -492,7 +495,8 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=N
         skew += float(np.mean([run["offset"] - offset for run, offset in zip(runs, offsets)]))
         runs, idle = charge_run(corner, f"{name}_aligned", vcm, vmid, vi, [offset - skew for offset in offsets],
                                 ripple, code, cycles)
-    key = (corner.name, str(corner.folder), vcm, vmid, vi, code, os.environ.get(SUPPLY_OFFSET, ""))
+    key = (corner.name, str(corner.folder), vcm, vmid, vi, corner.trim if code is None else code,
+           os.environ.get(SUPPLY_OFFSET, ""))
     if key not in LEVEL_TABLES:
         LEVEL_TABLES[key] = pump_tables(corner, vcm, vmid, voltages=[vcm, vi], name=f"{name}_tables", code=code)
     tables = LEVEL_TABLES[key]
@@ -507,8 +511,6 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=N
                              "switching_charges": charges}
     return result
 
-
-LEVEL_TABLES = {}
 
 
 def charge_at_zero(charge, offset, up, down):
