@@ -113,12 +113,14 @@ xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
 * Without quit, batch mode runs the deck's .tran a second time after the control section.
 .control
 * 50 steps a tank cycle; against 100 the tt figure moved by 0.05 deg and the outputs' duty by 0.015%.
-* 96 cycles to run in, then 1 ns and 16 cycles, which quadrature_error.py reads from 31 ns. Against 200
-* cycles to run in, the tt figure moved by 0.04 deg.
+* 96 cycles to run in, then 1 ns and 14.5 cycles, which quadrature_error.py reads from 31 ns. Against 200
+* cycles to run in, the tt figure moved by 0.04 deg. The six output cycles that it reads start at the
+* first rising I edge after 31 ns and end within 14 tank cycles of 31 ns, so half a cycle is spare.
 let fine = 1/3.2e9/50
 let run_in = 96/3.2e9
 let tsettle = run_in + 1e-9
-let tstop = tsettle + 16/3.2e9
+let tread = tsettle + 14/3.2e9
+let tstop = tsettle + 14.5/3.2e9
 
 * nodes that the run starts from
 set top_nodes = ( out_i_p out_i_n out_q_p out_q_n tank_p tank_n )
@@ -149,11 +151,11 @@ reset
 save out_i_p out_i_n out_q_p out_q_n i_p i_n q_p q_n tank_p tank_n vdd_div vs_div#branch
 save xbufi.vbp xbufi.vbn xbufq.vbp xbufq.vbn
 tran $&fine $&tstop $&run_in $&fine
-meas tran ib_div_a avg i(vs_div) from=$&tsettle to=$&tstop
-meas tran bias_i_p avg v(xbufi.vbp) from=$&tsettle to=$&tstop
-meas tran bias_i_n avg v(xbufi.vbn) from=$&tsettle to=$&tstop
-meas tran bias_q_p avg v(xbufq.vbp) from=$&tsettle to=$&tstop
-meas tran bias_q_n avg v(xbufq.vbn) from=$&tsettle to=$&tstop
+meas tran ib_div_a avg i(vs_div) from=$&tsettle to=$&tread
+meas tran bias_i_p avg v(xbufi.vbp) from=$&tsettle to=$&tread
+meas tran bias_i_n avg v(xbufi.vbn) from=$&tsettle to=$&tread
+meas tran bias_q_p avg v(xbufq.vbp) from=$&tsettle to=$&tread
+meas tran bias_q_n avg v(xbufq.vbn) from=$&tsettle to=$&tread
 * each servo's move from the DC trip point, where a replica bias would have held the inverter
 let servo_i_p_mv = 1000*(bias_i_p - $trip_bufi_vbp)
 let servo_i_n_mv = 1000*(bias_i_n - $trip_bufi_vbn)

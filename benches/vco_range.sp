@@ -106,9 +106,11 @@ save xvco.tail xvco.vi_well xvco.vp_well
 
 * Each run starts up in the first 6 ns and is then measured over 8 cycles. Against 16
 * cycles at tt that moved the band edges and the least overlap by at most 0.4 MHz, and the printed Kvi
-* and vi port capacitance by 3.5%.
+* and vi port capacitance by 3.5%. The runs stop at 9.5 ns, which holds the first crossing after 6 ns
+* and 8 cycles more down to 2.65 GHz.
 * A run whose crossings are not found counts as a failure and its figures are left unprinted.
 let vddv = @vsup[dc]
+let run_stop = 9.5e-9
 
 * OPERATING POINT
 * A bare op steps gmin through the varactor overflow, so the bias levels are read at the start
@@ -163,7 +165,7 @@ while code < 16
     alterparam viset = $&vnow
     alterparam vioff = $&voff
     reset
-    tran 12.5p 10n 0 12.5p
+    tran 12.5p $&run_stop 0 12.5p
     let vd = v(p) - v(n)
     let vc = (v(p) + v(n))/2
     let ta = 0
@@ -399,7 +401,7 @@ while (s < 4) & (lockfail eq 0)
   alterparam viset = $&vnew
   alterparam vioff = $&voff
   reset
-  tran 12.5p 10n 0 12.5p
+  tran 12.5p $&run_stop 0 12.5p
   let vd = v(p) - v(n)
   let ta = 0
   let tb = 0
@@ -465,7 +467,7 @@ while m < 4
     alterparam vistep = $&step
   end
   reset
-  tran 12.5p 10n 0 12.5p
+  tran 12.5p $&run_stop 0 12.5p
   let vd = v(p) - v(n)
   if m lt 2
     let qport = -integ(vvpstep#branch)
