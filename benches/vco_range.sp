@@ -106,11 +106,12 @@ save xvco.tail xvco.vi_well xvco.vp_well
 
 * Each run starts up in the first 6 ns and is then measured over 8 cycles. Against 16
 * cycles at tt that moved the band edges and the least overlap by at most 0.4 MHz, and the printed Kvi
-* and vi port capacitance by 3.5%. The runs stop at 9.5 ns, which holds the first crossing after 6 ns
-* and 8 cycles more down to 2.65 GHz.
+* and vi port capacitance by 3.5%. A run stops half a cycle after the 9 cycles that it reads from
+* 6 ns, at the lowest frequency that it can have: 2.65 GHz, or the band's own frequency at 0.3 V for
+* its higher vi, or the lower end of the bracket in the lock search.
 * A run whose crossings are not found counts as a failure and its figures are left unprinted.
 let vddv = @vsup[dc]
-let run_stop = 9.5e-9
+let run_stop = 6e-9 + 9.5/2.65e9
 
 * OPERATING POINT
 * A bare op steps gmin through the varactor overflow, so the bias levels are read at the start
@@ -165,7 +166,11 @@ while code < 16
     alterparam viset = $&vnow
     alterparam vioff = $&voff
     reset
-    tran 12.5p $&run_stop 0 12.5p
+    let stop_now = run_stop
+    if (k gt 0) & (freq[3*code] gt 0)
+      let stop_now = 6e-9 + 9.5/freq[3*code]
+    end
+    tran 12.5p $&stop_now 0 12.5p
     let vd = v(p) - v(n)
     let vc = (v(p) + v(n))/2
     let ta = 0
@@ -401,7 +406,8 @@ while (s < 4) & (lockfail eq 0)
   alterparam viset = $&vnew
   alterparam vioff = $&voff
   reset
-  tran 12.5p $&run_stop 0 12.5p
+  let stop_now = 6e-9 + 9.5/flo
+  tran 12.5p $&stop_now 0 12.5p
   let vd = v(p) - v(n)
   let ta = 0
   let tb = 0
@@ -467,7 +473,12 @@ while m < 4
     alterparam vistep = $&step
   end
   reset
-  tran 12.5p $&run_stop 0 12.5p
+  * a step of delta moves the lock frequency by under 2%
+  let stop_now = run_stop
+  if lockfail eq 0
+    let stop_now = 6e-9 + 9.5/(0.98*flock)
+  end
+  tran 12.5p $&stop_now 0 12.5p
   let vd = v(p) - v(n)
   if m lt 2
     let qport = -integ(vvpstep#branch)
