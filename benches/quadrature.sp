@@ -7,7 +7,7 @@ amrpll quadrature of the 1.6 GHz outputs, divider and buffers on the IP's bias f
 vdd_div vdd_div 0 {vdd}
 vdd_fb vdd_fb 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
-vdd_load vdd_load 0 {vdd}
+
 
 * TANK
 * 400 ohm a side stands for the tank's source impedance. amp puts 0.875 V differential peak on the
@@ -58,14 +58,13 @@ cw_fb fb 0 8f
 cw_fb_clk fb_clk 0 10f
 
 * OUTPUT LOADS
-cw_out_i_p out_i_p 0 100f
-cw_out_i_n out_i_n 0 100f
-cw_out_q_p out_q_p 0 100f
-cw_out_q_n out_q_n 0 100f
-xload_i_p out_i_p 0 0 vdd_load vdd_load load_i_p sky130_fd_sc_hd__clkbuf_16
-xload_i_n out_i_n 0 0 vdd_load vdd_load load_i_n sky130_fd_sc_hd__clkbuf_16
-xload_q_p out_q_p 0 0 vdd_load vdd_load load_q_p sky130_fd_sc_hd__clkbuf_16
-xload_q_n out_q_n 0 0 vdd_load vdd_load load_q_n sky130_fd_sc_hd__clkbuf_16
+* 100 fF of wire and the kit Liberty input capacitance of the clkbuf_16 that follows each output, as in
+* the loop decks. The four cells themselves were 160 of the deck's devices and about a third of its
+* time, and against them the spacings moved by at most 0.06 deg.
+cw_out_i_p out_i_p 0 {100f+7.4f}
+cw_out_i_n out_i_n 0 {100f+7.4f}
+cw_out_q_p out_q_p 0 {100f+7.4f}
+cw_out_q_n out_q_n 0 {100f+7.4f}
 
 * START-UP STATE
 * Under mismatch the duty servos had not settled after 64 tank cycles (samples moved by up to 0.4 deg
