@@ -379,7 +379,9 @@ def cpu_seconds():
 
 def jitter_figures(corner, parameters, band, vi_lock):
     """Integrated jitter of every source, an estimate from the simulated ISF and device noise."""
+    began = started = cpu_seconds()
     oscillator = noise_sources.oscillator_noise(corner, band, parameters.vcm, vi_lock)
+    oscillator_cpu = cpu_seconds() - started
     pumps = noise_sources.pump_noise(corner, parameters.vcm, parameters.vmid)
 
     started = cpu_seconds()
@@ -396,14 +398,17 @@ def jitter_figures(corner, parameters, band, vi_lock):
                               temperature=corner.temp, single_on_time=single_on_time)
     noise.write_table(table, corner.folder / "phase_noise.csv")
     jitter = noise.jitter(table, *NOISE_BAND, parameters.f_target)
-    figures = {"jitter_ps": jitter["total"] * 1e12}
+    figures = {"jitter_ps": jitter["total"] * 1e12,
+               "phase_noise_1mhz_dbc": noise.table_value(corner.folder / "phase_noise.csv", noise_sources.PN_OFFSET)}
     figures.update({f"jitter_{name}_ps": jitter[name] * 1e12 for name in noise.SOURCES})
     figures.update({"vcm_noise_1mhz_nv_rthz": math.sqrt(float(noise.vcm_density(vcm, np.array([1e6]))[0])) * 1e9,
                     "edge_noise_feedback_fs": edges["feedback"] * 1e15,
                     "edge_noise_reference_fs": edges["reference"] * 1e15,
                     "edge_noise_fs": edges["sigma_t"] * 1e15,
+                    "oscillator_noise_cpu_seconds": oscillator_cpu,
                     "vcm_noise_cpu_seconds": vcm_cpu, "edge_noise_cpu_seconds": edges_cpu})
     figures.update({f"edge_{stage['name']}_fs": stage["sigma_t"] * 1e15 for stage in edges["stages"]})
+    figures["jitter_cpu_seconds"] = cpu_seconds() - began
     return figures
 
 

@@ -28,6 +28,7 @@ KICK_WIDTH = 8e-12         # base of the triangular current pulse
 FIRST_KICK = 6e-9          # the swing has settled by 3 ns from the held start
 SETTLE_CYCLES = 8          # after the last kick
 PERIOD_WINDOW = 16         # tank cycles over which the kicks' period is taken, centred on the kicks' span
+WIDEST_GAP = 1.25 / KICKS   # cycle, widest gap between kick phases that an estimated period may leave
 
 # BIAS-POINT NOISE
 NOISE_PHASES = 16
@@ -184,6 +185,23 @@ def group_flicker(plot, prefixes):
     return total
 
 
+def nodesets(corner, name, body):
+    """.nodeset lines that start every node of `body` at its operating point.
+
+    The decks below solve tens of operating points, and each one starts cold, so that every one needed gmin
+    stepping (source stepping at fast). Started from the first one's solution, they converge at once.
+    """
+    deck = body + f"\n.control\nset num_threads=1\nset filetype=ascii\nop\nwrite {name}.raw\n.endc"
+    blocks.ngspice(corner, name, deck)
+    lines = []
+    for vector, values in read_raw(corner.folder / f"{name}.raw")[0].items():
+        if vector.startswith("v(") and not vector.endswith(("#body)", "#dbody)", "#sbody)")):
+            lines.append(f".nodeset {vector}={values[0]:.6g}")
+    if not lines:
+        raise NoiseDataError(f"{name}: the operating point holds no node voltage")
+    return "\n".join(lines)
+
+
 # WAVEFORMS
 
 def crossings(time, signal, rising=True):
@@ -214,6 +232,33 @@ def period_window(kicks=KICKS, spacing=KICK_SPACING, first=FIRST_KICK, cycles=PE
     middle = round((times[0] + times[-1]) / 2 * F_NOMINAL)
     rises = (middle - cycles // 2, middle + cycles // 2)
     return rises, (rises[1] + cycles // 2) / (0.95 * F_NOMINAL)
+
+
+def window_frequency(time, signal, rises):
+    """Frequency between two rising zero crossings of signal, counted from 1 as ngspice's meas counts them."""
+    edges = crossings(time, signal)
+    first, last = rises
+    if not 1 <= first < last <= edges.size:
+        raise NoiseDataError(f"window: {edges.size} rising crossings, not up to number {last}")
+    return (last - first) / (edges[last - 1] - edges[first - 1])
+
+
+def kick_phases(references, kicks):
+    """Phase (rad) of each kick from the rising crossing before it, against the span to the next one."""
+    phases = []
+    for kick in kicks:
+        index = np.searchsorted(references, kick) - 1
+        if index < 0 or index + 1 >= references.size:
+            raise NoiseDataError("isf: a kick lies outside the crossings of the quiet run")
+        start, stop = references[index], references[index + 1]
+        phases.append(2 * np.pi * (kick - start) / (stop - start))
+    return np.asarray(phases)
+
+
+def widest_gap(phases):
+    """Largest gap between phases (rad) around the cycle, in cycles."""
+    ordered = np.sort(np.mod(phases, 2 * np.pi))
+    return float(np.max(np.diff(np.concatenate([ordered, ordered[:1] + 2 * np.pi])))) / (2 * np.pi)
 
 
 def isf_from_runs(time, quiet, kicked, kicks, charge, kicked_time=None):
@@ -254,14 +299,8 @@ def isf_from_runs(time, quiet, kicked, kicks, charge, kicked_time=None):
     ends = list(kicks[1:]) + [references[-1] + period]
     if ends[-1] - kicks[-1] < 3 * period:
         raise NoiseDataError("isf: the run ends too soon after the last kick")
-    phases, values = [], []
-    for kick, end in zip(kicks, ends):
-        index = np.searchsorted(references, kick) - 1
-        if index < 0 or index + 1 >= references.size:
-            raise NoiseDataError("isf: a kick lies outside the crossings of the quiet run")
-        start, stop = references[index], references[index + 1]
-        phases.append(2 * np.pi * (kick - start) / (stop - start))
-        values.append(2 * np.pi * (settled(end) - settled(kick)) / period / charge)
+    phases = kick_phases(references, kicks)
+    values = [2 * np.pi * (settled(end) - settled(kick)) / period / charge for kick, end in zip(kicks, ends)]
     order = np.argsort(phases)
     return np.asarray(phases)[order], np.asarray(values)[order], period
 
@@ -295,26 +334,25 @@ def up_conversion(isf_phases, isf, noise_phases, white, groups, rest, points=512
 
 # OSCILLATOR
 
-def _isf_runs(corner, band, vp, vi, period, charge, name):
-    times = kick_times(period)
-    stop = times[-1] + SETTLE_CYCLES * period
+def _isf_run(corner, band, vp, vi, kicks, charge, name):
+    """Tank voltages of a run with a kick of `charge` at each of the times `kicks`.
+
+    A quiet run is the same deck at zero charge, so that both runs share their breakpoints.
+    """
+    stop = kicks[-1] + SETTLE_CYCLES * (kicks[1] - kicks[0]) / (KICK_SPACING + 1 / KICKS)
     half = KICK_WIDTH / 2
-    waves = {}
-    for label, scale in (("quiet", 0.0), ("kicked", 1.0)):
-        # The quiet run carries the same pulse source at zero height, so both runs share their breakpoints
-        peak = scale * charge / half
-        points = " ".join(f"{t - half:.6e} 0 {t:.6e} {peak:.6e} {t + half:.6e} 0" for t in times)
-        extra = f"""ikick tank_n tank_p pwl(0 0 {points})
+    peak = charge / half
+    points = " ".join(f"{t - half:.6e} 0 {t:.6e} {peak:.6e} {t + half:.6e} 0" for t in kicks)
+    extra = f"""ikick tank_n tank_p pwl(0 0 {points})
 .tran {NOMINAL_STEP:.6e} {stop:.6e} 0 {NOMINAL_STEP:.6e}
 .control
 set num_threads=1
 save tank_p tank_n
 run
-wrdata {name}_{label}.txt v(tank_p) v(tank_n)
+wrdata {name}.txt v(tank_p) v(tank_n)
 .endc"""
-        blocks.ngspice(corner, f"{name}_{label}", blocks.tank(corner, band, vp, vi, extra))
-        waves[label] = read_wrdata(corner.folder / f"{name}_{label}.txt")
-    return times, waves
+    blocks.ngspice(corner, name, blocks.tank(corner, band, vp, vi, extra))
+    return read_wrdata(corner.folder / f"{name}.txt")
 
 
 def read_wrdata(path):
@@ -347,17 +385,16 @@ def _bias_point_noise(corner, band, vp, vi, levels, f0, name):
                        f"echo transfer {group} {index} $&part_re $&part_im", f"alter @{probe}[acmag] = 0"]
     probes = "\n".join(PROBES.values())
     # Sparse, because KLU breaks .noise
-    extra = f""".option sparse
+    body = blocks.tank(corner, band, vp, vi, f""".option sparse
 vhold_p tank_p 0 {levels[0][0]:.5f}
 vhold_n tank_n 0 {levels[0][1]:.5f}
 hsense_p sense_p 0 vhold_p 0.5
 hsense sense sense_p vhold_n -0.5
 vnoise_in noise_in 0 dc 0 ac 1
 rnoise_in noise_in 0 1k
-{probes}
-.control
-""" + "\n".join(script) + "\n.endc"
-    log = blocks.ngspice(corner, name, blocks.tank(corner, band, vp, vi, extra, tank_ic=False))
+{probes}""", tank_ic=False)
+    start = nodesets(corner, f"{name}_start", body)
+    log = blocks.ngspice(corner, name, body + "\n" + start + "\n.control\n" + "\n".join(script) + "\n.endc")
 
     transfers = {group: np.full(len(levels), np.nan, dtype=complex) for group in TAIL_GROUPS}
     for group, index, real, imaginary in re.findall(r"(?m)^transfer (\w+) (\d+) (\S+) (\S+)$", log):
@@ -382,7 +419,7 @@ rnoise_in noise_in 0 1k
     return white, flicker, transfers
 
 
-def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf"):
+def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf", frequency=None):
     """Free-running phase noise of the oscillator on its band, an estimate from the simulated ISF and
     the device noise at the cycle's bias points.
 
@@ -394,12 +431,19 @@ def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf"):
     likely overstated by 3 to 5 dB.
     """
     rises, stop = period_window()
-    f0 = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=NOMINAL_STEP, rises=rises,
-                               stop=stop)[0]
-    period = 1 / f0
-    kicks, waves = _isf_runs(corner, band, vp, vi, period, charge, name)
-    time, quiet_p, quiet_n = waves["quiet"]
-    kicked_time, kicked_p, kicked_n = waves["kicked"]
+    estimated = frequency is not None
+    if not estimated:
+        frequency = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=NOMINAL_STEP,
+                                          rises=rises, stop=stop)[0]
+    kicks = kick_times(1 / frequency)
+    time, quiet_p, quiet_n = _isf_run(corner, band, vp, vi, kicks, 0.0, f"{name}_quiet")
+    f0 = window_frequency(time, quiet_p - quiet_n, rises)
+    if estimated and widest_gap(kick_phases(crossings(time, quiet_p - quiet_n), kicks)) > WIDEST_GAP:
+        # the estimate missed, so the kicks are placed again on the quiet run's own period
+        kicks = kick_times(1 / f0)
+        time, quiet_p, quiet_n = _isf_run(corner, band, vp, vi, kicks, 0.0, f"{name}_quiet")
+        f0 = window_frequency(time, quiet_p - quiet_n, rises)
+    kicked_time, kicked_p, kicked_n = _isf_run(corner, band, vp, vi, kicks, charge, f"{name}_kicked")
     isf_phases, isf, measured_period = isf_from_runs(time, quiet_p - quiet_n, kicked_p - kicked_n, kicks, charge,
                                                     kicked_time)
     gaps = np.diff(np.concatenate([isf_phases, isf_phases[:1] + 2 * np.pi]))
@@ -692,7 +736,7 @@ op
     return currents
 
 
-def _chain(corner, tank_cm, currents):
+def _chain(corner, tank_cm, currents, enable="vdd"):
     """The divider, both buffers, the feedback divider and the PFD with the IP's loads, fed by the bias
     cell's currents and by a tank of the oscillator's swing through its source impedance, and the
     reference through the kit buffer."""
@@ -730,7 +774,7 @@ cw_out_q_n out_q_n 0 {{100f+{blocks.CLKBUF_16_A}}}
 xfbdiv out_i_p fb vdd 0 tspc_div16
 xfbbuf fb 0 0 vdd vdd fb_clk sky130_fd_sc_hd__clkbuf_2
 cw_fb fb 0 8f
-xpfd ref fb up upb dn dnb vdd vdd 0 pfd
+xpfd ref fb up upb dn dnb {enable} vdd 0 pfd
 
 * REFERENCE
 vref ref_source 0 pulse(0 {vdd} {REFERENCE_DELAY:g} 50p 50p 4.95n 10n)
@@ -760,7 +804,7 @@ def trace_edges(time, values, edges, vdd, end=math.inf):
     return found[::-1]
 
 
-def _noise_script(corner, tank_cm, currents, traced):
+def _noise_script(corner, tank_cm, currents, traced, enable="vdd"):
     vdd = corner.vdd
     start, stop, points = EDGE_FREQUENCIES
     held = []
@@ -795,8 +839,8 @@ def _noise_script(corner, tank_cm, currents, traced):
     # and source stepping both ran out). With 1 TOhm the buffer's second inverter (xbufi.bp) found another
     # operating point at the same output level, with 2.29 mV of noise in place of 0.46 mV at slow; the
     # shunt is kept, since the larger figure errs high. Every other edge moved by at most 0.2%.
-    return (_chain(corner, tank_cm, currents) + "\n".join(branches) + "\n\n.option rshunt=1e12\n"
-            "vnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k\n.control\n" + "\n".join(script) + "\n.endc")
+    return (_chain(corner, tank_cm, currents, enable) + "\n".join(branches) + "\n\n.option rshunt=1e12\n"
+            "vnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k\n"), script
 
 
 def divider_noise(corner, tank_cm, name="edge_noise"):
@@ -834,7 +878,12 @@ wrdata {name}_tran.txt {saved}
                              f"has settled")
     traced += trace_edges(time, values, REFERENCE_EDGES, vdd)
 
-    log = blocks.ngspice(corner, f"{name}_op", _noise_script(corner, tank_cm, currents, traced))
+    body, script = _noise_script(corner, tank_cm, currents, traced)
+    # The start has every hold and servo released and the PFD held in reset, as both flops are ahead of their
+    # clock edges. From a start with the flops set, the ops at the PFD's clock edges kept a flop set, and those
+    # edges came out 5% quieter at tt.
+    start = nodesets(corner, f"{name}_start", _noise_script(corner, tank_cm, currents, traced, "0")[0])
+    log = blocks.ngspice(corner, f"{name}_op", body + start + "\n.control\n" + "\n".join(script) + "\n.endc")
     levels = {int(index): float(value) for index, value in re.findall(r"(?m)^edge_level (\d+) (\S+)$", log)}
     totals = {int(index): float(value) for index, value in re.findall(r"(?m)^edge_noise (\d+) (\S+)$", log)}
     stages = []

@@ -290,3 +290,29 @@ def write_table(table, path):
         writer.writerow(["frequency_hz"] + [f"{name}_dbc_hz" for name in names])
         for index, value in enumerate(frequency):
             writer.writerow([f"{value:.6g}"] + [f"{column[index]:.3f}" for column in columns])
+
+
+def table_value(path, frequency=1e6, column="total"):
+    """L(f) in dBc/Hz of one column of a table from write_table, interpolated in log frequency."""
+    frequency = _number("frequency", frequency, low=0)
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise NoiseError(f"{path}: {error}") from None
+    name = f"{column}_dbc_hz"
+    if not rows or rows[0][:1] != ["frequency_hz"] or name not in rows[0]:
+        raise NoiseError(f"{path}: no frequency_hz and {name} columns")
+    index = rows[0].index(name)
+    try:
+        values = np.array([[float(row[0]), float(row[index])] for row in rows[1:]], dtype=float)
+    except (ValueError, IndexError):
+        raise NoiseError(f"{path}: a row is garbled or short") from None
+    if values.shape[0] < 2:
+        raise NoiseError(f"{path}: fewer than two rows")
+    grid = _frequencies(f"{path} frequency", values[:, 0])
+    if not np.all(np.isfinite(values[:, 1])):
+        raise NoiseError(f"{path}: {name} holds a value that is not a number")
+    if not grid[0] * (1 - 1e-9) <= frequency <= grid[-1] * (1 + 1e-9):
+        raise NoiseError(f"{path}: the table covers {grid[0]:.3g} to {grid[-1]:.3g} Hz, not {frequency:.3g} Hz")
+    return float(np.interp(math.log(frequency), np.log(grid), values[:, 1]))

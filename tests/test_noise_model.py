@@ -184,6 +184,33 @@ def test_table_is_written_in_dbc(tmp_path):
     assert lines[2] == "100000,-120.000"
 
 
+# READING THE TABLE BACK
+CASES = ROOT / "tests" / "cases"
+
+
+def test_table_value_is_interpolated_in_log_frequency():
+    # 1 MHz is the geometric mean of 0.5 and 2 MHz, so the value lies midway; in linear frequency it would
+    # be a third of the way
+    assert noise.table_value(CASES / "noise_table_known.csv", 1e6) == pytest.approx(-104.0, abs=1e-9)
+    assert noise.table_value(CASES / "noise_table_known.csv", 1e6, "oscillator") == pytest.approx(-105.0, abs=1e-9)
+    assert noise.table_value(CASES / "noise_table_known.csv", 2e6) == pytest.approx(-110.0, abs=1e-9)
+
+
+def test_table_value_round_trips_write_table(tmp_path):
+    frequency = np.logspace(4, 8, 41)
+    table = {"frequency": frequency, "total": 1e-10 * (1e6 / frequency) ** 2}
+    noise.write_table(table, tmp_path / "phase_noise.csv")
+    assert noise.table_value(tmp_path / "phase_noise.csv", 1e6) == pytest.approx(-100.0, abs=1e-3)
+    assert noise.table_value(tmp_path / "phase_noise.csv", 1.5e6) == pytest.approx(-100 - 20 * math.log10(1.5),
+                                                                                    abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["missing", "short_row", "nan", "no_total", "below_1mhz"])
+def test_missing_or_garbled_table_fails(case):
+    with pytest.raises(noise.NoiseError):
+        noise.table_value(CASES / f"noise_table_{case}.csv", 1e6)
+
+
 def test_the_noisier_steering_state_is_taken():
     p = parameters()
     frequency = np.array([1e4, 1e5])

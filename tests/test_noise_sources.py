@@ -259,3 +259,56 @@ def test_garbled_vcm_table_fails(case):
         plot["frequency"] = plot["frequency"][::-1]
     with pytest.raises(noise_sources.NoiseDataError):
         noise_sources.vcm_table(plot)
+
+
+# KICK PLACEMENT FROM THE QUIET RUN
+def test_window_frequency_counts_rises_from_one():
+    time = np.arange(0, 40 * PERIOD, STEP)
+    signal = np.sin(2 * np.pi * FREQUENCY * time - 0.3)
+    assert noise_sources.window_frequency(time, signal, (2, 30)) == pytest.approx(FREQUENCY, rel=1e-6)
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.window_frequency(time, signal, (2, 60))
+
+
+def test_kicks_on_the_right_period_walk_evenly_through_the_cycle():
+    references = np.arange(400) * PERIOD
+    kicks = noise_sources.kick_times(PERIOD)
+    phases = noise_sources.kick_phases(references, kicks)
+    assert noise_sources.widest_gap(phases) == pytest.approx(1 / noise_sources.KICKS, rel=1e-6)
+
+
+def test_kicks_on_a_short_period_leave_a_gap():
+    references = np.arange(400) * PERIOD
+    short = noise_sources.kick_phases(references, noise_sources.kick_times(PERIOD * (1 - 1e-3)))
+    long = noise_sources.kick_phases(references, noise_sources.kick_times(PERIOD * (1 + 5e-4)))
+    # 19 steps of 1/20 - 8.05e-3 cycle leave 1 - 19 * 0.04195 of the cycle unsampled
+    assert noise_sources.widest_gap(short) == pytest.approx(1 - 19 * (0.05 - 8.05e-3), rel=1e-3)
+    assert noise_sources.widest_gap(long) < noise_sources.WIDEST_GAP < noise_sources.widest_gap(short)
+
+
+def test_widest_gap_wraps_round_the_cycle():
+    assert noise_sources.widest_gap(np.array([0.1, 0.2, 0.9]) * 2 * np.pi) == pytest.approx(0.7)
+    assert noise_sources.widest_gap(np.array([0.5, 0.05, 0.95]) * 2 * np.pi) == pytest.approx(0.45)
+
+
+# START OF THE OPERATING POINTS
+def fake_ngspice(case):
+    def run(corner, name, body):
+        (corner.folder / f"{name}.raw").write_text((ROOT / "tests" / "cases" / case).read_text())
+        return ""
+    return run
+
+
+def test_nodesets_cover_circuit_nodes_and_skip_body_nodes(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise_sources.blocks, "ngspice", fake_ngspice("noise_op_start.raw"))
+    corner = type("Corner", (), {"folder": tmp_path})()
+    lines = noise_sources.nodesets(corner, "start", "").splitlines()
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdiv.a_27_47#)=0.725"]
+
+
+@pytest.mark.parametrize("case", ["noise_op_currents_only.raw", "noise_raw_truncated.txt"])
+def test_nodesets_without_node_voltages_fail(tmp_path, monkeypatch, case):
+    monkeypatch.setattr(noise_sources.blocks, "ngspice", fake_ngspice(case))
+    corner = type("Corner", (), {"folder": tmp_path})()
+    with pytest.raises(noise_sources.NoiseDataError):
+        noise_sources.nodesets(corner, "start", "")
