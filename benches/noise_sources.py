@@ -21,6 +21,7 @@ import phase_error  # noqa: E402
 F_NOMINAL = 3.2e9
 STEPS_PER_CYCLE = 100       # against 200, isf_rms 0.4857 to 0.4854 and 1 MHz phase noise 0.03 dB at tt (noise bench)
 NOMINAL_STEP = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
+PERIOD_STEP = 1 / (F_NOMINAL * 50)   # of the run that places the kicks, whose frequency is moved to NOMINAL_STEP
 KICKS = 20                 # 32, 24 and 20 kicks gave 0.653, 0.648 and 0.646 ps of jitter at tt
 KICK_SPACING = 8           # tank cycles from one kick to the next
 KICK_CHARGE = 5e-15        # C, halving it moved no ISF sample by more than 2% of the peak
@@ -261,6 +262,15 @@ def widest_gap(phases):
     return float(np.max(np.diff(np.concatenate([ordered, ordered[:1] + 2 * np.pi])))) / (2 * np.pi)
 
 
+def trap_frequency(frequency, step, new_step):
+    """Frequency that a tank running at `frequency` with a fixed trapezoidal step runs at with `new_step`.
+
+    The rule turns a sine of angular frequency w into one of (2/h) atan(w h/2).
+    """
+    true = math.tan(math.pi * frequency * step) / (math.pi * step)
+    return math.atan(math.pi * true * new_step) / (math.pi * new_step)
+
+
 def isf_from_runs(time, quiet, kicked, kicks, charge, kicked_time=None):
     """ISF h(x) in rad/C at the phase of each kick, from a run with kicks and an equal run without.
 
@@ -419,7 +429,7 @@ rnoise_in noise_in 0 1k
     return white, flicker, transfers
 
 
-def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf", frequency=None):
+def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf"):
     """Free-running phase noise of the oscillator on its band, an estimate from the simulated ISF and
     the device noise at the cycle's bias points.
 
@@ -430,15 +440,16 @@ def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf", frequ
     the shift that a DC current drawn from ib_vco gives (see pushing), so the tail-path flicker is
     likely overstated by 3 to 5 dB.
     """
+    # Kicks placed from a period run at half the ISF's steps a cycle. The trapezoidal rule's slowing at each
+    # step carries its frequency to the ISF's step within 4e-5 (schematic, loop bench at tt), and the quiet run
+    # checks the placement.
     rises, stop = period_window()
-    estimated = frequency is not None
-    if not estimated:
-        frequency = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=NOMINAL_STEP,
-                                          rises=rises, stop=stop)[0]
-    kicks = kick_times(1 / frequency)
+    coarse = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=PERIOD_STEP, rises=rises,
+                                   stop=stop)[0]
+    kicks = kick_times(1 / trap_frequency(coarse, PERIOD_STEP, NOMINAL_STEP))
     time, quiet_p, quiet_n = _isf_run(corner, band, vp, vi, kicks, 0.0, f"{name}_quiet")
     f0 = window_frequency(time, quiet_p - quiet_n, rises)
-    if estimated and widest_gap(kick_phases(crossings(time, quiet_p - quiet_n), kicks)) > WIDEST_GAP:
+    if widest_gap(kick_phases(crossings(time, quiet_p - quiet_n), kicks)) > WIDEST_GAP:
         # the estimate missed, so the kicks are placed again on the quiet run's own period
         kicks = kick_times(1 / f0)
         time, quiet_p, quiet_n = _isf_run(corner, band, vp, vi, kicks, 0.0, f"{name}_quiet")

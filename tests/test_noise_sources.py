@@ -312,3 +312,14 @@ def test_nodesets_without_node_voltages_fail(tmp_path, monkeypatch, case):
     corner = type("Corner", (), {"folder": tmp_path})()
     with pytest.raises(noise_sources.NoiseDataError):
         noise_sources.nodesets(corner, "start", "")
+
+
+def test_trap_frequency_undoes_the_rules_slowing():
+    step, fine = 1 / (FREQUENCY * 50), 1 / (FREQUENCY * 100)
+    slowed = math.atan(math.pi * FREQUENCY * step) / (math.pi * step)
+    assert slowed < FREQUENCY * (1 - 1e-3)
+    assert noise_sources.trap_frequency(slowed, step, step) == pytest.approx(slowed, rel=1e-12)
+    assert noise_sources.trap_frequency(slowed, step, 1e-18) == pytest.approx(FREQUENCY, rel=1e-9)
+    moved = noise_sources.trap_frequency(slowed, step, fine)
+    # the slowing goes as the square of the step, so three quarters of it is undone from 50 to 100 steps a cycle
+    assert (moved - slowed) / (FREQUENCY - slowed) == pytest.approx(0.75, rel=2e-3)
