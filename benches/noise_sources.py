@@ -344,7 +344,7 @@ def up_conversion(isf_phases, isf, noise_phases, white, groups, rest, points=512
 
 # OSCILLATOR
 
-def _isf_run(corner, band, vp, vi, kicks, charge, name):
+def _isf_run(corner, band, vp, vi, kicks, charge, name, tank_cm=None):
     """Tank voltages of a run with a kick of `charge` at each of the times `kicks`.
 
     A quiet run is the same deck at zero charge, so that both runs share their breakpoints.
@@ -361,7 +361,7 @@ save tank_p tank_n
 run
 wrdata {name}.txt v(tank_p) v(tank_n)
 .endc"""
-    blocks.ngspice(corner, name, blocks.tank(corner, band, vp, vi, extra))
+    blocks.ngspice(corner, name, blocks.tank(corner, band, vp, vi, extra, tank_cm=tank_cm))
     return read_wrdata(corner.folder / f"{name}.txt")
 
 
@@ -444,17 +444,18 @@ def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf"):
     # step carries its frequency to the ISF's step within 4e-5 (schematic, loop bench at tt), and the quiet run
     # checks the placement.
     rises, stop = period_window()
-    coarse = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=PERIOD_STEP, rises=rises,
-                                   stop=stop)[0]
+    tank_cm = blocks.bias_levels(corner)[1] + blocks.TANK_ABOVE_VMID
+    coarse = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=PERIOD_STEP,
+                                   tank_cm=tank_cm, rises=rises, stop=stop)[0]
     kicks = kick_times(1 / trap_frequency(coarse, PERIOD_STEP, NOMINAL_STEP))
-    time, quiet_p, quiet_n = _isf_run(corner, band, vp, vi, kicks, 0.0, f"{name}_quiet")
+    time, quiet_p, quiet_n = _isf_run(corner, band, vp, vi, kicks, 0.0, f"{name}_quiet", tank_cm)
     f0 = window_frequency(time, quiet_p - quiet_n, rises)
     if widest_gap(kick_phases(crossings(time, quiet_p - quiet_n), kicks)) > WIDEST_GAP:
         # the estimate missed, so the kicks are placed again on the quiet run's own period
         kicks = kick_times(1 / f0)
-        time, quiet_p, quiet_n = _isf_run(corner, band, vp, vi, kicks, 0.0, f"{name}_quiet")
+        time, quiet_p, quiet_n = _isf_run(corner, band, vp, vi, kicks, 0.0, f"{name}_quiet", tank_cm)
         f0 = window_frequency(time, quiet_p - quiet_n, rises)
-    kicked_time, kicked_p, kicked_n = _isf_run(corner, band, vp, vi, kicks, charge, f"{name}_kicked")
+    kicked_time, kicked_p, kicked_n = _isf_run(corner, band, vp, vi, kicks, charge, f"{name}_kicked", tank_cm)
     isf_phases, isf, measured_period = isf_from_runs(time, quiet_p - quiet_n, kicked_p - kicked_n, kicks, charge,
                                                     kicked_time)
     gaps = np.diff(np.concatenate([isf_phases, isf_phases[:1] + 2 * np.pi]))
