@@ -97,10 +97,13 @@ def _tspc(stage, clock):
             Edge(f"tspc{stage}_q", f"xfbdiv.q{stage}", True, servo=f"xfbdiv.b{stage}", held=(clock,))]
 
 
-def _flop(name, clock):
+def _flop(name, clock, output):
+    # A flop with its clock held at the threshold can rest set or reset. Its output is held at its level at
+    # the crossing, because without the hold the two flops, the same cell under the same load, came out 5%
+    # apart at slow (schematic, loop bench) and at fast.
     flop = f"xpfd.xflop_{name}"
-    return [Edge(f"pfd_{name}_clock_n", f"{flop}.a_27_47#", False, servo=clock),
-            Edge(f"pfd_{name}_clock", f"{flop}.a_193_47#", True, servo=f"{flop}.a_27_47#")]
+    return [Edge(f"pfd_{name}_clock_n", f"{flop}.a_27_47#", False, servo=clock, held=(output,)),
+            Edge(f"pfd_{name}_clock", f"{flop}.a_193_47#", True, servo=f"{flop}.a_27_47#", held=(output,))]
 
 
 # Signal order. The master's outputs swing as the data pair steers while the clock is at its level at the
@@ -117,11 +120,11 @@ FEEDBACK_EDGES = (
        for edge in _tspc(stage, clock)]
     + [Edge("tspc_driver1", "xfbdiv.o1", False, servo="xfbdiv.q4"),
        Edge("tspc_driver2", "fb", True, servo="xfbdiv.o1")]
-    + _flop("fb", "fb"))
+    + _flop("fb", "fb", "xpfd.dn_q"))
 REFERENCE_EDGES = tuple(
     [Edge("reference_buffer_n", "xrefbuf.a_27_47#", False, servo="ref_clk"),
      Edge("reference_buffer", "ref", True, servo="xrefbuf.a_27_47#")]
-    + _flop("ref", "ref"))
+    + _flop("ref", "ref", "xpfd.up_q"))
 
 
 # RAW FILES
