@@ -192,8 +192,9 @@ def group_flicker(plot, prefixes):
 def nodesets(corner, name, body):
     """.nodeset lines that start every node of `body` at its operating point.
 
-    The decks below solve tens of operating points, and each one starts cold, so that every one needed gmin
-    stepping (source stepping at fast). Started from the first one's solution, they converge at once.
+    The noise decks solve tens of operating points, and each one starts cold. In the loop bench on the
+    schematic every one of the ISF's needed gmin stepping at tt and source stepping at fast. Started from
+    the first one's solution, they converge directly.
     """
     deck = body + f"\n.control\nset num_threads=1\nset filetype=ascii\nop\nwrite {name}.raw\n.endc"
     blocks.ngspice(corner, name, deck)
@@ -444,8 +445,8 @@ def oscillator_noise(corner, band, vp, vi, charge=KICK_CHARGE, name="isf"):
     likely overstated by 3 to 5 dB.
     """
     # Kicks placed from a period run at half the ISF's steps a cycle. The trapezoidal rule's slowing at each
-    # step carries its frequency to the ISF's step within 4e-5 (schematic, loop bench at tt), and the quiet run
-    # checks the placement.
+    # step carries its frequency to the ISF's step within 1e-4 of the quiet run's own at tt, slow and fast
+    # (schematic, loop bench), and the quiet run checks the placement.
     rises, stop = period_window()
     tank_cm = blocks.bias_levels(corner)[1] + blocks.TANK_ABOVE_VMID
     coarse = blocks.tank_frequency(corner, f"{name}_period", [(band, vp, vi)], step=PERIOD_STEP,
