@@ -26,19 +26,19 @@ LEG_RATIO = 1 / 40       # calibration leg of the proportional pump
 LEG_SWING = 0.1          # vp either side of vcm during the gain measurement
 
 # PFD CHARGE RUNS
-CHARGE_CYCLES = 5        # the last full cycle is integrated
-BENCH_CHARGE_CYCLES = 4  # this bench's own charge runs, a cycle short of CHARGE_CYCLES
-SKEW_CYCLES = 1          # cycles of the short run that finds the buffers' skew before the charge runs
+CHARGE_CYCLES = 3        # the last full cycle is integrated
+SKEW_TAIL = 1e-9         # the skew run stops this long after the later source edge
 CHARGE_STEP = 10e-12
 QUIET_LEAD = 3e-9        # a cycle's window opens this long before its reference edge
+RUN_TAIL = 0.1e-9        # a run stops this long after its last window closes
 E0_TOLERANCE = 0.01e-15  # integral pump's net charge a cycle left at e0
 
 # RIPPLE RUNS
 RIPPLE_STEP = 12.5e-12   # the largest step of the tank curves, so Kv and the ripple see the same tank
-SETTLE_CYCLES = 4
-RIPPLE_CYCLES = 6
+SETTLE_CYCLES = 3
+RIPPLE_CYCLES = 5
 HARMONICS = 8
-KV_DELTA = 0.05          # vp and vi either side of the lock point for Kvp and Kvi
+KV_DELTA = 0.05          # vp either side of the lock point for Kvp
 VI_SPREAD = 0.1          # vi either side of vmid for the lock vi
 LOCK_CURVE_TIME = 14.5e-9  # the last crossing that tank_frequency reads comes by 13.8 ns near 3.2 GHz
 TANK_PERIOD = 1 / 3.2e9  # boxcar that takes the tank's own harmonics off vp and vi
@@ -46,6 +46,11 @@ WELL_FREQUENCY = 6.4e9   # the tank's common mode on the varactor wells
 BARE_WELL_RIPPLE = (35e-3, 12e-3)  # on vp and vi in the tt run with the wells straight on the filter
 SUPPLY_OFFSET = "VDD_CP_OFFSET_MV"  # vdd_cp less vdd_bias, mV, for the split-supply case; unset in CI
 TRIM_CODE = "PUMP_TRIM_CODE"  # cp_trim code of both pumps, for runs away from the nominal code; unset in CI
+
+# Every operating point of these decks ends in gmin stepping, because Newton alone does not converge even
+# from the previous point of a sweep. Going to it at once, in steps of 3 rather than 10, cuts the table
+# runs by about a third and lands on the same point.
+OP_OPTIONS = ".option noopiter gminfactor=3"
 
 # Top-level wire estimates (circuits/pll.spice)
 TOP_WIRES = """cw_vp vp 0 4f
@@ -312,6 +317,7 @@ destroy all""")
     steering = "\n".join(f"vs_{name} s_{name} 0 0\nxs_{name} s_{name} 0 0 {supply} {supply} {name} sky130_fd_sc_hd__buf_2"
                          for name in ("up", "upb", "dn", "dnb"))
     log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
+{OP_OPTIONS}
 {bias_with_loads(corner, code)}
 .nodeset v(vcm)={vcm} v(vmid)={vmid}
 
@@ -369,6 +375,7 @@ destroy all""")
     steering = "\n".join(f"vs_{pin} s_{pin} 0 {level}\nxs_{pin} s_{pin} 0 0 {supply} {supply} {pin} sky130_fd_sc_hd__buf_2"
                          for pin, level in levels.items())
     log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
+{OP_OPTIONS}
 {bias_with_loads(corner, code)}
 .nodeset v(vcm)={vcm} v(vmid)={vmid}
 
@@ -394,29 +401,14 @@ vforce_i out_i 0 {vmid:.6f}
 
 # PFD CHARGES
 
-def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0), code=None, cycles=CHARGE_CYCLES,
-               idle=True):
-    """One transient a phase offset with vp and vi forced, then the idle currents with the PFD in reset.
-
-    vp is forced at vcm and the filter's resistor has both ends on it, so it carries nothing, while vi keeps
-    the hold gate to vmid that it has in the IP. ripple (V peak on vp and vi) adds the tank's common mode
-    at twice the oscillation frequency to the forced levels. Each run lasts `cycles` reference cycles and
-    its last one is read. Without `idle` the idle currents are left out and returned as None.
-    """
-    stop = FIRST_EDGE + cycles * REF_PERIOD
-    runs = []
-    for index, offset in enumerate(offsets):
-        check_offset(offset)
-        high = REF_PERIOD / 2 - EDGE
-        runs.append(f"""alter @vfb_source[pulse] = [ 0 {corner.vdd} {FIRST_EDGE + offset:.6e} {EDGE} {EDGE} {high:.6e} {REF_PERIOD} ]
-tran {CHARGE_STEP} {stop:.6e} 0 {CHARGE_STEP}
-wrdata {name}_{index}.txt v(ref) v(fb) v(dn) i(vforce_vp) i(vforce_vi)
-destroy all""")
-    log = blocks.ngspice(corner, name, f"""{blocks.includes(corner)}
+def charge_deck(corner, vcm, vmid, vi, offset, ripple=(0.0, 0.0), code=None):
+    """PFD and pumps driven from the clocks, vp and vi forced, with the filter on them."""
+    return f"""{blocks.includes(corner)}
+{OP_OPTIONS}
 {bias_with_loads(corner, code)}
 .nodeset v(vcm)={vcm} v(vmid)={vmid}
 
-{clocks(corner, offsets[0])}
+{clocks(corner, offset)}
 
 {pumps(corner, "vp", "vi")}
 {TOP_WIRES}
@@ -425,7 +417,31 @@ destroy all""")
 xfilter vp vi vp vmid hold {pump_supply(corner)[0]} 0 loop_filter
 vhold hold 0 0
 vforce_vp vp 0 dc {vcm:.6f} sin({vcm:.6f} {ripple[0]:.6e} {WELL_FREQUENCY:.6e})
-vforce_vi vi 0 dc {vi:.6f} sin({vi:.6f} {ripple[1]:.6e} {WELL_FREQUENCY:.6e})
+vforce_vi vi 0 dc {vi:.6f} sin({vi:.6f} {ripple[1]:.6e} {WELL_FREQUENCY:.6e})"""
+
+
+def feedback_source(corner, offset):
+    check_offset(offset)
+    high = REF_PERIOD / 2 - EDGE
+    return f"alter @vfb_source[pulse] = [ 0 {corner.vdd} {FIRST_EDGE + offset:.6e} {EDGE} {EDGE} {high:.6e} {REF_PERIOD} ]"
+
+
+def charge_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0), code=None, cycles=CHARGE_CYCLES,
+               idle=True):
+    """One transient a phase offset with vp and vi forced, then the idle currents with the PFD in reset.
+
+    vp is forced at vcm and the filter's resistor has both ends on it, so it carries nothing, while vi keeps
+    the hold gate to vmid that it has in the IP. ripple (V peak on vp and vi) adds the tank's common mode
+    at twice the oscillation frequency to the forced levels. Each run lasts `cycles` reference cycles, up
+    to the end of the last one's window, which is read. Without `idle` the idle currents are left out and
+    returned as None.
+    """
+    stop = FIRST_EDGE + cycles * REF_PERIOD - QUIET_LEAD + RUN_TAIL
+    runs = [f"""{feedback_source(corner, offset)}
+tran {CHARGE_STEP} {stop:.6e} 0 {CHARGE_STEP}
+wrdata {name}_{index}.txt v(ref) v(fb) v(dn) i(vforce_vp) i(vforce_vi)
+destroy all""" for index, offset in enumerate(offsets)]
+    log = blocks.ngspice(corner, name, f"""{charge_deck(corner, vcm, vmid, vi, offsets[0], ripple, code)}
 
 .control
 set wr_singlescale
@@ -439,11 +455,39 @@ save ref fb dn i(vforce_vp) i(vforce_vi)
     return [read_run(path, corner.vdd, cycles) for path in paths], currents
 
 
+def skew_run(corner, name, vcm, vmid, vi, offsets, ripple=(0.0, 0.0), code=None):
+    """Phase offset at the PFD pins for each offset at the sources, from the first pair of edges.
+
+    The deck is the charge runs' own, and each transient stops SKEW_TAIL after the later source edge.
+    """
+    runs = [f"""{feedback_source(corner, offset)}
+tran {CHARGE_STEP} {FIRST_EDGE + max(offset, 0.0) + SKEW_TAIL:.6e} 0 {CHARGE_STEP}
+wrdata {name}_{index}.txt v(ref) v(fb)
+destroy all""" for index, offset in enumerate(offsets)]
+    blocks.ngspice(corner, name, f"""{charge_deck(corner, vcm, vmid, vi, offsets[0], ripple, code)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save ref fb
+{chr(10).join(runs)}
+.endc""")
+    return [read_offset(corner.folder / f"{name}_{index}.txt", corner.vdd) for index in range(len(offsets))]
+
+
 IDLE_SCRIPT = """alter vcp_en dc = 0
 op
 let idle_p = i(vforce_vp)
 let idle_i = i(vforce_vi)
 echo idle 0 $&idle_p $&idle_i"""
+
+
+def read_offset(path, vdd):
+    """t(fb) - t(ref) at the first rising crossings of half supply."""
+    time, (ref, fb) = read_table(path, 2)
+    level = vdd / 2
+    return (first_after(crossings(time, fb, level), time[0], "feedback")
+            - first_after(crossings(time, ref, level), time[0], "reference"))
 
 
 def read_run(path, vdd, cycles=CHARGE_CYCLES):
@@ -467,6 +511,7 @@ def read_run(path, vdd, cycles=CHARGE_CYCLES):
 
 
 LEVEL_TABLES = {}   # static tables at vcm and vi, keyed by corner, levels and trim code
+IDLE_CURRENTS = {}  # idle currents at vcm and vi, the same keys
 
 
 def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=None, ripple=(0.0, 0.0),
@@ -474,29 +519,33 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=N
     """Reset pulse, switching charge and idle leakage of both pumps, vp at vcm and vi at vi.
 
     phase_offsets are t(fb) - t(ref) at the PFD's clock pins. The buffers skew the sources by about 10 ps
-    (skew, pins less sources). Where it is not given, a run of SKEW_CYCLES cycles finds it first, because
-    the buffers' delay is the same in the first cycle as in the last. A run that misses an offset by more
-    than 1 ps is repeated with the sources moved by the skew it showed.
+    (skew, pins less sources). Where it is not given, a short run through the first pair of edges finds it
+    first, because the buffers' delay is the same in the first cycle as in the last. A run that misses an
+    offset by more than 1 ps is repeated with the sources moved by the skew it showed.
     switching_charge is what a cycle nets beyond up x (reset + e) - down x reset (e > 0, feedback late)
     or up x reset - down x (reset - e) (e < 0), and beyond the leakage over the idle rest of the period,
     with the currents of the static tables at the node's voltage. It is the mean over the phase offsets.
-    The tables at vcm and vi are measured once for each set of levels and reused by later calls.
+    The tables and the idle currents at vcm and vi are measured once for each set of levels and reused by
+    later calls. The idle operating point does not see the ripple, which is a sine about the forced level.
     """
     offsets = [float(offset) for offset in phase_offsets]
     if not offsets:
         raise ValueError("no phase offsets")
     if skew is None:
-        short, _ = charge_run(corner, f"{name}_skew", vcm, vmid, vi, offsets, ripple, code, SKEW_CYCLES,
-                              idle=False)
-        skew = float(np.mean([run["offset"] - offset for run, offset in zip(short, offsets)]))
+        reached = skew_run(corner, f"{name}_skew", vcm, vmid, vi, offsets, ripple, code)
+        skew = float(np.mean([pins - offset for pins, offset in zip(reached, offsets)]))
+    key = (corner.name, str(corner.folder), vcm, vmid, vi, corner.trim if code is None else code,
+           os.environ.get(SUPPLY_OFFSET, ""))
+    known = key in IDLE_CURRENTS
     runs, idle = charge_run(corner, name, vcm, vmid, vi, [offset - skew for offset in offsets], ripple, code,
-                            cycles)
+                            cycles, idle=not known)
     if max(abs(run["offset"] - offset) for run, offset in zip(runs, offsets)) > 1e-12:
         skew += float(np.mean([run["offset"] - offset for run, offset in zip(runs, offsets)]))
         runs, idle = charge_run(corner, f"{name}_aligned", vcm, vmid, vi, [offset - skew for offset in offsets],
-                                ripple, code, cycles)
-    key = (corner.name, str(corner.folder), vcm, vmid, vi, corner.trim if code is None else code,
-           os.environ.get(SUPPLY_OFFSET, ""))
+                                ripple, code, cycles, idle=not known)
+    if not known:
+        IDLE_CURRENTS[key] = idle
+    idle = IDLE_CURRENTS[key]
     if key not in LEVEL_TABLES:
         LEVEL_TABLES[key] = pump_tables(corner, vcm, vmid, voltages=[vcm, vi], name=f"{name}_tables", code=code)
     tables = LEVEL_TABLES[key]
@@ -512,7 +561,6 @@ def pfd_charges(corner, vcm, vmid, vi, phase_offsets, name="pfd_charges", skew=N
     return result
 
 
-
 def charge_at_zero(charge, offset, up, down):
     """Net charge a cycle (C) carried back from a run at a small phase offset to e = 0.
 
@@ -524,7 +572,10 @@ def charge_at_zero(charge, offset, up, down):
 # LOCK POINT AND OSCILLATOR GAIN
 
 def lock_point(corner, vcm, vmid):
-    """Lock band, the vi that gives the target there with vp at vcm, and Kvp and Kvi at that point."""
+    """Lock band, the vi that gives the target there with vp at vcm, and Kvp and Kvi at that point.
+
+    Kvi is the slope at vi of the quadratic through the three vi levels that find vi.
+    """
     lock = blocks.lock_band(corner, vcm, vmid, RIPPLE_STEP)
     band = lock["band"]
     held = vmid + blocks.TANK_ABOVE_VMID
@@ -539,11 +590,10 @@ def lock_point(corner, vcm, vmid):
         raise blocks.SimulationFailed(f"band {band} does not reach the target near vmid: "
                                       f"{[round(f / 1e9, 4) for f in frequencies]} GHz")
     vi = min(roots, key=lambda root: abs(root - vmid))
-    gains = blocks.tank_frequency(corner, "gains", [(band, vcm, vi - KV_DELTA), (band, vcm, vi + KV_DELTA),
-                                                    (band, vcm - KV_DELTA, vi), (band, vcm + KV_DELTA, vi)],
+    gains = blocks.tank_frequency(corner, "gains", [(band, vcm - KV_DELTA, vi), (band, vcm + KV_DELTA, vi)],
                                   RIPPLE_STEP, held, stop=LOCK_CURVE_TIME)
-    return {"band": band, "vi": vi, "f_vmid": lock["f_vmid"],
-            "kvi": (gains[1] - gains[0]) / (2 * KV_DELTA), "kvp": (gains[3] - gains[2]) / (2 * KV_DELTA)}
+    return {"band": band, "vi": vi, "f_vmid": lock["f_vmid"], "kvi": float(np.polyval(np.polyder(fit), vi)),
+            "kvp": (gains[1] - gains[0]) / (2 * KV_DELTA)}
 
 
 # RIPPLE WITH THE TANK
@@ -581,7 +631,7 @@ vhold hold 0 0
 def ripple_run(corner, name, band, vcm, vmid, vi, offset, code=None):
     """vp and vi phasors, net charge a cycle of each pump, and the tank's ripple left on vp and vi."""
     check_offset(offset)
-    stop = FIRST_EDGE + (SETTLE_CYCLES + RIPPLE_CYCLES) * REF_PERIOD
+    stop = FIRST_EDGE + (SETTLE_CYCLES + RIPPLE_CYCLES) * REF_PERIOD - QUIET_LEAD + RUN_TAIL
     blocks.ngspice(corner, name, f"""{tank_deck(corner, band, vcm, vmid, vi, offset, code)}
 .control
 set wr_singlescale
@@ -657,21 +707,19 @@ def main(arguments):
                    kvi_mhz_per_v=lock["kvi"] / 1e6)
 
     # e0 from the integral pump's net charge at zero offset, then the charges at e0
-    cycles = BENCH_CHARGE_CYCLES
-    probe = pfd_charges(corner, vcm, vmid, vi, [0.0], code=code, cycles=cycles)
+    probe = pfd_charges(corner, vcm, vmid, vi, [0.0], code=code)
     skew = probe["skew"]
     integral_pump = probe["integral"]
     at_zero = charge_at_zero(integral_pump["net_charge"][0], probe["phase_offsets"][0], integral_pump["up"],
                              integral_pump["down"])
     e0 = locked_offset(at_zero, integral_pump["up"], integral_pump["down"])
-    at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0", skew=skew, code=code, cycles=cycles)
+    at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0", skew=skew, code=code)
 
     # one secant step, because the slope through e = 0 changes from the down to the up current
     reached, left = at_e0["phase_offsets"][0], at_e0["integral"]["net_charge"][0]
     if abs(left) > E0_TOLERANCE and abs(reached) > 1e-12:
         e0 = reached - left * reached / (left - at_zero)
-        at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0_secant", skew=skew, code=code,
-                            cycles=cycles)
+        at_e0 = pfd_charges(corner, vcm, vmid, vi, [e0], name="pfd_charges_e0_secant", skew=skew, code=code)
     e0 = at_e0["phase_offsets"][0]
     figures.update(e0_ps=e0 * 1e12, reset_pulse_ps=at_e0["reset_pulse"] * 1e12,
                    charge_p_fc=at_e0["proportional"]["switching_charge"] * 1e15,
@@ -695,7 +743,7 @@ def main(arguments):
     figures.update(well_ripple_vp_mv=running["fast_vp"] * 1e3, well_ripple_vi_mv=running["fast_vi"] * 1e3)
     for label, ripple in (("tank", (running["fast_vp"], running["fast_vi"])), ("bare", BARE_WELL_RIPPLE)):
         shaken = pfd_charges(corner, vcm, vmid, vi, [e0], name=f"pfd_charges_{label}_ripple", skew=skew,
-                             ripple=ripple, code=code, cycles=cycles)
+                             ripple=ripple, code=code)
         figures[f"cycle_charge_p_{label}_fc"] = shaken["proportional"]["net_charge"][0] * 1e15
         figures[f"cycle_charge_i_{label}_fc"] = shaken["integral"]["net_charge"][0] * 1e15
 

@@ -191,15 +191,42 @@ def charge_table(path, offsets, cycles, vdd=1.8, step=5e-12):
 
 
 def test_charge_run_reads_its_last_cycle(tmp_path):
-    # a 12 ps offset in the first cycle and 40 ps in the last: the full run reads 40, the skew run 12
+    # a 12 ps offset in the first cycle and 40 ps in the last: the full run reads 40, its first cycle 12
     table = charge_table(tmp_path / "run.txt", [12e-12, 0, 0, 0, 40e-12], cycles=5)
-    full = pump.read_run(table, 1.8)
+    full = pump.read_run(table, 1.8, cycles=5)
     assert full["offset"] == pytest.approx(40e-12, abs=1e-13)
     assert full["reset_pulse"] == pytest.approx(300e-12, abs=1e-12)
     assert full["proportional"] == pytest.approx(2e-6 * PERIOD, rel=1e-3)
     assert full["integral"] == pytest.approx(-1e-6 * PERIOD, rel=1e-3)
-    short = charge_table(tmp_path / "skew.txt", [12e-12], cycles=1)
-    assert pump.read_run(short, 1.8, cycles=pump.SKEW_CYCLES)["offset"] == pytest.approx(12e-12, abs=1e-13)
+    assert pump.read_run(table, 1.8, cycles=1)["offset"] == pytest.approx(12e-12, abs=1e-13)
+
+
+def edges_table(path, offset, stop, vdd=1.8, step=5e-12):
+    """A skew run's wrdata table: reference and feedback rising `offset` apart, cut at `stop`."""
+    time = np.arange(0, stop, step)
+    ref = vdd * np.clip((time - pump.FIRST_EDGE) / 40e-12 + 0.5, 0, 1)
+    fb = vdd * np.clip((time - pump.FIRST_EDGE - offset) / 40e-12 + 0.5, 0, 1)
+    lines = ["time v(ref) v(fb)"] + [f"{t:.9e} {r:.9e} {f:.9e}" for t, r, f in zip(time, ref, fb)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("offset", [13e-12, -27e-12])
+def test_skew_run_reads_the_first_edges_with_their_sign(tmp_path, offset):
+    table = edges_table(tmp_path / "skew.txt", offset, pump.FIRST_EDGE + max(offset, 0) + pump.SKEW_TAIL)
+    assert pump.read_offset(table, 1.8) == pytest.approx(offset, abs=1e-13)
+
+
+def test_skew_run_without_the_feedback_edge_fails(tmp_path):
+    table = edges_table(tmp_path / "skew.txt", 50e-12, pump.FIRST_EDGE + 20e-12)
+    with pytest.raises(pump.OutputError, match="no feedback edge"):
+        pump.read_offset(table, 1.8)
+
+
+def test_skew_run_with_a_charge_table_fails(tmp_path):
+    table = charge_table(tmp_path / "run.txt", [12e-12], cycles=1)
+    with pytest.raises(pump.OutputError, match="columns"):
+        pump.read_offset(table, 1.8)
 
 
 def test_charge_run_shorter_than_its_cycles_fails(tmp_path):
