@@ -37,6 +37,7 @@ E0_TOLERANCE = 0.01e-15  # integral pump's net charge a cycle left at e0
 RIPPLE_STEP = 12.5e-12   # the largest step of the tank curves, so Kv and the ripple see the same tank
 SETTLE_CYCLES = 3
 RIPPLE_CYCLES = 5
+RIPPLE_TAIL = 0.5e-9     # the ripple window opens from the buffered reference edge, up to 0.15 ns late
 HARMONICS = 8
 KV_DELTA = 0.05          # vp either side of the lock point for Kvp
 VI_SPREAD = 0.1          # vi either side of vmid for the lock vi
@@ -631,7 +632,7 @@ vhold hold 0 0
 def ripple_run(corner, name, band, vcm, vmid, vi, offset, code=None):
     """vp and vi phasors, net charge a cycle of each pump, and the tank's ripple left on vp and vi."""
     check_offset(offset)
-    stop = FIRST_EDGE + (SETTLE_CYCLES + RIPPLE_CYCLES) * REF_PERIOD - QUIET_LEAD + RUN_TAIL
+    stop = FIRST_EDGE + (SETTLE_CYCLES + RIPPLE_CYCLES) * REF_PERIOD - QUIET_LEAD + RIPPLE_TAIL
     blocks.ngspice(corner, name, f"""{tank_deck(corner, band, vcm, vmid, vi, offset, code)}
 .control
 set wr_singlescale
