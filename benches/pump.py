@@ -35,8 +35,8 @@ E0_TOLERANCE = 0.01e-15  # integral pump's net charge a cycle left at e0
 
 # RIPPLE RUNS
 RIPPLE_STEP = 12.5e-12   # the largest step of the tank curves, so Kv and the ripple see the same tank
-SETTLE_CYCLES = 3
-RIPPLE_CYCLES = 5
+SETTLE_CYCLES = 4
+RIPPLE_CYCLES = 4
 RIPPLE_TAIL = 0.5e-9     # the ripple window opens from the buffered reference edge, up to 0.15 ns late
 HARMONICS = 8
 KV_DELTA = 0.05          # vp either side of the lock point for Kvp
