@@ -52,9 +52,19 @@ xload_fb fb_clk vdd_load vdd_load 0 0 vdd_load vdd_load load_fb sky130_fd_sc_hd_
 
 * Hold the tank, vp and vi through the operating point to keep the varactor model's cosh from
 * overflowing while ngspice steps gmin, and start the divider off balance because it is exactly
-* symmetric.
+* symmetric. vi is held at 0.84 V, where the operating point converges at every corner, and not at
+* vmid, where it fails at fast.
 .ic v(xpll.tank_p)={vdd/2+0.05} v(xpll.tank_n)={vdd/2-0.05} v(xpll.vp)=0.69 v(xpll.vi)=0.84
 + v(xpll.i_p)={vdd} v(xpll.i_n)={vdd-0.66}
+
+* START OF VI
+* A copy of vmid pulls vi there through a switch for the first 3 ns, so vi starts from vmid and not
+* from the level of the operating point. The copy takes no current from vmid, and the switch is open
+* long before the window.
+evi_start vi_start 0 xpll.vmid 0 1
+svi_start vi_start xpll.vi vi_pull 0 pull_switch
+vvi_pull vi_pull 0 pwl(0 1 3n 1 3.1n 0)
+.model pull_switch sw vt=0.5 vh=0 ron=50 roff=1e15
 .option method=trap klu
 .tran 6.25p {tstop} 0 6.25p
 
@@ -73,6 +83,11 @@ xload_fb fb_clk vdd_load vdd_load 0 0 vdd_load vdd_load load_fb sky130_fd_sc_hd_
 .meas tran p_cp_mw param='-vdd*i_cp*1e3'
 .meas tran p_bias_mw param='-vdd*i_bias*1e3'
 .meas tran power_mw param='p_osc_mw+p_div_mw+p_fb_mw+p_cp_mw+p_bias_mw'
+
+* VI OVER THE WINDOW
+.meas tran vmid_window_v avg v(xpll.vmid) from={tstart} to={tstop}
+.meas tran vi_window_start_v find v(xpll.vi) at={tstart}
+.meas tran vi_window_end_v find v(xpll.vi) at={tstop}
 
 * CPU TIME
 * The deck quits after the shell command, because ngspice would otherwise evaluate every .meas a
