@@ -279,3 +279,36 @@ def test_trim_code_from_the_environment(monkeypatch):
         monkeypatch.setenv(pump.TRIM_CODE, text)
         with pytest.raises(ValueError):
             pump.trim_code_from_environment()
+
+
+# SKEW AND IDLE CURRENTS OF THE CHARGE RUNS
+def test_charge_runs_take_the_skew_and_measure_the_idle_currents_once(monkeypatch, tmp_path):
+    corner = pump.blocks.Corner("tt", "h", "n", 1.8, 27.0, 11.0, tmp_path)
+    asked = []
+
+    def skew_run(corner, name, vcm, vmid, vi, offsets, ripple, code):
+        return [offset + 12e-12 for offset in offsets]
+
+    def charge_run(corner, name, vcm, vmid, vi, offsets, ripple, code, cycles, idle=True):
+        asked.append((list(offsets), idle))
+        runs = [{"offset": offset + 12e-12, "reset_pulse": 500e-12, "proportional": 1e-15, "integral": 2e-16}
+                for offset in offsets]
+        return runs, ((3e-12, -4e-12) if idle else None)
+
+    def tables(corner, vcm, vmid, voltages, name, code):
+        return {"voltage": np.array([0.6, 0.7]), "proportional": {"up": np.full(2, 2e-4), "down": np.full(2, 2e-4)},
+                "integral": {"up": np.full(2, 2e-5), "down": np.full(2, 2e-5)}}
+
+    monkeypatch.setattr(pump, "skew_run", skew_run)
+    monkeypatch.setattr(pump, "charge_run", charge_run)
+    monkeypatch.setattr(pump, "pump_tables", tables)
+    monkeypatch.setattr(pump, "IDLE_CURRENTS", {})
+    monkeypatch.setattr(pump, "LEVEL_TABLES", {})
+    first = pump.pfd_charges(corner, 0.7, 0.6, 0.6, [-50e-12, 50e-12])
+    second = pump.pfd_charges(corner, 0.7, 0.6, 0.6, [0.0], skew=first["skew"], ripple=(1e-3, 1e-4))
+    assert first["skew"] == pytest.approx(12e-12)
+    assert asked[0][0] == pytest.approx([-62e-12, 38e-12])
+    assert first["phase_offsets"] == pytest.approx([-50e-12, 50e-12])
+    assert [idle for _, idle in asked] == [True, False]
+    assert second["proportional"]["leakage"] == 3e-12
+    assert second["integral"]["leakage"] == -4e-12
