@@ -191,15 +191,42 @@ def charge_table(path, offsets, cycles, vdd=1.8, step=5e-12):
 
 
 def test_charge_run_reads_its_last_cycle(tmp_path):
-    # a 12 ps offset in the first cycle and 40 ps in the last: the full run reads 40, the skew run 12
+    # a 12 ps offset in the first cycle and 40 ps in the last: the full run reads 40, its first cycle 12
     table = charge_table(tmp_path / "run.txt", [12e-12, 0, 0, 0, 40e-12], cycles=5)
-    full = pump.read_run(table, 1.8)
+    full = pump.read_run(table, 1.8, cycles=5)
     assert full["offset"] == pytest.approx(40e-12, abs=1e-13)
     assert full["reset_pulse"] == pytest.approx(300e-12, abs=1e-12)
     assert full["proportional"] == pytest.approx(2e-6 * PERIOD, rel=1e-3)
     assert full["integral"] == pytest.approx(-1e-6 * PERIOD, rel=1e-3)
-    short = charge_table(tmp_path / "skew.txt", [12e-12], cycles=1)
-    assert pump.read_run(short, 1.8, cycles=pump.SKEW_CYCLES)["offset"] == pytest.approx(12e-12, abs=1e-13)
+    assert pump.read_run(table, 1.8, cycles=1)["offset"] == pytest.approx(12e-12, abs=1e-13)
+
+
+def edges_table(path, offset, stop, vdd=1.8, step=5e-12):
+    """A skew run's wrdata table: reference and feedback rising `offset` apart, cut at `stop`."""
+    time = np.arange(0, stop, step)
+    ref = vdd * np.clip((time - pump.FIRST_EDGE) / 40e-12 + 0.5, 0, 1)
+    fb = vdd * np.clip((time - pump.FIRST_EDGE - offset) / 40e-12 + 0.5, 0, 1)
+    lines = ["time v(ref) v(fb)"] + [f"{t:.9e} {r:.9e} {f:.9e}" for t, r, f in zip(time, ref, fb)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("offset", [13e-12, -27e-12])
+def test_skew_run_reads_the_first_edges_with_their_sign(tmp_path, offset):
+    table = edges_table(tmp_path / "skew.txt", offset, pump.FIRST_EDGE + max(offset, 0) + pump.SKEW_TAIL)
+    assert pump.read_offset(table, 1.8) == pytest.approx(offset, abs=1e-13)
+
+
+def test_skew_run_without_the_feedback_edge_fails(tmp_path):
+    table = edges_table(tmp_path / "skew.txt", 50e-12, pump.FIRST_EDGE + 20e-12)
+    with pytest.raises(pump.OutputError, match="no feedback edge"):
+        pump.read_offset(table, 1.8)
+
+
+def test_skew_run_with_a_charge_table_fails(tmp_path):
+    table = charge_table(tmp_path / "run.txt", [12e-12], cycles=1)
+    with pytest.raises(pump.OutputError, match="columns"):
+        pump.read_offset(table, 1.8)
 
 
 def test_charge_run_shorter_than_its_cycles_fails(tmp_path):
@@ -252,3 +279,36 @@ def test_trim_code_from_the_environment(monkeypatch):
         monkeypatch.setenv(pump.TRIM_CODE, text)
         with pytest.raises(ValueError):
             pump.trim_code_from_environment()
+
+
+# SKEW AND IDLE CURRENTS OF THE CHARGE RUNS
+def test_charge_runs_take_the_skew_and_measure_the_idle_currents_once(monkeypatch, tmp_path):
+    corner = pump.blocks.Corner("tt", "h", "n", 1.8, 27.0, 11.0, tmp_path)
+    asked = []
+
+    def skew_run(corner, name, vcm, vmid, vi, offsets, ripple, code):
+        return [offset + 12e-12 for offset in offsets]
+
+    def charge_run(corner, name, vcm, vmid, vi, offsets, ripple, code, cycles, idle=True):
+        asked.append((list(offsets), idle))
+        runs = [{"offset": offset + 12e-12, "reset_pulse": 500e-12, "proportional": 1e-15, "integral": 2e-16}
+                for offset in offsets]
+        return runs, ((3e-12, -4e-12) if idle else None)
+
+    def tables(corner, vcm, vmid, voltages, name, code):
+        return {"voltage": np.array([0.6, 0.7]), "proportional": {"up": np.full(2, 2e-4), "down": np.full(2, 2e-4)},
+                "integral": {"up": np.full(2, 2e-5), "down": np.full(2, 2e-5)}}
+
+    monkeypatch.setattr(pump, "skew_run", skew_run)
+    monkeypatch.setattr(pump, "charge_run", charge_run)
+    monkeypatch.setattr(pump, "pump_tables", tables)
+    monkeypatch.setattr(pump, "IDLE_CURRENTS", {})
+    monkeypatch.setattr(pump, "LEVEL_TABLES", {})
+    first = pump.pfd_charges(corner, 0.7, 0.6, 0.6, [-50e-12, 50e-12])
+    second = pump.pfd_charges(corner, 0.7, 0.6, 0.6, [0.0], skew=first["skew"], ripple=(1e-3, 1e-4))
+    assert first["skew"] == pytest.approx(12e-12)
+    assert asked[0][0] == pytest.approx([-62e-12, 38e-12])
+    assert first["phase_offsets"] == pytest.approx([-50e-12, 50e-12])
+    assert [idle for _, idle in asked] == [True, False]
+    assert second["proportional"]["leakage"] == 3e-12
+    assert second["integral"]["leakage"] == -4e-12
