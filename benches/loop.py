@@ -84,6 +84,10 @@ DAC_EDGE = 50e-12
 # With an XSPICE device in the deck ngspice lowers trtol to 1 for the whole circuit. The default is kept,
 # as in every other deck, because the largest time step already bounds the error.
 TRTOL = "set xtrtol=7"
+# Newton tolerances of the pre-run and the closed loop. Looser than the defaults, which spent a few
+# per cent of the iterations on currents and levels far below anything the loop reads. The charge
+# tolerance and trtol stay, because they set the steps and so the tank's trapezoidal pull.
+LOOP_OPTIONS = ".option abstol=1e-10 vntol=1e-5"
 LOGIC_LINE = re.compile(r"^logic_cycle (\d+) (\d) ([01]) ([01]) (\d+) (-?\d+) ([01]) ([01]) (\d+)$")
 
 # Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
@@ -497,6 +501,7 @@ def top(corner, band, reference, logic, extra, early="0"):
     outputs = " ".join(f"{'~' if name == 'vi_hold' else ''}{name}_logic" for name in controls)
     drivers = "\n".join(f"x{name}_driver {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in controls)
     return f"""{blocks.includes(corner, "klu")}
+{LOOP_OPTIONS}
 .include "{ROOT}/circuits/pll.spice"
 
 * SUPPLY

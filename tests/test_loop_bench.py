@@ -268,3 +268,44 @@ def test_pump_currents_inside_the_compliance():
     tables = {"voltage": voltage, "proportional": {"up": voltage * 10, "down": voltage * 20}}
     up, down = loop.pump_currents(tables, "proportional")
     assert list(up) == pytest.approx([3, 8, 14]) and list(down) == pytest.approx([6, 16, 28])
+
+
+# CLOSED-LOOP DECK
+def closed_loop_corner(tmp_path):
+    corner = blocks.Corner("tt", str(tmp_path / "header.spice"), str(tmp_path / "netlist.spice"), 1.8, 27.0, 11.0,
+                           tmp_path, trim=25)
+    corner.vcm, corner.vmid = 0.6974, 0.5657
+    return corner
+
+
+def deck_options(deck):
+    options = {}
+    for line in deck.splitlines():
+        if line.lower().startswith(".option"):
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                options[name.lower()] = value
+    return options
+
+
+def test_loop_deck_holds_its_solver_options_before_the_ip(tmp_path):
+    deck = loop.top(closed_loop_corner(tmp_path), 5, "pulse(0 1.8 30n 50p 50p 4.95n 10n)", "loop_logic.vvp", "")
+    options = deck_options(deck)
+    assert "chgtol" not in options and "trtol" not in options
+    assert float(options["abstol"]) == pytest.approx(1e-10)
+    assert float(options["vntol"]) == pytest.approx(1e-5)
+    assert "reltol" not in options and "bypass" not in options
+    assert "klu" in options and options["method"] == "trap"
+    lines = deck.splitlines()
+    option_line = lines.index(loop.LOOP_OPTIONS)
+    assert option_line < next(index for index, line in enumerate(lines) if "pll.spice" in line)
+
+
+def test_prerun_and_loop_decks_differ_in_their_reference_and_logic_alone(tmp_path):
+    corner = closed_loop_corner(tmp_path)
+    prerun = loop.top(corner, 5, "pulse(0 1.8 42n 50p 50p 4.95n 10n)", "first_edge_logic.vvp", "")
+    closed = loop.top(corner, 5, "pulse(0 1.8 32.5n 50p 50p 4.95n 10n)", "loop_logic.vvp", "",
+                      "pwl(0 0 14n 0 14.05n 1.8)")
+    changed = [(before, after) for before, after in zip(prerun.splitlines(), closed.splitlines()) if before != after]
+    assert len(prerun.splitlines()) == len(closed.splitlines())
+    assert sorted(before.split()[0] for before, _ in changed) == [".model", "vref", "vref_early"]
