@@ -487,6 +487,20 @@ def logic_report(log, run_time, period=REF_PERIOD):
             "logic_cp_en_ns": enabled[0] * 1e9}
 
 
+def solver_counts(log):
+    """Newton iterations and accepted and rejected time points of a transient, from ngspice's rusage."""
+    counts = {}
+    for name, label in (("loop_iterations", "Transient iterations"), ("loop_timepoints", "Accepted timepoints"),
+                        ("loop_rejected", "Rejected timepoints")):
+        found = re.findall(rf"(?m)^{label} = (\d+)\s*$", log)
+        if len(found) != 1:
+            raise blocks.SimulationFailed(f"the log has {len(found)} lines of {label.lower()}, not one")
+        counts[name] = int(found[0])
+    if counts["loop_iterations"] < counts["loop_timepoints"]:
+        raise blocks.SimulationFailed(f"fewer Newton iterations than time points in the log: {counts}")
+    return counts
+
+
 def top(corner, band, reference, logic, extra, early="0"):
     """The IP with its output loads, its controls from the logic through kit buffers.
 
@@ -615,10 +629,14 @@ def closed_loop(corner, band, previous, edge, delay, step, run_time, period=REF_
 .control
 {TRTOL}
 run
+rusage all
 wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n)
 .endc"""
     log = blocks.ngspice(corner, "loop", top(corner, band, reference, logic, extra, early))
     logic_figures = logic_report(log, run_time, period)
+
+    # CPU seconds grow by up to a third on a loaded machine, the iteration count does not
+    logic_figures.update(solver_counts(log))
     if logic_figures["logic_band_code"] != band:
         raise blocks.SimulationFailed(f"the logic drove band {logic_figures['logic_band_code']}, not the preset {band}")
     if logic_figures["logic_trim_code"] != corner.trim:

@@ -309,3 +309,40 @@ def test_prerun_and_loop_decks_differ_in_their_reference_and_logic_alone(tmp_pat
     changed = [(before, after) for before, after in zip(prerun.splitlines(), closed.splitlines()) if before != after]
     assert len(prerun.splitlines()) == len(closed.splitlines())
     assert sorted(before.split()[0] for before, _ in changed) == [".model", "vref", "vref_early"]
+
+
+# SOLVER COUNTS OF THE CLOSED LOOP
+def rusage_log():
+    return (CASES / "loop_rusage.txt").read_text()
+
+
+def test_solver_counts_known_answer():
+    assert loop.solver_counts(rusage_log()) == {"loop_iterations": 113253, "loop_timepoints": 22900,
+                                                "loop_rejected": 4394}
+
+
+def test_solver_counts_skip_the_last_point_line():
+    log = rusage_log().replace("Transient iterations = 113253\n", "")
+    assert "Transient iterations for the last time point" in log
+    with pytest.raises(blocks.SimulationFailed):
+        loop.solver_counts(log)
+
+
+@pytest.mark.parametrize("line", ["Accepted timepoints = 22900", "Rejected timepoints = 4394"])
+def test_solver_counts_missing_or_garbled_line_fails(line):
+    with pytest.raises(blocks.SimulationFailed):
+        loop.solver_counts(rusage_log().replace(line + "\n", ""))
+    with pytest.raises(blocks.SimulationFailed):
+        loop.solver_counts(rusage_log().replace(line, line.replace(" = ", " = x")))
+
+
+def test_solver_counts_of_two_runs_fail():
+    with pytest.raises(blocks.SimulationFailed):
+        loop.solver_counts(rusage_log() + rusage_log())
+
+
+def test_solver_counts_with_iterations_and_points_swapped_fail():
+    log = rusage_log().replace("Transient iterations = 113253", "Transient iterations = 22900")
+    log = log.replace("Accepted timepoints = 22900", "Accepted timepoints = 113253")
+    with pytest.raises(blocks.SimulationFailed):
+        loop.solver_counts(log)
