@@ -84,6 +84,10 @@ DAC_EDGE = 50e-12
 # With an XSPICE device in the deck ngspice lowers trtol to 1 for the whole circuit. The default is kept,
 # as in every other deck, because the largest time step already bounds the error.
 TRTOL = "set xtrtol=7"
+# Newton tolerances of the pre-run and the closed loop. Looser than the defaults, which spent a few
+# per cent of the iterations on currents and levels far below anything the loop reads. The charge
+# tolerance and trtol stay, because they set the steps and so the tank's trapezoidal pull.
+LOOP_OPTIONS = ".option abstol=1e-10 vntol=1e-5"
 LOGIC_LINE = re.compile(r"^logic_cycle (\d+) (\d) ([01]) ([01]) (\d+) (-?\d+) ([01]) ([01]) (\d+)$")
 
 # Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
@@ -488,6 +492,20 @@ def logic_report(log, run_time, period=REF_PERIOD):
             "logic_cp_en_ns": enabled[0] * 1e9}
 
 
+def solver_counts(log):
+    """Newton iterations and accepted and rejected time points of a transient, from ngspice's rusage."""
+    counts = {}
+    for name, label in (("loop_iterations", "Transient iterations"), ("loop_timepoints", "Accepted timepoints"),
+                        ("loop_rejected", "Rejected timepoints")):
+        found = re.findall(rf"(?m)^{label} = (\d+)\s*$", log)
+        if len(found) != 1:
+            raise blocks.SimulationFailed(f"the log has {len(found)} lines of {label.lower()}, not one")
+        counts[name] = int(found[0])
+    if counts["loop_iterations"] < counts["loop_timepoints"]:
+        raise blocks.SimulationFailed(f"fewer Newton iterations than time points in the log: {counts}")
+    return counts
+
+
 def top(corner, band, reference, logic, extra, early="0"):
     """The IP with its output loads, its controls from the logic through kit buffers.
 
@@ -502,6 +520,7 @@ def top(corner, band, reference, logic, extra, early="0"):
     outputs = " ".join(f"{'~' if name == 'vi_hold' else ''}{name}_logic" for name in controls)
     drivers = "\n".join(f"x{name}_driver {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in controls)
     return f"""{blocks.includes(corner, "klu")}
+{LOOP_OPTIONS}
 .include "{ROOT}/circuits/pll.spice"
 
 * SUPPLY
@@ -615,10 +634,14 @@ def closed_loop(corner, band, previous, edge, delay, step, run_time, period=REF_
 .control
 {TRTOL}
 run
+rusage all
 wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vp) v(xpll.vi) v(xpll.xpfd.reset_n)
 .endc"""
     log = blocks.ngspice(corner, "loop", top(corner, band, reference, logic, extra, early))
     logic_figures = logic_report(log, run_time, period)
+
+    # CPU seconds grow by up to a third on a loaded machine, the iteration count does not
+    logic_figures.update(solver_counts(log))
     if logic_figures["logic_band_code"] != band:
         raise blocks.SimulationFailed(f"the logic drove band {logic_figures['logic_band_code']}, not the preset {band}")
     if logic_figures["logic_trim_code"] != corner.trim:
