@@ -1,9 +1,13 @@
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -15,6 +19,25 @@ BANDS = 16
 CURVE_TIME = 17e-9
 CURVE_RISES = (24, 44)   # tank cycles between which a point's frequency is taken, after start-up
 TANK_ABOVE_VMID = 0.42   # the bias replica puts vmid this far under the tank common mode
+TAIL_BELOW_TANK = 0.645  # the running pair's tail averages this far under the tank common mode
+
+# CONTROL SWEEPS
+# A level is held until both varactor wells have come within WELL_TOLERANCE of it through their feed
+# resistors, with the slowest time constant seen on each well over the curves and a margin.
+SWEEP_CYCLES = 6         # tank cycles a level's frequency and charges are averaged over
+SWEEP_EDGE = 20e-12
+WELL_TIME = {"vp": 0.6e-9, "vi": 1.4e-9}
+WELL_TOLERANCE = 3e-3
+LEAST_SETTLE = 1.5e-9
+SLOWEST_TANK = 3.0e9     # a level is held for SWEEP_CYCLES + 1 cycles at this frequency after it settles
+SLOWEST_BAND = 2.6e9     # the same for the last band, far under the target
+START_SETTLE = 8e-9      # the wells rise about 0.1 V while the tank builds up
+ENDS_SETTLE = 2e-9
+ENDS_CYCLES = 4
+# A short run first reads the running tank's common mode and tail, which set the next run's start
+RUNNING_FROM = 0.8e-9
+RUNNING_CYCLES = 3
+RUNNING_TIME = 2.2e-9
 TRIM_BITS = 6
 TRIM_NOMINAL = trim_table.NOMINAL_CODE
 TRIM_MEASURE = trim_table.MEASURE_CODE
@@ -57,12 +80,18 @@ class Corner:
                    Path(setting("SIGNOFF_DIR")))
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def ngspice(corner, name, body):
     """Run one deck in the corner's folder, keep its log, and return its output."""
     deck, log = corner.folder / f"{name}.sp", corner.folder / f"{name}.log"
     deck.write_text(f"* amrpll {name}\n{body}\n.end\n")
+    started = children_cpu()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
+    log.write_text(done.stdout + done.stderr + f"\ncpu_seconds {children_cpu() - started:.2f}\n")
     found = ERROR_LINE.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:
         reason = found[0].strip() if found else f"exit {done.returncode}"
@@ -166,7 +195,7 @@ cw_out_q_p out_q_p 0 {{100f+{CLKBUF_16_A}+{TSPC_INPUT}}}
 cw_out_q_n out_q_n 0 {{100f+{CLKBUF_16_A}}}"""
 
 
-def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None):
+def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None, tail_ic=False):
     """The oscillator in its IP surroundings, with vp and vi driven by sources.
 
     The bias cell feeds the tail and the divider, and the divider carries both output buffers with the
@@ -174,7 +203,9 @@ def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None):
     the operating point, because the kit varactor's log(cosh()) overflows while ngspice steps gmin, and
     the divider's master starts unbalanced, because an exactly symmetric latch stays balanced in ngspice.
     The tank is held 50 mV either side of its own common mode, vmid plus TANK_ABOVE_VMID unless `tank_cm`
-    is given.
+    is given. With `tail_ic` the pair's tail is held too, at that level or, if it is True, TAIL_BELOW_TANK
+    under the tank, and both levels are the parameters tank_start and tail_start, which a control section
+    can move with alterparam.
     """
     vdd = corner.vdd
     held = ""
@@ -183,6 +214,11 @@ def tank(corner, band, vp, vi, extra="", tank_ic=True, tank_cm=None):
             tank_cm = bias_levels(corner)[1] + TANK_ABOVE_VMID
         held = (f".ic v(tank_p)={tank_cm + 0.05:.4f} v(tank_n)={tank_cm - 0.05:.4f} "
                 f"v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}")
+        if tail_ic:
+            tail = tank_cm - TAIL_BELOW_TANK if tail_ic is True else tail_ic
+            held = (f".param tank_start={tank_cm:.5f} tail_start={tail:.5f}\n"
+                    f".ic v(tank_p)={{tank_start + 0.05}} v(tank_n)={{tank_start - 0.05}} v(xvco.tail)={{tail_start}} "
+                    f"v(i_p)={vdd - 0.05:.3f} v(i_n)={vdd - 0.6:.3f}")
     return f"""{includes(corner, "klu")}
 
 * SUPPLY AND BIAS
@@ -242,18 +278,174 @@ destroy all""")
     return frequencies
 
 
+def settle_times(levels, first):
+    """Time each (vp, vi) level of a sweep is held before its window opens, the first one `first`."""
+    times = [first]
+    for before, after in zip(levels[:-1], levels[1:]):
+        slowest = max((WELL_TIME[port] * math.log(abs(new - old) / WELL_TOLERANCE)
+                       for port, old, new in zip(("vp", "vi"), before, after) if abs(new - old) > WELL_TOLERANCE),
+                      default=0.0)
+        times.append(max(LEAST_SETTLE, slowest))
+    return times
+
+
+def sweep_points(values, starts):
+    """PWL points of a control that takes values[k] from starts[k] on."""
+    points = [f"0 {values[0]}"]
+    for before, after, start in zip(values[:-1], values[1:], starts[1:]):
+        if after != before:
+            points += [f"{start:.6e} {before}", f"{start + SWEEP_EDGE:.6e} {after}"]
+    return " ".join(points)
+
+
+def sweep_windows(time, tank, charges, windows, cycles=SWEEP_CYCLES):
+    """Frequency and the mean of each charge over `cycles` tank cycles in each (opening, closing) window.
+
+    `tank` is the differential tank voltage, and a window's cycles start at its first rising zero
+    crossing after the opening. A window that does not hold its cycles before its closing fails.
+    """
+    time, tank = np.asarray(time, float), np.asarray(tank, float)
+    rising = np.nonzero((tank[:-1] < 0) & (tank[1:] >= 0))[0]
+    crossings = time[rising] - tank[rising] * (time[rising + 1] - time[rising]) / (tank[rising + 1] - tank[rising])
+    frequencies, means = [], []
+    for index, (opening, closing) in enumerate(windows):
+        inside = crossings[(crossings >= opening) & (crossings <= closing)]
+        if len(inside) < cycles + 1:
+            raise SimulationFailed(f"level {index} of the sweep has {max(len(inside) - 1, 0)} tank cycles "
+                                   f"in its window, not {cycles}")
+        first, last = inside[0], inside[cycles]
+        frequencies.append(cycles / (last - first))
+        grid = np.concatenate(([first], time[(time > first) & (time < last)], [last]))
+        means.append([float(np.trapezoid(np.interp(grid, time, charge), grid) / (last - first)) for charge in charges])
+    return frequencies, means
+
+
+def tank_sweeps(corner, name, sweeps, step=12.5e-12, tank_cm=None, first=START_SETTLE, running=None,
+                slowest=SLOWEST_TANK, cycles=SWEEP_CYCLES):
+    """Tank frequency at each level of each sweep, and the charge that vp's and vi's sources delivered.
+
+    A sweep is a band and a list of (vp, vi) levels, all run as one transient from one operating point.
+    A short run at the first level reads the running tank's common mode and tail, and every sweep
+    starts from them, so that the tail mirror's gate is not kicked. The controls step from level to level, and
+    each level is read over `cycles` once both wells have settled (`first` for the first level).
+    Each sweep returns the frequency of each level and, for each level, the mean charge (vp, vi)
+    delivered since the start, with the running common mode and tail it started from. Given as
+    `running`, those two skip the short run.
+    """
+    if not sweeps or not all(levels for _, levels in sweeps):
+        raise ValueError("no levels to measure")
+    vdd = corner.vdd
+    hold = (cycles + 1) / slowest
+    plans, lines = [], []
+    for index, (band, levels) in enumerate(sweeps):
+        windows, starts, start = [], [], 0.0
+        for settle in settle_times(levels, first):
+            starts.append(start)
+            start += settle + hold
+            windows.append((start - hold, start))
+        controls = [sweep_points([level[port] for level in levels], starts) for port in (0, 1)]
+        plans.append((windows, controls))
+        bits = [vdd if bit else 0 for bit in band_bits(band)]
+        lines.append(f"""alter @vforce_vp[pwl] = [ {controls[0]} ]
+alter @vforce_vi[pwl] = [ {controls[1]} ]
+alter vb0 dc = {bits[0]}
+alter vb1 dc = {bits[1]}
+alter vb2 dc = {bits[2]}
+alter vb3 dc = {bits[3]}
+tran {step} {start:.6e} 0 {step}
+let tank = v(tank_p) - v(tank_n)
+wrdata {name}_{index}.txt tank i(vforce_vp) i(vforce_vi)
+destroy all""")
+    if running is None:
+        short = f"""tran {step} {RUNNING_TIME} 0 {step}
+let tank = v(tank_p) - v(tank_n)
+let common = (v(tank_p) + v(tank_n)) / 2
+let tfirst = -1
+let tlast = -1
+let common_mean = -1
+let tail_mean = -1
+meas tran tfirst when tank=0 rise=1 td={RUNNING_FROM}
+meas tran tlast when tank=0 rise={RUNNING_CYCLES + 1} td={RUNNING_FROM}
+meas tran common_mean avg common from=$&tfirst to=$&tlast
+meas tran tail_mean avg v(xvco.tail) from=$&tfirst to=$&tlast
+echo running $&common_mean $&tail_mean
+alterparam tank_start = $&common_mean
+alterparam tail_start = $&tail_mean
+reset
+destroy all
+"""
+    else:
+        short = f"echo running {running[0]:.5f} {running[1]:.5f}\n"
+        tank_cm = running[0]
+    extra = (".option noopiter\n.control\nsave tank_p tank_n xvco.tail vforce_vp#branch vforce_vi#branch\n"
+             + short + "\n".join(lines) + "\n.endc")
+    controls = plans[0][1]
+    log = ngspice(corner, name, tank(corner, sweeps[0][0], f"pwl({controls[0]})", f"pwl({controls[1]})", extra,
+                                     tank_cm=tank_cm, tail_ic=True if running is None else running[1]))
+    found = re.search(r"(?m)^running (\S+) (\S+)$", log)
+    if not found or not 0.3 < float(found[1]) < vdd or not 0 < float(found[2]) < float(found[1]):
+        raise SimulationFailed(f"{name}: no running common mode and tail from the first run")
+    results = []
+    for index, ((band, levels), (windows, _)) in enumerate(zip(sweeps, plans)):
+        time, (tank_voltage, current_vp, current_vi) = read_wrdata(corner.folder / f"{name}_{index}.txt", 3)
+        charges = [-cumulative(time, current) for current in (current_vp, current_vi)]
+        try:
+            frequencies, means = sweep_windows(time, tank_voltage, charges, windows, cycles)
+        except SimulationFailed as error:
+            raise SimulationFailed(f"{name}: band {band}: {error}") from None
+        results.append({"frequencies": frequencies, "charges": means,
+                        "tank_cm": float(found[1]), "tail": float(found[2])})
+    return results
+
+
+def cumulative(time, value):
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+
+
+def read_wrdata(path, columns):
+    """Time and `columns` vectors of an ngspice wrdata file."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationFailed(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * columns or not np.all(np.isfinite(table)):
+        raise SimulationFailed(f"{path}: not {columns} vectors of finite numbers")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationFailed(f"{path}: time does not rise")
+    return time, [table[:, 2 * index + 1] for index in range(columns)]
+
+
 def lock_band(corner, vcm, vmid, step=12.5e-12):
     """The band that the search would keep: the code whose frequency at vmid lies nearest the target.
 
-    1/f^2 is close to linear in the bank code, so the ends of the bank predict the band, and the
-    predicted band and its neighbours are measured.
+    1/f^2 is close to linear in the bank code, so the ends of the bank predict where the target lies
+    between two codes, and those two are measured. The frequency falls as the code rises, so the
+    nearer of two neighbours that bracket the target is the nearest of all, and codes further out are
+    measured only while the target is not bracketed. The ends serve the prediction alone and are read
+    before the wells have fully settled. The running common mode and tail read on the first code
+    measured serve the curves too.
     """
     held = vmid + TANK_ABOVE_VMID
-    ends = tank_frequency(corner, "bank_ends", [(0, vcm, vmid), (BANDS - 1, vcm, vmid)], step, held)
+    ends = [sweep["frequencies"][0] for sweep in
+            tank_sweeps(corner, "bank_ends", [(0, [(vcm, vmid)]), (BANDS - 1, [(vcm, vmid)])], step,
+                        first=ENDS_SETTLE, running=(held, held - TAIL_BELOW_TANK), slowest=SLOWEST_BAND,
+                        cycles=ENDS_CYCLES)]
     slope = (ends[1] ** -2 - ends[0] ** -2) / (BANDS - 1)
-    guess = int(round((F_TARGET ** -2 - ends[0] ** -2) / slope))
-    codes = sorted({min(max(code, 0), BANDS - 1) for code in (guess - 1, guess, guess + 1)})
-    measured = dict(zip(codes, tank_frequency(corner, "bands", [(code, vcm, vmid) for code in codes], step, held)))
-    measured.update({0: ends[0], BANDS - 1: ends[1]})
-    band = min(codes, key=lambda code: abs(measured[code] - F_TARGET))
-    return {"band": band, "f_vmid": measured[band], "f_bands": measured}
+    position = min(max((F_TARGET ** -2 - ends[0] ** -2) / slope, 0.0), BANDS - 1.0)
+    below = min(int(position), BANDS - 2)
+    sweeps = tank_sweeps(corner, "bands", [(code, [(vcm, vmid)]) for code in (below, below + 1)], step, held)
+    running = (sweeps[0]["tank_cm"], sweeps[0]["tail"])
+    measured = {code: sweep["frequencies"][0] for code, sweep in zip((below, below + 1), sweeps)}
+    while True:
+        low, high = min(measured), max(measured)
+        if measured[low] < F_TARGET and low > 0:
+            code = low - 1
+        elif measured[high] > F_TARGET and high < BANDS - 1:
+            code = high + 1
+        else:
+            break
+        measured[code] = tank_sweeps(corner, f"band_{code}", [(code, [(vcm, vmid)])], step, running=running)[0]["frequencies"][0]
+    band = min(measured, key=lambda code: abs(measured[code] - F_TARGET))
+    return {"band": band, "f_vmid": measured[band], "f_bands": {0: ends[0], BANDS - 1: ends[1], **measured},
+            "running": running}

@@ -37,16 +37,14 @@ CHARGE_OFFSETS = (-50e-12, 50e-12)   # phase offsets of the charge runs, either 
 # run can lock well above it, so the vi curve reaches further up than down.
 VP_OFFSETS = (-0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.5)
 VP_RAIL_MARGIN = 0.05
+CURVE_START = 12e-9      # the first level also waits out the divider and buffers' start-up
 VI_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.45, 0.6, 0.75)
 VI_LOWEST = 0.1
 VI_HEADROOM = 0.35       # top of the vi curve below vdd
 PUMP_POINTS = 37
 
 # PORT CAPACITANCE
-PORT_DELTA = 0.05
-PORT_TIME = 12.5e-9
-PORT_SETTLE = 6e-9
-PORT_CYCLES = 16
+PORT_DELTA = 0.05        # vcm and vmid have curve levels this far either side
 
 # CLOSED LOOP
 STEP = 1.1e-9            # reference edge ahead of the feedback edge it is paired with
@@ -101,18 +99,47 @@ def top_wire(node):
 
 # BLOCK MEASUREMENTS
 
-def curves(corner, vcm, vmid, band, step, vp_extra=()):
-    """f(vp) at vi = vmid and f(vi) at vp = vcm on the lock band, and f at each vp_extra level at vmid."""
+def curve_levels(corner, vcm, vmid, vp_extra=()):
+    """The vp sweep at vmid, rising from the low rail with the extra levels in place, then the vi sweep at vcm."""
     ends = (VP_RAIL_MARGIN, corner.vdd - VP_RAIL_MARGIN)
     vp = sorted({round(min(max(vcm + offset, ends[0]), ends[1]), 4) for offset in VP_OFFSETS} | set(ends))
     vi = sorted({round(min(max(vmid + offset, VI_LOWEST), corner.vdd - VI_HEADROOM), 4) for offset in VI_OFFSETS})
-    points = ([(band, level, vmid) for level in vp] + [(band, vcm, level) for level in vi]
-              + [(band, level, vmid) for level in vp_extra])
-    frequencies = blocks.tank_frequency(corner, "curves", points, step, vmid + blocks.TANK_ABOVE_VMID)
-    extra = len(points) - len(vp_extra)
-    return {"vp": np.array(vp), "f_vp": np.array(frequencies[:len(vp)]),
-            "vi": np.array(vi), "f_vi": np.array(frequencies[len(vp):extra]),
-            "f_extra": frequencies[extra:]}
+    return vp, vi, [(level, vmid) for level in sorted(set(vp) | set(vp_extra))] + [(vcm, level) for level in vi]
+
+
+def curves(corner, vcm, vmid, band, step, vp_extra=(), running=None):
+    """f(vp) at vi = vmid and f(vi) at vp = vcm on the lock band, f at each vp_extra level at vmid, and the
+    large-signal capacitance of vp and vi with the tank running, all from one sweep of the controls."""
+    vp, vi, levels = curve_levels(corner, vcm, vmid, vp_extra)
+    sweep = blocks.tank_sweeps(corner, "curves", [(band, levels)], step, vmid + blocks.TANK_ABOVE_VMID,
+                               CURVE_START, running)[0]
+    measured = dict(zip(levels, zip(sweep["frequencies"], sweep["charges"])))
+    return {"vp": np.array(vp), "f_vp": np.array([measured[(level, vmid)][0] for level in vp]),
+            "vi": np.array(vi), "f_vi": np.array([measured[(vcm, level)][0] for level in vi]),
+            "f_extra": [measured[(level, vmid)][0] for level in vp_extra],
+            "ports": port_capacitance(measured, vcm, vmid)}
+
+
+def port_capacitance(measured, vcm, vmid):
+    """Large-signal capacitance of vp and vi over +/- PORT_DELTA around vcm and vmid, F.
+
+    `measured` maps each swept (vp, vi) level to its frequency and the mean charge (vp, vi) that the
+    sources had delivered in its window. The wells have settled in both windows, so the charge a port
+    took between them, over the step between them, is its capacitance with the tank running.
+    """
+    capacitance = {}
+    for index, (port, levels) in enumerate((("vp", [(vcm - PORT_DELTA, vmid), (vcm + PORT_DELTA, vmid)]),
+                                            ("vi", [(vcm, vmid - PORT_DELTA), (vcm, vmid + PORT_DELTA)]))):
+        found = []
+        for level in levels:
+            near = [swept for swept in measured if swept[1 - index] == level[1 - index]]
+            nearest = min(near, key=lambda swept: abs(swept[index] - level[index]), default=None)
+            if nearest is None or abs(nearest[index] - level[index]) > 1e-3:
+                raise blocks.SimulationFailed(f"ports: the sweep has no level {level[index]:.4f} V on {port}")
+            found.append(nearest)
+        low, high = found
+        capacitance[port] = (measured[high][1][index] - measured[low][1][index]) / (high[index] - low[index])
+    return capacitance
 
 
 # LOOP-GAIN CALIBRATION
@@ -165,46 +192,6 @@ def trim_code(difference):
         raise blocks.SimulationFailed(f"a count difference of {difference} is past the trim's reach, "
                                       "so the logic raises cal_fail and never releases the loop")
     return code, status
-
-
-def port_capacitance(corner, vcm, vmid, band, step):
-    """Large-signal capacitance of vp and vi with the tank running.
-
-    Each control steps by +/- PORT_DELTA after the operating point, and the charge its source delivers,
-    averaged over whole tank cycles, gives the port's capacitance over the swing.
-    """
-    runs = []
-    for index, (port, sign) in enumerate([("vp", 1), ("vp", -1), ("vi", 1), ("vi", -1)]):
-        levels = {"vp": (vcm, vcm), "vi": (vmid, vmid)}
-        base = levels[port][0]
-        levels[port] = (base, base + sign * PORT_DELTA)
-        pulses = "\n".join(f"alter @vforce_{name}[pulse] = [ {low} {high} 0.2n 20p 20p 100n 200n ]"
-                           for name, (low, high) in levels.items())
-        runs.append(f"""{pulses}
-tran {step} {PORT_TIME} 0 {step}
-let tank = v(tank_p) - v(tank_n)
-let charge = -integ(vforce_{port}#branch)
-let tfirst = -1
-let tlast = -1
-let qmean = 0
-meas tran tfirst when tank=0 rise=1 td={PORT_SETTLE}
-meas tran tlast when tank=0 rise={PORT_CYCLES + 1} td={PORT_SETTLE}
-meas tran qmean avg charge from=$&tfirst to=$&tlast
-echo port {index} $&tfirst $&tlast $&qmean
-destroy all""")
-    extra = ".control\nsave tank_p tank_n vforce_vp#branch vforce_vi#branch\n" + "\n".join(runs) + "\n.endc"
-    body = blocks.tank(corner, band, f"pulse({vcm} {vcm} 0.2n 20p 20p 100n 200n)",
-                       f"pulse({vmid} {vmid} 0.2n 20p 20p 100n 200n)", extra, tank_cm=vmid + blocks.TANK_ABOVE_VMID)
-    log = blocks.ngspice(corner, "ports", body)
-    found = {int(index): (float(first), float(last), float(charge))
-             for index, first, last, charge in re.findall(r"(?m)^port (\d) (\S+) (\S+) (\S+)$", log)}
-    charges = []
-    for index in range(4):
-        first, last, charge = found.get(index, (-1, -1, 0))
-        if first <= 0 or last <= first:
-            raise blocks.SimulationFailed(f"ports: the tank did not oscillate in run {index}")
-        charges.append(charge)
-    return {"vp": (charges[0] - charges[1]) / (2 * PORT_DELTA), "vi": (charges[2] - charges[3]) / (2 * PORT_DELTA)}
 
 
 def filter_and_pumps(corner, vcm, vmid):
@@ -272,21 +259,22 @@ def measure(corner, step, band=None, code=None):
     vcm, vmid = blocks.bias_levels(corner)
     if band is None:
         lock = blocks.lock_band(corner, vcm, vmid, step)
-        band, f_vmid = lock["band"], lock["f_vmid"]
+        band, running = lock["band"], lock["running"]
     else:
-        f_vmid = blocks.tank_frequency(corner, "band", [(band, vcm, vmid)], step, vmid + blocks.TANK_ABOVE_VMID)[0]
+        running = None
 
     # the gain measurement at the middle code, then the pumps at the code it gives
     leg = None
     if code is None:
         leg = leg_levels(corner, vcm, vmid, trim_table.MEASURE_CODE)
-        tuning = curves(corner, vcm, vmid, band, step, (leg["source"], leg["sink"]))
+        tuning = curves(corner, vcm, vmid, band, step, (leg["source"], leg["sink"]), running)
         difference = trim_table.difference(*tuning["f_extra"], REF_PERIOD, DIVIDE)
         code, status = trim_code(difference)
     else:
-        tuning = curves(corner, vcm, vmid, band, step)
+        tuning = curves(corner, vcm, vmid, band, step, running=running)
     corner.trim = code
-    ports = port_capacitance(corner, vcm, vmid, band, step)
+    ports = tuning["ports"]
+    f_vmid = float(np.interp(vcm, tuning["vp"], tuning["f_vp"]))
     passive = filter_and_pumps(corner, vcm, vmid)
 
     oscillator = loop_model.MeasuredOscillator(tuning["vp"], tuning["f_vp"], tuning["vi"], tuning["f_vi"], vcm, vmid)
