@@ -26,9 +26,9 @@ TAIL_BELOW_TANK = 0.645  # the running pair's tail averages this far under the t
 # resistors, with the slowest time constant seen on each well over the curves and a margin.
 SWEEP_CYCLES = 6         # tank cycles a level's frequency and charges are averaged over
 SWEEP_EDGE = 20e-12
-WELL_TIME = {"vp": 0.6e-9, "vi": 1.4e-9}
-WELL_TOLERANCE = 3e-3
-LEAST_SETTLE = 1.5e-9
+WELL_TIME = {"vp": 0.8e-9, "vi": 1.6e-9}
+WELL_TOLERANCE = 2.5e-3
+LEAST_SETTLE = 2e-9
 SLOWEST_TANK = 3.0e9     # a level is held for SWEEP_CYCLES + 1 cycles at this frequency after it settles
 SLOWEST_BAND = 2.6e9     # the same for the last band, far under the target
 START_SETTLE = 8e-9      # the wells rise about 0.1 V while the tank builds up
@@ -329,8 +329,8 @@ def tank_sweeps(corner, name, sweeps, step=12.5e-12, tank_cm=None, first=START_S
     starts from them, so that the tail mirror's gate is not kicked. The controls step from level to level, and
     each level is read over `cycles` once both wells have settled (`first` for the first level).
     Each sweep returns the frequency of each level and, for each level, the mean charge (vp, vi)
-    delivered since the start, with the running common mode and tail it started from. Given as
-    `running`, those two skip the short run.
+    delivered since the start, and the tank's common mode and tail averaged over the first level's
+    window. Given as `running`, the levels to start from skip the short run.
     """
     if not sweeps or not all(levels for _, levels in sweeps):
         raise ValueError("no levels to measure")
@@ -354,7 +354,8 @@ alter vb2 dc = {bits[2]}
 alter vb3 dc = {bits[3]}
 tran {step} {start:.6e} 0 {step}
 let tank = v(tank_p) - v(tank_n)
-wrdata {name}_{index}.txt tank i(vforce_vp) i(vforce_vi)
+let common = (v(tank_p) + v(tank_n)) / 2
+wrdata {name}_{index}.txt tank i(vforce_vp) i(vforce_vi) common v(xvco.tail)
 destroy all""")
     if running is None:
         short = f"""tran {step} {RUNNING_TIME} 0 {step}
@@ -387,14 +388,14 @@ destroy all
         raise SimulationFailed(f"{name}: no running common mode and tail from the first run")
     results = []
     for index, ((band, levels), (windows, _)) in enumerate(zip(sweeps, plans)):
-        time, (tank_voltage, current_vp, current_vi) = read_wrdata(corner.folder / f"{name}_{index}.txt", 3)
+        time, (tank_voltage, current_vp, current_vi, common, tail) = read_wrdata(corner.folder / f"{name}_{index}.txt", 5)
         charges = [-cumulative(time, current) for current in (current_vp, current_vi)]
         try:
-            frequencies, means = sweep_windows(time, tank_voltage, charges, windows, cycles)
+            frequencies, means = sweep_windows(time, tank_voltage, charges + [common, tail], windows, cycles)
         except SimulationFailed as error:
             raise SimulationFailed(f"{name}: band {band}: {error}") from None
-        results.append({"frequencies": frequencies, "charges": means,
-                        "tank_cm": float(found[1]), "tail": float(found[2])})
+        results.append({"frequencies": frequencies, "charges": [mean[:2] for mean in means],
+                        "running": tuple(means[0][2:])})
     return results
 
 
@@ -423,19 +424,23 @@ def lock_band(corner, vcm, vmid, step=12.5e-12):
     between two codes, and those two are measured. The frequency falls as the code rises, so the
     nearer of two neighbours that bracket the target is the nearest of all, and codes further out are
     measured only while the target is not bracketed. The ends serve the prediction alone and are read
-    before the wells have fully settled. The running common mode and tail read on the first code
-    measured serve the curves too.
+    before the wells have fully settled. Their running common mode and tail, taken between them at the
+    lower code, start the codes measured, and those read on the lower code start the curves.
     """
     held = vmid + TANK_ABOVE_VMID
-    ends = [sweep["frequencies"][0] for sweep in
-            tank_sweeps(corner, "bank_ends", [(0, [(vcm, vmid)]), (BANDS - 1, [(vcm, vmid)])], step,
-                        first=ENDS_SETTLE, running=(held, held - TAIL_BELOW_TANK), slowest=SLOWEST_BAND,
-                        cycles=ENDS_CYCLES)]
+    sweeps = tank_sweeps(corner, "bank_ends", [(0, [(vcm, vmid)]), (BANDS - 1, [(vcm, vmid)])], step,
+                         first=ENDS_SETTLE, running=(held, held - TAIL_BELOW_TANK), slowest=SLOWEST_BAND,
+                         cycles=ENDS_CYCLES)
+    ends = [sweep["frequencies"][0] for sweep in sweeps]
+    ends_running = [sweep["running"] for sweep in sweeps]
     slope = (ends[1] ** -2 - ends[0] ** -2) / (BANDS - 1)
     position = min(max((F_TARGET ** -2 - ends[0] ** -2) / slope, 0.0), BANDS - 1.0)
     below = min(int(position), BANDS - 2)
-    sweeps = tank_sweeps(corner, "bands", [(code, [(vcm, vmid)]) for code in (below, below + 1)], step, held)
-    running = (sweeps[0]["tank_cm"], sweeps[0]["tail"])
+    share = below / (BANDS - 1)
+    start = tuple(low + share * (high - low) for low, high in zip(ends_running[0], ends_running[1]))
+    sweeps = tank_sweeps(corner, "bands", [(code, [(vcm, vmid)]) for code in (below, below + 1)], step,
+                         running=start)
+    running = sweeps[0]["running"]
     measured = {code: sweep["frequencies"][0] for code, sweep in zip((below, below + 1), sweeps)}
     while True:
         low, high = min(measured), max(measured)

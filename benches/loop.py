@@ -37,7 +37,7 @@ CHARGE_OFFSETS = (-50e-12, 50e-12)   # phase offsets of the charge runs, either 
 # run can lock well above it, so the vi curve reaches further up than down.
 VP_OFFSETS = (-0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.5)
 VP_RAIL_MARGIN = 0.05
-CURVE_START = 12e-9      # the first level also waits out the divider and buffers' start-up
+CURVE_START = 35e-9      # the first level also waits out the divider and buffers' start-up
 VI_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.45, 0.6, 0.75)
 VI_LOWEST = 0.1
 VI_HEADROOM = 0.35       # top of the vi curve below vdd

@@ -126,7 +126,7 @@ def fake_sweeps(frequency, ends=None):
     def sweeps(corner, name, wanted, *arguments, **options):
         calls.append([band for band, _ in wanted])
         return [{"frequencies": [ends[band] if name == "bank_ends" and ends else frequency(band)],
-                 "tank_cm": 1.0, "tail": 0.35} for band, _ in wanted]
+                 "running": (1.0, 0.35)} for band, _ in wanted]
     return sweeps, calls
 
 
