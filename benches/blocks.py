@@ -34,6 +34,7 @@ SLOWEST_BAND = 2.6e9     # the same for the last band, far under the target
 START_SETTLE = 8e-9      # the wells rise about 0.1 V while the tank builds up
 ENDS_SETTLE = 2e-9
 ENDS_CYCLES = 4
+PREDICTION_ERROR = 0.3   # codes, the bank ends' prediction of the lock band against the measured codes
 # A short run first reads the running tank's common mode and tail, which set the next run's start
 RUNNING_FROM = 0.8e-9
 RUNNING_CYCLES = 3
@@ -421,11 +422,13 @@ def lock_band(corner, vcm, vmid, step=12.5e-12):
     """The band that the search would keep: the code whose frequency at vmid lies nearest the target.
 
     1/f^2 is close to linear in the bank code, so the ends of the bank predict where the target lies
-    between two codes, and those two are measured. The frequency falls as the code rises, so the
-    nearer of two neighbours that bracket the target is the nearest of all, and codes further out are
-    measured only while the target is not bracketed. The ends serve the prediction alone and are read
-    before the wells have fully settled. Their running common mode and tail, taken between them at the
-    lower code, start the codes measured, and those read on the lower code start the curves.
+    within PREDICTION_ERROR of a code. The two codes either side of the prediction are measured, or the
+    nearest code and both its neighbours when the prediction lies close to it. The frequency falls as
+    the code rises, so the nearer of two neighbours that bracket the target is the nearest of all, and
+    codes further out are measured only while the target is not bracketed. The ends serve the
+    prediction alone and are read before the wells have fully settled. Their running common mode and
+    tail, taken between them at the first code measured, start the codes measured, and those read on
+    the first code start the curves.
     """
     held = vmid + TANK_ABOVE_VMID
     sweeps = tank_sweeps(corner, "bank_ends", [(0, [(vcm, vmid)]), (BANDS - 1, [(vcm, vmid)])], step,
@@ -435,13 +438,16 @@ def lock_band(corner, vcm, vmid, step=12.5e-12):
     ends_running = [sweep["running"] for sweep in sweeps]
     slope = (ends[1] ** -2 - ends[0] ** -2) / (BANDS - 1)
     position = min(max((F_TARGET ** -2 - ends[0] ** -2) / slope, 0.0), BANDS - 1.0)
-    below = min(int(position), BANDS - 2)
-    share = below / (BANDS - 1)
+    nearest = int(round(position))
+    if abs(position - nearest) < PREDICTION_ERROR:
+        codes = [nearest] + [code for code in (nearest - 1, nearest + 1) if 0 <= code < BANDS]
+    else:
+        codes = [int(position), int(position) + 1]
+    share = codes[0] / (BANDS - 1)
     start = tuple(low + share * (high - low) for low, high in zip(ends_running[0], ends_running[1]))
-    sweeps = tank_sweeps(corner, "bands", [(code, [(vcm, vmid)]) for code in (below, below + 1)], step,
-                         running=start)
+    sweeps = tank_sweeps(corner, "bands", [(code, [(vcm, vmid)]) for code in codes], step, running=start)
     running = sweeps[0]["running"]
-    measured = {code: sweep["frequencies"][0] for code, sweep in zip((below, below + 1), sweeps)}
+    measured = {code: sweep["frequencies"][0] for code, sweep in zip(codes, sweeps)}
     while True:
         low, high = min(measured), max(measured)
         if measured[low] < F_TARGET and low > 0:

@@ -168,3 +168,11 @@ def test_band_search_stops_at_the_last_band(monkeypatch):
     sweeps, calls = fake_sweeps(lambda band: 3.3e9 - 1e6 * band, ends={0: 3.3e9, 15: 3.285e9})
     monkeypatch.setattr(blocks, "tank_sweeps", sweeps)
     assert blocks.lock_band(None, 0.7, 0.56)["band"] == blocks.BANDS - 1
+
+
+def test_a_prediction_close_to_a_code_measures_it_and_both_neighbours(monkeypatch):
+    frequency = square_law(3.2e9 + 1e6)
+    sweeps, calls = fake_sweeps(frequency)
+    monkeypatch.setattr(blocks, "tank_sweeps", sweeps)
+    assert blocks.lock_band(None, 0.7, 0.56)["band"] == 7
+    assert calls[1:] == [[7, 6, 8]]
