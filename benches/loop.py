@@ -37,7 +37,7 @@ CHARGE_OFFSETS = (-50e-12, 50e-12)   # phase offsets of the charge runs, either 
 # run can lock well above it, so the vi curve reaches further up than down.
 VP_OFFSETS = (-0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.5)
 VP_RAIL_MARGIN = 0.05
-CURVE_START = 35e-9      # the first level also waits out the divider and buffers' start-up
+CURVE_START = 40e-9      # the first level also waits out the tail mirror's gate and, at slow, the buffers' servo
 VI_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.45, 0.6, 0.75)
 VI_LOWEST = 0.1
 VI_HEADROOM = 0.35       # top of the vi curve below vdd
@@ -100,11 +100,15 @@ def top_wire(node):
 # BLOCK MEASUREMENTS
 
 def curve_levels(corner, vcm, vmid, vp_extra=()):
-    """The vp sweep at vmid, rising from the low rail with the extra levels in place, then the vi sweep at vcm."""
+    """The vi sweep at vcm, rising from its lowest level, then the vp sweep at vmid from the low rail with
+    the extra levels in place.
+
+    At slow the buffers' duty servo settles 30 to 60 ns into the sweep and moves the tank by about
+    0.7 MHz, so the levels that set Kvp, Kvi and the gain measurement come after it."""
     ends = (VP_RAIL_MARGIN, corner.vdd - VP_RAIL_MARGIN)
     vp = sorted({round(min(max(vcm + offset, ends[0]), ends[1]), 4) for offset in VP_OFFSETS} | set(ends))
     vi = sorted({round(min(max(vmid + offset, VI_LOWEST), corner.vdd - VI_HEADROOM), 4) for offset in VI_OFFSETS})
-    return vp, vi, [(level, vmid) for level in sorted(set(vp) | set(vp_extra))] + [(vcm, level) for level in vi]
+    return vp, vi, [(vcm, level) for level in vi] + [(level, vmid) for level in sorted(set(vp) | set(vp_extra))]
 
 
 def curves(corner, vcm, vmid, band, step, vp_extra=(), running=None):

@@ -83,11 +83,11 @@ def test_bad_sweep_file_fails(name):
 
 # CURVES AND PORTS
 
-def test_vp_sweep_rises_with_the_extra_levels_then_vi_sweeps_at_vcm():
+def test_vi_sweep_rises_at_vcm_then_vp_with_the_extra_levels():
     corner = blocks.Corner("tt", "", "", 1.8, 27.0, 11.0, Path("."))
     vp, vi, levels = loop.curve_levels(corner, 0.7, 0.56, (0.81, 0.59))
-    assert levels[:len(vp) + 2] == [(level, 0.56) for level in sorted(vp + [0.81, 0.59])]
-    assert levels[len(vp) + 2:] == [(0.7, level) for level in vi]
+    assert levels[:len(vi)] == [(0.7, level) for level in vi]
+    assert levels[len(vi):] == [(level, 0.56) for level in sorted(vp + [0.81, 0.59])]
     assert vp[0] == loop.VP_RAIL_MARGIN and vp[-1] == pytest.approx(1.8 - loop.VP_RAIL_MARGIN)
 
 
