@@ -325,13 +325,13 @@ def tank_sweeps(corner, name, sweeps, step=12.5e-12, tank_cm=None, first=START_S
                 slowest=SLOWEST_TANK, cycles=SWEEP_CYCLES):
     """Tank frequency at each level of each sweep, and the charge that vp's and vi's sources delivered.
 
-    A sweep is a band and a list of (vp, vi) levels, all run as one transient from one operating point.
-    A short run at the first level reads the running tank's common mode and tail, and every sweep
-    starts from them, so that the tail mirror's gate is not kicked. The controls step from level to level, and
-    each level is read over `cycles` once both wells have settled (`first` for the first level).
-    Each sweep returns the frequency of each level and, for each level, the mean charge (vp, vi)
-    delivered since the start, and the tank's common mode and tail averaged over the first level's
-    window. Given as `running`, the levels to start from skip the short run.
+    A sweep is a band and a list of (vp, vi) levels, run as one transient from one operating point.
+    Every sweep starts the tank and its tail at their running levels, so that the tail mirror's gate is
+    not kicked. They are read by a short run at the first level unless `running` gives them. The controls
+    step from level to level, and each level is read over `cycles` once both wells have settled
+    (`first` for the first level). Each sweep returns the frequency of each level, the mean charge
+    (vp, vi) delivered since the start by each level's window, and the tank's common mode and tail over
+    the first level's window.
     """
     if not sweeps or not all(levels for _, levels in sweeps):
         raise ValueError("no levels to measure")
