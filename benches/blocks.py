@@ -23,7 +23,8 @@ TAIL_BELOW_TANK = 0.645  # the running pair's tail averages this far under the t
 
 # CONTROL SWEEPS
 # A level is held until both varactor wells have come within WELL_TOLERANCE of it through their feed
-# resistors, with the slowest time constant seen on each well over the curves and a margin.
+# resistors. Their time constants span 0.4 to 0.8 ns on vp and 1.0 to 1.9 ns on vi over the curves and
+# corners, and WELL_TIME sits near the top of each span.
 SWEEP_CYCLES = 6         # tank cycles a level's frequency and charges are averaged over
 SWEEP_EDGE = 20e-12
 WELL_TIME = {"vp": 0.8e-9, "vi": 1.6e-9}
