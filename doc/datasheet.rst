@@ -198,7 +198,7 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    :widths: 18 82
 
    Run, What was run
-   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` on a clean clone with an empty HOME on 2026-12-24 with one sign-off run a core, the logic in the closed loop, the flow and the two planted faults of this configuration, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both faults caught, the four duty rows on ``signoff/pending``. Every figure it shares with the run before it is the same, apart from the spur at slow (-59.72 against -59.71 dBc)"
+   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-24, held to two cores with one sign-off run a core, the logic in the closed loop, the flow and the two planted faults of this configuration, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both faults caught, the four duty rows on ``signoff/pending``"
    CI divider, "``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS"
    pump sweep, "``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn"
    toggle sweep, a copy of the quadrature deck of ``signoff/cml_div2.toml`` over 40 cycles at slow on the resized divider, which checks a ratio of 2 within 0.1% at the divider's own outputs
@@ -241,14 +241,14 @@ These rows were measured at tt, slow and fast.
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
    vcm from the bias cell (V), 0.644 (slow), 0.697, 0.805 (fast), , schematic with extracted divider, ``loop``, CI
    vmid from the bias cell (V), 0.519 (slow), 0.566, 0.666 (fast), , schematic with extracted divider, ``loop``, CI
-   Lock band, 4 (slow), 5, 5 (tt), , schematic with extracted divider, ``loop``, CI
-   Frequency of the lock band at vmid (GHz), 3.1936 (fast), 3.1967, 3.2194 (slow), , schematic with extracted divider, ``loop``, CI
-   Kvi at the lock vi (MHz/V), 196.6 (slow), 226.6, 269.7 (fast), , schematic with extracted divider, ``loop``, CI
+   Lock band, 5 (slow), 5, 5 (fast), , schematic with extracted divider, ``loop``, CI
+   Frequency of the lock band at vmid (GHz), 3.1806 (slow), 3.1954, 3.1954 (tt), , schematic with extracted divider, ``loop``, CI
+   Kvi at the lock vi (MHz/V), 164.5 (slow), 237.6, 272.2 (fast), , schematic with extracted divider, ``loop``, CI
    Filter resistor (kOhm), 17.14 (fast), 19.97, 23.29 (slow), , schematic with extracted divider, ``loop``, CI
-   Capacitance at vp (fF), 715 (slow), 751, 788 (fast), , schematic with extracted divider, ``loop``, CI
-   Capacitance at vi (fF), 4538 (fast), 4842, 5183 (slow), , schematic with extracted divider, ``loop``, CI
-   Closed-loop -3 dB frequency (MHz), 2.80 (tt), 2.80, 2.86 (fast), , model, ``loop``, CI
-   Locked phase offset e0 (ps), -2.5 (slow), -1.5, 1.9 (fast), , model, ``loop``, CI
+   Capacitance at vp (fF), 715 (slow), 753, 792 (fast), , schematic with extracted divider, ``loop``, CI
+   Capacitance at vi (fF), 4568 (fast), 4862, 5194 (slow), , schematic with extracted divider, ``loop``, CI
+   Closed-loop -3 dB frequency (MHz), 2.79 (slow), 2.90, 2.96 (fast), , model, ``loop``, CI
+   Locked phase offset e0 (ps), -2.7 (slow), -1.5, 1.8 (fast), , model, ``loop``, CI
 
 These rows were measured at tt, slow, fast, ss_cold and ff_hot. The design notes (Loop-gain
 calibration) give each corner's figure. The bandwidth at the other end of the temperature range is
@@ -259,15 +259,15 @@ measured at ss_cold and ff_hot alone, on the same band with the same code.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Count difference of the gain measurement at code 32, 86 (ss_cold), 114, 204 (ff_hot), , schematic with extracted divider, ``loop``, CI
-   ``cp_trim`` code, 3 (ff_hot), 25, 41 (ss_cold), , schematic with extracted divider, ``loop``, CI
-   Kvp at vcm (MHz/V), 81.3 (slow), 106.6, 173.6 (ff_hot), , schematic with extracted divider, ``loop``, CI
-   Proportional pump current at the code (uA), 92.5 (ff_hot), 181.1, 204.3 (slow), , schematic with extracted divider, ``loop``, CI
-   Open-loop bandwidth at the nominal code (MHz), 1.670 (ss_cold), 2.169, 3.698 (ff_hot), , model, ``loop``, CI
-   Open-loop bandwidth (MHz), 1.972 (slow), 1.979, 2.016 (fast), 1.5 to 2.5, model, ``loop``, CI
-   "Bandwidth at the other end of the temperature range, same code (MHz)", 1.835 (ff_hot at -40 °C), , 1.934 (ss_cold at 125 °C), 1.5 to 2.5, model, ``loop``, CI
-   Phase margin (deg), 68.5 (fast), 69.4, 69.4 (tt), at least 55, model, ``loop``, CI
-   Lock after band search (us), 1.48 (fast), 1.61, 1.92 (slow), at most 10, model, ``loop``, CI
+   Count difference of the gain measurement at code 32, 88 (ss_cold), 115, 207 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   ``cp_trim`` code, 3 (ff_hot), 25, 40 (ss_cold), , schematic with extracted divider, ``loop``, CI
+   Kvp at vcm (MHz/V), 80.9 (slow), 110.0, 176.5 (ff_hot), , schematic with extracted divider, ``loop``, CI
+   Proportional pump current at the code (uA), 92.5 (ff_hot), 181.1, 207.3 (slow), , schematic with extracted divider, ``loop``, CI
+   Open-loop bandwidth at the nominal code (MHz), 1.707 (slow), 2.237, 3.744 (ff_hot), , model, ``loop``, CI
+   Open-loop bandwidth (MHz), 1.976 (slow), 2.041, 2.091 (fast), 1.5 to 2.5, model, ``loop``, CI
+   "Bandwidth at the other end of the temperature range, same code (MHz)", 1.869 (ss_cold at 125 °C), , 1.965 (ff_hot at -40 °C), 1.5 to 2.5, model, ``loop``, CI
+   Phase margin (deg), 69.1 (fast), 69.2, 70.5 (slow), at least 55, model, ``loop``, CI
+   Lock after band search (us), 1.50 (fast), 1.58, 2.42 (slow), at most 10, model, ``loop``, CI
 
 The lock time is the time for the loop to settle within 50 ps of its locked offset after vi is released,
 the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral
@@ -281,25 +281,26 @@ Noise and spurs
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   "Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)", , 0.742, , at most 1.5 at tt (stretch 1.2), model, ``loop``, CI
-   of it oscillator (ps), , 0.320, , , model, ``loop``, CI
-   of it proportional pump (ps), , 0.335, , , model, ``loop``, CI
-   of it integral pump (ps), , 0.385, , , model, ``loop``, CI
+   "Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms)", 0.576 (fast), 0.748, 0.815 (slow), at most 1.5 at tt (stretch 1.2), model, ``loop``, CI
+   of it oscillator (ps), , 0.314, , , model, ``loop``, CI
+   of it proportional pump (ps), , 0.336, , , model, ``loop``, CI
+   of it integral pump (ps), , 0.381, , , model, ``loop``, CI
    of it filter resistor (ps), , 0.090, , , model, ``loop``, CI
    of it vcm (ps), , 0.043, , , model, ``loop``, CI
-   of it reference (ps), , 0.096, , , model, ``loop``, CI
-   of it divider chain and PFD (ps), , 0.411, , , model, ``loop``, CI
+   of it reference (ps), , 0.097, , , model, ``loop``, CI
+   of it divider chain and PFD (ps), , 0.428, , , model, ``loop``, CI
+   "Phase noise at 1 MHz, estimate (dBc/Hz)", -107.3 (fast), -104.7, -104.1 (slow), , model, ``loop``, CI
    Reference spur at 3.2 GHz (dBc), -60.5 (tt), -60.5, -58.8 (fast), at most -40 at slow, schematic, ``pump``, pump sweep
    Reference spur at 1.6 GHz (dBc), -66.5 (tt), -66.5, -64.8 (fast), , schematic, ``pump``, pump sweep
 
 The jitter is an estimate from simulated sensitivities and device noise (design notes, Noise), and it is
-judged at tt. The pump bench judges the spur at slow alone. The CI run gives -59.72 dBc at slow, and
+judged at tt. The pump bench judges the spur at slow alone. The CI run gives -60.69 dBc at slow, and
 the pump sweep, an earlier run (Runs), gave -59.5 dBc.
 
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at tt, an estimate (``loop``, model, CI run). Its total integrates to
-   0.742 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
+   0.748 ps rms over the shaded band from 10 kHz to 50 MHz. Drawn by ``doc/plots.py`` through
    ``make plots``.
 
 Charge pumps
@@ -333,22 +334,24 @@ error is the same figure at its differential outputs, from the same run.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Error without mismatch at the CMOS outputs (deg), -0.12 (slow), +0.08, +0.08 (tt), within ±3, schematic with extracted divider, ``quadrature``, CI
+   Error without mismatch at the CMOS outputs (deg), -0.12 (slow), +0.12, +0.12 (tt), within ±3, schematic with extracted divider, ``quadrature``, CI
    Divider's own error without mismatch (deg), -0.07 (slow), +0.03, +0.07 (fast), , schematic with extracted divider, ``quadrature``, CI
-   "Largest duty error of any output without mismatch (%)", -0.023 (fast), +0.019, +0.019 (tt), , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "-0.47, 0.62 (fast)", "-0.02, 0.79", "-0.07, 0.80 (slow)", , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-2.34, +1.40 (fast)", "-2.39, +2.34", "-2.46, +2.32 (slow)", "within ±3, met", schematic with extracted divider, ``quadrature``, CI
-   "Largest duty error of any output under mismatch (%)", -0.167 (slow), "-0.138 to +0.170", +0.170 (tt), , schematic with extracted divider, ``quadrature``, CI
-   "Largest move of any duty servo from the trip point (mV)", 33.9 (slow), 40.9, 46.3 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output without mismatch (%)", -0.018 (fast), +0.027, +0.027 (tt), , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "-0.27, 0.74 (fast)", "-0.08, 0.81", "-0.08, 0.81 (tt)", , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-2.49, +1.95 (fast)", "-2.50, +2.33", "-2.50, +2.33 (tt)", "within ±3, met", schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output under mismatch (%)", -0.157 (slow), "-0.126 to +0.183", +0.183 (tt), , schematic with extracted divider, ``quadrature``, CI
+   "Largest move of any duty servo from the trip point (mV)", 34.2 (slow), 41.2, 46.7 (fast), , schematic with extracted divider, ``quadrature``, CI
    "Divider's own error under mismatch, mean and sigma (deg)", "-0.10, 0.67 (slow)", "-0.00, 0.69", "-0.12, 0.96 (fast)", , schematic with extracted divider, ``quadrature``, CI
    "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-2.10, +1.90 (slow)", "-2.08, +2.08", "-2.99, +2.75 (fast)", , schematic with extracted divider, ``quadrature``, CI
 
 Min and Max of the mismatch rows are the corners of least and most sigma. Under mismatch at tt the
-outputs give -0.02 and 0.79° (mean, sigma), -2.39 and +2.34° (mean less and plus 3 sigma). The duty
-servos hold each output's duty within 0.17% of 50% in every sample. A sample runs its servos in for 96
+outputs give -0.08 and 0.81° (mean, sigma), -2.50 and +2.33° (mean less and plus 3 sigma). The duty
+servos hold each output's duty within 0.19% of 50% in every sample. Without mismatch the third corner, fast, gives
+-0.03°. A sample runs its servos in for 96
 tank cycles and measures 1 ns later, in one transient at 50 steps a tank cycle. With 64 cycles the
-samples had not settled (design notes, quadrature met). A sample took 37, 35 and 39 CPU seconds on
-average at tt, slow and fast in CI, past the plan's 30.
+samples had not settled (design notes, quadrature met). A sample took 22.3, 23.4 and 26.1 CPU seconds on
+average at tt, slow and fast in CI, and the largest, at fast, 37.9, past the plan's 30. The outputs are
+loaded by their wire and the kit Liberty input capacitance of their ``clkbuf_16``.
 
 The mismatch rows are met. The drawn divider meets its own row at its own outputs, loaded by the buffers
 (-1.88 and +2.01°, extracted layout, CI divider run).
@@ -366,15 +369,17 @@ The model is started from the same state (design notes, Logic in the closed loop
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Initial phase step (ps), 1091.9 (fast), 1095.7, 1098.9 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
-   Settled phase error (ps), 0.27 (fast), 3.70, 8.18 (slow), at most 50, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -30.6 (slow), -14.7, -1.9 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -58.7 (slow), -21.4, -0.1 (fast), , model, ``loop_tran``, CI
-   Frequency error at release (%), -0.250 (fast), 0.251, 0.727 (slow), , schematic with extracted divider, ``loop_tran``, CI
-   Largest gap between model and transistors (% of the step), 7.9 (tt), 7.9, 13.7 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, scratch runs ``f4_ttfast`` and ``f4_slow``
+   Initial phase step (ps), 1091.9 (fast), 1094.8, 1098.3 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
+   Settled phase error (ps), 0.31 (fast), 3.56, 3.56 (tt), at most 50, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -14.9 (tt), -14.9, -1.7 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -19.9 (tt), -19.9, 9.2 (slow), , model, ``loop_tran``, CI
+   Frequency error at release (%), -0.551 (slow), 0.250, 0.250 (tt), , schematic with extracted divider, ``loop_tran``, CI
+   Largest gap between model and transistors (% of the step), 9.4 (tt), 9.4, 19.1 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
 
-At slow the frequency error at release is 0.322%. Each corner runs at the trim code of its own gain
-measurement (29, 43 and 18 at tt, slow and fast). The settled error is the largest deviation of
+Where tt is an extreme, the third corner gives a settled error of 0.57 ps (slow), a static offset of
+-3.6 ps (slow) and +1.0 ps in the model (fast), and a frequency error at release of -0.250% (fast).
+Each corner runs at the trim code of its own gain measurement (25, 39 and 15 at tt, slow and fast), and
+slow on band 5. The settled error is the largest deviation of
 t(fb) - t(ref) from its mean over the last 20 reference cycles, and that mean is the static offset.
 
 In the same runs the lock detector's count ended at 0 and ``freq_alarm`` never rose (design notes, Logic
@@ -394,10 +399,12 @@ Power
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Power of the analog blocks (mW), , 31.63, , at most 36 at tt, schematic with extracted divider, ``power``, CI
+   Power of the analog blocks (mW), , 31.54, , at most 36 at tt, schematic with extracted divider, ``power``, CI
 
-The ``power`` bench runs the top level with its outputs loaded by the kit cells. The domains take this
-share at tt. The duty-cycle monitor's power is given in its own section.
+The ``power`` bench runs the top level with its outputs loaded by the kit cells. Its operating point holds
+vi at 0.84 V and a switch then pulls it to vmid over the first 3 ns. Over the window from 30 to 50 ns vmid
+is 0.535 V and vi 0.492 to 0.491 V at tt, because the pumps run against the hold gate. The domains take
+this share at tt. The duty-cycle monitor's power is given in its own section.
 
 .. csv-table::
    :header-rows: 1
@@ -405,11 +412,11 @@ share at tt. The duty-cycle monitor's power is given in its own section.
 
    Domain, mW
    Oscillator and bank (``vdd_osc``), 5.88
-   CML divider and output buffers with their loads (``vdd_div``), 21.88
+   CML divider and output buffers with their loads (``vdd_div``), 21.78
    "Feedback divider, reference and feedback buffers (``vdd_fb``)", 0.18
-   "PFD, pumps and filter (``vdd_cp``)", 1.36
+   "PFD, pumps and filter (``vdd_cp``)", 1.38
    "Bias, with the currents it delivers (``vdd_bias``)", 2.32
-   Total, 31.63
+   Total, 31.54
 
 Duty-cycle monitor
 ------------------

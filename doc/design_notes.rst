@@ -2470,97 +2470,203 @@ CPU budget on two cores
 
 Held to two cores, ``make ci`` ran four sign-off runs at a time and ``loop_tran`` timed out at every
 corner. ``make ci`` now runs one sign-off run a core (``nproc``), so each bench has a core to itself
-and its time-out means the same on two cores as on eight. The plan's shares of 180 CPU minutes are not
-met yet. What was measured and tried is below, with the CPU table of this landing's clean-clone run at
-the end.
+and its time-out means the same on two cores as on eight. We then profiled every bench and cut where a
+cut held the figures. Several benches are still over their share of the plan, and the entries below say
+by how much. CPU figures of scratch runs were taken on a machine carrying 6 to 10 runs on 8 cores, which
+inflates them by up to half, so they compare only between runs made side by side. Every figure is from
+the schematic with the extracted divider unless it says otherwise.
 
-- **Where loop_tran spends its time.** The tt run ``prof/loop_tran`` (schematic with the extracted
-  divider, with four other runs on the machine) took, in CPU seconds of each ngspice run: bias levels
-  0.5, bank ends 12.7, bands 19.8, gain measurement 2.2, curves 155.9 (23 tank transients of 17 ns),
-  port capacitance 27.1, filter 3.6, pump tables 26.8, PFD charges 51.8, pre-run 46.2 and the closed
-  loop 1,214. The block measurements alone (about 300 s) are over their 200, and the closed loop with
-  its pre-run is over the 800 that is left. A 200 ns cut of the closed-loop deck (scratch run ``cl/base2``)
-  took 18,348 accepted and 3,563 rejected time points at 4.1 Newton iterations a point, and device
-  evaluation was 110 of its 155 CPU seconds. In a tank deck the bias cell's 144 devices are about half of
-  the device evaluation (a scratch deck with the cell replaced by current sources, which no bench may use).
-- **Device bypass in the closed loop, rejected.** ``bypass=1`` cut device evaluation by about a quarter
-  and the 200 ns deck from 155 to 115 CPU seconds, but it moved the feedback edges by up to 22 ps against
-  the same deck without it (scratch runs ``cl/base2`` and ``cl/byp2``), where moving to KLU had moved them
-  by 0.07 ps. It would also bring back the false operating point at slow (closed loop notes above).
-  Setting ``option bypass=1`` after a ``stop`` at 50 ps and ``resume`` left device evaluation unchanged,
-  so the operating point cannot be kept free of it that way, and a ``resume`` after ``alter`` lost the
-  altered source values (the second point of a curves deck moved by 0.15%).
-- **Looser tolerance in the closed loop, rejected.** ``reltol=2e-3`` with bypass cut the Newton
-  iterations by 14% and the deck to 106 CPU seconds, and moved the feedback edges by up to 91 ps
-  (scratch run ``cl/rel``).
-- **The tank curves are not settled when their window opens.** On band 5 at tt, the tank reaches its
-  full swing within 1 ns of the start, but its period read between rising crossings 10 and 30 is 0.04%
-  shorter than between 24 and 44, where the curves read it (scratch run ``exp/h``). The varactor wells
-  settle with a time constant near 3.5 ns from 65 mV above their control (runs ``w_tt_b0``, ``w_tt_b15``,
-  ``w_tt_b7`` of ``vco_range``'s deck), so ``vco_range``'s 8-cycle window from 6 ns reads band 0 at vmid
-  5 MHz high (3.4050 against 3.3999 GHz from 11 ns), ten times the 0.4 MHz that the deck's repeatability
-  was taken to be. A shorter window, or stepping vi within one transient, moves the curves by more than
-  that, so a reference run with a long settle must come before either cut. Neither was made.
-- **vco_range.** Three runs at once took 285, 261 and 292 CPU seconds at tt, slow and fast (scratch runs
-  ``vco_prof/base_*``), with the CI run's figures. Its 58 transients of 10 ns cost about 200 s (4 Newton
-  iterations a point, 16% of points rejected), and their operating points about 45 s. No cut was made.
-- **Pump bench, cut.** The ripple run is on KLU and saves only the vectors that it reads, and reads six
-  reference cycles after four of settling in place of ten (alone at tt, 96.7 against 128.6 CPU seconds,
-  and 0.02 dB of spur). e0 comes from one probe run at zero offset whose charge is carried back to e = 0
-  with the up or down current, in place of a second run at 30 ps. The bench's own charge runs last four
-  cycles in place of five (the loop bench keeps five, and from cycle 4 to 5 the charge moves by up to
-  0.0006 fC at slow). The level tables at vcm and vi are measured once for each set of levels, and the
-  lock-vi and gain tank runs stop at 14.5 ns, after the last crossing they read. Three corners at once
-  (runs ``pump_base`` and ``pump_new``, schematic) took 360, 364 and 416 CPU seconds at tt, slow and fast
-  before and 213, 202 and 249 after. ``spur_dbc`` moved from -62.23, -59.68 and -65.30 to -62.47, -59.72
-  and -65.56 dBc (windows of 4 to 10 cycles on the old waveform spread it by 0.5 dB), and e0 by up to
-  0.22 ps, inside the search's own 0.5 ps tolerance. The tables, band, vi at lock, Kvp and Kvi did not
-  move. The bench is still over its 180 s share on a loaded machine.
-- **Quadrature samples.** On seeds 1 to 4 (scratch run ``before``, three at once) a mismatch sample took
-  33.9 to 38.2 CPU seconds at tt, 30.7 to 38.1 at slow and 37.8 to 44.5 at fast. The transient is about 90%
-  of a sample (5,769 time points at 3.9 Newton iterations), and the operating points and ``.ic`` about
-  2.5 s, so dropping ``.ic`` lines saves little. Looser tolerances (``reltol=2e-3``, or ``vntol=1e-5``
-  with ``abstol=1e-10``) saved 3 to 5% of the iterations and moved the tt figure by up to 0.026°. Three
-  samples read from one run at window starts of 13 to 31 ns still moved by 0.04 to 0.09° over the last
-  2.5 ns, decaying with about 9 ns, so the run in cannot be shortened without moving the figures. The
-  divider's own configuration took 201 CPU seconds in all, inside its 350.
-- **Jitter estimate.** Three ``loop`` runs at once with the estimate at every corner (run
-  ``noise_before``, schematic) spent 238 CPU seconds on it at tt and 239 at slow: about 130 s on three tank
-  transients (the period run repeats the first 37 ns of the quiet run), 49 to 58 s on the ISF's 64
-  operating points and ``.noise``, and about 50 s on the divider chain's edges. At fast the 64 operating
-  points fail both gmin methods and are found by source stepping (127 s), and the run hit the bench's 25
-  minutes in ``edge_noise_op`` with three runs at once. The estimate gave 0.741 ps at tt and 0.822 ps at
-  slow, and -104.7 and -104.0 dBc/Hz at 1 MHz, read from its table. No cut was made, and CI still runs
-  it at tt alone.
-- **Power deck start state, not landed.** The deck still starts vi at 0.84 V. Leaving vi out of ``.ic``
-  overflows the varactor's ``cosh`` in the operating point at every corner (run ``power_new``). Taking
-  vmid from a one-step transient made the ``.meas`` lines run on that transient and fail, and with the
-  measurements in the control section vmid's vector was gone after ``run`` (run ``power_new2``). Keeping
-  vmid in a control variable, then ``alterparam`` and ``reset``, started vi at vmid at tt and slow
-  (0.568 and 0.523 V) and gave 32.02 and 27.88 mW, with vi 15 to 25 mV above vmid over the window
-  because the pumps still run against the hold gate (run ``power_f2b``). At fast the second operating
-  point failed every stepping method and overflowed ``cosh``, where the first, at 0.84 V, needed source
-  stepping already. Starting vp at vcm and the tank 0.42 V above vmid (``power_f2c``), or the varactor
-  wells with vi and vp (``power_f2d``), failed at fast the same way and moved vi 42 to 45 mV under vmid
-  at tt. The deck was reverted, since a deck that stops at fast is worse than a known 14 MHz offset at
-  tt. Holding the tank's wells through the operating point at fast is the next thing to try.
+Closed loop
+~~~~~~~~~~~
+
+- **Where loop_tran spends its time.** The tt run ``prof/loop_tran`` took, in CPU seconds of each ngspice
+  run: bias levels 0.5, bank ends 12.7, bands 19.8, gain measurement 2.2, curves 155.9 (23 tank
+  transients of 17 ns), port capacitance 27.1, filter 3.6, pump tables 26.8, PFD charges 51.8, pre-run
+  46.2 and the closed loop 1,214. In a tank deck the bias cell's 144 devices are about half of the device
+  evaluation (a scratch deck with the cell replaced by current sources, which no bench may use).
+- **Where the closed loop's iterations go.** A 250 ns cut of the tt deck (scratch run ``cl/base``) took
+  113,253 Newton iterations for 22,900 accepted and 4,394 rejected time points. Every rejection is a
+  truncation-error rejection, not a failed solve. Only 13,131 steps reach the 12.5 ps limit, because the
+  charge truncation error of the divider's, buffers' and PFD's edges holds the step at 6 to 12 ps for much
+  of every tank cycle. The bench now prints ``loop_iterations``, ``loop_timepoints`` and ``loop_rejected``
+  from ``rusage``, which do not grow with the machine's load as the CPU seconds do.
+- **Looser Newton tolerances, landed.** ``abstol=1e-10`` and ``vntol=1e-5`` in the pre-run and the loop
+  took 3.8% fewer iterations for the same time points (``cl/tol``), and moved the feedback edges and e(k)
+  by at most 1.3 ps, vp by 1.0 mV and vi by 0.14 mV. Whole runs (``base_*`` against ``new*_*``): step
+  1,095.72 to 1,094.83 ps at tt, settled error 3.70 to 3.56 ps, offset -14.74 to -14.90 ps, model error
+  7.93 to 7.96%. At slow the divider left its free-running start 2.35 ns earlier, so the pre-run read its
+  frequency over other edges, and the settled error moved from 8.18 to 9.45 ps and the model error from
+  13.72 to 14.52%, while e(k) itself moved by 3.6 ps. At fast every figure moved by less than 0.05 ps or
+  0.05 points. The saving is about 45 CPU seconds a corner, too small to show through the load.
+- **Device bypass, rejected.** ``bypass=1`` cut the 200 ns deck from 155 to 115 CPU seconds but moved the
+  feedback edges by up to 22 ps (``cl/base2``, ``cl/byp2``), where KLU had moved them by 0.07 ps, and it
+  once gave a false operating point at slow. ``option bypass=1`` after a ``stop`` and ``resume`` left the
+  device evaluation unchanged, and a ``resume`` after ``alter`` lost the altered source values.
+- **Looser step control, rejected.** ``reltol=2e-3`` moved the edges by up to 91 ps (``cl/rel``).
+  ``chgtol=1e-13`` removed every rejected point and 21% of the iterations, but it slowed the tank by about
+  0.07%, which put the tt reference on the other side of 100 MHz (100.185 against 99.754 MHz) and changed
+  every tt figure with the start (settled error 0.64 against 3.70 ps, model error 10.2 against 7.9%).
+  ``xtrtol=14`` in place of 7 saved 13% and moved e(k) by up to 30 ps.
+- **Shorter closed loop, rejected.** Over the last 20 cycles of the 1.5 us run the phase error still
+  drifts by 0.33 ps a cycle at tt and 0.67 at slow. Read at 1.2 us, the same runs give settled errors of
+  10.1 and 20.0 ps against 3.7 and 8.2 ps, and offsets of -31.4 and -64.5 ps against -14.7 and -30.6 ps.
+- **Pre-run shared with the loop, not made.** The loop repeats the pre-run only up to its first early
+  reference edge (14 ns at tt, about 15 CPU seconds), and a transient state cannot be kept between runs.
+
+The closed loop stays at about 1,200 CPU seconds a corner, over the 800 that the plan leaves it.
+
+Tank measurements of the loop benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Three slow modes at start-up.** Scratch runs of 45 to 70 ns (``e1``, ``e4``, ``ref_tt``,
+  ``probe_slow``) showed that the varactor wells rise by about 90 mV while the tank builds up and fall
+  back through their 2 kOhm feeds with 0.4 to 0.8 ns on vp and 1.0 to 1.9 ns on vi. The tail's step when
+  the tank starts kicks the tail mirror's gate by 5 mV, and its 19 kOhm filter takes 30 to 40 ns to
+  recover (about 1 MHz at band 5, tt). At slow the tank steps down once by 0.6 to 0.7 MHz, 30 to 60 ns
+  in, when the buffers' duty servos settle. The curves' old window (7.5 to 13.75 ns) therefore read the
+  lock band 1.2 MHz high at tt, 3.3 MHz high at fast and 3.5 MHz low at ss_cold.
+- **References.** Each point ran 50 to 70 ns from the old start and again from the state the first run
+  ended in, read over the last 50 cycles (two such runs agree within 0.1 to 0.4 MHz), and the slopes came
+  from runs with 20 ns a level. Against them the old deck's Kvp was -2.8, +0.1, -4.7 and -8.9% off at tt,
+  slow, fast and ss_cold, and its gain measurement -1.2, -0.3, -2.1 and -8.7%.
+- **Curves and ports from one sweep, landed.** vi and vp are PWL staircases in one transient from one
+  operating point: vi through every level at vcm, then vp through every level at vmid with the two gain
+  levels in place. Each level is held until both wells are within 2.5 mV of it and read over 6 tank
+  cycles, and the first level waits 40 ns for the mirror's gate and the servo at slow. The charge each
+  source delivers over the windows at vcm and vmid plus and minus 50 mV gives the ports' capacitance, so
+  the four port runs are gone. The tank and its tail start at their running levels, read on the bank
+  ends. Against the references the new Kvp is +0.3, +0.2, +1.3 and +0.2% off and the gain measurement
+  +0.0, -2.1, -0.3 and +0.6%, and the lock band's frequency within 0.15 MHz.
+- **Band search from the bank ends, landed.** The ends are read 2 ns after the start over 4 cycles. The
+  two codes either side of their prediction are measured (three when it falls within 0.3 of a code), and
+  more only while the target is not bracketed.
+- **Slow and ss_cold sit on band ties.** At slow band 4 reads 19.5 MHz over the target and band 5 19.4 to
+  20 MHz under it, and at ss_cold bands 5 and 6 lie 19.55 and 19.78 MHz either side. The new deck keeps
+  bands 5 and 6 where the old one kept 4 and 5. The search in silicon decides such a tie by its 1,024-cycle
+  count (3.1 MHz a count), so either band is a valid result, but every figure after the band moves with it.
+- **Cost and figures.** The runs that measure the tank took, in CPU seconds before and after (runs
+  ``base_*`` and ``final_*``): 252.6 to 105.7 at tt, 227.2 to 79.7 at slow, 294.1 to 127.2 at fast, 252.4
+  to 111.3 at ss_cold, and the drift run 183.6 to 70.0. On the old bands the model's figures moved with
+  Kvp toward the references: bandwidth 1.979 to 2.041 MHz at tt, 1.972 to 2.036 at slow, 2.016 to 2.091 at
+  fast, 1.991 to 2.024 at ss_cold, phase margin by at most 0.56°, lock time by at most 0.09 us. At ss_cold
+  the old deck's low gain had set the trim five codes high, so the drift bandwidth at 125 °C fell from 1.928
+  to 1.818 MHz. The ports' capacitance on vi rose by up to 3.1%, the well charge that the old port run
+  missed. The share of 80 CPU seconds a corner for these runs is met at slow alone. At fast every tank
+  operating point falls through to source stepping (about 4 s each).
+- **Model agreement.** ``loop_tran`` at tt with the new curves (run ``tran_tt``) gave ``model_error_pct``
+  9.36% (7.93% in the last CI run, 7.75% unanchored) with an anchor of 0.031%. The pre-run that sets the
+  anchor still starts the tank 45 ns before release, so the start-up error that the curves no longer have
+  comes back through it.
+
+Pump runs
+~~~~~~~~~
+
+- **First cut.** The ripple run is on KLU and saves only the vectors that it reads, e0 comes from one probe
+  run carried back to e = 0, the level tables are measured once for each set of levels, and the lock-vi and
+  gain tank runs stop after the last crossing they read. Three corners at once took 360, 364 and 416 CPU
+  seconds before and 213, 202 and 249 after (runs ``pump_base`` and ``pump_new``).
+- **Operating points.** Every operating point of the table, leg and charge decks ends in gmin stepping,
+  since Newton alone never converges there (the bias cell alone took 402 iterations, all of them gmin
+  stepping). ``.option noopiter gminfactor=3`` gives the same answers to ten digits in about a third less
+  time on the tables. A DC sweep took 620 iterations a point and was no faster.
+- **Charge runs.** The skew run stops 1 ns after the later edge, every charge run stops 0.1 ns after its
+  last window and lasts three cycles, and the idle currents are measured once. From cycle 5 to cycle 3 the
+  mean net charge moves by at most 0.002 fC. A 20 ps step moved the phase offset by 1.9 ps and is not used.
+  Timed alone with the loop bench's inputs, the two calls that the loop benches make took 81.1, 69.3 and
+  105.8 CPU seconds before and 45.7, 42.7 and 60.5 after at tt, slow and fast, over the 35 aimed at. The
+  loop bench gave the same bandwidth, phase margin, lock time, capacitances, reset pulse and leakage to the
+  last printed digit, with the switching charges within 0.002 fC.
+- **Pump bench, second cut.** The ripple run reads four cycles after four of settling and stops 0.5 ns
+  after its window, and Kvi is the slope of the quadratic through the three lock-vi points. Side by side
+  (runs ``pair_old_*`` and ``pair_new_*``) the bench took 243.0, 283.1 and 336.4 CPU seconds before and
+  185.0, 210.8 and 237.1 after. ``spur_dbc`` moved from -62.47, -59.72 and -65.56 to -62.81, -59.76 and
+  -65.89 dBc, inside its 1.8, 0.26 and 4.4 dB spread over windows of 3 to 6 cycles. A 3 + 5 window moved
+  the spur at fast by 0.7 dB and was dropped. Kvi moved by -0.64, +0.47 and -0.80%.
+
+Quadrature and vco_range
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Where a quadrature sample spends its time.** Parsing 1.1 CPU s, the first operating point 2.2 s, the
+  ``reset`` 0.6 s, the operating point under ``.ic`` about 4.6 s (some 1,200 iterations of gmin stepping)
+  and the transient the rest (5,770 points at 6.25 ps, 3.9 iterations a point).
+- **Output loads as Liberty capacitance, landed.** The four ``clkbuf_16`` cells that loaded the outputs
+  were 160 of the deck's devices. They are now their kit Liberty input capacitance (7.4 fF) beside the
+  100 fF of wire, as in the loop decks. Side by side with the cells (scratch runs ``q_side`` and ``q_lib``,
+  two samples and the run without mismatch at each corner) a run took 23.9 to 34.4 CPU seconds against
+  32.7 to 51.0. The divider's own error moved by at most 0.012°. Spacings 2 and 4 moved by +0.03 to +0.06°
+  and -0.02 to -0.04°, the others by at most 0.03°, and the runs without mismatch moved from 0.0807,
+  -0.1204 and -0.0608° to 0.1150, -0.1196 and -0.0285°. Where two spacings tie, the worst one changes
+  side (slow sample 2: spacing 2 at +0.847° now leads spacing 3 at -0.827°).
+- **Transient stopped after the last edge read.** The transient stops 14.5 tank cycles after 31 ns in
+  place of 16, and the servo biases are averaged over 14 cycles. Every ``error_deg`` of 15 runs was
+  unchanged to the last digit, for 1.3% fewer time points.
+- **Coarse run in, rejected.** A run in at the truncation error's own step took 23.7 against 34.8 CPU
+  seconds but moved seed 1 at tt by up to 0.29° (0.19° with the fine part from 24 ns). With ``trtol=2``
+  the figures held but the run cost more than the fixed 6.25 ps step.
+- **Looser tolerances and operating-point options, rejected.** ``reltol=2e-3``, or ``vntol=1e-5`` with
+  ``abstol=1e-10``, saved 3 to 5% and moved the tt figure by up to 0.026°. Without ``noopiter``, and with
+  ``gminfactor`` between 1.5 and 30, the operating points took as long.
+- **vco_range runs stopped after the cycles read.** Each run stops half a cycle after 9 cycles from 6 ns
+  at the lowest frequency it can have. Every printed figure equals the last CI run's, and the deck
+  simulates 9% less time, but side by side it was only 3% cheaper (337.6 against 326.8 CPU seconds), since
+  the start-up and the 58 operating points (about 750 gmin iterations each) do not shrink.
+- **vco_range's start-up error.** Band 0 and band 15 at vi of 0.3 and 1.4 V and band 0 at vmid ran 31 ns at
+  every corner (``ref_tt``, ``ref_slow``, ``ref_fast``). The window from 6 ns reads ``f_low_ghz`` 2.59,
+  0.46 and 0.18 MHz high at tt, slow and fast (the safe side), ``f_high_ghz`` 1.42 and 1.29 MHz high at tt
+  and slow and 0.61 MHz low at fast, against 211 MHz of margin, and band 0 at vmid up to 8.6 MHz high. The
+  swing at 6 ns lies within -0.1 and +2% of the settled one, so ``oxide_max_v`` is at most about 2 mV
+  under. As the tank starts, the wells' charge leaves into vi and vp and the bias cell's vmid buffer takes
+  it: vmid rises by 24 mV within 3 ns and recovers with about 5 ns. Start states that removed the step at
+  tt (the tank started 0.04 to 0.1 V higher) overshot at slow and read ``f_low_ghz`` 2.15 MHz on the unsafe
+  side, so the deck keeps its start.
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+- **Operating points from a solved one, landed.** ``isf_noise`` solves 64 operating points and
+  ``edge_noise_op`` 44, all started cold: at tt every one needed gmin stepping, at fast source stepping,
+  and at fast ``edge_noise_op`` had not finished after 26 CPU minutes. Each deck now starts from
+  ``.nodeset`` values of one solved operating point, solved with the PFD held in reset, because a start
+  with the PFD's flops set made their clock edges 5% quieter.
+- **PFD flops held at their state, landed.** At a PFD clock edge the flop's clock sits at its threshold,
+  where the flop can rest set or reset, and at slow the two identical flops gave 12.41 and 11.74 mV. Each
+  flop's output is now held at its level at the crossing, and both give 11.02, 12.41 and 8.78 mV at tt, slow
+  and fast.
+- **Period run at 50 steps a cycle, landed.** The kicks' period comes from a run at 6.25 ps carried to the
+  ISF's 3.125 ps through the trapezoidal rule's slowing, (2/h) atan(w h/2), within 2e-5 of the quiet run's
+  own frequency at tt and slow and 1e-4 at fast. The ISF transients at 50 steps a cycle moved the
+  oscillator's jitter by 0.6% and stay at 100.
+- **Cost and figures.** Side by side with the old estimate the tt estimate took 180 against 255 CPU
+  seconds (``old_tt``, ``new4_tt``) and slow 211 against 298. In the committed tree it printed
+  ``jitter_cpu_seconds`` of 190, 213 and 218 at tt, slow and fast under load (``final_*``). The two ISF
+  transients, about 50 CPU seconds each, are most of what is left. ``jitter_ps`` moved from 0.7414 to
+  0.7409 ps at tt and 0.8217 to 0.8223 ps at slow, and is 0.5690 ps at fast. The phase noise at 1 MHz,
+  now printed as ``phase_noise_1mhz_dbc``, is -104.71, -103.98 and -107.21 dBc/Hz.
+
+Power deck and start states
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Power deck start state, landed.** The operating point still holds vi at 0.84 V, because that converges
+  at every corner. A switch fed from a unity copy of vmid pulls vi to vmid over the first 3 ns and then
+  opens. The deck prints vmid over its window and vi at its start and end (runs ``power_new_*``): at tt
+  vmid is 0.5346 V and vi 0.4918 to 0.4911 V, at slow 0.4933 and 0.5071 to 0.5116 V, at fast 0.6568 and
+  0.6483 to 0.6574 V. The pumps, which run against the hold gate from the first reference edge, leave vi
+  43 mV under vmid at tt. The power moved from 31.626 to 31.537 mW at tt (27.843 at slow, 36.926 at fast),
+  and the tank from 3.1566 to 3.1369 GHz. In the running PLL vmid sits 31 mV under the bias cell's own
+  level in ``bias_levels``.
 - **Model anchored at the pre-run's frequency.** The fitted curves gave a release frequency 0.082% under
-  the transistor deck's pre-run at slow and 0.082% over it at fast (0.019% at tt), and the model's step
-  response followed that start. The model's oscillator is now moved by the gap at the release state.
+  the pre-run at slow and 0.082% over it at fast. The model's oscillator is moved by that gap, and
   ``model_error_pct`` fell from 8.98, 17.15 and 13.86% to 7.93, 13.72 and 9.34% at tt, slow and fast
-  (scratch runs ``f4_ttfast`` and ``f4_slow``, schematic with the extracted divider, every other figure
-  the same as the CI run's). What is left at slow was not traced. The curves' windows open before the
-  varactor wells have settled (above), which bears on their slopes as well as their level, and was not
-  separated from the curves deck's loads or the varactors' curvature over vp's swing.
-- **Servo presets at ff_hot.** The quadrature deck now tells ff from ss by the kit's nfet threshold shift
-  and gives ff at 1.71 V presets of 37.6 to 38.1 mV. At ff_hot without mismatch the servos settled at
-  37.8 to 38.3 mV from that start, with 0.456° of error against 0.543° from the ss preset (scratch runs
-  ``ffhot_before`` and ``ffhot_after``), and tt gave the same figures to the last digit.
+  (scratch runs ``f4_ttfast`` and ``f4_slow``).
+- **Servo presets at ff_hot.** The quadrature deck tells ff from ss by the kit's nfet threshold shift and
+  gives ff at 1.71 V presets of 37.6 to 38.1 mV. At ff_hot without mismatch the servos settled at 37.8 to
+  38.3 mV from that start, with 0.456° of error against 0.543° (``ffhot_before``, ``ffhot_after``).
 
-The clean-clone run of this landing (``.ci/run`` with an empty HOME on 2026-12-24, 8 cores, eight
-sign-off runs at a time) took 30.8 minutes of wall time and 173.0 CPU minutes (``times``: 171 min 7 s
-user and 1 min 50 s system), inside the 180 of the plan, though with little margin for the duty bench,
-the jitter check and a loaded machine. The benches printed, in CPU seconds:
+The clean-clone run of this landing (``.ci/run`` with an empty HOME on 2026-12-24, held to two cores
+with ``taskset -c 0,1``, so ``make ci`` ran two sign-off runs at a time) finished in 83.2 minutes of
+wall time (4,992 s) and 157.4 CPU minutes (``times``: 155 min 33 s user and 1 min 53 s system), inside
+CI's 120 minutes and the plan's 180 CPU minutes, with the jitter estimate now at slow and fast as well.
+The benches printed, in CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -2569,41 +2675,52 @@ the jitter check and a loaded machine. The benches printed, in CPU seconds:
      - Printed
      - Share of the plan
    * - ``loop_tran`` at tt, slow, fast
-     - 1,366, 1,211, 1,580
+     - 1,314, 1,207, 1,666 (closed loop 1,479 at fast)
      - 1,000 a corner
-   * - ``loop`` at tt (with the jitter estimate), slow, fast, ss_cold, ff_hot
-     - 505, 263, 375, 481, 509
-     - 400, 200, 200, 350, 350
+   * - ``loop`` at tt, slow, fast (each with the jitter estimate), ss_cold, ff_hot (each with the drift run)
+     - 366, 364, 393 (estimate 214, 192, 200), 298, 288
+     - 400, 400, 400, 350, 350
    * - ``quadrature``, 63 runs
-     - 2,040 (mean 31.6, 30.3 and 35.2 at tt, slow and fast, largest 40.8)
+     - 1,507 (mean 22.3, 23.4 and 26.1 at tt, slow and fast, largest 37.9 at fast)
      - 30 a sample
    * - ``vco_range`` at tt, slow, fast
-     - 244, 228, 265
+     - 228, 214, 273
      - 200 a corner
    * - ``pump`` at slow
-     - 197
+     - 147
      - 180
    * - ``power`` at tt
-     - 71
+     - 82
      - 180
    * - ``logic``
-     - 100
+     - 110
      - 180
    * - ``flow``
-     - 458
+     - 505
      - 500
-   * - Faults (servo reference 83, monitor hysteresis 96)
-     - 179
+   * - Faults (servo reference 65, monitor hysteresis 106)
+     - 171
      - 600
    * - ``cml_div2`` configuration (20 quadrature runs)
-     - 221
+     - 222
      - 350
 
-The benches' sum is 10,293 s (171.6 min). Every row met before is met with the same figure, apart from
-the spur at slow (-59.72 against -59.71 dBc). ``.ci/run`` held to two cores was not run. From this
-run's total, two cores would need about 87 minutes plus the imbalance of the last benches, within CI's
-120, but ``loop_tran``, ``loop``, the quadrature samples, ``vco_range`` and ``pump`` are each over their
-share.
+The benches' sum is 9,356 s (155.9 min). ``loop`` and ``pump`` are inside their shares, and so are the
+faults and the divider's configuration. ``loop_tran`` is over by a third (its closed loop alone takes 1,150
+to 1,480 s, and at fast more than the 1,230 of the run before), ``vco_range`` by up to 37%, one quadrature
+sample at fast of 63 went past 30 s, and ``flow`` is 5 s over. The bands moved at slow and ss_cold (band
+ties above), so the slow figures of ``loop_tran`` belong to band 5: settled error 0.57 ps, offset -3.6 ps,
+release error -0.55%, and ``model_error_pct`` 19.07%, inside its 20 by less than a point (next entry).
+
+- **The anchor now widens the model's gap.** With the curves read after the tank has settled, the
+  pre-run's frequency sits 0.029, 0.025 and 0.037% over the fitted curves at tt, slow and fast, and the
+  anchored ``model_error_pct`` is 9.39, 19.07 and 11.23% against 7.87, 16.43 and 9.21% without the anchor
+  (CI run above). The pre-run reads its frequency from 10 ns on, while the wells, the tail mirror's gate
+  and at slow the duty servos are still settling, and the anchor carries that start-up error as a fixed
+  offset through the whole step response. Measuring the pre-run's frequency after those modes have
+  decayed, or starting the transistor deck from the running levels as the curves now do, is the next
+  step. The row is met at every corner.
+
 
 Open problems
 -------------
@@ -2626,10 +2743,13 @@ Open problems
   1 MHz, and the estimate is probably 3 to 5 dB pessimistic (noise notes above).
 - **Pump trim loop under large swings.** The pumps mismatch by 2 to 4% for a few hundred ns while vp
   swings during acquisition.
-- **CI time.** The CI run of 2026-12-24 with attempt 11 took 245.8 CPU minutes against 200, and
-  ``loop_tran`` takes 26 to 35 CPU minutes a corner in it against the plan's 15 (CPU time of attempt 11
-  above). The same deck printed 25% fewer CPU seconds in a scratch run of the same tree an hour earlier,
-  so a CI run's CPU time is not repeatable on this machine to better than about a quarter.
+- **Bias cell operating point.** Every operating point that holds the bias cell needs gmin stepping, as
+  Newton alone never converges there, and with gmin and source stepping turned off ngspice's transient
+  fallback found vcm at 0.588 V in place of 0.697 V (pump runs above). The cell may have a second DC
+  solution, which would need a start-up circuit. It has not been traced.
+- **CPU shares.** ``loop_tran``, ``vco_range``, one quadrature sample in 63 and ``flow`` are over their
+  shares of the plan in the two-core CI run (CPU budget on two cores above), though the whole run is
+  inside 180 CPU minutes.
 
 Logic flow
 ----------
@@ -2934,7 +3054,8 @@ is a switch in the product.
   l=223.7 um in place of 203.7 um, which raises vref by about 2.4% of the supply. Every rail's servo then
   holds its duty near 52.4%. It must fail ``quadrature_corners``, three short decks without mismatch. On
   a patched copy (scratch run ``fault``, schematic buffers with the extracted divider) it gave +8.58,
-  +8.44 and -8.36° at tt, slow and fast against ±3, each deck running to its end.
+  +8.44 and -8.36° at tt, slow and fast against ±3, each deck running to its end. With the outputs
+  loaded by their Liberty capacitance the two-core CI run gave +8.59, +8.48 and +8.38°, caught.
 - ``monitor_no_hysteresis.patch`` clears the frequency alarm as soon as the window falls under the
   threshold. It must fail ``logic_bench``. In the CI run before the three-count hysteresis it gave one
   failure (``alarm_no_chatter``), and on the present RTL it gives two (``alarm_no_chatter`` and

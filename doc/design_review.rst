@@ -390,21 +390,26 @@ on six cores and held to two cores, and with two mismatch samples at slow in a l
        and timed out at 40 minutes at tt, slow and fast. On six cores the run took 223.9 CPU minutes, which
        two cores cannot finish inside CI's 120 minutes.
      - high
-     - Partly fixed. ``make ci`` runs one sign-off run a core (``nproc``). The bank's bits reversed and the
-       filter resistor at half length left CI for make targets, and CI's circuit fault is now the servo
-       reference resistor drawn long, which reruns three short quadrature decks. The pump bench was cut
-       by about two fifths. The closed loop, the loop bench's measurements, ``vco_range``, the quadrature
-       samples and the jitter estimate are still over their shares of the plan's CPU budget (design notes,
-       CPU budget on two cores).
-     - Open. The CPU table of the design notes, from the clean-clone run of this landing. ``.ci/run``
-       held to two cores was not run.
+     - ``make ci`` runs one sign-off run a core (``nproc``). The bank's bits reversed and the filter
+       resistor at half length left CI for make targets, and CI's circuit fault is the servo reference
+       resistor drawn long, which reruns three short quadrature decks. The loop benches measure the tank
+       from one control sweep, the pump runs, the jitter estimate and the quadrature samples were cut, and
+       the closed loop's solver counts are printed. ``loop_tran``, ``loop``, ``vco_range`` and
+       ``quadrature`` are still over their own shares (design notes, CPU budget on two cores).
+     - Partly met. ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1``): exit 0 in 83.2
+       minutes, 157.4 CPU minutes, with the jitter estimate at three corners. ``loop_tran`` (1,207 to 1,666
+       CPU seconds), ``vco_range`` (up to 273), one quadrature sample (37.9) and ``flow`` (505) are over their
+       shares (design notes, CPU budget on two cores).
    * - F2
      - The power deck starts vi at the former vmid (0.84 V against 0.566 V at tt), so vi is still 61 mV
        above vmid when power is measured and the tank runs about 14 MHz high.
      - low
-     - Not fixed. vi started at vmid at tt and slow with vmid read by a one-step run first, but the
-       second operating point failed at fast, and the deck was kept (design notes, power deck start state).
-     - Open. ``power`` with vi printed over its window.
+     - The operating point still holds vi at 0.84 V, which converges at every corner, and a switch from a
+       unity copy of vmid pulls vi to vmid over the first 3 ns and opens. The deck prints vmid over its
+       window and vi at the window's start and end.
+     - ``power`` at tt, slow and fast (scratch runs ``power_new_*``, schematic): vi 0.4918 to 0.4911 V
+       against vmid 0.5346 V at tt, 31.537 mW. The pumps, which run against the hold gate, leave vi 43 mV
+       under vmid at tt, so vi is at vmid at the start and not over the window.
    * - F3
      - The quadrature deck picks its servo presets by supply alone, so ff at 1.71 V (ff_hot) starts from
        the ss preset of 29 mV where its servos settle near 38 mV.
@@ -421,10 +426,15 @@ on six cores and held to two cores, and with two mismatch samples at slow in a l
        the release state, and the bench prints both release frequencies, the anchor and the gap without it.
      - ``model_agreement`` at tt, slow and fast (scratch runs ``f4_ttfast`` and ``f4_slow``, schematic with
        the extracted divider): 7.93, 13.72 and 9.34% with the anchor, 8.98, 17.15 and 13.86% without, for
-       anchors of -0.019, +0.082 and -0.082%. Every other figure of those runs equals the CI run's.
+       anchors of -0.019, +0.082 and -0.082%. Every other figure of those runs equals the CI run of that
+       tree. In the two-core CI run, with curves read after the tank has settled, the anchored figures are 9.39, 19.07 and 11.23% against 7.87, 16.43 and
+       9.21% without the anchor, because the pre-run's own start-up error now dominates the gap (design notes,
+       CPU budget on two cores). The row is met, at slow by less than a point.
    * - F5
      - The loop bench derives the oscillator's phase noise at tt alone.
      - medium
-     - Not fixed. The estimate ran at slow once outside CI (0.822 ps, -104.0 dBc/Hz at 1 MHz, read from
-       its table), and at fast it did not finish inside the bench's 25 minutes with three runs at once.
-     - Open. ``loop`` printing ``jitter_ps`` and the phase noise at 1 MHz at tt, slow and fast.
+     - ``loop`` runs the jitter estimate at tt, slow and fast and prints ``phase_noise_1mhz_dbc`` beside
+       ``jitter_ps``. The estimate's operating points start from a solved one, so it finishes at fast, and
+       the datasheet gives both as min, typ and max. The row still judges tt.
+     - ``loop`` in the two-core CI run (model): 0.748, 0.815 and 0.576 ps and -104.71, -104.13 and
+       -107.30 dBc/Hz at 1 MHz at tt, slow and fast, the estimate taking 214, 192 and 200 CPU seconds.

@@ -18,7 +18,7 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 ## Results
 
-`make ci` ran on a clean clone of this tree with an empty HOME on 2026-12-24 and took 30 min 46 s of wall time on 8 cores, one sign-off run a core, and 173.0 CPU minutes for both configurations, inside the 180 that lets CI on 2 cores finish in its 120 minutes, although several benches are still over their own shares (design notes, CPU budget on two cores). The model-against-transistors row comes from `loop_tran` runs of the commit after that run, which starts the model from the pre-run's frequency (scratch runs `f4_slow` and `f4_ttfast`, every other figure of those runs the same as CI's). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both of its planted faults caught, the four duty rows on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
+`.ci/run` ran on a clean clone of this tree with an empty HOME on 2026-12-24, held to two cores (`taskset -c 0,1`), so `make ci` ran one sign-off run a core. It passed in 83.2 minutes of wall time and 157.4 CPU minutes for both configurations, inside CI's 120 minutes and the 180 CPU minutes of the plan, with the jitter estimate at tt, slow and fast. `loop_tran`, `vco_range`, one quadrature sample of 63 and `flow` are still over their own shares (design notes, CPU budget on two cores). The table gives its `signoff run` of `signoff/amrpll.toml`, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both of its planted faults caught, the four duty rows on `signoff/pending`. The From column says whether a figure comes from the loop model, the schematic (transistors with junction areas and estimated wire loads) with the CML divider's extracted netlist in every bench that holds it, the logic bench (RTL in Icarus around the model) or the logic's OpenROAD flow. The corners are tt (1.8 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, high R and C, Q 10) and fast (ff, 1.89 V, -40 °C, low R and C, Q 12).
 
 | Row | Limit | From | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -26,18 +26,19 @@ After the band search the logic measures the loop's own gain on the kept band: a
 | Highest frequency of the highest band (GHz) | at least 3.28 | schematic with extracted divider | 3.547 | 3.491 | 3.571 | `vco_range` | met |
 | Least overlap of adjacent bands (MHz) | at least 0 | schematic with extracted divider | 125.3 | 66.2 | 173.2 | `vco_range` | met |
 | Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.867 | 1.811 | 1.938 | `vco_range` | met |
-| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 1.979 | 1.972 | 2.016 | `loop` | met |
-| Phase margin (deg) | at least 55 | model | 69.4 | 69.3 | 68.5 | `loop` | met |
-| Lock after band search (us) | at most 10 | model | 1.61 | 1.92 | 1.48 | `loop` | met |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.741 |  |  | `loop` | met, stretch met |
-| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -59.7 |  | `pump` | met |
-| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -2.39, +2.34 | -2.46, +2.32 | -2.34, +1.40 | `quadrature` | met |
-| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.08 | -0.12 | -0.06 | `quadrature` | met |
-| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 31.63 |  |  | `power` | met |
-| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 3.70 | 8.18 | 0.27 | `loop_tran` | met |
-| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1095.7 | 1098.9 | 1091.9 | `loop_tran` | met |
-| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -14.7 | -30.6 | -1.9 | `loop_tran` | met |
-| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 7.9 | 13.7 | 9.3 | `loop_tran` | met |
+| Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.041 | 1.976 | 2.091 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 69.2 | 70.5 | 69.1 | `loop` | met |
+| Lock after band search (us) | at most 10 | model | 1.58 | 2.42 | 1.50 | `loop` | met |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.748 | 0.815 | 0.576 | `loop` | met, stretch met |
+| Phase noise at 1 MHz, estimate (dBc/Hz) |  | model | -104.7 | -104.1 | -107.3 | `loop` | printed |
+| Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -60.7 |  | `pump` | met |
+| Quadrature error under mismatch, worst of four spacings, mean less and plus 3 sigma of 20 samples (deg) | within ±3 | schematic with extracted divider | -2.50, +2.33 | -2.50, +2.31 | -2.49, +1.95 | `quadrature` | met |
+| Quadrature error without mismatch, worst of four spacings (deg) | within ±3 | schematic with extracted divider | +0.12 | -0.12 | -0.03 | `quadrature` | met |
+| Power of the analog blocks (mW) | at most 36, tt | schematic with extracted divider | 31.54 |  |  | `power` | met |
+| Settled phase error, closed loop with the logic acting (ps) | at most 50 | schematic with extracted divider and RTL | 3.56 | 0.57 | 0.31 | `loop_tran` | met |
+| Initial phase step (ps) | at least 1000 | schematic with extracted divider and RTL | 1094.8 | 1098.3 | 1091.9 | `loop_tran` | met |
+| Static offset of the settled loop (ps) | within ±100 | schematic with extracted divider and RTL | -14.9 | -3.6 | -1.7 | `loop_tran` | met |
+| Model against transistors (% of the step) | at most 20 | model and schematic with extracted divider | 9.4 | 19.1 | 11.2 | `loop_tran` | met |
 | Failed logic bench cases | 0 | logic bench | 0 |  |  | `logic` | met |
 | Outputs unknown after reset | 0 | logic bench | 0 |  |  | `logic` | met |
 | Cycles from a 0.5% error to the alarm | at most 1024 | logic bench | 560 |  |  | `logic` | met |
@@ -48,16 +49,16 @@ After the band search the logic measures the loop's own gain on the kept band: a
 
 | Row at the crossing corners | Limit | From | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | 1.991 | 1.998 | `loop` | met |
-| Phase margin (deg) | at least 55 | model | 70.1 | 68.1 | `loop` | met |
-| Lock after band search and calibration (us) | at most 10 | model | 1.83 | 2.24 | `loop` | met |
-| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | 1.928 | 1.800 | `loop` | met |
+| Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | 2.024 | 2.027 | `loop` | met |
+| Phase margin (deg) | at least 55 | model | 70.4 | 68.0 | `loop` | met |
+| Lock after band search and calibration (us) | at most 10 | model | 1.99 | 2.30 | `loop` | met |
+| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | 1.869 | 1.965 | `loop` | met |
 
-Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ss_cold the gain measurement gives a count difference of 86 and code 41, which moves the bandwidth from 1.670 MHz at the nominal code to 1.991 MHz, and at ff_hot 204 and code 3, from 3.698 MHz to 1.998 MHz. With the same code at the other end of the temperature range the bandwidth is 1.928 and 1.800 MHz. At ff_hot the code of 3 leaves the gain measurement 30 counts from the trim's end, and the search keeps band 0 there, the top of the bank. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
+Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ss_cold the gain measurement gives a count difference of 88 and code 40, which moves the bandwidth from 1.723 MHz at the nominal code to 2.024 MHz, and at ff_hot 207 and code 3, from 3.744 MHz to 2.027 MHz. With the same code at the other end of the temperature range the bandwidth is 1.869 and 1.965 MHz. At slow and ss_cold the two nearest bands lie almost equally far from the target, and the search keeps bands 5 and 6 there (design notes, tank measurements of the loop benches). At ff_hot the code of 3 leaves the gain measurement 27 counts from the trim's end, and the search keeps band 0 there, the top of the bank. The four duty-cycle rows wait for the duty-cycle monitor, which the specification places later.
 
-The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers has a duty servo, which holds it within 0.02% of 50% without mismatch and within 0.17% in every mismatch sample, every buffer device up to the output is twice the first servo design's size, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma is 0.62 to 0.80°, and the rows are met with 0.5° of margin or more. The quadrature deck runs its servos in and measures in one transient, because a handover between two runs had kicked the divider's clock gates and read a skew that the divider does not have (design notes, quadrature met). The drawn divider alone meets its own row at its own outputs.
+The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers has a duty servo, which holds it within 0.02% of 50% without mismatch and within 0.17% in every mismatch sample, every buffer device up to the output is twice the first servo design's size, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma is 0.74 to 0.81°, and the rows are met with 0.5° of margin or more. The quadrature deck loads each output with its 100 fF of wire and the kit Liberty input capacitance of its `clkbuf_16`, as the loop decks do, and the power deck with the cells themselves. The quadrature deck runs its servos in and measures in one transient, because a handover between two runs had kicked the divider's clock gates and read a skew that the divider does not have (design notes, quadrature met). The drawn divider alone meets its own row at its own outputs.
 
-In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, 0.73 and 0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,168 cells in 31,430 um². Of the planted faults of CI, the servo reference resistor drawn long, which the quadrature rows without mismatch must catch at every corner, and the monitor's hysteresis left out are aimed at short benches (in this run the servo fault gave +8.58, +8.44 and -8.36° at tt, slow and fast, and the monitor fault two failed cases, so both were caught). The bank's bits reversed and the filter resistor at half length rerun long benches at three corners, so they are make targets outside CI. Their runs of 2026-12-24 gave least overlaps of -109.68, -208.34 and -12.06 MHz at tt, slow and fast (`make fault-bank-bits`, schematic with extracted divider), and for the filter resistor bandwidths of 1.915 and 2.160 MHz at tt and fast, trimmed back by the calibration, and `cal_fail` at slow (`make fault-filter-resistor`, model). The circuit fault that must move a row of the model is still to come, and `signoff/pending` lists it as `model_fault`.
+In the closed loop the RTL runs in ngspice through `d_cosim`: its sequencer releases `vi_hold` and raises `cp_en`, and at the end of each corner's run the lock detector's count was 0 and `freq_alarm` had never risen. The run releases vi with at least 0.2% of frequency error (0.25, -0.55 and -0.25% here, each corner at the trim code of its own gain measurement), so that the static offset's row sees a dead integral path. `make fault-integral-path`, outside CI, cuts the integral pump from vi on a copy and runs `loop_tran` at the three corners, which gave static offsets of -418.5, -373.4 and -187.6 ps before the duty servos, missing the row at every corner. It was not rerun with them. The flow's rows are the worst of its own slow and fast Liberty corners, in the tt column because the bench runs once. The routed logic has 3,168 cells in 31,430 um². Of the planted faults of CI, the servo reference resistor drawn long, which the quadrature rows without mismatch must catch at every corner, and the monitor's hysteresis left out are aimed at short benches (in this run the servo fault gave +8.59, +8.48 and +8.38° at tt, slow and fast, and the monitor fault two failed cases, so both were caught). The bank's bits reversed and the filter resistor at half length rerun long benches at three corners, so they are make targets outside CI. Their runs of 2026-12-24 gave least overlaps of -109.68, -208.34 and -12.06 MHz at tt, slow and fast (`make fault-bank-bits`, schematic with extracted divider), and for the filter resistor bandwidths of 1.915 and 2.160 MHz at tt and fast, trimmed back by the calibration, and `cal_fail` at slow (`make fault-filter-resistor`, model). The circuit fault that must move a row of the model is still to come, and `signoff/pending` lists it as `model_fault`.
 
 The same `make ci` ran `signoff/cml_div2.toml`, the drawn divider alone, which ended in SIGNOFF PASS. DRC, LVS, the extraction (312.2 fF of wiring, 2,421 um²), the planted layout fault and its quadrature row at the divider's own outputs (mean less and plus 3 sigma of -1.88 and +2.01° over 20 samples at tt, worst of four spacings, extracted layout) all passed.
 
