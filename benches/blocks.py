@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import phase_error  # noqa: E402
 import trim_table  # noqa: E402
 
 F_TARGET = 3.2e9
@@ -306,9 +307,8 @@ def sweep_windows(time, tank, charges, windows, cycles=SWEEP_CYCLES):
     `tank` is the differential tank voltage, and a window's cycles start at its first rising zero
     crossing after the opening. A window that does not hold its cycles before its closing fails.
     """
-    time, tank = np.asarray(time, float), np.asarray(tank, float)
-    rising = np.nonzero((tank[:-1] < 0) & (tank[1:] >= 0))[0]
-    crossings = time[rising] - tank[rising] * (time[rising + 1] - time[rising]) / (tank[rising + 1] - tank[rising])
+    time = np.asarray(time, float)
+    crossings = phase_error.rising_edges(time, tank, 0.0)
     frequencies, means = [], []
     for index, (opening, closing) in enumerate(windows):
         inside = crossings[(crossings >= opening) & (crossings <= closing)]
@@ -406,17 +406,11 @@ def cumulative(time, value):
 
 
 def read_wrdata(path, columns):
-    """Time and `columns` vectors of an ngspice wrdata file."""
+    """Time and `columns` vectors of an ngspice wrdata file, with a bad file reported as a failed run."""
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationFailed(f"{path}: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 2 * columns or not np.all(np.isfinite(table)):
-        raise SimulationFailed(f"{path}: not {columns} vectors of finite numbers")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise SimulationFailed(f"{path}: time does not rise")
-    return time, [table[:, 2 * index + 1] for index in range(columns)]
+        return phase_error.read_wrdata(path, columns)
+    except phase_error.WaveformError as error:
+        raise SimulationFailed(str(error)) from None
 
 
 def lock_band(corner, vcm, vmid, step=12.5e-12):
