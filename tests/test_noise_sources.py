@@ -300,13 +300,13 @@ def fake_ngspice(case):
 
 
 def test_nodesets_cover_circuit_nodes_and_skip_body_nodes(tmp_path, monkeypatch):
-    monkeypatch.setattr(noise_sources.blocks, "ngspice", fake_ngspice("noise_op_start.raw"))
+    monkeypatch.setattr(noise_sources.blocks, "ngspice", fake_ngspice("noise_raw_op_start.txt"))
     corner = type("Corner", (), {"folder": tmp_path})()
     lines = noise_sources.nodesets(corner, "start", "").splitlines()
     assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdiv.a_27_47#)=0.725"]
 
 
-@pytest.mark.parametrize("case", ["noise_op_currents_only.raw", "noise_raw_truncated.txt"])
+@pytest.mark.parametrize("case", ["noise_raw_op_currents_only.txt", "noise_raw_truncated.txt"])
 def test_nodesets_without_node_voltages_fail(tmp_path, monkeypatch, case):
     monkeypatch.setattr(noise_sources.blocks, "ngspice", fake_ngspice(case))
     corner = type("Corner", (), {"folder": tmp_path})()
