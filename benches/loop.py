@@ -498,6 +498,24 @@ def solver_counts(log):
     return counts
 
 
+def top_level_with_filters(corner):
+    """The analog top level with the duty-cycle monitor cut down to its filters, written in the corner's folder.
+
+    The monitor's comparator, ladder and switches are 77 devices, about a sixth of the closed loop's, and
+    its 50 kOhm filter inputs isolate them from the outputs at 1.6 GHz.
+    """
+    text = (ROOT / "circuits" / "pll.spice").read_text()
+    monitor = re.compile(r"^xduty (out_i_p) (out_i_n) (out_q_p) (out_q_n) .* duty_monitor$", re.M)
+    found = monitor.search(text)
+    if not found:
+        raise blocks.SimulationFailed("the top level has no duty_monitor instance on the four outputs")
+    filters = "\n".join(f"xduty_{index} {output} duty_{index} vss duty_filter"
+                        for index, output in enumerate(found.groups()))
+    path = corner.folder / "pll_with_duty_filters.spice"
+    path.write_text(text[:found.start()] + filters + text[found.end():])
+    return path
+
+
 def top(corner, band, reference, logic, extra, early="0"):
     """The IP with its output loads, its controls from the logic through kit buffers.
 
@@ -505,7 +523,8 @@ def top(corner, band, reference, logic, extra, early="0"):
 
     The outputs carry their 100 fF of wire and the Liberty input capacitance of the kit cells that load
     them, in place of the cells, to keep the run time within its budget. The power bench loads them with
-    the cells themselves.
+    the cells themselves. For the same reason the duty-cycle monitor is replaced by its four filters, which
+    are all of it that the outputs see (top_level_with_filters).
     """
     vdd = corner.vdd
     controls = ["vi_hold", "cp_en"] + [f"band{bit}" for bit in range(4)]
@@ -513,7 +532,7 @@ def top(corner, band, reference, logic, extra, early="0"):
     drivers = "\n".join(f"x{name}_driver {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in controls)
     return f"""{blocks.includes(corner, "klu")}
 {LOOP_OPTIONS}
-.include "{ROOT}/circuits/pll.spice"
+.include "{top_level_with_filters(corner)}"
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -539,7 +558,7 @@ vref_early ref_source ref_steady {early}
 rref ref_source ref_clk 50
 
 xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 vdd vdd cp_en vi_hold
-+ 0 0 {blocks.TRIM_PORTS} vdd vdd vdd vdd vdd 0 pll
++ 0 0 {blocks.TRIM_PORTS} 0 0 0 0 duty_cmp vdd vdd vdd vdd vdd 0 pll
 
 * OUTPUT LOADS
 cw_out_i_p out_i_p 0 {{100f+{CLKBUF_16_A}}}

@@ -35,8 +35,9 @@ vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rref ref_source ref_clk 50
 
 xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk b0 b1 b2 b3 en en en hold 0 0
-+ cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5
++ cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5 0 0 0 0 duty_cmp
 + vdd_osc vdd_div vdd_fb vdd_cp vdd_bias 0 pll
+cw_duty_cmp duty_cmp 0 5f
 
 * OUTPUT LOADS
 cw_out_i_p out_i_p 0 100f

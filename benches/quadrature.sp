@@ -66,6 +66,13 @@ cw_out_i_n out_i_n 0 {100f+7.4f}
 cw_out_q_p out_q_p 0 {100f+7.4f}
 cw_out_q_n out_q_n 0 {100f+7.4f}
 
+* DUTY-CYCLE MONITOR
+* Its four filters are all of the monitor that the outputs see at 1.6 GHz
+xduty_i_p out_i_p duty_i_p 0 duty_filter
+xduty_i_n out_i_n duty_i_n 0 duty_filter
+xduty_q_p out_q_p duty_q_p 0 duty_filter
+xduty_q_n out_q_n duty_q_n 0 duty_filter
+
 * START-UP STATE
 * Under mismatch the duty servos had not settled after 64 tank cycles (samples moved by up to 0.4 deg
 * against 96), so the deck runs them in for 96 cycles, 30 ns. The
@@ -103,6 +110,8 @@ cw_out_q_n out_q_n 0 {100f+7.4f}
 .ic v(xbufq.cn)={ic_bufq_cn} v(xbufq.vbp)={ic_bufq_vbp + preset_q_p} v(xbufq.vbn)={ic_bufq_vbn + preset_q_n} v(xbufq.vref)={ic_bufq_vref} v(xbufq.fp1)={ic_bufq_fp1} v(xbufq.fp2)={ic_bufq_fp2}
 .ic v(xbufq.fn1)={ic_bufq_fn1} v(xbufq.fn2)={ic_bufq_fn2} v(xbufq.mp)={ic_bufq_mp} v(xbufq.mn)={ic_bufq_mn} v(xbufq.stp)={ic_bufq_stp} v(xbufq.stn)={ic_bufq_stn}
 .ic v(xbufq.rmp)={ic_bufq_rmp + preset_load} v(xbufq.rop)={ic_bufq_rop + preset_load} v(xbufq.rmn)={ic_bufq_rmn + preset_load} v(xbufq.ron)={ic_bufq_ron + preset_load}
+.ic v(duty_i_p)={vdd/2} v(duty_i_n)={vdd/2} v(duty_q_p)={vdd/2} v(duty_q_n)={vdd/2} v(xduty_i_p.mid)={vdd/2}
+.ic v(xduty_i_n.mid)={vdd/2} v(xduty_q_p.mid)={vdd/2} v(xduty_q_n.mid)={vdd/2}
 
 * KLU and noopiter leave every printed figure as it was on Sparse and take less CPU time
 .option method=trap klu noopiter

@@ -1,7 +1,7 @@
 * Included by the decks and never listed as a cell, so the blocks below keep their own views.
 
 .subckt pll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 bias_en vco_en cp_en vi_hold
-+ kv_src kv_snk cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5
++ kv_src kv_snk cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 cp_trim5 duty_sel0 duty_sel1 duty_sel2 duty_sel3 duty_cmp
 + vdd_osc vdd_div vdd_fb vdd_cp vdd_bias vss
 
 * REFERENCE INPUT
@@ -35,6 +35,10 @@ xbufq q_p q_n out_q_p out_q_n ib_bufq vdd_div vss cml2cmos
 xfbdiv out_i_p fb vdd_fb vss tspc_div16
 xfbdummy out_q_p fb_dummy vdd_fb vss tspc_div16
 xfbbuf fb vss vss vdd_fb vdd_fb fb_clk sky130_fd_sc_hd__clkbuf_2
+
+* DUTY-CYCLE MONITOR
+* On the outputs' own supply, so that its thresholds are ratios of the level that the outputs swing to
+xduty out_i_p out_i_n out_q_p out_q_n ref_clk duty_sel0 duty_sel1 duty_sel2 duty_sel3 duty_cmp vdd_div vss duty_monitor
 
 * WIRE ESTIMATES
 cw_tank_p tank_p vss 12f

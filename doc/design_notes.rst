@@ -2885,22 +2885,17 @@ still in the band search (``search.edges``), not in the monitor.
 Open
 ~~~~
 
-- ``duty_cmp`` is timed as a data input of ``ref_clk`` with the other inputs' 4.0 and 0.5 ns. The
-  analog cell that drives it is not built yet (below), so its clock-to-output time is not known.
+- ``duty_cmp`` is timed as a data input of ``ref_clk``. The cell's decision changes 0.42 to 2.2 ns
+  after the rising edge of ``ref_clk`` (duty-cycle monitor cell below).
 - The bench's low-pass follows the duty at once. The settling of the cell's low-pass adds to the
   624 cycles and is the cell's to state.
 
 Analog cell
 ^^^^^^^^^^^
 
-The analog cell ``duty_monitor`` (a low-pass on each output, the ladder and the clocked comparator) and
-its ``duty`` bench are not built. A first cut (two RC sections of 60 kOhm and 0.1 pF on each output, a
-ladder of 25 units, a preamplified clocked comparator, 73 devices) ran its bench at tt, slow and fast
-outside the tree, and it did not yet give trip points: at each corner the decisions on ``out_i_p`` went
-back inside the threshold at the end of the ramp, or never said beyond, and one run took about five CPU
-minutes against the plan's 30 seconds. It is not kept, and the four duty rows and ``duty_monitor`` stay
-in ``signoff/pending``. Until the cell exists the logic reads ``duty_cmp`` low, and the closed-loop bench
-ties it low in its wrapper.
+The cell is built now (duty-cycle monitor cell below). The logic reads its ``duty_cmp`` in the top
+level, and the closed-loop bench ties ``duty_cmp`` low in its wrapper, as the monitor does not act in
+that bench.
 
 
 Behavioural view
@@ -3042,6 +3037,141 @@ The read data lags the state by one cycle. The band search of the RTL takes 3,17
 the measurement, 9 more than 4 × 272 + 2 × 1,040 in the README's description, because each of the six
 steps ends on a decision cycle and the start takes three cycles. The model follows the RTL, and the
 release comes 36,654 cycles after ``rst_n`` rises against 36,645 from the description's figures.
+
+Duty-cycle monitor cell
+-----------------------
+
+The analog half of the monitor is ``circuits/duty_monitor.spice`` with ``circuits/duty_filter.spice``.
+It is placed in the top level on the four outputs, on ``vdd_div``, the outputs' own supply, and takes
+its clock from ``ref_clk``. Figures in this section are from the schematic, from ``signoff sim`` runs
+of the ``duty`` bench on 2026-12-24 (nominal tt, slow and fast, and 20 mismatch samples at tt) unless
+a line names the CI run.
+
+Design
+~~~~~~
+
+- Each output drives its own ``duty_filter``: 59 kOhm of high-resistance poly into 0.4 pF, then
+  6 kOhm into 0.5 pF. The swing costs 14 uW an output in the first resistor, and 0.5 mV of ripple
+  is left at the second capacitor at tt. Every output sees the same load, so the monitor costs no
+  quadrature.
+- A ladder of 25 equal units of 1.41 um poly from the supply gives 0.48 and 0.52 of it. The middle
+  unit is split into two halves, which gives a mid-supply node. Each of the three taps gets the
+  filter's 0.4 pF, 6 kOhm and 0.5 pF, and the ladder's 59 kOhm at a tap equals the filter's first
+  resistor, in the same poly.
+- Low-threshold nfets select the output (a tree of two) and the threshold (one device and an
+  always-on device, so both paths have three switches), and a swap puts them on either input.
+- The comparator has two phases. While clk is high (phi1) both 50 fF sampling capacitors sit on
+  mid-supply, and inside phi1 each input of the preamplifier is tied to its own drain, so the
+  capacitors store its offset. While clk is low (phi2) one capacitor takes the output and the other
+  the threshold. A StrongARM latch fires three gates after phi2 has opened, and a NOR latch behind two
+  equal inverters holds the decision for the next rising edge, where the logic reads it.
+- The preamplifier is an nfet pair (2/1 um) with low-threshold pfet loads whose gates take the
+  midpoint of two 590 kOhm resistors, on a 60 kOhm tail, about 10 uA. It gives a differential gain of
+  about 15 in phi2.
+- 80 transistors. The monitor takes 0.093 mW at tt, 0.058 mW from its supply and the rest in the
+  filters' first resistors.
+
+Failures
+~~~~~~~~
+
+- **Slow latch on a starved preamplifier.** Regular-threshold pfet loads needed 1.1 V of gate drive
+  at 2 uA, so the drains sat at 0.7 V and the latch took 3 ns to decide. Low-threshold loads put the
+  drains near 1.2 V, and the latch decides within 0.6 ns.
+- **Reset switch that did not close.** An nfet between the preamplifier's input and drain at 1.2 V
+  had 0.6 V of gate drive and left 9 to 15 mV between them at the end of the reset. The reset switch
+  is a low-threshold pfet.
+- **Hysteresis from the hold latch.** The first hold latch (two NAND gates on the latch's outputs)
+  loaded the two outputs unequally according to the last decision, and the latch repeated its last
+  decision for inputs of up to ±26 mV at the preamplifier's output. Two equal inverters now buffer
+  the latch, and the decisions follow the input within 0.5 mV.
+- **Charge carried from the threshold to the output.** With the sampling capacitors reset onto the
+  threshold, their switches carried 0.34 to 0.47 fC a cycle from the threshold to the output. At tt
+  this lifted the filter by 4 mV and pulled the tap down by 8 mV, so the monitor tripped 12 mV (0.7%
+  of duty) early. The latch had fired before phi2 let go of the capacitors, and the reset closed and
+  opened together with the threshold's switch, so the switches' charge split differently on the two
+  sides. The latch now fires three gates after phi2 opens, the reset runs only inside phi1, and in
+  phi1 the capacitors sit on a mid-supply node, so the output and the threshold each exchange the
+  same charge with that node. The sources of both have equal impedance, so the same charge moves both
+  by the same amount.
+- **Unequal paths.** The preamplifier's inputs still move in phi2 as its common mode settles, so each
+  sampling capacitor lags its source by that current through its path. The output's path had one
+  switch more than the threshold's, and both thresholds tripped 2.7 mV outward at tt. The switches are
+  twice as wide and both paths have three.
+- **Offset under mismatch.** With a gain of 9 in the preamplifier and minimum latch devices, the
+  residual offset had a sigma of 2.7 mV, and four of 20 samples tripped outside the bench's sweep. A
+  longer pair and loads, 590 kOhm in place of 200 kOhm and larger latch devices bring the sigma to
+  1.9 and 2.0 mV at the two thresholds.
+- **Bench drivers.** The bench's first drivers, ``inv_4`` and ``inv_8``, could not drive 107 fF at
+  1.6 GHz: the duty at their outputs came 10 to 25% under the duty set at their inputs. Of the kit
+  inverters tried into 107.4 fF, ``clkinv_16`` has the least difference between its mean and its duty
+  at half the supply (-0.28% of duty at tt, against -0.57% for ``clkinv_8`` and -0.99% for ``inv_16``),
+  and the bench uses it. Its own difference moves both trip points, read at the pins, by that much.
+- **Bench CPU.** The first cut's run took about 440 CPU seconds. With the cell's 85 devices at the
+  time a reference cycle took 0.15 CPU seconds, and with 80 devices and a largest step of 1 ns it
+  takes 0.07. The sweep's window was ±0.5% of duty at first, and at slow the low threshold's trip
+  fell outside it, so it is ±0.8%.
+
+Bench
+~~~~~
+
+``benches/duty.py`` makes two runs for each corner or sample.
+
+- The pins run drives the four filters through ``clkinv_16`` cells, each output loaded with 100 fF
+  of wire and the Liberty input capacitance of a ``clkbuf_16`` as in the IP, at 1.6 GHz. The first
+  set has both I rails at 52% and both Q rails at 48%, the second the reverse, so each output sees
+  both duties and each pair has both rails at the same duty. The duty at half the supply and the mean
+  over the last seven whole cycles give each output a line from its duty to its mean. The filter is
+  all that an output sees of the monitor, so the comparator is left out of this run.
+- The steps run drives the four filters' inputs with a level that steps by 0.1% of the supply every
+  four reference cycles, from 0.8% inside to 0.8% outside a threshold and back, with two plain and two
+  swapped decisions a step. The high threshold is read through ``out_i_p``'s selection and the low
+  one through ``out_q_n``'s. A step trips when three of its four decisions say beyond, the 48-of-64
+  rule. Each crossing is taken halfway between the levels on either side of it, and the mean of the
+  crossing going out and the one coming back cancels the filters' lag. The same rule on the plain and
+  on the swapped decisions alone gives their own trips, and half their difference is the residual
+  offset.
+- ``trip_high_pct`` and ``trip_low_pct`` are the trip levels through each output's line, the output
+  furthest from 2% of the four. The bench also prints the plain and swapped trips, the offsets, the
+  trip levels against the ideal taps, the power, the ripple and the delay of ``duty_cmp`` after the
+  rising edge of the clock.
+- ``tests/test_duty_bench.py`` checks the measurements: straight-edged waves of known duty and mean,
+  unequal edges, both orders of the two points of a line, a comparator model with a known offset and
+  lag in both directions, both orders where the worst output is picked, and garbled inputs (a missing
+  value, too few cycles, a glitch, a level between the rails, a sweep that never trips or trips
+  twice), each of which must fail.
+
+Runs
+~~~~
+
+=========================================== ========== ========== ========== ==========================
+Figure                                      tt         slow       fast       20 samples at tt
+=========================================== ========== ========== ========== ==========================
+``trip_high_pct`` (%)                       2.354      1.894      2.462      2.270 to 2.614 (3 sigma)
+``trip_low_pct`` (%)                        1.856      2.371      1.697      1.718 to 2.150 (3 sigma)
+High trip against 0.52 of vdd (mV)          +0.9       -2.6       +0.9       sigma 1.07
+Low trip against 0.48 of vdd (mV)           -2.7       -6.8       -1.9       sigma 1.13
+Residual offset, high / low (mV)            0 / -0.45  +0.43 / 0  -0.47 / -0.47 sigma 1.86 / 1.99
+Power (mW)                                  0.093      0.083      0.111      0.092 to 0.093
+``duty_cmp`` after the clock's edge (ns)    0.68-2.18  0.76-1.95  0.42-0.93  0.65-2.11
+CPU seconds                                 20.3       17.5       25.5       19.0 to 25.4
+=========================================== ========== ========== ========== ==========================
+
+- The trips at the pins are those against the taps plus the drivers' own -0.28% of duty between mean
+  and duty, which moves the high trip out and the low trip in.
+- The offset's resolution is a quarter step, 0.45 mV. The plain and swapped trips differ by at most
+  one step without mismatch.
+- The trip of a sample lies outward of both halves' trips, because a step needs both halves to say
+  beyond. The residual offset therefore moves every trip outward by its size, as the review's E3
+  expected, and 3 sigma of the offset (6 mV, 0.33% of duty) is the largest part of the spread.
+
+Open
+~~~~
+
+- At slow the comparison is moved by about 4.7 mV, the output's side reading high (the high trip
+  2.6 mV inside, the low one 6.8 mV outside). It is inside the rows' margins. We have not found its
+  cause; the preamplifier's common mode moves most at slow.
+- The decisions carry a hysteresis of one to two steps on top of the filters' lag, and the bench
+  reads the middle of it.
 
 Planted faults
 --------------

@@ -313,9 +313,11 @@ on six cores and held to two cores, and with two mismatch samples at slow in a l
    * - D8
      - A duty-cycle monitor that compares the two rails of a pair cannot see an error common to both.
      - high
-     - Not fixed yet. Each output is low-passed and compared alone with VDD·(0.5 ± 0.02), with the
-       comparator's inputs swapped on alternate slots. It comes with the duty-cycle monitor.
-     - Open, listed as ``duty_monitor`` and the four duty rows in ``signoff/pending``.
+     - Each output is low-passed by its own filter and compared alone with 0.52 or 0.48 of the supply
+       from one ladder, with the comparator's inputs swapped on alternate decisions.
+     - The ``duty`` bench, whose first run sets both rails of each pair to the same duty, and the rows
+       ``duty_trip_high``, ``duty_trip_low`` and their mismatch rows (design notes, duty-cycle monitor
+       cell).
    * - D9
      - The CI run exceeded its CPU budget before the new rows, and ``loop_tran`` started last.
      - medium
@@ -368,10 +370,12 @@ on six cores and held to two cores, and with two mismatch samples at slow in a l
      - The duty monitor's swap cannot cancel the comparator's offset, because a noise-free comparator
        counts half its decisions anywhere within its offset of the threshold.
      - high
-     - Not built yet. The plan now has an auto-zeroed preamplifier ahead of the latch, a low-impedance
-       last filter section, and the swap kept as a check with its halves counted apart.
-     - Open. It comes with the duty-cycle monitor's cell, listed as ``duty_monitor`` and the four duty rows
-       in ``signoff/pending``.
+     - The comparator is an auto-zeroed preamplifier that stores its offset on two 50 fF capacitors in
+       each cycle's first half, ahead of a latch. The last filter section and each tap's are 6 kOhm with
+       0.5 pF, and the swap is kept as a check with its halves counted apart in the logic.
+     - The four duty rows, with the plain and swapped trips and the residual offset printed apart by the
+       ``duty`` bench (design notes, duty-cycle monitor cell). The residual offset's 3 sigma was 6 mV in
+       the 20 samples at tt.
    * - E4
      - The jitter sum puts the divide-by-2 and the I buffer through the feedback path's transfer, leaves
        out the Q buffer, and takes each divider stage at a static point held at its trip point.

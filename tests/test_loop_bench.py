@@ -298,7 +298,27 @@ def test_loop_deck_holds_its_solver_options_before_the_ip(tmp_path):
     assert "klu" in options and options["method"] == "trap"
     lines = deck.splitlines()
     option_line = lines.index(loop.LOOP_OPTIONS)
-    assert option_line < next(index for index, line in enumerate(lines) if "pll.spice" in line)
+    assert option_line < next(index for index, line in enumerate(lines) if "pll_with_duty_filters.spice" in line)
+
+
+def test_closed_loop_top_level_has_the_monitors_filters_in_its_place(tmp_path):
+    path = loop.top_level_with_filters(closed_loop_corner(tmp_path))
+    text = path.read_text()
+    assert "duty_monitor" not in text
+    filters = [line.split() for line in text.splitlines() if line.endswith(" duty_filter")]
+    assert [words[1] for words in filters] == ["out_i_p", "out_i_n", "out_q_p", "out_q_n"]
+    assert len({words[2] for words in filters}) == 4
+    original = (loop.ROOT / "circuits" / "pll.spice").read_text().splitlines()
+    assert len(text.splitlines()) == len(original) + 3
+
+
+def test_closed_loop_top_level_fails_without_the_monitor(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    text = (loop.ROOT / "circuits" / "pll.spice").read_text()
+    (tmp_path / "circuits" / "pll.spice").write_text(text.replace(" duty_monitor\n", " other_monitor\n"))
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(blocks.SimulationFailed):
+        loop.top_level_with_filters(closed_loop_corner(tmp_path))
 
 
 def test_prerun_and_loop_decks_differ_in_their_reference_and_logic_alone(tmp_path):
