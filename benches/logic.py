@@ -24,7 +24,7 @@ CASE_NAMES = [
     "reference_pause", "monitor_onsets", "manual_band", "trim_nominal", "trim_code_0", "trim_code_63",
     "trim_beyond_0", "trim_beyond_63", "trim_manual", "trim_research", "duty_i_p_high", "duty_i_p_low",
     "duty_i_n_high", "duty_i_n_low", "duty_q_p_high", "duty_q_p_low", "duty_q_n_high", "duty_q_n_low",
-    "duty_pair_same", "duty_offset_no_trip", "duty_lock_loss",
+    "duty_pair_same", "duty_offset_no_trip", "duty_check_halves", "duty_lock_loss",
 ]
 DUTY_TRIPS = ["duty_i_p_high", "duty_i_p_low", "duty_i_n_high", "duty_i_n_low", "duty_q_p_high", "duty_q_p_low",
               "duty_q_n_high", "duty_q_n_low", "duty_pair_same"]

@@ -87,8 +87,8 @@ sequence, band search, gain measurement and monitors.
    ``cp_en``, ``cp_en``, pll, "releases the PFD, which is held in reset while it is low"
    ``kv_step[1:0]``, "``kv_src``, ``kv_snk``", pll, "calibration leg, bit 0 sources into vp and bit 1 sinks from it"
    ``cp_trim[5:0]``, ``cp_trim0`` to ``cp_trim5``, pll, "trim code of both pumps' current, (24 + code)/54 of nominal"
-   ``duty_sel[3:0]``, ``duty_sel0`` to ``duty_sel3``, pll, "duty-cycle monitor selection, 1:0 the output, 2 the threshold (1 the low one), 3 swaps the comparator's inputs"
-   ``duty_cmp``, ``duty_cmp``, logic, decision of the duty-cycle monitor's comparator
+   ``duty_sel[3:0]``, ``duty_sel0`` to ``duty_sel3``, pll, "duty-cycle monitor selection, 1:0 the output, 2 the threshold (1 the low one), 3 swaps the comparator's inputs. It changes only on a rising edge of ``ref_clk`` and no sooner than 1 ns after it, because the comparator decides on that edge with the selection of the cycle before (a minimum output delay of -1.0 ns against ``ref_clk`` in the logic's constraints)"
+   ``duty_cmp``, ``duty_cmp``, logic, "decision of the duty-cycle monitor's auto-zeroed comparator on the selection of the cycle before, read on the next rising edge of ``ref_clk``"
 
 Registers
 ---------
@@ -113,6 +113,7 @@ Unlisted addresses read as zero. Control bits are cleared by reset.
    0xA, TRIM, read, "5:0 ``cp_trim`` in use, 6: saturated at code 0, 7: saturated at code 63"
    0xB, TRIM_CONTROL, read/write, "5:0 manual code (30 after reset), 6: skip the gain measurement and use the manual code"
    0xC, DUTY_STATUS, "read, bit 7 write 1 to clear", "1:0: output of the last slot that tripped (0 ``out_i_p``, 1 ``out_i_n``, 2 ``out_q_p``, 3 ``out_q_n``, 0 after reset), 2: sign of that trip (1 above 52%, 0 below 48%), 3: ``duty_alarm``, 4: monitor running (``locked`` high), 6:5: read 0, 7: duty alarm sticky"
+   0xD, DUTY_CHECK, read, "plain less swapped decisions beyond in the last completed slot, signed, -32 to +32 (0 after reset), written at the start of the next slot. It reads 0 for an output further than the comparator's residual offset Vos from its threshold. Within Vos it reads +32 at the high threshold and -32 at the low one for Vos positive at the output's side of the plain order (bit 3 of ``duty_sel`` at 0), and the opposite for Vos negative"
 
 Both sticky bits (STATUS bit 4 and DUTY_STATUS bit 7) are set while their alarm is high and are cleared
 by writing 1 to them while the alarm is low. A clear written while the alarm is high has no effect.

@@ -22,6 +22,11 @@ set_input_delay  -clock ref_clk -min 0.5 $data_inputs
 set_output_delay -clock ref_clk -max 4.0 [all_outputs]
 set_output_delay -clock ref_clk -min 0.0 [all_outputs]
 
+# duty_sel must not change until 1 ns after the reference edge, because the duty comparator decides on
+# that edge with the selection of the cycle before and its input switches open only after it. Hold
+# repair puts the delay in.
+set_output_delay -clock ref_clk -min -1.0 [get_ports {duty_sel[*]}]
+
 # CROSSINGS
 # The Gray count is the only path from fb_clk to ref_clk. Its bits are bounded to half a feedback
 # period, without the clock trees, so that a sample is never more than one count off.

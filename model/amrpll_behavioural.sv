@@ -172,6 +172,7 @@ module amrpll #(
                 4'hA:    reg_rdata <= {saturated_high, saturated_low, cp_trim};
                 4'hB:    reg_rdata <= {1'b0, trim_skip, manual_code};
                 4'hC:    reg_rdata <= {duty_sticky, 2'b0, locked, duty_alarm, 3'b0};
+                4'hD:    reg_rdata <= 8'd0;                 // both halves agree away from the thresholds
                 default: reg_rdata <= '0;
             endcase
         end

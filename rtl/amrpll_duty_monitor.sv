@@ -1,4 +1,4 @@
-// Duty-cycle monitor of the four outputs through the chopped comparator of the duty_monitor cell.
+// Duty-cycle monitor of the four outputs through the auto-zeroed comparator of the duty_monitor cell.
 module amrpll_duty_monitor (
     input  logic       clk,
     input  logic       rst_n,
@@ -7,7 +7,8 @@ module amrpll_duty_monitor (
     output logic [3:0] duty_sel,        // 3: swap, 2: low threshold, 1:0 output
     output logic       alarm,
     output logic [1:0] trip_output,     // output of the last slot that tripped
-    output logic       trip_high        // that slot used the high threshold
+    output logic       trip_high,       // that slot used the high threshold
+    output logic [6:0] balance          // plain less swapped decisions beyond in the last slot, signed
 );
 
     localparam int SETTLE_CYCLES = 8;
@@ -27,8 +28,10 @@ module amrpll_duty_monitor (
     logic [3:0] sel_held;               // duty_sel of the decision on duty_cmp
     logic       taken_held;
     logic       closing_held;
-    logic [6:0] count;
-    logic [6:0] tally;
+    logic [5:0] plain_count;
+    logic [5:0] swapped_count;
+    logic [5:0] plain_tally;
+    logic [5:0] swapped_tally;
     logic       beyond;
     logic       trip;
     logic       pass_tripped;
@@ -40,35 +43,43 @@ module amrpll_duty_monitor (
     // decisions are swapped. The selection and the alarm drop with locked, a cycle before the
     // flops clear.
     assign selection = {phase[0], slot[0], slot[2:1]};
+
+    // The comparator decides on a rising edge with the selection of the cycle before, and its input
+    // switches open only after that edge, so duty_sel must not change until 1 ns after it. The SDC
+    // sets that as a minimum output delay, and hold repair puts the delay on these ports.
     assign duty_sel  = active ? selection : 4'b0;
     assign alarm     = raised && active;
 
     // DECISIONS
-    assign beyond = duty_cmp ^ sel_held[3] ^ sel_held[2];
-    assign tally  = count + {6'b0, beyond};
-    assign trip   = tally >= 7'(TRIP_COUNT);
+    assign beyond        = duty_cmp ^ sel_held[3] ^ sel_held[2];
+    assign plain_tally   = plain_count + {5'b0, beyond && !sel_held[3]};
+    assign swapped_tally = swapped_count + {5'b0, beyond && sel_held[3]};
+    assign trip          = {1'b0, plain_tally} + {1'b0, swapped_tally} >= 7'(TRIP_COUNT);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slot         <= '0;
-            phase        <= '0;
-            sel_held     <= '0;
-            taken_held   <= 1'b0;
-            closing_held <= 1'b0;
-            count        <= '0;
-            pass_tripped <= 1'b0;
-            raised       <= 1'b0;
-            trip_output  <= '0;
-            trip_high    <= 1'b0;
+            slot          <= '0;
+            phase         <= '0;
+            sel_held      <= '0;
+            taken_held    <= 1'b0;
+            closing_held  <= 1'b0;
+            plain_count   <= '0;
+            swapped_count <= '0;
+            pass_tripped  <= 1'b0;
+            raised        <= 1'b0;
+            trip_output   <= '0;
+            trip_high     <= 1'b0;
+            balance       <= '0;
         end else if (!active) begin
-            slot         <= '0;
-            phase        <= '0;
-            sel_held     <= '0;
-            taken_held   <= 1'b0;
-            closing_held <= 1'b0;
-            count        <= '0;
-            pass_tripped <= 1'b0;
-            raised       <= 1'b0;
+            slot          <= '0;
+            phase         <= '0;
+            sel_held      <= '0;
+            taken_held    <= 1'b0;
+            closing_held  <= 1'b0;
+            plain_count   <= '0;
+            swapped_count <= '0;
+            pass_tripped  <= 1'b0;
+            raised        <= 1'b0;
         end else begin
             // SLOT SEQUENCE
             if (phase == 7'(SLOT_CYCLES - 1)) begin
@@ -83,10 +94,15 @@ module amrpll_duty_monitor (
             closing_held <= phase == 7'(LAST_TAKEN);
 
             // COUNT AND TRIP
-            if (taken_held) count <= tally;
+            if (taken_held) begin
+                plain_count   <= plain_tally;
+                swapped_count <= swapped_tally;
+            end
 
             if (closing_held) begin
-                count <= '0;
+                plain_count   <= '0;
+                swapped_count <= '0;
+                balance       <= {1'b0, plain_tally} - {1'b0, swapped_tally};
                 if (trip) begin
                     raised      <= 1'b1;
                     trip_output <= sel_held[1:0];

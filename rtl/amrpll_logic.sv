@@ -57,6 +57,7 @@ module amrpll_logic (
     logic [2:0]  state_code;
     logic [1:0]  duty_output;
     logic        duty_high;
+    logic [6:0]  duty_balance;
 
     // RESETS
     amrpll_reset_sync reset_ref (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(rst_n_ref));
@@ -127,7 +128,8 @@ module amrpll_logic (
     // DUTY CYCLE
     amrpll_duty_monitor duty_monitor (
         .clk(ref_clk), .rst_n(rst_n_ref), .active(locked), .duty_cmp(duty_cmp),
-        .duty_sel(duty_sel), .alarm(duty_alarm), .trip_output(duty_output), .trip_high(duty_high)
+        .duty_sel(duty_sel), .alarm(duty_alarm), .trip_output(duty_output), .trip_high(duty_high),
+        .balance(duty_balance)
     );
 
     // REGISTERS
@@ -139,6 +141,7 @@ module amrpll_logic (
         .cal_error(cal_error), .cal_error_fast(cal_error_fast), .difference(difference),
         .cp_trim(cp_trim), .saturated_low(saturated_low), .saturated_high(saturated_high),
         .duty_alarm(duty_alarm), .duty_output(duty_output), .duty_high(duty_high),
+        .duty_balance(duty_balance),
         .research_enable(research_enable), .manual_enable(manual_enable), .restart(restart),
         .manual_band(manual_band), .threshold(threshold), .fail_limit(fail_limit),
         .trim_skip(trim_skip), .manual_code(manual_code)

@@ -24,6 +24,7 @@ module amrpll_registers (
     input  logic        duty_alarm,
     input  logic [1:0]  duty_output,
     input  logic        duty_high,
+    input  logic [6:0]  duty_balance,
 
     // Control out
     output logic        research_enable,
@@ -50,6 +51,7 @@ module amrpll_registers (
     localparam logic [3:0] TRIM         = 4'hA;
     localparam logic [3:0] TRIM_CONTROL = 4'hB;
     localparam logic [3:0] DUTY_STATUS  = 4'hC;
+    localparam logic [3:0] DUTY_CHECK   = 4'hD;
 
     localparam logic [7:0] THRESHOLD_DEFAULT = 8'd3;
 
@@ -138,6 +140,7 @@ module amrpll_registers (
                 TRIM:         reg_rdata <= {saturated_high, saturated_low, cp_trim};
                 TRIM_CONTROL: reg_rdata <= {1'b0, trim_skip, manual_code};
                 DUTY_STATUS:  reg_rdata <= {duty_sticky, 2'b0, locked, duty_alarm, duty_high, duty_output};
+                DUTY_CHECK:   reg_rdata <= {duty_balance[6], duty_balance};
                 default:      reg_rdata <= '0;
             endcase
         end

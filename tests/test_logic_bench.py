@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,8 +14,9 @@ import plant  # noqa: E402
 import trim_table  # noqa: E402
 from loop_cases import (PASS_CYCLES, SETTLE, Bench, Sample, duty_schedule_errors, duty_selection,  # noqa: E402
                         expected_difference, falls, leg_spans, measured_once, next_pass, part_gain, rises,
-                        toggles_after_set, window_counts)
+                        signed_byte, slot_balance, toggles_after_set, window_counts)
 
+OFF_EDGE = ROOT / "tests" / "cases" / "duty_sel_falling_edge.patch"
 
 
 def cases(**overrides):
@@ -168,6 +170,71 @@ def test_an_alarm_before_lock_is_found_from_the_start_given():
     samples[3].duty_alarm = 1
     assert duty_schedule_errors(samples, 5) == [1, 3]
     assert duty_schedule_errors(samples, 5, start=2) == [3]
+
+
+# DUTY_CHECK
+
+def comparator(duty, offset):
+    cell = plant.DutyComparator(offset)
+    cell.duty = list(duty)
+    return cell
+
+
+def test_halves_agree_without_offset():
+    cell = comparator([0.525, 0.5, 0.5, 0.475], 0.0)
+    assert [slot_balance(cell, slot) for slot in range(8)] == [0] * 8
+
+
+def test_an_offset_past_the_margin_splits_the_halves_by_threshold():
+    # +20 mV against 9 mV: out_i_p at 52.5% counts its plain half, out_q_n at 47.5% its swapped half
+    cell = comparator([0.525, 0.5, 0.5, 0.475], 0.02)
+    assert [slot_balance(cell, slot) for slot in range(8)] == [32, 0, 0, 0, 0, 0, 0, -32]
+
+
+def test_the_sign_of_the_offset_sets_the_sign_of_the_balance():
+    cell = comparator([0.525, 0.5, 0.5, 0.475], -0.02)
+    assert [slot_balance(cell, slot) for slot in range(8)] == [-32, 0, 0, 0, 0, 0, 0, 32]
+
+
+def test_an_offset_inside_the_margin_leaves_the_halves_together():
+    cell = comparator([0.55, 0.5, 0.5, 0.45], 0.02)
+    assert [slot_balance(cell, slot) for slot in range(8)] == [0] * 8
+
+
+def test_a_late_onset_counts_only_the_plain_decisions_after_it():
+    cell = comparator([0.525, 0.5, 0.5, 0.5], 0.02)
+    assert slot_balance(cell, 0, range(24, 71)) == 24
+    assert slot_balance(cell, 0, range(25, 71)) == 23
+    assert slot_balance(cell, 0, range(7, 24)) == 8
+
+
+@pytest.mark.parametrize("slot, phases", [(8, range(7, 71)), (-1, range(7, 71)), (0, range(6, 71)),
+                                          (0, range(7, 72))])
+def test_a_slot_or_phase_outside_the_count_fails(slot, phases):
+    with pytest.raises(ValueError):
+        slot_balance(comparator([0.5] * 4, 0.0), slot, phases)
+
+
+@pytest.mark.parametrize("value, signed", [(0x00, 0), (0x20, 32), (0xE0, -32), (0x18, 24), (0xFF, -1)])
+def test_signed_byte(value, signed):
+    assert signed_byte(value) == signed
+
+
+@pytest.mark.parametrize("value", [-1, 0x100])
+def test_signed_byte_refuses_a_value_past_a_byte(value):
+    with pytest.raises(ValueError):
+        signed_byte(value)
+
+
+# DUTY_SEL OFF THE RISING EDGE
+
+def test_a_duty_sel_that_moves_off_the_rising_edge_fails_its_case(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(OFF_EDGE)], cwd=tmp_path, check=True)
+    result = logic.loop_cases(tmp_path, rtl, ["duty_lock_loss"])["duty_lock_loss"]
+    assert not result["passed"]
+    assert "off a rising edge of ref_clk" in result["detail"]
 
 
 @pytest.mark.parametrize("cycle, start", [(100, 100), (101, 676), (675, 676), (676, 676)])

@@ -155,6 +155,15 @@ def test_an_offset_inside_the_margin_leaves_the_verdict():
         assert [beyond(comparator, 0b0100 | swap) for swap in (0, 0b1000)] == [1, 1]
 
 
+def test_residual_offset_is_a_parameter_on_the_plus_input():
+    # An output at 50% (0.9 V) sits 36 mV under the high threshold in either order of the inputs
+    assert plant.DutyComparator().offset == 0.0
+    assert plant.DutyComparator(0.037).decide(0b0000) == 1
+    assert plant.DutyComparator(0.035).decide(0b0000) == 0
+    assert plant.DutyComparator(-0.035).decide(0b1000) == 1
+    assert plant.DutyComparator(-0.037).decide(0b1000) == 0
+
+
 def test_unsettled_samples_say_beyond_for_eight_edges():
     comparator = settled([0.5] * 4)
     answers = [comparator.sample(0b0001 | (edge & 1) << 3) ^ (edge & 1) for edge in range(10)]

@@ -254,6 +254,7 @@ module behavioural_check;
         expect_register(4'h9, 8'd0);
         expect_register(4'hA, 8'd29);
         expect_register(4'hC, 8'h10);
+        expect_register(4'hD, 8'd0);
 
         // WRITE 1 TO CLEAR
         // A threshold of 0 sets the alarm, a clear written while it is high holds the sticky bit,

@@ -33,19 +33,32 @@ module logic_top (
     integer      jitter_ps    = 0;      // rms
     integer      seed         = 1;
 
+    integer      duty_sel_strays = 0;   // changes of duty_sel off a rising edge of the reference
+
     logic        ref_free = 1'b0;
     logic        fb_free  = 1'b0;
+    logic        ref_logic;
     logic [31:0] epoch_seen;
     logic [63:0] rise_ps;
+    logic [63:0] ref_rise_ps = '0;
+
+    assign ref_logic = ref_clk | ref_free;
 
     amrpll_logic control (
-        .ref_clk(ref_clk | ref_free), .rst_n(rst_n), .fb_clk(fb_clk | fb_free),
+        .ref_clk(ref_logic), .rst_n(rst_n), .fb_clk(fb_clk | fb_free),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .freq_alarm(freq_alarm),
         .band(band), .bias_en(bias_en), .vco_en(vco_en), .vi_hold(vi_hold), .cp_en(cp_en),
         .cp_trim(cp_trim), .kv_step(kv_step),
         .duty_sel(duty_sel), .duty_cmp(duty_cmp), .duty_alarm(duty_alarm)
     );
+
+    // DUTY_SEL TIMING
+    // The cell decides with the selection held through the cycle before each rising edge, and STA
+    // only bounds a change made by that edge. In this zero-delay simulation such a change lands in
+    // the edge's own time step, so any other change out of reset is counted.
+    always @(posedge ref_logic) ref_rise_ps = $time;
+    always @(duty_sel) if (rst_n === 1'b1 && $time != ref_rise_ps) duty_sel_strays = duty_sel_strays + 1;
 
     // REFERENCE
     // A cleared free_run ends the running cycle, so the reference stops low on a cycle boundary

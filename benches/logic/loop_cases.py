@@ -28,6 +28,7 @@ GAIN_HIGH = 0x9
 TRIM = 0xA
 TRIM_CONTROL = 0xB
 DUTY_STATUS = 0xC
+DUTY_CHECK = 0xD
 
 RESEARCH_ENABLE = 0x01
 MANUAL_ENABLE = 0x02
@@ -75,6 +76,11 @@ WATCHED = ("locked", "cal_done", "cal_fail", "freq_alarm", "band", "vco_en", "vi
 
 
 def record(name, passed, detail, **figures):
+    # A case fails when duty_sel moved other than on a rising edge of the reference since its reset
+    strays = int(cocotb.top.duty_sel_strays.value)
+    if strays:
+        passed = False
+        detail += f"; duty_sel changed {strays} times off a rising edge of ref_clk"
     path = Path(os.environ["LOGIC_RESULTS"])
     results = json.loads(path.read_text()) if path.exists() else {}
     results[name] = {"passed": bool(passed), "detail": detail, **figures}
@@ -172,6 +178,7 @@ class Bench:
         start = self.now
         stop = start + PERIOD_PS
         events = self.pending + [(start + HALF_PS, 2, "half", None)]
+        # state holds the pins just before this edge, which is the selection set on the previous one
         if reference:
             events += [(start, 1, "ref", 1), (start + HALF_PS, 1, "ref", 0),
                        (start + CMP_DELAY_PS, 1, "cmp", self.comparator.sample(state.duty_sel))]
@@ -318,6 +325,7 @@ class Bench:
         d.ref_clk.value = 0
         d.fb_clk.value = 0
         d.duty_cmp.value = 0
+        d.duty_sel_strays.value = 0
 
         # Outputs are unknown until the reset has acted, so the plant starts a period later
         await Timer(PERIOD_PS, unit="ps")
@@ -928,6 +936,30 @@ def duty_schedule_errors(trace, lock, start=0):
     return errors
 
 
+# Phases of a slot whose selection the counted decisions were made with
+COUNTED_PHASES = range(7, 71)
+
+
+def slot_balance(comparator, slot, phases=COUNTED_PHASES):
+    """Plain less swapped decisions beyond that the comparator gives on the given phases of a slot."""
+    if not 0 <= slot < 8:
+        raise ValueError(f"no slot {slot} in a pass")
+    if not set(phases) <= set(COUNTED_PHASES):
+        raise ValueError("a phase outside the counted decisions")
+    balance = 0
+    for phase in phases:
+        selection = duty_selection(slot * SLOT_CYCLES + phase)
+        beyond = comparator.decide(selection) ^ (selection >> 3 & 1) ^ (selection >> 2 & 1)
+        balance += -beyond if selection & 0b1000 else beyond
+    return balance
+
+
+def signed_byte(value):
+    if not 0 <= value <= 0xFF:
+        raise ValueError(f"{value} is not a register byte")
+    return value - 0x100 if value & 0x80 else value
+
+
 def next_pass(lock, cycle):
     """First cycle at or after cycle where a pass starts."""
     return cycle + (lock - cycle) % PASS_CYCLES
@@ -1015,6 +1047,9 @@ def one_output(output, high):
 # The offsets sit within the 54 mV between a 5% error and its threshold, alternating in sign
 DUTY_OFFSET = 0.02
 
+# Past the 9 mV between 52.5% or 47.5% and its threshold, so the halves disagree there
+CHECK_OFFSET = 0.02
+
 # The worst onset misses its own visit and is flagged at the end of the next one, a pass later
 WORST_FLAG = PASS_CYCLES + SLOT_CYCLES - WORST_ONSET
 
@@ -1092,6 +1127,43 @@ async def duty_offset_no_trip(dut):
               f"{alarms}, DUTY_STATUS alarm {status['alarm']} sticky {status['sticky']} running {status['running']}, "
               f"unswapped decisions beyond {int(unswapped)}, duty_sel schedule errors {len(schedule)}")
     record("duty_offset_no_trip", passed, detail)
+
+
+@cocotb.test()
+async def duty_check_halves(dut):
+    # A residual offset of +20 mV against outputs 9 mV past their thresholds: out_i_p at 52.5% counts
+    # only its plain half and out_q_n at 47.5% only its swapped half, so neither trips. The error
+    # starts 24 cycles into slot 0, which leaves 24 plain decisions on that visit.
+    duties = [0.525, 0.5, 0.5, 0.475]
+    bench = Bench(dut, "tt")
+    bench.comparator.offset = CHECK_OFFSET
+    lock_cycles = await bench.start_locked()
+    if lock_cycles is None:
+        record("duty_check_halves", False, "no lock")
+        return
+    lock = bench.cycle
+    await bench.run(WORST_ONSET)
+    bench.comparator.duty = list(duties)
+
+    # Each slot's balance is read in the middle of the slot after it
+    before = plant.DutyComparator(CHECK_OFFSET)
+    expected = [slot_balance(before, 0, range(7, WORST_ONSET)) + slot_balance(bench.comparator, 0,
+                                                                              range(WORST_ONSET, 71))]
+    expected += [slot_balance(bench.comparator, slot % 8) for slot in range(1, 9)]
+    read = []
+    for slot in range(9):
+        await bench.run(lock + (slot + 1) * SLOT_CYCLES + SLOT_CYCLES // 2 - bench.cycle)
+        read.append(signed_byte(await bench.read(DUTY_CHECK)))
+
+    status = duty_fields(await bench.read(DUTY_STATUS))
+    alarms = sum(s.duty_alarm for s in bench.trace[lock:])
+    schedule = duty_schedule_errors(bench.trace, lock)
+    passed = (read == expected and alarms == 0 and not status["sticky"] and status["running"] and not schedule
+              and all(s.locked for s in bench.trace[lock:]))
+    record("duty_check_halves", passed,
+           f"duties {', '.join(f'{d:.3f}' for d in duties)}, offset {CHECK_OFFSET * 1e3:+.0f} mV from cycle "
+           f"{WORST_ONSET} of slot 0: DUTY_CHECK of slots 0 to 7 and 0 again {read}, expected {expected}; "
+           f"alarm cycles {alarms}, sticky {status['sticky']}, duty_sel schedule errors {len(schedule)}")
 
 
 @cocotb.test()

@@ -122,9 +122,9 @@ class DutyComparator:
 
     SETTLE = 8          # samples after a change of output or threshold before a decision holds
 
-    def __init__(self):
+    def __init__(self, offset=0.0):
         self.duty = [0.5, 0.5, 0.5, 0.5]       # out_i_p, out_i_n, out_q_p, out_q_n
-        self.offset = 0.0                       # input offset, on the + input, V
+        self.offset = offset                    # residual offset after the auto-zero, on the + input, V
         self.selected = 0                       # output and threshold of the last sample
         self.age = self.SETTLE
 
@@ -136,10 +136,12 @@ class DutyComparator:
         return int(plus + self.offset > minus)
 
     def sample(self, duty_sel):
-        """duty_cmp after a rising edge that samples duty_sel.
+        """duty_cmp after a rising edge, for the duty_sel that the pins held through the cycle before it.
 
-        A sample taken fewer than SETTLE edges after the output or threshold changed is returned as
-        beyond, the worse answer for a false trip, so that a logic counting it can be caught.
+        The cell decides with the selection set on the previous rising edge, so the caller passes the
+        pins as they stood just before this edge. A sample taken fewer than SETTLE edges after the output
+        or threshold changed is returned as beyond, the worse answer for a false trip, so that a logic
+        counting it can be caught.
         """
         if duty_sel & 0b111 != self.selected:
             self.selected = duty_sel & 0b111

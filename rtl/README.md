@@ -28,7 +28,7 @@ The first synchroniser flop is clocked on the falling edge of `ref_clk`. A locke
 | `cp_en` | out | 1 | enables the PFD and both pumps |
 | `cp_trim` | out | 6 | current of both pumps and of the calibration leg, (24 + code)/54 of nominal, 30 is nominal |
 | `kv_step` | out | 2 | calibration leg on vp, 01 sources, 10 sinks, 00 off |
-| `duty_sel` | out | 4 | selection of the duty-cycle comparator (bit k drives `selk` of `duty_monitor`) |
+| `duty_sel` | out | 4 | selection of the duty-cycle comparator (bit k drives `selk` of `duty_monitor`), changes only on a rising edge of `ref_clk` and no sooner than 1 ns after it |
 | `duty_cmp` | in | 1 | decision of the duty-cycle comparator, latched on the rising edge of the buffered reference |
 | `duty_alarm` | out | 1 | duty-cycle monitor alarm |
 
@@ -94,7 +94,7 @@ A bin saturates at 255, which a long pause of the reference can reach.
 
 ## Duty-cycle monitor
 
-The analog cell `duty_monitor` low-passes each of the four outputs to its duty times VDD. One comparator, clocked by the buffered reference, compares the selected output with a threshold from a resistor ladder. The logic chooses the input with `duty_sel` and reads the decision on `duty_cmp`.
+The analog cell `duty_monitor` low-passes each of the four outputs to its duty times VDD. One comparator, clocked by the buffered reference, compares the selected output with a threshold from a resistor ladder. It is an auto-zeroed preamplifier followed by a latch, which stores its own offset on series capacitors in a reset phase of each reference cycle. The logic chooses the input with `duty_sel` and reads the decision on `duty_cmp`.
 
 | `duty_sel` | Function |
 |---|---|
@@ -105,19 +105,23 @@ The analog cell `duty_monitor` low-passes each of the four outputs to its duty t
 The monitor runs while `locked` is high. It visits eight slots in order: output 0 at the high threshold, output 0 at the low one, output 1 at the high one, and so on to output 3 at the low one. A slot lasts 72 cycles, so a pass takes 576 cycles.
 
 - The output and threshold change on the first cycle of the slot, and the monitor waits 8 cycles.
-- It then takes 64 decisions. `duty_sel[3]` toggles every cycle, so 32 of them are swapped.
+- It then takes 64 decisions. `duty_sel[3]` toggles every cycle, so 32 of them are swapped and 32 are plain, and the two halves are counted apart.
 - A decision says beyond when `duty_cmp ^ duty_sel[3] ^ duty_sel[2]` is 1, which is above 52% at the high threshold and below 48% at the low one.
-- A count of 48 or more trips the slot.
+- A sum of 48 or more over both halves trips the slot.
 
 A `duty_sel` set on one rising edge is sampled by the comparator on the next, and its decision is read on the one after. The logic therefore keeps each selection for a cycle and pairs it with the decision that arrives two edges after it was set. The counted decisions are the comparator samples 8 to 71 edges after the change of the slot. The last of them is read on the first edge of the next slot, where the count closes, so the settling of the next slot hides the latency.
 
-The swap cancels the comparator offset. A 5% error lies 54 mV past its threshold, so it is beyond in both halves for any offset below that. An offset larger than the 36 mV between 50% and a threshold turns only one half to beyond, so an output at 50% counts 32 and does not trip.
+The comparator decides on a rising edge with the selection of the cycle before, and its input switches open only after that edge. `duty_sel` must therefore change only on a rising edge of `ref_clk`, and no sooner than 1 ns after it. The SDC gives the ports a minimum output delay of -1.0 ns against `ref_clk`, so hold analysis asks for an arrival 1 ns after the edge and hold repair puts in the delay. `duty_sel` is decoded from flops on that edge and from `locked`, so STA covers every change.
+
+The auto-zero removes the comparator's offset, and the swap only checks it. Swapping does not cancel an offset. A noise-free comparator with a residual offset Vos gives opposite answers in the two halves for an output within Vos of the threshold, so such an output counts exactly 32 and does not trip, and the trip point moves outward by the size of Vos, whatever its sign. A 5% error lies 54 mV past its threshold, so it is beyond in both halves while the residual offset stays below that.
+
+DUTY_CHECK keeps the plain count less the swapped count of the last completed slot, as a check of the auto-zero. It is 0 for every slot whose output is further than the residual offset from its threshold. With the offset Vos referred to the + input (the output's side when `duty_sel[3]` is 0), an output within Vos of the threshold reads +32 at the high threshold and -32 at the low one for a positive Vos, and the opposite for a negative one. A value between those means that the output crossed into or out of the band during the slot, or that the comparator is noisy there. The register is written on the first edge of the next slot, so each slot's value can be read during the 72 cycles of the slot after it.
 
 `duty_alarm` rises at the end of a tripping slot. It falls at the end of the first whole pass in which no slot trips. DUTY_STATUS keeps the output and the sign of the last trip.
 
 A 5% error is flagged within 624 cycles of its onset in the bench, whose low-pass follows the duty at once. The worst onset falls just after the 17th counted decision of its slot. That visit counts only 47 and the next one flags it, one pass later. The low-pass of the cell adds its own settling to this.
 
-When `locked` falls, `duty_sel` is 0 and `duty_alarm` is low at once. The counts are cleared on the next edge and the monitor starts again from slot 0 when lock returns. The output and sign of the last trip are kept.
+When `locked` falls, `duty_sel` is 0 and `duty_alarm` is low at once. The counts are cleared on the next edge and the monitor starts again from slot 0 when lock returns. The output and sign of the last trip, and DUTY_CHECK, are kept.
 
 ## Registers
 
@@ -138,6 +142,7 @@ Unlisted addresses read as zero. Control bits are cleared by reset.
 | 0xA | TRIM | read | 5:0 `cp_trim` in use, 6: saturated low, 7: saturated high |
 | 0xB | TRIM_CONTROL | read/write | 5:0 manual code (30 after reset), 6: skip the measurement |
 | 0xC | DUTY_STATUS | read, bit 7 write 1 to clear | 1:0 output of the last tripped slot (0 after reset), 2: sign of that trip (1 above 52%, 0 below 48%), 3: `duty_alarm`, 4: monitor running (`locked`), 6:5 read 0, 7: duty sticky |
+| 0xD | DUTY_CHECK | read | plain less swapped decisions beyond in the last completed slot, signed, -32 to +32 (0 after reset) |
 
 The alarm sticky bit is set while `freq_alarm` is high and holds until a write of 1 to STATUS bit 4 clears it. A clear written while the alarm is still high has no effect.
 
@@ -153,4 +158,4 @@ Icarus 13 (`iverilog -g2012 -I rtl`) and Yosys with its built-in `read_slang` bo
 yosys -p "read_slang rtl/*.sv --top amrpll_logic; synth -top amrpll_logic"
 ```
 
-The `logic` bench (`benches/logic.py`) runs the reset test and the cocotb cases around the loop model. A behavioural model of the duty-cycle comparator answers `duty_sel` on every reference edge. It holds the duty of each output as a number, and each case sets the duties and the comparator offset. To catch a logic that counts too early, a decision sampled fewer than 8 edges after a change of output or threshold is returned as beyond. While vi is held and the pumps are off, the testbench top `logic_top` generates both clocks itself at the frequency of the band and the leg, and the loop model takes over again at the release, which keeps the 33,000 cycles of each measurement out of Python.
+The `logic` bench (`benches/logic.py`) runs the reset test and the cocotb cases around the loop model. A behavioural model of the duty-cycle comparator answers on every reference edge for the `duty_sel` that the pins held just before it, which is the selection set on the previous edge. It holds the duty of each output as a number, and each case sets the duties and the comparator's residual offset. To catch a logic that counts too early, a decision sampled fewer than 8 edges after a change of output or threshold is returned as beyond. The testbench top counts every change of `duty_sel` out of reset that does not fall in the time step of a rising edge of `ref_clk`, and a case fails when that count is not zero, so the timing of `duty_sel` rests on STA alone. The case `duty_check_halves` sets a residual offset larger than the distance of two outputs from their thresholds and compares DUTY_CHECK of each slot with the difference that the comparator model gives. While vi is held and the pumps are off, the testbench top `logic_top` generates both clocks itself at the frequency of the band and the leg, and the loop model takes over again at the release, which keeps the 33,000 cycles of each measurement out of Python.
