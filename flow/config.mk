@@ -13,8 +13,16 @@ export SYNTH_HDL_FRONTEND = slang
 export ADDER_MAP_FILE =
 
 # FLOORPLAN
+# At a placement density of 0.60 detailed route took nine iterations and 294 CPU seconds, at 0.50 five
+# iterations and 243 seconds (flow runs flow_check and flow_density, routed layout)
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
+
+# PINS
+# The die follows the synthesised area, and at some sizes the last met4 strap lands at the right edge.
+# Its via stacks then sit within met3 spacing of the pins there, which detailed route cannot repair, so
+# no pin is placed on the right edge.
+export PLACE_PINS_ARGS = -exclude right:*
 
 # CORNERS
 # Nearest Liberty to the specification's slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C) corners.

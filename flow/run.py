@@ -16,6 +16,13 @@ PLATFORM = "sky130hd"
 DESIGN = "amrpll_logic"
 CORNERS = ("slow", "fast")
 
+# The duty comparator decides on the reference edge with the selection of the cycle before, so every
+# duty_sel port must be constrained to change no sooner than this after the edge
+DUTY_SEL_PORTS = tuple(f"duty_sel[{bit}]" for bit in range(4))
+DUTY_SEL_HOLD_NS = 1.0
+OUTPUT_DELAY = re.compile(r"^set_output_delay (\S+) -clock \[get_clocks \{(\S+)\}\] -(min|max)( -add_delay)? "
+                          r"\[get_ports \{(\S+)\}\]$")
+
 
 class FlowFailed(RuntimeError):
     pass
@@ -73,6 +80,35 @@ def corner_power(text):
     return power
 
 
+def duty_sel_hold(text):
+    """Time that the final constraints hold every duty_sel port past the edge of ref_clk, ns.
+
+    That is the least of the ports' minimum output delays with the sign turned, and it must reach
+    DUTY_SEL_HOLD_NS, or the hold slack would not cover the duty comparator.
+    """
+    delays = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("set_output_delay") or "duty_sel" not in line:
+            continue
+        found = OUTPUT_DELAY.match(line)
+        if not found:
+            raise FlowFailed(f"unreadable output delay: {line}")
+        value, clock, side, _, port = found.groups()
+        if side != "min":
+            continue
+        if clock != "ref_clk" or port not in DUTY_SEL_PORTS or port in delays:
+            raise FlowFailed(f"unexpected minimum output delay: {line}")
+        delays[port] = number(value, f"minimum output delay of {port}")
+    missing = [port for port in DUTY_SEL_PORTS if port not in delays]
+    if missing:
+        raise FlowFailed(f"no minimum output delay on {', '.join(missing)}")
+    held = 0.0 - max(delays.values())
+    if held < DUTY_SEL_HOLD_NS - 1e-9:
+        raise FlowFailed(f"the constraints hold duty_sel {held:g} ns past the reference edge, not {DUTY_SEL_HOLD_NS:g}")
+    return held
+
+
 def metric(metrics, key):
     if key not in metrics:
         raise FlowFailed(f"the flow's metrics have no {key}")
@@ -108,6 +144,7 @@ def read_text(path):
 def figures(work):
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"
+    results = work / "results" / PLATFORM / DESIGN / "base"
 
     slack = corner_slack(read_text(reports / "6_corner_slack.rpt"))
     worst = worst_slack(slack)
@@ -128,6 +165,7 @@ def figures(work):
     result["setup_slack_ns"] = worst["setup"]
     result["hold_slack_ns"] = worst["hold"]
     result["route_violations"] = route_violations(route)
+    result["duty_sel_hold_ns"] = duty_sel_hold(read_text(results / "6_final.sdc"))
 
     # Well taps are left out, and the fill cells are not in the stdcell figures
     taps = "finish__design__instance__{}__class:tap_cell"

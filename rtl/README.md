@@ -111,7 +111,7 @@ The monitor runs while `locked` is high. It visits eight slots in order: output 
 
 A `duty_sel` set on one rising edge is sampled by the comparator on the next, and its decision is read on the one after. The logic therefore keeps each selection for a cycle and pairs it with the decision that arrives two edges after it was set. The counted decisions are the comparator samples 8 to 71 edges after the change of the slot. The last of them is read on the first edge of the next slot, where the count closes, so the settling of the next slot hides the latency.
 
-The comparator decides on a rising edge with the selection of the cycle before, and its input switches open only after that edge. `duty_sel` must therefore change only on a rising edge of `ref_clk`, and no sooner than 1 ns after it. The SDC gives the ports a minimum output delay of -1.0 ns against `ref_clk`, so hold analysis asks for an arrival 1 ns after the edge and hold repair puts in the delay. `duty_sel` is decoded from flops on that edge and from `locked`, so STA covers every change.
+The comparator decides on a rising edge with the selection of the cycle before, and its input switches open only after that edge. `duty_sel` must therefore change only on a rising edge of `ref_clk`, and no sooner than 1 ns after it. The SDC gives the ports a minimum output delay of -1.0 ns against `ref_clk`, so hold analysis asks for an arrival 1 ns after the edge and hold repair puts in the delay. `duty_sel` is decoded from flops on `ref_clk` alone (`locked` among them), so STA covers every change.
 
 The auto-zero removes the comparator's offset, and the swap only checks it. Swapping does not cancel an offset. A noise-free comparator with a residual offset Vos gives opposite answers in the two halves for an output within Vos of the threshold, so such an output counts exactly 32 and does not trip, and the trip point moves outward by the size of Vos, whatever its sign. A 5% error lies 54 mV past its threshold, so it is beyond in both halves while the residual offset stays below that.
 
