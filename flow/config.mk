@@ -13,8 +13,8 @@ export SYNTH_HDL_FRONTEND = slang
 export ADDER_MAP_FILE =
 
 # FLOORPLAN
-# At a placement density of 0.60 detailed route took nine iterations and 294 CPU seconds, at 0.50 five
-# iterations and 243 seconds (flow runs flow_check and flow_density, routed layout)
+# At a placement density of 0.60 detailed route took nine iterations and 301 CPU seconds, at 0.50 five
+# iterations and 253 seconds (two flow runs of the same netlist, one at each density, routed layout)
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.50
 
