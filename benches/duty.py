@@ -24,21 +24,23 @@ SET_DUTIES = [(0.52, 0.52, 0.48, 0.48), (0.48, 0.48, 0.52, 0.52)]
 SET_CYCLES = 10
 READ_CYCLES = 7
 DRIVER_EDGE = 40e-12
-PINS_STEP = 4e-12
+PINS_STEP = 5e-12
 DRIVER = "sky130_fd_sc_hd__clkinv_16"
 
 # STEPS RUN
-# The filters' inputs step by STEP_FRACTION of vdd every STEP_CYCLES reference cycles, from SPAN steps on one
-# side of a threshold to SPAN on the other and back. A step holds two plain and two swapped decisions.
+# The filters' inputs step by STEP_FRACTION of vdd every STEP_CYCLES reference cycles, from INSIDE steps inside
+# a threshold to OUTSIDE steps outside it and back. A step holds two plain and two swapped decisions. The
+# window leans outward, because the residual offset moves every trip outward.
 STEP_FRACTION = 0.001
-SPAN = 8
+INSIDE = 4
+OUTSIDE = 7
 STEP_CYCLES = 4
 SETTLE_CYCLES = 2
 SELECT_DELAY = 1.2e-9          # duty_sel changes this long after the rising edge of clk
 LEVEL_DELAY = 2e-9
 READ_DELAY = 5e-9              # duty_cmp is read this long after the edge that decided it
 SWEEPS = [("high", HIGH, 0), ("low", LOW, 3)]   # threshold, ratio, output whose selection is used
-MAX_STEP = 1e-9
+MAX_STEP = 2e-9
 
 
 class MeasurementError(ValueError):
@@ -165,7 +167,9 @@ def farthest(values, target):
 # DECKS
 
 def header(corner):
+    # abstol and vntol as in the closed loop, 4% less CPU here with the same decisions at fast
     return f"""{blocks.includes(corner)}
+.option abstol=1e-10 vntol=1e-5
 vdd vdd 0 {corner.vdd}"""
 
 
@@ -243,7 +247,7 @@ wrdata pins.txt {saved}
 def sweep_levels(ratio, vdd):
     """Levels of one sweep, out across the threshold and back."""
     sign = 1 if ratio > 0.5 else -1
-    out = [vdd * (ratio + sign * STEP_FRACTION * step) for step in range(-SPAN, SPAN + 1)]
+    out = [vdd * (ratio + sign * STEP_FRACTION * step) for step in range(-INSIDE, OUTSIDE + 1)]
     return out + out[-2::-1]
 
 

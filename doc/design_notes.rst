@@ -2882,11 +2882,90 @@ The flow before the monitor gave 3,034 cells in 29,620 um², +0.326 ns of setup 
 +0.107 ns of hold at fast. The monitor and its register add 136 cells. The worst setup path is
 still in the band search (``search.edges``), not in the monitor. 
 
+Halves counted apart and the selection's timing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**The swap was said to cancel the comparator's offset.** The logic notes (amrpll logic, Duty-cycle
+monitor) said that the swap cancels the comparator offset. It does not: with the inputs swapped on
+alternate decisions, a noise-free comparator with a residual offset Vos answers beyond in one half and
+not beyond in the other for any output within Vos of its threshold, so that output counts exactly 32 of
+64 and the trip point moves outward by the size of Vos for either sign. The cell now removes the offset
+by auto-zero, and the logic counts the plain and swapped decisions apart (32 each). The 48-of-64 rule
+still applies to their sum, so the trip and ``duty_alarm`` are unchanged. The plain count less the
+swapped count of the last completed slot is kept in a new read-only register, DUTY_CHECK (0xD, signed,
+-32 to +32, 0 after reset). The paragraph of the logic notes was rewritten. The new logic bench case
+``duty_check_halves`` (comparator model with a residual offset of +20 mV, ``out_i_p`` at 52.5% and
+``out_q_n`` at 47.5%, 9 mV past their thresholds, the error starting 24 cycles into slot 0) read
+DUTY_CHECK as 24, 0, 0, 0, 0, 0, 0, -32 and then 32 for slots 0 to 7 and slot 0 again, equal to the
+comparator model's own count, with no alarm (run ``build/logic_check``, ``signoff sim
+signoff/amrpll.toml logic``, logic in Icarus against the behavioural comparator model, no circuit).
+
+**duty_sel had no timing towards the cell.** The comparator decides on a rising edge of the reference
+with the selection of the cycle before, and its input switches open only after that edge, so the cell
+needs ``duty_sel`` to change no sooner than 1 ns after the edge. The constraints gave every output a
+minimum output delay of 0 ns, so nothing held ``duty_sel`` past the edge. The SDC now sets
+``set_output_delay -min -1.0`` against ``ref_clk`` on the four ``duty_sel`` ports, and the flow's hold
+repair delays them. The flow script reads the final constraints and stops with an error unless every
+``duty_sel`` port carries at least that hold (``duty_sel_hold_ns``). In the flow run with the pins off the right edge at a placement density of 0.60 (``signoff sim
+signoff/amrpll.toml flow``, stock OpenROAD flow, sky130hd Liberty at the slow and fast corners with a
+5% derate, routed layout) the worst hold path was ``duty_sel[2]`` at fast, arriving 1.06 ns after the
+edge against 1.05 ns required (slack 0.0086 ns). Hold repair had met its 0.1 ns margin before detailed
+route, and the routed parasitics took most of it. Hold repair did it by turning the port's output
+buffer into a delay cell (``clkdlybuf4s15_1``).
+
+**A duty_sel that moved off the edge would not have been seen.** The logic bench's comparator model
+already took the selection that the pins held just before each rising edge, which is the selection set
+on the previous edge. A ``duty_sel`` registered on the falling edge gives the model the same selections,
+so every case passed, while the cell's inputs would switch in the middle of the cycle before a decision.
+The testbench top now counts every change of ``duty_sel`` out of reset that does not fall in the time
+step of a rising edge of ``ref_clk``, and a case fails when the count is not zero. The planted patch of
+that falling-edge register failed ``duty_lock_loss`` with 860 changes off the edge and
+``duty_check_halves`` with 688 (scratch run of the two cases against the patched RTL, Icarus), and the
+unpatched RTL passes every case (run ``build/logic_check``).
+
+**Pins at the right edge of the logic could not be routed.** With the new counters the synthesised
+area grew from 28,387 to 29,762 um2 (ABC mapped the whole design differently, about 190 cells more), and
+the die, which follows the area at 40% utilisation, grew from 268.4 to 274.8 um. The last met4 strap of
+the power grid then lay at x = 271.98 to 273.58 um, next to the core's right edge, and the met3 pads of
+its via stacks sat within met3 spacing of the pins placed on that edge. Detailed route was left with 6
+met3 spacing violations (pins ``duty_alarm``, ``reg_wdata[0]``, ``reg_we``, ``reg_rdata[3]``,
+``kv_step[0]`` and ``cp_trim[4]`` against VDD) that its stubborn-tile iterations did not clear, and the
+run was stopped after 550 CPU seconds of detailed route (first flow run with the new constraints). No
+pin is now placed on the right edge (``PLACE_PINS_ARGS = -exclude right:*``), and the next run routed
+with no violation.
+
+**The flow went over its CPU share.** With the pins off the right edge the flow closed (setup slack
+0.6918 ns at slow, hold 0.0086 ns at fast on ``duty_sel[2]``, no route violation), but took 533 CPU
+seconds against its share of 500, where the unchanged tree had taken 489 (the run with the pins off the
+right edge at a density of 0.60, and run ``build/flow_before`` of the unchanged tree, routed layout, on
+the same shared machine). Detailed route needed nine iterations (301 CPU seconds) in place of five (241), because a few congested spots kept 61, 12 and
+then 2 or 3 violations through the later iterations. A placement density of 0.50 in place of 0.60
+spreads the cells further over the same die, and the flow then routed in five iterations (253 CPU
+seconds) and took 490 CPU seconds in all, with setup slack 0.5973 ns at slow, hold slack 0.0235 ns at
+fast on ``duty_sel[1]`` and no route violation (run ``build/flow_density``, routed layout). The die
+(75,500 um2) does not change, because it follows the utilisation.
+
+The committed tree was run once more at the end (run ``build/flow_check``, routed layout). It gave the
+same figures (setup slack 0.5973 ns at slow, hold slack 0.0235 ns at fast, no route violation, die
+75,500 um2, 3,356 cells), but 573 CPU seconds, because the logic bench ran beside it on a machine shared
+with other work. The same netlist and settings had taken 490 CPU seconds in ``build/flow_density``, so
+the flow's CPU figure moves by about a sixth with the load, and its share of 500 is met only on a quiet
+machine.
+
+**CPU of the logic bench.** The unchanged tree's logic bench took 117.4 CPU seconds (run
+``build/logic_before``, beside the flow). With the new case and the check of ``duty_sel`` it took 109.5
+(run ``build/logic_check`` of the first commit, beside the flow), 150.5 (the same bench beside the last
+flow run) and 132.7 (run ``build/logic_final``, alone on a machine shared with other work), all within
+its share of 180. The new case ``duty_check_halves`` costs about 1.5 seconds of that. Cases that the
+change does not touch moved by as much as half their time between these runs, so the spread is the
+machine's load. Every case passed in each run.
+
 Open
 ~~~~
 
-- ``duty_cmp`` is timed as a data input of ``ref_clk``. The cell's decision changes 0.42 to 2.2 ns
-  after the rising edge of ``ref_clk`` (duty-cycle monitor cell below).
+- ``duty_cmp`` is timed as a data input of ``ref_clk``. The cell's decision changes 0.58 to 2.2 ns
+  after the rising edge of ``ref_clk`` (duty-cycle monitor cell below), inside the constraints' 0.5
+  and 4.0 ns.
 - The bench's low-pass follows the duty at once. The settling of the cell's low-pass adds to the
   624 cycles and is the cell's to state.
 
@@ -3068,7 +3147,7 @@ Design
 - The preamplifier is an nfet pair (2/1 um) with low-threshold pfet loads whose gates take the
   midpoint of two 590 kOhm resistors, on a 60 kOhm tail, about 10 uA. It gives a differential gain of
   about 15 in phi2.
-- 80 transistors. The monitor takes 0.093 mW at tt, 0.058 mW from its supply and the rest in the
+- 84 transistors. The monitor takes 0.093 mW at tt, 0.058 mW from its supply and the rest in the
   filters' first resistors.
 
 Failures
@@ -3101,6 +3180,9 @@ Failures
   residual offset had a sigma of 2.7 mV, and four of 20 samples tripped outside the bench's sweep. A
   longer pair and loads, 590 kOhm in place of 200 kOhm and larger latch devices bring the sigma to
   1.9 and 2.0 mV at the two thresholds.
+- **Decision too early for the logic.** ``duty_cmp`` changed 0.42 ns after the rising edge at fast,
+  where the logic's constraints take at least 0.5 ns. A slow first inverter ahead of the output now
+  holds it until 0.58 ns.
 - **Bench drivers.** The bench's first drivers, ``inv_4`` and ``inv_8``, could not drive 107 fF at
   1.6 GHz: the duty at their outputs came 10 to 25% under the duty set at their inputs. Of the kit
   inverters tried into 107.4 fF, ``clkinv_16`` has the least difference between its mean and its duty
@@ -3109,7 +3191,11 @@ Failures
 - **Bench CPU.** The first cut's run took about 440 CPU seconds. With the cell's 85 devices at the
   time a reference cycle took 0.15 CPU seconds, and with 80 devices and a largest step of 1 ns it
   takes 0.07. The sweep's window was ±0.5% of duty at first, and at slow the low threshold's trip
-  fell outside it, so it is ±0.8%.
+  fell outside it. A window of ±0.8% then cost 31 CPU seconds at fast, over the plan's 30 for a
+  sample. The window now runs from 0.4% inside to 0.7% outside each threshold, which holds every trip
+  seen with its lag (the crossings lay from 5 mV inside to 9.2 mV outside), and the decks take the
+  closed loop's abstol and vntol, which gave the same decisions at fast for 4% less CPU. A largest
+  step of 2 ns in place of 1 ns saved no time points, because they gather at the clock's edges.
 
 Bench
 ~~~~~
@@ -3123,8 +3209,9 @@ Bench
   over the last seven whole cycles give each output a line from its duty to its mean. The filter is
   all that an output sees of the monitor, so the comparator is left out of this run.
 - The steps run drives the four filters' inputs with a level that steps by 0.1% of the supply every
-  four reference cycles, from 0.8% inside to 0.8% outside a threshold and back, with two plain and two
-  swapped decisions a step. The high threshold is read through ``out_i_p``'s selection and the low
+  four reference cycles, from 0.4% inside to 0.7% outside a threshold and back, with two plain and two
+  swapped decisions a step. The window leans outward because the residual offset moves every trip
+  outward. The high threshold is read through ``out_i_p``'s selection and the low
   one through ``out_q_n``'s. A step trips when three of its four decisions say beyond, the 48-of-64
   rule. Each crossing is taken halfway between the levels on either side of it, and the mean of the
   crossing going out and the one coming back cancels the filters' lag. The same rule on the plain and

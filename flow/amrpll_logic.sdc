@@ -11,8 +11,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # PORTS
-# duty_cmp leaves the monitor's latch within a nanosecond of the reference edge that clocks it, and is
-# read on the next one, so it has the data inputs' budget
+# duty_cmp changes 0.58 to 2.2 ns after the reference edge that clocks the monitor's latch (duty bench
+# at tt, slow and fast), and is read on the next edge, so it has the data inputs' budget
 set data_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_we duty_cmp}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]

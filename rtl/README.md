@@ -29,7 +29,7 @@ The first synchroniser flop is clocked on the falling edge of `ref_clk`. A locke
 | `cp_trim` | out | 6 | current of both pumps and of the calibration leg, (24 + code)/54 of nominal, 30 is nominal |
 | `kv_step` | out | 2 | calibration leg on vp, 01 sources, 10 sinks, 00 off |
 | `duty_sel` | out | 4 | selection of the duty-cycle comparator (bit k drives `selk` of `duty_monitor`), changes only on a rising edge of `ref_clk` and no sooner than 1 ns after it |
-| `duty_cmp` | in | 1 | decision of the duty-cycle comparator, latched on the rising edge of the buffered reference |
+| `duty_cmp` | in | 1 | decision of the duty-cycle comparator, latched on the rising edge of `ref_clk` |
 | `duty_alarm` | out | 1 | duty-cycle monitor alarm |
 
 ## Sequence
@@ -94,7 +94,7 @@ A bin saturates at 255, which a long pause of the reference can reach.
 
 ## Duty-cycle monitor
 
-The analog cell `duty_monitor` low-passes each of the four outputs to its duty times VDD. One comparator, clocked by the buffered reference, compares the selected output with a threshold from a resistor ladder. It is an auto-zeroed preamplifier followed by a latch, which stores its own offset on series capacitors in a reset phase of each reference cycle. The logic chooses the input with `duty_sel` and reads the decision on `duty_cmp`.
+The analog cell `duty_monitor` low-passes each of the four outputs to its duty times VDD. One comparator, clocked by `ref_clk`, compares the selected output with a threshold from a resistor ladder. It is an auto-zeroed preamplifier followed by a latch, which stores its own offset on series capacitors in a reset phase of each reference cycle. The logic chooses the input with `duty_sel` and reads the decision on `duty_cmp`.
 
 | `duty_sel` | Function |
 |---|---|
