@@ -172,7 +172,8 @@ Blocks
    ``cml_div2``, "master-slave CML latches with resistive loads, AC-coupled clock, exactly symmetric, drawn by ``layout/cml_div2.py``"
    ``cml2cmos``, "differential amplifier that clips, an AC-coupled first inverter whose bias comes from a duty servo on each rail (its output low-passed and compared with vdd/2 by a long-channel OTA), two inverters, cross-coupled aligning inverters"
    ``tspc_div16``, four TSPC divide-by-2 stages
-   ``duty_monitor``, "a kit series resistor and MIM low-pass on each output, a multiplexer of the four low-passed outputs and of two thresholds from one ladder of 25 equal kit resistors, a clocked comparator whose inputs can be swapped, and a latch that holds its decision"
+   ``duty_filter``, "59 kOhm poly into 0.4 pF, then 6 kOhm into 0.5 pF, one on each output"
+   ``duty_monitor``, "the four filters, a ladder of 25 equal poly units giving 0.48, 0.5 and 0.52 of ``vdd_div``, low-threshold switches that select an output and a threshold and swap them, an auto-zeroed preamplifier on two 50 fF sampling capacitors, a StrongARM latch and a latch that holds its decision"
 
 Sources and runs
 ----------------
@@ -199,7 +200,7 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    :widths: 18 82
 
    Run, What was run
-   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-24, held to two cores with one sign-off run a core, the logic in the closed loop, the flow and the two planted faults of this configuration, which ended in SIGNOFF OPEN with 29 of its 33 spec rows met and both faults caught, the four duty rows on ``signoff/pending``"
+   CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-24, held to two cores with one sign-off run a core, the logic in the closed loop, the flow and the two planted faults of this configuration, which ended in SIGNOFF PASS with all 33 of its spec rows met and both faults caught"
    CI divider, "``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS"
    pump sweep, "``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn"
    toggle sweep, a copy of the quadrature deck of ``signoff/cml_div2.toml`` over 40 cycles at slow on the resized divider, which checks a ratio of 2 within 0.1% at the divider's own outputs
@@ -335,24 +336,21 @@ error is the same figure at its differential outputs, from the same run.
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Error without mismatch at the CMOS outputs (deg), -0.12 (slow), +0.12, +0.12 (tt), within ±3, schematic with extracted divider, ``quadrature``, CI
-   Divider's own error without mismatch (deg), -0.07 (slow), +0.03, +0.07 (fast), , schematic with extracted divider, ``quadrature``, CI
-   "Largest duty error of any output without mismatch (%)", -0.018 (fast), +0.027, +0.027 (tt), , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "-0.27, 0.74 (fast)", "-0.08, 0.81", "-0.08, 0.81 (tt)", , schematic with extracted divider, ``quadrature``, CI
-   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-2.49, +1.95 (fast)", "-2.50, +2.33", "-2.50, +2.33 (tt)", "within ±3, met", schematic with extracted divider, ``quadrature``, CI
-   "Largest duty error of any output under mismatch (%)", -0.157 (slow), "-0.126 to +0.183", +0.183 (tt), , schematic with extracted divider, ``quadrature``, CI
-   "Largest move of any duty servo from the trip point (mV)", 34.2 (slow), 41.2, 46.7 (fast), , schematic with extracted divider, ``quadrature``, CI
-   "Divider's own error under mismatch, mean and sigma (deg)", "-0.10, 0.67 (slow)", "-0.00, 0.69", "-0.12, 0.96 (fast)", , schematic with extracted divider, ``quadrature``, CI
+   Error without mismatch at the CMOS outputs (deg), -0.12 (slow), +0.13, +0.13 (tt), within ±3, schematic with extracted divider, ``quadrature``, CI
+   Divider's own error without mismatch (deg), -0.07 (slow), -0.03, +0.07 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output without mismatch (%)", -0.011 (fast), +0.033, +0.033 (tt), , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean and sigma of 20 samples (deg)", "-0.19, 0.77 (fast)", "-0.11, 0.80", "-0.11, 0.80 (tt)", , schematic with extracted divider, ``quadrature``, CI
+   "Error under mismatch at the CMOS outputs, mean less and plus 3 sigma (deg)", "-2.49, +2.11 (fast)", "-2.52, +2.29", "-2.52, +2.29 (tt)", "within ±3, met", schematic with extracted divider, ``quadrature``, CI
+   "Largest duty error of any output under mismatch (%)", -0.158 (slow), "-0.125 to +0.181", +0.181 (tt), , schematic with extracted divider, ``quadrature``, CI
+   "Largest move of any duty servo from the trip point (mV)", 29.5 (slow), 35.8, 39.5 (fast), , schematic with extracted divider, ``quadrature``, CI
+   "Divider's own error under mismatch, mean and sigma (deg)", "-0.10, 0.67 (slow)", "+0.00, 0.69", "-0.12, 0.96 (fast)", , schematic with extracted divider, ``quadrature``, CI
    "Divider's own error under mismatch, mean less and plus 3 sigma (deg)", "-2.10, +1.90 (slow)", "-2.08, +2.08", "-2.99, +2.75 (fast)", , schematic with extracted divider, ``quadrature``, CI
 
 Min and Max of the mismatch rows are the corners of least and most sigma. Under mismatch at tt the
-outputs give -0.08 and 0.81° (mean, sigma), -2.50 and +2.33° (mean less and plus 3 sigma). The duty
+outputs give -0.11 and 0.80° (mean, sigma), -2.52 and +2.29° (mean less and plus 3 sigma). The duty
 servos hold each output's duty within 0.19% of 50% in every sample. Without mismatch the third corner, fast, gives
--0.03°. A sample runs its servos in for 96
-tank cycles and measures 1 ns later, in one transient at 50 steps a tank cycle. With 64 cycles the
-samples had not settled (design notes, quadrature met). A sample took 22.3, 23.4 and 26.1 CPU seconds on
-average at tt, slow and fast in CI, and the largest, at fast, 37.9, past the plan's 30. The outputs are
-loaded by their wire and the kit Liberty input capacitance of their ``clkbuf_16``.
++0.02°. The outputs are loaded by their wire, the kit Liberty input capacitance of their
+``clkbuf_16`` and the duty-cycle monitor's filters.
 
 The mismatch rows are met. The drawn divider meets its own row at its own outputs, loaded by the buffers
 (-1.88 and +2.01°, extracted layout, CI divider run).
@@ -370,15 +368,15 @@ The model is started from the same state (design notes, Logic in the closed loop
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Initial phase step (ps), 1091.9 (fast), 1094.8, 1098.3 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
-   Settled phase error (ps), 0.31 (fast), 3.56, 3.56 (tt), at most 50, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -14.9 (tt), -14.9, -1.7 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
-   Static offset at the end (ps), -19.9 (tt), -19.9, 9.2 (slow), , model, ``loop_tran``, CI
-   Frequency error at release (%), -0.551 (slow), 0.250, 0.250 (tt), , schematic with extracted divider, ``loop_tran``, CI
-   Largest gap between model and transistors (% of the step), 9.4 (tt), 9.4, 19.1 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
+   Initial phase step (ps), 1091.5 (fast), 1095.2, 1098.4 (slow), at least 1000, schematic with extracted divider, ``loop_tran``, CI
+   Settled phase error (ps), 0.49 (fast), 3.97, 3.97 (tt), at most 50, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -15.4 (tt), -15.4, -1.8 (fast), within ±100, schematic with extracted divider, ``loop_tran``, CI
+   Static offset at the end (ps), -19.9 (tt), -19.9, 9.3 (slow), , model, ``loop_tran``, CI
+   Frequency error at release (%), -0.553 (slow), 0.250, 0.250 (tt), , schematic with extracted divider, ``loop_tran``, CI
+   Largest gap between model and transistors (% of the step), 9.4 (tt), 9.4, 19.3 (slow), at most 20, model and schematic with extracted divider, ``loop_tran``, CI
 
-Where tt is an extreme, the third corner gives a settled error of 0.57 ps (slow), a static offset of
--3.6 ps (slow) and +1.0 ps in the model (fast), and a frequency error at release of -0.250% (fast).
+Where tt is an extreme, the third corner gives a settled error of 0.49 ps (slow), a static offset of
+-3.5 ps (slow) and +1.0 ps in the model (fast), and a frequency error at release of -0.250% (fast).
 Each corner runs at the trim code of its own gain measurement (25, 39 and 15 at tt, slow and fast), and
 slow on band 5. The settled error is the largest deviation of
 t(fb) - t(ref) from its mean over the last 20 reference cycles, and that mean is the static offset.
@@ -400,12 +398,12 @@ Power
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   Power of the analog blocks (mW), , 31.54, , at most 36 at tt, schematic with extracted divider, ``power``, CI
+   Power of the analog blocks (mW), , 31.65, , at most 36 at tt, schematic with extracted divider, ``power``, CI
 
 The ``power`` bench runs the top level with its outputs loaded by the kit cells. Its operating point holds
 vi at 0.84 V and a switch then pulls it to vmid over the first 3 ns. Over the window from 30 to 50 ns vmid
 is 0.535 V and vi 0.492 to 0.491 V at tt, because the pumps run against the hold gate. The domains take
-this share at tt. The duty-cycle monitor's power is given in its own section.
+this share at tt. The duty-cycle monitor takes 0.094 mW of it (its own section).
 
 .. csv-table::
    :header-rows: 1
@@ -413,39 +411,61 @@ this share at tt. The duty-cycle monitor's power is given in its own section.
 
    Domain, mW
    Oscillator and bank (``vdd_osc``), 5.88
-   CML divider and output buffers with their loads (``vdd_div``), 21.78
+   "CML divider, output buffers with their loads and the duty-cycle monitor (``vdd_div``)", 21.90
    "Feedback divider, reference and feedback buffers (``vdd_fb``)", 0.18
    "PFD, pumps and filter (``vdd_cp``)", 1.38
    "Bias, with the currents it delivers (``vdd_bias``)", 2.32
-   Total, 31.54
+   Total, 31.65
 
 Duty-cycle monitor
 ------------------
 
 While ``locked`` is high the monitor checks that each output is high for 48 to 52% of its period. Each
-output drives its own kit series resistor into a MIM low-pass, the same load on all four, and a clocked
-comparator compares one low-passed output at a time with 0.52 or 0.48 of vdd from one resistor ladder,
-with its inputs swapped on alternate decisions. The logic visits the eight pairs of output and threshold
-in turn, 8 settling cycles and 64 decisions each, and a pair trips when at least 48 decisions say beyond.
-A pass takes 576 reference cycles, so a 5% error is flagged within 1,024. ``duty_alarm`` rises at the end
-of a tripping pair and falls at the end of the first whole pass with no trip, or when ``locked`` falls.
-DUTY_STATUS names the output and the sign of the last trip. The encoding of ``duty_sel`` and the timing of
-``duty_cmp`` are in the logic notes (amrpll logic, Duty-cycle monitor).
+output drives its own filter (59 kOhm into 0.4 pF, then 6 kOhm into 0.5 pF), the same load on all four. A
+clocked comparator compares one filtered output at a time with 0.52 or 0.48 of ``vdd_div`` from one
+resistor ladder, and its inputs are swapped on alternate decisions. While ``ref_clk`` is high its
+preamplifier stores its own offset on two sampling capacitors, while ``ref_clk`` is low it takes the
+output and the threshold, and the latch decides on the rising edge. ``duty_cmp`` holds that decision
+until the next rising edge, where the logic reads it.
 
-Each trip point is the worst of the four outputs, the one furthest from 2%. The figures will come from
-the CI run.
+The logic visits the eight pairs of output and threshold in turn, 8 settling cycles and 64 decisions
+each, and a pair trips when at least 48 decisions say beyond. It counts the plain and the swapped
+decisions apart and keeps their difference for the last pair in DUTY_CHECK. A pass takes 576 reference
+cycles, so a 5% error is flagged within 1,024. ``duty_alarm`` rises at the end of a tripping pair and
+falls at the end of the first whole pass with no trip, or when ``locked`` falls. DUTY_STATUS names the
+output and the sign of the last trip.
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   Timing at the cell, Value
+   ``duty_sel`` after the rising edge of ``ref_clk``, at least 1 ns
+   ``duty_cmp`` after the rising edge of ``ref_clk``, 0.59 ns (fast) to 2.14 ns (slow)
+
+The ``duty`` bench drives the four filters through kit ``clkinv_16`` cells at 1.6 GHz, with both rails
+of each pair at the same duty, and steps the filters' inputs across each threshold and back at the
+reference rate (design notes, duty-cycle monitor cell). Each trip point is the worst of the four
+outputs, the one furthest from 2%, as a duty at the pins. The drivers' mean lies 0.29% of duty under
+their duty at half the supply at tt, which moves the high trip out and the low one in by that much.
 
 .. csv-table::
    :header-rows: 1
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   "Trip point of the high threshold, above 50% (%)", pending, pending, pending, 1 to 3, schematic, ``duty``, CI
-   "Trip point of the low threshold, below 50% (%)", pending, pending, pending, 1 to 3, schematic, ``duty``, CI
-   "Trip point of the high threshold under mismatch, 3 sigma of 20 samples (%)", , pending, , 1 to 3 at tt, schematic, ``duty``, CI
-   "Trip point of the low threshold under mismatch, 3 sigma of 20 samples (%)", , pending, , 1 to 3 at tt, schematic, ``duty``, CI
-   Comparator offset (mV), pending, pending, pending, , schematic, ``duty``, CI
-   Power of the monitor (mW), , pending, , at most 0.3 at tt, schematic, ``duty``, CI
+   "Trip point of the high threshold, above 50% (%)", 1.89 (slow), 2.35, 2.46 (fast), 1 to 3, schematic, ``duty``, CI
+   "Trip point of the low threshold, below 50% (%)", 1.69 (fast), 1.86, 2.37 (slow), 1 to 3, schematic, ``duty``, CI
+   "Trip point of the high threshold under mismatch, mean less and plus 3 sigma of 20 samples (%)", , "2.25, 2.64", , 1 to 3 at tt, schematic, ``duty``, CI
+   "Trip point of the low threshold under mismatch, mean less and plus 3 sigma of 20 samples (%)", , "1.71, 2.16", , 1 to 3 at tt, schematic, ``duty``, CI
+   "High trip, plain and swapped decisions alone (%)", "1.89, 1.89 (slow)", "2.40, 2.35", "2.45, 2.45 (fast)", , schematic, ``duty``, CI
+   "Low trip, plain and swapped decisions alone (%)", "1.74, 1.69 (fast)", "1.91, 1.86", "2.36, 2.36 (slow)", , schematic, ``duty``, CI
+   "Residual offset of the comparator, high and low threshold (mV)", "0, 0 (slow)", "+0.45, -0.45", "0, -0.47 (fast)", , schematic, ``duty``, CI
+   "Residual offset under mismatch, sigma at the high and low threshold (mV)", , "1.77, 1.97", , , schematic, ``duty``, CI
+   Power of the monitor (mW), 0.085 (slow), 0.094, 0.113 (fast), at most 0.3 at tt, schematic, ``duty``, CI
+
+The residual offset is read to a quarter of the sweep's step (0.45 mV). A step needs both halves to say
+beyond, so the offset moves each trip outward by its size.
 
 Logic
 -----
@@ -475,13 +495,13 @@ OpenSTA's default switching activity and not the logic's own, so it is an estima
    :widths: 30 9 8 9 10 14 8 6
 
    Parameter, Min, Typ, Max, Limit, Source, Bench, Run
-   "Setup slack, worst of slow and fast, derated (ns)", 0.339 (slow), , 3.633 (fast), at least 0, flow, ``flow``, CI
-   "Hold slack, worst of slow and fast, derated (ns)", 0.104 (fast), , 0.288 (slow), at least 0, flow, ``flow``, CI
+   "Setup slack, worst of slow and fast, derated (ns)", 0.597 (slow), , 3.636 (fast), at least 0, flow, ``flow``, CI
+   "Hold slack, worst of slow and fast, derated (ns)", 0.024 (fast), , 0.292 (slow), at least 0, flow, ``flow``, CI
    Detailed routing violations, , 0, , 0, flow, ``flow``, CI
-   Standard cells, , "3,168", , , flow, ``flow``, CI
-   Cell area (um²), , "31,430", , , flow, ``flow``, CI
-   Die area (um²), , "72,040", , , flow, ``flow``, CI
-   "Power, default activity (mW)", 4.60 (slow), , 6.70 (fast), , flow, ``flow``, CI
+   Standard cells, , "3,356", , , flow, ``flow``, CI
+   Cell area (um²), , "32,530", , , flow, ``flow``, CI
+   Die area (um²), , "75,500", , , flow, ``flow``, CI
+   "Power, default activity (mW)", 4.48 (slow), , 6.54 (fast), , flow, ``flow``, CI
 
 Divider layout
 --------------

@@ -2722,6 +2722,38 @@ release error -0.55%, and ``model_error_pct`` 19.07%, inside its 20 by less than
   step. The row is met at every corner.
 
 
+With the duty-cycle monitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of 2026-12-24 with the monitor's cell and bench (``.ci/run`` on a clean clone with an empty
+HOME, held to two cores) passed in 84.4 minutes of wall time and 160.3 CPU minutes (158m13.6s user and
+2m6.1s system), against 157.4 for the run without the monitor. ``signoff/amrpll.toml`` ended in SIGNOFF
+PASS, 33 of 33 rows met, both faults caught. CPU seconds by bench, with the plan's shares:
+
+========================= ======================================= ==========
+Bench                     CPU seconds                             Share
+========================= ======================================= ==========
+``loop_tran``             1,363, 1,185 and 1,427 at tt, slow, fast 1,000
+``loop``                  306, 319, 366, 265 and 265              400 (350)
+``vco_range``             228, 206, 261                           200
+``pump``                  134                                     180
+``quadrature``            1,600 for 63 runs, mean 30.5 at fast    30 a run
+``duty``                  399 for 23 runs, 14.0 to 24.0 a run     30 a run
+``power``                 97                                      180
+``logic``                 125                                     180
+``flow``                  527                                     500
+faults                    about 170                               600
+``cml_div2``              270 for its 20 runs                     350
+========================= ======================================= ==========
+
+- ``loop_tran`` at tt carries the monitor's filters on its outputs and gave 3.97 ps of settled error
+  against 3.56 without them. It stays over its share as before.
+- Twelve quadrature runs, those at fast, took more than 30 CPU seconds (at most 36.2). The filters
+  added nothing that a side-by-side run of the same tt deck could see (22.96 and 23.52 CPU seconds with
+  and without them).
+- The flow took 527 CPU seconds with the counted halves and the held ``duty_sel``, against 505 in the
+  run without the monitor.
+
 Open problems
 -------------
 
@@ -2747,9 +2779,11 @@ Open problems
   Newton alone never converges there, and with gmin and source stepping turned off ngspice's transient
   fallback found vcm at 0.588 V in place of 0.697 V (pump runs above). The cell may have a second DC
   solution, which would need a start-up circuit. It has not been traced.
-- **CPU shares.** ``loop_tran``, ``vco_range``, one quadrature sample in 63 and ``flow`` are over their
+- **CPU shares.** ``loop_tran``, ``vco_range``, the quadrature runs at fast and ``flow`` are over their
   shares of the plan in the two-core CI run (CPU budget on two cores above), though the whole run is
   inside 180 CPU minutes.
+- **Duty monitor at slow.** The comparison moves by about 4.7 mV at slow (duty-cycle monitor cell
+  below), inside the rows' margins and not traced.
 
 Logic flow
 ----------
@@ -3147,8 +3181,8 @@ Design
 - The preamplifier is an nfet pair (2/1 um) with low-threshold pfet loads whose gates take the
   midpoint of two 590 kOhm resistors, on a 60 kOhm tail, about 10 uA. It gives a differential gain of
   about 15 in phi2.
-- 84 transistors. The monitor takes 0.093 mW at tt, 0.058 mW from its supply and the rest in the
-  filters' first resistors.
+- 84 transistors. The monitor takes 0.094 mW at tt, 0.060 mW from its supply and the rest in the
+  filters' first resistors (CI run).
 
 Failures
 ~~~~~~~~
@@ -3230,26 +3264,32 @@ Bench
 Runs
 ~~~~
 
-=========================================== ========== ========== ========== ==========================
-Figure                                      tt         slow       fast       20 samples at tt
-=========================================== ========== ========== ========== ==========================
-``trip_high_pct`` (%)                       2.354      1.894      2.462      2.270 to 2.614 (3 sigma)
-``trip_low_pct`` (%)                        1.856      2.371      1.697      1.718 to 2.150 (3 sigma)
-High trip against 0.52 of vdd (mV)          +0.9       -2.6       +0.9       sigma 1.07
-Low trip against 0.48 of vdd (mV)           -2.7       -6.8       -1.9       sigma 1.13
-Residual offset, high / low (mV)            0 / -0.45  +0.43 / 0  -0.47 / -0.47 sigma 1.86 / 1.99
-Power (mW)                                  0.093      0.083      0.111      0.092 to 0.093
-``duty_cmp`` after the clock's edge (ns)    0.68-2.18  0.76-1.95  0.42-0.93  0.65-2.11
-CPU seconds                                 20.3       17.5       25.5       19.0 to 25.4
-=========================================== ========== ========== ========== ==========================
+The figures are from the CI run of 2026-12-24 (clean clone held to two cores, schematic).
 
-- The trips at the pins are those against the taps plus the drivers' own -0.28% of duty between mean
+=========================================== ============ ============ ============ ============================
+Figure                                      tt           slow         fast         20 samples at tt
+=========================================== ============ ============ ============ ============================
+``trip_high_pct`` (%)                       2.354        1.892        2.463        2.248 to 2.639 (3 sigma)
+``trip_low_pct`` (%)                        1.857        2.372        1.695        1.705 to 2.165 (3 sigma)
+High trip, plain and swapped (%)            2.396, 2.346 1.892, 1.892 2.454, 2.454 sigma 0.102, 0.100
+Low trip, plain and swapped (%)             1.907, 1.857 2.362, 2.362 1.745, 1.695 sigma 0.122, 0.108
+High trip against 0.52 of vdd (mV)          +0.9         -2.6         +0.9         +0.9 to +5.4, sigma 1.22
+Low trip against 0.48 of vdd (mV)           -2.7         -6.8         -1.9         -6.3 to -2.7, sigma 1.21
+Residual offset, high and low (mV)          +0.45, -0.45 0, 0         0, -0.47     sigma 1.77, 1.97
+Power (mW)                                  0.094        0.085        0.113        0.092 to 0.095
+``duty_cmp`` after the clock's edge (ns)    0.84 to 1.87 1.04 to 2.14 0.59 to 1.12 0.81 to 2.07
+Ripple at a filter's output (mV p-p)         0.43         0.19         0.72
+CPU seconds                                 19.1         16.8         24.0         14.0 to 21.5
+=========================================== ============ ============ ============ ============================
+
+- The trips at the pins are those against the taps plus the drivers' own -0.29% of duty between mean
   and duty, which moves the high trip out and the low trip in.
 - The offset's resolution is a quarter step, 0.45 mV. The plain and swapped trips differ by at most
   one step without mismatch.
 - The trip of a sample lies outward of both halves' trips, because a step needs both halves to say
   beyond. The residual offset therefore moves every trip outward by its size, as the review's E3
-  expected, and 3 sigma of the offset (6 mV, 0.33% of duty) is the largest part of the spread.
+  expected, and 3 sigma of the offset (5.3 to 5.9 mV, about 0.3% of duty) is the largest part of the
+  spread.
 
 Open
 ~~~~

@@ -403,7 +403,8 @@ on six cores and held to two cores, and with two mismatch samples at slow in a l
      - Partly met. ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1``): exit 0 in 83.2
        minutes, 157.4 CPU minutes, with the jitter estimate at three corners. ``loop_tran`` (1,207 to 1,666
        CPU seconds), ``vco_range`` (up to 273), one quadrature sample (37.9) and ``flow`` (505) are over their
-       shares (design notes, CPU budget on two cores).
+       shares (design notes, CPU budget on two cores). With the duty-cycle monitor and its bench the same
+       run took 84.4 minutes and 160.3 CPU minutes, and the same benches stay over their shares.
    * - F2
      - The power deck starts vi at the former vmid (0.84 V against 0.566 V at tt), so vi is still 61 mV
        above vmid when power is measured and the tank runs about 14 MHz high.
