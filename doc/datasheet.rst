@@ -203,7 +203,7 @@ Most figures come from the CI run. The others come from single-bench runs, as th
    CI, "``signoff run signoff/amrpll.toml`` of ``make ci`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-24, held to two cores with one sign-off run a core, the logic in the closed loop, the flow and the two planted faults of this configuration, which ended in SIGNOFF PASS with all 33 of its spec rows met and both faults caught"
    CI divider, "``signoff run signoff/cml_div2.toml`` of the same ``make ci``, which ended in SIGNOFF PASS"
    pump sweep, "``signoff sim signoff/amrpll.toml pump --corner tt,slow,fast`` on the circuits before the divider was drawn"
-   toggle sweep, a copy of the quadrature deck of ``signoff/cml_div2.toml`` over 40 cycles at slow on the resized divider, which checks a ratio of 2 within 0.1% at the divider's own outputs
+   toggle sweep, "a copy of the quadrature deck of ``signoff/cml_div2.toml`` over 40 cycles at slow on the resized divider, which checks a ratio of 2 within 0.1% at the divider's own outputs"
 
 In the tables below Typ is the tt figure, and Min and Max are the extremes over the corners at which the
 row was measured, with the corner that gave each. Where tt is itself an extreme, the figure of the third

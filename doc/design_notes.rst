@@ -2733,7 +2733,7 @@ PASS, 33 of 33 rows met, both faults caught. CPU seconds by bench, with the plan
 ========================= ======================================= ==========
 Bench                     CPU seconds                             Share
 ========================= ======================================= ==========
-``loop_tran``             1,363, 1,185 and 1,427 at tt, slow, fast 1,000
+``loop_tran``             1,363, 1,185, 1,427 at tt, slow, fast   1,000
 ``loop``                  306, 319, 366, 265 and 265              400 (350)
 ``vco_range``             228, 206, 261                           200
 ``pump``                  134                                     180
