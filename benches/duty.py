@@ -15,7 +15,6 @@ REF_PERIOD = 10e-9
 CLK_EDGE = 100e-12
 HIGH, LOW = 0.52, 0.48
 TARGET_PCT = 2.0
-CLKBUF_16_A = "7.4f"           # Liberty input capacitance of the clkbuf_16 that loads each output in the IP
 
 # PINS RUN
 # Two sets of duties, each held for SET_CYCLES output cycles and read over the last READ_CYCLES. In each set
@@ -96,9 +95,9 @@ def linear_map(duties, means):
 def decisions(time, cmp, vdd, read_times):
     """duty_cmp at each read time as 0 or 1; a level between the rails cannot be read."""
     values = np.interp(read_times, time, cmp)
-    if np.any((values > 0.2 * vdd) & (values < 0.8 * vdd)):
-        bad = read_times[(values > 0.2 * vdd) & (values < 0.8 * vdd)][0]
-        raise MeasurementError(f"duty_cmp is between the rails at {bad:.4e} s")
+    between = (values > 0.2 * vdd) & (values < 0.8 * vdd)
+    if np.any(between):
+        raise MeasurementError(f"duty_cmp is between the rails at {read_times[between][0]:.4e} s")
     return (values >= 0.5 * vdd).astype(int)
 
 
@@ -202,7 +201,7 @@ def pins_run(corner):
         lines += [driver_source(name, duties, vdd),
                   f"x{name}_driver {name}_in 0 0 vdd vdd {name}_drive {DRIVER}",
                   f"v{name}_sense {name}_drive {name} 0",
-                  f"c{name} {name} 0 {{100f+{CLKBUF_16_A}}}",
+                  f"c{name} {name} 0 {{100f+{blocks.CLKBUF_16_A}}}",
                   f"x{name}_filter {name} f_{index} 0 duty_filter"]
     starts = " ".join(f"v(x{name}_filter.mid)={vdd * SET_DUTIES[0][i]:.4f} v(f_{i})={vdd * SET_DUTIES[0][i]:.4f}"
                       for i, name in enumerate(OUTPUTS))
@@ -297,7 +296,7 @@ wrdata steps.txt v(cmp) i(vdd)
 .endc"""
     blocks.ngspice(corner, "steps", body)
     time, (cmp, supply) = phase_error.read_wrdata(corner.folder / "steps.txt", 2)
-    figures = {}
+    trips = {}
     for sweep in plan:
         first = sweep["first"]
         count = len(sweep["levels"]) * STEP_CYCLES
@@ -308,16 +307,15 @@ wrdata steps.txt v(cmp) i(vdd)
         low = int(sweep["name"] == "low")
         beyond = raw ^ swap ^ low
         steps = len(sweep["levels"])
-        trips = step_trips(sweep["levels"], beyond.reshape(steps, STEP_CYCLES), swap.reshape(steps, STEP_CYCLES).astype(bool),
-                           rising=sweep["name"] == "high")
-        figures[sweep["name"]] = trips
-    figures["cmp_delay_ns"] = decision_delays(time, cmp, vdd) * 1e9
-    window = time >= SETTLE_CYCLES * REF_PERIOD
-    last = time[window][-1]
-    whole = (time >= SETTLE_CYCLES * REF_PERIOD) & (time <= SETTLE_CYCLES * REF_PERIOD + np.floor(
-        (last - SETTLE_CYCLES * REF_PERIOD) / REF_PERIOD) * REF_PERIOD)
+        trips[sweep["name"]] = step_trips(sweep["levels"], beyond.reshape(steps, STEP_CYCLES),
+                                          swap.reshape(steps, STEP_CYCLES).astype(bool), rising=sweep["name"] == "high")
+
+    # supply power over the whole reference cycles after the first settling
+    opening = SETTLE_CYCLES * REF_PERIOD
+    closing = opening + np.floor((time[-1] - opening) / REF_PERIOD) * REF_PERIOD
+    whole = (time >= opening) & (time <= closing)
     supply_power = -vdd * np.trapezoid(supply[whole], time[whole]) / (time[whole][-1] - time[whole][0])
-    return figures, supply_power
+    return trips, decision_delays(time, cmp, vdd), supply_power
 
 
 def duty_pct(level, mapping):
@@ -329,7 +327,7 @@ def main():
     corner = blocks.Corner.from_environment()
     started = blocks.children_cpu()
     maps, pin_power, pin_figures = pins_run(corner)
-    trips, supply_power = steps_run(corner)
+    trips, delays, supply_power = steps_run(corner)
     figures = {}
     high = [duty_pct(trips["high"]["all"], mapping) - 50 for mapping in maps]
     low = [50 - duty_pct(trips["low"]["all"], mapping) for mapping in maps]
@@ -344,7 +342,7 @@ def main():
     figures["offset_mv"] = farthest([figures["offset_high_mv"], figures["offset_low_mv"]], 0.0)
     figures["power_mw"] = (supply_power + pin_power) * 1e3
     figures["supply_power_mw"] = supply_power * 1e3
-    figures["cmp_delay_min_ns"], figures["cmp_delay_max_ns"] = trips["cmp_delay_ns"]
+    figures["cmp_delay_min_ns"], figures["cmp_delay_max_ns"] = delays * 1e9
     for index, name in enumerate(OUTPUTS):
         figures[f"trip_high_pct_{name}"] = high[index]
         figures[f"trip_low_pct_{name}"] = low[index]

@@ -88,8 +88,7 @@ TRTOL = "set xtrtol=7"
 LOOP_OPTIONS = ".option abstol=1e-10 vntol=1e-5"
 LOGIC_LINE = re.compile(r"^logic_cycle (\d+) (\d) ([01]) ([01]) (\d+) (-?\d+) ([01]) ([01]) (\d+)$")
 
-# Kit Liberty input capacitance of the loads outside the IP (typical, 1.8 V)
-CLKBUF_16_A = "7.4f"
+# Kit Liberty input capacitance of the flop that loads fb_clk outside the IP (typical, 1.8 V)
 DFRTP_1_CLK = "1.8f"
 
 
@@ -501,8 +500,8 @@ def solver_counts(log):
 def top_level_with_filters(corner):
     """The analog top level with the duty-cycle monitor cut down to its filters, written in the corner's folder.
 
-    The monitor's comparator, ladder and switches are 77 devices, about a sixth of the closed loop's, and
-    its 50 kOhm filter inputs isolate them from the outputs at 1.6 GHz.
+    The monitor's comparator, ladder and switches are 84 transistors, about a sixth of the closed loop's,
+    and its filters' 59 kOhm inputs isolate them from the outputs at 1.6 GHz.
     """
     text = (ROOT / "circuits" / "pll.spice").read_text()
     monitor = re.compile(r"^xduty (out_i_p) (out_i_n) (out_q_p) (out_q_n) .* duty_monitor$", re.M)
@@ -561,10 +560,10 @@ xpll ref_clk out_i_p out_i_n out_q_p out_q_n fb_clk band0 band1 band2 band3 vdd 
 + 0 0 {blocks.TRIM_PORTS} 0 0 0 0 duty_cmp vdd vdd vdd vdd vdd 0 pll
 
 * OUTPUT LOADS
-cw_out_i_p out_i_p 0 {{100f+{CLKBUF_16_A}}}
-cw_out_i_n out_i_n 0 {{100f+{CLKBUF_16_A}}}
-cw_out_q_p out_q_p 0 {{100f+{CLKBUF_16_A}}}
-cw_out_q_n out_q_n 0 {{100f+{CLKBUF_16_A}}}
+cw_out_i_p out_i_p 0 {{100f+{blocks.CLKBUF_16_A}}}
+cw_out_i_n out_i_n 0 {{100f+{blocks.CLKBUF_16_A}}}
+cw_out_q_p out_q_p 0 {{100f+{blocks.CLKBUF_16_A}}}
+cw_out_q_n out_q_n 0 {{100f+{blocks.CLKBUF_16_A}}}
 cw_fb_clk fb_clk 0 {{10f+{DFRTP_1_CLK}}}
 
 {start(corner, band)}
