@@ -97,7 +97,8 @@ cw_osc_start osc_start vss 2f  $ wire estimate
 * A mix of the vdd-over-poly line and the oscillator reference. The first holds Ip*R flat over
 * temperature and the second rises about 38% from -40 to 125 C. With 35% of the mix from osc_pg at
 * -40 C, Ip*R rises about 20%, and Ip*R*Kvp at a fixed code moves by -1.2% at tt, -0.3% at ss_cold,
-* -0.5% at ff_hot and +7.7% at fast over the range.
+* -0.5% at ff_hot and +7.7% at fast over the range, with Kvp read on the tank deck over vcm +-0.1 V.
+* At the loop's lock point after the drift the gain moves more (bandwidth_drift in the loop bench).
 xmix_pg_sw mix_pg_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch, 1 unit
 xmix_pg_m mix_pg_m pgate mix_pg_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, one unit of the gate line
 xmix_pg_c mix pcas mix_pg_m vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode

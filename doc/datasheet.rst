@@ -138,7 +138,7 @@ Start-up
 After reset the sequencer enables the bias, then the oscillator, and holds vi at vmid for the band search
 and the gain measurement on the kept band. It then releases vi and raises ``cp_en`` one cycle later, so
 that the PFD starts from reset. ``cal_done`` rises at the end of the measurement. Lock is qualified over
-768 cycles, and the loop settles well inside them (lock after band search, under Loop).
+768 cycles, and the loop settles well inside them (lock after the release of vi, under Loop).
 
 .. csv-table::
    :header-rows: 1
@@ -254,7 +254,8 @@ These rows were measured at tt, slow and fast.
 
 These rows were measured at tt, slow, fast, ss_cold and ff_hot. The design notes (Loop-gain
 calibration) give each corner's figure. The bandwidth at the other end of the temperature range is
-measured at ss_cold and ff_hot alone, on the same band with the same code.
+measured at ss_cold and ff_hot alone, on the same band with the same code and the coil's Q of the
+corner.
 
 .. csv-table::
    :header-rows: 1
@@ -267,9 +268,9 @@ measured at ss_cold and ff_hot alone, on the same band with the same code.
    Proportional pump current at the code (uA), 92.5 (ff_hot), 181.1, 207.3 (slow), , schematic with extracted divider, ``loop``, CI
    Open-loop bandwidth at the nominal code (MHz), 1.707 (slow), 2.237, 3.744 (ff_hot), , model, ``loop``, CI
    Open-loop bandwidth (MHz), 1.976 (slow), 2.041, 2.091 (fast), 1.5 to 2.5, model, ``loop``, CI
-   "Bandwidth at the other end of the temperature range, same code (MHz)", 1.869 (ss_cold at 125 °C), , 1.965 (ff_hot at -40 °C), 1.5 to 2.5, model, ``loop``, CI
+   "Bandwidth at the other end of the temperature range, same code, coil Q held (MHz)", 1.869 (ss_cold at 125 °C), , 1.965 (ff_hot at -40 °C), 1.5 to 2.5, model, ``loop``, CI
    Phase margin (deg), 69.1 (fast), 69.2, 70.5 (slow), at least 55, model, ``loop``, CI
-   Lock after band search (us), 1.50 (fast), 1.58, 2.42 (slow), at most 10, model, ``loop``, CI
+   Lock after the release of vi (us), 1.50 (fast), 1.58, 2.42 (slow), at most 10, model, ``loop``, CI
 
 The lock time is the time for the loop to settle within 50 ps of its locked offset after vi is released,
 the worst of either residual sign and 16 starting phases. The locked offset e0 is where the integral

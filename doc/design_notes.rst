@@ -362,7 +362,7 @@ vmid on the kept band, the count difference with each window rounded to the near
 from the table. It then measures the pumps at that code and fits the model. The bandwidth at the nominal
 code is printed beside it, scaled from the pumps at the code by the trim law. At ``ss_cold`` and
 ``ff_hot`` it measures the oscillator and the pumps again at the other end of the temperature range, on
-the same band with the same code (``bandwidth_drift_mhz``).
+the same band with the same code and the coil's Q of the corner (``bandwidth_drift_mhz``).
 
 .. list-table:: Calibration at each corner (``loop``, model on schematic blocks with the extracted
    divider, CI run)

@@ -277,7 +277,8 @@ on six cores and held to two cores, and with two mismatch samples at slow in a l
        proportional pump into vp and trims both pumps. The pump reference mixes the vdd-over-poly and
        self-biased references, so the loop gain at a fixed code moves -1.2%, -0.3%, -0.5% and +7.7% from
        -40 to 125 °C at tt, ss with high passives, ff at 1.71 V with high passives and ff at 1.89 V with low
-       passives.
+       passives, with Kvp read on the tank deck over vcm ± 0.1 V. At the loop's lock point after the drift the
+       gain moves more.
      - The rows ``bandwidth_crossings``, ``phase_margin_crossings``, ``lock_time_crossings`` and
        ``bandwidth_drift`` at ``ss_cold`` and ``ff_hot``, and ``bandwidth`` at tt, slow and fast. Single
        runs of 2026-12-23 (model): 1.997 and 1.986 MHz at the crossings (1.561 and 3.023 uncalibrated),

@@ -15,7 +15,7 @@ amrpll is a 3.2 GHz LC clock synthesiser IP in SKY130 for a network-switch fabri
  logic to pumps: cp_trim[5:0] sets both pumps' current, kv_step drives the calibration leg on CP_P
 ```
 
-After the band search the logic measures the loop's own gain on the kept band: a 1/40 copy of the proportional pump's current sources into vp and then sinks from it, with vi held and the PFD in reset, and the difference of two 16,384-cycle counts of feedback edges picks the code of `cp_trim` from one table that the RTL, the model and the loop bench share. Both pumps then run at (24 + code)/54 of their nominal current. Their reference mixes a vdd-over-poly current with the oscillator's self-biased one, so the loop gain at a fixed code holds within ±10% from -40 to 125 °C and the bandwidth holds after the part warms or cools. The top level has one supply pin for each domain (`vdd_osc`, `vdd_div`, `vdd_fb`, `vdd_cp`, `vdd_bias`) and `vss`.
+After the band search the logic measures the loop's own gain on the kept band: a 1/40 copy of the proportional pump's current sources into vp and then sinks from it, with vi held and the PFD in reset, and the difference of two 16,384-cycle counts of feedback edges picks the code of `cp_trim` from one table that the RTL, the model and the loop bench share. Both pumps then run at (24 + code)/54 of their nominal current. vi is released 333.5 us after the band search ends, and the lock time is counted from that release. Their reference mixes a vdd-over-poly current with the oscillator's self-biased one, which offsets part of the loop gain's change with temperature at a fixed code. The top level has one supply pin for each domain (`vdd_osc`, `vdd_div`, `vdd_fb`, `vdd_cp`, `vdd_bias`) and `vss`.
 
 ## Results
 
@@ -29,7 +29,7 @@ After the band search the logic measures the loop's own gain on the kept band: a
 | Largest gate-oxide voltage (V) | at most 2.07 | schematic with extracted divider | 1.867 | 1.811 | 1.938 | `vco_range` | met |
 | Open-loop bandwidth (MHz) | 1.5 to 2.5 | model | 2.041 | 1.976 | 2.091 | `loop` | met |
 | Phase margin (deg) | at least 55 | model | 69.2 | 70.5 | 69.1 | `loop` | met |
-| Lock after band search (us) | at most 10 | model | 1.58 | 2.42 | 1.50 | `loop` | met |
+| Lock after the release of vi (us) | at most 10 | model | 1.58 | 2.42 | 1.50 | `loop` | met |
 | Integrated jitter, 10 kHz to 50 MHz, estimate (ps rms) | at most 1.5 (stretch 1.2), tt | model | 0.748 | 0.815 | 0.576 | `loop` | met, stretch met |
 | Phase noise at 1 MHz, estimate (dBc/Hz) |  | model | -104.7 | -104.1 | -107.3 | `loop` | printed |
 | Reference spur at the tank (dBc) | at most -40, slow | schematic with extracted divider |  | -60.7 |  | `pump` | met |
@@ -56,10 +56,10 @@ After the band search the logic measures the loop's own gain on the kept band: a
 |---|---|---|---|---|---|---|
 | Open-loop bandwidth after calibration (MHz) | 1.5 to 2.5 | model | 2.024 | 2.027 | `loop` | met |
 | Phase margin (deg) | at least 55 | model | 70.4 | 68.0 | `loop` | met |
-| Lock after band search and calibration (us) | at most 10 | model | 1.99 | 2.30 | `loop` | met |
-| Bandwidth at the other end of the temperature range, same code (MHz) | 1.5 to 2.5 | model | 1.869 | 1.965 | `loop` | met |
+| Lock after the release of vi, after calibration (us) | at most 10 | model | 1.99 | 2.30 | `loop` | met |
+| Bandwidth at the other end of the temperature range, same code, coil Q held (MHz) | 1.5 to 2.5 | model | 1.869 | 1.965 | `loop` | met |
 
-Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ss_cold the gain measurement gives a count difference of 88 and code 40, which moves the bandwidth from 1.723 MHz at the nominal code to 2.024 MHz, and at ff_hot 207 and code 3, from 3.744 MHz to 2.027 MHz. With the same code at the other end of the temperature range the bandwidth is 1.869 and 1.965 MHz. At slow and ss_cold the two nearest bands lie almost equally far from the target, and the search keeps bands 5 and 6 there (design notes, tank measurements of the loop benches). At ff_hot the code of 3 leaves the gain measurement 27 counts from the trim's end, and the search keeps band 0 there, the top of the bank.
+Two crossings of the specification's ranges are corners of sign-off for the loop-gain rows, ss_cold (ss, 1.71 V, -40 °C, high R and C, Q 11) and ff_hot (ff, 1.71 V, 125 °C, high R and C, Q 10). At ss_cold the gain measurement gives a count difference of 88 and code 40, which moves the bandwidth from 1.723 MHz at the nominal code to 2.024 MHz, and at ff_hot 207 and code 3, from 3.744 MHz to 2.027 MHz. With the same code and the coil's Q held, the bandwidth at the other end of the temperature range is 1.869 and 1.965 MHz. At slow and ss_cold the two nearest bands lie almost equally far from the target, and the search keeps bands 5 and 6 there (design notes, tank measurements of the loop benches). At ff_hot the code of 3 leaves the gain measurement 27 counts from the trim's end, and the search keeps band 0 there, the top of the bank.
 
 The quadrature error is the worst of the four quarter-period spacings of `out_i_p` and `out_q_p`, read single-ended at half the supply, with its sign. Each rail of the output buffers has a duty servo, which holds it within 0.04% of 50% without mismatch and within 0.19% in every mismatch sample, every buffer device up to the output is twice the first servo design's size, and the divider's clock switches and tails were grown for skew and the cell redrawn. Under mismatch the sigma is 0.77 to 0.80°, and the rows are met with 0.48° of margin or more. The quadrature deck loads each output with its 100 fF of wire and the kit Liberty input capacitance of its `clkbuf_16`, as the loop decks do, and the power deck with the cells themselves. Every deck that holds the outputs also holds the duty-cycle monitor's four filters on them, and the power deck the whole monitor. The quadrature deck runs its servos in and measures in one transient, because a handover between two runs had kicked the divider's clock gates and read a skew that the divider does not have (design notes, quadrature met). The drawn divider alone meets its own row at its own outputs.
 
